@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# ngspice.py    deck runner for the signoff command benches
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get(
+    "PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not started by signoff, unset: " + " ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+# ----------------------------------------------------------------------------
+# One deck
+# ----------------------------------------------------------------------------
+# Every deck includes the corner header and the leaf netlists that signoff
+# hands over. `includes` adds the hand-written levels above them.
+
+def run(name, circuit, control, includes=(), stdcells=False):
+    env = environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    deck = folder / f"{name}.spice"
+    log = folder / f"{name}.log"
+
+    lines = [f"* {name}", f'.include "{env["SIGNOFF_HEADER"]}"']
+    if stdcells:
+        lines.append(f'.include "{STDCELLS}"')
+    lines.append(f'.include "{env["SIGNOFF_NETLIST"]}"')
+    lines += [f'.include "{ROOT / path}"' for path in includes]
+    lines += [".options method=trap", circuit.strip(), ".control",
+              "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              control.strip(), "quit", ".endc", ".end", ""]
+    deck.write_text("\n".join(lines))
+
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal"))
+              or "simulation(s) aborted" in line or "timestep too small" in line]
+    if result.returncode != 0 or failed:
+        raise SimulationError(f"{name}: ngspice failed, see {log}: "
+                              + (failed[0] if failed else f"exit {result.returncode}"))
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Transient with waveforms
+# ----------------------------------------------------------------------------
+
+def transient(name, circuit, stop, step, vectors, includes=(), stdcells=False,
+              start=0.0, initial=""):
+    data = f"{name}.dat"
+    control = (f"tran {step:.4g} {stop:.6g} {start:.6g} {initial}\n"
+               f"wrdata {data} " + " ".join(vectors))
+    run(name, circuit, control, includes, stdcells)
+    return read_table(pathlib.Path(environment()["SIGNOFF_DIR"]) / data)
+
+
+def read_table(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        values = np.loadtxt(handle, ndmin=2)
+    if values.size == 0 or values.shape[1] != len(names):
+        raise SimulationError(f"{path}: empty or garbled table")
+    return {label: values[:, index] for index, label in enumerate(names)}
