@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# loop.py    closed loop on transistors with injection on
+# ----------------------------------------------------------------------------
+
+import argparse
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import ngspice                      # noqa: E402
+from model import measure           # noqa: E402
+
+REFERENCE_HZ = 100e6
+RATIO        = 8
+TARGET_HZ    = REFERENCE_HZ * RATIO
+ICP          = 5e-6 * RATIO
+C1           = 27.6e-12
+EDGE         = 100e-12
+START        = 2e-9                 # first reference edge
+RELEASE      = 0.3e-9               # div_rst falls this long after the second reference edge
+ENABLE_CYCLE = 5                    # cp_en rises before this reference edge
+STEP_CYCLE   = 10                   # reference phase step before this edge
+STEP         = 0.1e-9               # reference phase error, R7
+WINDOW       = 16                   # lock window, reference cycles
+HOLD         = 20                   # cycles held after settling
+LOCK_LIMIT   = 25e-12
+DRIFT_LIMIT  = 10e-12               # pump charge per cycle over Icp, in the window
+BLOCKS       = ("ring", "vtoi", "phase_buffer", "divider", "pfd", "charge_pump",
+                "loop_filter", "pulse_gen", "bias")
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def bits(value, width):
+    return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
+
+
+def pwl(edges, low, high, rise=EDGE):
+    # edges: (time, level) pairs, level 0 or 1, each a 100 ps ramp
+    points, level = [(0.0, low)], 0
+    for moment, target in edges:
+        if target == level:
+            continue
+        points.append((moment, high if level else low))
+        points.append((moment + rise, high if target else low))
+        level = target
+    return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
+
+
+def reference_edges(cycles, step_at=None, step=0.0):
+    edges = []
+    for cycle in range(cycles):
+        moment = START + cycle / REFERENCE_HZ
+        if step_at is not None and cycle >= step_at:
+            moment += step
+        edges += [(moment, 1), (moment + 0.5 / REFERENCE_HZ, 0)]
+    return edges
+
+
+def deck(setting, cycles, behavioural=()):
+    vdd = ngspice.supply()
+    reference = reference_edges(cycles, setting.get("step_at"), setting.get("step", 0.0))
+    release = START + 1 / REFERENCE_HZ + RELEASE + setting.get("shift", 0.0)
+    release = [(release, 1)] if setting["release"] else []
+    enable = [(START + (ENABLE_CYCLE - 0.5) / REFERENCE_HZ, 1)] if setting["pump"] else []
+    polarity = setting["polarity"]
+    controls = " ".join(bits(setting["band"], 5) + bits(setting["code"], 7))
+    injection = "vdd" if setting.get("injection", True) else "0"
+    top = pathlib.Path(ngspice.ROOT / "spice/injclock.spice").read_text()
+    for block in behavioural:
+        top = top.replace(f" {block}\n", f" {block}_behavioural\n")
+    (pathlib.Path(ngspice.environment()["SIGNOFF_DIR"]) / "injclock_top.spice").write_text(top)
+
+    samplers = "\n".join(
+        f"xtail{k} vss_s clk{k} vss_s vss_s sky130_fd_pr__nfet_01v8 w=4 l=0.15\n"
+        f"xpre{k}a vdd_s clk{k} vdd_s vdd_s sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+        f"xpre{k}b vdd_s clk{k} vdd_s vdd_s sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+        f"cwire{k} clk{k} 0 40f" for k in range(8))
+    kick = "" if "ring" in behavioural else (
+        f".ic v(xdut.p0)={vdd if polarity > 0 else 0} v(xdut.n0)={0 if polarity > 0 else vdd}")
+    return f"""
+.param bh_kick={polarity} bh_delay={0.3e-9 + setting['code'] * 10e-12:.4e}
+vvdd vdd 0 {{vdd}}
+vvddr vddr 0 {{vdd}}
+vsamp vdd_s 0 {{vdd}}
+vsampgnd vss_s 0 0
+vref refsource 0 {pwl(reference, 0, vdd)}
+rref refsource ref 50
+vrst rstsource 0 {pwl(release, vdd, 0) if release else vdd}
+rrst rstsource div_rst 50
+vcpen cpsource 0 {pwl(enable, 0, vdd) if enable else 0}
+rcpen cpsource cp_en 50
+xdut vdd vddr 0 ref vdd {controls} {injection} cp_en vdd 0 0 0 div_rst
++ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 lead wide vctrl injclock
+{samplers}
+xleadff ref lead 0 0 vdd vdd leadq sky130_fd_sc_hd__dfxtp_1
+xwideff ref wide 0 0 vdd vdd wideq sky130_fd_sc_hd__dfxtp_1
+.ic v(vctrl)={setting['vctrl']:.4f} v(xdut.xfilter.zero)={setting['vctrl']:.4f}
+{kick}
+"""
+
+
+def simulate(name, setting, cycles, step, behavioural=()):
+    includes = ["benches/behavioural.spice"] if behavioural else []
+    circuit = deck(setting, cycles, behavioural)
+    folder = pathlib.Path(ngspice.environment()["SIGNOFF_DIR"])
+    includes.append(str(folder / "injclock_top.spice"))
+    stop = START + (cycles - 0.5) / REFERENCE_HZ
+    vectors = ["v(xdut.refb)", "v(xdut.div)", "v(vctrl)", "v(xdut.p0)", "v(xdut.n0)",
+               "i(vvdd)", "i(vvddr)"]
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    data = ngspice.transient(name, circuit, stop, step, vectors, includes, stdcells=True)
+    data["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Reduction
+# ----------------------------------------------------------------------------
+
+def errors(data):
+    vdd = ngspice.supply()
+    reference = measure.crossings(data["time"], data["v(xdut.refb)"], vdd / 2)
+    feedback = measure.crossings(data["time"], data["v(xdut.div)"], vdd / 2)
+    feedback = feedback[feedback > reference[0] + 0.5 / REFERENCE_HZ]
+    return feedback, measure.phase_error(reference, feedback, 1 / REFERENCE_HZ)
+
+
+def ring_frequency(data, start):
+    keep = data["time"] > start
+    differential = data["v(xdut.p0)"][keep] - data["v(xdut.n0)"][keep]
+    return measure.frequency(data["time"][keep], differential, 0.0)
+
+
+def cycle_means(data, vector, edges):
+    means = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        keep = (data["time"] >= begin) & (data["time"] < end)
+        means.append(np.trapezoid(data[vector][keep], data["time"][keep]) / (end - begin))
+    return np.array(means)
+
+
+# ----------------------------------------------------------------------------
+# Band and control voltage for the target
+# ----------------------------------------------------------------------------
+# Free-running ring in the whole clock, pump held and injection off, vctrl
+# preset on the filter. The band search is the logic's: five binary steps at
+# vmid, then one test at vlow that takes the next slower band if still fast.
+
+def free_running(band, vctrl, args, tag):
+    setting = dict(band=band, code=64, vctrl=vctrl, polarity=1, release=False, pump=False)
+    data = simulate(f"free_{tag}", dict(setting, injection=False), 2, 5e-12, args.behavioural)
+    return ring_frequency(data, START + 0.5 / REFERENCE_HZ)
+
+
+def tune(args):
+    band, step = 16, 8
+    for index in range(5):
+        fast = free_running(band, 0.9, args, f"b{index}") > TARGET_HZ
+        if index == 4:
+            band = band + 1 if fast else band
+            break
+        band += step if fast else -step
+        step //= 2
+    band = min(max(band, 0), 31)
+    if free_running(band, 0.7, args, "low") > TARGET_HZ and band < 31:
+        band += 1
+
+    low, high = 0.5, 1.3
+    f_low = free_running(band, low, args, "v0")
+    f_high = free_running(band, high, args, "v1")
+    if not f_low <= TARGET_HZ <= f_high:
+        raise ngspice.SimulationError(
+            f"band {band} spans {f_low/1e6:.1f} to {f_high/1e6:.1f} MHz, not {TARGET_HZ/1e6:.0f}")
+    for index in range(3):
+        vctrl = low + (TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
+        frequency = free_running(band, vctrl, args, f"v{index + 2}")
+        if abs(frequency - TARGET_HZ) < 0.5e6:
+            break
+        if frequency < TARGET_HZ:
+            low, f_low = vctrl, frequency
+        else:
+            high, f_high = vctrl, frequency
+    return band, vctrl, (f_high - f_low) / (high - low)
+
+
+# ----------------------------------------------------------------------------
+# Pulse delay calibration
+# ----------------------------------------------------------------------------
+# Pump held, injection on: the ring follows the pulse, so the error at the
+# PFD inputs moves one for one with the pulse delay and is known modulo half a
+# ring period. The code nulls it, the start polarity of the ring picks the
+# crossing, and the divider release picks the ring edge that it counts from.
+
+CAL_CYCLES = 8
+LSB_GUESS  = 10e-12
+
+
+def wrap(value, span):
+    return (value + span / 2) % span - span / 2
+
+
+def prelock(setting, args, tag):
+    data = simulate(f"cal_{tag}", dict(setting, pump=False), CAL_CYCLES, 5e-12,
+                    args.behavioural)
+    _, error = errors(data)
+    if len(error) < 3:
+        raise ngspice.SimulationError(f"cal_{tag}: only {len(error)} divider edges")
+    return float(np.mean(error[-3:]))
+
+
+def calibrate(band, vctrl, args):
+    half = 0.5 / TARGET_HZ
+    setting = dict(band=band, code=64, vctrl=vctrl, polarity=1, release=True, shift=0.0)
+    history, lsb = [], LSB_GUESS
+
+    for attempt in range(4):
+        error = prelock(setting, args, f"c{attempt}")
+        history.append((setting["code"], error))
+        if len(history) > 1 and history[-1][0] != history[-2][0]:
+            moved = wrap(history[-1][1] - history[-2][1], half)
+            if moved * (history[-1][0] - history[-2][0]) > 0:
+                lsb = moved / (history[-1][0] - history[-2][0])
+        residual = wrap(error, half)
+        if abs(residual) < lsb / 2 + 2e-12:
+            break
+        code = round(setting["code"] - residual / lsb)
+        if not 0 <= code <= 127:
+            code = round(setting["code"] - (residual - np.sign(residual) * half) / lsb)
+        setting["code"] = int(min(max(code, 0), 127))
+
+    # crossing and counted edge
+    for attempt in range(3):
+        turns = round(error / half)
+        if turns == 0:
+            break
+        if turns % 2:
+            setting["polarity"] = -setting["polarity"]
+        else:
+            setting["shift"] -= turns * half
+        error = prelock(setting, args, f"edge{attempt}")
+        history.append((setting["code"], error))
+    if abs(error) > max(lsb, 10e-12):
+        raise ngspice.SimulationError(
+            f"calibration left {error*1e12:.1f} ps at code {setting['code']}: {history}")
+    return setting, lsb, error
+
+
+# ----------------------------------------------------------------------------
+# Locked run
+# ----------------------------------------------------------------------------
+
+def locked(setting, args, tag, cycles):
+    run = dict(setting, pump=True, step_at=STEP_CYCLE, step=STEP)
+    data = simulate(f"loop_{tag}", run, cycles, 1 / (200 * TARGET_HZ), args.behavioural)
+    feedback, error = errors(data)
+    settled = np.nonzero(np.abs(error) >= LOCK_LIMIT)[0]
+    settle_index = settled[-1] + 1 if len(settled) else 0
+    window = feedback[-WINDOW - 1:]
+    vdd = ngspice.supply()
+
+    power = -vdd * (cycle_means(data, "i(vvdd)", window) + cycle_means(data, "i(vvddr)", window))
+    vctrl = cycle_means(data, "v(vctrl)", window)
+    drift = C1 * np.polyfit(np.arange(len(vctrl)), vctrl, 1)[0] / ICP
+    keep = data["time"] >= window[0]
+    spur = measure.spur_dbc(data["time"][keep], data["v(xdut.p0)"][keep],
+                            REFERENCE_HZ, TARGET_HZ)
+    return dict(error=error, lock=float(np.max(np.abs(error[-WINDOW:]))),
+                held=len(error) - settle_index, power=float(np.mean(power)),
+                drift=float(drift), spur=float(spur), cpu=data["cpu_s"],
+                simulated=data["time"][-1], frequency=ring_frequency(data, window[0]))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated blocks to replace by bench-only models")
+    parser.add_argument("--cycles", type=int, default=36)
+    args = parser.parse_args()
+    args.behavioural = tuple(b for b in args.behavioural.split(",") if b)
+    unknown = set(args.behavioural) - set(BLOCKS)
+    if unknown:
+        parser.error("unknown blocks: " + " ".join(sorted(unknown)))
+
+    band, vctrl, kvco = tune(args)
+    print(f"band_800 = {band}")
+    print(f"vctrl_800 = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+
+    setting, lsb, residual = calibrate(band, vctrl, args)
+    print(f"code_800 = {setting['code']}")
+    print(f"lsb_ps = {lsb * 1e12:.2f}")
+    print(f"calibration_error_ps = {residual * 1e12:.2f}")
+
+    cycles = args.cycles
+    for attempt in range(3):
+        result = locked(setting, args, f"r{attempt}", cycles)
+        print(f"# run {attempt}: code {setting['code']} drift {result['drift']*1e12:.2f} ps "
+              f"lock {result['lock']*1e12:.2f} ps held {result['held']} cycles")
+        if result["held"] < HOLD + 1:
+            cycles += HOLD
+            continue
+        if abs(result["drift"]) <= DRIFT_LIMIT:
+            break
+        correction = round(result["drift"] / lsb)
+        if correction == 0:
+            break
+        setting["code"] = int(min(max(setting["code"] + correction, 0), 127))
+
+    print(f"lock_error_ps = {result['lock'] * 1e12:.2f}")
+    print(f"settled_cycles = {result['held']}")
+    print(f"drift_ps = {result['drift'] * 1e12:.2f}")
+    print(f"power_mw = {result['power'] * 1e3:.3f}")
+    print(f"spur_dbc = {result['spur']:.2f}")
+    print(f"locked_mhz = {result['frequency'] / 1e6:.2f}")
+    print(f"cpu_s = {result['cpu']:.1f}")
+    print(f"cpu_s_per_us = {result['cpu'] / (result['simulated'] * 1e6):.1f}")
+    if result["held"] < HOLD + 1 or abs(result["drift"]) > DRIFT_LIMIT:
+        sys.exit("loop: not at equilibrium, vctrl still drifts or the error has not settled")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as failure:
+        sys.exit(f"loop: {failure}")

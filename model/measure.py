@@ -1,0 +1,215 @@
+# ----------------------------------------------------------------------------
+# measure.py    figures from simulated waveforms
+# ----------------------------------------------------------------------------
+
+import operator
+
+import numpy as np
+
+EDGES  = ("rise", "fall", "both")
+SENSES = ("max", "min")
+PHASES = 8
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def _vector(name, data):
+    try:
+        array = np.asarray(data, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: not a list of numbers") from error
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name}: empty or not one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: holds NaN or inf")
+    return array
+
+
+def _increasing(name, data):
+    array = _vector(name, data)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name}: not strictly increasing")
+    return array
+
+
+def _waveform(time, value):
+    time = _increasing("time", time)
+    value = _vector("value", value)
+    if time.size != value.size:
+        raise ValueError(f"time has {time.size} samples and value {value.size}")
+    if time.size < 2:
+        raise ValueError("a waveform needs at least two samples")
+    return time, value
+
+
+def _number(name, data, positive=False):
+    try:
+        number = float(data)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: not a number") from error
+    if not np.isfinite(number):
+        raise ValueError(f"{name}: NaN or inf")
+    if positive and number <= 0:
+        raise ValueError(f"{name}: must be positive, got {number:g}")
+    return number
+
+
+def _count(name, data):
+    try:
+        count = operator.index(data)
+    except TypeError as error:
+        raise ValueError(f"{name}: not an integer") from error
+    if count < 0:
+        raise ValueError(f"{name}: must not be negative, got {count}")
+    return count
+
+
+# ----------------------------------------------------------------------------
+# Edges and period
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value passes level, interpolated between samples."""
+    time, value = _waveform(time, value)
+    level = _number("level", level)
+    if not isinstance(edge, str) or edge not in EDGES:
+        raise ValueError(f"edge must be one of {', '.join(EDGES)}, got {edge!r}")
+
+    # A sample exactly on the level counts as below it, so a waveform that
+    # touches the level and turns back gives no edge.
+    above = value > level
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+    index = {"rise": rising, "fall": falling,
+             "both": np.union1d(rising, falling)}[edge]
+
+    # linear interpolation
+    start, stop = value[index], value[index + 1]
+    fraction = (level - start) / (stop - start)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def period(time, value, level, skip=0):
+    """Mean period of the rising crossings left after dropping the first skip."""
+    skip = _count("skip", skip)
+    edges = crossings(time, value, level, "rise")[skip:]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} rising edges after skipping {skip}, need 2")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
+def frequency(time, value, level, skip=0):
+    return 1.0 / period(time, value, level, skip)
+
+
+# ----------------------------------------------------------------------------
+# Phase
+# ----------------------------------------------------------------------------
+
+def phase_error(reference_edges, feedback_edges, period):
+    """Each feedback edge minus its nearest reference edge, positive when late."""
+    reference = _increasing("reference_edges", reference_edges)
+    feedback = _increasing("feedback_edges", feedback_edges)
+    period = _number("period", period, positive=True)
+
+    # nearest reference edge
+    index = np.searchsorted(reference, feedback)
+    late = feedback - reference[np.maximum(index - 1, 0)]
+    early = feedback - reference[np.minimum(index, reference.size - 1)]
+    error = np.where(np.abs(late) <= np.abs(early), late, early)
+
+    lost = np.abs(error) > period / 2
+    if np.any(lost):
+        raise ValueError(f"{np.count_nonzero(lost)} feedback edges lie more than "
+                         f"half a period from any reference edge, the first at "
+                         f"{feedback[lost][0]:.6g} s")
+    return error
+
+
+def spacing_error_deg(edge_lists):
+    """Worst deviation of the eight phases from 45-degree steps behind phase 0."""
+    try:
+        phases = [_increasing(f"phase {k} edges", edges)
+                  for k, edges in enumerate(edge_lists)]
+    except TypeError as error:
+        raise ValueError("edge_lists: not a list of edge lists") from error
+    if len(phases) != PHASES:
+        raise ValueError(f"{len(phases)} edge lists, need {PHASES}")
+
+    # common window
+    start = max(edges[0] for edges in phases)
+    stop = min(edges[-1] for edges in phases)
+    windowed = [edges[(edges >= start) & (edges <= stop)] for edges in phases]
+    if min(edges.size for edges in windowed) < 2:
+        raise ValueError("the common window holds fewer than two edges of a phase")
+    mean_period = np.mean([(edges[-1] - edges[0]) / (edges.size - 1)
+                           for edges in windowed])
+
+    # Offsets are taken against phase 0 edge by edge, and only where the whole
+    # set of eight edges following it lies inside the window.
+    step = mean_period / PHASES
+    origins = windowed[0][windowed[0] + (PHASES - 1) * step <= stop]
+    if origins.size == 0:
+        raise ValueError("the common window holds no full set of eight edges")
+
+    worst_deg = 0.0
+    for k in range(1, PHASES):
+        offset = phase_error(phases[k], origins + k * step, mean_period)
+        worst_deg = max(worst_deg, float(np.max(np.abs(offset))) / mean_period * 360)
+    return worst_deg
+
+
+# ----------------------------------------------------------------------------
+# Reference spur
+# ----------------------------------------------------------------------------
+
+def spur_dbc(time, value, reference_hz, carrier_hz):
+    """Larger reference sideband of the carrier, in dBc."""
+    time, value = _waveform(time, value)
+    reference_hz = _number("reference_hz", reference_hz, positive=True)
+    carrier_hz = _number("carrier_hz", carrier_hz, positive=True)
+    if carrier_hz <= reference_hz:
+        raise ValueError("the carrier must lie above the reference")
+
+    # whole reference periods from the end
+    held = (time[-1] - time[0]) * reference_hz
+    cycles = int(np.floor(held + 1e-6))
+    if cycles < 2:
+        raise ValueError(f"the record holds {held:.3g} reference periods, need 2")
+    window = cycles / reference_hz
+    begin = time[-1] - window
+
+    # Resample at 256 points a cycle of the upper sideband, or more densely
+    # where the simulator stepped finer. Every odd harmonic of a square carrier
+    # carries sidebands as large as those of the fundamental, and at 32 points
+    # a cycle they folded back onto them by 0.2 dB.
+    harmonic = int(np.ceil((carrier_hz + reference_hz) / reference_hz))
+    simulated = np.count_nonzero(time >= begin)
+    per_cycle = max(int(np.ceil(simulated / cycles)), 256 * harmonic)
+    count = per_cycle * cycles
+    samples = np.interp(begin + np.arange(count) * (window / count), time, value)
+
+    # carrier and sideband bins
+    spectrum = np.abs(np.fft.rfft(samples))
+    carrier_bin = int(round(carrier_hz * window))
+    if carrier_bin <= cycles:
+        raise ValueError("the lower sideband of the carrier falls on DC")
+    carrier = spectrum[carrier_bin]
+    sideband = max(spectrum[carrier_bin - cycles], spectrum[carrier_bin + cycles])
+    if carrier == 0:
+        raise ValueError("no carrier in the record")
+    return float(20 * np.log10(sideband / carrier))
+
+
+# ----------------------------------------------------------------------------
+# Worst case
+# ----------------------------------------------------------------------------
+
+def worst(values, sense="max"):
+    """Largest of values for sense 'max', smallest for 'min'."""
+    if not isinstance(sense, str) or sense not in SENSES:
+        raise ValueError(f"sense must be 'max' or 'min', got {sense!r}")
+    values = _vector("values", values)
+    return float(values.max() if sense == "max" else values.min())
