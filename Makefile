@@ -11,9 +11,17 @@ CONFIG    := signoff/injclock.toml
 CELLS     := ring vtoi phase_buffer divider pfd charge_pump loop_filter pulse_gen bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop test signoff clean
+.PHONY: all deps netlist loop test signoff clean
 
 all: netlist
+
+# Python packages
+deps: build/.deps
+
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # Leaf netlists
 netlist: $(NETLISTS)
@@ -28,13 +36,13 @@ build/netlist:
 	mkdir -p $@ $(HOME)/.xschem
 
 # Closed loop at the typical corner
-loop: netlist
+loop: deps netlist
 	signoff sim $(CONFIG) loop --corner tt
 
-test: netlist
+test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: deps netlist
 	signoff run $(CONFIG)
 
 clean:

@@ -22,7 +22,7 @@ TARGET_HZ    = REFERENCE_HZ * RATIO
 ICP          = 5e-6 * RATIO
 C1           = 27.6e-12
 EDGE         = 100e-12
-START        = 2e-9                 # first reference edge
+START        = 2.5e-9               # first reference edge, before calibration moves it
 RELEASE      = 0.3e-9               # div_rst falls this long after the second reference edge
 ENABLE_CYCLE = 5                    # cp_en rises before this reference edge
 STEP_CYCLE   = 10                   # reference phase step before this edge
@@ -38,6 +38,18 @@ BLOCKS       = ("ring", "vtoi", "phase_buffer", "divider", "pfd", "charge_pump",
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
+
+PHASES = ("p0", "n1", "p2", "n3", "n0", "p1", "n2", "p3")     # lag order, 45 degrees apart
+
+
+def samplers():
+    # StrongARM clock input and 40 fF of wire on every phase
+    return "\n".join(
+        f"xtail{k} vss_s clk{k} vss_s vss_s sky130_fd_pr__nfet_01v8 w=4 l=0.15\n"
+        f"xpre{k}a vdd_s clk{k} vdd_s vdd_s sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+        f"xpre{k}b vdd_s clk{k} vdd_s vdd_s sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+        f"cwire{k} clk{k} 0 40f" for k in range(8)) + "\nvsamp vdd_s 0 {vdd}\nvsampgnd vss_s 0 0"
+
 
 def bits(value, width):
     return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
@@ -55,10 +67,10 @@ def pwl(edges, low, high, rise=EDGE):
     return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
 
 
-def reference_edges(cycles, step_at=None, step=0.0):
+def reference_edges(start, cycles, step_at=None, step=0.0):
     edges = []
     for cycle in range(cycles):
-        moment = START + cycle / REFERENCE_HZ
+        moment = start + cycle / REFERENCE_HZ
         if step_at is not None and cycle >= step_at:
             moment += step
         edges += [(moment, 1), (moment + 0.5 / REFERENCE_HZ, 0)]
@@ -67,10 +79,11 @@ def reference_edges(cycles, step_at=None, step=0.0):
 
 def deck(setting, cycles, behavioural=()):
     vdd = ngspice.supply()
-    reference = reference_edges(cycles, setting.get("step_at"), setting.get("step", 0.0))
-    release = START + 1 / REFERENCE_HZ + RELEASE + setting.get("shift", 0.0)
+    start = setting.get("start", START)
+    reference = reference_edges(start, cycles, setting.get("step_at"), setting.get("step", 0.0))
+    release = start + 1 / REFERENCE_HZ + RELEASE + setting.get("shift", 0.0)
     release = [(release, 1)] if setting["release"] else []
-    enable = [(START + (ENABLE_CYCLE - 0.5) / REFERENCE_HZ, 1)] if setting["pump"] else []
+    enable = [(start + (ENABLE_CYCLE - 0.5) / REFERENCE_HZ, 1)] if setting["pump"] else []
     polarity = setting["polarity"]
     controls = " ".join(bits(setting["band"], 5) + bits(setting["code"], 7))
     injection = "vdd" if setting.get("injection", True) else "0"
@@ -79,19 +92,12 @@ def deck(setting, cycles, behavioural=()):
         top = top.replace(f" {block}\n", f" {block}_behavioural\n")
     (pathlib.Path(ngspice.environment()["SIGNOFF_DIR"]) / "injclock_top.spice").write_text(top)
 
-    samplers = "\n".join(
-        f"xtail{k} vss_s clk{k} vss_s vss_s sky130_fd_pr__nfet_01v8 w=4 l=0.15\n"
-        f"xpre{k}a vdd_s clk{k} vdd_s vdd_s sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
-        f"xpre{k}b vdd_s clk{k} vdd_s vdd_s sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
-        f"cwire{k} clk{k} 0 40f" for k in range(8))
     kick = "" if "ring" in behavioural else (
         f".ic v(xdut.p0)={vdd if polarity > 0 else 0} v(xdut.n0)={0 if polarity > 0 else vdd}")
     return f"""
 .param bh_kick={polarity} bh_delay={0.3e-9 + setting['code'] * 10e-12:.4e}
 vvdd vdd 0 {{vdd}}
 vvddr vddr 0 {{vdd}}
-vsamp vdd_s 0 {{vdd}}
-vsampgnd vss_s 0 0
 vref refsource 0 {pwl(reference, 0, vdd)}
 rref refsource ref 50
 vrst rstsource 0 {pwl(release, vdd, 0) if release else vdd}
@@ -100,7 +106,7 @@ vcpen cpsource 0 {pwl(enable, 0, vdd) if enable else 0}
 rcpen cpsource cp_en 50
 xdut vdd vddr 0 ref vdd {controls} {injection} cp_en vdd 0 0 0 div_rst
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 lead wide vctrl injclock
-{samplers}
+{samplers()}
 xleadff ref lead 0 0 vdd vdd leadq sky130_fd_sc_hd__dfxtp_1
 xwideff ref wide 0 0 vdd vdd wideq sky130_fd_sc_hd__dfxtp_1
 .ic v(vctrl)={setting['vctrl']:.4f} v(xdut.xfilter.zero)={setting['vctrl']:.4f}
@@ -113,11 +119,12 @@ def simulate(name, setting, cycles, step, behavioural=()):
     circuit = deck(setting, cycles, behavioural)
     folder = pathlib.Path(ngspice.environment()["SIGNOFF_DIR"])
     includes.append(str(folder / "injclock_top.spice"))
-    stop = START + (cycles - 0.5) / REFERENCE_HZ
+    stop = START + 1e-9 + (cycles - 0.5) / REFERENCE_HZ
     vectors = ["v(xdut.refb)", "v(xdut.div)", "v(vctrl)", "v(xdut.p0)", "v(xdut.n0)",
                "i(vvdd)", "i(vvddr)"]
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    data = ngspice.transient(name, circuit, stop, step, vectors, includes, stdcells=True)
+    data = ngspice.transient(name, circuit, stop, step, vectors, includes,
+                             kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"))
     data["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     return data
 
@@ -156,9 +163,27 @@ def cycle_means(data, vector, edges):
 # vmid, then one test at vlow that takes the next slower band if still fast.
 
 def free_running(band, vctrl, args, tag):
-    setting = dict(band=band, code=64, vctrl=vctrl, polarity=1, release=False, pump=False)
-    data = simulate(f"free_{tag}", dict(setting, injection=False), 2, 5e-12, args.behavioural)
-    return ring_frequency(data, START + 0.5 / REFERENCE_HZ)
+    vdd = ngspice.supply()
+    name = lambda block: f"{block}_behavioural" if block in args.behavioural else block
+    buffers = "\n".join(f"xbuf{k} vdd 0 {node} clk{k} tap{k} {name('phase_buffer')}"
+                         for k, node in enumerate(PHASES))
+    circuit = f"""
+vvdd vdd 0 {{vdd}}
+vvddr vddr 0 {{vdd}}
+vctrl vctrl 0 {vctrl:.4f}
+xbias vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow {name('bias')}
+xvtoi vddr 0 vctrl ibias_vtoi vbp vbn {name('vtoi')}
+xring vddr 0 vbp vbn {" ".join(bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 {name('ring')}
+{buffers}
+xdiv vdd 0 tap0 vdd 0 vdd div {name('divider')}
+{samplers()}
+.ic v(p0)={vdd} v(n0)=0
+"""
+    includes = ["benches/behavioural.spice"] if args.behavioural else []
+    data = ngspice.transient(f"free_{tag}", circuit, 12e-9, 25e-12, ["v(p0)", "v(n0)"],
+                             includes)
+    keep = data["time"] > 4e-9
+    return measure.frequency(data["time"][keep], data["v(p0)"][keep] - data["v(n0)"][keep], 0.0)
 
 
 def tune(args):
@@ -196,11 +221,12 @@ def tune(args):
 # Pulse delay calibration
 # ----------------------------------------------------------------------------
 # Pump held, injection on: the ring follows the pulse, so the error at the
-# PFD inputs moves one for one with the pulse delay and is known modulo half a
-# ring period. The code nulls it, the start polarity of the ring picks the
-# crossing, and the divider release picks the ring edge that it counts from.
+# PFD inputs moves one for one with the pulse delay. The divider release picks
+# the ring edge that the count starts from, the code nulls what is left, and
+# where the code runs out the ring starts with the other polarity, so that the
+# pulse holds the crossing of the other sign.
 
-CAL_CYCLES = 8
+CAL_CYCLES = 6
 LSB_GUESS  = 10e-12
 
 
@@ -209,7 +235,7 @@ def wrap(value, span):
 
 
 def prelock(setting, args, tag):
-    data = simulate(f"cal_{tag}", dict(setting, pump=False), CAL_CYCLES, 5e-12,
+    data = simulate(f"cal_{tag}", dict(setting, pump=False), CAL_CYCLES, 10e-12,
                     args.behavioural)
     _, error = errors(data)
     if len(error) < 3:
@@ -218,40 +244,37 @@ def prelock(setting, args, tag):
 
 
 def calibrate(band, vctrl, args):
-    half = 0.5 / TARGET_HZ
-    setting = dict(band=band, code=64, vctrl=vctrl, polarity=1, release=True, shift=0.0)
-    history, lsb = [], LSB_GUESS
+    period = 1 / TARGET_HZ
+    setting = dict(band=band, code=64, vctrl=vctrl, polarity=1, release=True, shift=0.0,
+                   start=START)
+    lsb, previous = LSB_GUESS, None
 
-    for attempt in range(4):
+    for attempt in range(7):
         error = prelock(setting, args, f"c{attempt}")
-        history.append((setting["code"], error))
-        if len(history) > 1 and history[-1][0] != history[-2][0]:
-            moved = wrap(history[-1][1] - history[-2][1], half)
-            if moved * (history[-1][0] - history[-2][0]) > 0:
-                lsb = moved / (history[-1][0] - history[-2][0])
-        residual = wrap(error, half)
-        if abs(residual) < lsb / 2 + 2e-12:
-            break
-        code = round(setting["code"] - residual / lsb)
-        if not 0 <= code <= 127:
-            code = round(setting["code"] - (residual - np.sign(residual) * half) / lsb)
-        setting["code"] = int(min(max(code, 0), 127))
+        if abs(error) < lsb / 2 + 2e-12:
+            return setting, lsb, error
+        state = (setting["polarity"], setting["shift"])
+        if previous and previous[2] == state and previous[0] != setting["code"]:
+            slope = (error - previous[1]) / (setting["code"] - previous[0])
+            lsb = slope if slope > 0 else lsb
+        previous = (setting["code"], error, state)
 
-    # crossing and counted edge
-    for attempt in range(3):
-        turns = round(error / half)
-        if turns == 0:
-            break
-        if turns % 2:
-            setting["polarity"] = -setting["polarity"]
+        # whole ring periods: count from another ring edge
+        turns = round(error / period)
+        if turns:
+            setting["shift"] = wrap(setting["shift"] - turns * period, 1 / REFERENCE_HZ)
+            continue
+
+        # Pulse delay, or the other crossing where the code runs out. The
+        # reference moves against the code, so that the first pulse lands where
+        # it did and captures the same ring crossing as the run before.
+        code = round(setting["code"] - error / lsb)
+        if 0 <= code <= 127:
+            setting["start"] -= (code - setting["code"]) * lsb
+            setting["code"] = code
         else:
-            setting["shift"] -= turns * half
-        error = prelock(setting, args, f"edge{attempt}")
-        history.append((setting["code"], error))
-    if abs(error) > max(lsb, 10e-12):
-        raise ngspice.SimulationError(
-            f"calibration left {error*1e12:.1f} ps at code {setting['code']}: {history}")
-    return setting, lsb, error
+            setting["polarity"] = -setting["polarity"]
+    raise ngspice.SimulationError(f"calibration left {error*1e12:.1f} ps at code {setting['code']}")
 
 
 # ----------------------------------------------------------------------------

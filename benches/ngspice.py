@@ -35,7 +35,7 @@ def supply():
 # Every deck includes the corner header and the leaf netlists that signoff
 # hands over. `includes` adds the hand-written levels above them.
 
-def run(name, circuit, control, includes=(), stdcells=False):
+def run(name, circuit, control, includes=(), stdcells=False, kit=()):
     env = environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     deck = folder / f"{name}.spice"
@@ -45,6 +45,8 @@ def run(name, circuit, control, includes=(), stdcells=False):
     if stdcells:
         lines.append(f'.include "{STDCELLS}"')
     lines.append(f'.include "{env["SIGNOFF_NETLIST"]}"')
+    if kit:
+        lines.append(f'.include "{kit_cells(kit, folder)}"')
     lines += [f'.include "{ROOT / path}"' for path in includes]
     lines += [".options method=trap", circuit.strip(), ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -65,15 +67,44 @@ def run(name, circuit, control, includes=(), stdcells=False):
 
 
 # ----------------------------------------------------------------------------
+# Kit standard cells
+# ----------------------------------------------------------------------------
+# The whole kit netlist costs about 20 s of subcircuit expansion a deck, so
+# a deck takes only the cells that it names and the leaf netlists lack.
+
+def kit_cells(names, folder):
+    defined = set()
+    for line in pathlib.Path(environment()["SIGNOFF_NETLIST"]).read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            defined.add(line.split()[1])
+    wanted = set(names) - defined
+    blocks, keep = [], False
+    for line in STDCELLS.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            keep = line.split()[1] in wanted
+            if keep:
+                wanted.discard(line.split()[1])
+        if keep:
+            blocks.append(line)
+        if keep and line.lower().startswith(".ends"):
+            keep = False
+    if wanted:
+        raise SimulationError("kit cells not found: " + " ".join(sorted(wanted)))
+    path = folder / "kit_cells.spice"
+    path.write_text("* kit cells copied at run time\n" + "\n".join(blocks) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
 # Transient with waveforms
 # ----------------------------------------------------------------------------
 
 def transient(name, circuit, stop, step, vectors, includes=(), stdcells=False,
-              start=0.0, initial=""):
+              start=0.0, initial="", kit=()):
     data = f"{name}.dat"
     control = (f"tran {step:.4g} {stop:.6g} {start:.6g} {initial}\n"
                f"wrdata {data} " + " ".join(vectors))
-    run(name, circuit, control, includes, stdcells)
+    run(name, circuit, control, includes, stdcells, kit)
     return read_table(pathlib.Path(environment()["SIGNOFF_DIR"]) / data)
 
 

@@ -28,15 +28,15 @@ xfilter vctrl vss vmid vlow preset1 preset0 loop_filter
 xvtoi vddr vss vctrl ibias_vtoi vbp vbn vtoi
 xring vddr vss vbp vbn band4 band3 band2 band1 band0 inj p0 p1 p2 p3 n0 n1 n2 n3 ring
 
-* phase buffers, in phase order
+* phase buffers, 45 degrees apart: every stage inverts and delays by T/8
 xbuf0 vdd vss p0 clk0 tap0 phase_buffer
-xbuf1 vdd vss p1 clk1 tap1 phase_buffer
+xbuf1 vdd vss n1 clk1 tap1 phase_buffer
 xbuf2 vdd vss p2 clk2 tap2 phase_buffer
-xbuf3 vdd vss p3 clk3 tap3 phase_buffer
+xbuf3 vdd vss n3 clk3 tap3 phase_buffer
 xbuf4 vdd vss n0 clk4 tap4 phase_buffer
-xbuf5 vdd vss n1 clk5 tap5 phase_buffer
+xbuf5 vdd vss p1 clk5 tap5 phase_buffer
 xbuf6 vdd vss n2 clk6 tap6 phase_buffer
-xbuf7 vdd vss n3 clk7 tap7 phase_buffer
+xbuf7 vdd vss p3 clk7 tap7 phase_buffer
 
 * feedback divider
 xdiv vdd vss tap0 nsel1 nsel0 div_rst div divider

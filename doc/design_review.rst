@@ -1,0 +1,121 @@
+=======================================
+Design review of the clock architecture
+=======================================
+
+1. Result
+=========
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+only the specification and the plan and who worked concrete failing cases
+through it. A second reading of the plan added cases S1 to S4. The table
+below keeps each failing case, its severity, the fix that the design now
+carries, and the bench or run that covers it. Where the covering part is not
+built yet, the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 14 40 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 4-bit bank with a 5 fF unit steps 13.9 % at cap-high, so a 17 %
+       band overlaps by only 2.7 % at ss, and coverage fails once the ff/ss
+       speed ratio of the ring exceeds 2.1.
+     - breaks band_overlap, ring_low, ring_high
+     - 5-bit bank of 32 bands, unit sized at cap-high, ring current defined
+       across res_high_po, speed ratio measured.
+     - ring bench at every corner (fixed_mhz gives the ratio); extracted
+       ring not built yet
+   * - R2
+     - Band bits decided at vmid leave the target up to one band step below
+       the chosen band, outside the vctrl window at ss.
+     - breaks cold-start lock at ss
+     - Final test of the chosen band at vlow, next slower band if still fast.
+     - loop bench band search (same rule); logic bench and model cold start
+       not built yet
+   * - R3
+     - With the pump held, lead reads 0 or 16 of 16, so a 4-to-12 pass window
+       never passes and cal_fail latches with injection off.
+     - breaks spur and relock
+     - Pass on opposite majorities at adjacent codes, three tries, retry
+       every 2048 cycles.
+     - logic bench, not built yet
+   * - R4
+     - A kit flip-flop decides 30 to 120 ps before its clock, so balancing
+       lead on flip-flops leaves the pulse that far off the pump's null.
+     - breaks spur at ss
+     - Symmetric NAND arbiter on up and dn after the pump drivers.
+     - charge_pump bench (offset_ps), spur row
+   * - R5
+     - A 16-LSB calibration step passes a quarter ring period at ss and
+       moves the ring to the other crossing.
+     - breaks spur and relock
+     - Code slews one LSB per reference cycle from mid-scale.
+     - logic bench and model calibration, not built yet
+   * - R6
+     - Six bits can't give 1.1 ns of range at ff and a 25 ps LSB at ss.
+     - removes spur margin
+     - 7-bit code, range at least 1.1 ns at ff, LSB at most 20 ps at ss.
+     - pulse_gen bench at every corner
+   * - R7
+     - A 0.3 ns start error is 86 degrees of ring phase, next to the point
+       where injection repels.
+     - breaks lock_tt, lock_corners
+     - The loop starts with a 0.1 ns reference phase error.
+     - loop bench
+   * - R8
+     - The 45 degree reference step keeps wide high for 9 to 14 cycles and
+       settles in 4 to 7 us, about 50 minutes of ngspice a corner.
+     - breaks settle_agreement, CI time
+     - Step test with auto_relock clear, loss of lock at a wide count of 16,
+       two-run fallback unless measured speed allows the whole run.
+     - measured ngspice speed in ``doc/notes/loop-cpu-time.md``; step runs
+       and model not built yet
+   * - R9
+     - Buffers, taps, sampler loads and an extracted ring reach 6.2 mW.
+     - breaks power with a poor layout
+     - Buffers budgeted at 2.0 mW with at most 80 ps rise, ring layout held to
+       1.3 times its estimated node capacitance.
+     - loop bench power_mw at tt; extracted ring not built yet
+   * - R10
+     - A lock time-out restarts the same band search, which returns the same
+       band, with no flag.
+     - breaks relock without a register write
+     - Restart with the band moved one step toward the last majority, and
+       lock_fail after a second failure.
+     - logic bench, not built yet
+   * - S1
+     - The NAND arbiter loses its decision when up and dn both fall, and wide
+       ends before the logic samples it, so calibration reads the same lead
+       for either sign of error and a 2 ns lag passes as locked.
+     - breaks calibration and lock detection
+     - lead and wide of each comparison are held in a second latch until the
+       next comparison.
+     - pfd bench (lead_ok, wide_ok) at every corner
+   * - S2
+     - A code change from 64 to 63 lands while the reference edge is in the
+       delay line, and bit skew selects a code near 0 or 127 for one pulse.
+     - breaks lock (the ring can be thrown to the other crossing)
+     - code and inj_en are captured on the falling reference edge, when no
+       edge is in the line.
+     - pulse_gen bench (code_step_ok) at every corner
+   * - S3
+     - The spur is read about 1 us after start, while C1 is still settling,
+       so a detuned equilibrium at -28.5 dBc reads -36 dBc.
+     - hides a spur failure
+     - The loop bench measures the pump's net charge per cycle from the vctrl
+       drift over the window, moves the code and reruns until it is below
+       10 ps of pump error, and fails otherwise.
+     - loop bench (drift_ps)
+   * - S4
+     - Calibration at -40 C and 1.89 V is never repeated when the chip warms
+       to 100 C at 1.71 V, so the pulse sits 65 to 125 ps off and the spur
+       reaches -20 dBc.
+     - breaks spur over drift
+     - While locked, the logic periodically holds the pump, skips a few
+       pulses, reads the drift direction from lead and moves the code one LSB.
+     - logic bench drift case, not built yet
