@@ -1,0 +1,9 @@
+# bias: slow preset of the loop filter from vmid
+
+## 1. Finding
+
+vmid and vlow come from a res_high_po chain of 18 units carrying 2 µA, so each output has a source resistance of about 220 kOhm. In the bias testbench the preset switch connects a discharged 29 pF filter capacitor to vmid, and the capacitor reaches 2 % of vmid after 26.4 µs at tt, 34.3 µs at ss and 20.0 µs at ff. The time constant is about 6.5 µs, and a step from vmid to vlow (0.2 V) settles on the same scale.
+
+## 2. Consequence
+
+A preset takes tens of microseconds, not a few reference cycles. The chain was kept at high impedance because it only presets the filter. Any sequence step that moves vctrl by a preset must wait about 30 µs. A buffered output would be needed for faster presets.
