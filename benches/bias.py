@@ -4,7 +4,6 @@
 
 import os
 import pathlib
-import sys
 
 import numpy as np
 
@@ -160,12 +159,7 @@ def main():
     figures.update(compliance_run())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ngspice.SimulationError as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench(main)

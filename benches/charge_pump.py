@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import re
-import sys
 
 import numpy as np
 
@@ -152,8 +151,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ngspice.SimulationError as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench(main)

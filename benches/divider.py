@@ -2,11 +2,15 @@
 # divider.py    testbench of the divide-by-N clock divider
 # ----------------------------------------------------------------------------
 
+import pathlib
 import sys
 
 import numpy as np
 
 import ngspice
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import measure  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus and loads
@@ -68,11 +72,7 @@ def simulate(name, cases, stop):
 # ----------------------------------------------------------------------------
 
 def crossings(time, wave, level, rising=True):
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return measure.crossings(time, wave, level, "rise" if rising else "fall")
 
 
 def edges(data, tag, signal, rising=True):
@@ -255,12 +255,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ngspice.SimulationError as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench(main)

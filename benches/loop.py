@@ -31,6 +31,8 @@ WINDOW       = 16                   # lock window, reference cycles
 HOLD         = 20                   # cycles held after settling
 LOCK_LIMIT   = 25e-12
 DRIFT_LIMIT  = 10e-12               # pump charge per cycle over Icp, in the window
+TIME_STEP    = 1 / (200 * TARGET_HZ)
+SETTLE_TIME  = 400e-9
 BLOCKS       = ("ring", "vtoi", "phase_buffer", "divider", "pfd", "charge_pump",
                 "loop_filter", "pulse_gen", "bias")
 
@@ -40,6 +42,7 @@ BLOCKS       = ("ring", "vtoi", "phase_buffer", "divider", "pfd", "charge_pump",
 # ----------------------------------------------------------------------------
 
 PHASES = ("p0", "n1", "p2", "n3", "n0", "p1", "n2", "p3")     # lag order, 45 degrees apart
+PLATES = tuple(f"{side}{stage}_b{bit}" for side in "pn" for stage in range(4) for bit in range(5))
 
 
 def samplers():
@@ -111,6 +114,7 @@ xleadff ref lead 0 0 vdd vdd leadq sky130_fd_sc_hd__dfxtp_1
 xwideff ref wide 0 0 vdd vdd wideq sky130_fd_sc_hd__dfxtp_1
 .ic v(vctrl)={setting['vctrl']:.4f} v(xdut.xfilter.zero)={setting['vctrl']:.4f}
 {kick}
+{plate_conditions(setting.get("plates"), "xdut.xring.")}
 """
 
 
@@ -158,11 +162,18 @@ def cycle_means(data, vector, edges):
 # ----------------------------------------------------------------------------
 # Band and control voltage for the target
 # ----------------------------------------------------------------------------
-# Free-running ring in the whole clock, pump held and injection off, vctrl
-# preset on the filter. The band search is the logic's: five binary steps at
-# vmid, then one test at vlow that takes the next slower band if still fast.
+# Free-running oscillator path with vctrl from a source. The band search is
+# the logic's: five binary steps at vmid, then one test at vlow that takes the
+# next slower band if still fast. Every deck of this bench runs at the same
+# time step, because the simulated ring frequency moves by 0.4 % between 25 ps
+# and 6.25 ps steps.
 
-def free_running(band, vctrl, args, tag):
+def plate_conditions(plates, prefix):
+    return "" if not plates else ".ic " + " ".join(
+        f"v({prefix}{node})={level:.4f}" for node, level in plates.items())
+
+
+def free_running(band, vctrl, args, tag, stop=12e-9, plates=None):
     vdd = ngspice.supply()
     name = lambda block: f"{block}_behavioural" if block in args.behavioural else block
     buffers = "\n".join(f"xbuf{k} vdd 0 {node} clk{k} tap{k} {name('phase_buffer')}"
@@ -178,43 +189,61 @@ xring vddr 0 vbp vbn {" ".join(bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 {name('
 xdiv vdd 0 tap0 vdd 0 vdd div {name('divider')}
 {samplers()}
 .ic v(p0)={vdd} v(n0)=0
+{plate_conditions(plates, "xring.")}
 """
     includes = ["benches/behavioural.spice"] if args.behavioural else []
-    data = ngspice.transient(f"free_{tag}", circuit, 12e-9, 25e-12, ["v(p0)", "v(n0)"],
-                             includes)
-    keep = data["time"] > 4e-9
-    return measure.frequency(data["time"][keep], data["v(p0)"][keep] - data["v(n0)"][keep], 0.0)
+    probes = [] if args.behavioural else [f"v(xring.{node})" for node in PLATES]
+    data = ngspice.transient(f"free_{tag}", circuit, stop, TIME_STEP,
+                             ["v(p0)", "v(n0)"] + probes, includes)
+    keep = data["time"] > max(4e-9, stop - 40e-9)
+    frequency = measure.frequency(data["time"][keep],
+                                  data["v(p0)"][keep] - data["v(n0)"][keep], 0.0)
+    levels = {node: float(np.mean(data[f"v(xring.{node})"][keep])) for node in PLATES
+              if f"v(xring.{node})" in data}
+    return frequency, levels
 
 
 def tune(args):
     band, step = 16, 8
     for index in range(5):
-        fast = free_running(band, 0.9, args, f"b{index}") > TARGET_HZ
+        fast = free_running(band, 0.9, args, f"b{index}")[0] > TARGET_HZ
         if index == 4:
             band = band + 1 if fast else band
             break
         band += step if fast else -step
         step //= 2
     band = min(max(band, 0), 31)
-    if free_running(band, 0.7, args, "low") > TARGET_HZ and band < 31:
+    if free_running(band, 0.7, args, "low")[0] > TARGET_HZ and band < 31:
         band += 1
 
     low, high = 0.5, 1.3
-    f_low = free_running(band, low, args, "v0")
-    f_high = free_running(band, high, args, "v1")
+    f_low = free_running(band, low, args, "v0")[0]
+    f_high = free_running(band, high, args, "v1")[0]
     if not f_low <= TARGET_HZ <= f_high:
         raise ngspice.SimulationError(
             f"band {band} spans {f_low/1e6:.1f} to {f_high/1e6:.1f} MHz, not {TARGET_HZ/1e6:.0f}")
+    kvco = (f_high - f_low) / (high - low)
     for index in range(3):
         vctrl = low + (TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
-        frequency = free_running(band, vctrl, args, f"v{index + 2}")
+        frequency = free_running(band, vctrl, args, f"v{index + 2}")[0]
         if abs(frequency - TARGET_HZ) < 0.5e6:
             break
         if frequency < TARGET_HZ:
             low, f_low = vctrl, frequency
         else:
             high, f_high = vctrl, frequency
-    return band, vctrl, (f_high - f_low) / (high - low)
+
+    # Settled bank plates. An open band switch leaves its capacitor plate
+    # floating, and the drain junction rectifies the swing, so the plate
+    # charges for microseconds and the ring speeds up by about 0.4 %. Every
+    # later deck starts with the plates at their settled levels.
+    frequency, plates = free_running(band, vctrl, args, "settle", SETTLE_TIME)
+    for index in range(2):
+        vctrl += (TARGET_HZ - frequency) / kvco
+        frequency, _ = free_running(band, vctrl, args, f"s{index}", 60e-9, plates)
+        if abs(frequency - TARGET_HZ) < 0.2e6:
+            break
+    return band, vctrl, kvco, plates
 
 
 # ----------------------------------------------------------------------------
@@ -235,7 +264,7 @@ def wrap(value, span):
 
 
 def prelock(setting, args, tag):
-    data = simulate(f"cal_{tag}", dict(setting, pump=False), CAL_CYCLES, 10e-12,
+    data = simulate(f"cal_{tag}", dict(setting, pump=False), CAL_CYCLES, TIME_STEP,
                     args.behavioural)
     _, error = errors(data)
     if len(error) < 3:
@@ -243,10 +272,10 @@ def prelock(setting, args, tag):
     return float(np.mean(error[-3:]))
 
 
-def calibrate(band, vctrl, args):
+def calibrate(band, vctrl, plates, args):
     period = 1 / TARGET_HZ
     setting = dict(band=band, code=64, vctrl=vctrl, polarity=1, release=True, shift=0.0,
-                   start=START)
+                   start=START, plates=plates)
     lsb, previous = LSB_GUESS, None
 
     for attempt in range(7):
@@ -283,7 +312,7 @@ def calibrate(band, vctrl, args):
 
 def locked(setting, args, tag, cycles):
     run = dict(setting, pump=True, step_at=STEP_CYCLE, step=STEP)
-    data = simulate(f"loop_{tag}", run, cycles, 1 / (200 * TARGET_HZ), args.behavioural)
+    data = simulate(f"loop_{tag}", run, cycles, TIME_STEP, args.behavioural)
     feedback, error = errors(data)
     settled = np.nonzero(np.abs(error) >= LOCK_LIMIT)[0]
     settle_index = settled[-1] + 1 if len(settled) else 0
@@ -313,12 +342,12 @@ def main():
     if unknown:
         parser.error("unknown blocks: " + " ".join(sorted(unknown)))
 
-    band, vctrl, kvco = tune(args)
+    band, vctrl, kvco, plates = tune(args)
     print(f"band_800 = {band}")
     print(f"vctrl_800 = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
 
-    setting, lsb, residual = calibrate(band, vctrl, args)
+    setting, lsb, residual = calibrate(band, vctrl, plates, args)
     print(f"code_800 = {setting['code']}")
     print(f"lsb_ps = {lsb * 1e12:.2f}")
     print(f"calibration_error_ps = {residual * 1e12:.2f}")
@@ -340,7 +369,7 @@ def main():
 
     print(f"lock_error_ps = {result['lock'] * 1e12:.2f}")
     print(f"settled_cycles = {result['held']}")
-    print(f"drift_ps = {result['drift'] * 1e12:.2f}")
+    print(f"pump_drift_ps = {abs(result['drift']) * 1e12:.2f}")
     print(f"power_mw = {result['power'] * 1e3:.3f}")
     print(f"spur_dbc = {result['spur']:.2f}")
     print(f"locked_mhz = {result['frequency'] / 1e6:.2f}")
@@ -351,7 +380,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, ValueError) as failure:
-        sys.exit(f"loop: {failure}")
+    ngspice.bench(main)

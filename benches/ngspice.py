@@ -5,6 +5,7 @@
 import os
 import pathlib
 import subprocess
+import sys
 
 import numpy as np
 
@@ -115,3 +116,16 @@ def read_table(path):
     if values.size == 0 or values.shape[1] != len(names):
         raise SimulationError(f"{path}: empty or garbled table")
     return {label: values[:, index] for index, label in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Entry point
+# ----------------------------------------------------------------------------
+# A failed simulation or an unreadable waveform ends the bench with a
+# non-zero exit, so that signoff counts it as a failed run.
+
+def bench(main):
+    try:
+        main()
+    except (SimulationError, ValueError) as failure:
+        sys.exit(f"{pathlib.Path(sys.argv[0]).stem}: {failure}")

@@ -2,11 +2,15 @@
 # pfd.py    phase detector testbench with the pump as load
 # ----------------------------------------------------------------------------
 
+import pathlib
 import sys
 
 import numpy as np
 
 import ngspice
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import measure  # noqa: E402
 
 PERIOD = 10e-9
 EDGE   = 100e-12
@@ -81,11 +85,7 @@ def simulate(name, errors, skew=0.0, **controls):
 # ----------------------------------------------------------------------------
 
 def crossings(time, signal, level, rising=True):
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return measure.crossings(time, signal, level, "rise" if rising else "fall")
 
 
 def pair_edges(ref_edges, div_edges):
@@ -195,8 +195,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ngspice.SimulationError as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench(main)

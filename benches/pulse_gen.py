@@ -2,11 +2,15 @@
 # pulse_gen.py    delay trim sweep and code-step check of pulse_gen
 # ----------------------------------------------------------------------------
 
+import pathlib
 import sys
 
 import numpy as np
 
 import ngspice
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import measure  # noqa: E402
 
 VDD = ngspice.supply()
 HALF = VDD / 2
@@ -115,11 +119,7 @@ def step_sources(first, second, start, back):
 
 
 def crossings(time, signal, level, rising):
-    above = signal > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    index = index[above[index + 1] == rising]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return measure.crossings(time, signal, level, "rise" if rising else "fall")
 
 
 def code_step(centre):
@@ -176,8 +176,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ngspice.SimulationError as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench(main)

@@ -18,7 +18,6 @@ VCTRL_HIGH  = 1.3
 VCTRL_FIXED = 0.9
 BAND_FIXED  = 16
 TARGET_MHZ  = 800.0
-IBIAS       = 20e-6
 
 STEP        = 15e-12
 STEP_BAND   = 0.5e-12
@@ -49,7 +48,7 @@ def circuit(vdd):
         f"vctrl vctrl 0 {VCTRL_FIXED}",
         "vinj  inj  0 0",
         *(f"vb{b} band{b} 0 0" for b in range(5)),
-        f"ibias ibias 0 {IBIAS:g}",
+        "xbias vdd 0 vdd vdd ibias vdd vmid vlow bias",
         "",
         "* ring and its bias",
         "xvtoi vddr 0 vctrl ibias vbp vbn vtoi",
@@ -180,7 +179,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ngspice.SimulationError as error:
-        sys.exit(str(error))
+    ngspice.bench(main)
