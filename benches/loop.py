@@ -32,7 +32,6 @@ HOLD         = 20                   # cycles held after settling
 LOCK_LIMIT   = 25e-12
 DRIFT_LIMIT  = 10e-12               # pump charge per cycle over Icp, in the window
 TIME_STEP    = 1 / (200 * TARGET_HZ)
-SETTLE_TIME  = 400e-9
 BLOCKS       = ("ring", "vtoi", "phase_buffer", "divider", "pfd", "charge_pump",
                 "loop_filter", "pulse_gen", "bias")
 
@@ -95,8 +94,8 @@ def deck(setting, cycles, behavioural=()):
         top = top.replace(f" {block}\n", f" {block}_behavioural\n")
     (pathlib.Path(ngspice.environment()["SIGNOFF_DIR"]) / "injclock_top.spice").write_text(top)
 
-    kick = "" if "ring" in behavioural else (
-        f".ic v(xdut.p0)={vdd if polarity > 0 else 0} v(xdut.n0)={0 if polarity > 0 else vdd}")
+    start = "" if "ring" in behavioural else start_conditions(
+        start_state(setting["band"], polarity, vdd), "xdut.")
     return f"""
 .param bh_kick={polarity} bh_delay={0.3e-9 + setting['code'] * 10e-12:.4e}
 vvdd vdd 0 {{vdd}}
@@ -113,8 +112,7 @@ xdut vdd vddr 0 ref vdd {controls} {injection} cp_en vdd 0 0 0 div_rst
 xleadff ref lead 0 0 vdd vdd leadq sky130_fd_sc_hd__dfxtp_1
 xwideff ref wide 0 0 vdd vdd wideq sky130_fd_sc_hd__dfxtp_1
 .ic v(vctrl)={setting['vctrl']:.4f} v(xdut.xfilter.zero)={setting['vctrl']:.4f}
-{kick}
-{plate_conditions(setting.get("plates"), "xdut.xring.")}
+{start}
 """
 
 
@@ -168,16 +166,31 @@ def cycle_means(data, vector, edges):
 # time step, because the simulated ring frequency moves by 0.4 % between 25 ps
 # and 6.25 ps steps.
 
-def plate_conditions(plates, prefix):
-    return "" if not plates else ".ic " + " ".join(
-        f"v({prefix}{node})={level:.4f}" for node, level in plates.items())
+def start_state(band, polarity, vdd):
+    # Ring nodes start at the levels of one half period, which no static
+    # state satisfies, so a transition runs round the ring from the first
+    # step. Open bank plates start at their node's level, the level that
+    # they settle to, and closed ones at ground.
+    high = {"p0", "n1", "p2", "n3"} if polarity > 0 else {"n0", "p1", "n2", "p3"}
+    nodes = {node: vdd if node in high else 0.0 for node in PHASES}
+    plates = {node: 0.0 if (band >> int(node[-1])) & 1 else nodes[node.split("_")[0]]
+              for node in PLATES}
+    return {**nodes, **plates}
 
 
-def free_running(band, vctrl, args, tag, stop=12e-9, plates=None):
+def start_conditions(levels, top):
+    # ring nodes belong to the level above the ring, plates to the ring
+    return ".ic " + " ".join(
+        f"v({top}{'' if node in PHASES else 'xring.'}{node})={level:.4f}"
+        for node, level in levels.items())
+
+
+def free_running(band, vctrl, args, tag, stop=12e-9):
     vdd = ngspice.supply()
     name = lambda block: f"{block}_behavioural" if block in args.behavioural else block
     buffers = "\n".join(f"xbuf{k} vdd 0 {node} clk{k} tap{k} {name('phase_buffer')}"
                          for k, node in enumerate(PHASES))
+    start = "" if args.behavioural else start_conditions(start_state(band, 1, vdd), "")
     circuit = f"""
 vvdd vdd 0 {{vdd}}
 vvddr vddr 0 {{vdd}}
@@ -188,62 +201,51 @@ xring vddr 0 vbp vbn {" ".join(bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 {name('
 {buffers}
 xdiv vdd 0 tap0 vdd 0 vdd div {name('divider')}
 {samplers()}
-.ic v(p0)={vdd} v(n0)=0
-{plate_conditions(plates, "xring.")}
+{start}
 """
     includes = ["benches/behavioural.spice"] if args.behavioural else []
-    probes = [] if args.behavioural else [f"v(xring.{node})" for node in PLATES]
-    data = ngspice.transient(f"free_{tag}", circuit, stop, TIME_STEP,
-                             ["v(p0)", "v(n0)"] + probes, includes)
-    keep = data["time"] > max(4e-9, stop - 40e-9)
-    frequency = measure.frequency(data["time"][keep],
-                                  data["v(p0)"][keep] - data["v(n0)"][keep], 0.0)
-    levels = {node: float(np.mean(data[f"v(xring.{node})"][keep])) for node in PLATES
-              if f"v(xring.{node})" in data}
-    return frequency, levels
+    data = ngspice.transient(f"free_{tag}", circuit, stop, TIME_STEP, ["v(p0)", "v(n0)"],
+                             includes)
+    keep = data["time"] > stop / 3
+    return measure.frequency(data["time"][keep], data["v(p0)"][keep] - data["v(n0)"][keep], 0.0)
 
+
+# An open band switch leaves its capacitor plate floating. Started from the
+# operating point, the plate swings below ground with the node, the switch's
+# drain junction rectifies it, and the plate charges for microseconds while
+# the ring speeds up by about 0.4 %. Every deck therefore starts the open
+# plates at their node's level (start_state).
 
 def tune(args):
     band, step = 16, 8
     for index in range(5):
-        fast = free_running(band, 0.9, args, f"b{index}")[0] > TARGET_HZ
+        fast = free_running(band, 0.9, args, f"b{index}") > TARGET_HZ
         if index == 4:
             band = band + 1 if fast else band
             break
         band += step if fast else -step
         step //= 2
     band = min(max(band, 0), 31)
-    if free_running(band, 0.7, args, "low")[0] > TARGET_HZ and band < 31:
+    if free_running(band, 0.7, args, "low") > TARGET_HZ and band < 31:
         band += 1
 
     low, high = 0.5, 1.3
-    f_low = free_running(band, low, args, "v0")[0]
-    f_high = free_running(band, high, args, "v1")[0]
+    f_low = free_running(band, low, args, "v0")
+    f_high = free_running(band, high, args, "v1")
     if not f_low <= TARGET_HZ <= f_high:
         raise ngspice.SimulationError(
             f"band {band} spans {f_low/1e6:.1f} to {f_high/1e6:.1f} MHz, not {TARGET_HZ/1e6:.0f}")
     kvco = (f_high - f_low) / (high - low)
-    for index in range(3):
+    for index in range(4):
         vctrl = low + (TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
-        frequency = free_running(band, vctrl, args, f"v{index + 2}")[0]
-        if abs(frequency - TARGET_HZ) < 0.5e6:
+        frequency = free_running(band, vctrl, args, f"v{index + 2}", 40e-9)
+        if abs(frequency - TARGET_HZ) < 0.2e6:
             break
         if frequency < TARGET_HZ:
             low, f_low = vctrl, frequency
         else:
             high, f_high = vctrl, frequency
-
-    # Settled bank plates. An open band switch leaves its capacitor plate
-    # floating, and the drain junction rectifies the swing, so the plate
-    # charges for microseconds and the ring speeds up by about 0.4 %. Every
-    # later deck starts with the plates at their settled levels.
-    frequency, plates = free_running(band, vctrl, args, "settle", SETTLE_TIME)
-    for index in range(2):
-        vctrl += (TARGET_HZ - frequency) / kvco
-        frequency, _ = free_running(band, vctrl, args, f"s{index}", 60e-9, plates)
-        if abs(frequency - TARGET_HZ) < 0.2e6:
-            break
-    return band, vctrl, kvco, plates
+    return band, vctrl, kvco
 
 
 # ----------------------------------------------------------------------------
@@ -272,10 +274,10 @@ def prelock(setting, args, tag):
     return float(np.mean(error[-3:]))
 
 
-def calibrate(band, vctrl, plates, args):
+def calibrate(band, vctrl, args):
     period = 1 / TARGET_HZ
     setting = dict(band=band, code=64, vctrl=vctrl, polarity=1, release=True, shift=0.0,
-                   start=START, plates=plates)
+                   start=START)
     lsb, previous = LSB_GUESS, None
 
     for attempt in range(7):
@@ -342,12 +344,12 @@ def main():
     if unknown:
         parser.error("unknown blocks: " + " ".join(sorted(unknown)))
 
-    band, vctrl, kvco, plates = tune(args)
+    band, vctrl, kvco = tune(args)
     print(f"band_800 = {band}")
     print(f"vctrl_800 = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
 
-    setting, lsb, residual = calibrate(band, vctrl, plates, args)
+    setting, lsb, residual = calibrate(band, vctrl, args)
     print(f"code_800 = {setting['code']}")
     print(f"lsb_ps = {lsb * 1e12:.2f}")
     print(f"calibration_error_ps = {residual * 1e12:.2f}")

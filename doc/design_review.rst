@@ -73,7 +73,7 @@ built yet, the case stands in ``signoff/pending``.
      - breaks settle_agreement, CI time
      - Step test with auto_relock clear, loss of lock at a wide count of 16,
        two-run fallback unless measured speed allows the whole run.
-     - measured ngspice speed in ``doc/notes/loop-cpu-time.md``; step runs
+     - measured ngspice speed in the note on CPU time of the transistor loop; step runs
        and model not built yet
    * - R9
      - Buffers, taps, sampler loads and an extracted ring reach 6.2 mW.
