@@ -21,6 +21,7 @@ RATIO        = 8
 TARGET_HZ    = REFERENCE_HZ * RATIO
 ICP          = 5e-6 * RATIO
 C1           = 27.6e-12
+C2           = 1.38e-12
 EDGE         = 100e-12
 START        = 2.5e-9               # first reference edge, before calibration moves it
 RELEASE      = 0.3e-9               # div_rst falls this long after the second reference edge
@@ -85,7 +86,8 @@ def deck(setting, cycles, behavioural=()):
     reference = reference_edges(start, cycles, setting.get("step_at"), setting.get("step", 0.0))
     release = start + 1 / REFERENCE_HZ + RELEASE + setting.get("shift", 0.0)
     release = [(release, 1)] if setting["release"] else []
-    enable = [(start + (ENABLE_CYCLE - 0.5) / REFERENCE_HZ, 1)] if setting["pump"] else []
+    enable = setting.get("enable_cycle", ENABLE_CYCLE)
+    enable = [(start + (enable - 0.5) / REFERENCE_HZ, 1)] if setting["pump"] else []
     polarity = setting["polarity"]
     controls = " ".join(bits(setting["band"], 5) + bits(setting["code"], 7))
     injection = "vdd" if setting.get("injection", True) else "0"
@@ -122,8 +124,8 @@ def simulate(name, setting, cycles, step, behavioural=()):
     folder = pathlib.Path(ngspice.environment()["SIGNOFF_DIR"])
     includes.append(str(folder / "injclock_top.spice"))
     stop = START + 1e-9 + (cycles - 0.5) / REFERENCE_HZ
-    vectors = ["v(xdut.refb)", "v(xdut.div)", "v(vctrl)", "v(xdut.p0)", "v(xdut.n0)",
-               "i(vvdd)", "i(vvddr)"]
+    vectors = ["v(xdut.refb)", "v(xdut.div)", "v(vctrl)", "v(xdut.xfilter.zero)",
+               "v(xdut.p0)", "v(xdut.n0)", "i(vvdd)", "i(vvddr)"]
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     data = ngspice.transient(name, circuit, stop, step, vectors, includes,
                              kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"))
@@ -155,6 +157,17 @@ def cycle_means(data, vector, edges):
         keep = (data["time"] >= begin) & (data["time"] < end)
         means.append(np.trapezoid(data[vector][keep], data["time"][keep]) / (end - begin))
     return np.array(means)
+
+
+def pump_drift(data, edges):
+    # Net pump charge per reference cycle, as the phase error that would give
+    # it. The charge on C1 and C2 together is read 2 ns before each edge, when
+    # no pump current flows, because the vctrl ripple recovers through R C2
+    # (18 ns) and its mean is still building up in the first cycles.
+    moments = np.asarray(edges) - 2e-9
+    charge = (C1 * np.interp(moments, data["time"], data["v(xdut.xfilter.zero)"])
+              + C2 * np.interp(moments, data["time"], data["v(vctrl)"]))
+    return np.polyfit(np.arange(len(charge)), charge, 1)[0] / ICP
 
 
 # ----------------------------------------------------------------------------
@@ -251,13 +264,16 @@ def tune(args):
 # ----------------------------------------------------------------------------
 # Pulse delay calibration
 # ----------------------------------------------------------------------------
-# Pump held, injection on: the ring follows the pulse, so the error at the
-# PFD inputs moves one for one with the pulse delay. The divider release picks
-# the ring edge that the count starts from, the code nulls what is left, and
-# where the code runs out the ring starts with the other polarity, so that the
-# pulse holds the crossing of the other sign.
+# Injection on, and the pump running from the third reference edge. The ring
+# follows the pulse, so the error at the PFD moves one for one with the pulse
+# delay. The divider release picks the ring edge that the count starts from,
+# then the code nulls the pump's net charge per cycle, read from the slope of
+# vctrl, as the logic's calibration does. Where the code runs out the ring
+# starts with the other polarity, so that the pulse holds the crossing of the
+# other sign.
 
-CAL_CYCLES = 6
+CAL_CYCLES = 8
+CAL_ENABLE = 3                      # cp_en rises before this reference edge
 LSB_GUESS  = 10e-12
 
 
@@ -266,12 +282,12 @@ def wrap(value, span):
 
 
 def prelock(setting, args, tag):
-    data = simulate(f"cal_{tag}", dict(setting, pump=False), CAL_CYCLES, TIME_STEP,
-                    args.behavioural)
-    _, error = errors(data)
-    if len(error) < 3:
+    run = dict(setting, pump=True, enable_cycle=CAL_ENABLE)
+    data = simulate(f"cal_{tag}", run, CAL_CYCLES, TIME_STEP, args.behavioural)
+    feedback, error = errors(data)
+    if len(error) < CAL_CYCLES - CAL_ENABLE:
         raise ngspice.SimulationError(f"cal_{tag}: only {len(error)} divider edges")
-    return float(np.mean(error[-3:]))
+    return float(np.mean(error[-3:])), pump_drift(data, feedback[-4:])
 
 
 def calibrate(band, vctrl, args):
@@ -281,31 +297,34 @@ def calibrate(band, vctrl, args):
     lsb, previous = LSB_GUESS, None
 
     for attempt in range(7):
-        error = prelock(setting, args, f"c{attempt}")
-        if abs(error) < lsb / 2 + 2e-12:
-            return setting, lsb, error
-        state = (setting["polarity"], setting["shift"])
-        if previous and previous[2] == state and previous[0] != setting["code"]:
-            slope = (error - previous[1]) / (setting["code"] - previous[0])
-            lsb = slope if slope > 0 else lsb
-        previous = (setting["code"], error, state)
+        error, drift = prelock(setting, args, f"c{attempt}")
 
         # whole ring periods: count from another ring edge
         turns = round(error / period)
         if turns:
             setting["shift"] = wrap(setting["shift"] - turns * period, 1 / REFERENCE_HZ)
+            previous = None
             continue
+
+        if abs(drift) < lsb / 2 + 2e-12:
+            return setting, lsb, error, drift
+        if previous and previous[0] != setting["code"]:
+            slope = (drift - previous[1]) / (setting["code"] - previous[0])
+            lsb = slope if slope > 0 else lsb
+        previous = (setting["code"], drift)
 
         # Pulse delay, or the other crossing where the code runs out. The
         # reference moves against the code, so that the first pulse lands where
         # it did and captures the same ring crossing as the run before.
-        code = round(setting["code"] - error / lsb)
+        code = round(setting["code"] - drift / lsb)
         if 0 <= code <= 127:
             setting["start"] -= (code - setting["code"]) * lsb
             setting["code"] = code
         else:
             setting["polarity"] = -setting["polarity"]
-    raise ngspice.SimulationError(f"calibration left {error*1e12:.1f} ps at code {setting['code']}")
+            previous = None
+    raise ngspice.SimulationError(
+        f"calibration left {drift*1e12:.1f} ps of pump drift at code {setting['code']}")
 
 
 # ----------------------------------------------------------------------------
@@ -322,8 +341,7 @@ def locked(setting, args, tag, cycles):
     vdd = ngspice.supply()
 
     power = -vdd * (cycle_means(data, "i(vvdd)", window) + cycle_means(data, "i(vvddr)", window))
-    vctrl = cycle_means(data, "v(vctrl)", window)
-    drift = C1 * np.polyfit(np.arange(len(vctrl)), vctrl, 1)[0] / ICP
+    drift = pump_drift(data, window)
     keep = data["time"] >= window[0]
     spur = measure.spur_dbc(data["time"][keep], data["v(xdut.p0)"][keep],
                             REFERENCE_HZ, TARGET_HZ)
@@ -349,10 +367,11 @@ def main():
     print(f"vctrl_800 = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
 
-    setting, lsb, residual = calibrate(band, vctrl, args)
+    setting, lsb, residual, drift = calibrate(band, vctrl, args)
     print(f"code_800 = {setting['code']}")
     print(f"lsb_ps = {lsb * 1e12:.2f}")
     print(f"calibration_error_ps = {residual * 1e12:.2f}")
+    print(f"calibration_drift_ps = {drift * 1e12:.2f}")
 
     cycles = args.cycles
     for attempt in range(3):
@@ -367,7 +386,7 @@ def main():
         correction = round(result["drift"] / lsb)
         if correction == 0:
             break
-        setting["code"] = int(min(max(setting["code"] + correction, 0), 127))
+        setting["code"] = int(min(max(setting["code"] - correction, 0), 127))
 
     print(f"lock_error_ps = {result['lock'] * 1e12:.2f}")
     print(f"settled_cycles = {result['held']}")
