@@ -30,7 +30,7 @@ STEP_CYCLE   = 10                   # reference phase step before this edge
 STEP         = 0.1e-9               # reference phase error, R7
 WINDOW       = 16                   # lock window, reference cycles
 HOLD         = 20                   # cycles held after settling
-LOCK_LIMIT   = 25e-12
+SETTLE_BAND  = 5e-12                # settled: within this of the final error
 DRIFT_LIMIT  = 10e-12               # pump charge per cycle over Icp, in the window
 TIME_STEP    = 1 / (200 * TARGET_HZ)
 BLOCKS       = ("ring", "vtoi", "phase_buffer", "divider", "pfd", "charge_pump",
@@ -335,7 +335,8 @@ def locked(setting, args, tag, cycles):
     run = dict(setting, pump=True, step_at=STEP_CYCLE, step=STEP)
     data = simulate(f"loop_{tag}", run, cycles, TIME_STEP, args.behavioural)
     feedback, error = errors(data)
-    settled = np.nonzero(np.abs(error) >= LOCK_LIMIT)[0]
+    final = np.median(error[-WINDOW:])
+    settled = np.nonzero(np.abs(error - final) >= SETTLE_BAND)[0]
     settle_index = settled[-1] + 1 if len(settled) else 0
     window = feedback[-WINDOW - 1:]
     vdd = ngspice.supply()

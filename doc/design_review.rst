@@ -28,15 +28,16 @@ built yet, the case stands in ``signoff/pending``.
      - breaks band_overlap, ring_low, ring_high
      - 5-bit bank of 32 bands, unit sized at cap-high, ring current defined
        across res_high_po, speed ratio measured.
-     - ring bench at every corner (fixed_mhz gives the ratio); extracted
-       ring not built yet
+     - ring bench at every corner, met on the schematic with an overlap of
+       at least 10.25 % and a speed ratio of 2.05; extracted ring not built
+       yet
    * - R2
      - Band bits decided at vmid leave the target up to one band step below
        the chosen band, outside the vctrl window at ss.
      - breaks cold-start lock at ss
      - Final test of the chosen band at vlow, next slower band if still fast.
-     - loop bench band search (same rule); logic bench and model cold start
-       not built yet
+     - loop bench band search, which applies the same rule; logic bench and
+       model cold start not built yet
    * - R3
      - With the pump held, lead reads 0 or 16 of 16, so a 4-to-12 pass window
        never passes and cal_fail latches with injection off.
@@ -49,7 +50,8 @@ built yet, the case stands in ``signoff/pending``.
        lead on flip-flops leaves the pulse that far off the pump's null.
      - breaks spur at ss
      - Symmetric NAND arbiter on up and dn after the pump drivers.
-     - charge_pump bench (offset_ps), spur row
+     - charge_pump bench (offset_ps within 6 ps at 0.9 V); in the locked loop
+       the pump's null lies 11 to 22 ps away, which stands pending
    * - R5
      - A 16-LSB calibration step passes a quarter ring period at ss and
        moves the ring to the other crossing.
@@ -60,13 +62,14 @@ built yet, the case stands in ``signoff/pending``.
      - Six bits can't give 1.1 ns of range at ff and a 25 ps LSB at ss.
      - removes spur margin
      - 7-bit code, range at least 1.1 ns at ff, LSB at most 20 ps at ss.
-     - pulse_gen bench at every corner
+     - pulse_gen bench at every corner: range 1.219 ns at ff, largest step
+       12.1 ps at ss
    * - R7
      - A 0.3 ns start error is 86 degrees of ring phase, next to the point
        where injection repels.
      - breaks lock_tt, lock_corners
      - The loop starts with a 0.1 ns reference phase error.
-     - loop bench
+     - loop bench, 0.1 ns reference step at every corner
    * - R8
      - The 45 degree reference step keeps wide high for 9 to 14 cycles and
        settles in 4 to 7 us, about 50 minutes of ngspice a corner.
@@ -80,7 +83,8 @@ built yet, the case stands in ``signoff/pending``.
      - breaks power with a poor layout
      - Buffers budgeted at 2.0 mW with at most 80 ps rise, ring layout held to
        1.3 times its estimated node capacitance.
-     - loop bench power_mw at tt; extracted ring not built yet
+     - loop bench power_mw at tt, met on the schematic; extracted ring not
+       built yet
    * - R10
      - A lock time-out restarts the same band search, which returns the same
        band, with no flag.
@@ -95,22 +99,25 @@ built yet, the case stands in ``signoff/pending``.
      - breaks calibration and lock detection
      - lead and wide of each comparison are held in a second latch until the
        next comparison.
-     - pfd bench (lead_ok, wide_ok) at every corner
+     - rows lead_held and wide_held (pfd bench) at every corner
    * - S2
      - A code change from 64 to 63 lands while the reference edge is in the
        delay line, and bit skew selects a code near 0 or 127 for one pulse.
      - breaks lock (the ring can be thrown to the other crossing)
      - code and inj_en are captured on the falling reference edge, when no
        edge is in the line.
-     - pulse_gen bench (code_step_ok) at every corner
+     - row code_step (pulse_gen bench) at every corner, pulse_gen driving a
+       stand-in of the switch gate; the same step with the ring in the deck
+       was not run
    * - S3
      - The spur is read about 1 us after start, while C1 is still settling,
        so a detuned equilibrium at -28.5 dBc reads -36 dBc.
      - hides a spur failure
-     - The loop bench measures the pump's net charge per cycle from the vctrl
-       drift over the window, moves the code and reruns until it is below
-       10 ps of pump error, and fails otherwise.
-     - loop bench (drift_ps)
+     - The loop bench calibrates the code on the pump's net charge per cycle,
+       reads that charge again over the locked window, moves the code and
+       reruns while it exceeds 10 ps of phase error, and fails if it still
+       does.
+     - row pump_equilibrium (loop bench) at every corner
    * - S4
      - Calibration at -40 C and 1.89 V is never repeated when the chip warms
        to 100 C at 1.71 V, so the pulse sits 65 to 125 ps off and the spur

@@ -28,7 +28,46 @@ bias: ibias_cp, ibias_vtoi, vmid, vlow
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the figures of the specification's rows. Every figure
+comes from the schematic (leaf cells netlisted by xschem, junction areas and
+estimated wire loads included), from `signoff run signoff/injclock.toml` as
+`.ci/run` makes it on a clean clone. No figure comes from an extracted layout
+or from the model yet, because neither is built.
+
+| Row                                      | Limit        | tt     | ss     | ff     | Status                   |
+|------------------------------------------|--------------|--------|--------|--------|--------------------------|
+| Ring, lowest frequency (MHz)             | at most 600  | 392.4  | 267.2  | 585.1  | met on the schematic     |
+| Ring, highest frequency (MHz)            | at least 800 | 1166.2 | 905.9  | 1513.0 | met on the schematic     |
+| Ring, least band overlap (%)             | at least 5   | 12.98  | 10.25  | 14.95  | met on the schematic     |
+| Phase spacing, worst of 20 samples (deg) | at most 5    | 9.09   |        |        | pending                  |
+| Lock error, closed loop (ps)             | at most 25   | 15.94  | 32.11  | 9.92   | tt met, ss pending       |
+| Reference spur (dBc)                     | at most -30  | -40.36 | -38.75 | -45.81 | met on the schematic     |
+| Power at 800 MHz (mW)                    | at most 6    | 4.267  |        |        | met, stretch of 4 missed |
+| Settling, model against transistors (%)  | within 20    |        |        |        | pending, model not built |
+| Phase margin, model (deg)                | at least 55  |        |        |        | pending, model not built |
+| Relock after a supply step, model (us)   | at most 8    |        |        |        | pending, model not built |
+| Jitter, model estimate (ps)              | at most 8    |        |        |        | pending, model not built |
+| Logic bench, reset test and flow         | no failure   |        |        |        | pending, logic not built |
+
+The loop bench finds the band for 800 MHz by the logic's binary search on
+free-running decks, trims vctrl for 800 MHz, then calibrates the pulse code
+on transistors until the pump's net charge per reference cycle is nulled, as
+the logic's calibration does. The locked run starts from those presets,
+steps the reference by 0.1 ns, and holds lock for at least 20 cycles after
+the error has settled. At tt it chose band 9, vctrl 1.058 V and code 26,
+and the pump's null lay 14.5 ps from zero error at the PFD. The loop at ss
+settles at that null, 32 ps from zero error, which is why its lock row is
+pending. Each corner of the loop bench takes about 25 minutes of CPU, of
+which the locked run (0.36 us simulated) takes about 12.
+
+The ring's speed ratio between ff and ss at band 16 and 0.9 V is 2.05
+(fixed_mhz of 895.7 and 437.6 MHz). The project's own rows hold at every
+corner on the schematic: lead and wide are held until the next reference edge
+for errors of plus and minus 20 ps and 2 ns, a code step of 64 to 63 and back
+moves the pulse only between the two codes' positions, and the pump's net
+charge in the locked window stays under 10 ps of phase error. Block figures
+against the plan's budgets, and the budgets still missed, are listed in
+`signoff/pending` and in the notes under `doc/notes/`.
 
 ## 3. Use
 
