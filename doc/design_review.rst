@@ -5,12 +5,12 @@ Design review of the clock architecture
 1. Result
 =========
 
-The plan was reviewed before any circuit was designed, by reviewers who had
-only the specification and the plan and who worked concrete failing cases
-through it. A second reading of the plan added cases S1 to S4. The table
-below keeps each failing case, its severity, the fix that the design now
-carries, and the bench or run that covers it. Where the covering part is not
-built yet, the case stands in ``signoff/pending``.
+Before any circuit was designed, concrete failing cases were worked through
+the plan with only the specification at hand (R1 to R10), and a second
+reading of the plan added S1 to S4. The table below keeps each failing case,
+its severity, the fix that the design now carries, and the bench or run that
+covers it. Where the covering part is not built yet, the case stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# lock_transient.py    plot the locked run of the loop bench
+# ----------------------------------------------------------------------------
+# Usage: python3 doc/plots/lock_transient.py RUN_FOLDER OUTPUT.png
+# RUN_FOLDER is the loop bench's folder of one corner under build/signoff,
+# holding loop_r0.dat. The PNG in this folder was written by this script.
+
+import pathlib
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt     # noqa: E402
+import numpy as np                  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import loop                         # noqa: E402
+import ngspice                      # noqa: E402
+
+
+def main(folder, output):
+    data = ngspice.read_table(pathlib.Path(folder) / "loop_r0.dat")
+    edges, error = loop.errors(data)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+
+    top.plot(edges * 1e9, error * 1e12, "o-", markersize=3)
+    top.axhline(25, color="grey", linestyle="--", linewidth=0.8)
+    top.axhline(-25, color="grey", linestyle="--", linewidth=0.8)
+    top.set_ylim(-130, 40)
+    top.set_ylabel("error at PFD (ps)")
+
+    bottom.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3, linewidth=0.6)
+    bottom.set_ylabel("vctrl (mV)")
+    bottom.set_xlabel("time (ns)")
+
+    top.set_title("Transistor loop, 0.1 ns reference step, injection on")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"largest error over the last 16 cycles = {np.max(np.abs(error[-16:])) * 1e12:.2f} ps")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

@@ -58,7 +58,11 @@ the error has settled. At tt it chose band 9, vctrl 1.058 V and code 26,
 and the pump's null lay 14.5 ps from zero error at the PFD. The loop at ss
 settles at that null, 32 ps from zero error, which is why its lock row is
 pending. Each corner of the loop bench takes about 25 minutes of CPU, of
-which the locked run (0.36 us simulated) takes about 12.
+which the locked run (0.36 us simulated) takes about 10. The figure below
+shows the error at the PFD inputs and vctrl in the locked run at tt of the
+same sign-off run, written by `doc/plots/lock_transient.py`.
+
+![Locked run at tt](doc/plots/lock_tt.png)
 
 The ring's speed ratio between ff and ss at band 16 and 0.9 V is 2.05
 (fixed_mhz of 895.7 and 437.6 MHz). The project's own rows hold at every
