@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+# test_analysis.py    model figures on the synthetic parameter set
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from model import analysis
+from model import sequencer as logic
+from model.parameters import Parameters
+
+SYNTHETIC = pathlib.Path(__file__).resolve().parent / "cases" / "parameters_synthetic.json"
+PS        = 1e-12
+
+# loop budget of the architecture, Section 3
+ICP       = 40e-6
+KVCO      = 200e6
+R         = 13.2e3
+C1        = 27.6e-12
+C2        = 1.38e-12
+
+
+@pytest.fixture(scope="module")
+def parameters():
+    return Parameters.load(SYNTHETIC)
+
+
+@pytest.fixture(scope="module")
+def start(parameters):
+    return analysis.startup(parameters)
+
+
+def linear_ring(parameters, kvco):
+    grid = parameters.ring_vctrl_v
+    rows = [[800e6 + kvco * (v - 0.9) for v in grid] for _ in parameters.ring_hz]
+    return dataclasses.replace(parameters, ring_hz=rows)
+
+
+# ----------------------------------------------------------------------------
+# Phase margin
+# ----------------------------------------------------------------------------
+
+def test_phase_margin_of_loop_budget():
+    margin, crossover = analysis.margin(ICP, KVCO, R, C1, C2, 8, 100e6)
+    assert margin == pytest.approx(61.78, abs=0.05)
+    assert crossover == pytest.approx(2.001e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_phase_margin_tracks_pump_current(scale):
+    margin, crossover = analysis.margin(ICP * scale, KVCO, R, C1, C2, 8, 100e6)
+    assert abs(margin - 61.78) > 2
+    assert (crossover > 2.001e6) == (scale > 1)
+
+
+def test_phase_margin_from_parameters(parameters):
+    margin, crossover = analysis.phase_margin_deg(linear_ring(parameters, KVCO), 9, 1.0)
+    assert margin == pytest.approx(61.78, abs=0.05)
+
+    # C2 drawn ten times too large moves the third pole onto the crossover
+    slip = dataclasses.replace(linear_ring(parameters, KVCO), c2_f=10 * C2)
+    assert analysis.phase_margin_deg(slip, 9, 1.0)[0] < 45
+
+
+def test_phase_margin_refuses_flat_ring(parameters):
+    with pytest.raises(ValueError):
+        analysis.phase_margin_deg(linear_ring(parameters, 0.0), 9, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Start-up and relock
+# ----------------------------------------------------------------------------
+
+def test_startup_locks_from_reset(parameters, start):
+    trace = start["trace"]
+    assert trace["state"][0] == logic.RESET
+    assert start["loop"].sequencer.state == logic.LOCKED
+    assert start["loop"].injection_locked()
+    assert analysis.lock_time_us(parameters, start=start) == pytest.approx(
+        start["cycles"] / parameters.reference_hz * 1e6)
+    assert 2 < analysis.lock_time_us(parameters, start=start) < 15
+    assert parameters.ring_frequency(start["band"], start["vctrl"]) == pytest.approx(
+        800e6, rel=2e-3)
+
+
+def test_startup_fails_loudly_without_lock(parameters):
+    with pytest.raises(RuntimeError):
+        analysis.startup(parameters, cycles=200)
+
+
+def test_relock_after_supply_steps(parameters, start):
+    result = analysis.relock_us(parameters, start=start)
+    assert result["relock_us"] == max(result["step_up_us"], result["step_down_us"])
+    assert 0.5 < result["step_up_us"] < 8 and 0.5 < result["step_down_us"] < 8
+
+
+def test_relock_leaves_start_untouched(parameters, start):
+    cycles = start["loop"].cycles
+    analysis.relock_after_step(parameters, analysis.SUPPLY_STEP_V, start=start)
+    assert start["loop"].cycles == cycles
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def test_settling_known_answer():
+    times = np.arange(60) * 10e-9
+    errors = np.full(60, 14.5 * PS)
+    errors[10:] += 300 * PS * np.exp(-np.arange(50) / 4.0)
+    settle, pre = analysis.settling(errors, times, times[10])
+    # 300 exp(-k/4) > 10 up to k = 13
+    assert settle == pytest.approx(13 * 10e-9)
+    assert pre == pytest.approx(14.5 * PS)
+
+
+def test_settling_unsettled_and_garbled():
+    times = np.arange(40) * 10e-9
+    errors = np.full(40, 14.5 * PS)
+    errors[30:] += 50 * PS
+    assert analysis.settling(errors, times, times[10])[0] == math.inf
+    errors[8] = np.nan
+    with pytest.raises(ValueError):
+        analysis.settling(errors, times, times[10])
+    with pytest.raises(ValueError):
+        analysis.settling(errors[:12], times[:12], times[10])
+
+
+def test_settle_after_reference_step(parameters, start):
+    result = analysis.settle_time(parameters, start=start)
+    trace = result["trace"]
+    at = np.flatnonzero(trace["time_s"] >= 0)[0]
+
+    # a later reference leaves the divided edge one ring period early
+    jump = trace["error_s"][at] - result["pre_step_error_s"]
+    assert jump == pytest.approx(-1.25e-9, abs=20 * PS)
+    assert trace["wide"][at] and trace["lead"][at]
+    assert 0.5 < result["settle_us"] < 8
+
+    # the ring slips one cycle against the injection, then C1 discharges
+    assert abs(trace["error_s"][-1] - result["pre_step_error_s"]) < analysis.SETTLE_BAND_S
+    assert trace["vctrl"][at + 1] < trace["vctrl"][at - 1]
+
+
+def test_settle_from_given_operating_point(parameters, start):
+    given = analysis.settle_time(parameters, start["band"], start["code"], start["vctrl"])
+    derived = analysis.settle_time(parameters, start=start)
+    assert given["settle_us"] == pytest.approx(derived["settle_us"], rel=0.1)
+
+
+def test_figures_complete(parameters):
+    figures = analysis.figures(parameters)
+    for name in ("phase_margin_deg", "lock_time_us", "relock_us", "settle_us"):
+        assert math.isfinite(figures[name])
+
+
+def test_command_prints_figures(capsys):
+    analysis.main([str(SYNTHETIC), "--ratio", "8"])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["phase_margin_deg"]) == pytest.approx(56.96, abs=0.05)
+    assert float(lines["band"]) == 7
+
+
+def test_command_fails_on_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        analysis.main([str(tmp_path / "missing.json")])

@@ -1,0 +1,214 @@
+# ----------------------------------------------------------------------------
+# test_sequencer.py    logic algorithm against the plant and scripted inputs
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import pathlib
+
+import pytest
+
+from model import sequencer as logic
+from model.parameters import Parameters
+from model.plant import Plant
+from model.sequencer import Sequencer, Synchroniser
+
+SYNTHETIC = pathlib.Path(__file__).resolve().parent / "cases" / "parameters_synthetic.json"
+
+
+@pytest.fixture(scope="module")
+def parameters():
+    return Parameters.load(SYNTHETIC)
+
+
+def enabled(**registers):
+    sequencer = Sequencer()
+    sequencer.enable = True
+    sequencer.inj_enable = True
+    for name, value in registers.items():
+        setattr(sequencer, name, value)
+    return sequencer
+
+
+def closed_loop(parameters, sequencer, cycles, until=None):
+    synchroniser = Synchroniser()
+    controls = sequencer.controls
+    plant = Plant(parameters, controls)
+    trace = []
+    for cycle in range(cycles):
+        observation = plant.step(controls)
+        controls = sequencer.step(*synchroniser.step(observation.lead, observation.wide))
+        trace.append((sequencer.state, controls))
+        if until and until(sequencer, plant):
+            break
+    return plant, trace
+
+
+def run_scripted(sequencer, lead, wide=lambda controls: False, cycles=10000, until=None):
+    """Drive the logic with lead and wide computed from its own controls."""
+    controls = sequencer.controls
+    for cycle in range(cycles):
+        controls = sequencer.step(lead(controls), wide(controls))
+        if until and until(sequencer):
+            return cycle
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Closed loop around the plant
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("nsel", [0, 1, 2])
+def test_start_up_locks_with_injection(parameters, nsel):
+    sequencer = enabled(nsel=nsel)
+    plant, trace = closed_loop(parameters, sequencer, 3000, until=lambda s, p: (
+        s.state == logic.LOCKED and s.injecting and p.locked_injection))
+    assert sequencer.state == logic.LOCKED and sequencer.injecting
+    assert plant.locked_injection and not sequencer.cal_fail
+    assert plant.ring_hz == pytest.approx((6 + nsel) * parameters.reference_hz, rel=2e-3)
+    assert abs(plant.error_s - parameters.pump_null_s) < 25e-12
+
+
+def test_impossible_calibration_retries(parameters):
+    # a pulse that moves nothing can never split two adjacent codes
+    weak = dataclasses.replace(parameters, injection_correction_s=[0.0] * len(
+        parameters.injection_correction_s))
+    sequencer = enabled()
+    plant, trace = closed_loop(weak, sequencer, 9000)
+    assert sequencer.cal_fail and sequencer.locked and not sequencer.injecting
+
+    # each retry starts CAL_RETRY cycles after the failed try ended
+    states = [state for state, _ in trace]
+    failed = [k for k in range(1, len(states))
+              if states[k - 1] == logic.CALIBRATE and states[k] == logic.PUMP]
+    retried = [k for k in range(1, len(states))
+               if states[k - 1] == logic.WAIT and states[k] == logic.CALIBRATE]
+    assert len(retried) >= 2
+    assert [retry - fail for fail, retry in zip(failed, retried)] == [logic.CAL_RETRY] * len(retried)
+    held = [controls for state, controls in trace if state == logic.WAIT]
+    assert all(c.cp_en and not c.inj_en for c in held)
+
+
+# ----------------------------------------------------------------------------
+# Scripted inputs
+# ----------------------------------------------------------------------------
+
+def test_synchroniser_latency():
+    synchroniser = Synchroniser()
+    outputs = [synchroniser.step(lead, False)[0] for lead in (True, False, False, True, False)]
+    assert outputs == [False, False, True, False, False]
+
+
+@pytest.mark.parametrize("threshold", [5, 21])
+def test_band_search_finds_last_fast_band(threshold):
+    # bands below the threshold are fast at vmid, every band is slow at vlow
+    sequencer = enabled()
+    run_scripted(sequencer, lambda c: c.band < threshold and c.preset == logic.PRESET_VMID,
+                 until=lambda s: s.state == logic.PUMP)
+    assert sequencer.band == threshold - 1
+
+
+def test_band_search_takes_slower_band_when_fast_at_vlow():
+    sequencer = enabled()
+    run_scripted(sequencer, lambda c: c.band < 12, until=lambda s: s.state == logic.PUMP)
+    assert sequencer.band == 12
+
+
+@pytest.mark.parametrize("balance", [39, 90])
+def test_calibration_raises_code_on_lead(balance):
+    # error rises with the code: lead below the balance
+    sequencer = enabled(band_override=True)
+    cycles = run_scripted(sequencer, lambda c: c.inj_en and c.code < balance,
+                          until=lambda s: s.state == logic.LOCKED and s.injecting)
+    assert cycles is not None
+    assert sequencer.code == balance - 1 and not sequencer.cal_fail
+
+
+def locked_sequencer():
+    sequencer = enabled(band_override=True)
+    run_scripted(sequencer, lambda c: c.inj_en and c.code < 50,
+                 until=lambda s: s.state == logic.LOCKED and s.injecting)
+    return sequencer
+
+
+@pytest.mark.parametrize("lead, move", [(True, -1), (False, 1)])
+def test_tracking_moves_code_by_skipped_comparison(lead, move):
+    sequencer = locked_sequencer()
+    start = sequencer.code
+    held = []
+    run_scripted(sequencer, lambda c: held.append(c) or lead, cycles=logic.TRACK_PERIOD + 10)
+    window = [c for c in held if not c.cp_en]
+    assert len(window) == logic.TRACK_WINDOW
+    assert sum(not c.inj_en for c in window) == 1
+    assert sequencer.code == start + move
+
+
+def test_clearing_injection_freezes_code():
+    sequencer = locked_sequencer()
+    sequencer.inj_enable = False
+    code = sequencer.code
+    run_scripted(sequencer, lambda c: True, cycles=2 * logic.TRACK_PERIOD)
+    assert sequencer.state == logic.LOCKED and sequencer.cp_en and not sequencer.inj_en
+    assert sequencer.code == code and not sequencer.cal_fail
+
+    sequencer.inj_enable = True
+    sequencer.step(False, False)
+    assert sequencer.state == logic.CALIBRATE
+
+
+def test_loss_of_lock_relocks_without_write():
+    sequencer = locked_sequencer()
+    sequencer.auto_relock = True
+    for _ in range(logic.LOSS_COUNT):
+        controls = sequencer.step(True, True)
+    assert sequencer.state == logic.PUMP and not controls.inj_en and controls.cp_en
+    assert not sequencer.locked
+    run_scripted(sequencer, lambda c: c.inj_en and c.code < 50,
+                 until=lambda s: s.state == logic.LOCKED and s.injecting, cycles=2000)
+    assert sequencer.injecting and sequencer.code == 49
+
+
+def test_loss_of_lock_without_relock_keeps_injection():
+    sequencer = locked_sequencer()
+    for _ in range(logic.LOSS_COUNT):
+        controls = sequencer.step(True, True)
+    assert sequencer.state == logic.LOST and controls.inj_en and not sequencer.locked
+
+
+def test_pump_timeout_moves_band_and_sets_lock_fail():
+    sequencer = enabled(band_override=False)
+    run_scripted(sequencer, lambda c: c.band < 10 and c.preset != logic.PRESET_VLOW,
+                 until=lambda s: s.state == logic.PUMP)
+    band = sequencer.band
+
+    # wide never clears, lead says fast
+    for moved, failed in ((1, False), (2, True)):
+        run_scripted(sequencer, lambda c: True, lambda c: True,
+                     until=lambda s: s.state == logic.RESET)
+        assert sequencer.band == band + moved and sequencer.lock_fail == failed
+        run_scripted(sequencer, lambda c: True, lambda c: True,
+                     until=lambda s: s.state == logic.PUMP)
+
+
+def test_register_port_round_trip():
+    sequencer = Sequencer()
+    sequencer.write(0, 0b10111)
+    sequencer.write(1, 1)
+    assert sequencer.read(0) == 0b10111 and sequencer.read(1) == 1
+    assert sequencer.enable and sequencer.inj_enable and sequencer.auto_relock
+    assert not sequencer.band_override and sequencer.code_override
+    sequencer.write(0, 0)
+    sequencer.step(False, False)
+    assert sequencer.read(4) == 0
+
+
+@pytest.mark.parametrize("offset", [3, -3])
+def test_tracking_walks_code_back_in_closed_loop(parameters, offset):
+    from model import analysis
+    loop = analysis.startup(parameters)["loop"]
+    balance = loop.sequencer.code
+    loop.sequencer.code += offset
+    loop.controls = loop.sequencer.controls
+    for _ in range(abs(offset) * logic.TRACK_PERIOD + 10):
+        loop.step()
+    assert abs(loop.sequencer.code - balance) <= 1
+    assert loop.injection_locked()

@@ -90,8 +90,9 @@ every landing.
 
 ## 4. Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace, together
-with ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`. The configuration
+The project needs `signoff`, the sign-off command that the build machine
+provides, together with ngspice, xschem, Icarus Verilog and the SKY130 PDK
+under `$PDK_ROOT`. The configuration
 is `signoff/injclock.toml`, of kind models, which includes the specification's
 limits in `signoff/injclock.limits.toml`. Each row is judged at the typical,
 slow and fast corners of process, supply and temperature. Only a last line of
