@@ -11,7 +11,7 @@ CONFIG    := signoff/injclock.toml
 CELLS     := ring vtoi phase_buffer divider pfd charge_pump loop_filter pulse_gen bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist loop test signoff clean
+.PHONY: all deps netlist loop logic model parameters crossings test signoff clean
 
 all: netlist
 
@@ -38,6 +38,26 @@ build/netlist:
 # Closed loop at the typical corner
 loop: deps netlist
 	signoff sim $(CONFIG) loop --corner tt
+
+# Logic bench and phase-domain model at the typical corner
+logic: deps netlist
+	signoff sim $(CONFIG) logic
+
+model: deps netlist
+	signoff sim $(CONFIG) model --corner tt
+
+# Fitted model parameters, the logic bench's inputs (tests/cases)
+CORNERS := tt ss ff
+
+parameters: deps netlist
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) fit --corner $$corner --out build/parameters/$$corner || exit 1; \
+	    cp build/parameters/$$corner/spec/fit/*/parameters.json tests/cases/parameters_$$corner.json || exit 1; \
+	done
+
+# Block benches at the crossings of the corners, outside CI
+crossings: deps netlist
+	$(PYTHON) benches/crossings.py
 
 test: deps netlist
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,8 @@ Design review of the clock architecture
 
 Before any circuit was designed, concrete failing cases were worked through
 the plan with only the specification at hand (R1 to R10), and a second
-reading of the plan added S1 to S4. The table below keeps each failing case,
+reading of the plan added S1 to S4. After the first transistor loop the
+changed plan was read again with the loop's measured figures (R11 to R14). The table below keeps each failing case,
 its severity, the fix that the design now carries, and the bench or run that
 covers it. Where the covering part is not built yet, the case stands in
 ``signoff/pending``.
@@ -36,15 +37,15 @@ covers it. Where the covering part is not built yet, the case stands in
        the chosen band, outside the vctrl window at ss.
      - breaks cold-start lock at ss
      - Final test of the chosen band at vlow, next slower band if still fast.
-     - loop bench band search, which applies the same rule; logic bench and
-       model cold start not built yet
+     - logic bench case target_at_band_edge, and the cold starts of the logic
+       bench and of the model (model.lock_time_us) at every corner
    * - R3
      - With the pump held, lead reads 0 or 16 of 16, so a 4-to-12 pass window
        never passes and cal_fail latches with injection off.
      - breaks spur and relock
      - Pass on opposite majorities at adjacent codes, three tries, retry
        every 2048 cycles.
-     - logic bench, not built yet
+     - logic bench cases calibration_passes and calibration_cannot_succeed
    * - R4
      - A kit flip-flop decides 30 to 120 ps before its clock, so balancing
        lead on flip-flops leaves the pulse that far off the pump's null.
@@ -57,7 +58,8 @@ covers it. Where the covering part is not built yet, the case stands in
        moves the ring to the other crossing.
      - breaks spur and relock
      - Code slews one LSB per reference cycle from mid-scale.
-     - logic bench and model calibration, not built yet
+     - logic bench cases calibration_passes and small_step_in_window, model
+       start-up at every corner (model bench)
    * - R6
      - Six bits can't give 1.1 ns of range at ff and a 25 ps LSB at ss.
      - removes spur margin
@@ -76,8 +78,8 @@ covers it. Where the covering part is not built yet, the case stands in
      - breaks settle_agreement, CI time
      - Step test with auto_relock clear, loss of lock at a wide count of 16,
        two-run fallback unless measured speed allows the whole run.
-     - measured ngspice speed in the note on CPU time of the transistor loop; step runs
-       and model not built yet
+     - loop bench step runs (the behavioural settling run and ten cycles on
+       transistors) and the model's settling time, row settle_agreement
    * - R9
      - Buffers, taps, sampler loads and an extracted ring reach 6.2 mW.
      - breaks power with a poor layout
@@ -91,7 +93,7 @@ covers it. Where the covering part is not built yet, the case stands in
      - breaks relock without a register write
      - Restart with the band moved one step toward the last majority, and
        lock_fail after a second failure.
-     - logic bench, not built yet
+     - logic bench case unreachable_band
    * - S1
      - The NAND arbiter loses its decision when up and dn both fall, and wide
        ends before the logic samples it, so calibration reads the same lead
@@ -125,4 +127,49 @@ covers it. Where the covering part is not built yet, the case stands in
      - breaks spur over drift
      - While locked, the logic periodically holds the pump, skips a few
        pulses, reads the drift direction from lead and moves the code one LSB.
-     - logic bench drift case, not built yet
+     - logic bench cases tracking_follows_drift and
+       tracking_holds_without_drift at tt, ss and ff
+   * - R11
+     - A four-cycle tracking window read at its end sees, through the
+       synchroniser, a comparison that carries no free drift, so every window
+       reads the pump's null offset with one sign and walks the code one LSB
+       every 41 us until the spur is lost.
+     - breaks spur in operation, false loss of lock
+     - One pulse is skipped and the pump is held until the comparison after
+       the skipped pulse has passed the synchroniser, and only that
+       comparison moves the code. The pump's null is brought within 10 ps of
+       zero error at the PFD.
+     - logic bench cases tracking_holds_without_drift and
+       tracking_follows_drift at tt, ss and ff, with the model carrying the
+       synchroniser latency and the fitted pump null; charge_pump bench
+       null_ps and the loop bench's lock error at every corner
+   * - R12
+     - A four-pulse window during the decay of a small supply step leaves the
+       ring free for 50 ns, long enough to drift past a quarter period, so the
+       next pulse pulls the opposite crossing and every phase jumps by 625 ps.
+     - lock lost and lane phases inverted
+     - One skipped pulse per window, so that the ring is free for two
+       reference periods only.
+     - logic bench case small_step_in_window at tt, ss and ff, which fails on
+       a jump of half a ring period in the pulled crossing
+   * - R13
+     - With inj_enable cleared the tracking windows still run, read one sign,
+       declare loss of lock, fail calibration three times and hold the pump
+       for 9 to 23 % of the time.
+     - breaks the injection-off mode
+     - Tracking, calibration and retries act only while inj_enable is set.
+       Clearing it freezes the code and leaves the pump running, and setting
+       it starts a calibration.
+     - logic bench cases inj_enable_cleared_in_calibration and
+       inj_enable_cleared_while_locked
+   * - R14
+     - The benches summed to 171 to 189 minutes of CPU before the layout, the
+       faults and the block benches, and 248 minutes were measured on a clean
+       clone, over 120 minutes of wall time on two cores.
+     - landing refused on a two-core machine
+     - A CPU budget for every run of CI, 142 minutes in all under a cap of
+       150. The loop starts from the model's band, code and vctrl, ring_inj
+       and the ring and pulse_gen benches were shortened, and every bench
+       prints its own CPU time.
+     - the table of CPU time by run from the final sign-off run, in the
+       design notes (CPU time by run)
