@@ -1,34 +1,87 @@
 # ----------------------------------------------------------------------------
-# sequencer.py    start-up, calibration and lock logic, cycle by cycle
+# sequencer.py    the logic's sequence, cycle for cycle
 # ----------------------------------------------------------------------------
+
+from types import SimpleNamespace
 
 from model.signals import PRESET_NONE, PRESET_VLOW, PRESET_VMID, Controls
 
-BANDS         = 32
-CODES         = 128
-BAND_START    = 16
-CODE_START    = 64
+# ----------------------------------------------------------------------------
+# States and constants
+# ----------------------------------------------------------------------------
+# Names, values and widths follow rtl/injclock_seq.sv and rtl/injclock_regs.sv.
 
-SEARCH_SETTLE = 16                  # cycles after a divider release
-SEARCH_COUNT  = 32                  # cycles of lead counted per band
-PUMP_QUIET    = 64                  # cycles in a row with wide low
-PUMP_SETTLE   = 256                 # charge-pump settling, the architecture's relock budget
-PUMP_TIMEOUT  = 2048
-CAL_SETTLE    = 8
-CAL_COUNT     = 16
-CAL_TRIES     = 3
-CAL_RETRY     = 2048
-TRACK_PERIOD  = 4096
-TRACK_WINDOW  = 4                   # reference edges with the pump held
-LOSS_COUNT    = 16
-RESET_CYCLES  = 16
+IDLE, PRESET, SEARCH, FINAL, SETTLE, PUMP, CALIBRATE, LOCKED, TRACK, HOLD, SETTLED = range(11)
+STATE_NAMES = ("idle", "preset", "search", "final", "settle", "pump", "calibrate",
+               "locked", "track", "hold", "settled")
 
-# status.state
-RESET, SEARCH, PUMP, CALIBRATE, LOCKED, TRACK, WAIT, LOST = range(8)
-STATE_NAMES = ("reset", "search", "pump", "calibrate", "locked", "track", "wait", "lost")
+# Old name of the state that reset leaves, still read by the analysis tests.
+
+CAL_START, CAL_SLEW, CAL_MEASURE = range(3)
+
+BANDS          = 32
+CODES          = 128
+BAND_START     = 16
+BAND_LAST      = BANDS - 1
+CODE_START     = 64
+CODE_LAST      = CODES - 1
+NSEL_START     = 2
+CAL_FIRST_STEP = 6                  # first move 2^(6-1) = 32
+CAL_TRIES      = 3
+
+PRESET_CYCLES  = 16
+SEARCH_WAIT    = 16
+SEARCH_COUNT   = 32
+CAL_WAIT       = 8
+CAL_COUNT      = 16
+LOCK_TIMEOUT   = 2048
+TIMEOUT_COUNT  = 32
+PUMP_SETTLE    = 256
+RETRY_CYCLES   = 2048
+TRACK_PERIOD   = 4096
+TRACK_RESUME   = 3
+TRACK_DECIDE   = 4
+TRACK_WINDOW   = 4                  # edges with the pump held
+LOCK_RUN       = 64
+LOSS_LIMIT     = 16
+
+TIMER_MASK     = 0xFFF
+COUNT_MASK     = 0x3F
+CODE_MASK      = 0x7F
+RETRY_MASK     = 0x7FF
 
 # ctrl fields
 ENABLE, INJ_ENABLE, AUTO_RELOCK, BAND_OVERRIDE, CODE_OVERRIDE = (1 << bit for bit in range(5))
+CTRL, DIVSEL, BAND_SET, CODE_SET, STATUS, BAND, CODE = range(7)
+
+# flops of the sequencer and their reset values
+FLOPS = {
+    "state":     IDLE,
+    "band":      BAND_START,
+    "code":      CODE_START,
+    "cp_en":     False,
+    "inj_en":    False,
+    "preset":    PRESET_VMID,
+    "div_rst":   False,
+    "timer":     0,
+    "count":     0,
+    "bit":       0,
+    "phase":     CAL_START,
+    "target":    CODE_START,
+    "scale":     0,
+    "low":       0,
+    "high":      0,
+    "low_seen":  False,
+    "high_seen": False,
+    "tries":     0,
+    "failures":  0,
+    "retry":     False,
+    "run":       0,
+    "loss":      0,
+    "locked":    False,
+    "cal_fail":  False,
+    "lock_fail": False,
+}
 
 
 # ----------------------------------------------------------------------------
@@ -36,11 +89,19 @@ ENABLE, INJ_ENABLE, AUTO_RELOCK, BAND_OVERRIDE, CODE_OVERRIDE = (1 << bit for bi
 # ----------------------------------------------------------------------------
 
 class Synchroniser:
-    """Two flops on lead and wide: a value reaches the logic two reference
-    edges after the PFD held it."""
+    """lead and wide on their way to the sequencer. The PFD holds a
+    comparison until the next reference edge, where the first of the two
+    flops takes it, so a comparison made at edge k is used by the sequencer
+    at edge k + 3. step() takes the comparison of one plant step and returns
+    what the sequencer uses at that step's edge."""
 
     def __init__(self, stages=2):
-        self.stages = [(False, False)] * stages
+        self.stages = [(False, False)] * (stages + 1)
+
+    @property
+    def output(self):
+        """The values that the sequencer will use at the next edge."""
+        return self.stages[-1]
 
     def step(self, lead, wide):
         out = self.stages[-1]
@@ -53,403 +114,459 @@ class Synchroniser:
 # ----------------------------------------------------------------------------
 
 class Sequencer:
-    """The logic's algorithm, one call per reference edge.
+    """The logic of rtl/ as a cycle-stepped model. Every flop of the RTL is an
+    attribute named as there without its _q (step_q is scale here), and
+    step() is one rising reference edge.
 
     step() takes lead and wide after the synchroniser and returns the
-    controls for the next reference cycle.
-
-    Directions, from the plant's conventions:
-      band search  a lead majority means the divided clock is fast, so the
-                   band number (capacitance) rises
-      calibration  the pump is held and the ring follows the pulse, so a
-                   later pulse makes the divided edge later. A lead
-                   majority (error below the arbiter's balance) raises the code
-      tracking     after a skipped pulse the comparison carries the ring's
-                   free drift. Lead means the pump has made the ring fast to
-                   keep up with a late pulse, so the code falls
+    controls for the next reference cycle. write() is the register port at
+    the edge just stepped, so a write takes effect on the outputs of that
+    edge (nsel) and on the sequence from the next edge on.
     """
 
     def __init__(self):
-        # registers
-        self.enable        = False
-        self.inj_enable    = False
-        self.auto_relock   = False
-        self.band_override = False
-        self.code_override = False
-        self.nsel          = 2
-        self.band_set      = BAND_START
-        self.code_set      = CODE_START
+        self.enable          = False
+        self.inj_enable      = False
+        self.auto_relock     = False
+        self.band_override   = False
+        self.code_override   = False
+        self.nsel            = NSEL_START
+        self.band_set        = BAND_START
+        self.code_set        = CODE_START
+        self.ratio_change    = False
+        self.inj_enable_last = False
 
+        for name, value in FLOPS.items():
+            setattr(self, name, value)
         self.cycle = 0
-        self._restart()
 
     # ------------------------------------------------------------------------
-    # register port
+    # Register port
+    # ------------------------------------------------------------------------
 
     def write(self, address, value):
         value &= 0xFF
-        if address == 0:
+        if address == CTRL:
             self.enable        = bool(value & ENABLE)
             self.inj_enable    = bool(value & INJ_ENABLE)
             self.auto_relock   = bool(value & AUTO_RELOCK)
             self.band_override = bool(value & BAND_OVERRIDE)
             self.code_override = bool(value & CODE_OVERRIDE)
-        elif address == 1:
-            self.nsel = value & 0x3
-        elif address == 2:
+        elif address == DIVSEL:
+            # ratio 9 is not defined, so the write is dropped
+            nsel = value & 0x3
+            if nsel != 3:
+                self.ratio_change = nsel != self.nsel
+                self.nsel = nsel
+        elif address == BAND_SET:
             self.band_set = value % BANDS
-        elif address == 3:
+        elif address == CODE_SET:
             self.code_set = value % CODES
 
     def read(self, address):
-        if address == 0:
+        if address == CTRL:
             return (self.enable * ENABLE | self.inj_enable * INJ_ENABLE
                     | self.auto_relock * AUTO_RELOCK | self.band_override * BAND_OVERRIDE
                     | self.code_override * CODE_OVERRIDE)
-        if address == 1:
+        if address == DIVSEL:
             return self.nsel
-        if address == 2:
+        if address == BAND_SET:
             return self.band_set
-        if address == 3:
+        if address == CODE_SET:
             return self.code_set
-        if address == 4:
-            return (self.locked | self.injecting << 1 | self.cal_fail << 2
-                    | self.lock_fail << 3 | self.state << 4)
-        if address == 5:
+        if address == STATUS:
+            return self.status
+        if address == BAND:
             return self.band
-        if address == 6:
+        if address == CODE:
             return self.code
         return 0
 
-    # ------------------------------------------------------------------------
+    @property
+    def status(self):
+        return (self.locked | self.injecting << 1 | self.cal_fail << 2
+                | self.lock_fail << 3 | self.state << 4)
 
-    def _restart(self):
-        self.state = RESET
-        self.locked = self.injecting = self.cal_fail = self.lock_fail = False
-        self.band = BAND_START
-        self.code = CODE_START
-        self.cp_en = self.inj_en = False
-        self.preset = PRESET_VMID
-        self.div_rst = True
-        self.failures = 0
-        self.majority = False
-        self._timer = 0
-        self._loss = 0
-        self._retry_timer = 0
-        self.calibrated = False
-        self._retry_band = False
-        self._was_inj_enable = False
+    @property
+    def injecting(self):
+        return self.state in (LOCKED, TRACK)
 
     @property
     def controls(self):
-        return Controls(band=self.band_set if self.band_override else self.band,
-                        code=self.code_set if self.code_override else self.code,
-                        nsel=self.nsel, cp_en=self.cp_en, inj_en=self.inj_en,
-                        preset=self.preset, div_rst=self.div_rst)
+        return Controls(band=self.band, code=self.code, nsel=self.nsel, cp_en=self.cp_en,
+                        inj_en=self.inj_en, preset=self.preset, div_rst=self.div_rst)
 
     @property
     def state_name(self):
         return STATE_NAMES[self.state]
 
+    # ------------------------------------------------------------------------
+    # One reference edge
+    # ------------------------------------------------------------------------
+
     def step(self, lead, wide):
         self.cycle += 1
-        if not self.enable:
-            self._restart()
-            return self.controls
         lead, wide = bool(lead), bool(wide)
-        handler = (self._reset, self._search, self._pump, self._calibrate,
-                   self._locked, self._track, self._wait, self._lost)[self.state]
-        handler(lead, wide)
-        self._was_inj_enable = self.inj_enable
+        new = SimpleNamespace(**{name: getattr(self, name) for name in FLOPS})
+        terms = self._terms(lead, wide)
+        new.div_rst = False
+        new.timer = (self.timer + 1) & TIMER_MASK
+        new.count = terms.count_next
+        new.run = terms.run_next
+        new.loss = terms.loss_next
+
+        # lock monitor, with the pump running
+        if self.state in (SETTLED, LOCKED, TRACK, HOLD):
+            if terms.loss_seen:
+                new.locked = False
+            elif not self.locked and terms.lock_seen:
+                new.locked = True
+                new.loss = 0
+
+        handler = (self._idle, self._preset, self._search, self._final, self._settle,
+                   self._pump, self._calibrate, self._locked, self._track, self._hold,
+                   self._settled)[self.state]
+        handler(new, terms, lead)
+        self._host(new)
+
+        for name in FLOPS:
+            setattr(self, name, getattr(new, name))
+        self.inj_enable_last = self.inj_enable
+        self.ratio_change = False
         return self.controls
 
-    # ------------------------------------------------------------------------
-    # 1. reset and preset
-
-    def _enter_reset(self):
-        self.state = RESET
-        self.cp_en = self.inj_en = False
-        self.preset = PRESET_VMID
-        self.div_rst = True
-        self.locked = self.injecting = False
-        self._timer = 0
-
-    def _reset(self, lead, wide):
-        self._timer += 1
-        if self._timer < RESET_CYCLES:
-            return
-        if self._retry_band or self.band_override:
-            self._enter_pump()
+    def _terms(self, lead, wide):
+        if self.state in (SEARCH, FINAL):
+            counting = self.timer >= SEARCH_WAIT
+        elif self.state == CALIBRATE:
+            counting = self.phase == CAL_MEASURE and self.timer >= CAL_WAIT
+        elif self.state == PUMP:
+            counting = self.timer >= LOCK_TIMEOUT - TIMEOUT_COUNT
         else:
-            self._enter_search()
+            counting = False
+        count_next = (self.count + (counting and lead)) & COUNT_MASK
+        cal_fast = count_next > CAL_COUNT // 2
 
-    # ------------------------------------------------------------------------
-    # 2. band search, five binary steps and a test at vlow
+        run_next = 0 if wide else min(self.run + 1, LOCK_RUN)
+        loss_next = min(self.loss + 1, LOSS_LIMIT) if wide else max(self.loss - 1, 0)
 
-    def _enter_search(self):
-        self.state = SEARCH
-        self._bit = BAND_START
-        self._result = 0
-        self._trial(self._bit)
-
-    def _trial(self, band):
-        self.band = band
-        self.div_rst = True
-        self._phase = "release"
-        self._timer = 0
-        self._leads = 0
-
-    def _search(self, lead, wide):
-        if self._phase == "release":
-            self.div_rst = False
-            self._phase = "settle"
-            return
-        self._timer += 1
-        if self._phase == "settle":
-            if self._timer >= SEARCH_SETTLE:
-                self._phase, self._timer = "count", 0
-            return
-        self._leads += lead
-        if self._timer < SEARCH_COUNT:
-            return
-
-        fast = self._leads > SEARCH_COUNT // 2
-        self.majority = fast
-        if self._bit:
-            if fast:
-                self._result |= self._bit
-            self._bit >>= 1
-            if self._bit:
-                self._trial(self._result | self._bit)
-            else:
-                self.preset = PRESET_VLOW
-                self._trial(self._result)
+        # calibration bracket: low holds the highest code read early, high
+        # the lowest code read late
+        move = (1 << ((self.scale - 1) & 0x7)) & CODE_MASK
+        if cal_fast:
+            broken = self.high_seen and self.code >= self.high
+            tight = self.high_seen and self.high == self.code + 1
         else:
-            # still fast at vlow: the target lies above the band's window
-            if fast:
-                self.band = min(self.band + 1, BANDS - 1)
-            self._enter_pump()
+            broken = self.low_seen and self.code <= self.low
+            tight = self.low_seen and self.low + 1 == self.code
+
+        return SimpleNamespace(
+            count_next=count_next,
+            search_fast=count_next > SEARCH_COUNT // 2,
+            cal_fast=cal_fast,
+            timeout_fast=count_next > TIMEOUT_COUNT // 2,
+            run_next=run_next,
+            loss_next=loss_next,
+            lock_seen=run_next == LOCK_RUN,
+            loss_seen=self.locked and loss_next == LOSS_LIMIT,
+            inj_enable_rise=self.inj_enable and not self.inj_enable_last,
+            code_up=(self.code + move) & CODE_MASK,
+            code_down=(self.code - move) & CODE_MASK,
+            retry_due=(self.timer & RETRY_MASK) == RETRY_CYCLES - 1,
+            bracket_broken=broken,
+            bracket_tight=tight,
+        )
 
     # ------------------------------------------------------------------------
-    # 3. charge-pump lock
+    # 1. Reset and preset
+    # ------------------------------------------------------------------------
 
-    def _enter_pump(self):
-        self.state = PUMP
-        self.preset = PRESET_NONE
-        self.div_rst = False
-        self.cp_en = True
-        self.inj_en = False
-        self.injecting = False
-        self._timer = 0
-        self._quiet = 0
-        self._block = 0
-        self._leads = 0
-        self._retry_band = False
+    def _idle(self, new, terms, lead):
+        if self.enable:
+            new.state = PRESET
+            new.timer = 0
 
-    def _pump(self, lead, wide):
-        self._timer += 1
-        self._retry_timer += 1
-        self._quiet = 0 if wide else self._quiet + 1
-        self._block += 1
-        self._leads += lead
-        if self._block == SEARCH_COUNT:
-            self.majority = self._leads > SEARCH_COUNT // 2
-            self._block = self._leads = 0
-
-        if self.locked:
-            # C2 and C1 share their charge once calibration holds the pump,
-            # so the loop settles first to avoid a detuned ring.
-            if self._loss_of_lock(wide):
-                return
-            self._settle += 1
-            if self._settle < PUMP_SETTLE:
-                return
-            if self.cal_fail:
-                self._enter_wait()
-            elif self.inj_enable:
-                self._enter_calibrate()
+    def _preset(self, new, terms, lead):
+        if self.timer == PRESET_CYCLES - 1:
+            new.timer = 0
+            new.count = 0
+            if self.band_override or self.retry:
+                new.state = SETTLE
             else:
-                self._enter_locked()
-            return
-
-        if self._quiet >= PUMP_QUIET:
-            self.locked = True
-            self._loss = 0
-            self._settle = 0
-        elif self._timer >= PUMP_TIMEOUT:
-            # restart from the preset with the band one step toward the majority
-            self.failures += 1
-            self.lock_fail = self.lock_fail or self.failures >= 2
-            if not self.band_override:
-                step = 1 if self.majority else -1
-                self.band = min(max(self.band + step, 0), BANDS - 1)
-            self._retry_band = True
-            self._enter_reset()
+                new.state = SEARCH
+                new.band = BAND_START
+                new.bit = 4
+                new.div_rst = True
 
     # ------------------------------------------------------------------------
-    # 4. calibration of the pulse delay
-
-    def _enter_calibrate(self, tries=0):
-        self.calibrated = False
-        if self.code_override:
-            self._enter_locked()
-            return
-        self.state = CALIBRATE
-        self.cp_en = False
-        if not self.inj_en:
-            self.code = CODE_START          # no pulse yet, so no crossing to drag
-        self.inj_en = True
-        self.injecting = False
-        self._tries = tries
-        self._begin_try()
-
-    def _begin_try(self):
-        self._target = CODE_START
-        self._step = CODE_START // 2
-        self._tested = {}
-        self._phase = "slew"
-        self._timer = 0
-        self._leads = 0
-
-    def _calibrate(self, lead, wide):
-        if not self.inj_enable:
-            self.inj_en = False
-            self._enter_locked()
-            return
-        if self._phase == "slew":
-            if self.code != self._target:
-                self.code += 1 if self._target > self.code else -1
-            if self.code == self._target:
-                self._phase, self._timer = "settle", 0
-            return
-        self._timer += 1
-        if self._phase == "settle":
-            if self._timer >= CAL_SETTLE:
-                self._phase, self._timer, self._leads = "count", 0, 0
-            return
-        self._leads += lead
-        if self._timer < CAL_COUNT:
-            return
-
-        early = self._leads > CAL_COUNT // 2
-        self._tested[self.code] = early
-        for code, was_early in self._tested.items():
-            if was_early and self._tested.get(code + 1) is False:
-                self.code = code
-                self.cal_fail = False
-                self.calibrated = True
-                self._enter_locked()
-                return
-        if self._step:
-            move = self._step if early else -self._step
-            self._target = min(max(self.code + move, 0), CODES - 1)
-            self._step //= 2
-            self._phase = "slew"
-            return
-
-        self._tries += 1
-        if self._tries < CAL_TRIES:
-            self._begin_try()
-            return
-
-        # The ring ran free while the pump was held, so the pump must find
-        # the phase again before the wait for the next try.
-        self.cal_fail = True
-        self._retry_timer = 0
-        self.locked = False
-        self._enter_pump()
-
+    # 2. Band search
     # ------------------------------------------------------------------------
-    # 5. locked, with tracking of the pulse delay
 
-    def _injection_allowed(self):
-        return self.inj_enable and (self.calibrated or self.code_override)
-
-    def _enter_locked(self):
-        self.state = LOCKED
-        self.cp_en = True
-        self.preset = PRESET_NONE
-        self.inj_en = self.injecting = self._injection_allowed()
-        self._track_timer = 0
-
-    def _loss_of_lock(self, wide):
-        self._loss = min(self._loss + 1, LOSS_COUNT) if wide else max(self._loss - 1, 0)
-        if self._loss < LOSS_COUNT:
-            return False
-        self.locked = False
-        self.injecting = False
-        self.cp_en = True
-        if self.auto_relock:
-            self._loss = 0
-            self.calibrated = False
-            self._enter_pump()
+    def _search(self, new, terms, lead):
+        if self.timer != SEARCH_WAIT + SEARCH_COUNT - 1:
+            return
+        new.timer = 0
+        new.count = 0
+        new.div_rst = True
+        if not terms.search_fast:
+            new.band &= ~(1 << self.bit)
+        if self.bit == 0:
+            new.state = FINAL
+            new.preset = PRESET_VLOW
         else:
-            self.state = LOST
-            self._quiet = 0
-        return True
+            new.bit = self.bit - 1
+            new.band |= 1 << (self.bit - 1)
 
-    def _locked(self, lead, wide):
-        if self._loss_of_lock(wide):
+    def _final(self, new, terms, lead):
+        if self.timer != SEARCH_WAIT + SEARCH_COUNT - 1:
             return
-        if self.inj_enable and not self._was_inj_enable and not self.code_override:
-            self._enter_calibrate()
-            return
-        self.inj_en = self.injecting = self._injection_allowed()
-        if not self.inj_en or self.code_override:
-            return
-        self._track_timer += 1
-        if self._track_timer >= TRACK_PERIOD:
-            # skip one pulse and hold the pump over the window
-            self.state = TRACK
-            self.inj_en = False
-            self.cp_en = False
-            self._window = 0
+        new.state = SETTLE
+        new.preset = PRESET_VMID
+        new.timer = 0
+        if terms.search_fast and self.band != BAND_LAST:
+            new.band = self.band + 1
 
-    def _track(self, lead, wide):
-        if self._loss_of_lock(wide):
-            return
-        if not self.inj_enable:
-            self._enter_locked()
-            return
-        self._window += 1
-        self.inj_en = True
-        if self._window < TRACK_WINDOW:
-            return
-        self.code += -1 if lead else 1
-        self._enter_locked()
-        if self.code in (0, CODES - 1):
-            self._enter_calibrate()
+    def _settle(self, new, terms, lead):
+        if self.timer == PRESET_CYCLES - 1:
+            new.state = PUMP
+            new.preset = PRESET_NONE
+            new.cp_en = True
+            new.div_rst = True
+            new.timer = 0
+            new.count = 0
+            new.run = 0
 
     # ------------------------------------------------------------------------
-    # 6. failed calibration and lost lock
+    # 3. Charge-pump lock
+    # ------------------------------------------------------------------------
 
-    def _enter_wait(self):
-        self.state = WAIT
-        self.cp_en = True
-        self.inj_en = False
-        self.injecting = False
+    def _pump(self, new, terms, lead):
+        if self.timer < 4:
+            new.run = 0
+        if self.timer < LOCK_TIMEOUT - TIMEOUT_COUNT:
+            new.count = 0
 
-    def _wait(self, lead, wide):
-        self._retry_timer += 1
-        if self._loss_of_lock(wide):
-            return
-        if not self.inj_enable:
-            self._enter_locked()
-            return
-        if self._retry_timer >= CAL_RETRY:
-            self._enter_calibrate(tries=CAL_TRIES - 1)
+        if terms.lock_seen and self.timer >= 4:
+            new.state = SETTLED
+            new.locked = True
+            new.lock_fail = False
+            new.failures = 0
+            new.retry = False
+            new.loss = 0
+            new.timer = 0
+        elif self.timer == LOCK_TIMEOUT - 1:
+            # restart at the preset with the band one step toward the majority
+            new.state = PRESET
+            new.cp_en = False
+            new.preset = PRESET_VMID
+            new.timer = 0
+            new.retry = True
+            new.tries = 0
+            new.locked = False
+            new.failures = min(self.failures + 1, 2)
+            if self.failures:
+                new.lock_fail = True
+            if terms.timeout_fast and self.band != BAND_LAST:
+                new.band = self.band + 1
+            elif not terms.timeout_fast and self.band != 0:
+                new.band = self.band - 1
 
-    def _lost(self, lead, wide):
-        self._quiet = 0 if wide else self._quiet + 1
-        if self._cal_retry_pending():
-            self._retry_timer += 1
-        if self._quiet >= PUMP_QUIET:
-            self.locked = True
-            self._loss = 0
-            if self._cal_retry_pending():
-                self._enter_wait()
+    def _settled(self, new, terms, lead):
+        if terms.loss_seen and self.auto_relock:
+            new.state = PUMP
+            new.timer = 0
+            new.run = 0
+        elif self.timer == PUMP_SETTLE - 1:
+            new.timer = 0
+            if not self.inj_enable:
+                new.state = HOLD
+            elif self.code_override:
+                new.state = LOCKED
+                new.code = self.code_set
+                new.inj_en = True
             else:
-                self._enter_locked()
+                self._start_calibration(new)
 
-    def _cal_retry_pending(self):
-        return self.cal_fail and self.inj_enable and not self.code_override
+    # ------------------------------------------------------------------------
+    # 4. Calibration
+    # ------------------------------------------------------------------------
+
+    def _start_calibration(self, new):
+        new.state = CALIBRATE
+        new.phase = CAL_START
+        new.cp_en = False
+        new.code = CODE_START
+
+    def _calibrate(self, new, terms, lead):
+        if self.phase == CAL_START:
+            new.inj_en = True
+            new.phase = CAL_MEASURE
+            new.scale = CAL_FIRST_STEP
+            new.low_seen = new.high_seen = False
+            new.timer = 0
+            new.count = 0
+        elif self.phase == CAL_SLEW:
+            new.timer = 0
+            new.count = 0
+            if self.code < self.target:
+                new.code = self.code + 1
+            elif self.code > self.target:
+                new.code = self.code - 1
+            if new.code == self.target:
+                new.phase = CAL_MEASURE
+        elif self.timer == CAL_WAIT + CAL_COUNT - 1:
+            self._calibration_reading(new, terms)
+
+        # The search moves the comparison past the wide window on purpose.
+        new.loss = 0
+
+        if not self.inj_enable:
+            new.state = HOLD
+            new.cp_en = True
+            new.inj_en = False
+            new.tries = 0
+            new.timer = 0
+        elif self.code_override:
+            new.state = LOCKED
+            new.cp_en = True
+            new.inj_en = True
+            new.tries = 0
+            new.timer = 0
+
+    def _calibration_reading(self, new, terms):
+        new.timer = 0
+        new.count = 0
+        if terms.cal_fast:
+            new.low = self.code
+            new.low_seen = True
+        else:
+            new.high = self.code
+            new.high_seen = True
+
+        if not terms.bracket_broken and self.scale == 0 and terms.bracket_tight:
+            new.state = LOCKED
+            new.cp_en = True
+            new.cal_fail = False
+            new.tries = 0
+        elif terms.bracket_broken or self.scale == 0:
+            new.cp_en = True
+            new.inj_en = False
+            if self.tries == CAL_TRIES - 1:
+                new.state = HOLD
+                new.cal_fail = True
+                new.tries = 0
+            else:
+                new.state = PUMP
+                new.tries = self.tries + 1
+                new.run = 0
+        else:
+            # an early divided clock wants a later pulse
+            new.phase = CAL_SLEW
+            new.scale = self.scale - 1
+            new.target = terms.code_up if terms.cal_fast else terms.code_down
+
+    # ------------------------------------------------------------------------
+    # 5. Locked, with a tracking window every 4096 cycles
+    # ------------------------------------------------------------------------
+
+    def _locked(self, new, terms, lead):
+        new.cp_en = True
+        new.inj_en = True
+        if terms.loss_seen and self.auto_relock:
+            new.state = PUMP
+            new.inj_en = False
+            new.timer = 0
+            new.run = 0
+        elif not self.inj_enable:
+            new.state = HOLD
+            new.inj_en = False
+            new.timer = 0
+        elif self.code_override:
+            new.timer = 0
+            if self.code < self.code_set:
+                new.code = self.code + 1
+            elif self.code > self.code_set:
+                new.code = self.code - 1
+        elif not self.locked:
+            new.timer = 0
+        elif self.timer == TRACK_PERIOD - 1:
+            new.state = TRACK
+            new.inj_en = False
+            new.cp_en = False
+            new.timer = 0
+
+    def _track(self, new, terms, lead):
+        if self.timer == 0:
+            new.inj_en = self.inj_enable
+        if self.timer == TRACK_RESUME:
+            new.cp_en = True
+
+        if terms.loss_seen and self.auto_relock:
+            new.state = PUMP
+            new.cp_en = True
+            new.inj_en = False
+            new.timer = 0
+            new.run = 0
+        elif self.timer == TRACK_DECIDE:
+            # the interval runs from window to window
+            new.cp_en = True
+            new.timer = TRACK_DECIDE + 1
+            if not self.inj_enable:
+                new.state = HOLD
+                new.inj_en = False
+                return
+            # lead after the skipped pulse means a fast ring, so the pulse is late
+            new.code = (self.code - 1 if lead else self.code + 1) & CODE_MASK
+            if new.code in (0, CODE_LAST):
+                self._start_calibration(new)
+                new.inj_en = False
+                new.tries = 0
+            else:
+                new.state = LOCKED
+
+    # ------------------------------------------------------------------------
+    # 6. Locked without injection, and the host
+    # ------------------------------------------------------------------------
+
+    def _hold(self, new, terms, lead):
+        new.cp_en = True
+        new.inj_en = False
+        if terms.loss_seen and self.auto_relock:
+            new.state = PUMP
+            new.timer = 0
+            new.run = 0
+        elif self.locked and self.inj_enable:
+            if self.code_override:
+                new.state = LOCKED
+                new.code = self.code_set
+                new.inj_en = True
+                new.timer = 0
+            elif not self.cal_fail or terms.inj_enable_rise or terms.retry_due:
+                self._start_calibration(new)
+                # a timed retry makes a single try
+                timed = self.cal_fail and not terms.inj_enable_rise
+                new.tries = CAL_TRIES - 1 if timed else 0
+
+    def _host(self, new):
+        if self.band_override:
+            new.band = self.band_set
+
+        if not self.enable:
+            new.state = IDLE
+            new.band = self.band_set if self.band_override else BAND_START
+            new.code = self.code_set if self.code_override else CODE_START
+            new.cal_fail = False
+        elif self.ratio_change:
+            new.state = PRESET
+        else:
+            return
+        new.cp_en = False
+        new.inj_en = False
+        new.preset = PRESET_VMID
+        new.div_rst = False
+        new.timer = 0
+        new.retry = False
+        new.failures = 0
+        new.tries = 0
+        new.locked = False
+        new.lock_fail = False

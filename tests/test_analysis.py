@@ -77,7 +77,7 @@ def test_phase_margin_refuses_flat_ring(parameters):
 
 def test_startup_locks_from_reset(parameters, start):
     trace = start["trace"]
-    assert trace["state"][0] == logic.RESET
+    assert trace["state"][0] == logic.IDLE
     assert start["loop"].sequencer.state == logic.LOCKED
     assert start["loop"].injection_locked()
     assert analysis.lock_time_us(parameters, start=start) == pytest.approx(
@@ -161,8 +161,8 @@ def test_figures_complete(parameters):
 def test_command_prints_figures(capsys):
     analysis.main([str(SYNTHETIC), "--ratio", "8"])
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["phase_margin_deg"]) == pytest.approx(56.96, abs=0.05)
-    assert float(lines["band"]) == 7
+    assert float(lines["phase_margin_deg"]) == pytest.approx(54.88, abs=0.05)
+    assert float(lines["band"]) == 6
 
 
 def test_command_fails_on_missing_file(tmp_path):

@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
-# test_sequencer.py    logic algorithm against the plant and scripted inputs
+# test_sequencer.py    sequencer against the plant, scripted inputs and RTL
 # ----------------------------------------------------------------------------
 
 import dataclasses
 import pathlib
+import subprocess
+import sys
 
 import pytest
 
@@ -13,6 +15,7 @@ from model.plant import Plant
 from model.sequencer import Sequencer, Synchroniser
 
 SYNTHETIC = pathlib.Path(__file__).resolve().parent / "cases" / "parameters_synthetic.json"
+LOCKSTEP  = pathlib.Path(__file__).resolve().parent.parent / "tb" / "test_lockstep.py"
 
 
 @pytest.fixture(scope="module")
@@ -76,15 +79,20 @@ def test_impossible_calibration_retries(parameters):
     plant, trace = closed_loop(weak, sequencer, 9000)
     assert sequencer.cal_fail and sequencer.locked and not sequencer.injecting
 
-    # each retry starts CAL_RETRY cycles after the failed try ended
+    # the first two failed tries lock the pump again, the third holds
     states = [state for state, _ in trace]
-    failed = [k for k in range(1, len(states))
-              if states[k - 1] == logic.CALIBRATE and states[k] == logic.PUMP]
-    retried = [k for k in range(1, len(states))
-               if states[k - 1] == logic.WAIT and states[k] == logic.CALIBRATE]
+    moves = [(k, states[k - 1], states[k]) for k in range(1, len(states))
+             if states[k] != states[k - 1]]
+    ends = [(before, after) for _, before, after in moves if before == logic.CALIBRATE]
+    assert ends[:3] == [(logic.CALIBRATE, logic.PUMP)] * 2 + [(logic.CALIBRATE, logic.HOLD)]
+
+    # each timed retry is a single try, RETRY_CYCLES after the last one ended
+    failed = [k for k, before, after in moves if (before, after) == (logic.CALIBRATE, logic.HOLD)]
+    retried = [k for k, before, after in moves if (before, after) == (logic.HOLD, logic.CALIBRATE)]
     assert len(retried) >= 2
-    assert [retry - fail for fail, retry in zip(failed, retried)] == [logic.CAL_RETRY] * len(retried)
-    held = [controls for state, controls in trace if state == logic.WAIT]
+    assert [retry - fail for fail, retry in zip(failed, retried)] == (
+        [logic.RETRY_CYCLES] * len(retried))
+    held = [controls for state, controls in trace if state == logic.HOLD]
     assert all(c.cp_en and not c.inj_en for c in held)
 
 
@@ -93,9 +101,11 @@ def test_impossible_calibration_retries(parameters):
 # ----------------------------------------------------------------------------
 
 def test_synchroniser_latency():
+    # held by the PFD to the next edge, then two flops
     synchroniser = Synchroniser()
-    outputs = [synchroniser.step(lead, False)[0] for lead in (True, False, False, True, False)]
-    assert outputs == [False, False, True, False, False]
+    outputs = [synchroniser.step(lead, False)[0]
+               for lead in (True, False, False, False, True, False)]
+    assert outputs == [False, False, False, True, False, False]
 
 
 @pytest.mark.parametrize("threshold", [5, 21])
@@ -113,14 +123,22 @@ def test_band_search_takes_slower_band_when_fast_at_vlow():
     assert sequencer.band == 12
 
 
-@pytest.mark.parametrize("balance", [39, 90])
-def test_calibration_raises_code_on_lead(balance):
-    # error rises with the code: lead below the balance
+@pytest.mark.parametrize("balance, final", [(39, 39), (90, 89)])
+def test_calibration_raises_code_on_lead(balance, final):
+    # Error rises with the code, so lead reads below the balance. The code
+    # read last of the adjacent pair is kept, which is either side of it.
     sequencer = enabled(band_override=True)
-    cycles = run_scripted(sequencer, lambda c: c.inj_en and c.code < balance,
+    codes = []
+
+    def lead(controls):
+        codes.append(controls.code)
+        return controls.inj_en and controls.code < balance
+
+    cycles = run_scripted(sequencer, lead,
                           until=lambda s: s.state == logic.LOCKED and s.injecting)
     assert cycles is not None
-    assert sequencer.code == balance - 1 and not sequencer.cal_fail
+    assert sequencer.code == final and not sequencer.cal_fail
+    assert max(abs(b - a) for a, b in zip(codes, codes[1:])) <= 1
 
 
 def locked_sequencer():
@@ -136,9 +154,9 @@ def test_tracking_moves_code_by_skipped_comparison(lead, move):
     start = sequencer.code
     held = []
     run_scripted(sequencer, lambda c: held.append(c) or lead, cycles=logic.TRACK_PERIOD + 10)
-    window = [c for c in held if not c.cp_en]
+    window = [k for k, c in enumerate(held) if not c.cp_en]
     assert len(window) == logic.TRACK_WINDOW
-    assert sum(not c.inj_en for c in window) == 1
+    assert [held[k].inj_en for k in window] == [False, True, True, True]
     assert sequencer.code == start + move
 
 
@@ -147,7 +165,7 @@ def test_clearing_injection_freezes_code():
     sequencer.inj_enable = False
     code = sequencer.code
     run_scripted(sequencer, lambda c: True, cycles=2 * logic.TRACK_PERIOD)
-    assert sequencer.state == logic.LOCKED and sequencer.cp_en and not sequencer.inj_en
+    assert sequencer.state == logic.HOLD and sequencer.cp_en and not sequencer.inj_en
     assert sequencer.code == code and not sequencer.cal_fail
 
     sequencer.inj_enable = True
@@ -158,7 +176,7 @@ def test_clearing_injection_freezes_code():
 def test_loss_of_lock_relocks_without_write():
     sequencer = locked_sequencer()
     sequencer.auto_relock = True
-    for _ in range(logic.LOSS_COUNT):
+    for _ in range(logic.LOSS_LIMIT):
         controls = sequencer.step(True, True)
     assert sequencer.state == logic.PUMP and not controls.inj_en and controls.cp_en
     assert not sequencer.locked
@@ -169,9 +187,15 @@ def test_loss_of_lock_relocks_without_write():
 
 def test_loss_of_lock_without_relock_keeps_injection():
     sequencer = locked_sequencer()
-    for _ in range(logic.LOSS_COUNT):
+    for _ in range(logic.LOSS_LIMIT):
         controls = sequencer.step(True, True)
-    assert sequencer.state == logic.LOST and controls.inj_en and not sequencer.locked
+    assert sequencer.state == logic.LOCKED and controls.inj_en and not sequencer.locked
+
+    # locked again after a run of wide low
+    code = sequencer.code
+    for _ in range(logic.LOCK_RUN):
+        sequencer.step(True, False)
+    assert sequencer.locked and sequencer.code == code
 
 
 def test_pump_timeout_moves_band_and_sets_lock_fail():
@@ -183,10 +207,63 @@ def test_pump_timeout_moves_band_and_sets_lock_fail():
     # wide never clears, lead says fast
     for moved, failed in ((1, False), (2, True)):
         run_scripted(sequencer, lambda c: True, lambda c: True,
-                     until=lambda s: s.state == logic.RESET)
+                     until=lambda s: s.state == logic.PRESET)
         assert sequencer.band == band + moved and sequencer.lock_fail == failed
         run_scripted(sequencer, lambda c: True, lambda c: True,
                      until=lambda s: s.state == logic.PUMP)
+
+    # a lock clears it
+    run_scripted(sequencer, lambda c: True, until=lambda s: s.state == logic.SETTLED)
+    assert sequencer.locked and not sequencer.lock_fail
+
+
+def test_pump_starts_from_vmid_after_divider_reset():
+    sequencer = enabled()
+    held = []
+    run_scripted(sequencer, lambda c: held.append(c) or False,
+                 until=lambda s: s.state == logic.PUMP)
+    held.append(sequencer.controls)
+    # one release before each band reading, none after the test at vlow
+    assert sum(c.div_rst for c in held) == 7
+    before = held[-1 - logic.PRESET_CYCLES:-1]
+    assert all(c.preset == logic.PRESET_VMID and not c.cp_en and not c.div_rst for c in before)
+    assert held[-1].div_rst and held[-1].cp_en and held[-1].preset == logic.PRESET_NONE
+    assert not sequencer.step(False, False).div_rst
+
+
+def test_ratio_write_restarts_at_preset():
+    sequencer = locked_sequencer()
+    sequencer.write(logic.DIVSEL, sequencer.nsel)
+    sequencer.write(logic.DIVSEL, 3)
+    sequencer.step(False, False)
+    assert sequencer.state == logic.LOCKED and sequencer.nsel == 2
+
+    sequencer.write(logic.DIVSEL, 0)
+    assert sequencer.controls.nsel == 0 and sequencer.state == logic.LOCKED
+    controls = sequencer.step(False, False)
+    assert sequencer.state == logic.PRESET and not sequencer.locked
+    assert not controls.cp_en and not controls.inj_en and controls.preset == logic.PRESET_VMID
+    sequencer.step(False, False)
+    assert sequencer.state == logic.PRESET
+
+
+def test_code_override_slews_while_injecting():
+    sequencer = locked_sequencer()
+    start = sequencer.code
+    sequencer.write(logic.CODE_SET, start + 5)
+    sequencer.write(logic.CTRL, sequencer.read(logic.CTRL) | logic.CODE_OVERRIDE)
+    codes = [sequencer.step(False, False).code for _ in range(logic.TRACK_PERIOD + 10)]
+    assert codes[:6] == [start + 1, start + 2, start + 3, start + 4, start + 5, start + 5]
+    assert sequencer.state == logic.LOCKED and set(codes[5:]) == {start + 5}
+
+
+def test_disable_returns_to_idle():
+    sequencer = locked_sequencer()
+    sequencer.write(logic.CTRL, 0)
+    controls = sequencer.step(False, False)
+    assert sequencer.state == logic.IDLE and sequencer.status == 0
+    assert (controls.band, controls.code, controls.cp_en, controls.inj_en, controls.preset) == (
+        logic.BAND_START, logic.CODE_START, False, False, logic.PRESET_VMID)
 
 
 def test_register_port_round_trip():
@@ -212,3 +289,13 @@ def test_tracking_walks_code_back_in_closed_loop(parameters, offset):
         loop.step()
     assert abs(loop.sequencer.code - balance) <= 1
     assert loop.injection_locked()
+
+
+# ----------------------------------------------------------------------------
+# Against the RTL
+# ----------------------------------------------------------------------------
+
+def test_lockstep_with_rtl():
+    run = subprocess.run([sys.executable, str(LOCKSTEP)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert "failures = 0" in run.stdout.splitlines()
