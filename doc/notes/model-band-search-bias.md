@@ -39,3 +39,15 @@ inside the vctrl window with the synthetic set, but it has not been checked
 against fitted parameters at ss and ff. Clearing the PFD together with the
 divider, or counting lead over a longer window after the release, would
 remove it.
+
+## 3. After the lockstep port
+
+The table above was made with the first sequencer, which took each
+comparison two edges after it was made. The sequencer now follows the RTL
+and takes it three edges later, so the first counted comparison comes 12
+cycles after the divider release, and a ring up to about 3.6 % fast reads
+slow. With the synthetic set the search now ends on band 6 at N = 8. With
+the fitted sets the model locks at every corner (bands 6, 0 and 18 at tt,
+ss and ff, vctrl 0.77, 0.84 and 0.78 V, from `python3 -m model.analysis
+tests/cases/parameters_CORNER.json --ratio 8`). The bias stays open in the
+pending list until the PFD is cleared together with the divider.
