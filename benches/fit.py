@@ -1,0 +1,705 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# fit.py    block simulations and fit of the phase-domain model
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+from scipy import optimize
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import bias                         # noqa: E402
+import charge_pump                  # noqa: E402
+import loop                         # noqa: E402
+import ngspice                      # noqa: E402
+import pfd                          # noqa: E402
+from model import measure           # noqa: E402
+from model.parameters import BANDS, CODES, Parameters    # noqa: E402
+
+REFERENCE_HZ  = 100e6
+TARGET_HZ     = 800e6
+EDGE          = 100e-12
+STEP          = 10e-12
+
+# ring table
+TABLE_VCTRL   = (0.5, 0.7, 0.9, 1.1, 1.3)
+TABLE_CASES   = ((16, TABLE_VCTRL), (0, (0.5, 1.3)), (31, (0.5, 1.3)))
+FREE_SETTLE   = 1.5e-9
+FREE_PERIODS  = 3
+SLOWEST_HZ    = {"tt": 0.85e9, "ss": 0.55e9, "ff": 1.2e9}  # band 0 at 0.5 V, rounded down
+VMID          = 0.9
+VLOW          = 0.7
+
+# supply and injection
+SUPPLY_STEP   = 0.045
+DETUNING      = 0.04
+INJ_START     = 3e-9
+INJ_CYCLES    = 20
+INJ_STEP      = 25e-12
+CODE_CHANGE   = 6e-9                # after each reference edge, while ref is low
+RECOVERY      = 2.5e-9              # ring settling after a pulse before its edges count
+GRID          = 33
+
+# loop filter
+AC_POINTS     = 10                  # per decade
+AC_START      = 1e4
+AC_STOP       = 1e9
+
+# Code of each reference cycle of the injection run. Under strong injection
+# every pulse leaves the ring at the same offset, so the next pulse would
+# meet the same error again. The code steps between cycles move the pulse
+# by varied amounts instead, and this sequence (the best of 3000 draws with
+# seed 1 in a map of the injection at tt) spreads the errors over the whole
+# half period for detuning of 3 to 7 % and an LSB of 10 to 20 ps. Its codes
+# also set every bit independently, for the delay fit.
+CODE_SEQUENCE = (64, 93, 117, 75, 88, 124, 67, 16, 65, 112, 20, 93, 24, 80, 102, 94, 5,
+                 83, 47, 121)
+
+
+def cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def folder():
+    return pathlib.Path(ngspice.environment()["SIGNOFF_DIR"])
+
+
+# ----------------------------------------------------------------------------
+# Oscillator deck
+# ----------------------------------------------------------------------------
+# Bias, vtoi, ring and the eight phase buffers with their sampler loads, as at
+# the top level. Band bits, vctrl, vddr and the divider's reset are sources
+# that the control script alters between transients. Every open bank plate
+# starts at
+# its node's level. A closed plate, started there too, discharges through
+# its switch within a few picoseconds, so one set of initial conditions
+# serves every band.
+
+def oscillator(vdd, injection):
+    bands = " ".join(f"band{bit}" for bit in (4, 3, 2, 1, 0))
+    buffers = "\n".join(f"xbuf{k} vdd 0 {node} clk{k} tap{k} phase_buffer"
+                        for k, node in enumerate(loop.PHASES))
+    levels = loop.start_state(0, 1, vdd)
+    lines = [
+        "* supplies and tuning sources",
+        "vvdd   vdd   0 {vdd}",
+        "vvddr  vddr  0 {vdd}",
+        f"vctrl  vctrl 0 {VMID}",
+        *(f"vband{bit} band{bit} 0 0" for bit in range(5)),
+        "",
+        "* oscillator",
+        "xbias vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow bias",
+        "xvtoi vddr 0 vctrl ibias_vtoi vbp vbn vtoi",
+        f"xring vddr 0 vbp vbn {bands} inj p0 p1 p2 p3 n0 n1 n2 n3 ring",
+        buffers,
+        loop.samplers(),
+        "",
+        "* divider on tap 0, in reset unless a case releases it",
+        "vrst   rst   0 {vdd}",
+        "xdiv vdd 0 tap0 vdd 0 rst div divider",
+        "xdivload div vdd vdd 0 0 vdd vdd divq sky130_fd_sc_hd__dfrtp_1",
+        "",
+    ]
+    if injection:
+        lines += [
+            "* reference and pulse, each loaded as at the top level",
+            f"vref refsource 0 {reference_source(vdd)}",
+            "rref refsource ref 50",
+            "xrefbuf ref 0 0 vdd vdd refb sky130_fd_sc_hd__clkbuf_4",
+            "xrefload refb vdd vdd 0 0 vdd vdd refq sky130_fd_sc_hd__dfrtp_1",
+            f"vinjen inj_en 0 {vdd:.4f}",
+            *code_sources(vdd),
+            "xpulse vdd 0 refb code6 code5 code4 code3 code2 code1 code0 inj_en inj pulse_gen",
+        ]
+    else:
+        lines += ["vinj inj 0 0"]
+    lines += [loop.start_conditions(levels, ""), ".options klu"]
+    return "\n".join(lines)
+
+
+def reference_edges():
+    return [INJ_START + cycle / REFERENCE_HZ for cycle in range(INJ_CYCLES)]
+
+
+def reference_source(vdd):
+    edges = []
+    for moment in reference_edges():
+        edges += [(moment, 1), (moment + 0.5 / REFERENCE_HZ, 0)]
+    return loop.pwl(edges, 0, vdd)
+
+
+def code_sources(vdd):
+    changes = [edge + CODE_CHANGE for edge in reference_edges()]
+    sources = []
+    for bit in range(7):
+        level = vdd * (CODE_SEQUENCE[0] >> bit & 1)
+        points = [(0.0, level)]
+        for moment, code in zip(changes, CODE_SEQUENCE[1:]):
+            target = vdd * (code >> bit & 1)
+            if target != level:
+                points += [(moment, level), (moment + EDGE, target)]
+                level = target
+        text = " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
+        sources.append(f"vcode{bit} code{bit} 0 pwl({text})")
+    return sources
+
+
+def band_alters(band, vdd):
+    return [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0:.4f}" for bit in range(5)]
+
+
+def free_stop(band):
+    # Periods are estimated from band 0 at 0.5 V and a capacitance step of 5 %
+    # a band, both on the slow side, so that every case holds its periods.
+    period = (1 + 0.05 * band) / SLOWEST_HZ.get(os.environ.get("SIGNOFF_PROCESS"), SLOWEST_HZ["ss"])
+    return FREE_SETTLE + FREE_PERIODS * period
+
+
+def free_frequency(table):
+    time = table["time"]
+    keep = time >= FREE_SETTLE
+    return measure.frequency(time[keep], table["v(p0)"][keep] - table["v(n0)"][keep], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Ring table
+# ----------------------------------------------------------------------------
+# A few bands at a few control voltages, fitted on log frequency to
+# f = g(vctrl) / (1 + u band + w switches), with g free at each control
+# voltage. u is the unit bank capacitance over the node capacitance, and w
+# the part of a closed switch that does not scale with its bit (each plate's
+# holder has one size for every bit), against the number of closed switches.
+# Bands 0, 16 and 31 separate the two.
+
+def table_cases():
+    return [(band, vctrl) for band, levels in TABLE_CASES for vctrl in levels]
+
+
+def ring_table():
+    vdd = ngspice.supply()
+    cases = table_cases()
+    control = []
+    for index, (band, vctrl) in enumerate(cases):
+        control += band_alters(band, vdd)
+        control += [f"alter vctrl dc = {vctrl:.4f}", f"tran {STEP:.4g} {free_stop(band):.4g}",
+                    f"wrdata free{index}.dat v(p0) v(n0)", "destroy all"]
+    ngspice.run("fit_ring", oscillator(vdd, False), "\n".join(control),
+                kit=("sky130_fd_sc_hd__dfrtp_1",))
+    measured = []
+    for index, (band, vctrl) in enumerate(cases):
+        table = ngspice.read_table(folder() / f"free{index}.dat")
+        try:
+            measured.append(free_frequency(table))
+        except ValueError as error:
+            raise ngspice.SimulationError(f"fit_ring, band {band} at {vctrl} V: {error}")
+    return cases, np.array(measured)
+
+
+def closed_switches(band):
+    return bin(int(band)).count("1")
+
+
+def fit_bands(cases, frequencies, columns=TABLE_VCTRL):
+    """Fit of f = g(vctrl) / (1 + u band + w switches), g free at each
+    control voltage. Returns g, u, w and the relative residuals."""
+    bands = np.array([band for band, _ in cases], dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != bands.shape:
+        raise ValueError(f"{frequencies.size} frequencies for {bands.size} cases")
+    if not np.all(np.isfinite(frequencies) & (frequencies > 0)):
+        raise ValueError("ring frequencies must be positive and finite")
+    column = np.array([list(columns).index(vctrl) for _, vctrl in cases])
+    if set(column) != set(range(len(columns))):
+        raise ValueError("every control voltage needs at least one measured band")
+    switches = np.array([closed_switches(band) for band, _ in cases], dtype=float)
+    if np.linalg.matrix_rank(np.column_stack([np.ones_like(bands), bands, switches])) < 3:
+        raise ValueError("the bands do not separate the bank from the switches")
+    logs = np.log(frequencies)
+
+    # g in closed form for given u and w, so that only u and w are searched
+    def solve(unit):
+        shifted = logs + np.log1p(bands * unit[0] + switches * unit[1])
+        g = np.array([shifted[column == j].mean() for j in range(len(columns))])
+        return g, shifted - g[column]
+
+    unit = optimize.least_squares(lambda unit: solve(unit)[1], [0.05, 0.0],
+                                  bounds=([0.0, -0.5], [1.0, 0.5])).x
+    g, residual = solve(unit)
+    return np.exp(g), float(unit[0]), float(unit[1]), np.expm1(residual)
+
+
+def band_table(g, u, w):
+    return [[float(value / (1 + band * u + closed_switches(band) * w)) for value in g]
+            for band in range(BANDS)]
+
+
+def search_band(parameters, target=TARGET_HZ):
+    """The logic's band search on the fitted table: the last band still fast
+    at vmid, by five binary steps, then the next slower one if it is still
+    fast at vlow."""
+    band = 0
+    for bit in (16, 8, 4, 2, 1):
+        if parameters.ring_frequency(band | bit, VMID) > target:
+            band |= bit
+    if parameters.ring_frequency(band, VLOW) > target:
+        band = min(band + 1, BANDS - 1)
+    return band
+
+
+def vctrl_for(parameters, band, target):
+    grid = np.linspace(TABLE_VCTRL[0], TABLE_VCTRL[-1], 801)
+    frequency = np.array([parameters.ring_frequency(band, v) for v in grid])
+    if not frequency.min() <= target <= frequency.max():
+        return None
+    return float(np.interp(target, frequency, grid))
+
+
+# ----------------------------------------------------------------------------
+# Supply sensitivity
+# ----------------------------------------------------------------------------
+# The ring free-running at the band and vctrl of 800 MHz, with vddr 45 mV
+# above and below its nominal level. The mean of the two stands for the
+# nominal frequency, which also checks the ring table at a point outside it.
+
+def supply_cases(band, vctrl):
+    vdd = ngspice.supply()
+    control = band_alters(band, vdd) + [f"alter vctrl dc = {vctrl:.5f}"]
+    for index, offset in enumerate((SUPPLY_STEP, -SUPPLY_STEP)):
+        control += [f"alter vvddr dc = {vdd + offset:.4f}",
+                    f"tran {STEP:.4g} {free_stop(band):.4g}",
+                    f"wrdata supply{index}.dat v(p0) v(n0)", "destroy all"]
+    ngspice.run("fit_supply", oscillator(vdd, False), "\n".join(control),
+                kit=("sky130_fd_sc_hd__dfrtp_1",))
+    return [free_frequency(ngspice.read_table(folder() / f"supply{index}.dat"))
+            for index in range(2)]
+
+
+# ----------------------------------------------------------------------------
+# Injection and pulse delay
+# ----------------------------------------------------------------------------
+# Pulses at 100 MHz into the ring detuned by 4 % in the band of 800 MHz, so
+# that it never locks. The code changes in every cycle, which spreads the
+# phase errors and gives the pulse delay of each code in the same run, with
+# the ring's switch as the load. The divider runs here, which gives its delay.
+# A 25 ps step limit moves the free-running frequency by several percent,
+# as a 10 ps limit does not, but the correction per pulse read within 1 ps
+# and the pulse delay within 5 ps of the 10 ps run at tt, so this deck alone
+# runs at 25 ps. At 40 ps the pulse came 10 to 15 ps late.
+
+def injection_run(band, detuned):
+    vdd = ngspice.supply()
+    control = band_alters(band, vdd) + [
+        f"alter vctrl dc = {detuned:.5f}", "alter vrst dc = 0",
+        f"tran {INJ_STEP:.4g} {reference_edges()[-1] + 0.5 / REFERENCE_HZ:.4g}",
+        "wrdata injected.dat v(p0) v(n0) v(ref) v(refb) v(inj) v(tap0) v(div)"]
+    ngspice.run("fit_injection", oscillator(vdd, True), "\n".join(control),
+                kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_1"))
+    return ngspice.read_table(folder() / "injected.dat")
+
+
+def divider_delay(table):
+    """Divided edge after the ring crossing behind the tap edge that clocked
+    it, the median over the run."""
+    vdd = ngspice.supply()
+    time = table["time"]
+    tap = measure.crossings(time, table["v(tap0)"], vdd / 2, "rise")
+    divided = measure.crossings(time, table["v(div)"], vdd / 2, "rise")
+    ring = measure.crossings(time, table["v(p0)"] - table["v(n0)"], 0.0, "both")
+    lags = []
+    for edge in divided[divided > INJ_START]:
+        clock = tap[tap < edge]
+        source = ring[ring < clock[-1]] if clock.size else ring[:0]
+        if source.size:
+            lags.append(edge - source[-1])
+    if len(lags) < 5:
+        raise ngspice.SimulationError(f"fit_injection: {len(lags)} divided edges")
+    return float(np.median(lags))
+
+
+def line_through(edges):
+    slope, intercept = np.polyfit(np.arange(edges.size), edges, 1)
+    return intercept, slope
+
+
+def nearest(intercept, half, moment):
+    return intercept + half * np.round((moment - intercept) / half) - moment
+
+
+def injection_samples(time, differential, centres, widths):
+    """Offset of the nearest ring crossing from each pulse centre before the
+    pulse, and its change, from lines through the free-running crossings on
+    either side of the pulse. Also returns the mean half period."""
+    crossings = measure.crossings(time, differential, 0.0, "both")
+    before, change, halves = [], [], []
+    for index, (centre, width) in enumerate(zip(centres, widths)):
+        start = centres[index - 1] + RECOVERY if index else time[0] + FREE_SETTLE
+        stop = centres[index + 1] - widths[index + 1] if index + 1 < len(centres) else time[-1]
+        early = crossings[(crossings > start) & (crossings < centre - width)]
+        late = crossings[(crossings > centre + RECOVERY) & (crossings < stop)]
+        if early.size < 4 or late.size < 4:
+            continue
+        first, half = line_through(early)
+        second, _ = line_through(late)
+        offset = nearest(first, half, centre)
+        moved = nearest(second, half, centre) - offset
+        before.append(offset)
+        change.append((moved + half / 2) % half - half / 2)
+        halves.append(half)
+    if len(before) < INJ_CYCLES // 2:
+        raise ngspice.SimulationError(f"only {len(before)} pulses with free edges on both sides")
+    return np.array(before), np.array(change), float(np.mean(halves))
+
+
+def correction_table(phase, correction, grid):
+    """Correction on the grid by linear interpolation between the samples,
+    wrapped with a period of one half (both crossings of the ring)."""
+    phase = np.asarray(phase, dtype=float)
+    correction = np.asarray(correction, dtype=float)
+    if phase.size != correction.size or phase.size < 8:
+        raise ValueError(f"{phase.size} injection samples, need 8")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(correction))):
+        raise ValueError("injection samples hold NaN or inf")
+    wrapped = (phase + 0.25) % 0.5 - 0.25
+    order = np.argsort(wrapped)
+    wrapped, correction = wrapped[order], correction[order]
+    extended = np.concatenate([wrapped - 0.5, wrapped, wrapped + 0.5])
+    values = np.concatenate([correction] * 3)
+    gaps = np.diff(np.concatenate([wrapped, [wrapped[0] + 0.5]]))
+    return np.interp(grid, extended, values), float(np.max(gaps))
+
+
+def table_gain(grid, table):
+    """beta: minus the slope of the table across its zero, where the
+    phase-domain model reads it."""
+    middle = int(np.argmin(np.abs(grid)))
+    if not 0 < middle < len(grid) - 1:
+        raise ValueError("the injection grid does not hold zero inside it")
+    return -float((table[middle + 1] - table[middle - 1]) / (grid[middle + 1] - grid[middle - 1]))
+
+
+def pulse_delays(codes, delays):
+    """Delay of every code from a constant and one weight per code bit."""
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if codes.size != delays.size or codes.size < 9:
+        raise ValueError(f"{codes.size} pulse delays, need 9")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("pulse delays hold NaN or inf")
+    bits = np.array([[code >> bit & 1 for bit in range(7)] for code in codes], dtype=float)
+    matrix = np.column_stack([np.ones(codes.size), bits])
+    if np.linalg.matrix_rank(matrix) < 8:
+        raise ValueError("the measured codes do not set every bit on its own")
+    weights, *_ = np.linalg.lstsq(matrix, delays, rcond=None)
+    every = np.array([[1.0] + [code >> bit & 1 for bit in range(7)] for code in range(CODES)])
+    return every @ weights, delays - matrix @ weights
+
+
+def injection_figures(data):
+    vdd = ngspice.supply()
+    time = data["time"]
+    pins = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    buffered = measure.crossings(time, data["v(refb)"], vdd / 2, "rise")
+    rising = measure.crossings(time, data["v(inj)"], vdd / 2, "rise")
+    falling = measure.crossings(time, data["v(inj)"], vdd / 2, "fall")
+    if not (pins.size == buffered.size == rising.size == falling.size == INJ_CYCLES):
+        raise ngspice.SimulationError(
+            f"fit_injection: {pins.size} reference edges, {buffered.size} buffered, "
+            f"{rising.size} and {falling.size} pulse edges, expected {INJ_CYCLES}")
+    if np.any(falling <= rising) or np.any(rising <= pins):
+        raise ngspice.SimulationError("fit_injection: pulses out of order with the reference")
+    centres, widths = (rising + falling) / 2, falling - rising
+    delay_table, delay_residual = pulse_delays(CODE_SEQUENCE[:INJ_CYCLES], centres - pins)
+    before, change, half = injection_samples(time, data["v(p0)"] - data["v(n0)"], centres, widths)
+    return dict(reference_delay=float(np.median(buffered - pins)), delay_table=delay_table,
+                delay_residual=delay_residual, width=float(np.median(widths)),
+                divider_delay=divider_delay(data), before=before, change=change,
+                period=2 * half)
+
+
+# ----------------------------------------------------------------------------
+# Charge pump and phase detector
+# ----------------------------------------------------------------------------
+# Pump currents come from the pump testbench's static deck. The null and the
+# arbiter's balance come from one transient of the PFD driving the pump at
+# the locked control voltage, one phase error a cycle, with a 50 ps step
+# limit and a tight truncation error, which read the null within 0.6 ps of
+# a 5 ps step limit at a fifth of the CPU time. Errors at the pins are the set
+# errors plus the clock buffers' skew, taken as the median over the cycles,
+# because single crossings between coarse time points scatter by 1 to 2 ps.
+# The arbiter's balance is where up and dn reach the latch together, and the
+# held lead must change sign across it. The wide window lies between the
+# largest error that leaves wide low and the smallest that sets it.
+
+PUMP_ERRORS_PS = (0, -30, 0, 20, 40, 60, 90)
+WIDE_ERRORS_PS = (-150, 150, -250, 250, -350, 350, -450, 450, 0)
+PUMP_STEP      = 50e-12
+PUMP_OPTIONS   = ".options trtol=1"
+
+
+def pump_currents(vctrl):
+    values, _ = charge_pump.static_currents()
+    levels = charge_pump.LEVELS
+    up = float(np.interp(vctrl, levels, [values[f"up_{level}"] for level in levels]))
+    down = -float(np.interp(vctrl, levels, [values[f"dn_{level}"] for level in levels]))
+    # N = 6 and 7 are measured at 0.9 V only, so they follow N = 8 to vctrl
+    nominal = (values["up_0.9"] - values["dn_0.9"]) / 2
+    means = [(values[f"up_n{ratio}"] - values[f"dn_n{ratio}"]) / 2 for ratio in (6, 7)] + [nominal]
+    scale = (up + down) / 2 / nominal
+    return up, down, [float(mean * scale) for mean in means]
+
+
+def rising_near(time, wave, moments, level):
+    edges = measure.crossings(time, wave, level, "rise")
+    if edges.size == 0:
+        raise ngspice.SimulationError("fit_pump: up or dn never rises")
+    return np.array([edges[np.argmin(np.abs(edges - moment))] for moment in moments])
+
+
+def pump_balance(pin_errors, charges, lead, arrival):
+    """Pump null, arbiter balance and pump slope from the small-error cycles."""
+    slope, intercept = np.polyfit(pin_errors, charges, 1)
+    if slope <= 0:
+        raise ValueError("pump charge does not rise with the phase error")
+    null = -intercept / slope
+    gain, offset = np.polyfit(pin_errors, arrival, 1)
+    if gain <= 0:
+        raise ValueError("up and dn arrival does not follow the phase error")
+    balance = -offset / gain
+    low, high = charge_pump.balance(np.asarray(pin_errors), np.asarray(lead))
+    if not low - 1e-12 <= balance <= high + 1e-12:
+        raise ValueError(f"arbiter balance {balance * 1e12:.1f} ps outside the held lead's "
+                         f"change between {low * 1e12:.1f} and {high * 1e12:.1f} ps")
+    return float(null), float(balance), float(slope)
+
+
+def pump_dynamics(vctrl):
+    vdd = ngspice.supply()
+    errors = [error * 1e-12 for error in PUMP_ERRORS_PS + WIDE_ERRORS_PS]
+    circuit = pfd.circuit(errors, 0.0, vdd, vctrl=vctrl) + PUMP_OPTIONS
+    vectors = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vctl)", "v(lead_sync)", "v(wide_sync)"]
+    data = ngspice.transient("fit_pump", circuit, (len(errors) + 1) * pfd.PERIOD, 1e-12,
+                             vectors, kit=pfd.KIT, initial=f"{PUMP_STEP:g}")
+    references, measured, charges, lead, wide = pfd.analyse(data, len(errors))
+
+    small = slice(1, len(PUMP_ERRORS_PS))
+    skew = float(np.median(measured[small] - np.array(errors[small])))
+    pins = np.array(errors) + skew
+    up = rising_near(data["time"], data["v(up)"], references, vdd / 2)
+    down = rising_near(data["time"], data["v(dn)"], references + pins, vdd / 2)
+    null, balance, slope = pump_balance(pins[small], charges[small], lead[small],
+                                        (down - up)[small])
+
+    cycles = slice(len(PUMP_ERRORS_PS), len(errors) - 1)
+    window = wide_window(pins[cycles], wide[cycles])
+    return dict(null=null, balance=balance, slope=slope, skew=skew, window=window)
+
+
+def wide_window(errors, wide):
+    magnitude = np.abs(np.asarray(errors, dtype=float))
+    wide = np.asarray(wide, dtype=bool)
+    if wide.all() or not wide.any():
+        raise ValueError("wide is " + ("set" if wide.all() else "low")
+                         + " at every error, so its window is not bracketed")
+    below, above = magnitude[~wide].max(), magnitude[wide].min()
+    if below > above:
+        raise ValueError(f"wide is low at {below * 1e12:.0f} ps but set at {above * 1e12:.0f} ps")
+    return float((below + above) / 2)
+
+
+# ----------------------------------------------------------------------------
+# Loop filter and bias levels
+# ----------------------------------------------------------------------------
+# The filter cell alone, presets off, fed at its vctrl pin from a source at
+# the locked control voltage, its preset levels from the bias cell loaded by
+# the bias testbench's mirrors. One deck gives the bias operating point and
+# the impedance.
+
+def filter_and_bias(vctrl):
+    circuit = f"""
+vvdd vdd 0 {{vdd}}
+xbias vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow bias
+{bias.LOADS}
+vfeed vctrl 0 dc {vctrl:.4f} ac 1
+vpreset preset 0 0
+xfilter vctrl 0 vmid vlow preset preset loop_filter
+"""
+    control = ("op\nprint v(vmid) v(vlow)\n"
+               f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}\n"
+               "let zr = real(-1 / i(vfeed))\nlet zi = imag(-1 / i(vfeed))\n"
+               "wrdata fit_filter.dat zr zi")
+    text = ngspice.run("fit_filter", circuit, control)
+    found = dict(re.findall(r"^v\((vmid|vlow)\)\s*=\s*(\S+)", text, re.M))
+    if set(found) != {"vmid", "vlow"}:
+        raise ngspice.SimulationError("fit_filter: vmid or vlow not printed")
+    table = ngspice.read_table(folder() / "fit_filter.dat")
+    impedance = table["zr"] + 1j * table["zi"]
+    return float(found["vmid"]), float(found["vlow"]), table["frequency"], impedance
+
+
+def filter_model(frequency, r, c1, c2):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def fit_filter(frequency, impedance):
+    """R, C1 and C2 by least squares on log impedance (magnitude and phase).
+    Returns (r, c1, c2) and the largest relative misfit."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.size < 6 or frequency.size != impedance.size:
+        raise ValueError("the filter fit needs at least six impedance points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))
+            and np.all(np.abs(impedance) > 0) and np.all(frequency > 0)):
+        raise ValueError("impedance holds zero, NaN or inf")
+
+    # start: total C from the lowest point, C2 from the highest, R from the plateau
+    total = abs(1 / (2j * np.pi * frequency[0] * impedance[0]))
+    c2 = min(abs(1 / (2j * np.pi * frequency[-1] * impedance[-1])), 0.5 * total)
+    start = np.log([max(float(np.max(impedance.real)), 1.0), total - c2, c2])
+
+    def residual(logs):
+        ratio = np.log(filter_model(frequency, *np.exp(logs)) / impedance)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    values = np.exp(optimize.least_squares(residual, start, x_scale=1.0).x)
+    misfit = np.max(np.abs(filter_model(frequency, *values) / impedance - 1))
+    return tuple(float(value) for value in values), float(misfit)
+
+
+# ----------------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------------
+
+def injection_table(before, change, period):
+    """Correction against the offset before the pulse, in seconds at the
+    800 MHz period, over a quarter period either side."""
+    phase, correction = before / period, change / period
+    grid = np.linspace(-0.25, 0.25, GRID)
+    table, gap = correction_table(phase, correction, grid)
+    return grid / TARGET_HZ, table / TARGET_HZ, table_gain(grid, table), gap
+
+
+def fit(corner):
+    """Every block simulation and fit at the corner. Returns the parameters
+    and the CPU seconds of each step."""
+    marks = [("start", cpu())]
+    vdd = ngspice.supply()
+
+    # ring table, band and control voltage of 800 MHz
+    cases, measured = ring_table()
+    marks.append(("ring", cpu()))
+    g, u, w, residual = fit_bands(cases, measured)
+    table = Parameters(
+        corner=corner, vdd=vdd, reference_hz=REFERENCE_HZ, ring_vctrl_v=list(TABLE_VCTRL),
+        ring_hz=band_table(g, u, w), supply_sensitivity=0.0, injection_error_s=[],
+        injection_correction_s=[], icp_up_a=0.0, icp_dn_a=0.0, icp_ratio_a=[],
+        pump_null_s=0.0, arbiter_offset_s=0.0, wide_window_s=0.0, r_ohm=0.0, c1_f=0.0,
+        c2_f=0.0, pulse_delay_s=[], pulse_width_s=0.0, divider_delay_s=0.0,
+        reference_delay_s=0.0, vmid_v=VMID, vlow_v=VLOW)
+    band = search_band(table)
+    vctrl = vctrl_for(table, band, TARGET_HZ)
+    if vctrl is None:
+        raise ngspice.SimulationError(f"band {band} does not reach {TARGET_HZ / 1e6:.0f} MHz")
+    detuned = vctrl_for(table, band, TARGET_HZ * (1 + DETUNING))
+    if detuned is None:
+        detuned = vctrl_for(table, band, TARGET_HZ * (1 - DETUNING))
+    if detuned is None:
+        raise ngspice.SimulationError(f"band {band} can't be detuned by {DETUNING:.0%}")
+
+    # supply and injection
+    high, low = supply_cases(band, vctrl)
+    marks.append(("supply", cpu()))
+    nominal = (high + low) / 2
+    table.supply_sensitivity = (high - low) / nominal / (2 * SUPPLY_STEP / vdd)
+    injection = injection_figures(injection_run(band, detuned))
+    marks.append(("injection", cpu()))
+    error_grid, correction, beta, gap = injection_table(
+        injection["before"], injection["change"], injection["period"])
+    table.injection_error_s = [float(value) for value in error_grid]
+    table.injection_correction_s = [float(value) for value in correction]
+    table.pulse_delay_s = [float(value) for value in injection["delay_table"]]
+    table.pulse_width_s = injection["width"]
+    table.reference_delay_s = injection["reference_delay"]
+    table.divider_delay_s = injection["divider_delay"]
+
+    # pump, detector, filter and bias
+    table.icp_up_a, table.icp_dn_a, table.icp_ratio_a = pump_currents(vctrl)
+    dynamics = pump_dynamics(vctrl)
+    marks.append(("pump", cpu()))
+    table.pump_null_s = dynamics["null"]
+    table.arbiter_offset_s = dynamics["balance"] - dynamics["null"]
+    table.wide_window_s = dynamics["window"]
+    table.vmid_v, table.vlow_v, frequency, impedance = filter_and_bias(vctrl)
+    (table.r_ohm, table.c1_f, table.c2_f), misfit = fit_filter(frequency, impedance)
+    marks.append(("filter", cpu()))
+
+    delay = np.array(table.pulse_delay_s)
+    figures = {
+        "band_800":              band,
+        "vctrl_800":             vctrl,
+        "kvco_mhz_per_v":        table.kvco(band, vctrl) / 1e6,
+        "ring_unit_ratio":       u,
+        "ring_switch_ratio":     w,
+        "fit_residual_pct":      100 * float(np.max(np.abs(residual))),
+        "check_800_pct":         100 * (nominal / table.ring_frequency(band, vctrl) - 1),
+        "supply_sensitivity":    table.supply_sensitivity,
+        "beta":                  beta,
+        "lock_range_pct":        100 * float(np.max(np.abs(correction))) * REFERENCE_HZ,
+        "injection_pulses":      len(injection["before"]),
+        "injection_gap_pct":     100 * gap / 0.5,
+        "icp_ua":                1e6 * table.icp(8),
+        "icp_up_ua":             1e6 * table.icp_up_a,
+        "icp_dn_ua":             1e6 * table.icp_dn_a,
+        "icp_n6_ua":             1e6 * table.icp(6),
+        "icp_n7_ua":             1e6 * table.icp(7),
+        "pump_null_ps":          1e12 * table.pump_null_s,
+        "arbiter_offset_ps":     1e12 * table.arbiter_offset_s,
+        "pfd_skew_ps":           1e12 * dynamics["skew"],
+        "wide_window_ns":        1e9 * table.wide_window_s,
+        "r_kohm":                table.r_ohm / 1e3,
+        "c1_pf":                 table.c1_f * 1e12,
+        "c2_pf":                 table.c2_f * 1e12,
+        "filter_residual_pct":   100 * misfit,
+        "lsb_ps":                1e12 * float(np.mean(np.diff(delay))),
+        "lsb_max_ps":            1e12 * float(np.max(np.diff(delay))),
+        "pulse_min_ns":          1e9 * delay[0],
+        "pulse_range_ns":        1e9 * (delay[-1] - delay[0]),
+        "pulse_residual_ps":     1e12 * float(np.max(np.abs(injection["delay_residual"]))),
+        "pulse_width_ps":        1e12 * table.pulse_width_s,
+        "divider_delay_ps":      1e12 * table.divider_delay_s,
+        "reference_delay_ps":    1e12 * table.reference_delay_s,
+        "vmid_v":                table.vmid_v,
+        "vlow_v":                table.vlow_v,
+    }
+    table.fit = {name: float(value) for name, value in figures.items()}
+    broken = [name for name, value in table.fit.items() if not np.isfinite(value)]
+    if broken:
+        raise ValueError("figures not finite: " + " ".join(broken))
+    table.check()
+    spent = {name: later - earlier for (_, earlier), (name, later) in zip(marks, marks[1:])}
+    return table, spent
+
+
+def main():
+    corner = ngspice.environment()["SIGNOFF_CORNER"]
+    parameters, spent = fit(corner)
+    for name, value in parameters.fit.items():
+        print(f"{name} = {value:.6g}")
+    print("# cpu by step: " + ", ".join(f"{name} {value:.1f} s" for name, value in spent.items()))
+    print(f"cpu_s = {sum(spent.values()):.1f}")
+    parameters.save(folder() / "parameters.json", GENERATOR.format(corner=corner))
+
+
+GENERATOR = ("benches/fit.py on the schematic: signoff sim signoff/injclock.toml fit --corner "
+             "{corner}, then the run folder's parameters.json copied")
+
+
+if __name__ == "__main__":
+    ngspice.bench(main)
