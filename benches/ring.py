@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -21,8 +22,8 @@ TARGET_MHZ  = 800.0
 
 STEP        = 15e-12
 STEP_BAND   = 0.5e-12
-STOP        = 10e-9
-STOP_BAND   = 0.5e-9
+STOP        = 9e-9
+STOP_BAND   = 0.4e-9
 SETTLE      = 3e-9
 MIN_SWING   = 0.6
 MIN_EDGES   = 4
@@ -37,6 +38,10 @@ PHASES = ("p0", "n1", "p2", "n3", "n0", "p1", "n2", "p3")
 # Every phase drives a buffer, its sampler and one divider-sized tap load. The
 # ring starts from p0 high and n0 low, which no static state of the ring
 # satisfies, so a transition runs round the loop from the first time step.
+# Every case starts from the operating point, not from the settled state of
+# the loop bench. The plate bias ties each open plate to its node, so both
+# starts gave the same frequency within 0.001 % at ss over bands 0, 3, 15, 16
+# and 31 at both ends of the control window.
 
 def circuit(vdd):
     bits = " ".join(f"band{b}" for b in (4, 3, 2, 1, 0))
@@ -76,7 +81,9 @@ def circuit(vdd):
 # ----------------------------------------------------------------------------
 # One ngspice process runs every case in turn, altering the band sources and
 # vctrl between transients. Slower bands get longer runs and coarser steps,
-# so every case keeps four periods after start-up at about 50 steps a period.
+# so every case keeps four periods of the slow corner after start-up at about
+# 50 steps a period. A vctrl step can't be taken within one transient, because
+# the ring's frequency follows it with a tail of more than 10 ns.
 
 def control(cases):
     lines = []
@@ -142,6 +149,7 @@ def band_for(target, low, high):
 
 
 def main():
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     cases = [(band, vctrl) for band in range(BANDS) for vctrl in (VCTRL_LOW, VCTRL_HIGH)]
     cases.append((BAND_FIXED, VCTRL_FIXED))
     results = sweep("ring_bands", cases)
@@ -176,6 +184,7 @@ def main():
     print(f"kvco_mhz_per_v = {kvco:.1f}")
     print(f"ring_ma = {1e3 * np.interp(target, vctrl, table[:, 1]):.3f}")
     print(f"buffer_ma = {1e3 * np.interp(target, vctrl, table[:, 2]):.3f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started:.1f}")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,7 @@ own node's level and each closed plate at ground. At ss the free-running
 ring then read 812.45, 812.44 and 812.44 MHz over 20 to 40, 60 to 80 and 130
 to 150 ns, where it had moved from 801.0 to 803.6 MHz before.
 
-The circuit itself still drifts after every band change, which the pump must
-follow. A bias for the open plates (a weak device to the node's mean level)
-would remove it and stands on the pending list.
+The ring now holds every open plate at its node through a minimum PMOS
+across the capacitor, gated by the band bit (the note on the plate bias), so
+the plates no longer float after a band change, and the start conditions of
+the loop bench only shorten the first nanoseconds of each deck.
