@@ -4,6 +4,7 @@
 
 import os
 import pathlib
+import resource
 
 import numpy as np
 
@@ -155,8 +156,10 @@ wrdata bias_off.dat i(vcp) i(vvtoi) i(vpg) i(vdd)"""
 
 
 def main():
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures = transient_run()
     figures.update(compliance_run())
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

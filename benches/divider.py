@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -30,6 +31,7 @@ WINDOW_STEP = 25e-12
 WINDOW_BEFORE = 170e-12
 EDGE_PHASES = 6
 EDGE_STEP = 5e-12
+KIT = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1")
 
 
 def period(frequency_mhz):
@@ -64,7 +66,7 @@ def simulate(name, cases, stop):
     for tag, *_ in cases:
         vectors += [f"v(clk_{tag})", f"v(rst_{tag})", f"v(div_{tag})", f"i(vdd_{tag})"]
     circuit += ".save " + " ".join(vectors) + "\n"
-    return ngspice.transient(name, circuit, stop, LOCAL_STEP, vectors, stdcells=True)
+    return ngspice.transient(name, circuit, stop, LOCAL_STEP, vectors, kit=KIT)
 
 
 # ----------------------------------------------------------------------------
@@ -244,10 +246,12 @@ def release_check():
 
 
 def main():
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures = modulus_run()
     release_ok, results = release_check()
     figures["release_ok"] = int(release_ok)
     figures["release_cases"] = len(results)
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
     for phase, first, good in sorted(results, key=lambda result: result[0]):
         print(f"release at {phase * 1e12:7.1f} ps after clk: first count {first}, "

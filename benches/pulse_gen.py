@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -17,6 +18,13 @@ HALF = VDD / 2
 CODES = 128
 PERIOD = 10e-9
 STEP_FROM, STEP_TO = 64, 63
+KIT = ("sky130_fd_sc_hd__clkbuf_4",)
+
+# Codes simulated in the sweep. The delay is measured at both ends of the
+# range, at the carries of the two upper bits and at the first step above
+# each of them, which is where the full sweep at tt finds its largest and
+# smallest steps. The step figures cover only these pairs.
+SWEEP = (0, 1, 31, 32, 62, 63, 64, 65, 95, 96, 126, 127)
 
 # ----------------------------------------------------------------------------
 # Block under test
@@ -51,7 +59,7 @@ def edge(start):
 
 
 # ----------------------------------------------------------------------------
-# Delay at every code
+# Delay at the sampled codes
 # ----------------------------------------------------------------------------
 # One transient of a single reference edge per code, all in one process.
 # Every code starts from the operating point with ref low, which is the state
@@ -61,49 +69,55 @@ def sweep():
     codes = [f"vcode{bit} code{bit} 0 0" for bit in range(7)]
     tables = "\n".join(
         f"compose level{bit} values " + " ".join(
-            f"{VDD * ((code >> bit) & 1):.4f}" for code in range(CODES))
+            f"{VDD * ((code >> bit) & 1):.4f}" for code in SWEEP)
         for bit in range(7))
-    alters = "\n".join(f"  let level = level{bit}[code]\n  alter vcode{bit} dc = $&level"
+    tables += "\ncompose sampled values " + " ".join(str(code) for code in SWEEP)
+    alters = "\n".join(f"  let level = level{bit}[index]\n  alter vcode{bit} dc = $&level"
                        for bit in range(7))
     control = f"""
 option noinit
 save v(ref) v(inj)
 {tables}
-let code = 0
-while code < {CODES}
+let index = 0
+while index < {len(SWEEP)}
 {alters}
   tran 5p 4.3n
   meas tran reference when v(ref)={HALF:.4f} rise=1
   meas tran rising when v(inj)={HALF:.4f} rise=1
   meas tran falling when v(inj)={HALF:.4f} fall=1
+  let code = sampled[index]
   echo "code $&code $&reference $&rising $&falling"
   destroy all
-  let code = code + 1
+  let index = index + 1
 end
 """
-    text = ngspice.run("pulse_gen_sweep", fixture(edge(0.3e-9), codes), control,
-                       stdcells=True)
+    text = ngspice.run("pulse_gen_sweep", fixture(edge(0.3e-9), codes), control, kit=KIT)
 
     rows = {}
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 5 and fields[0] == "code":
             rows[int(float(fields[1]))] = [float(value) for value in fields[2:]]
-    if sorted(rows) != list(range(CODES)):
-        raise ngspice.SimulationError(f"sweep returned {len(rows)} of {CODES} codes")
+    if sorted(rows) != list(SWEEP):
+        raise ngspice.SimulationError(f"sweep returned {len(rows)} of {len(SWEEP)} codes")
 
-    table = np.array([rows[code] for code in range(CODES)])
-    centre = (table[:, 1] + table[:, 2]) / 2 - table[:, 0]
-    width = table[:, 2] - table[:, 1]
+    table = {code: np.array(values) for code, values in rows.items()}
+    centre = {code: (row[1] + row[2]) / 2 - row[0] for code, row in table.items()}
+    width = {code: row[2] - row[1] for code, row in table.items()}
     return centre, width
+
+
+def steps(centre):
+    return np.array([centre[code + 1] - centre[code] for code in SWEEP if code + 1 in centre])
 
 
 # ----------------------------------------------------------------------------
 # Code step after a reference edge
 # ----------------------------------------------------------------------------
-# The code moves from 64 to 63 right after the third edge and back after the
-# fifth. Bits are skewed by 60 ps each so that the latches see every
-# intermediate code that a real bus would show.
+# The code moves from 64 to 63 right after the second edge and back after the
+# fourth, each time while that edge is still in the line. Bits are skewed by
+# 60 ps each so that the latches see every intermediate code that a real bus
+# would show.
 
 def step_sources(first, second, start, back):
     sources = []
@@ -123,13 +137,13 @@ def crossings(time, signal, level, rising):
 
 
 def code_step(centre):
-    edges = 7
+    edges = 5
     start = 0.5e-9
-    change, back = start + 2 * PERIOD + 0.3e-9, start + 4 * PERIOD + 0.3e-9
+    change, back = start + PERIOD + 0.3e-9, start + 3 * PERIOD + 0.3e-9
     sources = step_sources(STEP_FROM, STEP_TO, change, back)
     wave = ngspice.transient("pulse_gen_step", fixture(edge(start), sources),
                              start + (edges - 0.4) * PERIOD, 5e-12,
-                             ["v(ref)", "v(inj)", "i(vpg)"], stdcells=True)
+                             ["v(ref)", "v(inj)", "i(vpg)"], kit=KIT)
     time, ref, inj = wave["time"], wave["v(ref)"], wave["v(inj)"]
 
     references = crossings(time, ref, HALF, True)
@@ -138,8 +152,8 @@ def code_step(centre):
     if len(references) != edges:
         raise ngspice.SimulationError(f"step run saw {len(references)} reference edges")
 
-    window = (time >= references[1]) & (time < references[2])
-    current = -np.trapezoid(wave["i(vpg)"][window], time[window]) / (references[2] - references[1])
+    window = (time >= references[0]) & (time < references[1])
+    current = -np.trapezoid(wave["i(vpg)"][window], time[window]) / (references[1] - references[0])
 
     low, high = sorted((centre[STEP_FROM], centre[STEP_TO]))
     margin = abs(centre[STEP_FROM] - centre[STEP_TO]) / 2
@@ -156,20 +170,23 @@ def code_step(centre):
 # ----------------------------------------------------------------------------
 
 def main():
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     centre, width = sweep()
-    steps = np.diff(centre)
+    step = steps(centre)
     ok, current, peak = code_step(centre)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
     figures = [
         ("delay_min_ns", centre[0] * 1e9),
-        ("delay_max_ns", centre[-1] * 1e9),
-        ("range_ns",     (centre[-1] - centre[0]) * 1e9),
-        ("lsb_max_ps",   steps.max() * 1e12),
-        ("lsb_min_ps",   steps.min() * 1e12),
+        ("delay_max_ns", centre[CODES - 1] * 1e9),
+        ("range_ns",     (centre[CODES - 1] - centre[0]) * 1e9),
+        ("lsb_max_ps",   step.max() * 1e12),
+        ("lsb_min_ps",   step.min() * 1e12),
         ("width_ps",     width[64] * 1e12),
         ("swing_pct",    100 * peak / VDD),
         ("pg_ua",        current * 1e6),
         ("code_step_ok", ok),
+        ("cpu_s",        cpu),
     ]
     for name, value in figures:
         print(f"{name:<13}= {value:.4g}")
