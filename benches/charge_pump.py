@@ -2,7 +2,10 @@
 # charge_pump.py    charge pump testbench, currents, offset and hold
 # ----------------------------------------------------------------------------
 
+import os
+import pathlib
 import re
+import resource
 
 import numpy as np
 
@@ -10,6 +13,7 @@ import ngspice
 import pfd
 
 LEVELS = (0.5, 0.9, 1.3)
+LOCKED = {"tt": 0.97, "ss": 1.03, "ff": 0.96}      # vctrl of the locked loop at 800 MHz
 
 # ----------------------------------------------------------------------------
 # Static currents
@@ -67,14 +71,20 @@ def static_currents():
 
 
 # ----------------------------------------------------------------------------
-# Offset between the arbiter and the pump
+# Pump null and arbiter balance
 # ----------------------------------------------------------------------------
-# The PFD drives the pump with a list of small phase errors, one a cycle. The
-# pump's null comes from a line through the charges, the arbiter's balance
-# from the error where the held lead changes. A second deck refines the
-# balance in eleven even steps across the bracket that the first one finds.
+# The PFD drives the pump with a list of small phase errors, one a cycle, at
+# each vctrl in one ngspice run. The pump's null is the error at the PFD pins
+# where the line through the per-cycle charges crosses zero, and the
+# arbiter's balance is the error where the held lead changes. A second deck
+# refines the balance in eleven even steps around the bracket that the first
+# one finds at the locked vctrl.
 
 COARSE_PS = [0, -80, -40, -20, -10, 0, 10, 20, 40, 80]
+
+
+def locked_vctrl():
+    return LOCKED.get(os.environ.get("SIGNOFF_CORNER", ""), 1.0)
 
 
 def balance(errors, lead):
@@ -87,20 +97,42 @@ def balance(errors, lead):
     return errors[k], errors[k + 1]
 
 
-def offset(skew):
+def null_sweep(skew, levels):
+    vdd = ngspice.supply()
     errors = [error * 1e-12 for error in COARSE_PS]
-    data = pfd.simulate("pump_coarse", errors, skew=-skew)
-    _, measured, charges, lead, _ = pfd.analyse(data, len(errors))
-    measured, charges, lead = measured[1:], charges[1:], lead[1:]
-    slope, intercept = np.polyfit(measured, charges, 1)
-    null = -intercept / slope
-    low, high = balance(measured, lead)
+    stop = (len(errors) + 1) * pfd.PERIOD
+    control = []
+    for index, level in enumerate(levels):
+        control += [f"alter vctl dc={level}", f"tran 1e-12 {stop:.6g} 0 5e-12",
+                    f"wrdata pump_null_{index}.dat " + " ".join(pfd.VECTORS)]
+    ngspice.run("pump_null", pfd.circuit(errors, -skew, vdd, vctrl=levels[0]),
+                "\n".join(control), kit=pfd.KIT)
 
-    fine = [0.0] + list(np.linspace(low, high, 11))
-    data = pfd.simulate("pump_fine", fine, skew=-skew)
+    folder = pathlib.Path(ngspice.environment()["SIGNOFF_DIR"])
+    results = []
+    for index, level in enumerate(levels):
+        data = ngspice.read_table(folder / f"pump_null_{index}.dat")
+        _, measured, charges, lead, _ = pfd.analyse(data, len(errors))
+        measured, charges, lead = measured[1:], charges[1:], lead[1:]
+        slope, intercept = np.polyfit(measured, charges, 1)
+        if slope <= 0:
+            raise ngspice.SimulationError(f"pump charge falls with the error at {level} V")
+        results.append(dict(vctrl=level, null=-intercept / slope, slope=slope,
+                            measured=measured, lead=lead))
+    return results
+
+
+def arbiter_balance(skew, vctrl, measured, lead):
+    # The fine steps reach half a bracket past both ends, because the
+    # balance sits within a picosecond of a coarse error at some corners and
+    # the arbiter's decision there depends on the cycle before.
+    low, high = balance(measured, lead)
+    margin = (high - low) / 2
+    fine = [0.0] + list(np.linspace(low - margin, high + margin, 11))
+    data = pfd.simulate("pump_fine", fine, skew=-skew, vctrl=vctrl)
     _, measured, _, lead, _ = pfd.analyse(data, len(fine))
     low, high = balance(measured[1:], lead[1:])
-    return (low + high) / 2 - null, null, slope
+    return (low + high) / 2
 
 
 # ----------------------------------------------------------------------------
@@ -133,21 +165,30 @@ def main():
         return (values[f"up_n{count}"] - values[f"dn_n{count}"]) / 2
 
     skew = pfd.clock_skew("pump_skew")
-    arbiter_offset, null, slope = offset(skew)
+    locked = locked_vctrl()
+    nulls = null_sweep(skew, (locked,) + LEVELS)
+    arbiter_offset = arbiter_balance(skew, locked, nulls[0]["measured"],
+                                     nulls[0]["lead"]) - nulls[0]["null"]
+    worst = max(nulls, key=lambda result: abs(result["null"]))
     leak = hold_leak(skew)
 
     for vctrl in LEVELS:
         print(f"# vctrl {vctrl} V  up {up[vctrl] * 1e6:7.3f} uA  dn {dn[vctrl] * 1e6:7.3f} uA")
-    print(f"# pump null {null * 1e12:.2f} ps, slope {slope * 1e6:.2f} uA")
+    for result in nulls:
+        print(f"# vctrl {result['vctrl']} V  pump null {result['null'] * 1e12:7.2f} ps  "
+              f"slope {result['slope'] * 1e6:6.2f} uA")
     print(f"iup_ua = {up[0.9] * 1e6:.3f}")
     print(f"idn_ua = {dn[0.9] * 1e6:.3f}")
     print(f"mismatch_pct = {mismatch * 100:.2f}")
     print(f"icp_n6_ua = {mean(6) * 1e6:.3f}")
     print(f"icp_n7_ua = {mean(7) * 1e6:.3f}")
     print(f"icp_n9_ua = {mean(9) * 1e6:.3f}")
+    print(f"null_ps = {nulls[0]['null'] * 1e12:.2f}")
+    print(f"null_worst_ps = {worst['null'] * 1e12:.2f}")
     print(f"offset_ps = {arbiter_offset * 1e12:.2f}")
     print(f"hold_leak_na = {abs(leak) * 1e9:.3f}")
     print(f"pump_ua = {supplies['idle'] * 1e6:.2f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":

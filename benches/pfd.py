@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -17,6 +18,9 @@ EDGE   = 100e-12
 VCTRL  = 0.9
 WINDOW = 0.5e-9
 
+VECTORS = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "i(vctl)", "i(vpfd)",
+           "v(lead_sync)", "v(wide_sync)"]
+
 KIT = ["sky130_fd_sc_hd__" + name for name in (
     "dfrtp_1", "dfxtp_1", "a22oi_2", "and2_1", "nand2_1", "nor2_1", "inv_1", "buf_1",
     "buf_2", "clkbuf_1", "clkbuf_4", "dlygate4sd1_1", "dlygate4sd3_1")]
@@ -25,9 +29,10 @@ KIT = ["sky130_fd_sc_hd__" + name for name in (
 # Stimulus
 # ----------------------------------------------------------------------------
 # Both clocks come from 50 ohm sources with 100 ps edges. ref passes a kit
-# clkbuf_4 as at the top level, div a kit clkbuf_1 in place of the divider's
-# output stage. Each cycle k carries its own phase error, so one transient
-# covers a whole list of errors.
+# clkbuf_4 as at the top level. div passes an inverter of the divider's own
+# output size (1/0.15 and 2/0.15) with its 10 fF of wire, because the slow
+# edge that it gives at the PFD pin moves the pump's null. Each cycle k
+# carries its own phase error, so one transient covers a whole list of errors.
 
 def clock_pwl(rises, vdd):
     points = [(0.0, 0.0)]
@@ -42,7 +47,8 @@ def reference_rises(cycles):
     return [(k + 1) * PERIOD for k in range(cycles)]
 
 
-def circuit(errors, skew, vdd, cp_en="{vdd}", nsel1="{vdd}", nsel0="0"):
+def circuit(errors, skew, vdd, cp_en="{vdd}", nsel1="{vdd}", nsel0="0", vctrl=None):
+    vctrl = VCTRL if vctrl is None else vctrl
     ref_rises = reference_rises(len(errors))
     div_rises = [rise + error + skew for rise, error in zip(ref_rises, errors)]
     return f"""
@@ -53,7 +59,7 @@ ven   en    0 {cp_en}
 vsel1 sel1  0 {nsel1}
 vsel0 sel0  0 {nsel0}
 ibias ibias 0 10u
-vctl  vctrl 0 {VCTRL}
+vctl  vctrl 0 {vctrl}
 
 * clocks
 vrs ref_src 0 PWL({clock_pwl(ref_rises, vdd)})
@@ -61,7 +67,10 @@ rrs ref_src ref_in 50
 xrb ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 vds div_src 0 PWL({clock_pwl(div_rises, vdd)})
 rds div_src div_in 50
-xdb div_in 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_1
+xdb div_in 0 0 vdd vdd div_pre sky130_fd_sc_hd__inv_1
+xdn div div_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xdp div div_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+cdw div 0 10f
 
 * device under test and its loads
 xdut vddp 0 ref div up upb dn dnb lead wide pfd
@@ -71,13 +80,11 @@ xsw  ref wide 0 0 vdd vdd wide_sync sky130_fd_sc_hd__dfxtp_1
 """
 
 
-def simulate(name, errors, skew=0.0, **controls):
+def simulate(name, errors, skew=0.0, max_step=5e-12, **controls):
     vdd = ngspice.supply()
     stop = (len(errors) + 1) * PERIOD
-    vectors = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "i(vctl)", "i(vpfd)",
-               "v(lead_sync)", "v(wide_sync)"]
     return ngspice.transient(name, circuit(errors, skew, vdd, **controls), stop, 1e-12,
-                             vectors, kit=KIT, initial="5e-12")
+                             VECTORS, kit=KIT, initial=f"{max_step:g}")
 
 
 # ----------------------------------------------------------------------------
@@ -140,8 +147,8 @@ def overlap(data, ref_edge):
     return min(falls[0][0], falls[1][0]) - max(rises[0][0], rises[1][0])
 
 
-def clock_skew(name):
-    data = simulate(name, [0.0, 0.0])
+def clock_skew(name, max_step=5e-12):
+    data = simulate(name, [0.0, 0.0], max_step=max_step)
     _, errors, _, _, _ = analyse(data, 2)
     return float(errors[-1])
 
@@ -152,17 +159,21 @@ def clock_skew(name):
 # The first deck measures the clock buffers' skew at the PFD pins, and the
 # second applies the errors below with that skew taken out. The small errors
 # come first because a 2 ns error leaves the dump node off for a few cycles.
+# The decks run with a 20 ps step limit to hold the bench near 40 s of CPU a
+# corner. Held lead and wide do not depend on it, the reset pulse moves by
+# about 1 ps, and the printed cycle charges by up to 0.2 fC.
 
 SMALL     = range(2, 10)
 LARGE     = range(11, 15)
 ERRORS_PS = [0, 0, -5, 5, -10, 10, -20, 20, -40, 40, 0, -2000, -20, 20, 2000, 0]
+MAX_STEP  = 20e-12
 
 
 def main():
-    skew = clock_skew("pfd_skew")
+    skew = clock_skew("pfd_skew", MAX_STEP)
 
     errors = [error * 1e-12 for error in ERRORS_PS]
-    data = simulate("pfd_errors", errors, skew=-skew)
+    data = simulate("pfd_errors", errors, skew=-skew, max_step=MAX_STEP)
     ref_edges, measured, charges, lead, wide = analyse(data, len(errors))
 
     reset = overlap(data, ref_edges[1])
@@ -192,6 +203,7 @@ def main():
     print(f"lead_ok = {int(lead_ok)}")
     print(f"wide_ok = {int(wide_ok)}")
     print(f"pfd_ua = {supply * 1e6:.2f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":

@@ -21,3 +21,8 @@ slope of vctrl over three cycles with the pump running, which is what the
 logic's calibration nulls. A first locked run also had the sign of its drift
 correction reversed, and would have moved the code away from the null. That
 was fixed at the same time.
+
+Later scratch decks traced most of the offset at the typical corner to the
+divider's slow output edge at the PFD pin rather than to the steering gates
+(see the note on the divider's output edge and the pump null attempts). At
+the slow corner a further 10 to 13 ps remains with a faster div edge.
