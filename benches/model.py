@@ -16,7 +16,8 @@ import noise                        # noqa: E402
 from model import analysis          # noqa: E402
 from model import noise as phase_noise   # noqa: E402
 
-RATIOS = (6, 7, 8)
+RATIOS        = (6, 7, 8)
+JITTER_CORNER = "tt"
 
 
 def cpu():
@@ -55,10 +56,13 @@ def main():
     worst = min(margins, key=lambda ratio: margins[ratio][0])
     locked = starts[8]
 
-    # jitter at the locked point of N = 8
+    # Jitter at the locked point of N = 8, at the typical corner only, where
+    # the specification states it. The noise decks cost about a minute.
     noise_started = cpu()
-    sources = noise.measure(locked["band"], locked["vctrl"], trim=True, code=locked["code"])
-    jitter = phase_noise.estimate(parameters, sources, sources["band"], sources["vctrl"], 8)
+    jitter = None
+    if corner == JITTER_CORNER:
+        sources = noise.measure(locked["band"], locked["vctrl"], trim=True, code=locked["code"])
+        jitter = phase_noise.estimate(parameters, sources, sources["band"], sources["vctrl"], 8)
     noise_cpu = cpu() - noise_started
 
     print("# model figures: phase-domain model fitted to block simulations of the schematic")
@@ -77,11 +81,14 @@ def main():
     figure("locked_code", locked["code"], "{:d}")
     figure("locked_vctrl_v", locked["vctrl"])
 
-    print("# jitter: an estimate from simulated sensitivities and .noise, "
-          "not a noise simulation (ngspice's devices are silent in transient)")
-    figure("jitter_estimate_ps", jitter["rms_s"] * 1e12)
-    for source, seconds in jitter["shares"].items():
-        figure(f"jitter_{source}_ps", seconds * 1e12)
+    if jitter is not None:
+        print("# jitter: an estimate from simulated sensitivities and .noise, "
+              "not a noise simulation (ngspice's devices are silent in transient)")
+        figure("jitter_estimate_ps", jitter["rms_s"] * 1e12)
+        for source, seconds in jitter["shares"].items():
+            figure(f"jitter_{source}_ps", seconds * 1e12)
+    else:
+        print(f"# jitter: estimated at {JITTER_CORNER} only, where the specification states it")
 
     print("# fit of the block simulations at this corner")
     for name, value in parameters.fit.items():
