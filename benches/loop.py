@@ -3,8 +3,9 @@
 # loop.py    closed loop on transistors with injection on
 # ----------------------------------------------------------------------------
 
-import argparse
+import math
 import pathlib
+import re
 import resource
 import sys
 
@@ -14,6 +15,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import ngspice                      # noqa: E402
+import step                         # noqa: E402
+from model import analysis          # noqa: E402
 from model import measure           # noqa: E402
 
 REFERENCE_HZ = 100e6
@@ -28,13 +31,12 @@ RELEASE      = 0.3e-9               # div_rst falls this long after the second r
 ENABLE_CYCLE = 5                    # cp_en rises before this reference edge
 STEP_CYCLE   = 10                   # reference phase step before this edge
 STEP         = 0.1e-9               # reference phase error, R7
+STEP_45      = step.STEP            # the step test's reference step, 45 degrees
 WINDOW       = 16                   # lock window, reference cycles
 HOLD         = 20                   # cycles held after settling
 SETTLE_BAND  = 5e-12                # settled: within this of the final error
 DRIFT_LIMIT  = 10e-12               # pump charge per cycle over Icp, in the window
 TIME_STEP    = 1 / (200 * TARGET_HZ)
-BLOCKS       = ("ring", "vtoi", "phase_buffer", "divider", "pfd", "charge_pump",
-                "loop_filter", "pulse_gen", "bias")
 
 
 # ----------------------------------------------------------------------------
@@ -70,36 +72,26 @@ def pwl(edges, low, high, rise=EDGE):
     return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
 
 
-def reference_edges(start, cycles, step_at=None, step=0.0):
+def reference_edges(start, cycles, steps=()):
+    # steps: (cycle, delay) pairs, each delaying that edge and every later one
     edges = []
     for cycle in range(cycles):
-        moment = start + cycle / REFERENCE_HZ
-        if step_at is not None and cycle >= step_at:
-            moment += step
+        moment = start + cycle / REFERENCE_HZ + sum(d for at, d in steps if cycle >= at)
         edges += [(moment, 1), (moment + 0.5 / REFERENCE_HZ, 0)]
     return edges
 
 
-def deck(setting, cycles, behavioural=()):
+def deck(setting, cycles):
     vdd = ngspice.supply()
     start = setting.get("start", START)
-    reference = reference_edges(start, cycles, setting.get("step_at"), setting.get("step", 0.0))
+    reference = reference_edges(start, cycles, setting.get("steps", ()))
     release = start + 1 / REFERENCE_HZ + RELEASE + setting.get("shift", 0.0)
     release = [(release, 1)] if setting["release"] else []
     enable = setting.get("enable_cycle", ENABLE_CYCLE)
     enable = [(start + (enable - 0.5) / REFERENCE_HZ, 1)] if setting["pump"] else []
-    polarity = setting["polarity"]
     controls = " ".join(bits(setting["band"], 5) + bits(setting["code"], 7))
-    injection = "vdd" if setting.get("injection", True) else "0"
-    top = pathlib.Path(ngspice.ROOT / "spice/injclock.spice").read_text()
-    for block in behavioural:
-        top = top.replace(f" {block}\n", f" {block}_behavioural\n")
-    (pathlib.Path(ngspice.environment()["SIGNOFF_DIR"]) / "injclock_top.spice").write_text(top)
-
-    start = "" if "ring" in behavioural else start_conditions(
-        start_state(setting["band"], polarity, vdd), "xdut.")
+    levels = start_state(setting["band"], setting["polarity"], vdd)
     return f"""
-.param bh_kick={polarity} bh_delay={0.3e-9 + setting['code'] * 10e-12:.4e}
 vvdd vdd 0 {{vdd}}
 vvddr vddr 0 {{vdd}}
 vref refsource 0 {pwl(reference, 0, vdd)}
@@ -108,29 +100,54 @@ vrst rstsource 0 {pwl(release, vdd, 0) if release else vdd}
 rrst rstsource div_rst 50
 vcpen cpsource 0 {pwl(enable, 0, vdd) if enable else 0}
 rcpen cpsource cp_en 50
-xdut vdd vddr 0 ref vdd {controls} {injection} cp_en vdd 0 0 0 div_rst
+xdut vdd vddr 0 ref vdd {controls} vdd cp_en vdd 0 0 0 div_rst
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 lead wide vctrl injclock
 {samplers()}
 xleadff ref lead 0 0 vdd vdd leadq sky130_fd_sc_hd__dfxtp_1
 xwideff ref wide 0 0 vdd vdd wideq sky130_fd_sc_hd__dfxtp_1
 .ic v(vctrl)={setting['vctrl']:.4f} v(xdut.xfilter.zero)={setting['vctrl']:.4f}
-{start}
+{start_conditions(levels, "xdut.")}
 """
 
 
-def simulate(name, setting, cycles, step, behavioural=()):
-    includes = ["benches/behavioural.spice"] if behavioural else []
-    circuit = deck(setting, cycles, behavioural)
-    folder = pathlib.Path(ngspice.environment()["SIGNOFF_DIR"])
-    includes.append(str(folder / "injclock_top.spice"))
+VECTORS = ["v(xdut.refb)", "v(xdut.div)", "v(vctrl)", "v(xdut.xfilter.zero)",
+           "v(xdut.p0)", "v(xdut.n0)", "v(lead)", "i(vvdd)", "i(vvddr)"]
+
+
+def simulate(name, setting, cycles, step, pause=None):
+    """Transient of the whole clock. With pause, ngspice stops there, reports
+    the analysis time so far and resumes, which splits the CPU time of one
+    deck between the locked run and the step run appended to it."""
+    circuit = deck(setting, cycles)
     stop = START + 1e-9 + (cycles - 0.5) / REFERENCE_HZ
-    vectors = ["v(xdut.refb)", "v(xdut.div)", "v(vctrl)", "v(xdut.xfilter.zero)",
-               "v(xdut.p0)", "v(xdut.n0)", "i(vvdd)", "i(vvddr)"]
+    lines = [f"tran {step:.4g} {stop:.6g}"]
+    if pause is not None:
+        lines = [f"stop when time > {pause:.6g}"] + lines + [
+            "echo pause", "rusage all", "delete all", "resume"]
+    lines += ["echo end", "rusage all", f"wrdata {name}.dat " + " ".join(VECTORS)]
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    data = ngspice.transient(name, circuit, stop, step, vectors, includes,
-                             kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"))
+    log = ngspice.run(name, circuit, "\n".join(lines), ["spice/injclock.spice"],
+                      kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"))
+    data = ngspice.read_table(pathlib.Path(ngspice.environment()["SIGNOFF_DIR"]) / f"{name}.dat")
     data["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    if pause is not None:
+        data["cpu_after_pause_s"] = analysis_after_pause(log)
     return data
+
+
+def analysis_after_pause(log):
+    """Transient analysis time spent after the pause, from the two reports."""
+    marks = {}
+    for mark in ("pause", "end"):
+        block = log.split(f"\n{mark}\n", 1)
+        found = re.search(r"Transient analysis time = ([0-9.eE+-]+)", block[-1]) \
+            if len(block) == 2 else None
+        if found is None:
+            raise ngspice.SimulationError(f"no analysis time reported at the {mark}")
+        marks[mark] = float(found.group(1))
+    if not marks["end"] >= marks["pause"] >= 0:
+        raise ngspice.SimulationError(f"analysis times out of order: {marks}")
+    return marks["end"] - marks["pause"]
 
 
 # ----------------------------------------------------------------------------
@@ -145,8 +162,8 @@ def errors(data):
     return feedback, measure.phase_error(reference, feedback, 1 / REFERENCE_HZ)
 
 
-def ring_frequency(data, start):
-    keep = data["time"] > start
+def ring_frequency(data, start, stop):
+    keep = (data["time"] > start) & (data["time"] < stop)
     differential = data["v(xdut.p0)"][keep] - data["v(xdut.n0)"][keep]
     return measure.frequency(data["time"][keep], differential, 0.0)
 
@@ -171,13 +188,15 @@ def pump_drift(data, edges):
 
 
 # ----------------------------------------------------------------------------
-# Band and control voltage for the target
+# Ring start
 # ----------------------------------------------------------------------------
-# Free-running oscillator path with vctrl from a source. The band search is
-# the logic's: five binary steps at vmid, then one test at vlow that takes the
-# next slower band if still fast. Every deck of this bench runs at the same
-# time step, because the simulated ring frequency moves by 0.4 % between 25 ps
-# and 6.25 ps steps.
+# An open band switch leaves its capacitor plate floating. Started from the
+# operating point, the plate swings below ground with the node, the switch's
+# drain junction rectifies it, and the plate charges for microseconds while
+# the ring speeds up by about 0.4 %. Every deck therefore starts the open
+# plates at their node's level. Every deck also runs at the same time step,
+# because the simulated ring frequency moves by 0.4 % between 25 ps and
+# 6.25 ps steps.
 
 def start_state(band, polarity, vdd):
     # Ring nodes start at the levels of one half period, which no static
@@ -198,187 +217,235 @@ def start_conditions(levels, top):
         for node, level in levels.items())
 
 
-def free_running(band, vctrl, args, tag, stop=12e-9):
+def free_running(band, vctrl, tag, stop=40e-9):
     vdd = ngspice.supply()
-    name = lambda block: f"{block}_behavioural" if block in args.behavioural else block
-    buffers = "\n".join(f"xbuf{k} vdd 0 {node} clk{k} tap{k} {name('phase_buffer')}"
+    buffers = "\n".join(f"xbuf{k} vdd 0 {node} clk{k} tap{k} phase_buffer"
                          for k, node in enumerate(PHASES))
-    start = "" if args.behavioural else start_conditions(start_state(band, 1, vdd), "")
     circuit = f"""
 vvdd vdd 0 {{vdd}}
 vvddr vddr 0 {{vdd}}
-vctrl vctrl 0 {vctrl:.4f}
-xbias vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow {name('bias')}
-xvtoi vddr 0 vctrl ibias_vtoi vbp vbn {name('vtoi')}
-xring vddr 0 vbp vbn {" ".join(bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 {name('ring')}
+vctrl vctrl 0 {vctrl:.5f}
+xbias vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow bias
+xvtoi vddr 0 vctrl ibias_vtoi vbp vbn vtoi
+xring vddr 0 vbp vbn {" ".join(bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 {buffers}
-xdiv vdd 0 tap0 vdd 0 vdd div {name('divider')}
+xdiv vdd 0 tap0 vdd 0 vdd div divider
 {samplers()}
-{start}
+{start_conditions(start_state(band, 1, vdd), "")}
 """
-    includes = ["benches/behavioural.spice"] if args.behavioural else []
-    data = ngspice.transient(f"free_{tag}", circuit, stop, TIME_STEP, ["v(p0)", "v(n0)"],
-                             includes)
+    data = ngspice.transient(f"free_{tag}", circuit, stop, TIME_STEP, ["v(p0)", "v(n0)"])
     keep = data["time"] > stop / 3
     return measure.frequency(data["time"][keep], data["v(p0)"][keep] - data["v(n0)"][keep], 0.0)
 
 
-# An open band switch leaves its capacitor plate floating. Started from the
-# operating point, the plate swings below ground with the node, the switch's
-# drain junction rectifies it, and the plate charges for microseconds while
-# the ring speeds up by about 0.4 %. Every deck therefore starts the open
-# plates at their node's level (start_state).
-
-def tune(args):
-    band, step = 16, 8
-    for index in range(5):
-        fast = free_running(band, 0.9, args, f"b{index}") > TARGET_HZ
-        if index == 4:
-            band = band + 1 if fast else band
-            break
-        band += step if fast else -step
-        step //= 2
-    band = min(max(band, 0), 31)
-    if free_running(band, 0.7, args, "low") > TARGET_HZ and band < 31:
-        band += 1
-
-    low, high = 0.5, 1.3
-    f_low = free_running(band, low, args, "v0")
-    f_high = free_running(band, high, args, "v1")
-    if not f_low <= TARGET_HZ <= f_high:
-        raise ngspice.SimulationError(
-            f"band {band} spans {f_low/1e6:.1f} to {f_high/1e6:.1f} MHz, not {TARGET_HZ/1e6:.0f}")
-    kvco = (f_high - f_low) / (high - low)
-    for index in range(4):
-        vctrl = low + (TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
-        frequency = free_running(band, vctrl, args, f"v{index + 2}", 40e-9)
-        if abs(frequency - TARGET_HZ) < 0.2e6:
-            break
-        if frequency < TARGET_HZ:
-            low, f_low = vctrl, frequency
-        else:
-            high, f_high = vctrl, frequency
-    return band, vctrl, kvco
-
-
 # ----------------------------------------------------------------------------
-# Pulse delay calibration
+# Start from the model
 # ----------------------------------------------------------------------------
-# Injection on, and the pump running from the third reference edge. The ring
-# follows the pulse, so the error at the PFD moves one for one with the pulse
-# delay. The divider release picks the ring edge that the count starts from,
-# then the code nulls the pump's net charge per cycle, read from the slope of
-# vctrl, as the logic's calibration does. Where the code runs out the ring
-# starts with the other polarity, so that the pulse holds the crossing of the
-# other sign.
+# The model's start-up gives band, code and vctrl from the block fits. Two
+# short transistor trims remain, because the fits run at coarser steps than
+# the loop: the ring's frequency moves by about 0.4 % between 25 ps and
+# 6.25 ps steps (vctrl is trimmed on free-running decks of the oscillator
+# path), and the pulse delay by a few LSB (the code is trimmed on the pump's
+# net charge in one short deck of the whole clock). The same deck shows which
+# ring crossing the first pulse caught and which ring edge the divider
+# counts from, since the ring starts from a fixed state rather than in lock.
 
-CAL_CYCLES = 8
-CAL_ENABLE = 3                      # cp_en rises before this reference edge
-LSB_GUESS  = 10e-12
+VCTRL_TRIES  = 2
+VCTRL_CLOSE  = 0.2e6
+CAPTURE      = 6                    # reference cycles of a capture deck
+CAPTURE_READ = 3                    # comparisons averaged at its end
+CAPTURE_TRIES = 3
+CAL_CYCLES   = 8
+CAL_ENABLE   = 3                    # cp_en rises before this reference edge
 
 
 def wrap(value, span):
     return (value + span / 2) % span - span / 2
 
 
-def prelock(setting, args, tag):
-    run = dict(setting, pump=True, enable_cycle=CAL_ENABLE)
-    data = simulate(f"cal_{tag}", run, CAL_CYCLES, TIME_STEP, args.behavioural)
-    feedback, error = errors(data)
-    if len(error) < CAL_CYCLES - CAL_ENABLE:
-        raise ngspice.SimulationError(f"cal_{tag}: only {len(error)} divider edges")
-    return float(np.mean(error[-3:])), pump_drift(data, feedback[-4:])
+def trim_vctrl(parameters, band, vctrl):
+    kvco = parameters.kvco(band, vctrl)
+    frequency = None
+    for attempt in range(VCTRL_TRIES):
+        frequency = free_running(band, vctrl, f"v{attempt}")
+        if abs(frequency - TARGET_HZ) < VCTRL_CLOSE:
+            break
+        vctrl += (TARGET_HZ - frequency) / kvco
+    return vctrl, frequency
 
 
-def calibrate(band, vctrl, args):
+def held(setting, tag):
+    # Injection alone holds the ring, so the error at the PFD is the pulse
+    # position plus the divider's delay, whole half periods apart.
+    run = dict(setting, pump=False)
+    data = simulate(f"capture_{tag}", run, CAPTURE, TIME_STEP)
+    _, error = errors(data)
+    if len(error) < CAPTURE_READ + 1:
+        raise ngspice.SimulationError(f"capture_{tag}: only {len(error)} divider edges")
+    return float(np.mean(error[-CAPTURE_READ:]))
+
+
+def capture(parameters, band, code, vctrl):
+    """Release, ring polarity and code that start the ring in lock with the
+    divided edge at the model's pump null. The reference start moves against
+    every code change, so that the first pulse lands where it did and
+    catches the same ring crossing."""
     period = 1 / TARGET_HZ
-    setting = dict(band=band, code=64, vctrl=vctrl, polarity=1, release=True, shift=0.0,
-                   start=START)
-    lsb, previous = LSB_GUESS, None
+    lsb = float(np.mean(np.diff(parameters.pulse_delay_s)))
+    null = parameters.pump_null_s
+    setting = dict(band=band, code=code, vctrl=vctrl, polarity=1, release=True, shift=0.0,
+                   start=START + parameters.pulse_delay(64) - parameters.pulse_delay(code))
+    for attempt in range(CAPTURE_TRIES):
+        error = held(setting, f"c{attempt}")
+        print(f"# capture {attempt}: code {setting['code']} polarity {setting['polarity']} "
+              f"error {error * 1e12:.1f} ps")
 
-    for attempt in range(7):
-        error, drift = prelock(setting, args, f"c{attempt}")
-
-        # whole ring periods: count from another ring edge
-        turns = round(error / period)
-        if turns:
-            setting["shift"] = wrap(setting["shift"] - turns * period, 1 / REFERENCE_HZ)
-            previous = None
+        # The other crossing moves the divided edge half a period either way,
+        # depending on where the release falls, so it is read again.
+        halves = round((error - null) / (period / 2))
+        if halves % 2:
+            setting["polarity"] = -setting["polarity"]
             continue
 
-        if abs(drift) < lsb / 2 + 2e-12:
-            return setting, lsb, error, drift
-        if previous and previous[0] != setting["code"]:
-            slope = (drift - previous[1]) / (setting["code"] - previous[0])
-            lsb = slope if slope > 0 else lsb
-        previous = (setting["code"], drift)
+        # count from another ring edge, and the code for the rest
+        setting["shift"] = wrap(setting["shift"] - halves / 2 * period, 1 / REFERENCE_HZ)
+        residual = error - null - halves * period / 2
+        moved = int(min(max(round(setting["code"] - residual / lsb), 0), 127)) - setting["code"]
+        setting["start"] -= parameters.pulse_delay(setting["code"] + moved) \
+            - parameters.pulse_delay(setting["code"])
+        setting["code"] += moved
+        return setting, lsb, residual
+    raise ngspice.SimulationError(f"capture: the ring held an odd number of half periods "
+                                  f"from the pump null in {CAPTURE_TRIES} decks")
 
-        # Pulse delay, or the other crossing where the code runs out. The
-        # reference moves against the code, so that the first pulse lands where
-        # it did and captures the same ring crossing as the run before.
-        code = round(setting["code"] - drift / lsb)
-        if 0 <= code <= 127:
-            setting["start"] -= (code - setting["code"]) * lsb
-            setting["code"] = code
-        else:
-            setting["polarity"] = -setting["polarity"]
-            previous = None
-    raise ngspice.SimulationError(
-        f"calibration left {drift*1e12:.1f} ps of pump drift at code {setting['code']}")
+
+def trim_code(setting, parameters, lsb):
+    """One deck with the pump running from the third edge. The pump's null in
+    the whole clock lies 10 to 20 ps from the fit's, which the pump's net
+    charge per cycle shows, and the code moves by that over the LSB."""
+    run = dict(setting, pump=True, enable_cycle=CAL_ENABLE)
+    data = simulate("trim", run, CAL_CYCLES, TIME_STEP)
+    feedback, _ = errors(data)
+    if len(feedback) < CAL_CYCLES - CAL_ENABLE:
+        raise ngspice.SimulationError(f"trim: only {len(feedback)} divider edges")
+    drift = pump_drift(data, feedback[-4:])
+    moved = int(min(max(round(setting["code"] - drift / lsb), 0), 127)) - setting["code"]
+    setting = dict(setting, code=setting["code"] + moved,
+                   start=setting["start"] - parameters.pulse_delay(setting["code"] + moved)
+                   + parameters.pulse_delay(setting["code"]))
+    return setting, drift
 
 
 # ----------------------------------------------------------------------------
-# Locked run
+# Locked run and the transistor step run
 # ----------------------------------------------------------------------------
+# One deck. The 0.1 ns error is set at STEP_CYCLE and settles, the locked
+# window is the last WINDOW cycles before the 45 degree step, and the ten
+# cycles after the step are the transistor step run, started in lock.
 
-def locked(setting, args, tag, cycles):
-    run = dict(setting, pump=True, step_at=STEP_CYCLE, step=STEP)
-    data = simulate(f"loop_{tag}", run, cycles, TIME_STEP, args.behavioural)
+def locked(setting, tag, cycles):
+    steps = ((STEP_CYCLE, STEP), (cycles, STEP_45))
+    total = cycles + step.STEP_CYCLES
+    run = dict(setting, pump=True, steps=steps)
+    moment = setting.get("start", START) + cycles / REFERENCE_HZ
+    data = simulate(f"loop_{tag}", run, total, TIME_STEP, pause=moment - 2e-9)
+
+    # locked window
     feedback, error = errors(data)
+    before = feedback < moment
+    feedback, error = feedback[before], error[before]
     final = np.median(error[-WINDOW:])
     settled = np.nonzero(np.abs(error - final) >= SETTLE_BAND)[0]
     settle_index = settled[-1] + 1 if len(settled) else 0
     window = feedback[-WINDOW - 1:]
     vdd = ngspice.supply()
-
     power = -vdd * (cycle_means(data, "i(vvdd)", window) + cycle_means(data, "i(vvddr)", window))
     drift = pump_drift(data, window)
-    keep = data["time"] >= window[0]
+    keep = (data["time"] >= window[0]) & (data["time"] <= window[-1])
     spur = measure.spur_dbc(data["time"][keep], data["v(xdut.p0)"][keep],
                             REFERENCE_HZ, TARGET_HZ)
-    return dict(error=error, lock=float(np.max(np.abs(error[-WINDOW:]))),
-                held=len(error) - settle_index, power=float(np.mean(power)),
-                drift=float(drift), spur=float(spur), cpu=data["cpu_s"],
-                simulated=data["time"][-1], frequency=ring_frequency(data, window[0]))
+    result = dict(error=error, lock=float(np.max(np.abs(error[-WINDOW:]))),
+                  held=len(error) - settle_index, power=float(np.mean(power)),
+                  drift=float(drift), spur=float(spur),
+                  frequency=ring_frequency(data, window[0], window[-1]),
+                  cpu=data["cpu_s"] - data["cpu_after_pause_s"],
+                  cpu_step=data["cpu_after_pause_s"], simulated=moment - 2e-9)
 
+    # step run
+    result["step"] = step_figures(data, moment)
+    return result
+
+
+def step_figures(data, moment):
+    vdd = ngspice.supply()
+    time = data["time"]
+    reference = measure.crossings(time, data["v(xdut.refb)"], vdd / 2)
+    feedback = measure.crossings(time, data["v(xdut.div)"], vdd / 2)
+    feedback = feedback[feedback > moment - 1.5e-9]
+    reference = reference[reference > moment - 1.5 / REFERENCE_HZ]
+    ring = measure.crossings(time, data["v(xdut.p0)"] - data["v(xdut.n0)"], 0.0)
+
+    # lead of comparison k is held until just before reference edge k + 1
+    compared = reference[reference > moment][:-1]
+    lead = np.interp(compared + 1 / REFERENCE_HZ - 1e-9, time, data["v(lead)"]) / vdd
+    zero = data["v(xdut.xfilter.zero)"]
+    return step.step_checks(reference, feedback, ring, lead,
+                            float(np.interp(moment, time, zero)), float(zero[-1]))
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="",
-                        help="comma-separated blocks to replace by bench-only models")
-    parser.add_argument("--cycles", type=int, default=36)
-    args = parser.parse_args()
-    args.behavioural = tuple(b for b in args.behavioural.split(",") if b)
-    unknown = set(args.behavioural) - set(BLOCKS)
-    if unknown:
-        parser.error("unknown blocks: " + " ".join(sorted(unknown)))
+    # the fit module imports this one
+    import fit
 
-    band, vctrl, kvco = tune(args)
+    sys.stdout.reconfigure(line_buffering=True)
+    corner = ngspice.environment()["SIGNOFF_CORNER"]
+    parameters, spent = fit.fit(corner)
+    cpu_fit = sum(spent.values())
+    parameters.save(pathlib.Path(ngspice.environment()["SIGNOFF_DIR"]) / "parameters.json",
+                    f"benches/fit.py, called by benches/loop.py at {corner} (schematic)")
+    start = analysis.startup(parameters)
+    band, code, model_vctrl = start["band"], start["code"], start["vctrl"]
+    print("# start: model start-up on the block fits at this corner")
     print(f"band_800 = {band}")
-    print(f"vctrl_800 = {vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"code_model = {code}")
+    print(f"vctrl_model = {model_vctrl:.4f}")
+    print(f"pump_null_model_ps = {parameters.pump_null_s * 1e12:.2f}")
 
-    setting, lsb, residual, drift = calibrate(band, vctrl, args)
+    model = analysis.settle_time(parameters, band, code, model_vctrl)
+    if not math.isfinite(model["settle_us"]):
+        raise ngspice.SimulationError("model: the error had not settled at the end of its run")
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    settle_setting = step.behavioural_setting(parameters, band, code, model_vctrl)
+    measured = step.probe(settle_setting, parameters)
+    settle_setting = step.equilibrium(parameters, settle_setting, measured)
+    settle = step.settle_run(settle_setting, step.settle_cycles(model["settle_us"] * 1e-6))
+    cpu_settle = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+    trimmed, frequency = trim_vctrl(parameters, band, model_vctrl)
+    print("# vctrl trim: free-running oscillator path on transistors")
+    print(f"vctrl_800 = {trimmed:.4f}")
+    print(f"vctrl_trim_mv = {(trimmed - model_vctrl) * 1e3:.2f}")
+
+    setting, lsb, residual = capture(parameters, band, code, trimmed)
+    print("# capture: whole clock on transistors, injection alone")
+    print(f"code_capture = {setting['code']}")
+    print(f"code_trim_lsb = {setting['code'] - code}")
+    print(f"capture_error_ps = {residual * 1e12:.2f}")
+    setting, drift = trim_code(setting, parameters, lsb)
+    print("# code trim: whole clock on transistors, pump running")
+    print(f"trim_drift_ps = {drift * 1e12:.2f}")
     print(f"code_800 = {setting['code']}")
-    print(f"lsb_ps = {lsb * 1e12:.2f}")
-    print(f"calibration_error_ps = {residual * 1e12:.2f}")
-    print(f"calibration_drift_ps = {drift * 1e12:.2f}")
 
-    cycles = args.cycles
+    cycles = 36
     for attempt in range(3):
-        result = locked(setting, args, f"r{attempt}", cycles)
-        print(f"# run {attempt}: code {setting['code']} drift {result['drift']*1e12:.2f} ps "
-              f"lock {result['lock']*1e12:.2f} ps held {result['held']} cycles")
+        result = locked(setting, f"r{attempt}", cycles)
+        print(f"# locked run {attempt}: code {setting['code']} drift "
+              f"{result['drift'] * 1e12:.2f} ps lock {result['lock'] * 1e12:.2f} ps "
+              f"held {result['held']} cycles")
         if result["held"] < HOLD + 1:
             cycles += HOLD
             continue
@@ -388,17 +455,54 @@ def main():
         if correction == 0:
             break
         setting["code"] = int(min(max(setting["code"] - correction, 0), 127))
+    steps = result["step"]
 
+    print("# locked run: whole clock on transistors, 0.1 ns reference step")
     print(f"lock_error_ps = {result['lock'] * 1e12:.2f}")
     print(f"settled_cycles = {result['held']}")
     print(f"pump_drift_ps = {abs(result['drift']) * 1e12:.2f}")
     print(f"power_mw = {result['power'] * 1e3:.3f}")
     print(f"spur_dbc = {result['spur']:.2f}")
     print(f"locked_mhz = {result['frequency'] / 1e6:.2f}")
-    print(f"cpu_s = {result['cpu']:.1f}")
+    print("# step run: whole clock on transistors, ten cycles after the 45 degree step")
+    print(f"step_count_ok = {int(steps['count_ok'])}")
+    print(f"step_sign_ok = {int(steps['early'] and steps['lead_ok'] and steps['falls'])}")
+    print(f"step_first_error_ps = {steps['error'][0] * 1e12:.1f}")
+    print("# settling run: behavioural ring and divider, pfd, charge_pump, loop_filter, "
+          "pulse_gen and bias on transistors")
+    model_us = model["settle_us"]
+    if math.isfinite(settle["settle"]):
+        run_us = settle["settle"] * 1e6
+        print(f"settle_run_us = {run_us:.3f}")
+    else:
+        # The run ends SETTLE_SPAN times the model's settling time after the
+        # step, so an unsettled run bounds the disagreement from below.
+        run_us = (settle["compared"][-analysis.SETTLED_AT_END] - settle["step_time"]) * 1e6
+        print(f"# settling run not settled {run_us:.3f} us after the step, so "
+              "settle_error_pct below is a lower bound")
+    print(f"settle_pre_error_ps = {settle['pre'] * 1e12:.2f}")
+    print(f"settle_end_error_ps = {settle['error'][-1] * 1e12:.2f}")
+    print(f"settle_start_error_ps = {settle_setting['model_error'] * 1e12:.2f}")
+    print(f"settle_pulse_shift_ps = {(measured['pulse'] - parameters.pulse_delay(code)) * 1e12:.2f}")
+    print("# model: phase-domain model on the block fits, same band, code and vctrl")
+    print(f"settle_model_us = {model_us:.3f}")
+    print(f"settle_error_pct = {100 * abs(model_us - run_us) / run_us:.2f}")
+    print(f"cpu_fit_s = {cpu_fit:.1f}")
+    print(f"cpu_locked_s = {result['cpu']:.1f}")
+    print(f"cpu_step_s = {result['cpu_step']:.1f}")
+    print(f"cpu_settle_s = {cpu_settle:.1f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print(f"cpu_s_per_us = {result['cpu'] / (result['simulated'] * 1e6):.1f}")
+
+    failures = []
     if result["held"] < HOLD + 1 or abs(result["drift"]) > DRIFT_LIMIT:
-        sys.exit("loop: not at equilibrium, vctrl still drifts or the error has not settled")
+        failures.append("not at equilibrium, vctrl still drifts or the error has not settled")
+    if not steps["count_ok"]:
+        failures.append(f"step run: ring cycles between divided edges {list(steps['counts'])}")
+    if not (steps["early"] and steps["lead_ok"] and steps["falls"]):
+        failures.append("step run: the correction after the step has the wrong sign")
+    if failures:
+        sys.exit("loop: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,11 @@
 # ----------------------------------------------------------------------------
 # Usage: python3 doc/plots/lock_transient.py RUN_FOLDER OUTPUT.png
 # RUN_FOLDER is the loop bench's folder of one corner under build/signoff,
-# holding loop_r0.dat. The PNG in this folder was written by this script.
+# holding loop_r0.dat and, where the code was trimmed again, loop_r1.dat and
+# on. The last of them is the run whose figures the bench printed. The PNG in
+# this folder was written by this script.
+# The deck ends with the ten cycles of the step run, which are cut off at
+# the first comparison that the 45 degree step moves.
 
 import pathlib
 import sys
@@ -22,8 +26,15 @@ import ngspice                      # noqa: E402
 
 
 def main(folder, output):
-    data = ngspice.read_table(pathlib.Path(folder) / "loop_r0.dat")
+    runs = sorted(pathlib.Path(folder).glob("loop_r*.dat"))
+    if not runs:
+        sys.exit(f"{folder}: no loop_r*.dat")
+    data = ngspice.read_table(runs[-1])
     edges, error = loop.errors(data)
+    stepped = np.flatnonzero(error < -loop.STEP_45 / 2)
+    cut = stepped[0] if stepped.size else error.size
+    edges, error = edges[:cut], error[:cut]
+    keep = data["time"] <= edges[-1]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
 
     top.plot(edges * 1e9, error * 1e12, "o-", markersize=3)
@@ -32,7 +43,7 @@ def main(folder, output):
     top.set_ylim(-130, 40)
     top.set_ylabel("error at PFD (ps)")
 
-    bottom.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3, linewidth=0.6)
+    bottom.plot(data["time"][keep] * 1e9, data["v(vctrl)"][keep] * 1e3, linewidth=0.6)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
 

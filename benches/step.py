@@ -1,0 +1,365 @@
+# ----------------------------------------------------------------------------
+# step.py    45 degree reference step, settling and transistor runs
+# ----------------------------------------------------------------------------
+
+import copy
+import math
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import ngspice                      # noqa: E402
+from model import analysis          # noqa: E402
+from model import measure           # noqa: E402
+
+REFERENCE_HZ  = 100e6
+RATIO         = 8
+TARGET_HZ     = REFERENCE_HZ * RATIO
+STEP          = 0.125 / REFERENCE_HZ        # 45 degrees of the reference
+EDGE          = 100e-12
+START         = 2.5e-9
+
+# settling run
+SETTLE_ENABLE = 2                           # cp_en rises before this reference edge
+SETTLE_STEP   = 12                          # first stepped reference edge
+SETTLE_SPAN   = 1.3                         # run length over the model's settling time
+SETTLE_TMAX   = 0.5e-9
+GRID          = 20e-12                      # window ramps
+GRID_TONE     = 5e9                         # holds the step near 25 ps in the windows
+GRID_EARLY    = 1.4e-9                      # window start before a reference edge, slip cycles
+WINDOW_LATE   = 0.7e-9                      # window end after a reference edge
+PULSE_WINDOW  = 0.35e-9                     # window either side of the pulse centre
+SLIP_CYCLES   = 24                          # cycles after the step with the wide window
+
+# transistor step run, appended to the locked run
+STEP_CYCLES   = 10
+
+
+# ----------------------------------------------------------------------------
+# Step run checks
+# ----------------------------------------------------------------------------
+
+def step_checks(reference, feedback, ring_edges, lead, vctrl_start, vctrl_end, ratio=RATIO):
+    """Count and sign after a step that delays the reference.
+
+    reference and feedback are edge times at the PFD, ring_edges the rising
+    edges of one ring phase, lead the PFD's held lead at the edges after the
+    step. The divided clock must see exactly ratio ring edges between its
+    own edges, lead must be set and vctrl must fall."""
+    reference = measure._increasing("reference", reference)
+    feedback = measure._increasing("feedback", feedback)
+    ring_edges = measure._increasing("ring_edges", ring_edges)
+    lead = measure._vector("lead", lead)
+    if feedback.size < 3:
+        raise ValueError(f"{feedback.size} divided edges, need 3")
+    counts = np.array([np.count_nonzero((ring_edges >= a) & (ring_edges < b))
+                       for a, b in zip(feedback[:-1], feedback[1:])])
+    error = measure.phase_error(reference, feedback, 1 / REFERENCE_HZ)
+    return dict(count_ok=bool(np.all(counts == ratio)),
+                counts=counts,
+                early=bool(np.all(error < 0)),
+                lead_ok=bool(np.all(lead > 0.5)),
+                falls=bool(vctrl_end < vctrl_start),
+                error=error)
+
+
+# ----------------------------------------------------------------------------
+# Behavioural oscillator from the fitted parameters
+# ----------------------------------------------------------------------------
+
+def pull_from_table(frequency, error_s, correction_s):
+    """pull of the phase-domain oscillator that best matches a measured
+    correction per pulse (change of the crossing error over one pulse),
+    within an eighth of a ring period of the stable point. A measured table
+    is monotonic there, and beyond it the correction falls off toward the
+    repelling point faster than the stand-in's map does."""
+    error_s = measure._vector("injection error", error_s)
+    correction_s = measure._vector("injection correction", correction_s)
+    if error_s.size != correction_s.size:
+        raise ValueError("injection table columns differ in length")
+    angle = 2 * math.pi * frequency * error_s
+    keep = np.abs(angle) < 0.25 * math.pi
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("fewer than two injection points within an eighth of a period")
+    candidates = np.linspace(0.02, 6.0, 600)
+    misfit = [np.sum((np.arctan(np.tan(angle[keep]) * np.exp(-pull)) / (2 * math.pi * frequency)
+                      - error_s[keep] - correction_s[keep]) ** 2) for pull in candidates]
+    best = float(candidates[int(np.argmin(misfit))])
+    if best in (candidates[0], candidates[-1]):
+        raise ValueError(f"injection pull {best:.2f} at the end of its range, the table "
+                         "does not look like a correction toward the pulse")
+    return best
+
+
+def initial_phase(crossing, reference_pfd, divider_delay, target_error=0.0):
+    """Excess phase that puts a stage 0 crossing at the time crossing and
+    the divided edge nearest target_error from the reference at the PFD."""
+    wanted = TARGET_HZ * (crossing + divider_delay - reference_pfd - target_error)
+    return (round(2 * wanted) / 2 - TARGET_HZ * crossing) % RATIO
+
+
+def injection_map(errors, centre, frequency, pull):
+    """Correction per pulse of the stand-in, in the model's table form."""
+    errors = np.asarray(errors, dtype=float)
+    angle = 2 * math.pi * frequency * (errors - centre)
+    after = centre + np.arctan(np.tan(angle) * math.exp(-pull)) / (2 * math.pi * frequency)
+    return after - errors
+
+
+def behavioural_setting(parameters, band, code, vctrl):
+    """Stand-in figures from the fit, and a first locked state from the
+    model run to its steady state at the given controls."""
+    p = parameters
+    plant, controls = analysis.locked_plant(p, band, code, vctrl, RATIO)
+    for _ in range(analysis.SETTLE_WARMUP):
+        observation = plant.step(controls)
+    centre = plant.injection_centre_s
+    errors = np.asarray(p.injection_error_s)
+    frequency = p.ring_frequency(band, plant.vctrl)
+    pull = pull_from_table(frequency, errors - centre, np.asarray(p.injection_correction_s))
+    pulse = p.pulse_delay(code)
+    return dict(
+        band=band, code=code, f0=frequency, v0=plant.vctrl, kvco=p.kvco(band, plant.vctrl),
+        pull=pull, width=p.pulse_width_s, offset=-centre * TARGET_HZ, centre=centre,
+        delay=p.divider_delay_s, pulse=pulse,
+        **start_state(plant.vctrl, plant.v1, pulse + observation.pulled_s,
+                      p.reference_delay_s, p.divider_delay_s, observation.error_s))
+
+
+def start_state(vctrl, zero, crossing, reference, divider, error):
+    # crossing, reference and divider are delays after the reference pin edge
+    pin = START + EDGE / 2
+    return dict(vctrl=vctrl, zero=zero, model_error=error,
+                phase=initial_phase(pin + crossing, pin + reference, divider, error))
+
+
+# The fit runs its decks at other steps than the settling run, which moves
+# the pulse delay by up to 20 ps, so the loop would start off its own
+# equilibrium and drift for microseconds. A short probe of the settling deck
+# measures the delays as this run sees them, and the model, given those
+# delays and the stand-in's injection, gives the steady state to start from.
+
+PROBE_CYCLES = 7
+
+
+def probe(setting, parameters, name="settle_probe"):
+    vdd = ngspice.supply()
+    data = ngspice.transient(name, settle_deck(setting, PROBE_CYCLES, PROBE_CYCLES),
+                             START + (PROBE_CYCLES - 0.5) / REFERENCE_HZ, SETTLE_TMAX,
+                             ["v(ref)", "v(refb)", "v(inj)", "v(div)", "v(xosc.phase)",
+                              "v(vctrl)", "v(xfilter.zero)"],
+                             ["benches/behavioural.spice"],
+                             kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"))
+    time = data["time"]
+    later = slice(2, None)
+    pins = measure.crossings(time, data["v(ref)"], vdd / 2)
+    buffered = measure.crossings(time, data["v(refb)"], vdd / 2)
+    rising = measure.crossings(time, data["v(inj)"], vdd / 2, "rise")
+    falling = measure.crossings(time, data["v(inj)"], vdd / 2, "fall")
+    divided = measure.crossings(time, data["v(div)"], vdd / 2)
+    if not (pins.size == buffered.size == rising.size == falling.size == PROBE_CYCLES) \
+            or divided.size < 2:
+        raise ngspice.SimulationError(f"{name}: {pins.size} reference edges, {rising.size} "
+                                      f"pulses and {divided.size} divided edges")
+
+    # pulse area over vdd, the stand-in's width
+    level = np.clip(data["v(inj)"] / vdd, 0.0, 1.0)
+    widths = []
+    for rise, fall in zip(rising[later], falling[later]):
+        keep = (time > rise - 0.2e-9) & (time < fall + 0.2e-9)
+        widths.append(np.trapezoid(level[keep], time[keep]))
+
+    # divided edge against the moment the stand-in's phase passes a multiple of ratio
+    phase = np.interp(divided, time, data["v(xosc.phase)"])
+    counted = TARGET_HZ * (divided - setting["delay"]) + phase
+    lag = (counted - RATIO * np.round(counted / RATIO)) / TARGET_HZ
+
+    # Pump null of this deck: the error less the net pump charge per cycle
+    # over Icp, with the ring held by the pulses at an almost constant error.
+    reference, feedback, error = edges_and_errors(data, "v(refb)", "v(div)")
+    moments = reference[SETTLE_ENABLE + 1:] - 2e-9
+    charge = (parameters.c1_f * np.interp(moments, time, data["v(xfilter.zero)"])
+              + parameters.c2_f * np.interp(moments, time, data["v(vctrl)"]))
+    if moments.size < 3:
+        raise ngspice.SimulationError(f"{name}: {moments.size} cycles with the pump on, need 3")
+    drift = np.polyfit(np.arange(moments.size), charge, 1)[0] / parameters.icp(RATIO)
+    compared = error[feedback - error > moments[0]]
+
+    return dict(reference=float(np.median((buffered - pins)[later])),
+                pulse=float(np.median(((rising + falling) / 2 - pins)[later])),
+                width=float(np.median(widths)), lag=float(np.median(lag[1:])),
+                null=float(np.mean(compared) - drift))
+
+
+def equilibrium(parameters, setting, measured):
+    """Steady state of the model with the stand-in's figures and the delays
+    that the settling deck measured."""
+    p = copy.deepcopy(parameters)
+    setting = dict(setting, width=measured["width"], pulse=measured["pulse"])
+    code = setting["code"]
+    shift = measured["pulse"] - p.pulse_delay(code)
+    p.pulse_delay_s = [delay + shift for delay in p.pulse_delay_s]
+    p.reference_delay_s = measured["reference"]
+    p.divider_delay_s = setting["delay"] + measured["lag"]
+    p.pump_null_s = measured["null"]
+    p.injection_correction_s = list(injection_map(p.injection_error_s, setting["centre"],
+                                                  setting["f0"], setting["pull"]))
+    plant, controls = analysis.locked_plant(p, setting["band"], code, setting["v0"], RATIO)
+    for _ in range(analysis.SETTLE_WARMUP):
+        observation = plant.step(controls)
+    return dict(setting, **start_state(plant.vctrl, plant.v1,
+                                       p.pulse_delay(code) + observation.pulled_s,
+                                       p.reference_delay_s, p.divider_delay_s,
+                                       observation.error_s))
+
+
+def oscillator(setting):
+    keys = ("f0", "kvco", "v0", "pull", "width", "offset", "delay")
+    return " ".join(f"{key}={setting[key]:.6g}" for key in keys)
+
+
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+# pfd, charge_pump, loop_filter, pulse_gen, bias and the reference buffer on
+# transistors, vtoi, ring, buffers and divider as the phase-domain stand-in.
+
+def bits(value, width):
+    return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
+
+
+def pwl(edges, low, high, rise=EDGE):
+    points, level = [(0.0, low)], 0
+    for moment, target in edges:
+        if target == level:
+            continue
+        points.append((moment, high if level else low))
+        points.append((moment + rise, high if target else low))
+        level = target
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def reference_edges(start, cycles, step_at, step):
+    edges = []
+    for cycle in range(cycles):
+        moment = start + cycle / REFERENCE_HZ + (step if cycle >= step_at else 0.0)
+        edges += [(moment, 1), (moment + 0.5 / REFERENCE_HZ, 0)]
+    return edges
+
+
+def grid(cycles, step_at, pulse):
+    # A coarse step spreads the pulse generator's output from cycle to cycle
+    # and can leave a runt pulse. Breakpoints would cut the step after every
+    # corner, so a 5 GHz tone on a capacitor, gated on in two windows a
+    # cycle, holds the step near 25 ps through the truncation error instead.
+    # The first window covers the reference buffer, the PFD and the pump, and
+    # in the cycles after the step it opens early enough to hold the divided
+    # edge. The second covers the pulse's last gates.
+    points = [(0.0, 0)]
+    for cycle in range(cycles):
+        edge = START + cycle / REFERENCE_HZ + (STEP if cycle >= step_at else 0.0)
+        early = GRID_EARLY if step_at <= cycle < step_at + SLIP_CYCLES else 0.2e-9
+        windows = [(edge - early, edge + WINDOW_LATE),
+                   (edge + pulse - PULSE_WINDOW, edge + pulse + PULSE_WINDOW)]
+        if windows[1][0] <= windows[0][1] + GRID:
+            windows = [(windows[0][0], max(windows[0][1], windows[1][1]))]
+        for begin, end in windows:
+            points += [(begin - GRID, 0), (begin, 1), (end, 1), (end + GRID, 0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def frame(cycles, step_at, pulse):
+    # fnom times each pulse centre, changed half a reference period before it
+    points, value = [], None
+    for cycle in range(cycles):
+        centre = (START + EDGE / 2 + cycle / REFERENCE_HZ + pulse
+                  + (STEP if cycle >= step_at else 0.0))
+        value, previous = (TARGET_HZ * centre) % 1, value
+        change = centre - 0.5 / REFERENCE_HZ
+        if previous is None:
+            points.append((0.0, value))
+        else:
+            points += [(change, previous), (change + 1e-12, value)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:.9f}" for t, v in points) + ")"
+
+
+def settle_deck(setting, cycles, step_at):
+    vdd = ngspice.supply()
+    reference = reference_edges(START, cycles, step_at, STEP)
+    enable = [(START + (SETTLE_ENABLE - 0.5) / REFERENCE_HZ, 1)]
+    code = " ".join(bits(setting["code"], 7))
+    return f"""
+vvdd vdd 0 {{vdd}}
+vref refsource 0 {pwl(reference, 0, vdd)}
+rref refsource ref 50
+vcpen cpsource 0 {pwl(enable, 0, vdd)}
+rcpen cpsource cp_en 50
+vgrid gate 0 {grid(cycles, step_at, setting['pulse'])}
+vframe frame 0 {frame(cycles, step_at, setting['pulse'])}
+bgrid grid 0 v=v(gate)*sin(2*pi*{GRID_TONE:.4g}*time)
+cgrid grid 0 1n
+
+* transistor blocks
+xrefbuf ref 0 0 vdd vdd refb sky130_fd_sc_hd__clkbuf_4
+xbias vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow bias
+xpulse vdd 0 refb {code} vdd inj pulse_gen
+xpfd vdd 0 refb div up upb dn dnb lead wide pfd
+xpump vdd 0 up upb dn dnb cp_en vdd 0 ibias_cp vctrl charge_pump
+xfilter vctrl 0 vmid vlow 0 0 loop_filter
+
+* vtoi's mirror input is the load of ibias_vtoi
+xvtoiload ibias_vtoi ibias_vtoi vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3
+
+* behavioural oscillator and divider
+xosc vdd 0 vctrl inj frame div oscillator_behavioural {oscillator(setting)}
+
+* lead and wide as the logic samples them
+xleadff refb lead 0 0 vdd vdd leadq sky130_fd_sc_hd__dfxtp_1
+xwideff refb wide 0 0 vdd vdd wideq sky130_fd_sc_hd__dfxtp_1
+
+* Bypass skips the model evaluation of devices whose terminals did not move,
+* which here is most of the bias cell between edges, and saves a third.
+.options klu bypass=1
+
+.ic v(vctrl)={setting['vctrl']:.5f} v(xfilter.zero)={setting['zero']:.5f}
++ v(xosc.phase)={setting['phase']:.6f}
+"""
+
+
+def edges_and_errors(data, reference_vector, feedback_vector):
+    vdd = ngspice.supply()
+    reference = measure.crossings(data["time"], data[reference_vector], vdd / 2)
+    feedback = measure.crossings(data["time"], data[feedback_vector], vdd / 2)
+    feedback = feedback[feedback > reference[0] + 0.5 / REFERENCE_HZ]
+    error = measure.phase_error(reference, feedback, 1 / REFERENCE_HZ)
+    return reference, feedback, error
+
+
+def settle_cycles(model_settle_s):
+    """Cycles of the settling run: the step, SETTLE_SPAN times the model's
+    settling time and the comparisons that must end the run settled."""
+    return (SETTLE_STEP + math.ceil(SETTLE_SPAN * model_settle_s * REFERENCE_HZ)
+            + analysis.SETTLED_AT_END + 1)
+
+
+def settle_run(setting, cycles, name="settle", step_at=SETTLE_STEP):
+    circuit = settle_deck(setting, cycles, step_at)
+    stop = START + (cycles - 0.5) / REFERENCE_HZ
+    vectors = ["v(refb)", "v(div)", "v(vctrl)", "v(xfilter.zero)", "v(inj)", "v(xosc.phase)"]
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    data = ngspice.transient(name, circuit, stop, SETTLE_TMAX, vectors,
+                             ["benches/behavioural.spice"],
+                             kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+    reference, feedback, error = edges_and_errors(data, "v(refb)", "v(div)")
+    compared = feedback - error
+    step_time = reference[step_at]
+    settle, pre = analysis.settling(error, compared, step_time)
+    return dict(settle=settle, pre=pre, error=error, compared=compared, cpu=cpu,
+                simulated=float(data["time"][-1]), step_time=step_time)

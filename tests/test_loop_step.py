@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------------
+# test_loop_step.py    step run checks and settling-run stand-in figures
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+# The repository root goes first, because benches/ holds a model.py of its own.
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import loop                         # noqa: E402
+import ngspice                      # noqa: E402
+import step                         # noqa: E402
+
+PERIOD = 1 / 100e6
+RING   = PERIOD / 8
+
+
+# ----------------------------------------------------------------------------
+# Step run
+# ----------------------------------------------------------------------------
+
+def step_case(error=-1.25e-9, ring_per_cycle=8, start=1.0, end=0.98, lead=1.0):
+    reference = 20e-9 + np.arange(12) * PERIOD + 1.25e-9
+    feedback = reference[:10] + error
+    ring = feedback[0] - 2.5 * RING + np.arange(ring_per_cycle * 11) * PERIOD / ring_per_cycle
+    return reference, feedback, ring, np.full(9, lead), start, end
+
+
+def test_step_known_answer():
+    checks = step.step_checks(*step_case())
+    assert checks["count_ok"] and checks["early"] and checks["lead_ok"] and checks["falls"]
+    assert np.all(checks["counts"] == 8)
+    assert checks["error"][0] == pytest.approx(-1.25e-9, abs=1e-15)
+
+
+def test_step_late_divided_clock_caught():
+    checks = step.step_checks(*step_case(error=+0.3e-9))
+    assert not checks["early"]
+
+
+def test_step_vctrl_rising_caught():
+    checks = step.step_checks(*step_case(start=0.98, end=1.0))
+    assert not checks["falls"]
+
+
+def test_step_lead_clear_caught():
+    checks = step.step_checks(*step_case(lead=0.0))
+    assert not checks["lead_ok"]
+
+
+def test_step_wrong_count_caught():
+    checks = step.step_checks(*step_case(ring_per_cycle=9))
+    assert not checks["count_ok"]
+    assert np.all(checks["counts"] == 9)
+
+
+def test_step_garbled_input_fails():
+    reference, feedback, ring, lead, start, end = step_case()
+    ring[5] = np.nan
+    with pytest.raises(ValueError):
+        step.step_checks(reference, feedback, ring, lead, start, end)
+    with pytest.raises(ValueError):
+        step.step_checks(reference, feedback[:2], ring[:20], lead, start, end)
+    with pytest.raises(ValueError):
+        step.step_checks(reference, feedback[::-1], ring, lead, start, end)
+
+
+# ----------------------------------------------------------------------------
+# Stand-in figures
+# ----------------------------------------------------------------------------
+
+def table(pull, frequency=800e6, sign=1):
+    error = np.linspace(-0.25, 0.25, 33)[1:-1] / frequency
+    after = np.arctan(np.tan(2 * np.pi * frequency * error) * np.exp(-pull)) / (2 * np.pi * frequency)
+    return error, sign * (after - error)
+
+
+def test_pull_known_answer():
+    for pull in (0.6, 1.3):
+        error, correction = table(pull)
+        assert step.pull_from_table(800e6, error, correction) == pytest.approx(pull, abs=0.02)
+
+
+def test_pull_repelling_table_fails():
+    error, correction = table(1.0, sign=-1)
+    with pytest.raises(ValueError):
+        step.pull_from_table(800e6, error, correction)
+
+
+def test_pull_garbled_table_fails():
+    error, correction = table(1.0)
+    with pytest.raises(ValueError):
+        step.pull_from_table(800e6, error, correction[:-1])
+    correction[3] = np.inf
+    with pytest.raises(ValueError):
+        step.pull_from_table(800e6, error, correction)
+
+
+def divided_error(phase, reference_pfd, delay):
+    # first rising divided edge after 0 s, where the phase passes a multiple of 8
+    count = math.floor(phase / 8) + 1
+    edge = (8 * count - phase) / 800e6 + delay
+    return (edge - reference_pfd + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def test_initial_phase_known_answer():
+    crossing, reference_pfd, delay = 4.2e-9, 2.648e-9, 0.3375e-9
+    for target in (0.0, 14.5e-12, -300e-12):
+        phase = step.initial_phase(crossing, reference_pfd, delay, target)
+        assert 0 <= phase < 8
+        # a stage 0 crossing at the given time
+        assert (800e6 * crossing + phase) % 0.5 == pytest.approx(0, abs=1e-9)
+        # the divided edge within a quarter ring period of the target
+        assert abs(divided_error(phase, reference_pfd, delay) - target) <= RING / 4
+
+
+# ----------------------------------------------------------------------------
+# CPU split of the locked deck
+# ----------------------------------------------------------------------------
+
+REPORT = """
+pause
+Transient analysis time = 400.5
+end
+Total analysis time (seconds) = 500
+Transient analysis time = 520.25
+"""
+
+
+def test_pause_known_answer():
+    assert loop.analysis_after_pause(REPORT) == pytest.approx(119.75)
+
+
+def test_pause_missing_or_reversed_fails():
+    with pytest.raises(ngspice.SimulationError):
+        loop.analysis_after_pause(REPORT.replace("\nend\n", "\n"))
+    with pytest.raises(ngspice.SimulationError):
+        loop.analysis_after_pause(REPORT.replace("520.25", "300"))
+    with pytest.raises(ngspice.SimulationError):
+        loop.analysis_after_pause("Transient analysis time = x")
+
+
+def test_injection_map_known_answer():
+    errors = np.array([-100e-12, -20e-12, 30e-12, 80e-12])
+    correction = step.injection_map(errors, 30e-12, 800e6, math.log(2))
+    # half the angle's tangent is left, so small offsets lose about half
+    assert correction[2] == pytest.approx(0.0, abs=1e-18)
+    assert correction[1] == pytest.approx(25e-12, rel=0.05)
+    assert correction[3] == pytest.approx(-25e-12, rel=0.05)
+    assert correction[0] > 0 > correction[3]
