@@ -101,9 +101,12 @@ def run_cases(work):
     except ImportError as error:
         raise BenchError(f"cocotb is not installed: {error}")
 
-    for path in (ROOT / "tb", ROOT):
-        if str(path) not in sys.path:
-            sys.path.insert(0, str(path))
+    # This folder holds model.py, which shadows the model package wherever it
+    # comes first on the path, so the simulator's Python gets tb and the root
+    # in front and never this folder.
+    here = str(pathlib.Path(__file__).resolve().parent)
+    front = [str(ROOT / "tb"), str(ROOT)]
+    sys.path[:] = front + [path for path in sys.path if path not in front + [here]]
     results = work / "results.xml"
     results.unlink(missing_ok=True)
 

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from cocotb.triggers import Timer
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
+if sys.path[:1] != [str(ROOT)]:
     sys.path.insert(0, str(ROOT))
 
 from model.parameters import Parameters          # noqa: E402

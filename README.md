@@ -24,60 +24,93 @@ ref -> refbuf -+-> pfd <----------- div <-- divider <-- tap of phase_buffer 0
                +-> pulse_gen -------------------------------------------------------+
                     ^ code[6:0], inj_en
 bias: ibias_cp, ibias_vtoi, vmid, vlow
+logic (rtl/, ref domain): band, code, nsel, cp_en, preset, div_rst, inj_en <- lead, wide
 ```
+
+The logic in `rtl/` is SystemVerilog clocked by the buffered reference. It
+presets the filter, searches the band, locks the pump loop, calibrates the
+pulse delay with the pump held, tracks the delay's drift while locked, and
+relocks after a loss of lock without a register write. The phase-domain model
+in `model/` steps the loop once a reference cycle with parameters fitted to
+block simulations at each corner, and a Python port of the logic that a
+lockstep test holds equal to the RTL at every reference edge.
 
 ## 2. Results
 
-The table below gives the figures of the specification's rows. Every figure
-comes from the schematic (leaf cells netlisted by xschem, junction areas and
-estimated wire loads included), from `signoff run signoff/injclock.toml` as
-`.ci/run` makes it on a clean clone. No figure comes from an extracted layout
-or from the model yet, because neither is built.
+The table below gives the figure of every row of the specification at each
+corner, with its source: the schematic (leaf cells netlisted by xschem, with
+junction areas and estimated wire loads) or the phase-domain model fitted to
+block simulations of the schematic. Every figure comes from one run of
+`signoff run signoff/injclock.toml`, made by `.ci/run` on a clean clone of
+this commit (the sign-off run). No figure comes from an extracted layout,
+because the ring is not drawn yet.
 
-| Row                                      | Limit        | tt     | ss     | ff     | Status                   |
-|------------------------------------------|--------------|--------|--------|--------|--------------------------|
-| Ring, lowest frequency (MHz)             | at most 600  | 392.4  | 267.2  | 585.1  | met on the schematic     |
-| Ring, highest frequency (MHz)            | at least 800 | 1166.2 | 905.9  | 1513.0 | met on the schematic     |
-| Ring, least band overlap (%)             | at least 5   | 12.98  | 10.25  | 14.95  | met on the schematic     |
-| Phase spacing, worst of 20 samples (deg) | at most 5    | 9.09   |        |        | pending                  |
-| Lock error, closed loop (ps)             | at most 25   | 15.94  | 32.11  | 9.92   | tt met, ss pending       |
-| Reference spur (dBc)                     | at most -30  | -40.36 | -38.75 | -45.81 | met on the schematic     |
-| Power at 800 MHz (mW)                    | at most 6    | 4.267  |        |        | met, stretch of 4 missed |
-| Settling, model against transistors (%)  | within 20    |        |        |        | pending, model not built |
-| Phase margin, model (deg)                | at least 55  |        |        |        | pending, model not built |
-| Relock after a supply step, model (us)   | at most 8    |        |        |        | pending, model not built |
-| Jitter, model estimate (ps)              | at most 8    |        |        |        | pending, model not built |
-| Logic bench, reset test and flow         | no failure   |        |        |        | pending, logic not built |
+| Row                                            | Limit        | tt     | ss     | ff      | Source    | Status                         |
+|------------------------------------------------|--------------|--------|--------|---------|-----------|--------------------------------|
+| Ring, lowest frequency (MHz)                   | at most 600  | 388.7  | 264.9  | 578.9   | schematic | met                            |
+| Ring, highest frequency (MHz)                  | at least 800 | 1102.8 | 856.6  | 1428.9  | schematic | met                            |
+| Ring, least band overlap (%)                   | at least 5   | 13.31  | 10.94  | 15.02   | schematic | met                            |
+| Phase spacing, worst of 20 samples (deg)       | at most 5    | 8.708  |        |         | schematic | missed, pending                |
+| Lock error, closed loop (ps)                   | at most 25   | 12.19  | 15.57  | 16.47   | schematic | met                            |
+| Reference spur (dBc)                           | at most -30  | -42.66 | -39.09 | -46.02  | schematic | met                            |
+| Power at 800 MHz (mW)                          | at most 6    | 4.105  |        |         | schematic | met, stretch of 4 missed       |
+| Settling, model against transistors (%)        | within 20    | >23.29 | >23.26 | 43.85   | model, behavioural run | missed, pending |
+| Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 60.89  | 59.43  | 58.15   | model     | met                            |
+| Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.58   | 7.08   | 6.33    | model     | met                            |
+| Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 2.682  |        |         | model     | met, stretch of 7 met          |
+| Logic bench, failed checks                     | 0            | 0      |        |         | RTL       | met (34 cases)                 |
+| Logic reset test, unknown outputs              | 0            | 0      |        |         | RTL       | met                            |
+| Logic through the OpenROAD flow                | no violation |        |        |         |           | not built, pending             |
 
-The loop bench finds the band for 800 MHz by the logic's binary search on
-free-running decks, trims vctrl for 800 MHz, then calibrates the pulse code
-on transistors until the pump's net charge per reference cycle is nulled, as
-the logic's calibration does. The locked run starts from those presets,
-steps the reference by 0.1 ns, and holds lock for at least 20 cycles after
-the error has settled. At tt it chose band 9, vctrl 1.058 V and code 26,
-and the pump's null lay 14.5 ps from zero error at the PFD. The loop at ss
-settles at that null, 32 ps from zero error, which is why its lock row is
-pending. Each corner of the loop bench takes about 25 minutes of CPU, of
-which the locked run (0.36 us simulated) takes about 10. The figure below
-shows the error at the PFD inputs and vctrl in the locked run at tt of the
-same sign-off run, written by `doc/plots/lock_transient.py`.
+The jitter figure is an estimate from the ring's impulse sensitivity (charge
+kicks in one transient) and device noise from .noise at bias points through
+the cycle, shaped by the injection and the pump loop. ngspice's devices are
+silent in transient, so no random jitter is simulated. Of the 2.682 ps that
+the model bench gives at tt, 2.36 ps comes from the vtoi, 0.31 ps from the
+ring's own devices, 1.12 ps from pulse_gen and 0.45 ps from the reference.
+The model bench estimates at the point where its start-up locks (band 6,
+vctrl 0.77 V). The figure below is the phase noise by source from the noise
+bench at tt (`signoff sim signoff/injclock.toml noise --corner tt`, written
+by `doc/plots/phase_noise.py`) at the band 8 point of 1.12 V, where the
+vtoi is quieter and the estimate is 1.53 ps.
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+The loop bench fits the model at its corner, starts the transistor loop from
+the band, code and vctrl that the model's start-up and calibration give, and
+trims vctrl on free-running decks and the code on one short deck of the whole
+clock with the pump running, because the whole clock's pump null lies about
+13 ps from the fitted one. The locked run then steps the reference by 0.1 ns
+and holds lock for 20 cycles, 36 cycles in all. Ten more cycles of the same
+deck follow the 45 degree reference step. In every corner they showed eight
+ring cycles between divided edges, an early divided clock, lead set and C1
+falling. The settling run after the same step uses a phase-domain stand-in of
+the ring and divider, fitted at that corner, with pfd, charge_pump,
+loop_filter, pulse_gen and bias on transistors. At tt and ss it had not
+settled within 1.3 times the model's settling time, so those figures are
+lower bounds (marked >), and at ff it settled in 3.17 us against the model's
+4.56 us. The
+figure below shows the error at the PFD inputs and vctrl in the locked run at
+tt of the sign-off run (`doc/plots/lock_transient.py`).
 
 ![Locked run at tt](doc/plots/lock_tt.png)
 
-The ring's speed ratio between ff and ss at band 16 and 0.9 V is 2.05
-(fixed_mhz of 895.7 and 437.6 MHz). The project's own rows hold at every
-corner on the schematic: lead and wide are held until the next reference edge
-for errors of plus and minus 20 ps and 2 ns, a code step of 64 to 63 and back
+The project's own rows hold at every corner on the schematic: lead and wide
+are held until the next reference edge, a code step of 64 to 63 and back
 moves the pulse only between the two codes' positions, and the pump's net
 charge in the locked window stays under 10 ps of phase error. Block figures
-against the plan's budgets, and the budgets still missed, are listed in
-`signoff/pending` and in the notes under `doc/notes/`.
+against the architecture's budgets, the budgets still missed and the CPU
+time of every run are in `signoff/pending` and in the notes under
+`doc/notes/`. The block benches were also run once at the crossings of the
+specification's ranges, outside CI (`make crossings`, recorded in
+`doc/crossings.rst`).
 
 ## 3. Use
 
 Two commands set up a fresh machine and run the work. The first runs the
 closed loop on transistors at the typical corner and prints its figures. The
-second installs the Python packages, builds the netlists and runs the tests.
+second installs the Python packages (cocotb among them), builds the netlists
+and runs the tests, the lockstep test of the logic on Icarus included.
 
 ```
 make loop
@@ -85,31 +118,39 @@ make test
 ```
 
 `make netlist` writes `build/netlist/CELL.spice` from each schematic with
-xschem. `make signoff` runs the whole sign-off, which `.ci/run` also does on
-every landing.
+xschem. `make model` and `make logic` run the model and logic benches,
+`make parameters` fits the model at the three corners and writes the
+parameter sets that the logic bench reads (`tests/cases/parameters_*.json`),
+and `make crossings` runs the block benches at the corner crossings. `make
+signoff` runs the whole sign-off, which `.ci/run` also does on every landing.
 
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off command that the build machine
 provides, together with ngspice, xschem, Icarus Verilog and the SKY130 PDK
-under `$PDK_ROOT`. The configuration
-is `signoff/injclock.toml`, of kind models, which includes the specification's
-limits in `signoff/injclock.limits.toml`. Each row is judged at the typical,
-slow and fast corners of process, supply and temperature. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
-on the pending list, `signoff/pending`, with its reason and best figure, and
-CI prints that list.
+under `$PDK_ROOT`. The configuration is `signoff/injclock.toml`, of kind
+models, which includes the specification's limits in
+`signoff/injclock.limits.toml`. Each row is judged at the typical, slow and
+fast corners of process, supply and temperature. Three planted faults are
+applied to copies of the project and must each fail a row: C2 of the loop
+filter drawn ten times too large (phase_margin), lead taken from the wrong
+arbiter output (lead_held), and calibration stepping the code the wrong way
+(logic_bench). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item stands on the pending list, `signoff/pending`,
+with its reason and best figure, and CI prints that list.
 
 ## 5. Repository
 
 The table below lists the folders.
 
-| Folder      | Contents                                                      |
-|-------------|---------------------------------------------------------------|
-| cells/      | leaf schematics (xschem)                                      |
-| spice/      | hand-written level above the leaf cells                       |
-| benches/    | ngspice decks and their Python drivers, one per bench         |
-| model/      | measurement code (period, phase error, spacing, spur)         |
-| signoff/    | sign-off configuration, locked limits and the pending list    |
-| doc/        | design review, notes on design failures and attempts, plots   |
-| tests/      | pytest tests of the measurement code                          |
+| Folder      | Contents                                                           |
+|-------------|--------------------------------------------------------------------|
+| cells/      | leaf schematics (xschem)                                           |
+| spice/      | hand-written level above the leaf cells                            |
+| rtl/        | the logic (SystemVerilog)                                          |
+| benches/    | ngspice decks and their Python drivers, one per bench              |
+| model/      | phase-domain model, its fitted parameters, measurement code        |
+| tb/         | cocotb bench of the logic around the model, reset test, lockstep   |
+| signoff/    | sign-off configuration, locked limits and the pending list         |
+| doc/        | design review, crossings, notes on failures and attempts, plots    |
+| tests/      | pytest tests, test inputs (cases) and planted faults               |
