@@ -42,8 +42,9 @@ corner, with its source: the schematic (leaf cells netlisted by xschem, with
 junction areas and estimated wire loads) or the phase-domain model fitted to
 block simulations of the schematic. Every figure comes from one run of
 `signoff run signoff/injclock.toml`, made by `.ci/run` on a clean clone of
-this commit (the sign-off run). No figure comes from an extracted layout,
-because the ring is not drawn yet.
+commit 83b47e8 (the sign-off run). The commits after it changed only the
+logic bench's Python path and documents. No figure comes from an extracted
+layout, because the ring is not drawn yet.
 
 | Row                                            | Limit        | tt     | ss     | ff      | Source    | Status                         |
 |------------------------------------------------|--------------|--------|--------|---------|-----------|--------------------------------|
