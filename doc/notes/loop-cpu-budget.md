@@ -6,7 +6,7 @@ The loop bench fits the model at its corner, starts the transistor loop from
 the model's band, code and vctrl, and runs the settling run and the step run
 of the 45 degree step. The table below gives the time of each run in the
 final runs `signoff sim signoff/injclock.toml loop --corner tt` (final_tt)
-and `--corner ss` (final_ss), schematic, with eight helpers' simulations
+and `--corner ss` (final_ss), schematic, with seven other simulations
 sharing the machine's eight cores. The locked and step runs are ngspice's own
 analysis time, split where the deck pauses before the step. The other rows
 are the wall time of each deck (ngspice runs single-threaded), because the
