@@ -4,6 +4,8 @@
 
 import numpy as np
 
+from model import measure
+
 BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15
 NODES     = 8
@@ -18,26 +20,11 @@ SOURCES   = ("ring", "vtoi", "reference", "refbuf", "pulse", "pump", "filter")
 # ----------------------------------------------------------------------------
 
 def _number(name, value, positive=False):
-    try:
-        number = float(value)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"sources: {name} is not a number") from error
-    if not np.isfinite(number):
-        raise ValueError(f"sources: {name} is NaN or inf")
-    if positive and not number > 0:
-        raise ValueError(f"sources: {name} must be positive, got {number:g}")
-    return number
+    return measure._number(f"sources: {name}", value, positive)
 
 
 def _array(name, value, positive=False):
-    try:
-        array = np.asarray(value, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"sources: {name} is not a list of numbers") from error
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError(f"sources: {name} is empty")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"sources: {name} holds NaN or inf")
+    array = measure._vector(f"sources: {name}", value)
     if positive and np.any(array <= 0):
         raise ValueError(f"sources: {name} must be positive")
     return array
