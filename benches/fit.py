@@ -132,7 +132,7 @@ def reference_source(vdd):
     edges = []
     for moment in reference_edges():
         edges += [(moment, 1), (moment + 0.5 / REFERENCE_HZ, 0)]
-    return loop.pwl(edges, 0, vdd)
+    return ngspice.pwl(edges, 0, vdd, EDGE)
 
 
 def code_sources(vdd):
@@ -185,7 +185,7 @@ def table_cases():
 def ring_table():
     vdd = ngspice.supply()
     cases = table_cases()
-    control = []
+    control = [ngspice.save(("v(p0)", "v(n0)"))]
     for index, (band, vctrl) in enumerate(cases):
         control += band_alters(band, vdd)
         control += [f"alter vctrl dc = {vctrl:.4f}", f"tran {STEP:.4g} {free_stop(band):.4g}",
@@ -270,7 +270,8 @@ def vctrl_for(parameters, band, target):
 
 def supply_cases(band, vctrl):
     vdd = ngspice.supply()
-    control = band_alters(band, vdd) + [f"alter vctrl dc = {vctrl:.5f}"]
+    control = [ngspice.save(("v(p0)", "v(n0)"))] + band_alters(band, vdd) + [
+        f"alter vctrl dc = {vctrl:.5f}"]
     for index, offset in enumerate((SUPPLY_STEP, -SUPPLY_STEP)):
         control += [f"alter vvddr dc = {vdd + offset:.4f}",
                     f"tran {STEP:.4g} {free_stop(band):.4g}",
@@ -293,12 +294,16 @@ def supply_cases(band, vctrl):
 # and the pulse delay within 5 ps of the 10 ps run at tt, so this deck alone
 # runs at 25 ps. At 40 ps the pulse came 10 to 15 ps late.
 
+INJECTED = ("v(p0)", "v(n0)", "v(ref)", "v(refb)", "v(inj)", "v(tap0)", "v(div)")
+
+
 def injection_run(band, detuned):
     vdd = ngspice.supply()
     control = band_alters(band, vdd) + [
         f"alter vctrl dc = {detuned:.5f}", "alter vrst dc = 0",
+        ngspice.save(INJECTED),
         f"tran {INJ_STEP:.4g} {reference_edges()[-1] + 0.5 / REFERENCE_HZ:.4g}",
-        "wrdata injected.dat v(p0) v(n0) v(ref) v(refb) v(inj) v(tap0) v(div)"]
+        "wrdata injected.dat " + " ".join(INJECTED)]
     ngspice.run("fit_injection", oscillator(vdd, True), "\n".join(control),
                 kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_1"))
     return ngspice.read_table(folder() / "injected.dat")
@@ -463,11 +468,18 @@ def rising_near(time, wave, moments, level):
 
 
 def pump_balance(pin_errors, charges, lead, arrival):
-    """Pump null, arbiter balance and pump slope from the small-error cycles."""
-    slope, intercept = np.polyfit(pin_errors, charges, 1)
-    if slope <= 0:
+    """Pump null, arbiter balance and pump slope from the small-error cycles.
+    The null is where the charge between the two cycles that bracket zero
+    crosses it, because the charge per picosecond peaks near the null and a
+    straight line through every cycle puts its zero 1 to 3 ps low."""
+    order = np.argsort(pin_errors)
+    errors, ordered = np.asarray(pin_errors)[order], np.asarray(charges)[order]
+    slope, _ = np.polyfit(errors, ordered, 1)
+    if slope <= 0 or not np.all(np.diff(ordered) > 0):
         raise ValueError("pump charge does not rise with the phase error")
-    null = -intercept / slope
+    if not ordered[0] < 0 < ordered[-1]:
+        raise ValueError("pump charge does not change sign over the small errors")
+    null = float(np.interp(0.0, ordered, errors))
     gain, offset = np.polyfit(pin_errors, arrival, 1)
     if gain <= 0:
         raise ValueError("up and dn arrival does not follow the phase error")
@@ -498,7 +510,10 @@ def pump_dynamics(vctrl):
 
     cycles = slice(len(PUMP_ERRORS_PS), len(errors) - 1)
     window = wide_window(pins[cycles], wide[cycles])
-    return dict(null=null, balance=balance, slope=slope, skew=skew, window=window)
+    order = np.argsort(pins[small])
+    return dict(null=null, balance=balance, slope=slope, skew=skew, window=window,
+                table_error=[float(value) for value in pins[small][order]],
+                table_charge=[float(value) for value in charges[small][order]])
 
 
 def wide_window(errors, wide):
@@ -600,7 +615,8 @@ def fit(corner):
         corner=corner, vdd=vdd, reference_hz=REFERENCE_HZ, ring_vctrl_v=list(TABLE_VCTRL),
         ring_hz=band_table(g, u, w), supply_sensitivity=0.0, injection_error_s=[],
         injection_correction_s=[], icp_up_a=0.0, icp_dn_a=0.0, icp_ratio_a=[],
-        pump_null_s=0.0, arbiter_offset_s=0.0, wide_window_s=0.0, r_ohm=0.0, c1_f=0.0,
+        pump_null_s=0.0, arbiter_offset_s=0.0, wide_window_s=0.0, pump_error_s=[],
+        pump_charge_c=[], r_ohm=0.0, c1_f=0.0,
         c2_f=0.0, pulse_delay_s=[], pulse_width_s=0.0, divider_delay_s=0.0,
         reference_delay_s=0.0, vmid_v=VMID, vlow_v=VLOW)
     band = search_band(table)
@@ -636,6 +652,8 @@ def fit(corner):
     table.pump_null_s = dynamics["null"]
     table.arbiter_offset_s = dynamics["balance"] - dynamics["null"]
     table.wide_window_s = dynamics["window"]
+    table.pump_error_s = dynamics["table_error"]
+    table.pump_charge_c = dynamics["table_charge"]
     table.vmid_v, table.vlow_v, frequency, impedance = filter_and_bias(vctrl)
     (table.r_ohm, table.c1_f, table.c2_f), misfit = fit_filter(frequency, impedance)
     marks.append(("filter", cpu()))
@@ -660,6 +678,7 @@ def fit(corner):
         "icp_n6_ua":             1e6 * table.icp(6),
         "icp_n7_ua":             1e6 * table.icp(7),
         "pump_null_ps":          1e12 * table.pump_null_s,
+        "pump_gain_ua":          1e6 * dynamics["slope"],
         "arbiter_offset_ps":     1e12 * table.arbiter_offset_s,
         "pfd_skew_ps":           1e12 * dynamics["skew"],
         "wide_window_ns":        1e9 * table.wide_window_s,

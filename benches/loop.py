@@ -28,15 +28,21 @@ C2           = 1.38e-12
 EDGE         = 100e-12
 START        = 2.5e-9               # first reference edge, before calibration moves it
 RELEASE      = 0.3e-9               # div_rst falls this long after the second reference edge
-ENABLE_CYCLE = 5                    # cp_en rises before this reference edge
-STEP_CYCLE   = 10                   # reference phase step before this edge
+ENABLE_CYCLE = 3                    # cp_en rises before this reference edge
+STEP_CYCLE   = 5                    # reference phase step before this edge
 STEP         = 0.1e-9               # reference phase error, R7
 STEP_45      = step.STEP            # the step test's reference step, 45 degrees
 WINDOW       = 16                   # lock window, reference cycles
 HOLD         = 20                   # cycles held after settling
+LOCKED       = 30                   # reference cycles of the locked run
 SETTLE_BAND  = 5e-12                # settled: within this of the final error
 DRIFT_LIMIT  = 10e-12               # pump charge per cycle over Icp, in the window
 TIME_STEP    = 1 / (200 * TARGET_HZ)
+
+# KLU gives the same waveforms as the default solver on the whole clock
+# (edges within 1e-7 ps over 25 ns) for 14 % less CPU. Bypass is left off,
+# because it moved the ring's edges by 55 ps over the same run.
+SOLVER       = ".options klu"
 
 
 # ----------------------------------------------------------------------------
@@ -56,22 +62,6 @@ def samplers():
         f"cwire{k} clk{k} 0 40f" for k in range(8)) + "\nvsamp vdd_s 0 {vdd}\nvsampgnd vss_s 0 0"
 
 
-def bits(value, width):
-    return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
-
-
-def pwl(edges, low, high, rise=EDGE):
-    # edges: (time, level) pairs, level 0 or 1, each a 100 ps ramp
-    points, level = [(0.0, low)], 0
-    for moment, target in edges:
-        if target == level:
-            continue
-        points.append((moment, high if level else low))
-        points.append((moment + rise, high if target else low))
-        level = target
-    return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
-
-
 def reference_edges(start, cycles, steps=()):
     # steps: (cycle, delay) pairs, each delaying that edge and every later one
     edges = []
@@ -89,16 +79,16 @@ def deck(setting, cycles):
     release = [(release, 1)] if setting["release"] else []
     enable = setting.get("enable_cycle", ENABLE_CYCLE)
     enable = [(start + (enable - 0.5) / REFERENCE_HZ, 1)] if setting["pump"] else []
-    controls = " ".join(bits(setting["band"], 5) + bits(setting["code"], 7))
+    controls = " ".join(ngspice.bits(setting["band"], 5) + ngspice.bits(setting["code"], 7))
     levels = start_state(setting["band"], setting["polarity"], vdd)
     return f"""
 vvdd vdd 0 {{vdd}}
 vvddr vddr 0 {{vdd}}
-vref refsource 0 {pwl(reference, 0, vdd)}
+vref refsource 0 {ngspice.pwl(reference, 0, vdd, EDGE)}
 rref refsource ref 50
-vrst rstsource 0 {pwl(release, vdd, 0) if release else vdd}
+vrst rstsource 0 {ngspice.pwl(release, vdd, 0, EDGE) if release else vdd}
 rrst rstsource div_rst 50
-vcpen cpsource 0 {pwl(enable, 0, vdd) if enable else 0}
+vcpen cpsource 0 {ngspice.pwl(enable, 0, vdd, EDGE) if enable else 0}
 rcpen cpsource cp_en 50
 xdut vdd vddr 0 ref vdd {controls} vdd cp_en vdd 0 0 0 div_rst
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 lead wide vctrl injclock
@@ -107,6 +97,7 @@ xleadff ref lead 0 0 vdd vdd leadq sky130_fd_sc_hd__dfxtp_1
 xwideff ref wide 0 0 vdd vdd wideq sky130_fd_sc_hd__dfxtp_1
 .ic v(vctrl)={setting['vctrl']:.4f} v(xdut.xfilter.zero)={setting['vctrl']:.4f}
 {start_conditions(levels, "xdut.")}
+{SOLVER}
 """
 
 
@@ -120,7 +111,7 @@ def simulate(name, setting, cycles, step, pause=None):
     deck between the locked run and the step run appended to it."""
     circuit = deck(setting, cycles)
     stop = START + 1e-9 + (cycles - 0.5) / REFERENCE_HZ
-    lines = [f"tran {step:.4g} {stop:.6g}"]
+    lines = [ngspice.save(VECTORS), f"tran {step:.4g} {stop:.6g}"]
     if pause is not None:
         lines = [f"stop when time > {pause:.6g}"] + lines + [
             "echo pause", "rusage all", "delete all", "resume"]
@@ -227,11 +218,12 @@ vvddr vddr 0 {{vdd}}
 vctrl vctrl 0 {vctrl:.5f}
 xbias vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow bias
 xvtoi vddr 0 vctrl ibias_vtoi vbp vbn vtoi
-xring vddr 0 vbp vbn {" ".join(bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 ring
+xring vddr 0 vbp vbn {" ".join(ngspice.bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 {buffers}
 xdiv vdd 0 tap0 vdd 0 vdd div divider
 {samplers()}
 {start_conditions(start_state(band, 1, vdd), "")}
+{SOLVER}
 """
     data = ngspice.transient(f"free_{tag}", circuit, stop, TIME_STEP, ["v(p0)", "v(n0)"])
     keep = data["time"] > stop / 3
@@ -249,10 +241,13 @@ xdiv vdd 0 tap0 vdd 0 vdd div divider
 # net charge in one short deck of the whole clock). The same deck shows which
 # ring crossing the first pulse caught and which ring edge the divider
 # counts from, since the ring starts from a fixed state rather than in lock.
+# The capture decks that read this run at 100 steps a ring cycle, because the
+# code trim that follows reads the pump at the locked run's step.
 
 VCTRL_TRIES  = 2
 VCTRL_CLOSE  = 0.2e6
 CAPTURE      = 6                    # reference cycles of a capture deck
+CAPTURE_STEP = 1 / (100 * TARGET_HZ)
 CAPTURE_READ = 3                    # comparisons averaged at its end
 CAPTURE_TRIES = 3
 CAL_CYCLES   = 8
@@ -278,7 +273,7 @@ def held(setting, tag):
     # Injection alone holds the ring, so the error at the PFD is the pulse
     # position plus the divider's delay, whole half periods apart.
     run = dict(setting, pump=False)
-    data = simulate(f"capture_{tag}", run, CAPTURE, TIME_STEP)
+    data = simulate(f"capture_{tag}", run, CAPTURE, CAPTURE_STEP)
     _, error = errors(data)
     if len(error) < CAPTURE_READ + 1:
         raise ngspice.SimulationError(f"capture_{tag}: only {len(error)} divider edges")
@@ -420,8 +415,7 @@ def main():
         raise ngspice.SimulationError("model: the error had not settled at the end of its run")
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     settle_setting = step.behavioural_setting(parameters, band, code, model_vctrl)
-    measured = step.probe(settle_setting, parameters)
-    settle_setting = step.equilibrium(parameters, settle_setting, measured)
+    settle_setting, measured = step.start_at_null(parameters, settle_setting)
     settle = step.settle_run(settle_setting, step.settle_cycles(model["settle_us"] * 1e-6))
     cpu_settle = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
@@ -440,7 +434,7 @@ def main():
     print(f"trim_drift_ps = {drift * 1e12:.2f}")
     print(f"code_800 = {setting['code']}")
 
-    cycles = 36
+    cycles = LOCKED
     for attempt in range(3):
         result = locked(setting, f"r{attempt}", cycles)
         print(f"# locked run {attempt}: code {setting['code']} drift "
@@ -480,6 +474,9 @@ def main():
         run_us = (settle["compared"][-analysis.SETTLED_AT_END] - settle["step_time"]) * 1e6
         print(f"# settling run not settled {run_us:.3f} us after the step, so "
               "settle_error_pct below is a lower bound")
+    print(f"settle_shape_misfit_ps = {settle_setting['shape_misfit'] * 1e12:.2f}")
+    print(f"settle_window_misses = {settle['misses']}")
+    print(f"settle_start_drift_ps = {measured['drift'] * 1e12:.2f}")
     print(f"settle_pre_error_ps = {settle['pre'] * 1e12:.2f}")
     print(f"settle_end_error_ps = {settle['error'][-1] * 1e12:.2f}")
     print(f"settle_start_error_ps = {settle_setting['model_error'] * 1e12:.2f}")
@@ -495,6 +492,9 @@ def main():
     print(f"cpu_s_per_us = {result['cpu'] / (result['simulated'] * 1e6):.1f}")
 
     failures = []
+    if settle["misses"]:
+        failures.append(f"settling run: {settle['misses']} divided edges before their "
+                        "cycle's step window, so its settling time is not read")
     if result["held"] < HOLD + 1 or abs(result["drift"]) > DRIFT_LIMIT:
         failures.append("not at equilibrium, vctrl still drifts or the error has not settled")
     if not steps["count_ok"]:

@@ -96,7 +96,7 @@ vvddr   vddr  0 {{vdd}}
 vctrl   vctrl 0 {vctrl:.4f}
 xbias   vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow bias
 xvtoi   vddr 0 vctrl ibias_vtoi vbp vbn vtoi
-xring   vddr 0 vbp vbn {" ".join(loop.bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 ring
+xring   vddr 0 vbp vbn {" ".join(ngspice.bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 {buffers}
 {taps}
 {loop.samplers()}
@@ -288,7 +288,7 @@ def edge_circuit(driven=True, code=CODE):
 vhalf    vhalf 0 {vdd / 2:.4f}
 xrefbuf  ref 0 0 vdd vdd refb sky130_fd_sc_hd__clkbuf_4
 xpfdload refb refb 0 0 vdd vdd pfdq sky130_fd_sc_hd__dfxtp_1
-xpulse   vdd 0 refb {" ".join(loop.bits(code, 7))} vdd inj pulse_gen
+xpulse   vdd 0 refb {" ".join(ngspice.bits(code, 7))} vdd inj pulse_gen
 xswitch  vhalf inj vhalf 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 """
 
@@ -492,7 +492,7 @@ vvddr   vddr  0 {{vdd}}
 vctrl   vctrl 0 dc {vctrl:.4f} ac 1
 xbias   vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow bias
 xvtoi   vddr 0 vctrl ibias_vtoi vbp vbn vtoi
-xring   vddr 0 vbp vbn {" ".join(loop.bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 ring
+xring   vddr 0 vbp vbn {" ".join(ngspice.bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 {held}
 ebn     probe_n 0       vbn 0 1
 ebp     probe   probe_n vbp 0 1

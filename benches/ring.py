@@ -84,9 +84,12 @@ def circuit(vdd):
 # so every case keeps four periods of the slow corner after start-up at about
 # 50 steps a period. A vctrl step can't be taken within one transient, because
 # the ring's frequency follows it with a tail of more than 10 ns.
+#
+# Only the written vectors are saved, which cut the CPU time by about 3 %.
+# KLU left it unchanged on this deck.
 
 def control(cases):
-    lines = []
+    lines = ["save v(p0) v(n0) i(vvddr) i(vvdd)"]
     for index, (band, vctrl) in enumerate(cases):
         lines += [f"alter vctrl dc = {vctrl:g}"]
         lines += [f"alter vb{b} dc = {ngspice.supply() if band >> b & 1 else 0:g}" for b in range(5)]

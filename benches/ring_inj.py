@@ -52,7 +52,7 @@ TRIM_SPAN      = 3.75e-9            # three periods measured before it
 # injected run.
 
 def circuit(vdd):
-    code = " ".join(loop.bits(CODE, 7))
+    code = " ".join(ngspice.bits(CODE, 7))
     bands = " ".join(f"band{b}" for b in (4, 3, 2, 1, 0))
     reference = (f"pulse(0 {vdd:.4f} {START:.4g} {EDGE:.4g} {EDGE:.4g} "
                  f"{0.5 / REFERENCE_HZ - EDGE:.4g} {1 / REFERENCE_HZ:.4g})")
@@ -149,7 +149,8 @@ def control(vdd):
     return f"""
 let target = {TARGET_HZ:.6g}
 
-* band search
+* band search, keeping each band's frequency at {VMID} V
+let mids = vector(32) * 0
 let band = 16
 let stride = 8
 let index = 0
@@ -161,6 +162,9 @@ while index < 6
 {set_band(vdd)}
   alter vctrl dc = $&vtest
 {free_run()}
+  if index < 5
+    let mids[band] = frequency
+  end
   if index < 4
     if frequency > target
       let band = band + stride
@@ -170,8 +174,6 @@ while index < 6
     let stride = stride / 2
   end
   if index = 4
-    let mid_band = band
-    let mid_free = frequency
     if frequency > target
       let band = band + 1
     end
@@ -192,7 +194,7 @@ while index < 6
 end
 {set_band(vdd)}
 
-* first two points of the secant, from the search where it measured this band
+* first two points of the secant, from the search where it ran this band
 let vctrl_prior = {VLOW}
 let free_prior = low_free
 if low_band <> band
@@ -202,8 +204,8 @@ if low_band <> band
   let free_prior = frequency
 end
 let vctrl_last = {VMID}
-let free_last = mid_free
-if mid_band <> band
+let free_last = mids[band]
+if free_last = 0
   let vtest = vctrl_last
   alter vctrl dc = $&vtest
 {free_run()}

@@ -9,6 +9,7 @@ import resource
 import sys
 
 import numpy as np
+from scipy import optimize
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -27,14 +28,18 @@ START         = 2.5e-9
 # settling run
 SETTLE_ENABLE = 2                           # cp_en rises before this reference edge
 SETTLE_STEP   = 12                          # first stepped reference edge
-SETTLE_SPAN   = 1.3                         # run length over the model's settling time
+SETTLE_SPAN   = 1.25                        # run length over the model's settling time
 SETTLE_TMAX   = 0.5e-9
 GRID          = 20e-12                      # window ramps
 GRID_TONE     = 5e9                         # holds the step near 25 ps in the windows
 GRID_EARLY    = 1.4e-9                      # window start before a reference edge, slip cycles
-WINDOW_LATE   = 0.7e-9                      # window end after a reference edge
-PULSE_WINDOW  = 0.35e-9                     # window either side of the pulse centre
-SLIP_CYCLES   = 24                          # cycles after the step with the wide window
+GRID_HELD     = 0.4e-9                      # window start before a reference edge, other cycles
+PULSE_WINDOW  = 0.25e-9                     # window after the pulse centre
+SLIP_CYCLES   = 40                          # cycles after the step with the early window
+
+# stand-in's injection
+HARMONICS     = 3                           # of the half period, in the pull's shape
+FLOW_STEPS    = 40                          # RK4 steps over one pulse
 
 # transistor step run, appended to the locked run
 STEP_CYCLES   = 10
@@ -72,28 +77,58 @@ def step_checks(reference, feedback, ring_edges, lead, vctrl_start, vctrl_end, r
 # Behavioural oscillator from the fitted parameters
 # ----------------------------------------------------------------------------
 
-def pull_from_table(frequency, error_s, correction_s):
-    """pull of the phase-domain oscillator that best matches a measured
-    correction per pulse (change of the crossing error over one pulse),
-    within an eighth of a ring period of the stable point. A measured table
-    is monotonic there, and beyond it the correction falls off toward the
-    repelling point faster than the stand-in's map does."""
+def pull_shape(error, coefficients):
+    """Pull on the crossing error (ring cycles) per unit of pulse area. Sine
+    terms pull toward the stable point at zero, and the cosine terms tilt it
+    toward one side, as the measured table does."""
+    a, b = np.split(np.asarray(coefficients, dtype=float), 2)
+    k = np.arange(1, a.size + 1)[:, None]
+    angle = 4 * math.pi * k * np.asarray(error, dtype=float)[None, :]
+    terms = a[:, None] * np.sin(angle) + b[:, None] * (1 - np.cos(angle))
+    return terms.sum(axis=0) / (4 * math.pi)
+
+
+def flow(error, coefficients):
+    """Crossing error after one pulse, from de/ds = -pull_shape(e) over the
+    pulse's unit area."""
+    error = np.array(error, dtype=float)
+    h = 1.0 / FLOW_STEPS
+    for _ in range(FLOW_STEPS):
+        k1 = -pull_shape(error, coefficients)
+        k2 = -pull_shape(error + h / 2 * k1, coefficients)
+        k3 = -pull_shape(error + h / 2 * k2, coefficients)
+        k4 = -pull_shape(error + h * k3, coefficients)
+        error = error + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return error
+
+
+def shape_from_table(frequency, error_s, correction_s):
+    """Pull shape of the phase-domain oscillator that matches the measured
+    correction per pulse over the whole half period. A single sine term,
+    fitted near the stable point, held up to 1.7 times the ring's largest
+    correction toward the repelling point, so the stand-in stayed held at
+    the other crossing after a slip where the ring would have let go."""
     error_s = measure._vector("injection error", error_s)
     correction_s = measure._vector("injection correction", correction_s)
     if error_s.size != correction_s.size:
         raise ValueError("injection table columns differ in length")
-    angle = 2 * math.pi * frequency * error_s
-    keep = np.abs(angle) < 0.25 * math.pi
-    if np.count_nonzero(keep) < 2:
-        raise ValueError("fewer than two injection points within an eighth of a period")
-    candidates = np.linspace(0.02, 6.0, 600)
-    misfit = [np.sum((np.arctan(np.tan(angle[keep]) * np.exp(-pull)) / (2 * math.pi * frequency)
-                      - error_s[keep] - correction_s[keep]) ** 2) for pull in candidates]
-    best = float(candidates[int(np.argmin(misfit))])
-    if best in (candidates[0], candidates[-1]):
-        raise ValueError(f"injection pull {best:.2f} at the end of its range, the table "
-                         "does not look like a correction toward the pulse")
-    return best
+    error = (error_s * frequency + 0.25) % 0.5 - 0.25
+    target = correction_s * frequency
+    if error.size < 4 * HARMONICS:
+        raise ValueError(f"{error.size} injection points, need {4 * HARMONICS}")
+
+    def residual(coefficients):
+        return flow(error, coefficients) - error - target
+
+    start = np.zeros(2 * HARMONICS)
+    start[0] = 1.0
+    fitted = optimize.least_squares(residual, start, method="lm")
+    coefficients = fitted.x
+    slope = float(np.sum(coefficients[:HARMONICS] * np.arange(1, HARMONICS + 1)))
+    if not fitted.success or slope <= 0:
+        raise ValueError("injection shape does not pull toward the stable point")
+    misfit = float(np.sqrt(np.mean(residual(coefficients) ** 2)) / frequency)
+    return coefficients, misfit
 
 
 def initial_phase(crossing, reference_pfd, divider_delay, target_error=0.0):
@@ -103,12 +138,11 @@ def initial_phase(crossing, reference_pfd, divider_delay, target_error=0.0):
     return (round(2 * wanted) / 2 - TARGET_HZ * crossing) % RATIO
 
 
-def injection_map(errors, centre, frequency, pull):
+def injection_map(errors, centre, frequency, coefficients):
     """Correction per pulse of the stand-in, in the model's table form."""
     errors = np.asarray(errors, dtype=float)
-    angle = 2 * math.pi * frequency * (errors - centre)
-    after = centre + np.arctan(np.tan(angle) * math.exp(-pull)) / (2 * math.pi * frequency)
-    return after - errors
+    relative = (errors - centre) * frequency
+    return (flow(relative, coefficients) - relative) / frequency
 
 
 def behavioural_setting(parameters, band, code, vctrl):
@@ -121,11 +155,13 @@ def behavioural_setting(parameters, band, code, vctrl):
     centre = plant.injection_centre_s
     errors = np.asarray(p.injection_error_s)
     frequency = p.ring_frequency(band, plant.vctrl)
-    pull = pull_from_table(frequency, errors - centre, np.asarray(p.injection_correction_s))
+    shape, misfit = shape_from_table(frequency, errors - centre,
+                                     np.asarray(p.injection_correction_s))
     pulse = p.pulse_delay(code)
     return dict(
         band=band, code=code, f0=frequency, v0=plant.vctrl, kvco=p.kvco(band, plant.vctrl),
-        pull=pull, width=p.pulse_width_s, offset=-centre * TARGET_HZ, centre=centre,
+        shape=[float(value) for value in shape], shape_misfit=misfit,
+        width=p.pulse_width_s, offset=-centre * TARGET_HZ, centre=centre,
         delay=p.divider_delay_s, pulse=pulse,
         **start_state(plant.vctrl, plant.v1, pulse + observation.pulled_s,
                       p.reference_delay_s, p.divider_delay_s, observation.error_s))
@@ -144,7 +180,24 @@ def start_state(vctrl, zero, crossing, reference, divider, error):
 # measures the delays as this run sees them, and the model, given those
 # delays and the stand-in's injection, gives the steady state to start from.
 
-PROBE_CYCLES = 7
+PROBE_CYCLES = 10
+PROBE_SKIP   = 3                            # pump cycles left out after cp_en, its first kick
+PROBE_TRIES  = 3
+PROBE_DRIFT  = 2e-12                        # pump charge a cycle over its gain, at the start
+
+
+def start_at_null(parameters, setting):
+    """Probe, steady state of the model, and the probe again from that state
+    until the pump is quiet there. The pump's null moves with vctrl (by 10 ps
+    between the model's first state and the steady state at ff), so the null
+    read from the first state does not hold at the second."""
+    measured = probe(setting, parameters)
+    for attempt in range(PROBE_TRIES):
+        setting = equilibrium(parameters, setting, measured)
+        measured = probe(setting, parameters, f"settle_probe{attempt + 1}")
+        if abs(measured["drift"]) < PROBE_DRIFT:
+            break
+    return setting, measured
 
 
 def probe(setting, parameters, name="settle_probe"):
@@ -182,18 +235,18 @@ def probe(setting, parameters, name="settle_probe"):
     # Pump null of this deck: the error less the net pump charge per cycle
     # over Icp, with the ring held by the pulses at an almost constant error.
     reference, feedback, error = edges_and_errors(data, "v(refb)", "v(div)")
-    moments = reference[SETTLE_ENABLE + 1:] - 2e-9
+    moments = reference[SETTLE_ENABLE + PROBE_SKIP:] - 2e-9
     charge = (parameters.c1_f * np.interp(moments, time, data["v(xfilter.zero)"])
               + parameters.c2_f * np.interp(moments, time, data["v(vctrl)"]))
     if moments.size < 3:
         raise ngspice.SimulationError(f"{name}: {moments.size} cycles with the pump on, need 3")
-    drift = np.polyfit(np.arange(moments.size), charge, 1)[0] / parameters.icp(RATIO)
+    drift = np.polyfit(np.arange(moments.size), charge, 1)[0] / parameters.pump_gain(RATIO)
     compared = error[feedback - error > moments[0]]
 
     return dict(reference=float(np.median((buffered - pins)[later])),
                 pulse=float(np.median(((rising + falling) / 2 - pins)[later])),
                 width=float(np.median(widths)), lag=float(np.median(lag[1:])),
-                null=float(np.mean(compared) - drift))
+                null=float(np.mean(compared) - drift), drift=float(drift))
 
 
 def equilibrium(parameters, setting, measured):
@@ -206,9 +259,10 @@ def equilibrium(parameters, setting, measured):
     p.pulse_delay_s = [delay + shift for delay in p.pulse_delay_s]
     p.reference_delay_s = measured["reference"]
     p.divider_delay_s = setting["delay"] + measured["lag"]
+    p.pump_error_s = [error + measured["null"] - p.pump_null_s for error in p.pump_error_s]
     p.pump_null_s = measured["null"]
     p.injection_correction_s = list(injection_map(p.injection_error_s, setting["centre"],
-                                                  setting["f0"], setting["pull"]))
+                                                  setting["f0"], setting["shape"]))
     plant, controls = analysis.locked_plant(p, setting["band"], code, setting["v0"], RATIO)
     for _ in range(analysis.SETTLE_WARMUP):
         observation = plant.step(controls)
@@ -219,8 +273,11 @@ def equilibrium(parameters, setting, measured):
 
 
 def oscillator(setting):
-    keys = ("f0", "kvco", "v0", "pull", "width", "offset", "delay")
-    return " ".join(f"{key}={setting[key]:.6g}" for key in keys)
+    keys = ("f0", "kvco", "v0", "width", "offset", "delay")
+    names = [f"a{k}" for k in range(1, HARMONICS + 1)] + [f"b{k}" for k in range(1, HARMONICS + 1)]
+    figures = [f"{key}={setting[key]:.6g}" for key in keys]
+    shape = [f"{name}={value:.6g}" for name, value in zip(names, setting["shape"])]
+    return " ".join(figures + shape)
 
 
 # ----------------------------------------------------------------------------
@@ -228,21 +285,6 @@ def oscillator(setting):
 # ----------------------------------------------------------------------------
 # pfd, charge_pump, loop_filter, pulse_gen, bias and the reference buffer on
 # transistors, vtoi, ring, buffers and divider as the phase-domain stand-in.
-
-def bits(value, width):
-    return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
-
-
-def pwl(edges, low, high, rise=EDGE):
-    points, level = [(0.0, low)], 0
-    for moment, target in edges:
-        if target == level:
-            continue
-        points.append((moment, high if level else low))
-        points.append((moment + rise, high if target else low))
-        level = target
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
-
 
 def reference_edges(start, cycles, step_at, step):
     edges = []
@@ -255,22 +297,31 @@ def reference_edges(start, cycles, step_at, step):
 def grid(cycles, step_at, pulse):
     # A coarse step spreads the pulse generator's output from cycle to cycle
     # and can leave a runt pulse. Breakpoints would cut the step after every
-    # corner, so a 5 GHz tone on a capacitor, gated on in two windows a
-    # cycle, holds the step near 25 ps through the truncation error instead.
-    # The first window covers the reference buffer, the PFD and the pump, and
-    # in the cycles after the step it opens early enough to hold the divided
-    # edge. The second covers the pulse's last gates.
+    # corner, so a 5 GHz tone on a capacitor, gated on in one window a cycle,
+    # holds the step near 25 ps through the truncation error instead. The
+    # window runs from before the reference edge, where it holds the divided
+    # edge, to the end of the pulse, so the pulse generator's delay chain
+    # sees the same steps in every cycle. The divided edge must never leave
+    # the window, because a coarse step there moved it by 50 ps, so the
+    # window opens early for the slip after the step and stays open to the
+    # other crossing's error after it.
     points = [(0.0, 0)]
     for cycle in range(cycles):
         edge = START + cycle / REFERENCE_HZ + (STEP if cycle >= step_at else 0.0)
-        early = GRID_EARLY if step_at <= cycle < step_at + SLIP_CYCLES else 0.2e-9
-        windows = [(edge - early, edge + WINDOW_LATE),
-                   (edge + pulse - PULSE_WINDOW, edge + pulse + PULSE_WINDOW)]
-        if windows[1][0] <= windows[0][1] + GRID:
-            windows = [(windows[0][0], max(windows[0][1], windows[1][1]))]
-        for begin, end in windows:
-            points += [(begin - GRID, 0), (begin, 1), (end, 1), (end + GRID, 0)]
+        early = GRID_EARLY if step_at <= cycle < step_at + SLIP_CYCLES else GRID_HELD
+        begin, end = edge - early, edge + pulse + PULSE_WINDOW
+        points += [(begin - GRID, 0), (begin, 1), (end, 1), (end + GRID, 0)]
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def window_misses(reference, feedback, step_at):
+    """Divided edges that fell before their cycle's window opened."""
+    misses = 0
+    for cycle, edge in enumerate(reference):
+        early = GRID_EARLY if step_at <= cycle < step_at + SLIP_CYCLES else GRID_HELD
+        near = feedback[(feedback > edge - 0.5 / REFERENCE_HZ) & (feedback <= edge)]
+        misses += int(np.any(near < edge - early + GRID))
+    return misses
 
 
 def frame(cycles, step_at, pulse):
@@ -292,12 +343,12 @@ def settle_deck(setting, cycles, step_at):
     vdd = ngspice.supply()
     reference = reference_edges(START, cycles, step_at, STEP)
     enable = [(START + (SETTLE_ENABLE - 0.5) / REFERENCE_HZ, 1)]
-    code = " ".join(bits(setting["code"], 7))
+    code = " ".join(ngspice.bits(setting["code"], 7))
     return f"""
 vvdd vdd 0 {{vdd}}
-vref refsource 0 {pwl(reference, 0, vdd)}
+vref refsource 0 {ngspice.pwl(reference, 0, vdd, EDGE)}
 rref refsource ref 50
-vcpen cpsource 0 {pwl(enable, 0, vdd)}
+vcpen cpsource 0 {ngspice.pwl(enable, 0, vdd, EDGE)}
 rcpen cpsource cp_en 50
 vgrid gate 0 {grid(cycles, step_at, setting['pulse'])}
 vframe frame 0 {frame(cycles, step_at, setting['pulse'])}
@@ -362,4 +413,5 @@ def settle_run(setting, cycles, name="settle", step_at=SETTLE_STEP):
     step_time = reference[step_at]
     settle, pre = analysis.settling(error, compared, step_time)
     return dict(settle=settle, pre=pre, error=error, compared=compared, cpu=cpu,
-                simulated=float(data["time"][-1]), step_time=step_time)
+                simulated=float(data["time"][-1]), step_time=step_time,
+                misses=window_misses(reference, feedback, step_at))

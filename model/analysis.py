@@ -68,7 +68,7 @@ def phase_margin_deg(parameters, band, vctrl, ratio=8):
     kvco = p.kvco(band, vctrl)
     if not kvco > 0:
         raise ValueError(f"Kvco at band {band}, {vctrl} V is {kvco}")
-    return margin(p.icp(ratio), kvco, p.r_ohm, p.c1_f, p.c2_f, ratio, p.reference_hz)
+    return margin(p.pump_gain(ratio), kvco, p.r_ohm, p.c1_f, p.c2_f, ratio, p.reference_hz)
 
 
 # ----------------------------------------------------------------------------

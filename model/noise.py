@@ -191,9 +191,9 @@ def transfers(parameters, band, vctrl, ratio, beta, frequency):
     """
     s = 2j * np.pi * frequency
     kv = 2 * np.pi * parameters.kvco(band, vctrl)
-    icp = parameters.icp(ratio)
+    gain = parameters.pump_gain(ratio)
     impedance = filter_impedance(parameters, s)
-    open_loop = kv * icp * impedance / (2 * np.pi * ratio * s)
+    open_loop = kv * gain * impedance / (2 * np.pi * ratio * s)
     high, low = injection(beta, frequency, parameters.reference_hz)
     loop = 1 + high * open_loop
     return dict(

@@ -39,6 +39,8 @@ class Parameters:
     pump_null_s:       float        # error at which the net pump charge is zero
     arbiter_offset_s:  float        # lead's balance minus the pump null
     wide_window_s:     float        # |error| beyond which wide is set
+    pump_error_s:      list         # errors of the pump's charge table, N = 8
+    pump_charge_c:     list         # net pump charge per comparison at those errors
 
     # loop filter, from the .ac impedance of the cell
     r_ohm:  float
@@ -78,6 +80,21 @@ class Parameters:
     def icp(self, ratio):
         return float(self.icp_ratio_a[int(ratio) - 6])
 
+    def pump_gain(self, ratio):
+        """Small-signal pump gain (charge per second of error), the slope of
+        the measured table scaled to the ratio's current."""
+        slope = np.polyfit(self.pump_error_s, self.pump_charge_c, 1)[0]
+        return float(slope * self.icp(ratio) / self.icp(8))
+
+    def pump_excess(self):
+        """Errors of the pump table and the net charge of one comparison
+        there beyond the static current over the error's distance from the
+        null, at N = 8. The switches deliver more charge per picosecond near
+        the null than the static current does."""
+        errors = np.asarray(self.pump_error_s, dtype=float)
+        charges = np.asarray(self.pump_charge_c, dtype=float)
+        return errors, charges - self.icp(8) * (errors - self.pump_null_s)
+
     def pulse_delay(self, code):
         return float(self.pulse_delay_s[int(min(max(code, 0), CODES - 1))])
 
@@ -93,6 +110,12 @@ class Parameters:
             raise ValueError("injection table columns differ in length")
         if len(self.icp_ratio_a) != 3:
             raise ValueError("icp_ratio_a needs N = 6, 7 and 8")
+        errors = np.asarray(self.pump_error_s, dtype=float)
+        charges = np.asarray(self.pump_charge_c, dtype=float)
+        if errors.size != charges.size or errors.size < 4:
+            raise ValueError("pump table needs four errors and their charges")
+        if not (np.all(np.diff(errors) > 0) and np.all(np.diff(charges) > 0)):
+            raise ValueError("pump table must rise with the error")
         for name in ("r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a", "reference_hz"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")

@@ -148,7 +148,9 @@ class Plant:
 
     The pump runs its own tristate PFD on the divided edges moved earlier by
     pump_null_s, so that its net charge is zero at error = pump_null_s. The
-    pump current flows for exactly the up-only or down-only time.
+    pump current flows for exactly the up-only or down-only time, and each
+    comparison adds the measured charge beyond it (Parameters.pump_excess)
+    to C2.
 
     divider_error_s, when given, starts the divider as if it had been
     counting, with the edge of the first comparison on the whole ring cycle
@@ -171,6 +173,8 @@ class Plant:
         self._error_table = [float(e) for e in p.injection_error_s]
         self._correction_table = [float(c) for c in p.injection_correction_s]
         self.injection_centre_s = self._stable_point()
+
+        self._pump_errors, self._pump_excess = p.pump_excess()
 
         # analog state
         preset = self._preset_voltage(controls)
@@ -347,11 +351,17 @@ class Plant:
         self.injected = True
         self._pulls.append(abs(after - self.injection_centre_s))
 
-    def _compared(self, error):
+    def _compared(self, error, controls):
         p = self.parameters
         self.error_s = error
         self.lead = error < p.pump_null_s + p.arbiter_offset_s
         self.wide = abs(error) > p.wide_window_s
+
+        # charge of the pump's switches beyond its static current
+        if controls.cp_en and self._preset_voltage(controls) is None:
+            # held at its end values outside the table
+            excess = np.interp(error, self._pump_errors, self._pump_excess)
+            self.vctrl += float(excess) * p.icp(controls.ratio) / p.icp(8) / p.c2_f
 
     def step(self, controls, supply_offset=0.0, delay_drift_s=0.0, reference_shift_s=0.0):
         p = self.parameters
@@ -394,7 +404,7 @@ class Plant:
                 self._flag_edges.popleft()
                 error = self.flag_detector.divided(moment)
                 if error is not None:
-                    self._compared(error)
+                    self._compared(error, controls)
                 continue
             if kind == "pump":
                 self._pump_edges.popleft()
@@ -406,7 +416,7 @@ class Plant:
                 self.pump_detector.reference(moment)
                 error = self.flag_detector.reference(moment)
                 if error is not None:
-                    self._compared(error)
+                    self._compared(error, controls)
             elif kind == "release":
                 self._target = math.floor(self.phase) + controls.ratio
             elif kind == "pulse":

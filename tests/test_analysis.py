@@ -66,6 +66,25 @@ def test_phase_margin_from_parameters(parameters):
     assert analysis.phase_margin_deg(slip, 9, 1.0)[0] < 45
 
 
+def test_pump_table_gain_and_excess(parameters):
+    p = dataclasses.replace(parameters)
+    assert p.pump_gain(8) == pytest.approx(p.icp(8), rel=1e-9)
+    errors, excess = p.pump_excess()
+    assert np.all(np.abs(excess) < 1e-21)
+    steeper = dataclasses.replace(p, pump_charge_c=[1.5 * q for q in p.pump_charge_c])
+    assert steeper.pump_gain(6) == pytest.approx(1.5 * p.icp(6), rel=1e-9)
+    errors, excess = steeper.pump_excess()
+    assert excess == pytest.approx(0.5 * p.icp(8) * (errors - p.pump_null_s), rel=1e-6)
+
+
+def test_steeper_pump_settles_sooner(parameters, start):
+    steeper = dataclasses.replace(parameters,
+                                  pump_charge_c=[1.5 * q for q in parameters.pump_charge_c])
+    base = analysis.settle_time(parameters, start["band"], start["code"], start["vctrl"])
+    fast = analysis.settle_time(steeper, start["band"], start["code"], start["vctrl"])
+    assert fast["settle_us"] < base["settle_us"]
+
+
 def test_phase_margin_refuses_flat_ring(parameters):
     with pytest.raises(ValueError):
         analysis.phase_margin_deg(linear_ring(parameters, 0.0), 9, 1.0)

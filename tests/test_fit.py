@@ -158,6 +158,19 @@ def test_pump_balance_and_null():
         fit.pump_balance(errors, charges, ~lead, arrival)
 
 
+def test_pump_null_from_the_cycles_around_zero():
+    # charge per picosecond doubled within 10 ps of the null
+    errors = np.array([-40, -10, 10, 30, 50, 80]) * PS
+    charges = np.array([-1.5, -0.2, 1.1, 2.1, 3.0, 4.3]) * 1e-15
+    arrival = errors + 3 * PS
+    lead = errors < -3 * PS
+    null, _, slope = fit.pump_balance(errors, charges, lead, arrival)
+    assert null == pytest.approx((-10 + 20 * 0.2 / 1.3) * PS, abs=0.01 * PS)
+    assert slope == pytest.approx(np.polyfit(errors, charges, 1)[0], rel=1e-9)
+    with pytest.raises(ValueError):
+        fit.pump_balance(errors, charges + 2e-15, lead, arrival)
+
+
 def test_wide_window_bracket():
     errors = np.array([-250, 250, -350, 350, -450, 450]) * PS
     wide = np.array([0, 0, 1, 0, 1, 1], dtype=bool)

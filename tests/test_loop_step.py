@@ -81,25 +81,44 @@ def table(pull, frequency=800e6, sign=1):
     return error, sign * (after - error)
 
 
-def test_pull_known_answer():
+def test_shape_single_sine_is_the_arctangent_map():
     for pull in (0.6, 1.3):
         error, correction = table(pull)
-        assert step.pull_from_table(800e6, error, correction) == pytest.approx(pull, abs=0.02)
+        shape, misfit = step.shape_from_table(800e6, error, correction)
+        assert shape[0] == pytest.approx(pull, abs=0.01)
+        assert np.all(np.abs(shape[1:]) < 0.01)
+        assert misfit < 0.05e-12
 
 
-def test_pull_repelling_table_fails():
+def test_shape_known_tilt():
+    known = np.array([1.4, -0.3, 0.1, 0.4, -0.1, 0.05])
+    error = np.linspace(-0.25, 0.25, 33)[:-1]
+    correction = (step.flow(error, known) - error) / 800e6
+    shape, misfit = step.shape_from_table(800e6, error / 800e6, correction)
+    assert shape == pytest.approx(known, abs=1e-3)
+    assert misfit < 0.01e-12
+
+
+def test_injection_map_of_the_fit_gives_the_table_back():
+    error, correction = table(1.1)
+    shape, _ = step.shape_from_table(800e6, error, correction)
+    assert step.injection_map(error + 30e-12, 30e-12, 800e6, shape) == pytest.approx(
+        correction, abs=0.2e-12)
+
+
+def test_shape_repelling_table_fails():
     error, correction = table(1.0, sign=-1)
     with pytest.raises(ValueError):
-        step.pull_from_table(800e6, error, correction)
+        step.shape_from_table(800e6, error, correction)
 
 
-def test_pull_garbled_table_fails():
+def test_shape_garbled_table_fails():
     error, correction = table(1.0)
     with pytest.raises(ValueError):
-        step.pull_from_table(800e6, error, correction[:-1])
+        step.shape_from_table(800e6, error, correction[:-1])
     correction[3] = np.inf
     with pytest.raises(ValueError):
-        step.pull_from_table(800e6, error, correction)
+        step.shape_from_table(800e6, error, correction)
 
 
 def divided_error(phase, reference_pfd, delay):
@@ -148,9 +167,21 @@ def test_pause_missing_or_reversed_fails():
 
 def test_injection_map_known_answer():
     errors = np.array([-100e-12, -20e-12, 30e-12, 80e-12])
-    correction = step.injection_map(errors, 30e-12, 800e6, math.log(2))
+    single = [math.log(2)] + [0.0] * (2 * step.HARMONICS - 1)
+    correction = step.injection_map(errors, 30e-12, 800e6, single)
     # half the angle's tangent is left, so small offsets lose about half
     assert correction[2] == pytest.approx(0.0, abs=1e-18)
     assert correction[1] == pytest.approx(25e-12, rel=0.05)
     assert correction[3] == pytest.approx(-25e-12, rel=0.05)
     assert correction[0] > 0 > correction[3]
+
+
+def test_window_misses_counts_early_divided_edges():
+    reference = step.START + np.arange(60) / 100e6
+    feedback = reference - 10e-12
+    assert step.window_misses(reference, feedback, 12) == 0
+    late = feedback.copy()
+    late[14] = reference[14] - 1.2e-9          # inside the slip cycles' early window
+    assert step.window_misses(reference, late, 12) == 0
+    late[55] = reference[55] - 1.2e-9          # past them
+    assert step.window_misses(reference, late, 12) == 1

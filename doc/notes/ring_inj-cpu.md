@@ -100,3 +100,15 @@ against the 20 minutes of the plan. The row stays pending. A figure that
 covers both crossings of every sample would need a second injected run with
 the reference delayed by half a ring period, about 30 s more a sample, which
 is over the budget.
+
+## 3. Band search kept
+
+The band search now keeps each band's frequency at 0.9 V, so the vctrl
+secant takes its second point from it where the search ran that band, in
+place of a tuning run that repeated it on every sample tried. On samples 1
+to 3 at tt the figures were the same to the last digit, and the Newton
+iterations of the bench fell by about 2 % (scratch runs of the bench under
+build/work/ringcpu). A step of 11 ps in place of 10 ps would have cut them by
+6 % more, but it raised the spacing by 0.02 to 0.04 degree on six samples,
+always upward, and 12.5 ps by 0.07 to 0.09 degree, so the step stays at
+10 ps.
