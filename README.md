@@ -42,9 +42,9 @@ corner, with its source: the schematic (leaf cells netlisted by xschem, with
 junction areas and estimated wire loads) or the phase-domain model fitted to
 block simulations of the schematic. Every figure comes from one run of
 `signoff run signoff/injclock.toml`, made by `.ci/run` on a clean clone of
-commit 83b47e8 (the sign-off run). The commits after it changed only the
-logic bench's Python path and documents. No figure comes from an extracted
-layout, because the ring is not drawn yet.
+commit 7f1b397 (the sign-off run). The commits after it changed only
+documents and plots. No figure comes from an extracted layout, because the
+ring is not drawn yet.
 
 | Row                                            | Limit        | tt     | ss     | ff      | Source    | Status                         |
 |------------------------------------------------|--------------|--------|--------|---------|-----------|--------------------------------|
@@ -52,13 +52,13 @@ layout, because the ring is not drawn yet.
 | Ring, highest frequency (MHz)                  | at least 800 | 1102.8 | 856.6  | 1428.9  | schematic | met                            |
 | Ring, least band overlap (%)                   | at least 5   | 13.31  | 10.94  | 15.02   | schematic | met                            |
 | Phase spacing, worst of 20 samples (deg)       | at most 5    | 8.708  |        |         | schematic | missed, pending                |
-| Lock error, closed loop (ps)                   | at most 25   | 12.19  | 15.57  | 16.47   | schematic | met                            |
-| Reference spur (dBc)                           | at most -30  | -42.66 | -39.09 | -46.02  | schematic | met                            |
+| Lock error, closed loop (ps)                   | at most 25   | 12.17  | 15.55  | 16.46   | schematic | met                            |
+| Reference spur (dBc)                           | at most -30  | -42.66 | -39.08 | -46.03  | schematic | met                            |
 | Power at 800 MHz (mW)                          | at most 6    | 4.105  |        |         | schematic | met, stretch of 4 missed       |
-| Settling, model against transistors (%)        | within 20    | >23.29 | >23.26 | 43.85   | model, behavioural run | missed, pending |
-| Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 60.89  | 59.43  | 58.15   | model     | met                            |
-| Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.58   | 7.08   | 6.33    | model     | met                            |
-| Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 2.682  |        |         | model     | met, stretch of 7 met          |
+| Settling, model against transistors (%)        | within 20    | >20.47 | >20.28 | >20.24  | model, behavioural run | missed, pending |
+| Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 58.84  | 55.92  | 59.60   | model     | met                            |
+| Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.57   | 7.06   | 6.32    | model     | met                            |
+| Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 2.655  |        |         | model     | met, stretch of 7 met          |
 | Logic bench, failed checks                     | 0            | 0      |        |         | RTL       | met (34 cases)                 |
 | Logic reset test, unknown outputs              | 0            | 0      |        |         | RTL       | met                            |
 | Logic through the OpenROAD flow                | no violation |        |        |         |           | not built, pending             |
@@ -66,33 +66,40 @@ layout, because the ring is not drawn yet.
 The jitter figure is an estimate from the ring's impulse sensitivity (charge
 kicks in one transient) and device noise from .noise at bias points through
 the cycle, shaped by the injection and the pump loop. ngspice's devices are
-silent in transient, so no random jitter is simulated. Of the 2.682 ps that
-the model bench gives at tt, 2.36 ps comes from the vtoi, 0.31 ps from the
+silent in transient, so no random jitter is simulated. Of the 2.655 ps that
+the model bench gives at tt, 2.34 ps comes from the vtoi, 0.30 ps from the
 ring's own devices, 1.12 ps from pulse_gen and 0.45 ps from the reference.
 The model bench estimates at the point where its start-up locks (band 6,
 vctrl 0.77 V). The figure below is the phase noise by source from the noise
 bench at tt (`signoff sim signoff/injclock.toml noise --corner tt`, written
-by `doc/plots/phase_noise.py`) at the band 8 point of 1.12 V, where the
-vtoi is quieter and the estimate is 1.53 ps.
+by `doc/plots/phase_noise.py` with the parameter set of
+`tests/cases/parameters_tt.json`) at the band 8 point of 1.12 V, where the
+vtoi is quieter and the estimate is 1.52 ps.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+The model's pump charges the filter with the net charge per comparison that
+the fit's pump transient measures. Over errors of -40 to +80 ps its slope is
+1.2 to 1.3 times the static current (note "Pump gain near the null"), and
+the phase margin takes that slope as the pump gain, so it is 55.92 degrees
+at ss, close to its limit.
 
 The loop bench fits the model at its corner, starts the transistor loop from
 the band, code and vctrl that the model's start-up and calibration give, and
 trims vctrl on free-running decks and the code on one short deck of the whole
 clock with the pump running, because the whole clock's pump null lies about
 13 ps from the fitted one. The locked run then steps the reference by 0.1 ns
-and holds lock for 20 cycles, 36 cycles in all. Ten more cycles of the same
+and holds lock for 20 cycles, 30 cycles in all. Ten more cycles of the same
 deck follow the 45 degree reference step. In every corner they showed eight
 ring cycles between divided edges, an early divided clock, lead set and C1
 falling. The settling run after the same step uses a phase-domain stand-in of
 the ring and divider, fitted at that corner, with pfd, charge_pump,
-loop_filter, pulse_gen and bias on transistors. At tt and ss it had not
-settled within 1.3 times the model's settling time, so those figures are
-lower bounds (marked >), and at ff it settled in 3.17 us against the model's
-4.56 us. The
-figure below shows the error at the PFD inputs and vctrl in the locked run at
-tt of the sign-off run (`doc/plots/lock_transient.py`).
+loop_filter, pulse_gen and bias on transistors. It lasts 1.25 times the
+model's settling time, and where it had not settled by then its figure is a
+lower bound (marked >). Three attempts at the settling agreement are
+recorded in the notes (settle_agreement-attempt-1 to -3). The figure below
+shows the error at the PFD inputs and vctrl in the locked run at tt of the
+sign-off run (`doc/plots/lock_transient.py`).
 
 ![Locked run at tt](doc/plots/lock_tt.png)
 

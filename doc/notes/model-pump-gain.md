@@ -28,8 +28,18 @@ the null is the zero of the charge between the two cycles that bracket it.
 Each comparison of the model adds the table's charge beyond the static
 current's to C2 (Parameters.pump_excess), and the small-signal analyses
 (phase margin and the jitter estimate's loop) take the line's slope as the
-pump gain. With the gain 1.25 times Icp, the phase margin falls by about
-2 degrees at tt and 3 degrees at ss. The local slope around the null, if it
-held over the whole small-signal range, would give 54.3, 50.8 and 57.0
-degrees at tt, ss and ff, so the pump's linearity near the null is listed
-with the pump offset in the pending list.
+pump gain. With the gain 1.18 to 1.29 times Icp, the phase margin fell by
+2.1 degrees at tt and 3.5 degrees at ss. The local slope around the null, if it
+held over the whole small-signal range, would give 54.4, 51.7 and 58.9
+degrees at tt, ss and ff (the tests' parameter sets of the same fit), so the
+pump's linearity near the null is listed with the pump offset in the
+pending list. In the sign-off run of 7f1b397 the phase margin read 58.84,
+55.92 and 59.60 degrees with the line's slope.
+
+## 3. Status
+
+The settling runs of the third attempt at the settling agreement read 0.9
+to 1.1 times Icp from the filter's charge around the null in the closed
+loop (tt and ss), with the stand-in's divided edge in place of the pump
+bench's. The table is therefore not yet the pump as the loop sees it, and
+the settling agreement stays pending (note "Settling agreement, attempt 3").
