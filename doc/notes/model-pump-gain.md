@@ -38,8 +38,9 @@ pending list. In the sign-off run of 7f1b397 the phase margin read 58.84,
 
 ## 3. Status
 
-The settling runs of the third attempt at the settling agreement read 0.9
-to 1.1 times Icp from the filter's charge around the null in the closed
-loop (tt and ss), with the stand-in's divided edge in place of the pump
-bench's. The table is therefore not yet the pump as the loop sees it, and
-the settling agreement stays pending (note "Settling agreement, attempt 3").
+The settling deck of the loop bench's run a3_tt, held by hand at three
+injection offsets for 16 cycles, put 55 to 57 uA (1.4 times Icp) of charge
+per picosecond of error into the filter around its null, so the closed loop
+sees the pump's gain peaking as the pump bench does. The model's tail after
+the 45 degree step is still faster than the settling run's (note "Settling
+agreement, attempt 3").

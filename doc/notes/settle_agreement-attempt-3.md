@@ -33,13 +33,13 @@ schematic. No divided edge left its window.
 Missed at every corner, each by a run that had not settled when it ended.
 The starts were closer to the null than in attempt 2 (charge of 1.0 to
 1.8 ps a cycle before the step), and every run returned toward its
-pre-step error along a tail with a time constant of about 2 us. Read from
-the filter's charge in the same runs, the pump put 0.9 to 1.1 times the
-static current's charge a picosecond into the filter around the null (tt
-and ss), where the pump's own transient gave 1.2 to 1.7 times. The model
-therefore now settles faster than the settling run, where it settled more
-slowly in attempt 2 (3.36 us against 2.53 us at tt). The pump's charge per
-picosecond as the closed loop sees it, with the stand-in's divided edge in
-place of the pump bench's, is the figure that the model needs and that
-neither bench measures yet. The row stays pending with the sign-off run's
-figure.
+pre-step error along a tail with a time constant of about 2 us, where the
+model's tail is now shorter. The pump's gain does not explain the
+difference. The settling deck of a3_tt, run by hand for 16 cycles with the
+stand-in's stable point moved by -15, 0 and +15 ps, held errors of 2.1,
+-10.1 and -22.2 ps and put 0.594, -0.081 and -0.772 fC a cycle into the
+filter, 55 to 57 uA (1.4 times Icp) around a null of -8.6 ps. That is close
+to the pump bench's 1.45 to 1.7 times, and above the 1.25 times that the
+model's small-signal gain takes, so the model's faster tail comes from
+elsewhere (the injection's hold near the null is the next candidate). The
+row stays pending with the sign-off run's figure.
