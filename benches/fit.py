@@ -182,14 +182,17 @@ def table_cases():
     return [(band, vctrl) for band, levels in TABLE_CASES for vctrl in levels]
 
 
+FREE = ("v(p0)", "v(n0)")
+
+
 def ring_table():
     vdd = ngspice.supply()
     cases = table_cases()
-    control = [ngspice.save(("v(p0)", "v(n0)"))]
+    control = [ngspice.save(FREE)]
     for index, (band, vctrl) in enumerate(cases):
         control += band_alters(band, vdd)
         control += [f"alter vctrl dc = {vctrl:.4f}", f"tran {STEP:.4g} {free_stop(band):.4g}",
-                    f"wrdata free{index}.dat v(p0) v(n0)", "destroy all"]
+                    f"wrdata free{index}.dat " + " ".join(FREE), "destroy all"]
     ngspice.run("fit_ring", oscillator(vdd, False), "\n".join(control),
                 kit=("sky130_fd_sc_hd__dfrtp_1",))
     measured = []
@@ -270,12 +273,12 @@ def vctrl_for(parameters, band, target):
 
 def supply_cases(band, vctrl):
     vdd = ngspice.supply()
-    control = [ngspice.save(("v(p0)", "v(n0)"))] + band_alters(band, vdd) + [
+    control = [ngspice.save(FREE)] + band_alters(band, vdd) + [
         f"alter vctrl dc = {vctrl:.5f}"]
     for index, offset in enumerate((SUPPLY_STEP, -SUPPLY_STEP)):
         control += [f"alter vvddr dc = {vdd + offset:.4f}",
                     f"tran {STEP:.4g} {free_stop(band):.4g}",
-                    f"wrdata supply{index}.dat v(p0) v(n0)", "destroy all"]
+                    f"wrdata supply{index}.dat " + " ".join(FREE), "destroy all"]
     ngspice.run("fit_supply", oscillator(vdd, False), "\n".join(control),
                 kit=("sky130_fd_sc_hd__dfrtp_1",))
     return [free_frequency(ngspice.read_table(folder() / f"supply{index}.dat"))

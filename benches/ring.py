@@ -88,14 +88,17 @@ def circuit(vdd):
 # Only the written vectors are saved, which cut the CPU time by about 3 %.
 # KLU left it unchanged on this deck.
 
+VECTORS = ("v(p0)", "v(n0)", "i(vvddr)", "i(vvdd)")
+
+
 def control(cases):
-    lines = ["save v(p0) v(n0) i(vvddr) i(vvdd)"]
+    lines = [ngspice.save(VECTORS)]
     for index, (band, vctrl) in enumerate(cases):
         lines += [f"alter vctrl dc = {vctrl:g}"]
         lines += [f"alter vb{b} dc = {ngspice.supply() if band >> b & 1 else 0:g}" for b in range(5)]
         step = STEP + band * STEP_BAND
         lines += [f"tran {step:g} {STOP + band * STOP_BAND:g} 0 {step:g}",
-                  f"wrdata case{index}.dat v(p0) v(n0) i(vvddr) i(vvdd)",
+                  f"wrdata case{index}.dat " + " ".join(VECTORS),
                   "destroy all", ""]
     return "\n".join(lines)
 

@@ -294,6 +294,11 @@ def reference_edges(start, cycles, step_at, step):
     return edges
 
 
+def early_window(cycle, step_at):
+    """How long before its reference edge a cycle's step window opens."""
+    return GRID_EARLY if step_at <= cycle < step_at + SLIP_CYCLES else GRID_HELD
+
+
 def grid(cycles, step_at, pulse):
     # A coarse step spreads the pulse generator's output from cycle to cycle
     # and can leave a runt pulse. Breakpoints would cut the step after every
@@ -308,7 +313,7 @@ def grid(cycles, step_at, pulse):
     points = [(0.0, 0)]
     for cycle in range(cycles):
         edge = START + cycle / REFERENCE_HZ + (STEP if cycle >= step_at else 0.0)
-        early = GRID_EARLY if step_at <= cycle < step_at + SLIP_CYCLES else GRID_HELD
+        early = early_window(cycle, step_at)
         begin, end = edge - early, edge + pulse + PULSE_WINDOW
         points += [(begin - GRID, 0), (begin, 1), (end, 1), (end + GRID, 0)]
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
@@ -318,7 +323,7 @@ def window_misses(reference, feedback, step_at):
     """Divided edges that fell before their cycle's window opened."""
     misses = 0
     for cycle, edge in enumerate(reference):
-        early = GRID_EARLY if step_at <= cycle < step_at + SLIP_CYCLES else GRID_HELD
+        early = early_window(cycle, step_at)
         near = feedback[(feedback > edge - 0.5 / REFERENCE_HZ) & (feedback <= edge)]
         misses += int(np.any(near < edge - early + GRID))
     return misses

@@ -256,8 +256,11 @@ class Plant:
     # ------------------------------------------------------------------------
     # ring and filter over one interval without events
 
+    def _pumping(self, controls):
+        return controls.cp_en and self._preset_voltage(controls) is None
+
     def _current(self, controls):
-        if not controls.cp_en or self._preset_voltage(controls) is not None:
+        if not self._pumping(controls):
             return 0.0
         p = self.parameters
         mean = (p.icp_up_a + p.icp_dn_a) / 2
@@ -358,7 +361,7 @@ class Plant:
         self.wide = abs(error) > p.wide_window_s
 
         # charge of the pump's switches beyond its static current
-        if controls.cp_en and self._preset_voltage(controls) is None:
+        if self._pumping(controls):
             # held at its end values outside the table
             excess = np.interp(error, self._pump_errors, self._pump_excess)
             self.vctrl += float(excess) * p.icp(controls.ratio) / p.icp(8) / p.c2_f
