@@ -42,8 +42,8 @@ corner, with its source: the schematic (leaf cells netlisted by xschem, with
 junction areas and estimated wire loads) or the phase-domain model fitted to
 block simulations of the schematic. Every figure comes from one run of
 `signoff run signoff/injclock.toml`, made by `.ci/run` on a clean clone of
-commit 7f1b397 (the sign-off run). The commits after it changed only
-documents and plots. No figure comes from an extracted layout, because the
+commit 9d73d88 (the sign-off run), whose figures equal those of the run of
+7f1b397. The commits after it changed only documents. No figure comes from an extracted layout, because the
 ring is not drawn yet.
 
 | Row                                            | Limit        | tt     | ss     | ff      | Source    | Status                         |

@@ -19,16 +19,17 @@ side by side on one deck (note "CPU time by run", section 2).
 
 ## 2. Run
 
-Run: .ci/run on a clean clone of commit 7f1b397, empty HOME, six benches at
-once on eight cores.
+Runs: .ci/run on clean clones of commits 7f1b397 and 9d73d88 (the same
+benches), empty HOME, six benches at once on eight cores.
 
 ## 3. Result
 
-198 minutes of CPU against the cap of 150, with the loop bench at 121.5
-minutes. The machine ran slower than in attempt 1 (ring_inj, nearly
-unchanged, took 1.24 times as long), and the settling run's wider step
-window took back part of the loop's saving. The locked, step and settling
-runs alone took about 90 minutes for three corners in both runs, so the
-loop's budget of 60 minutes is out of reach while the whole clock runs at
-200 steps a ring cycle (attempt 3 tried 100) and the settling run spans
-1.25 times the model's settling time.
+178.5 minutes of CPU in the run of 9d73d88 and 198.2 minutes in the run of
+7f1b397, against the cap of 150 and 184 before. The loop bench took 108.9
+and 121.5 minutes. The two runs differ by the machine's speed alone (the
+same benches took 1.11 times as long in the second), and the settling run's
+wider step window took back part of the loop's saving. The locked, step and
+settling runs alone took 82 to 91 minutes for three corners in the three
+runs, so the loop's budget of 60 minutes is out of reach while the whole
+clock runs at 200 steps a ring cycle (attempt 3 tried 100) and the settling
+run spans 1.25 times the model's settling time.
