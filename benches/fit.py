@@ -714,6 +714,7 @@ def main():
     parameters, spent = fit(corner)
     for name, value in parameters.fit.items():
         print(f"{name} = {value:.6g}")
+    print(ngspice.read_back_note())
     print("# cpu by step: " + ", ".join(f"{name} {value:.1f} s" for name, value in spent.items()))
     print(f"cpu_s = {sum(spent.values()):.1f}")
     parameters.save(folder() / "parameters.json", GENERATOR.format(corner=corner))

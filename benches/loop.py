@@ -37,7 +37,14 @@ HOLD         = 20                   # cycles held after settling
 LOCKED       = 30                   # reference cycles of the locked run
 SETTLE_BAND  = 5e-12                # settled: within this of the final error
 DRIFT_LIMIT  = 10e-12               # pump charge per cycle over Icp, in the window
-TIME_STEP    = 1 / (200 * TARGET_HZ)
+TIME_STEP    = 1 / (150 * TARGET_HZ)  # 8.33 ps, every deck but the capture decks
+
+# At 150 steps a ring cycle the divided edges of an 8-cycle deck of the whole
+# clock lay 3.2 ps from a run at 400 steps, against 1.6 ps at 200 steps. The
+# locked run's lock error moved by -0.5, -0.5 and -0.2 ps (tt, ss, ff) from
+# its figures at 200 steps and the spur by at most 0.41 dB, for 0.75 times
+# the time points (note "CPU of the sign-off run, attempt 4"). 100 steps
+# moved the lock error by 9 ps.
 
 # KLU gives the same waveforms as the default solver on the whole clock
 # (edges within 1e-7 ps over 25 ns) for 14 % less CPU. Bypass is left off,
@@ -237,7 +244,7 @@ xdiv vdd 0 tap0 vdd 0 vdd div divider
 # short transistor trims remain, because the fits run at coarser steps than
 # the loop: the ring's frequency moves by about 0.4 % between 25 ps and
 # 6.25 ps steps (vctrl is trimmed on free-running decks of the oscillator
-# path), and the pulse delay by a few LSB (the code is trimmed on the pump's
+# path at the loop's step), and the pulse delay by a few LSB (the code is trimmed on the pump's
 # net charge in one short deck of the whole clock). The same deck shows which
 # ring crossing the first pulse caught and which ring edge the divider
 # counts from, since the ring starts from a fixed state rather than in lock.
@@ -484,6 +491,7 @@ def main():
     print("# model: phase-domain model on the block fits, same band, code and vctrl")
     print(f"settle_model_us = {model_us:.3f}")
     print(f"settle_error_pct = {100 * abs(model_us - run_us) / run_us:.2f}")
+    print(ngspice.read_back_note())
     print(f"cpu_fit_s = {cpu_fit:.1f}")
     print(f"cpu_locked_s = {result['cpu']:.1f}")
     print(f"cpu_step_s = {result['cpu_step']:.1f}")
