@@ -42,9 +42,9 @@ corner, with its source: the schematic (leaf cells netlisted by xschem, with
 junction areas and estimated wire loads) or the phase-domain model fitted to
 block simulations of the schematic. Every figure comes from one run of
 `signoff run signoff/injclock.toml`, made by `.ci/run` on a clean clone of
-commit 9d73d88 (the sign-off run), whose figures equal those of the run of
-7f1b397. The commits after it changed only documents. No figure comes from an extracted layout, because the
-ring is not drawn yet.
+commit 4d6ceea (the sign-off run). The commits after it changed only
+documents. No figure comes from an extracted layout, because the ring is not
+drawn yet.
 
 | Row                                            | Limit        | tt     | ss     | ff      | Source    | Status                         |
 |------------------------------------------------|--------------|--------|--------|---------|-----------|--------------------------------|
@@ -52,8 +52,8 @@ ring is not drawn yet.
 | Ring, highest frequency (MHz)                  | at least 800 | 1102.8 | 856.6  | 1428.9  | schematic | met                            |
 | Ring, least band overlap (%)                   | at least 5   | 13.31  | 10.94  | 15.02   | schematic | met                            |
 | Phase spacing, worst of 20 samples (deg)       | at most 5    | 8.708  |        |         | schematic | missed, pending                |
-| Lock error, closed loop (ps)                   | at most 25   | 12.17  | 15.55  | 16.46   | schematic | met                            |
-| Reference spur (dBc)                           | at most -30  | -42.66 | -39.08 | -46.03  | schematic | met                            |
+| Lock error, closed loop (ps)                   | at most 25   | 11.66  | 15.03  | 16.26   | schematic | met                            |
+| Reference spur (dBc)                           | at most -30  | -42.70 | -39.08 | -45.62  | schematic | met                            |
 | Power at 800 MHz (mW)                          | at most 6    | 4.105  |        |         | schematic | met, stretch of 4 missed       |
 | Settling, model against transistors (%)        | within 20    | >20.47 | >20.28 | >20.24  | model, behavioural run | missed, pending |
 | Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 58.84  | 55.92  | 59.60   | model     | met                            |
@@ -88,7 +88,10 @@ The loop bench fits the model at its corner, starts the transistor loop from
 the band, code and vctrl that the model's start-up and calibration give, and
 trims vctrl on free-running decks and the code on one short deck of the whole
 clock with the pump running, because the whole clock's pump null lies about
-13 ps from the fitted one. The locked run then steps the reference by 0.1 ns
+13 ps from the fitted one. These decks and the locked run take 150 time steps
+a ring cycle (8.33 ps); their divided edges lie about 3 ps from a run at
+400 steps (note "CPU of the sign-off run, attempt 4"). The locked run then
+steps the reference by 0.1 ns
 and holds lock for 20 cycles, 30 cycles in all. Ten more cycles of the same
 deck follow the 45 degree reference step. In every corner they showed eight
 ring cycles between divided edges, an early divided clock, lead set and C1
@@ -131,6 +134,13 @@ xschem. `make model` and `make logic` run the model and logic benches,
 parameter sets that the logic bench reads (`tests/cases/parameters_*.json`),
 and `make crossings` runs the block benches at the corner crossings. `make
 signoff` runs the whole sign-off, which `.ci/run` also does on every landing.
+
+Every ngspice deck that a bench runs is kept in `build/runs/` under a hash of
+its text, the corner header, the files that it includes and the leaf cells
+that it reaches. A later bench in the same build that runs the same deck, as
+the model and loop benches do with the fit's decks, reads the kept log and
+files back, waits if the first bench is still running it, and says so in its
+print and the deck's log. Deleting `build/runs/` makes every deck run again.
 
 ## 4. Sign-off
 

@@ -60,4 +60,14 @@ first time, 2.3 s the second, with the same parameters file.
 
 ## 3. Result
 
-In the sign-off run, recorded in the note "CPU time by run".
+Run: .ci/run on a clean clone of commit 4d6ceea, empty HOME, six benches at
+once on eight cores: SIGNOFF OPEN with 194 tests passed and the three
+faults caught, 36.3 minutes of wall time and 117.4 minutes of CPU (user
+time), under the cap of 150 and the budget of 142. Every row figure but the
+loop's equals the run of 9d73d88; the loop's moved as in the table above
+(lock error 11.66, 15.03 and 16.26 ps, spur -42.70, -39.08 and -45.62 dBc).
+The loop bench took 76.9 minutes, of which 6.3 are the fit that it ran for
+both benches, against its budget of 60, and ring_inj 21.9 against 20. The
+benches whose decks did not change ran at about 0.78 of their time in the
+run of 9d73d88, so at that machine state the sum would be near the cap
+(table and figures in the note "CPU time by run").
