@@ -244,8 +244,8 @@ xdiv vdd 0 tap0 vdd 0 vdd div divider
 # short transistor trims remain, because the fits run at coarser steps than
 # the loop: the ring's frequency moves by about 0.4 % between 25 ps and
 # 6.25 ps steps (vctrl is trimmed on free-running decks of the oscillator
-# path at the loop's step), and the pulse delay by a few LSB (the code is trimmed on the pump's
-# net charge in one short deck of the whole clock). The same deck shows which
+# path at the loop's step), and the pulse delay by a few LSB (the code is
+# trimmed on the pump's net charge in one short deck of the whole clock). The same deck shows which
 # ring crossing the first pulse caught and which ring edge the divider
 # counts from, since the ring starts from a fixed state rather than in lock.
 # The capture decks that read this run at 100 steps a ring cycle, because the

@@ -45,22 +45,17 @@ def run(name, circuit, control, includes=(), stdcells=False, kit=()):
     deck = folder / f"{name}.spice"
     log = folder / f"{name}.log"
 
-    lines = [f"* {name}", f'.include "{env["SIGNOFF_HEADER"]}"']
-    if stdcells:
-        lines.append(f'.include "{STDCELLS}"')
-    lines.append(f'.include "{env["SIGNOFF_NETLIST"]}"')
-    if kit:
-        lines.append(f'.include "{kit_cells(kit, folder)}"')
-    lines += [f'.include "{ROOT / path}"' for path in includes]
+    netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
+    files = [pathlib.Path(env["SIGNOFF_HEADER"])] + ([STDCELLS] if stdcells else []) + [netlist] \
+        + ([kit_cells(kit, folder)] if kit else []) + [ROOT / path for path in includes]
+    lines = [f"* {name}"] + [f'.include "{path}"' for path in files]
     lines += [".options method=trap", circuit.strip(), ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               control.strip(), "quit", ".endc", ".end", ""]
     deck.write_text("\n".join(lines))
 
-    included = [pathlib.Path(env["SIGNOFF_HEADER"])] + ([STDCELLS] if stdcells else []) \
-        + ([folder / "kit_cells.spice"] if kit else []) + [ROOT / path for path in includes]
-    key = fingerprint(circuit, control, pathlib.Path(env["SIGNOFF_NETLIST"]).read_text(),
-                      [path.read_text() for path in included])
+    key = fingerprint(circuit, control, netlist.read_text(),
+                      [path.read_text() for path in files if path != netlist])
     with cached(key, folder, log) as entry:
         if entry.text is not None:
             READ_BACK.append(name)
@@ -116,8 +111,9 @@ def logical_lines(text):
 
 
 def subcircuits(text):
+    """Each subcircuit's lines as written, by its name in lower case."""
     found, name = {}, None
-    for line in logical_lines(text):
+    for line in text.splitlines():
         word = line.strip().lower()
         if word.startswith(".subckt"):
             name = line.split()[1].lower()
@@ -129,8 +125,9 @@ def subcircuits(text):
     return found
 
 
-def instances(lines):
-    for line in lines:
+def instances(text):
+    """Subcircuit names of the instances in a netlist text."""
+    for line in logical_lines(text):
         words = line.split()
         if words and words[0][0] in "xX":
             names = [word for word in words[1:] if "=" not in word]
@@ -145,13 +142,13 @@ def fingerprint(circuit, control, netlist, whole):
     others = {}
     for text in whole:
         others.update(subcircuits(text))
-    reached, waiting = set(), list(instances(logical_lines(circuit)))
+    reached, waiting = set(), list(instances(circuit))
     while waiting:
         name = waiting.pop()
         if name in reached:
             continue
         reached.add(name)
-        waiting += instances(cells.get(name, others.get(name, []))[1:])
+        waiting += instances("\n".join(cells.get(name, others.get(name, []))))
     digest = hashlib.sha256()
     for part in [*whole, circuit, control] + ["\n".join(cells[name])
                                              for name in sorted(reached & cells.keys())]:
@@ -227,23 +224,13 @@ def pwl(edges, low, high, rise=100e-12):
 # a deck takes only the cells that it names and the leaf netlists lack.
 
 def kit_cells(names, folder):
-    defined = set()
-    for line in pathlib.Path(environment()["SIGNOFF_NETLIST"]).read_text().splitlines():
-        if line.lower().startswith(".subckt"):
-            defined.add(line.split()[1])
-    wanted = set(names) - defined
-    blocks, keep = [], False
-    for line in STDCELLS.read_text().splitlines():
-        if line.lower().startswith(".subckt"):
-            keep = line.split()[1] in wanted
-            if keep:
-                wanted.discard(line.split()[1])
-        if keep:
-            blocks.append(line)
-        if keep and line.lower().startswith(".ends"):
-            keep = False
-    if wanted:
-        raise SimulationError("kit cells not found: " + " ".join(sorted(wanted)))
+    wanted = {name.lower() for name in names} \
+        - subcircuits(pathlib.Path(environment()["SIGNOFF_NETLIST"]).read_text()).keys()
+    found = subcircuits(STDCELLS.read_text())
+    blocks = [line for name, block in found.items() if name in wanted for line in block]
+    missing = wanted - found.keys()
+    if missing:
+        raise SimulationError("kit cells not found: " + " ".join(sorted(missing)))
     path = folder / "kit_cells.spice"
     path.write_text("* kit cells copied at run time\n" + "\n".join(blocks) + "\n")
     return path

@@ -431,11 +431,11 @@ def role(device, node):
 def ring_devices():
     """Noise vector stems of the ring's transistors, from the netlist."""
     text = pathlib.Path(ngspice.environment()["SIGNOFF_NETLIST"]).read_text()
-    found = re.search(r"^\.subckt ring .*?^\.ends", text, re.S | re.M | re.I)
-    if not found:
+    ring = ngspice.subcircuits(text).get("ring")
+    if not ring:
         raise MeasureError("ring subcircuit not in the netlist")
     stems = []
-    for line in found.group(0).splitlines():
+    for line in ring:
         words = line.split()
         models = [w for w in words if w.startswith("sky130_fd_pr__") and "fet" in w]
         if words and words[0][0] in "Xx" and models:
