@@ -1,0 +1,769 @@
+# ----------------------------------------------------------------------------
+# ring.tcl    Magic layout of the four-stage ring
+# ----------------------------------------------------------------------------
+# Run in batch with the kit's rc file:
+#   magic -dnull -noconsole -rcfile sky130A.magicrc layout/ring.tcl
+# The cells and ring.gds are written to $RING_LAYOUT_DIR (default build/layout).
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+# Main and cross-coupled devices share one finger pattern, so the main and
+# cross widths of each type are finger counts times one finger width.
+
+set core_l          0.15
+set core_pfet_w     2.5     ;# finger width, pfet
+set core_nfet_w     1.25    ;# finger width, nfet
+set main_fingers    2       ;# main inverter, each side
+set cross_fingers   1       ;# cross-coupled pair, each side
+
+set tail_l          0.3
+set header_w        2.0
+set header_fingers  32
+set footer_w        1.0
+set footer_fingers  32
+set tail_columns    16      ;# fingers a row for header and footer
+
+set switch_w        3.0     ;# injection switch and dummies
+set switch_l        0.15
+
+set bank_units      {1 2 4 8 16}   ;# band0 to band4
+set bank_rows       5              ;# unit capacitors a column
+set unit_cap        1.0            ;# cap_mim_m3_1 side
+set bit_switch_w    0.42           ;# bank switch, one finger a unit
+set bit_switch_l    0.15
+set plate_bias_w    0.42
+set plate_bias_l    0.15
+
+# ----------------------------------------------------------------------------
+# Drawing helpers (um)
+# ----------------------------------------------------------------------------
+
+# Every shape is drawn relative to (origin_x, origin_y), so that one
+# procedure can draw a block anywhere in the cell being edited.
+set origin_x 0.0
+set origin_y 0.0
+
+proc grid {value} { return [expr {int(round($value * 200.0))}] }
+
+proc place_box {x1 y1 x2 y2} {
+    global origin_x origin_y
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [grid [expr {$x1 + $origin_x}]] [grid [expr {$y1 + $origin_y}]] \
+               [grid [expr {$x2 + $origin_x}]] [grid [expr {$y2 + $origin_y}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    place_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc wire {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1,$x2) - $half}] [expr {min($y1,$y2) - $half}] \
+                    [expr {max($x1,$x2) + $half}] [expr {max($y1,$y2) + $half}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# contacts with their pads
+proc mcon_at {x y} {
+    square li $x $y 0.33
+    square m1 $x $y 0.29
+    square mcon $x $y 0.17
+}
+
+proc mcon_bare {x y} {
+    square m1 $x $y 0.29
+    square mcon $x $y 0.17
+}
+
+proc via1_at {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2_at {x y} {
+    square m2 $x $y 0.40
+    square m3 $x $y 0.70
+    square via2 $x $y 0.28
+}
+
+proc via3_at {x y} {
+    square m3 $x $y 0.70
+    square m4 $x $y 0.70
+    square via3 $x $y 0.32
+}
+
+proc stack {x y from to} {
+    set levels {li m1 m2 m3 m4}
+    for {set k [lsearch $levels $from]} {$k < [lsearch $levels $to]} {incr k} {
+        switch [lindex $levels $k] {
+            li { mcon_at $x $y }
+            m1 { via1_at $x $y }
+            m2 { via2_at $x $y }
+            m3 { via3_at $x $y }
+        }
+    }
+}
+
+# poly contact with li and m1 pads, centred on (x, y)
+proc gate_contact {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    square pc $x $y 0.17
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    square mcon $x $y 0.17
+    square m1 $x $y 0.29
+}
+
+# ----------------------------------------------------------------------------
+# Transistor row
+# ----------------------------------------------------------------------------
+# Vertical poly fingers on one diffusion, strip k at x0 + k * pitch. gates
+# holds a net name a finger; fingers of one name that are neighbours share a
+# poly bar and one contact on the side given (top or bottom). With side
+# "none" the poly only runs to ystop. Returns the strip x list and the gate
+# contact list {net x y}.
+
+proc finger_pitch {l} { return [expr {$l + 0.31}] }
+
+proc mos_row {type x0 y0 w l gates side {ystop ""}} {
+    set pitch [finger_pitch $l]
+    set count [llength $gates]
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set xa [expr {$x0 - 0.15}]
+    set xb [expr {$x0 + $count * $pitch + 0.15}]
+    rect $diff $xa $y0 $xb [expr {$y0 + $w}]
+
+    set strips {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        lappend strips $x
+        rect $cont [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y0 + $w - 0.06}]
+        rect li [expr {$x - 0.085}] [expr {$y0 - 0.02}] [expr {$x + 0.085}] [expr {$y0 + $w + 0.02}]
+    }
+
+    # poly and gate bars
+    set top [expr {$y0 + $w}]
+    if {$side eq "top"} {
+        set bar0 [expr {$top + 0.22}]
+        set bar1 [expr {$top + 0.55}]
+        set ygate [expr {$top + 0.385}]
+    } elseif {$side eq "bottom"} {
+        set bar0 [expr {$y0 - 0.55}]
+        set bar1 [expr {$y0 - 0.22}]
+        set ygate [expr {$y0 - 0.385}]
+    }
+    set contacts {}
+    set k 0
+    while {$k < $count} {
+        set net [lindex $gates $k]
+        set first $k
+        while {$k + 1 < $count && [lindex $gates [expr {$k + 1}]] eq $net} { incr k }
+        set last $k
+        incr k
+        set xl [expr {$x0 + $first * $pitch + ($pitch - $l) / 2.0}]
+        set xr [expr {$x0 + $last * $pitch + ($pitch + $l) / 2.0}]
+        for {set f $first} {$f <= $last} {incr f} {
+            set xf [expr {$x0 + $f * $pitch + ($pitch - $l) / 2.0}]
+            if {$side eq "top"} {
+                rect poly $xf [expr {$y0 - 0.13}] [expr {$xf + $l}] $bar1
+            } elseif {$side eq "bottom"} {
+                rect poly $xf $bar0 [expr {$xf + $l}] [expr {$top + 0.13}]
+            } else {
+                rect poly $xf [expr {min($y0 - 0.13, $ystop)}] [expr {$xf + $l}] [expr {max($top + 0.13, $ystop)}]
+            }
+        }
+        if {$side ne "none"} {
+            rect poly $xl $bar0 $xr $bar1
+            set xc [expr {($xl + $xr) / 2.0}]
+            gate_contact $xc $ygate
+            lappend contacts [list $net $xc $ygate]
+        }
+    }
+    return [list $strips $contacts]
+}
+
+# li from a strip's column to a level outside the diffusion
+proc strip_to {x y0 w level} {
+    if {$level < $y0} {
+        rect li [expr {$x - 0.085}] $level [expr {$x + 0.085}] [expr {$y0 + 0.1}]
+    } else {
+        rect li [expr {$x - 0.085}] [expr {$y0 + $w - 0.1}] [expr {$x + 0.085}] $level
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Core of a stage
+# ----------------------------------------------------------------------------
+# Stage cell frame: the stage's outputs leave at its left edge (x = 0) and
+# its inputs arrive at its bottom edge (y = 0), each at the same distance
+# from the corner, so four copies turned by 90 degrees meet wire for wire.
+# The p half lies left, the n half right; nfets below, pfets above, with a
+# poly finger common to both rows and every gate contact in the channel.
+
+set core_pitch [finger_pitch $core_l]
+set side_fingers [expr {$main_fingers + $cross_fingers}]
+
+set y_nfet    2.7
+set y_pfet    [expr {$y_nfet + $core_nfet_w + 2.25}]
+set y_gate    [expr {$y_nfet + $core_nfet_w + 0.385}]
+set track_p   [expr {$y_gate + 0.565}]
+set track_n   [expr {$track_p + 0.8}]
+set x_pnode   1.0
+set x_phalf   1.9
+set x_nhalf   [expr {$x_phalf + $side_fingers * $core_pitch + 0.6}]
+set x_nnode   [expr {$x_nhalf + $side_fingers * $core_pitch + 1.05}]
+set bot_bar   [list [expr {$y_nfet - 0.5}] [expr {$y_nfet - 0.25}]]
+set top_bar   [list [expr {$y_pfet + $core_pfet_w + 0.25}] [expr {$y_pfet + $core_pfet_w + 0.5}]]
+
+proc draw_core {} {
+    global core_l core_pfet_w core_nfet_w main_fingers cross_fingers core_pitch
+    global y_nfet y_pfet y_gate track_p track_n x_pnode x_phalf x_nhalf x_nnode bot_bar top_bar
+
+    # finger patterns, outer end first
+    set pgates [concat [lrepeat $main_fingers in_p] [lrepeat $cross_fingers n]]
+    set ngates [concat [lrepeat $cross_fingers p] [lrepeat $main_fingers in_n]]
+
+    set nbus [expr {$y_nfet + $core_nfet_w / 2.0}]
+    set pbus [expr {$y_pfet + $core_pfet_w / 2.0}]
+
+    # p half: sources at even strips from the outer end
+    lassign [mos_row n $x_phalf $y_nfet $core_nfet_w $core_l $pgates top] pstrips pcontacts
+    mos_row p $x_phalf $y_pfet $core_pfet_w $core_l $pgates none [expr {$y_gate}]
+    set pdrains {}
+    set k 0
+    foreach x $pstrips {
+        if {$k % 2 == 0} {
+            strip_to $x $y_nfet $core_nfet_w [lindex $bot_bar 0]
+            strip_to $x $y_pfet $core_pfet_w [lindex $top_bar 1]
+        } else {
+            lappend pdrains $x
+            mcon_bare $x $nbus
+            mcon_bare $x $pbus
+        }
+        incr k
+    }
+
+    # n half: mirror of the p half, sources at even strips from the outer end
+    lassign [mos_row n $x_nhalf $y_nfet $core_nfet_w $core_l $ngates top] nstrips ncontacts
+    mos_row p $x_nhalf $y_pfet $core_pfet_w $core_l $ngates none [expr {$y_gate}]
+    set ndrains {}
+    set count [llength $nstrips]
+    set k 0
+    foreach x $nstrips {
+        if {($count - 1 - $k) % 2 == 0} {
+            strip_to $x $y_nfet $core_nfet_w [lindex $bot_bar 0]
+            strip_to $x $y_pfet $core_pfet_w [lindex $top_bar 1]
+        } else {
+            lappend ndrains $x
+            mcon_bare $x $nbus
+            mcon_bare $x $pbus
+        }
+        incr k
+    }
+
+    # source bars, top over the pfets and bottom under the nfets
+    rect li [expr {$x_phalf - 0.3}] [lindex $bot_bar 0] [expr {[lindex $nstrips end] + 0.3}] [lindex $bot_bar 1]
+    rect li [expr {$x_phalf - 0.3}] [lindex $top_bar 0] [expr {[lindex $nstrips end] + 0.3}] [lindex $top_bar 1]
+
+    # drain buses and node columns
+    foreach bus [list $nbus $pbus] {
+        wire m1 0.29 [list $x_pnode $bus [lindex $pdrains end] $bus]
+        wire m1 0.29 [list [lindex $ndrains 0] $bus $x_nnode $bus]
+    }
+    wire m1 0.3 [list $x_pnode $nbus $x_pnode $pbus]
+    wire m1 0.3 [list $x_nnode $nbus $x_nnode $pbus]
+
+    # cross-coupled gates onto the node tracks
+    foreach contact [concat $pcontacts $ncontacts] {
+        lassign $contact net x y
+        switch $net {
+            n { wire m1 0.29 [list $x $y $x $track_n]; via1_at $x $track_n
+                wire m2 0.3 [list $x $track_n $x_nnode $track_n] }
+            p { wire m1 0.29 [list $x $y $x $track_p]; via1_at $x $track_p
+                wire m2 0.3 [list $x $track_p $x_pnode $track_p] }
+            in_p { set xin_p $x }
+            in_n { set xin_n $x }
+        }
+    }
+    via1_at $x_pnode $track_p
+    via1_at $x_nnode $track_n
+
+    # nodes out on metal4 to the left edge
+    stack $x_pnode $track_p m1 m4
+    stack $x_nnode $track_n m1 m4
+    wire m4 0.3 [list 0 $track_p $x_pnode $track_p]
+    wire m4 0.3 [list 0 $track_n $x_nnode $track_n]
+
+    # inputs up from the bottom edge on metal3
+    stack $xin_p $y_gate m1 m3
+    stack $xin_n $y_gate m1 m3
+    wire m3 0.3 [list $track_p 0 $track_p 0.5 $xin_p 0.5 $xin_p $y_gate]
+    wire m3 0.3 [list $track_n 0 $track_n 1.3 $xin_n 1.3 $xin_n $y_gate]
+
+    # pfet well, joined above to the bank's bias well
+    rect nwell [expr {$x_phalf - 0.5}] [expr {$y_pfet - 0.35}] \
+               [expr {[lindex $nstrips end] + 0.5}] [expr {[lindex $top_bar 1] + 0.3}]
+
+    return [list $pdrains $ndrains [lindex $nstrips end]]
+}
+
+# ----------------------------------------------------------------------------
+# Band bank of one node
+# ----------------------------------------------------------------------------
+# Bank frame: the node's metal stack sits at the origin, the node bus runs
+# right along y = 0.2 on metal2, and every bit is a slice of its own: a
+# metal3 bottom plate with its unit capacitors in columns, and under it the
+# bit's switch and plate-bias device. Bottom plates of different bits keep
+# 1.34 um from each other's capacitors (capm.11), and the node's own metal3
+# keeps the same distance at the stack.
+
+set cap_space     0.84
+set cap_pitch     [expr {$unit_cap + $cap_space}]
+set plate_margin  0.14
+set plate_gap     1.25
+set plate_x0      1.6
+set bank_track0   2.4
+set track_pitch   0.5
+set y_bias        0.9
+set y_ptap        5.8
+set y_bitsw       6.6
+
+proc bit_fingers {units} {
+    global bit_switch_w
+    # two units a finger keeps the switch row within the plates
+    return [expr {max(1, int(ceil($units / 2.0)))}]
+}
+
+proc slice_width {units} {
+    global bank_rows unit_cap cap_pitch plate_margin core_pitch
+    set columns [expr {int(ceil(double($units) / $bank_rows))}]
+    set caps [expr {$columns * $cap_pitch - 0.84 + 2 * $plate_margin}]
+    set switches [expr {0.7 + [bit_fingers $units] * [finger_pitch 0.15] + 0.45}]
+    return [expr {max($caps, $switches)}]
+}
+
+proc bank_height {} {
+    global bank_rows cap_pitch plate_margin
+    return [expr {$bank_rows * $cap_pitch - 0.84 + 2 * $plate_margin}]
+}
+
+proc draw_bank {} {
+    global bank_units bank_rows unit_cap cap_pitch cap_space plate_margin plate_gap plate_x0
+    global bank_track0 track_pitch y_bias y_ptap y_bitsw
+    global bit_switch_w bit_switch_l plate_bias_w plate_bias_l
+
+    set height [bank_height]
+    set bits [llength $bank_units]
+    set vss_track [expr {$bank_track0 + ($bits + 1) * $track_pitch}]
+    set vddr_track [expr {$bank_track0 + $bits * $track_pitch}]
+
+    # slices, band0 nearest the node stack
+    set px $plate_x0
+    set top_rows {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set units [lindex $bank_units $bit]
+        set width [slice_width $units]
+        set track [expr {$bank_track0 + $bit * $track_pitch}]
+
+        # bottom plate and unit capacitors
+        rect m3 $px 0 [expr {$px + $width}] $height
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set column [expr {$unit / $bank_rows}]
+            set row [expr {$unit % $bank_rows}]
+            set cx [expr {$px + $plate_margin + $column * $cap_pitch}]
+            set cy [expr {$plate_margin + $row * $cap_pitch}]
+            rect mimcap $cx $cy [expr {$cx + $unit_cap}] [expr {$cy + $unit_cap}]
+            square mimcc [expr {$cx + $unit_cap / 2.0}] [expr {$cy + $unit_cap / 2.0}] 0.4
+        }
+
+        # plate-bias pfet: plate, gate, node
+        set xs [expr {$px + 0.7}]
+        set pitch [finger_pitch $plate_bias_l]
+        lassign [mos_row p $xs $y_bias $plate_bias_w $plate_bias_l [list band$bit] top] strips contacts
+        set ymid [expr {$y_bias + $plate_bias_w / 2.0}]
+        set xplate [expr {$px + 0.25}]
+        mcon_bare $xs $ymid
+        wire m1 0.29 [list $xs $ymid $xplate $ymid]
+        via1_at $xplate $ymid
+        set xnode [lindex $strips 1]
+        mcon_bare $xnode $ymid
+        wire m1 0.29 [list $xnode $ymid $xnode 0.2]
+        via1_at $xnode 0.2
+        lassign [lindex $contacts 0] net xg yg
+        via1_at $xg $yg
+        wire m2 0.3 [list $xg $yg $xg $track]
+        via1_at $xg $track
+
+        # switch to vss, sources on the tap below
+        set fingers [bit_fingers $units]
+        set w [expr {$units * $bit_switch_w / $fingers}]
+        lassign [mos_row n $xs $y_bitsw $w $bit_switch_l [lrepeat $fingers band$bit] top] strips contacts
+        set ydrain [expr {$y_bitsw + $w / 2.0}]
+        set k 0
+        foreach x $strips {
+            if {$k % 2 == 0} {
+                strip_to $x $y_bitsw $w [expr {$y_ptap + 0.1}]
+            } else {
+                mcon_bare $x $ydrain
+            }
+            incr k
+        }
+        set last [lindex $strips [expr {[llength $strips] % 2 == 0 ? "end" : "end-1"}]]
+        wire m1 0.29 [list $xplate $ydrain $last $ydrain]
+        via1_at $xplate $ydrain
+        lassign [lindex $contacts 0] net xg yg
+        via1_at $xg $yg
+        wire m2 0.3 [list $xg $yg $xg $track]
+        via1_at $xg $track
+
+        # plate riser into the row gap next above the switch row
+        set gap_row [expr {int(ceil(($y_bitsw + $w - $plate_margin) / $cap_pitch))}]
+        set yplate [expr {$plate_margin + $gap_row * $cap_pitch - $cap_space / 2.0}]
+        if {$gap_row >= $bank_rows} { error "bank: no capacitor gap above the switch row" }
+        wire m2 0.3 [list $xplate $ymid $xplate $yplate]
+        via2_at $xplate $yplate
+
+        # tap to the vss track at the slice's right end
+        set xtap [expr {$px + $width - 0.3}]
+        mcon_bare $xtap [expr {$y_ptap + 0.225}]
+        wire m1 0.29 [list $xtap [expr {$y_ptap + 0.225}] $xtap $vss_track]
+
+        set px [expr {$px + $width + $plate_gap}]
+    }
+    set xend [expr {$px - $plate_gap}]
+
+    # taps, tracks and wells across the bank
+    rect psd [expr {$plate_x0 + 0.3}] $y_ptap $xend [expr {$y_ptap + 0.45}]
+    rect psc [expr {$plate_x0 + 0.45}] [expr {$y_ptap + 0.14}] [expr {$xend - 0.15}] [expr {$y_ptap + 0.31}]
+    rect li [expr {$plate_x0 + 0.37}] [expr {$y_ptap + 0.1}] [expr {$xend - 0.07}] [expr {$y_ptap + 0.35}]
+    for {set k 0} {$k <= $bits + 1} {incr k} {
+        wire m1 0.3 [list [expr {$plate_x0 + 0.3}] [expr {$bank_track0 + $k * $track_pitch}] \
+                          $xend [expr {$bank_track0 + $k * $track_pitch}]]
+    }
+    set xn [expr {$xend + 0.6}]
+    rect nwell [expr {$plate_x0 + 0.3}] [expr {$y_bias - 0.3}] [expr {$xn + 0.5}] [expr {$y_bias + $plate_bias_w + 0.3}]
+    rect nsd [expr {$xn - 0.2}] $y_bias [expr {$xn + 0.2}] [expr {$y_bias + 0.45}]
+    rect nsc [expr {$xn - 0.085}] [expr {$y_bias + 0.14}] [expr {$xn + 0.085}] [expr {$y_bias + 0.31}]
+    mcon_at $xn [expr {$y_bias + 0.225}]
+    via1_at $xn [expr {$y_bias + 0.225}]
+    wire m2 0.3 [list $xn [expr {$y_bias + 0.225}] $xn $vddr_track]
+    via1_at $xn $vddr_track
+    wire m1 0.3 [list $xend $vddr_track $xn $vddr_track]
+
+    # node: bus, stack and top-plate straps
+    wire m2 0.4 [list 0 0.2 $xend 0.2]
+    stack 0 0.2 m2 m4
+    set ytop [expr {$plate_margin + ($bank_rows - 1) * $cap_pitch + $unit_cap / 2.0}]
+    wire m4 0.7 [list 0 0.2 0 $ytop]
+    for {set row 0} {$row < $bank_rows} {incr row} {
+        set y [expr {$plate_margin + $row * $cap_pitch + $unit_cap / 2.0}]
+        wire m4 0.6 [list 0 $y [expr {$xend - $plate_margin - $unit_cap / 2.0}] $y]
+    }
+    return [list $xend $height]
+}
+
+# ----------------------------------------------------------------------------
+# Injection switch or dummy across a stage's outputs
+# ----------------------------------------------------------------------------
+# Drawn in its own cell, in the stage's frame, under the core: the poly runs
+# along x, the upper contact row joins the p drain bus and the lower row the
+# n drain bus. Its gate leaves on metal2 at the cell's via.
+
+set switch_x0   2.2
+set switch_y0   1.2
+set switch_gate [list [expr {$switch_x0 + $switch_w + 0.385}] [expr {$switch_y0 + 0.375}]]
+
+proc draw_switch {} {
+    global switch_w switch_l switch_x0 switch_y0 switch_gate y_nfet core_nfet_w x_phalf x_nhalf
+    set x1 [expr {$switch_x0 + $switch_w}]
+    set yb $switch_y0
+    set ylow  [list [expr {$yb + 0.06}] [expr {$yb + 0.23}]]
+    set ypoly [list [expr {$yb + 0.30}] [expr {$yb + 0.30 + $switch_l}]]
+    set yhigh [list [expr {[lindex $ypoly 1] + 0.07}] [expr {[lindex $ypoly 1] + 0.24}]]
+    set ytop [expr {[lindex $yhigh 1] + 0.06}]
+    rect ndiff $switch_x0 $yb $x1 $ytop
+    foreach row [list $ylow $yhigh] {
+        rect ndc [expr {$switch_x0 + 0.06}] [lindex $row 0] [expr {$x1 - 0.06}] [lindex $row 1]
+        rect li [expr {$switch_x0 - 0.02}] [lindex $row 0] [expr {$x1 + 0.02}] [lindex $row 1]
+    }
+    lassign $switch_gate xg yg
+    rect poly [expr {$switch_x0 - 0.13}] [lindex $ypoly 0] $xg [lindex $ypoly 1]
+    rect poly [expr {$xg - 0.165}] [expr {$yg - 0.135}] [expr {$xg + 0.165}] [expr {$yg + 0.135}]
+    square pc $xg $yg 0.17
+    rect li [expr {$xg - 0.165}] [expr {$yg - 0.085}] [expr {$xg + 0.165}] [expr {$yg + 0.085}]
+    mcon_bare $xg $yg
+    via1_at $xg $yg
+
+    # drains onto the nfet drain buses
+    set nbus [expr {$y_nfet + $core_nfet_w / 2.0}]
+    set yp [expr {([lindex $yhigh 0] + [lindex $yhigh 1]) / 2.0}]
+    set yn [expr {([lindex $ylow 0] + [lindex $ylow 1]) / 2.0}]
+    set xp [expr {$x_phalf + 0.7}]
+    set xn [expr {$x_nhalf + 0.7}]
+    mcon_bare $xp $yp
+    wire m1 0.29 [list $xp $yp $xp $nbus]
+    mcon_bare $xn $yn
+    wire m1 0.29 [list $xn $yn $xn $nbus]
+}
+
+# ----------------------------------------------------------------------------
+# Header and footer
+# ----------------------------------------------------------------------------
+# Two footer rows share one poly bar between them, and so do the two header
+# rows above, in their own well. Drains go to li bars, top_k and bot_k,
+# joined at the left end by metal1; sources go to metal1 buses that leave
+# to the right. Frame: origin at the lower left of the first footer row's
+# drain bar. Returns the y of every net that leaves to the right.
+
+proc tail_pair {type y0 w gates rows_gap} {
+    global tail_l
+    # lower row gates up, upper row poly down to the same bar
+    set pitch [finger_pitch $tail_l]
+    lassign [mos_row $type 0 $y0 $w $tail_l $gates top] strips contacts
+    set y1 [expr {$y0 + $w + $rows_gap}]
+    set bar [expr {$y0 + $w + 0.55}]
+    mos_row $type 0 $y1 $w $tail_l $gates none $bar
+    return [list $strips [lindex $contacts 0] $y1]
+}
+
+proc draw_tails {} {
+    global header_w header_fingers footer_w footer_fingers tail_columns tail_l
+
+    set rows_gap 0.8
+    set columns $tail_columns
+    set footer_rows [expr {int(ceil(double($footer_fingers) / $columns))}]
+    set header_rows [expr {int(ceil(double($header_fingers) / $columns))}]
+    if {$footer_rows != 2 || $header_rows != 2 || $footer_fingers != 2 * $columns \
+            || $header_fingers != 2 * $columns} {
+        error "tails: header and footer must fill exactly two rows of $columns fingers"
+    }
+    set gates [lrepeat $columns g]
+    set leave {}
+
+    # footer
+    set yf [expr {0.5}]
+    lassign [tail_pair n $yf $footer_w $gates $rows_gap] strips gate yf2
+    set ybar_low [list 0.0 0.25]
+    set ybar_high [list [expr {$yf2 + $footer_w + 0.25}] [expr {$yf2 + $footer_w + 0.5}]]
+    set xr [expr {[lindex $strips end] + 0.3}]
+    rect li -0.7 [lindex $ybar_low 0] $xr [lindex $ybar_low 1]
+    rect li -0.7 [lindex $ybar_high 0] $xr [lindex $ybar_high 1]
+    set k 0
+    foreach x $strips {
+        if {$k % 2 == 1} {
+            strip_to $x $yf $footer_w [lindex $ybar_low 0]
+            strip_to $x $yf2 $footer_w [lindex $ybar_high 1]
+        } else {
+            mcon_bare $x [expr {$yf + $footer_w / 2.0}]
+            mcon_bare $x [expr {$yf2 + $footer_w / 2.0}]
+        }
+        incr k
+    }
+    foreach y [list [expr {$yf + $footer_w / 2.0}] [expr {$yf2 + $footer_w / 2.0}]] {
+        wire m1 0.29 [list [lindex $strips 0] $y [expr {$xr + 0.6}] $y]
+        lappend leave vss $y
+    }
+    lassign $gate net xg yg
+    wire m1 0.29 [list $xg $yg [expr {$xr + 0.6}] $yg]
+    lappend leave vbn $yg
+    set ybot [list [expr {([lindex $ybar_low 0] + [lindex $ybar_low 1]) / 2.0}] \
+                   [expr {([lindex $ybar_high 0] + [lindex $ybar_high 1]) / 2.0}]]
+    foreach y $ybot { mcon_bare -0.5 $y }
+    wire m1 0.29 [list -0.5 [lindex $ybot 0] -0.5 [lindex $ybot 1]]
+
+    # header, in its own well
+    set yh [expr {[lindex $ybar_high 1] + 0.75}]
+    lassign [tail_pair p $yh $header_w $gates $rows_gap] strips gate yh2
+    set ybar_low [list [expr {$yh - 0.5}] [expr {$yh - 0.25}]]
+    set ybar_high [list [expr {$yh2 + $header_w + 0.25}] [expr {$yh2 + $header_w + 0.5}]]
+    rect li -1.2 [lindex $ybar_low 0] $xr [lindex $ybar_low 1]
+    rect li -1.2 [lindex $ybar_high 0] $xr [lindex $ybar_high 1]
+    set k 0
+    foreach x $strips {
+        if {$k % 2 == 1} {
+            strip_to $x $yh $header_w [lindex $ybar_low 0]
+            strip_to $x $yh2 $header_w [lindex $ybar_high 1]
+        } else {
+            mcon_bare $x [expr {$yh + $header_w / 2.0}]
+            mcon_bare $x [expr {$yh2 + $header_w / 2.0}]
+        }
+        incr k
+    }
+    foreach y [list [expr {$yh + $header_w / 2.0}] [expr {$yh2 + $header_w / 2.0}]] {
+        wire m1 0.29 [list [lindex $strips 0] $y [expr {$xr + 0.6}] $y]
+        lappend leave vddr $y
+    }
+    lassign $gate net xg yg
+    wire m1 0.29 [list $xg $yg [expr {$xr + 0.6}] $yg]
+    lappend leave vbp $yg
+    set ytop [list [expr {([lindex $ybar_low 0] + [lindex $ybar_low 1]) / 2.0}] \
+                   [expr {([lindex $ybar_high 0] + [lindex $ybar_high 1]) / 2.0}]]
+    foreach y $ytop { mcon_bare -1.0 $y }
+    wire m1 0.29 [list -1.0 [lindex $ytop 0] -1.0 [lindex $ytop 1]]
+
+    # well tap above the header
+    set yt [expr {[lindex $ybar_high 1] + 0.4}]
+    rect nsd 0 $yt $xr [expr {$yt + 0.45}]
+    rect nsc 0.15 [expr {$yt + 0.14}] [expr {$xr - 0.15}] [expr {$yt + 0.31}]
+    rect li 0.07 [expr {$yt + 0.14}] [expr {$xr - 0.07}] [expr {$yt + 0.31}]
+    mcon_bare [expr {$xr - 0.4}] [expr {$yt + 0.225}]
+    wire m1 0.29 [list [expr {$xr - 0.4}] [expr {$yt + 0.225}] [expr {$xr + 0.6}] [expr {$yt + 0.225}]]
+    lappend leave vddr [expr {$yt + 0.225}]
+    rect nwell -0.4 [expr {$yh - 0.4}] [expr {$xr + 0.3}] [expr {$yt + 0.65}]
+
+    return [list $xr [lindex $ybot 0] [lindex $ytop 0] [expr {$yt + 0.65}] $leave]
+}
+
+# ----------------------------------------------------------------------------
+# Stage
+# ----------------------------------------------------------------------------
+# The p bank sits above the core and the n bank to its right, each with its
+# node stack next to the core, so that both nodes reach their banks over a
+# few microns. Header and footer lie beyond the p bank. Every global net
+# leaves to the right, at x_out, on metal1.
+
+set bank_p_y   10.6
+set bank_n_y   0.7
+set channel_bot 9.4
+set channel_top 9.9
+set sw_y       0.25
+
+proc draw_stage {} {
+    global origin_x origin_y x_pnode x_nnode x_phalf track_p track_n y_nfet y_pfet core_nfet_w bot_bar top_bar
+    global bank_p_y bank_n_y channel_bot channel_top sw_y switch_gate bank_units bank_track0 track_pitch
+
+    lassign [draw_core] pdrains ndrains core_right
+
+    # p bank above, n bank to the right
+    set origin_x $x_pnode; set origin_y $bank_p_y
+    lassign [draw_bank] bank_width bank_height
+    set x_bank_n [expr {$x_nnode + 1.2}]
+    set origin_x $x_bank_n; set origin_y $bank_n_y
+    draw_bank
+    set origin_x 0.0; set origin_y 0.0
+    wire m2 0.3 [list $x_pnode $track_p $x_pnode [expr {$bank_p_y + 0.2}]]
+
+    # the core's pfet well reaches the p bank's bias well and its tap
+    rect nwell [expr {$x_phalf - 0.5}] [expr {[lindex $top_bar 1] + 0.2}] \
+               [expr {$core_right + 0.5}] [expr {$bank_p_y + 0.8}]
+    wire m4 0.3 [list $x_nnode $track_n $x_bank_n $track_n]
+
+    # header and footer beyond the p bank
+    set xh [expr {$x_pnode + $bank_width + 3.3}]
+    set yh [expr {$channel_bot - 0.125}]
+    set origin_x $xh; set origin_y $yh
+    lassign [draw_tails] tails_width ybot ytop tails_top leave_tails
+    set origin_x 0.0; set origin_y 0.0
+    set x_out [expr {$xh + $tails_width + 1.5}]
+
+    # bot_k and top_k from the core's bars through the channel
+    set xc [expr {$x_nnode + 0.75}]
+    set ybar [expr {([lindex $bot_bar 0] + [lindex $bot_bar 1]) / 2.0}]
+    rect li [expr {$core_right}] [lindex $bot_bar 0] [expr {$xc + 0.2}] [lindex $bot_bar 1]
+    mcon_bare $xc $ybar
+    via1_at $xc $ybar
+    wire m2 0.3 [list $xc $ybar $xc $channel_bot [expr {$xh - 0.5}] $channel_bot]
+    via1_at [expr {$xh - 0.5}] $channel_bot
+    set xt [expr {$core_right + 0.5}]
+    set ytb [expr {([lindex $top_bar 0] + [lindex $top_bar 1]) / 2.0}]
+    rect li [expr {$core_right}] [lindex $top_bar 0] [expr {$xt + 0.2}] [lindex $top_bar 1]
+    mcon_bare $xt $ytb
+    wire m1 0.29 [list $xt $ytb $xt $channel_top]
+    via1_at $xt $channel_top
+    wire m2 0.3 [list $xt $channel_top [expr {$xh - 1.0}] $channel_top]
+    via1_at [expr {$xh - 1.0}] $channel_top
+    wire m1 0.29 [list [expr {$xh - 1.0}] $channel_top [expr {$xh - 1.0}] [expr {$yh + $ytop}]]
+
+    # nets leaving to the right: {net y layer from}
+    set leave {}
+    foreach {net y} $leave_tails { lappend leave [list $net [expr {$y + $yh}] m1 [expr {$xh + $tails_width + 0.6}]] }
+    set bits [llength $bank_units]
+    set names {}
+    for {set bit 0} {$bit < $bits} {incr bit} { lappend names band$bit }
+    lappend names vddr vss
+    set xend_n [expr {$x_bank_n + $bank_width}]
+    set xend_p [expr {$x_pnode + $bank_width}]
+    set k 0
+    foreach net $names {
+        set y [expr {$bank_n_y + $bank_track0 + $k * $track_pitch}]
+        lappend leave [list $net $y m1 $xend_n]
+        set y [expr {$bank_p_y + $bank_track0 + $k * $track_pitch}]
+        via1_at [expr {$xend_p + 1.4}] $y
+        wire m1 0.3 [list $xend_p $y [expr {$xend_p + 1.4}] $y]
+        lappend leave [list $net $y m2 [expr {$xend_p + 1.4}]]
+        incr k
+    }
+
+    # switch gate
+    lassign $switch_gate xg yg
+    wire m2 0.3 [list $xg $yg $xg $sw_y]
+    lappend leave [list sw $sw_y m2 $xg]
+
+    # every leaving net reaches x_out on its own layer
+    foreach item $leave {
+        lassign $item net y layer from
+        wire $layer 0.3 [list $from $y $x_out $y]
+    }
+    return [list $x_out [expr {max($tails_top + $yh, $bank_p_y + $bank_height)}] $leave]
+}
+
+# ----------------------------------------------------------------------------
+# Global legs
+# ----------------------------------------------------------------------------
+# Every global net runs as an L of metal3 around the stage, down to its
+# bottom edge and left to its left edge at the same distance from the
+# corner, so the four turned stages close each net into a square ring.
+# A leaving wire stops at its own leg and drops a via there. The band legs
+# come first, so that no metal2 wire passes a leg where a metal1 wire of
+# another net stacks up to it.
+
+set globals     {band0 band1 band2 band3 band4 vss vddr vbn vbp inj}
+set leg_width   0.7
+set leg_pitch   1.3
+
+proc leg_position {net first} {
+    global globals leg_pitch
+    return [expr {$first + [lsearch $globals $net] * $leg_pitch}]
+}
+
+proc draw_legs {first leave} {
+    global globals leg_width
+    foreach net $globals {
+        set t [leg_position $net $first]
+        wire m3 $leg_width [list $t 0 $t $t 0 $t]
+    }
+    foreach item $leave {
+        lassign $item net y layer from
+        if {$net eq "sw"} {
+            set t [leg_position inj $first]
+        } else {
+            set t [leg_position $net $first]
+        }
+        wire $layer 0.3 [list $from $y $t $y]
+        if {$net ne "sw"} { stack $t $y $layer m3 }
+    }
+    return [expr {[leg_position [lindex $globals end] $first] + $leg_width / 2.0}]
+}
+
+# tie of the switch gate to its leg, in the stage's frame
+proc draw_tie {net first} {
+    global sw_y
+    via2_at [leg_position $net $first] $sw_y
+}
