@@ -28,7 +28,7 @@ set switch_w        3.0     ;# injection switch and dummies
 set switch_l        0.15
 
 set bank_units      {1 2 4 8 16}   ;# band0 to band4
-set bank_rows       5              ;# unit capacitors a column
+set bank_rows       4              ;# unit capacitors a column
 set unit_cap        1.0            ;# cap_mim_m3_1 side
 set bit_switch_w    0.42           ;# bank switch, one finger a unit
 set bit_switch_l    0.15
@@ -327,12 +327,14 @@ proc draw_core {} {
 # ----------------------------------------------------------------------------
 # Band bank of one node
 # ----------------------------------------------------------------------------
-# Bank frame: the node's metal stack sits at the origin, the node bus runs
-# right along y = 0.2 on metal2, and every bit is a slice of its own: a
-# metal3 bottom plate with its unit capacitors in columns, and under it the
-# bit's switch and plate-bias device. Bottom plates of different bits keep
-# 1.34 um from each other's capacitors (capm.11), and the node's own metal3
-# keeps the same distance at the stack.
+# Bank frame: the node's metal stack sits at the origin and the node bus
+# runs right along y = 0.2 on metal2. Every bit is a slice of its own, with
+# its plate-bias pfet, its tracks and its switch in the base rows, and its
+# capacitors in a compact block above them. No wire runs under a bottom
+# plate, because an open plate is held at its node and everything under it
+# would load the node. Bottom plates of different bits keep 1.34 um from
+# each other's capacitors (capm.11), and the node's own metal3 keeps the
+# same distance at the stack.
 
 set cap_space     0.84
 set cap_pitch     [expr {$unit_cap + $cap_space}]
@@ -344,24 +346,34 @@ set track_pitch   0.5
 set y_bias        0.9
 set y_ptap        5.8
 set y_bitsw       6.6
+set bit_finger_w  0.84    ;# widest bank switch finger
 
 proc bit_fingers {units} {
-    global bit_switch_w
-    # two units a finger keeps the switch row within the plates
-    return [expr {max(1, int(ceil($units / 2.0)))}]
+    global bit_switch_w bit_finger_w
+    return [expr {max(1, int(ceil($units * $bit_switch_w / $bit_finger_w - 1e-6)))}]
+}
+
+proc plate_size {units} {
+    global bank_rows cap_pitch plate_margin cap_space
+    set columns [expr {int(ceil(double($units) / $bank_rows))}]
+    set rows [expr {min($units, $bank_rows)}]
+    return [list [expr {$columns * $cap_pitch - $cap_space + 2 * $plate_margin}] \
+                 [expr {$rows * $cap_pitch - $cap_space + 2 * $plate_margin}]]
 }
 
 proc slice_width {units} {
-    global bank_rows unit_cap cap_pitch plate_margin core_pitch
-    set columns [expr {int(ceil(double($units) / $bank_rows))}]
-    set caps [expr {$columns * $cap_pitch - 0.84 + 2 * $plate_margin}]
     set switches [expr {0.7 + [bit_fingers $units] * [finger_pitch 0.15] + 0.45}]
-    return [expr {max($caps, $switches)}]
+    return [expr {max([lindex [plate_size $units] 0], $switches)}]
+}
+
+proc caps_base {} {
+    global y_bitsw bit_finger_w
+    return [expr {$y_bitsw + $bit_finger_w + 0.75}]
 }
 
 proc bank_height {} {
-    global bank_rows cap_pitch plate_margin
-    return [expr {$bank_rows * $cap_pitch - 0.84 + 2 * $plate_margin}]
+    global bank_units
+    return [expr {[caps_base] + [lindex [plate_size [lindex $bank_units end]] 1]}]
 }
 
 proc draw_bank {} {
@@ -369,36 +381,37 @@ proc draw_bank {} {
     global bank_track0 track_pitch y_bias y_ptap y_bitsw
     global bit_switch_w bit_switch_l plate_bias_w plate_bias_l
 
-    set height [bank_height]
     set bits [llength $bank_units]
     set vss_track [expr {$bank_track0 + ($bits + 1) * $track_pitch}]
     set vddr_track [expr {$bank_track0 + $bits * $track_pitch}]
+    set yc [caps_base]
+    set ybridge [expr {$yc + $plate_margin + $unit_cap / 2.0}]
 
     # slices, band0 nearest the node stack
     set px $plate_x0
-    set top_rows {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         set units [lindex $bank_units $bit]
         set width [slice_width $units]
+        lassign [plate_size $units] pw ph
         set track [expr {$bank_track0 + $bit * $track_pitch}]
 
-        # bottom plate and unit capacitors
-        rect m3 $px 0 [expr {$px + $width}] $height
+        # bottom plate, unit capacitors and the top plate's metal4
+        rect m3 $px $yc [expr {$px + $pw}] [expr {$yc + $ph}]
         for {set unit 0} {$unit < $units} {incr unit} {
             set column [expr {$unit / $bank_rows}]
             set row [expr {$unit % $bank_rows}]
             set cx [expr {$px + $plate_margin + $column * $cap_pitch}]
-            set cy [expr {$plate_margin + $row * $cap_pitch}]
+            set cy [expr {$yc + $plate_margin + $row * $cap_pitch}]
             rect mimcap $cx $cy [expr {$cx + $unit_cap}] [expr {$cy + $unit_cap}]
             square mimcc [expr {$cx + $unit_cap / 2.0}] [expr {$cy + $unit_cap / 2.0}] 0.4
         }
+        rect m4 [expr {$px + 0.1}] [expr {$yc + 0.1}] [expr {$px + $pw - 0.1}] [expr {$yc + $ph - 0.1}]
 
         # plate-bias pfet: plate, gate, node
         set xs [expr {$px + 0.7}]
-        set pitch [finger_pitch $plate_bias_l]
         lassign [mos_row p $xs $y_bias $plate_bias_w $plate_bias_l [list band$bit] top] strips contacts
         set ymid [expr {$y_bias + $plate_bias_w / 2.0}]
-        set xplate [expr {$px + 0.25}]
+        set xplate [expr {$px + 0.35}]
         mcon_bare $xs $ymid
         wire m1 0.29 [list $xs $ymid $xplate $ymid]
         via1_at $xplate $ymid
@@ -433,19 +446,22 @@ proc draw_bank {} {
         wire m2 0.3 [list $xg $yg $xg $track]
         via1_at $xg $track
 
-        # plate riser into the row gap next above the switch row
-        set gap_row [expr {int(ceil(($y_bitsw + $w - $plate_margin) / $cap_pitch))}]
-        set yplate [expr {$plate_margin + $gap_row * $cap_pitch - $cap_space / 2.0}]
-        if {$gap_row >= $bank_rows} { error "bank: no capacitor gap above the switch row" }
-        wire m2 0.3 [list $xplate $ymid $xplate $yplate]
-        via2_at $xplate $yplate
+        # plate riser to a tab under the block's corner
+        set ytab [expr {$yc - 0.3}]
+        wire m2 0.3 [list $xplate $ymid $xplate $ytab]
+        via2_at $xplate $ytab
 
         # tap to the vss track at the slice's right end
         set xtap [expr {$px + $width - 0.3}]
         mcon_bare $xtap [expr {$y_ptap + 0.225}]
         wire m1 0.29 [list $xtap [expr {$y_ptap + 0.225}] $xtap $vss_track]
 
-        set px [expr {$px + $width + $plate_gap}]
+        # top plates of neighbouring bits joined along the first row
+        set next [expr {$px + $width + $plate_gap}]
+        if {$bit < $bits - 1} {
+            wire m4 0.5 [list [expr {$px + $pw / 2.0}] $ybridge [expr {$next + 0.5}] $ybridge]
+        }
+        set px $next
     }
     set xend [expr {$px - $plate_gap}]
 
@@ -467,16 +483,11 @@ proc draw_bank {} {
     via1_at $xn $vddr_track
     wire m1 0.3 [list $xend $vddr_track $xn $vddr_track]
 
-    # node: bus, stack and top-plate straps
+    # node: bus, stack and the riser to the first top plate
     wire m2 0.4 [list 0 0.2 $xend 0.2]
     stack 0 0.2 m2 m4
-    set ytop [expr {$plate_margin + ($bank_rows - 1) * $cap_pitch + $unit_cap / 2.0}]
-    wire m4 0.7 [list 0 0.2 0 $ytop]
-    for {set row 0} {$row < $bank_rows} {incr row} {
-        set y [expr {$plate_margin + $row * $cap_pitch + $unit_cap / 2.0}]
-        wire m4 0.6 [list 0 $y [expr {$xend - $plate_margin - $unit_cap / 2.0}] $y]
-    }
-    return [list $xend $height]
+    wire m4 0.3 [list 0 0.2 0 $ybridge [expr {$plate_x0 + 0.5}] $ybridge]
+    return [list $xend [bank_height]]
 }
 
 # ----------------------------------------------------------------------------
@@ -634,15 +645,15 @@ proc draw_tails {} {
 # ----------------------------------------------------------------------------
 # Stage
 # ----------------------------------------------------------------------------
-# The p bank sits above the core and the n bank to its right, each with its
-# node stack next to the core, so that both nodes reach their banks over a
-# few microns. Header and footer lie beyond the p bank. Every global net
-# leaves to the right, at x_out, on metal1.
+# The n bank sits to the right of the core and the p bank above both, each
+# with its node stack next to the core. top_k and bot_k reach the header and
+# footer, beyond the p bank, through a channel between the two banks. Every
+# global net leaves to the right, at x_out.
 
-set bank_p_y   10.6
 set bank_n_y   0.7
-set channel_bot 9.4
-set channel_top 9.9
+set bank_p_y   [expr {$bank_n_y + [bank_height] + 1.4}]
+set channel_bot [expr {$bank_p_y - 1.05}]
+set channel_top [expr {$bank_p_y - 0.55}]
 set sw_y       0.25
 
 proc draw_stage {} {
@@ -659,11 +670,11 @@ proc draw_stage {} {
     draw_bank
     set origin_x 0.0; set origin_y 0.0
     wire m2 0.3 [list $x_pnode $track_p $x_pnode [expr {$bank_p_y + 0.2}]]
+    wire m2 0.3 [list $x_nnode $track_n $x_nnode [expr {$bank_n_y + 0.2}] $x_bank_n [expr {$bank_n_y + 0.2}]]
 
     # the core's pfet well reaches the p bank's bias well and its tap
     rect nwell [expr {$x_phalf - 0.5}] [expr {[lindex $top_bar 1] + 0.2}] \
                [expr {$core_right + 0.5}] [expr {$bank_p_y + 0.8}]
-    wire m4 0.3 [list $x_nnode $track_n $x_bank_n $track_n]
 
     # header and footer beyond the p bank
     set xh [expr {$x_pnode + $bank_width + 3.3}]
@@ -749,6 +760,7 @@ proc draw_legs {first leave} {
         set t [leg_position $net $first]
         wire m3 $leg_width [list $t 0 $t $t 0 $t]
     }
+    set drops {}
     foreach item $leave {
         lassign $item net y layer from
         if {$net eq "sw"} {
@@ -757,7 +769,18 @@ proc draw_legs {first leave} {
             set t [leg_position $net $first]
         }
         wire $layer 0.3 [list $from $y $t $y]
-        if {$net ne "sw"} { stack $t $y $layer m3 }
+        if {$net ne "sw"} {
+            stack $t $y $layer m3
+            dict lappend drops $t $y
+        }
+    }
+
+    # drops of one net closer than a pad's spacing share their metal2
+    dict for {t ys} $drops {
+        set ys [lsort -real $ys]
+        foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+            if {$y2 - $y1 < 0.8} { wire m2 0.4 [list $t $y1 $t $y2] }
+        }
     }
     return [expr {[leg_position [lindex $globals end] $first] + $leg_width / 2.0}]
 }
@@ -766,4 +789,158 @@ proc draw_legs {first leave} {
 proc draw_tie {net first} {
     global sw_y
     via2_at [leg_position $net $first] $sw_y
+}
+
+# ----------------------------------------------------------------------------
+# Links between stages
+# ----------------------------------------------------------------------------
+# A link crosses the gap between two stages, from the outputs on metal4 at
+# u = 0 to the next stage's inputs on metal3 at u = gap, with v the
+# distance from the ring's centre line. The last link crosses p and n, so
+# every link has the same length: its wires take the same detour as the
+# crossing wires do. link_pieces returns, for the wire leaving at a1 and the
+# one leaving at a2, its {layer points} pieces in (u, v) and its via's u.
+
+set gap 3.0
+
+proc link_pieces {crossed} {
+    global gap track_p track_n
+    set a1 $track_p
+    set a2 $track_n
+    set jog [expr {$a2 - $a1}]
+    set half [expr {$jog / 2.0}]
+    set u_in 0.5
+    set u_out [expr {$gap - 0.5}]
+    set u_jog 1.4
+    if {$crossed} {
+        set first  [list m4 [list 0 $a1 $u_jog $a1 $u_jog $a2 $u_out $a2] m3 [list $u_out $a2 $gap $a2]]
+        set second [list m4 [list 0 $a2 $u_in $a2] m3 [list $u_in $a2 [expr {$u_jog + 0.3}] $a2 \
+                                                        [expr {$u_jog + 0.3}] $a1 $gap $a1]]
+    } else {
+        set low [expr {$a1 - $half}]
+        set high [expr {$a2 + $half}]
+        set first  [list m4 [list 0 $a1 $u_jog $a1 $u_jog $low [expr {$u_jog + 0.3}] $low \
+                                  [expr {$u_jog + 0.3}] $a1 $u_out $a1] m3 [list $u_out $a1 $gap $a1]]
+        set second [list m4 [list 0 $a2 $u_in $a2] m3 [list $u_in $a2 [expr {$u_jog + 0.3}] $a2 \
+                                  [expr {$u_jog + 0.3}] $high [expr {$u_jog + 0.6}] $high \
+                                  [expr {$u_jog + 0.6}] $a2 $gap $a2]]
+    }
+    return [list $first $u_out $second $u_in]
+}
+
+# ----------------------------------------------------------------------------
+# Ring
+# ----------------------------------------------------------------------------
+# Stage k sits in quadrant k counter-clockwise from the upper right, turned
+# by k * 90 degrees about the ring's centre, with its corner at half the gap
+# from both centre lines. Its outputs p<k> and n<k> cross the gap to stage
+# k + 1; from stage 3 they cross over to stage 0.
+
+proc turn {k x y} {
+    # stage frame to ring frame
+    global gap
+    set h [expr {$gap / 2.0}]
+    set x [expr {$x + $h}]
+    set y [expr {$y + $h}]
+    switch [expr {$k % 4}] {
+        0 { return [list $x $y] }
+        1 { return [list [expr {-$y}] $x] }
+        2 { return [list [expr {-$x}] [expr {-$y}]] }
+        3 { return [list $y [expr {-$x}]] }
+    }
+}
+
+proc turned_wire {k layer width points} {
+    set turned {}
+    foreach {x y} $points { lappend turned {*}[turn $k $x $y] }
+    wire $layer $width $turned
+}
+
+# link from stage k's left edge, (u, v) being (-u, v) in stage k's frame
+proc draw_link {k} {
+    lassign [link_pieces [expr {$k == 3}]] first u1 second u2
+    foreach pieces [list $first $second] u_via [list $u1 $u2] name [list p$k n$k] {
+        foreach {layer points} $pieces {
+            set frame {}
+            foreach {u v} $points { lappend frame [expr {-$u}] $v }
+            turned_wire $k $layer 0.3 $frame
+        }
+        via3_at {*}[turn $k [expr {-$u_via}] [lindex [lindex $pieces 3] 1]]
+        lassign [turn $k -0.15 [lindex [lindex $pieces 1] 1]] x y
+        pin $name m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+# global legs across the gap under stage k
+proc draw_gap_legs {k first} {
+    global globals gap leg_width
+    foreach net $globals {
+        set t [leg_position $net $first]
+        turned_wire $k m3 $leg_width [list $t 0 $t [expr {-$gap}]]
+        if {$k == 0} {
+            lassign [turn 0 $t [expr {-$gap / 2.0}]] x y
+            pin $net m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+# Stage, switch and tie cells are drawn in the stage frame and placed four
+# times with the same turn. Stage 0 ties its switch gate to inj, the others
+# tie their dummies to vss.
+
+set stage_orient {0 270 180 90}
+
+proc place {cell k} {
+    global stage_orient
+    lassign [turn $k 0 0] x y
+    box values 0 0 0 0
+    getcell $cell [lindex $stage_orient $k] child 0 0 parent [grid $x] [grid $y]
+}
+
+proc build_ring {folder} {
+    global globals
+    snap internal
+    cd $folder
+
+    load ring_switch -force
+    draw_switch
+    save ring_switch
+
+    load ring_stage -force
+    lassign [draw_stage] x_out y_top leave
+    set first [expr {max($x_out, $y_top) + 1.0}]
+    draw_legs $first $leave
+    save ring_stage
+
+    foreach net {inj vss} {
+        load ring_tie_$net -force
+        draw_tie $net $first
+        save ring_tie_$net
+    }
+
+    load ring -force
+    foreach k {0 1 2 3} {
+        place ring_stage $k
+        place [expr {$k == 0 ? "ring_tie_inj" : "ring_tie_vss"}] $k
+    }
+    foreach k {0 1 2 3} {
+        place ring_switch $k
+    }
+    foreach k {0 1 2 3} {
+        draw_link $k
+        draw_gap_legs $k $first
+    }
+    save ring
+    gds write ring.gds
+}
+
+if {![info exists ring_no_build]} {
+    set folder [expr {[info exists env(RING_LAYOUT_DIR)] ? $env(RING_LAYOUT_DIR) : "build/layout"}]
+    file mkdir $folder
+    foreach old [glob -nocomplain $folder/*.mag $folder/*.gds] { file delete $old }
+    build_ring $folder
+    quit -noprompt
 }
