@@ -11,7 +11,7 @@ CONFIG    := signoff/injclock.toml
 CELLS     := ring vtoi phase_buffer divider pfd charge_pump loop_filter pulse_gen bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist loop logic model parameters crossings test signoff clean
+.PHONY: all deps netlist layout loop logic model parameters crossings test signoff clean
 
 all: netlist
 
@@ -34,6 +34,17 @@ build/netlist/%.spice: cells/%.sch | build/netlist
 
 build/netlist:
 	mkdir -p $@ $(HOME)/.xschem
+
+# Drawn ring, from the Magic script
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	mkdir -p build/layout
+	RING_LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/layout/magic.log 2>&1 \
+	    || { cat build/layout/magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "no $@"; exit 1; }
 
 # Closed loop at the typical corner
 loop: deps netlist
@@ -59,11 +70,12 @@ parameters: deps netlist
 crossings: deps netlist
 	$(PYTHON) benches/crossings.py
 
-test: deps netlist
+test: deps netlist layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlist
+signoff: deps netlist layout
 	signoff run $(CONFIG)
+	signoff run signoff/ring.toml
 
 clean:
 	rm -rf build

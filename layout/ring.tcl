@@ -382,8 +382,9 @@ proc draw_bank {} {
     global bit_switch_w bit_switch_l plate_bias_w plate_bias_l
 
     set bits [llength $bank_units]
+    # tracks from the bottom: vddr, band0 and up, vss
+    set vddr_track $bank_track0
     set vss_track [expr {$bank_track0 + ($bits + 1) * $track_pitch}]
-    set vddr_track [expr {$bank_track0 + $bits * $track_pitch}]
     set yc [caps_base]
     set ybridge [expr {$yc + $plate_margin + $unit_cap / 2.0}]
 
@@ -393,7 +394,7 @@ proc draw_bank {} {
         set units [lindex $bank_units $bit]
         set width [slice_width $units]
         lassign [plate_size $units] pw ph
-        set track [expr {$bank_track0 + $bit * $track_pitch}]
+        set track [expr {$bank_track0 + ($bit + 1) * $track_pitch}]
 
         # bottom plate, unit capacitors and the top plate's metal4
         rect m3 $px $yc [expr {$px + $pw}] [expr {$yc + $ph}]
@@ -423,6 +424,15 @@ proc draw_bank {} {
         via1_at $xg $yg
         wire m2 0.3 [list $xg $yg $xg $track]
         via1_at $xg $track
+
+        # well tap beside every bias pfet, within the latch-up distance
+        set xw [expr {$xnode + 0.665}]
+        rect nsd [expr {$xw - 0.225}] $y_bias [expr {$xw + 0.225}] [expr {$y_bias + 0.45}]
+        rect nsc [expr {$xw - 0.085}] [expr {$y_bias + 0.14}] [expr {$xw + 0.085}] [expr {$y_bias + 0.31}]
+        mcon_at $xw [expr {$y_bias + 0.225}]
+        via1_at $xw [expr {$y_bias + 0.225}]
+        wire m2 0.3 [list $xw [expr {$y_bias + 0.225}] $xw $vddr_track]
+        via1_at $xw $vddr_track
 
         # switch to vss, sources on the tap below
         set fingers [bit_fingers $units]
@@ -708,7 +718,7 @@ proc draw_stage {} {
     set bits [llength $bank_units]
     set names {}
     for {set bit 0} {$bit < $bits} {incr bit} { lappend names band$bit }
-    lappend names vddr vss
+    set names [concat vddr $names vss]
     set xend_n [expr {$x_bank_n + $bank_width}]
     set xend_p [expr {$x_pnode + $bank_width}]
     set k 0
