@@ -22,7 +22,6 @@ set header_w        2.0
 set header_fingers  32
 set footer_w        1.0
 set footer_fingers  32
-set tail_columns    16      ;# fingers a row for header and footer
 
 set switch_w        3.0     ;# injection switch and dummies
 set switch_l        0.15
@@ -553,94 +552,76 @@ proc draw_switch {} {
 # to the right. Frame: origin at the lower left of the first footer row's
 # drain bar. Returns the y of every net that leaves to the right.
 
-proc tail_pair {type y0 w gates rows_gap} {
+proc tail_pair {type y0 w fingers rows_gap bars xr} {
     global tail_l
     # lower row gates up, upper row poly down to the same bar
-    set pitch [finger_pitch $tail_l]
-    lassign [mos_row $type 0 $y0 $w $tail_l $gates top] strips contacts
+    set lower [expr {($fingers + 1) / 2}]
+    set upper [expr {$fingers - $lower}]
+    lassign [mos_row $type 0 $y0 $w $tail_l [lrepeat $lower g] top] strips_low contacts
     set y1 [expr {$y0 + $w + $rows_gap}]
     set bar [expr {$y0 + $w + 0.55}]
-    mos_row $type 0 $y1 $w $tail_l $gates none $bar
-    return [list $strips [lindex $contacts 0] $y1]
+    set strips_high {}
+    if {$upper > 0} {
+        lassign [mos_row $type 0 $y1 $w $tail_l [lrepeat $upper g] none $bar] strips_high
+    }
+
+    # drains to the bars outside, sources to metal1 buses leaving right
+    lassign $bars bar_low bar_high
+    set buses {}
+    foreach strips [list $strips_low $strips_high] y [list $y0 $y1] level [list [lindex $bar_low 0] [lindex $bar_high 1]] {
+        if {$strips eq ""} continue
+        set k 0
+        foreach x $strips {
+            if {$k % 2 == 1} {
+                strip_to $x $y $w $level
+            } else {
+                mcon_bare $x [expr {$y + $w / 2.0}]
+            }
+            incr k
+        }
+        set ybus [expr {$y + $w / 2.0}]
+        wire m1 0.29 [list [lindex $strips 0] $ybus [expr {$xr + 0.6}] $ybus]
+        lappend buses $ybus
+    }
+    foreach b $bars { rect li -1.2 [lindex $b 0] $xr [lindex $b 1] }
+    lassign [lindex $contacts 0] net xg yg
+    wire m1 0.29 [list $xg $yg [expr {$xr + 0.6}] $yg]
+    return [list $buses $yg]
 }
 
 proc draw_tails {} {
-    global header_w header_fingers footer_w footer_fingers tail_columns tail_l
+    global header_w header_fingers footer_w footer_fingers tail_l
 
     set rows_gap 0.8
-    set columns $tail_columns
-    set footer_rows [expr {int(ceil(double($footer_fingers) / $columns))}]
-    set header_rows [expr {int(ceil(double($header_fingers) / $columns))}]
-    if {$footer_rows != 2 || $header_rows != 2 || $footer_fingers != 2 * $columns \
-            || $header_fingers != 2 * $columns} {
-        error "tails: header and footer must fill exactly two rows of $columns fingers"
-    }
-    set gates [lrepeat $columns g]
+    set pitch [finger_pitch $tail_l]
+    set columns [expr {(max($header_fingers, $footer_fingers) + 1) / 2}]
+    set xr [expr {$columns * $pitch + 0.3}]
     set leave {}
 
-    # footer
-    set yf [expr {0.5}]
-    lassign [tail_pair n $yf $footer_w $gates $rows_gap] strips gate yf2
-    set ybar_low [list 0.0 0.25]
-    set ybar_high [list [expr {$yf2 + $footer_w + 0.25}] [expr {$yf2 + $footer_w + 0.5}]]
-    set xr [expr {[lindex $strips end] + 0.3}]
-    rect li -0.7 [lindex $ybar_low 0] $xr [lindex $ybar_low 1]
-    rect li -0.7 [lindex $ybar_high 0] $xr [lindex $ybar_high 1]
-    set k 0
-    foreach x $strips {
-        if {$k % 2 == 1} {
-            strip_to $x $yf $footer_w [lindex $ybar_low 0]
-            strip_to $x $yf2 $footer_w [lindex $ybar_high 1]
-        } else {
-            mcon_bare $x [expr {$yf + $footer_w / 2.0}]
-            mcon_bare $x [expr {$yf2 + $footer_w / 2.0}]
-        }
-        incr k
-    }
-    foreach y [list [expr {$yf + $footer_w / 2.0}] [expr {$yf2 + $footer_w / 2.0}]] {
-        wire m1 0.29 [list [lindex $strips 0] $y [expr {$xr + 0.6}] $y]
-        lappend leave vss $y
-    }
-    lassign $gate net xg yg
-    wire m1 0.29 [list $xg $yg [expr {$xr + 0.6}] $yg]
+    # footer: drains to bot_k bars, joined at the left end
+    set yf 0.5
+    set low [list 0.0 0.25]
+    set high [list [expr {$yf + 2 * $footer_w + $rows_gap + 0.25}] [expr {$yf + 2 * $footer_w + $rows_gap + 0.5}]]
+    lassign [tail_pair n $yf $footer_w $footer_fingers $rows_gap [list $low $high] $xr] buses yg
+    foreach y $buses { lappend leave vss $y }
     lappend leave vbn $yg
-    set ybot [list [expr {([lindex $ybar_low 0] + [lindex $ybar_low 1]) / 2.0}] \
-                   [expr {([lindex $ybar_high 0] + [lindex $ybar_high 1]) / 2.0}]]
+    set ybot [list [expr {[lindex $low 0] + 0.125}] [expr {[lindex $high 0] + 0.125}]]
     foreach y $ybot { mcon_bare -0.5 $y }
     wire m1 0.29 [list -0.5 [lindex $ybot 0] -0.5 [lindex $ybot 1]]
 
-    # header, in its own well
-    set yh [expr {[lindex $ybar_high 1] + 0.75}]
-    lassign [tail_pair p $yh $header_w $gates $rows_gap] strips gate yh2
-    set ybar_low [list [expr {$yh - 0.5}] [expr {$yh - 0.25}]]
-    set ybar_high [list [expr {$yh2 + $header_w + 0.25}] [expr {$yh2 + $header_w + 0.5}]]
-    rect li -1.2 [lindex $ybar_low 0] $xr [lindex $ybar_low 1]
-    rect li -1.2 [lindex $ybar_high 0] $xr [lindex $ybar_high 1]
-    set k 0
-    foreach x $strips {
-        if {$k % 2 == 1} {
-            strip_to $x $yh $header_w [lindex $ybar_low 0]
-            strip_to $x $yh2 $header_w [lindex $ybar_high 1]
-        } else {
-            mcon_bare $x [expr {$yh + $header_w / 2.0}]
-            mcon_bare $x [expr {$yh2 + $header_w / 2.0}]
-        }
-        incr k
-    }
-    foreach y [list [expr {$yh + $header_w / 2.0}] [expr {$yh2 + $header_w / 2.0}]] {
-        wire m1 0.29 [list [lindex $strips 0] $y [expr {$xr + 0.6}] $y]
-        lappend leave vddr $y
-    }
-    lassign $gate net xg yg
-    wire m1 0.29 [list $xg $yg [expr {$xr + 0.6}] $yg]
+    # header, in its own well: drains to top_k bars
+    set yh [expr {[lindex $high 1] + 0.75}]
+    set low [list [expr {$yh - 0.5}] [expr {$yh - 0.25}]]
+    set high [list [expr {$yh + 2 * $header_w + $rows_gap + 0.25}] [expr {$yh + 2 * $header_w + $rows_gap + 0.5}]]
+    lassign [tail_pair p $yh $header_w $header_fingers $rows_gap [list $low $high] $xr] buses yg
+    foreach y $buses { lappend leave vddr $y }
     lappend leave vbp $yg
-    set ytop [list [expr {([lindex $ybar_low 0] + [lindex $ybar_low 1]) / 2.0}] \
-                   [expr {([lindex $ybar_high 0] + [lindex $ybar_high 1]) / 2.0}]]
+    set ytop [list [expr {[lindex $low 0] + 0.125}] [expr {[lindex $high 0] + 0.125}]]
     foreach y $ytop { mcon_bare -1.0 $y }
     wire m1 0.29 [list -1.0 [lindex $ytop 0] -1.0 [lindex $ytop 1]]
 
     # well tap above the header
-    set yt [expr {[lindex $ybar_high 1] + 0.4}]
+    set yt [expr {[lindex $high 1] + 0.4}]
     rect nsd 0 $yt $xr [expr {$yt + 0.45}]
     rect nsc 0.15 [expr {$yt + 0.14}] [expr {$xr - 0.15}] [expr {$yt + 0.31}]
     rect li 0.07 [expr {$yt + 0.14}] [expr {$xr - 0.07}] [expr {$yt + 0.31}]
