@@ -326,26 +326,29 @@ proc draw_core {} {
 # ----------------------------------------------------------------------------
 # Band bank of one node
 # ----------------------------------------------------------------------------
-# Bank frame: the node's metal stack sits at the origin and the node bus
-# runs right along y = 0.2 on metal2. Every bit is a slice of its own, with
-# its plate-bias pfet, its tracks and its switch in the base rows, and its
-# capacitors in a compact block above them. No wire runs under a bottom
-# plate, because an open plate is held at its node and everything under it
-# would load the node. Bottom plates of different bits keep 1.34 um from
-# each other's capacitors (capm.11), and the node's own metal3 keeps the
-# same distance at the stack.
+# Bank frame: the node arrives on metal2 at (0, 0.2) and rises along x = 0 to
+# the node bus, which runs on metal1 along the top of the base rows, under
+# the capacitors. Every bit is a slice of its own: from the bottom its
+# tracks, its switch to vss, its plate-bias pfet and, above the node bus, its
+# capacitors in a compact block. The plate-bias pfet sits next to the
+# capacitors so that the plate's riser stays short, and no wire runs under a
+# bottom plate, because an open plate is held at its node and everything
+# under it would load the node. Bottom plates of different bits keep 1.34 um
+# from each other's capacitors (capm.11), and so does the node's own metal3
+# at its stack.
 
 set cap_space     0.84
 set cap_pitch     [expr {$unit_cap + $cap_space}]
 set plate_margin  0.14
 set plate_gap     1.25
 set plate_x0      1.6
-set bank_track0   2.4
+set bank_track0   0.6
 set track_pitch   0.5
-set y_bias        0.9
-set y_ptap        5.8
-set y_bitsw       6.6
 set bit_finger_w  0.84    ;# widest bank switch finger
+set y_ptap        [expr {$bank_track0 + ([llength $bank_units] + 1) * $track_pitch + 0.4}]
+set y_bitsw       [expr {$y_ptap + 0.8}]
+set y_bias        [expr {$y_bitsw + $bit_finger_w + 1.36}]
+set y_node        [expr {$y_bias + $plate_bias_w + 0.53}]
 
 proc bit_fingers {units} {
     global bit_switch_w bit_finger_w
@@ -366,18 +369,27 @@ proc slice_width {units} {
 }
 
 proc caps_base {} {
-    global y_bitsw bit_finger_w
-    return [expr {$y_bitsw + $bit_finger_w + 0.75}]
+    global y_node
+    return [expr {$y_node + 1.05}]
 }
 
 proc bank_height {} {
     global bank_units
-    return [expr {[caps_base] + [lindex [plate_size [lindex $bank_units end]] 1]}]
+    set tallest 0
+    foreach units $bank_units { set tallest [expr {max($tallest, [lindex [plate_size $units] 1])}] }
+    return [expr {[caps_base] + $tallest}]
+}
+
+proc well_tap {x y} {
+    rect nsd [expr {$x - 0.225}] $y [expr {$x + 0.225}] [expr {$y + 0.45}]
+    rect nsc [expr {$x - 0.085}] [expr {$y + 0.14}] [expr {$x + 0.085}] [expr {$y + 0.31}]
+    mcon_at $x [expr {$y + 0.225}]
+    via1_at $x [expr {$y + 0.225}]
 }
 
 proc draw_bank {} {
     global bank_units bank_rows unit_cap cap_pitch cap_space plate_margin plate_gap plate_x0
-    global bank_track0 track_pitch y_bias y_ptap y_bitsw
+    global bank_track0 track_pitch y_bias y_ptap y_bitsw y_node
     global bit_switch_w bit_switch_l plate_bias_w plate_bias_l
 
     set bits [llength $bank_units]
@@ -386,14 +398,17 @@ proc draw_bank {} {
     set vss_track [expr {$bank_track0 + ($bits + 1) * $track_pitch}]
     set yc [caps_base]
     set ybridge [expr {$yc + $plate_margin + $unit_cap / 2.0}]
+    set ytap [expr {$y_bias}]
 
-    # slices, band0 nearest the node stack
+    # slices, band0 nearest the node's stack
     set px $plate_x0
     for {set bit 0} {$bit < $bits} {incr bit} {
         set units [lindex $bank_units $bit]
         set width [slice_width $units]
         lassign [plate_size $units] pw ph
         set track [expr {$bank_track0 + ($bit + 1) * $track_pitch}]
+        set xs [expr {$px + 0.7}]
+        set xplate [expr {$px + 0.35}]
 
         # bottom plate, unit capacitors and the top plate's metal4
         rect m3 $px $yc [expr {$px + $pw}] [expr {$yc + $ph}]
@@ -406,32 +421,6 @@ proc draw_bank {} {
             square mimcc [expr {$cx + $unit_cap / 2.0}] [expr {$cy + $unit_cap / 2.0}] 0.4
         }
         rect m4 [expr {$px + 0.1}] [expr {$yc + 0.1}] [expr {$px + $pw - 0.1}] [expr {$yc + $ph - 0.1}]
-
-        # plate-bias pfet: plate, gate, node
-        set xs [expr {$px + 0.7}]
-        lassign [mos_row p $xs $y_bias $plate_bias_w $plate_bias_l [list band$bit] top] strips contacts
-        set ymid [expr {$y_bias + $plate_bias_w / 2.0}]
-        set xplate [expr {$px + 0.35}]
-        mcon_bare $xs $ymid
-        wire m1 0.29 [list $xs $ymid $xplate $ymid]
-        via1_at $xplate $ymid
-        set xnode [lindex $strips 1]
-        mcon_bare $xnode $ymid
-        wire m1 0.29 [list $xnode $ymid $xnode 0.2]
-        via1_at $xnode 0.2
-        lassign [lindex $contacts 0] net xg yg
-        via1_at $xg $yg
-        wire m2 0.3 [list $xg $yg $xg $track]
-        via1_at $xg $track
-
-        # well tap beside every bias pfet, within the latch-up distance
-        set xw [expr {$xnode + 0.665}]
-        rect nsd [expr {$xw - 0.225}] $y_bias [expr {$xw + 0.225}] [expr {$y_bias + 0.45}]
-        rect nsc [expr {$xw - 0.085}] [expr {$y_bias + 0.14}] [expr {$xw + 0.085}] [expr {$y_bias + 0.31}]
-        mcon_at $xw [expr {$y_bias + 0.225}]
-        via1_at $xw [expr {$y_bias + 0.225}]
-        wire m2 0.3 [list $xw [expr {$y_bias + 0.225}] $xw $vddr_track]
-        via1_at $xw $vddr_track
 
         # switch to vss, sources on the tap below
         set fingers [bit_fingers $units]
@@ -455,9 +444,23 @@ proc draw_bank {} {
         wire m2 0.3 [list $xg $yg $xg $track]
         via1_at $xg $track
 
+        # plate-bias pfet above it: plate, gate, node
+        lassign [mos_row p $xs $y_bias $plate_bias_w $plate_bias_l [list band$bit] bottom] strips contacts
+        set ymid [expr {$y_bias + $plate_bias_w / 2.0}]
+        mcon_bare $xs $ymid
+        wire m1 0.29 [list $xs $ymid $xplate $ymid]
+        via1_at $xplate $ymid
+        set xnode [lindex $strips 1]
+        mcon_bare $xnode $ymid
+        wire m1 0.29 [list $xnode $ymid $xnode $y_node]
+        lassign [lindex $contacts 0] net xg yg
+        via1_at $xg $yg
+        wire m2 0.3 [list $xg $yg $xg $track]
+        via1_at $xg $track
+
         # plate riser to a tab under the block's corner
         set ytab [expr {$yc - 0.3}]
-        wire m2 0.3 [list $xplate $ymid $xplate $ytab]
+        wire m2 0.3 [list $xplate $ydrain $xplate $ytab]
         via2_at $xplate $ytab
 
         # tap to the vss track at the slice's right end
@@ -465,11 +468,19 @@ proc draw_bank {} {
         mcon_bare $xtap [expr {$y_ptap + 0.225}]
         wire m1 0.29 [list $xtap [expr {$y_ptap + 0.225}] $xtap $vss_track]
 
-        # top plates of neighbouring bits joined along the first row
+        # well tap in the gap that follows, down to the vddr track
         set next [expr {$px + $width + $plate_gap}]
+        set xw [expr {$px + $width + $plate_gap / 2.0}]
+        if {$bit == $bits - 1} { set xw [expr {$px + $width + 0.6}] }
+        well_tap $xw $ytap
+        wire m2 0.3 [list $xw [expr {$ytap + 0.225}] $xw $vddr_track]
+        via1_at $xw $vddr_track
+
+        # top plates of neighbouring bits joined along the first row
         if {$bit < $bits - 1} {
             wire m4 0.5 [list [expr {$px + $pw / 2.0}] $ybridge [expr {$next + 0.5}] $ybridge]
         }
+        set xlast $xw
         set px $next
     }
     set xend [expr {$px - $plate_gap}]
@@ -479,23 +490,16 @@ proc draw_bank {} {
     rect psc [expr {$plate_x0 + 0.45}] [expr {$y_ptap + 0.14}] [expr {$xend - 0.15}] [expr {$y_ptap + 0.31}]
     rect li [expr {$plate_x0 + 0.37}] [expr {$y_ptap + 0.1}] [expr {$xend - 0.07}] [expr {$y_ptap + 0.35}]
     for {set k 0} {$k <= $bits + 1} {incr k} {
-        wire m1 0.3 [list [expr {$plate_x0 + 0.3}] [expr {$bank_track0 + $k * $track_pitch}] \
-                          $xend [expr {$bank_track0 + $k * $track_pitch}]]
+        set y [expr {$bank_track0 + $k * $track_pitch}]
+        wire m1 0.3 [list [expr {$plate_x0 + 0.3}] $y [expr {max($xend, $xlast)}] $y]
     }
-    set xn [expr {$xend + 0.6}]
-    rect nwell [expr {$plate_x0 + 0.3}] [expr {$y_bias - 0.3}] [expr {$xn + 0.5}] [expr {$y_bias + $plate_bias_w + 0.3}]
-    rect nsd [expr {$xn - 0.2}] $y_bias [expr {$xn + 0.2}] [expr {$y_bias + 0.45}]
-    rect nsc [expr {$xn - 0.085}] [expr {$y_bias + 0.14}] [expr {$xn + 0.085}] [expr {$y_bias + 0.31}]
-    mcon_at $xn [expr {$y_bias + 0.225}]
-    via1_at $xn [expr {$y_bias + 0.225}]
-    wire m2 0.3 [list $xn [expr {$y_bias + 0.225}] $xn $vddr_track]
-    via1_at $xn $vddr_track
-    wire m1 0.3 [list $xend $vddr_track $xn $vddr_track]
+    rect nwell [expr {$plate_x0 + 0.3}] [expr {$y_bias - 0.75}] [expr {$xlast + 0.5}] [expr {$y_bias + $plate_bias_w + 0.3}]
 
-    # node: bus, stack and the riser to the first top plate
-    wire m2 0.4 [list 0 0.2 $xend 0.2]
-    stack 0 0.2 m2 m4
-    wire m4 0.3 [list 0 0.2 0 $ybridge [expr {$plate_x0 + 0.5}] $ybridge]
+    # node: riser from the arrival, bus, stack and the first top plate
+    wire m2 0.4 [list 0 0.2 0 $y_node]
+    wire m1 0.3 [list 0 $y_node [expr {$xend - 0.5}] $y_node]
+    stack 0 $y_node m1 m4
+    wire m4 0.3 [list 0 $y_node 0 $ybridge [expr {$plate_x0 + 0.5}] $ybridge]
     return [list $xend [bank_height]]
 }
 
@@ -663,9 +667,19 @@ proc draw_stage {} {
     wire m2 0.3 [list $x_pnode $track_p $x_pnode [expr {$bank_p_y + 0.2}]]
     wire m2 0.3 [list $x_nnode $track_n $x_nnode [expr {$bank_n_y + 0.2}] $x_bank_n [expr {$bank_n_y + 0.2}]]
 
-    # the core's pfet well reaches the p bank's bias well and its tap
+    # tap of the core's pfet well, tied up to the p bank's vddr track
+    set ytap [expr {[lindex $top_bar 1] + 0.3}]
+    set xtap [expr {($x_phalf + $core_right) / 2.0}]
+    rect nsd [expr {$x_phalf}] $ytap [expr {$core_right}] [expr {$ytap + 0.45}]
+    rect nsc [expr {$x_phalf + 0.15}] [expr {$ytap + 0.14}] [expr {$core_right - 0.15}] [expr {$ytap + 0.31}]
+    rect li [expr {$x_phalf + 0.07}] [expr {$ytap + 0.14}] [expr {$core_right - 0.07}] [expr {$ytap + 0.31}]
     rect nwell [expr {$x_phalf - 0.5}] [expr {[lindex $top_bar 1] + 0.2}] \
-               [expr {$core_right + 0.5}] [expr {$bank_p_y + 0.8}]
+               [expr {$core_right + 0.5}] [expr {$ytap + 0.65}]
+    mcon_bare $xtap [expr {$ytap + 0.225}]
+    via1_at $xtap [expr {$ytap + 0.225}]
+    set yvddr [expr {$bank_p_y + $bank_track0}]
+    wire m2 0.3 [list $xtap [expr {$ytap + 0.225}] $xtap $yvddr]
+    via1_at $xtap $yvddr
 
     # header and footer beyond the p bank
     set xh [expr {$x_pnode + $bank_width + 3.3}]
@@ -676,7 +690,7 @@ proc draw_stage {} {
     set x_out [expr {$xh + $tails_width + 1.5}]
 
     # bot_k and top_k from the core's bars through the channel
-    set xc [expr {$x_nnode + 0.75}]
+    set xc [expr {$x_nnode + 0.575}]
     set ybar [expr {([lindex $bot_bar 0] + [lindex $bot_bar 1]) / 2.0}]
     rect li [expr {$core_right}] [lindex $bot_bar 0] [expr {$xc + 0.2}] [lindex $bot_bar 1]
     mcon_bare $xc $ybar
