@@ -21,26 +21,28 @@ node. The band was all switches open (band 0, the fastest) or all closed
 
 ## 2. Results
 
-The table below gives the node capacitance of the first stage as drawn
-(commit a015999 with the bank of 0813733), from the extracted layout and
-from the schematic.
+The table below gives the node capacitance of the drawn stage at commit
+4a1f3dd, from the extracted layout and from the schematic.
 
 | Band | Node, schematic (fF) | Node, extracted (fF) | Ratio | Ring node, schematic (fF) | Ring node, extracted (fF) | Ratio |
 |---|---|---|---|---|---|---|
-| 0, switches open | 26.7 | 44.8 | 1.68 | 34.9 | 55.0 | 1.58 |
-| 31, switches closed | 97.2 | 116.5 | 1.20 | 105.3 | 126.7 | 1.20 |
+| 0, switches open | 26.7 | 41.9 | 1.57 | 34.9 | 52.1 | 1.50 |
+| 31, switches closed | 97.2 | 116.7 | 1.20 | 105.3 | 126.9 | 1.20 |
 
-About 11 fF of the extracted excess is the node's own wiring (bank bus,
-risers, drain buses, top-plate metal4 and 1 fF to the other output) and about
-12 fF sits on the open bottom plates (plate metal3, switch drain wiring and
+About 10 fF of the extracted excess is the node's own wiring (risers, bank
+bus, drain buses, top-plate metal4 and 1 fF to the other output) and about
+8 fF sits on the open bottom plates (plate metal3, switch drain wiring and
 plate riser), which the plate bias holds at the node. Drain junctions of
 shared diffusions are smaller than the schematic's ad and as, which returns
-part of it.
+part of it. The closed band adds the same wiring to a node that its bank
+already loads, so its ratio stays near 1.2.
 
-## 3. First bank
+## 3. Earlier banks
 
-The first bank drew its switches, tracks and bias devices under the bottom
-plates. Every open plate then coupled to vss and the band tracks below it,
-and the fastest band read 48.5 fF against 26.7 fF (1.82). Moving the
-capacitors into a compact block beside the base rows, with no wire under a
-plate, brought it to the figures above.
+Two earlier banks gave higher figures at band 0 with the same method. With
+the switches and tracks under the bottom plates the node read 48.5 fF (1.82,
+the note on the bank's plate coupling). With the capacitors moved clear of
+the base rows but the plate-bias pfets at the bottom of the base, 7 µm of
+plate riser away from their plates, it read 44.8 fF (1.68), which was the
+first figure handed on for the resize. The figures above are for the bank
+with the plate-bias pfets next to the capacitors.
