@@ -326,11 +326,11 @@ proc draw_core {} {
 # ----------------------------------------------------------------------------
 # Band bank of one node
 # ----------------------------------------------------------------------------
-# Bank frame: the node arrives on metal2 at (0, 0.2) and rises along x = 0 to
-# the node bus, which runs on metal1 along the top of the base rows, under
-# the capacitors. Every bit is a slice of its own: from the bottom its
-# tracks, its switch to vss, its plate-bias pfet and, above the node bus, its
-# capacitors in a compact block. The plate-bias pfet sits next to the
+# Bank frame: the node arrives on metal2 at (0, 0.2), rises along x = 0 and
+# climbs to metal4, which joins the top plates of all bits. Every bit is a
+# slice of its own: from the bottom its tracks, its switch to vss, its
+# plate-bias pfet, whose node side climbs to the bit's own top-plate metal4,
+# and above that its capacitors in a compact block. The plate-bias pfet sits next to the
 # capacitors so that the plate's riser stays short, and no wire runs under a
 # bottom plate, because an open plate is held at its node and everything
 # under it would load the node. Bottom plates of different bits keep 1.34 um
@@ -370,7 +370,7 @@ proc slice_width {units} {
 
 proc caps_base {} {
     global y_node
-    return [expr {$y_node + 1.05}]
+    return [expr {$y_node + 1.55}]
 }
 
 proc bank_height {} {
@@ -453,6 +453,8 @@ proc draw_bank {} {
         set xnode [lindex $strips 1]
         mcon_bare $xnode $ymid
         wire m1 0.29 [list $xnode $ymid $xnode $y_node]
+        stack $xnode $y_node m1 m4
+        wire m4 0.3 [list $xnode $y_node $xnode [expr {$yc + 0.5}]]
         lassign [lindex $contacts 0] net xg yg
         via1_at $xg $yg
         wire m2 0.3 [list $xg $yg $xg $track]
@@ -497,8 +499,7 @@ proc draw_bank {} {
 
     # node: riser from the arrival, bus, stack and the first top plate
     wire m2 0.4 [list 0 0.2 0 $y_node]
-    wire m1 0.3 [list 0 $y_node [expr {$xend - 0.5}] $y_node]
-    stack 0 $y_node m1 m4
+    stack 0 $y_node m2 m4
     wire m4 0.3 [list 0 $y_node 0 $ybridge [expr {$plate_x0 + 0.5}] $ybridge]
     return [list $xend [bank_height]]
 }
