@@ -507,45 +507,62 @@ proc draw_bank {} {
 # ----------------------------------------------------------------------------
 # Injection switch or dummy across a stage's outputs
 # ----------------------------------------------------------------------------
-# Drawn in its own cell, in the stage's frame, under the core: the poly runs
-# along x, the upper contact row joins the p drain bus and the lower row the
-# n drain bus. Its gate leaves on metal2 at the cell's via.
+# Drawn in its own cell, in the stage's frame, under the core. The poly
+# fingers run along x, stacked in y, and the contact rows between them
+# alternate n (the lowest) and p. A wide switch is cut into as many fingers
+# as keep its gate contact left of the n node's column. The rows join the
+# nfet drain buses through one metal1 riser each; the gate leaves on metal2
+# at the cell's via.
 
-set switch_x0   2.2
-set switch_y0   1.2
-set switch_gate [list [expr {$switch_x0 + $switch_w + 0.385}] [expr {$switch_y0 + 0.375}]]
+set switch_x0      $x_phalf
+set switch_room    [expr {$x_nnode - 0.9 - $switch_x0}]
+set switch_fingers [expr {int(ceil($switch_w / $switch_room - 1e-6))}]
+set switch_finger  [expr {$switch_w / $switch_fingers}]
+set switch_pitch   [expr {$switch_l + 0.31}]
+set switch_y0      [expr {2.0 - 0.29 - $switch_fingers * $switch_pitch}]
+set switch_gate    [list [expr {$switch_x0 + $switch_finger + 0.385}] \
+                         [expr {$switch_y0 + 0.145 + $switch_fingers * $switch_pitch / 2.0}]]
 
 proc draw_switch {} {
-    global switch_w switch_l switch_x0 switch_y0 switch_gate y_nfet core_nfet_w x_phalf x_nhalf
-    set x1 [expr {$switch_x0 + $switch_w}]
-    set yb $switch_y0
-    set ylow  [list [expr {$yb + 0.06}] [expr {$yb + 0.23}]]
-    set ypoly [list [expr {$yb + 0.30}] [expr {$yb + 0.30 + $switch_l}]]
-    set yhigh [list [expr {[lindex $ypoly 1] + 0.07}] [expr {[lindex $ypoly 1] + 0.24}]]
-    set ytop [expr {[lindex $yhigh 1] + 0.06}]
-    rect ndiff $switch_x0 $yb $x1 $ytop
-    foreach row [list $ylow $yhigh] {
-        rect ndc [expr {$switch_x0 + 0.06}] [lindex $row 0] [expr {$x1 - 0.06}] [lindex $row 1]
-        rect li [expr {$switch_x0 - 0.02}] [lindex $row 0] [expr {$x1 + 0.02}] [lindex $row 1]
-    }
+    global switch_l switch_x0 switch_y0 switch_gate switch_fingers switch_finger switch_pitch
+    global y_nfet core_nfet_w x_phalf x_nhalf
+    set x1 [expr {$switch_x0 + $switch_finger}]
+    set ytop [expr {$switch_y0 + 0.29 + $switch_fingers * $switch_pitch}]
+    rect ndiff $switch_x0 $switch_y0 $x1 $ytop
     lassign $switch_gate xg yg
-    rect poly [expr {$switch_x0 - 0.13}] [lindex $ypoly 0] $xg [lindex $ypoly 1]
+
+    # contact rows and poly fingers from the bottom
+    set rows {}
+    for {set k 0} {$k <= $switch_fingers} {incr k} {
+        set y [expr {$switch_y0 + 0.06 + $k * $switch_pitch}]
+        rect ndc [expr {$switch_x0 + 0.06}] $y [expr {$x1 - 0.06}] [expr {$y + 0.17}]
+        rect li [expr {$switch_x0 - 0.02}] $y [expr {$x1 + 0.02}] [expr {$y + 0.17}]
+        lappend rows [expr {$y + 0.085}]
+        if {$k < $switch_fingers} {
+            set yp [expr {$y + 0.24}]
+            rect poly [expr {$switch_x0 - 0.13}] $yp [expr {$xg - 0.1}] [expr {$yp + $switch_l}]
+        }
+    }
+    rect poly [expr {$xg - 0.165}] [expr {$switch_y0 + 0.3}] [expr {$xg + 0.165}] [expr {$ytop - 0.3}]
     rect poly [expr {$xg - 0.165}] [expr {$yg - 0.135}] [expr {$xg + 0.165}] [expr {$yg + 0.135}]
     square pc $xg $yg 0.17
-    rect li [expr {$xg - 0.165}] [expr {$yg - 0.085}] [expr {$xg + 0.165}] [expr {$yg + 0.085}]
+    rect li [expr {$xg - 0.085}] [expr {$yg - 0.165}] [expr {$xg + 0.085}] [expr {$yg + 0.165}]
     mcon_bare $xg $yg
     via1_at $xg $yg
 
-    # drains onto the nfet drain buses
+    # rows onto the nfet drain buses, n by a jog above the switch
     set nbus [expr {$y_nfet + $core_nfet_w / 2.0}]
-    set yp [expr {([lindex $yhigh 0] + [lindex $yhigh 1]) / 2.0}]
-    set yn [expr {([lindex $ylow 0] + [lindex $ylow 1]) / 2.0}]
     set xp [expr {$x_phalf + 0.7}]
-    set xn [expr {$x_nhalf + 0.7}]
-    mcon_bare $xp $yp
-    wire m1 0.29 [list $xp $yp $xp $nbus]
-    mcon_bare $xn $yn
-    wire m1 0.29 [list $xn $yn $xn $nbus]
+    set xn [expr {$x1 - 0.35}]
+    set xbus [expr {$x_nhalf + 0.7}]
+    set yjog [expr {$ytop + 0.2}]
+    set k 0
+    foreach y $rows {
+        if {$k % 2 == 0} { mcon_bare $xn $y } else { mcon_bare $xp $y }
+        incr k
+    }
+    wire m1 0.29 [list $xp [lindex $rows 1] $xp $nbus]
+    wire m1 0.29 [list $xn [lindex $rows 0] $xn $yjog $xbus $yjog $xbus $nbus]
 }
 
 # ----------------------------------------------------------------------------
@@ -654,7 +671,7 @@ set sw_y       0.25
 
 proc draw_stage {} {
     global origin_x origin_y x_pnode x_nnode x_phalf track_p track_n y_nfet y_pfet core_nfet_w bot_bar top_bar
-    global bank_p_y bank_n_y channel_bot channel_top sw_y switch_gate bank_units bank_track0 track_pitch
+    global bank_p_y bank_n_y channel_bot channel_top sw_y switch_gate bank_units bank_track0 track_pitch plate_x0
 
     lassign [draw_core] pdrains ndrains core_right
 
@@ -670,7 +687,7 @@ proc draw_stage {} {
 
     # tap of the core's pfet well, tied up to the p bank's vddr track
     set ytap [expr {[lindex $top_bar 1] + 0.3}]
-    set xtap [expr {($x_phalf + $core_right) / 2.0}]
+    set xtap [expr {$x_phalf + 0.3}]
     rect nsd [expr {$x_phalf}] $ytap [expr {$core_right}] [expr {$ytap + 0.45}]
     rect nsc [expr {$x_phalf + 0.15}] [expr {$ytap + 0.14}] [expr {$core_right - 0.15}] [expr {$ytap + 0.31}]
     rect li [expr {$x_phalf + 0.07}] [expr {$ytap + 0.14}] [expr {$core_right - 0.07}] [expr {$ytap + 0.31}]
@@ -681,6 +698,7 @@ proc draw_stage {} {
     set yvddr [expr {$bank_p_y + $bank_track0}]
     wire m2 0.3 [list $xtap [expr {$ytap + 0.225}] $xtap $yvddr]
     via1_at $xtap $yvddr
+    wire m1 0.3 [list $xtap $yvddr [expr {$x_pnode + $plate_x0 + 0.5}] $yvddr]
 
     # header and footer beyond the p bank
     set xh [expr {$x_pnode + $bank_width + 3.3}]
