@@ -42,6 +42,7 @@ layout: build/layout/ring.gds
 
 build/layout/ring.gds: layout/ring.tcl
 	mkdir -p build/layout
+	rm -f $@
 	RING_LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/layout/magic.log 2>&1 \
 	    || { cat build/layout/magic.log; exit 1; }
 	@test -s $@ || { cat build/layout/magic.log; echo "no $@"; exit 1; }
