@@ -124,9 +124,9 @@ def measure_case(table):
     return 1e-6 / period, ring, buffer
 
 
-def sweep(name, cases, includes=()):
+def sweep(name, cases):
     env = ngspice.environment()
-    ngspice.run(name, circuit(ngspice.supply()), control(cases), includes)
+    ngspice.run(name, circuit(ngspice.supply()), control(cases))
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     results = []
     for index, case in enumerate(cases):

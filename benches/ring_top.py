@@ -2,6 +2,7 @@
 # ring_top.py    top of the drawn ring's tuning range
 # ----------------------------------------------------------------------------
 
+import pathlib
 import resource
 
 import ngspice
@@ -13,8 +14,17 @@ AROUND = ("build/netlist/vtoi.spice", "build/netlist/bias.spice", "build/netlist
 
 
 def main():
+    env = ngspice.environment()
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    frequency, ring_current, _ = ring.sweep("ring_top", [(0, ring.VCTRL_HIGH)], AROUND)[0]
+
+    # fastest band at the top of the control window, as the ring bench runs it
+    # The deck names its own run folder, so the run cache never hands back
+    # another run's result for it.
+    control = f"* {env['SIGNOFF_DIR']}\n" + ring.control([(0, ring.VCTRL_HIGH)])
+    ngspice.run("ring_top", ring.circuit(ngspice.supply()), control, AROUND)
+    table = ngspice.read_table(pathlib.Path(env["SIGNOFF_DIR"]) / "case0.dat")
+    frequency, ring_current, _ = ring.measure_case(table)
+
     print(f"high_mhz = {frequency:.1f}")
     print(f"ring_ma = {1e3 * ring_current:.3f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started:.1f}")
