@@ -627,6 +627,15 @@ proc draw_tails {} {
     lassign [tail_pair n $yf $footer_w $footer_fingers $rows_gap [list $low $high] $xr] buses yg
     foreach y $buses { lappend leave vss $y }
     lappend leave vbn $yg
+
+    # substrate tap at the footer's far end, on its vss buses
+    set xp [expr {$xr + 0.375}]
+    set yp0 [expr {$yf - 0.1}]
+    set yp1 [expr {$yf + 2 * $footer_w + $rows_gap + 0.1}]
+    rect psd [expr {$xp - 0.225}] $yp0 [expr {$xp + 0.225}] $yp1
+    rect psc [expr {$xp - 0.085}] [expr {$yp0 + 0.12}] [expr {$xp + 0.085}] [expr {$yp1 - 0.12}]
+    rect li [expr {$xp - 0.085}] [expr {$yp0 + 0.04}] [expr {$xp + 0.085}] [expr {$yp1 - 0.04}]
+    foreach y $buses { mcon_bare $xp $y }
     set ybot [list [expr {[lindex $low 0] + 0.125}] [expr {[lindex $high 0] + 0.125}]]
     foreach y $ybot { mcon_bare -0.5 $y }
     wire m1 0.29 [list -0.5 [lindex $ybot 0] -0.5 [lindex $ybot 1]]
