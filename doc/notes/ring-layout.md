@@ -63,10 +63,10 @@ the node in the fastest band.
 
 | Node | Node wiring (fF) | Of which to the stage's other node (fF) | Open plates to other nets (fF) | Added with the plates open (fF) |
 |---|---|---|---|---|
-| p0, p1, p2 | 12.95 | 1.72 | 8.27 | 21.2 |
-| n0, n1, n2 | 13.84 | 1.72 | 8.95 | 22.8 |
-| p3 | 13.08 | 1.92 | 8.27 | 21.4 |
-| n3 | 14.12 | 1.92 | 8.95 | 23.1 |
+| p0, p1, p2 | 12.33 | 1.71 | 8.54 | 20.9 |
+| n0, n1, n2 | 12.90 | 1.71 | 9.22 | 22.1 |
+| p3 | 12.47 | 1.92 | 8.54 | 21.0 |
+| n3 | 13.17 | 1.92 | 9.22 | 22.4 |
 
 On one extracted stage against the bare schematic stage, at tt with the
 stage biased at vctrl 1.3 V, the node capacitance at 1 GHz with p and n in
@@ -75,25 +75,25 @@ method).
 
 | Band | Schematic (fF) | Extracted (fF) | Ratio |
 |---|---|---|---|
-| 0, all switches open | 26.7 | 41.9 | 1.57 |
-| 0, with the next stage's input | 34.9 | 52.1 | 1.50 |
-| 31, all switches closed | 97.2 | 116.7 | 1.20 |
-| 31, with the next stage's input | 105.3 | 126.9 | 1.20 |
+| 0, all switches open | 26.7 | 41.5 | 1.55 |
+| 0, with the next stage's input | 34.9 | 51.7 | 1.48 |
+| 31, all switches closed | 97.2 | 115.8 | 1.19 |
+| 31, with the next stage's input | 105.3 | 126.0 | 1.20 |
 
 ## 4. Sign-off
 
-`signoff run -j 2 signoff/ring.toml` at commit 4a1f3dd passed DRC (the
+`signoff run -j 2 signoff/ring.toml` at commit 1fca8e9 passed DRC (the
 kit's KLayout deck and Magic's full rules), LVS and the planted fault, and
-took 72 s of CPU. The row ring_high, on the extracted ring with vtoi, bias
+took 89 s of CPU. The row ring_high, on the extracted ring with vtoi, bias
 and the eight buffers around it, read the figures below. The schematic
 column is the same bench on the ring schematic without wire estimates, run
 with `signoff sim --schematic` at each corner.
 
 | Corner | Extracted (MHz) | Schematic (MHz) | Extracted over schematic | Limit |
 |---|---|---|---|---|
-| tt | 905.0 | 1248.9 | 0.725 | at least 800 |
-| ss | 701.0 | 965.0 | 0.726 | at least 800 |
-| ff | 1146.5 | 1627.6 | 0.704 | at least 800 |
+| tt | 912.6 | 1248.9 | 0.731 | at least 800 |
+| ss | 706.6 | 965.0 | 0.732 | at least 800 |
+| ff | 1156.7 | 1627.6 | 0.711 | at least 800 |
 
 The row is missed at ss. The ring's sizes are the first schematic's, and the
 ring is being resized for extraction.
@@ -101,5 +101,6 @@ ring is being resized for extraction.
 ## 5. Planted fault
 
 tests/faults/ring_dummy_missing.patch leaves stage 3's dummy switch out of
-the loop that places the switches. LVS fails on it, which the faults check
-of the run above confirmed.
+the loop that places the switches. LVS fails on it (63 nfets in the layout
+against 64 in the schematic, parallel ones counted as one), which the faults
+check of the run above confirmed.
