@@ -25,13 +25,15 @@ Within a stage the parts are placed as follows.
 | Global nets | metal3 legs around the stage | the four turned stages close each leg into a square ring |
 
 Each bank holds one slice per bit. From the bottom a slice carries the vddr,
-band and vss tracks, the bit's switch to vss, its plate-bias pfet and, above
-the node bus, a compact block of unit capacitors on one bottom plate. No wire
-runs under a bottom plate, because an open plate is held at its node and all
-that it sees loads the node. Bottom plates of different bits keep 1.34 µm
-from each other's capacitors (capm.11). Every plate-bias pfet has an n-tap
-within a few microns, and the core's pfet well has its own tap, tied to the
-p bank's vddr track.
+band and vss tracks, the bit's switch to vss, its plate-bias pfet and a
+compact block of unit capacitors on one bottom plate. The plate-bias pfet's
+node side climbs straight to the metal4 over its own capacitors, and metal4
+joins the bits' top plates and the node's stack. No wire runs under a bottom
+plate, because an open plate is held at its node and all that it sees loads
+the node. Bottom plates of different bits keep 1.34 µm from each other's
+capacitors (capm.11). An n-tap stands in the gap after every slice, the
+core's pfet well has its own tap, tied to the p bank's vddr track, and the
+footer has a substrate tap at its far end.
 
 The ring measures 104.4 µm by 104.4 µm (10,908 µm²). The picture
 doc/plots/ring_layout.png is drawn from the GDS by doc/plots/ring_layout.py.
@@ -48,7 +50,7 @@ so their widths are finger counts times that width.
 | main_fingers, cross_fingers | 2, 1 | main inverter 5 and 2.5 µm, cross pair 2.5 and 1.25 µm |
 | header_w, header_fingers | 2 µm, 32 | MH (mult 32), L = tail_l = 0.3 µm |
 | footer_w, footer_fingers | 1 µm, 32 | MF (mult 32) |
-| switch_w | 3 µm | MI0, MD1 to MD3 |
+| switch_w | 3 µm | MI0, MD1 to MD3, cut into fingers when wider than the core |
 | bank_units | 1 2 4 8 16 | cap_mim_m3_1 units of band0 to band4 |
 | bit_switch_w | 0.42 µm a unit | MSP, MSN, drawn two units to a finger |
 | plate_bias_w | 0.42 µm | MBP, MBN |
