@@ -12,23 +12,23 @@
 # cross widths of each type are finger counts times one finger width.
 
 set core_l          0.15
-set core_pfet_w     2.5     ;# finger width, pfet
-set core_nfet_w     1.25    ;# finger width, nfet
-set main_fingers    2       ;# main inverter, each side
-set cross_fingers   1       ;# cross-coupled pair, each side
+set core_pfet_w     2.0     ;# finger width, pfet
+set core_nfet_w     1.0     ;# finger width, nfet
+set main_fingers    5       ;# main inverter, each side
+set cross_fingers   2       ;# cross-coupled pair, each side
 
 set tail_l          0.3
 set header_w        2.0
-set header_fingers  32
+set header_fingers  48
 set footer_w        1.0
-set footer_fingers  32
+set footer_fingers  48
 
 set switch_w        3.0     ;# injection switch and dummies
 set switch_l        0.15
 
 set bank_units      {1 2 4 8 16}   ;# band0 to band4
 set bank_rows       4              ;# unit capacitors a column
-set unit_cap        1.0            ;# cap_mim_m3_1 side
+set unit_cap        1.55           ;# cap_mim_m3_1 side
 set bit_switch_w    0.42           ;# bank switch, one finger a unit
 set bit_switch_l    0.15
 set plate_bias_w    0.42
