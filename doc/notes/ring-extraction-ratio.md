@@ -21,13 +21,23 @@ node. The band was all switches open (band 0, the fastest) or all closed
 
 ## 2. Results
 
-The table below gives the node capacitance of the drawn stage at commit
-4a1f3dd, from the extracted layout and from the schematic.
+The table below gives the node capacitance of the drawn stage with the
+first sizes at commit 4a1f3dd, from the extracted layout and from the
+schematic.
 
 | Band | Node, schematic (fF) | Node, extracted (fF) | Ratio | Ring node, schematic (fF) | Ring node, extracted (fF) | Ratio |
 |---|---|---|---|---|---|---|
 | 0, switches open | 26.7 | 41.9 | 1.57 | 34.9 | 52.1 | 1.50 |
 | 31, switches closed | 97.2 | 116.7 | 1.20 | 105.3 | 126.9 | 1.20 |
+
+After the ring was resized for extraction (main inverters 10 and 5 µm, cross
+pair 4 and 2 µm, 48-finger header and footer, 1.55 µm bank unit) the same
+measurement at commit 8379c40 gave the figures below.
+
+| Band | Node, schematic (fF) | Node, extracted (fF) | Ratio | Ring node, schematic (fF) | Ring node, extracted (fF) | Ratio |
+|---|---|---|---|---|---|---|
+| 0, switches open | 36.1 | 53.9 | 1.49 | 52.3 | 72.8 | 1.39 |
+| 31, switches closed | 203.1 | 228.2 | 1.12 | 219.3 | 247.1 | 1.13 |
 
 About 10 fF of the extracted excess is the node's own wiring (risers, bank
 bus, drain buses, top-plate metal4 and 1 fF to the other output) and about

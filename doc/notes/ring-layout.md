@@ -35,7 +35,7 @@ capacitors (capm.11). An n-tap stands in the gap after every slice, the
 core's pfet well has its own tap, tied to the p bank's vddr track, and the
 footer has a substrate tap at its far end.
 
-The ring measures 104.4 µm by 104.4 µm (10,908 µm²). The picture
+The ring measures 121.7 µm by 121.7 µm (14,806 µm²). The picture
 doc/plots/ring_layout.png is drawn from the GDS by doc/plots/ring_layout.py.
 
 ## 2. Sizes
@@ -46,12 +46,12 @@ so their widths are finger counts times that width.
 
 | Variable | Value | Schematic device |
 |---|---|---|
-| core_pfet_w, core_nfet_w | 2.5, 1.25 µm | finger width of MPP, MPN, MPX, MPY and of MNP, MNN, MNX, MNY |
-| main_fingers, cross_fingers | 2, 1 | main inverter 5 and 2.5 µm, cross pair 2.5 and 1.25 µm |
-| header_w, header_fingers | 2 µm, 32 | MH (mult 32), L = tail_l = 0.3 µm |
-| footer_w, footer_fingers | 1 µm, 32 | MF (mult 32) |
+| core_pfet_w, core_nfet_w | 2, 1 µm | finger width of MPP, MPN, MPX, MPY and of MNP, MNN, MNX, MNY |
+| main_fingers, cross_fingers | 5, 2 | main inverter 10 and 5 µm, cross pair 4 and 2 µm |
+| header_w, header_fingers | 2 µm, 48 | MH (mult 48), L = tail_l = 0.3 µm |
+| footer_w, footer_fingers | 1 µm, 48 | MF (mult 48) |
 | switch_w | 3 µm | MI0, MD1 to MD3, cut into fingers when wider than the core |
-| bank_units | 1 2 4 8 16 | cap_mim_m3_1 units of band0 to band4 |
+| bank_units, unit_cap | 1 2 4 8 16, 1.55 µm | cap_mim_m3_1 of 1.55 by 1.55 µm, units of band0 to band4 |
 | bit_switch_w | 0.42 µm a unit | MSP, MSN, drawn two units to a finger |
 | plate_bias_w | 0.42 µm | MBP, MBN |
 
@@ -65,10 +65,10 @@ the node in the fastest band.
 
 | Node | Node wiring (fF) | Of which to the stage's other node (fF) | Open plates to other nets (fF) | Added with the plates open (fF) |
 |---|---|---|---|---|
-| p0, p1, p2 | 12.33 | 1.71 | 8.54 | 20.9 |
-| n0, n1, n2 | 12.90 | 1.71 | 9.22 | 22.1 |
-| p3 | 12.47 | 1.92 | 8.54 | 21.0 |
-| n3 | 13.17 | 1.92 | 9.22 | 22.4 |
+| p0, p1, p2 | 15.31 | 1.71 | 9.97 | 25.3 |
+| n0, n1, n2 | 16.25 | 1.71 | 10.86 | 27.1 |
+| p3 | 15.62 | 1.93 | 9.97 | 25.6 |
+| n3 | 16.37 | 1.93 | 10.86 | 27.2 |
 
 On one extracted stage against the bare schematic stage, at tt with the
 stage biased at vctrl 1.3 V, the node capacitance at 1 GHz with p and n in
@@ -77,28 +77,29 @@ method).
 
 | Band | Schematic (fF) | Extracted (fF) | Ratio |
 |---|---|---|---|
-| 0, all switches open | 26.7 | 41.5 | 1.55 |
-| 0, with the next stage's input | 34.9 | 51.7 | 1.48 |
-| 31, all switches closed | 97.2 | 115.8 | 1.19 |
-| 31, with the next stage's input | 105.3 | 126.0 | 1.20 |
+| 0, all switches open | 36.1 | 53.9 | 1.49 |
+| 0, with the next stage's input | 52.3 | 72.8 | 1.39 |
+| 31, all switches closed | 203.1 | 228.2 | 1.12 |
+| 31, with the next stage's input | 219.3 | 247.1 | 1.13 |
 
 ## 4. Sign-off
 
-`signoff run -j 2 signoff/ring.toml` at commit 1fca8e9 passed DRC (the
-kit's KLayout deck and Magic's full rules), LVS and the planted fault, and
-took 89 s of CPU. The row ring_high, on the extracted ring with vtoi, bias
-and the eight buffers around it, read the figures below. The schematic
-column is the same bench on the ring schematic without wire estimates, run
-with `signoff sim --schematic` at each corner.
+`signoff run -j 2 signoff/ring.toml` at commit 8379c40 passed every check:
+DRC (the kit's KLayout deck and Magic's full rules), LVS, the row ring_high
+and the planted fault. It took 104 s of CPU. The row, on the extracted ring
+with vtoi, bias and the eight buffers around it, read the figures below. The
+schematic column is the same bench on the ring schematic, run with `signoff
+sim --schematic` at each corner.
 
 | Corner | Extracted (MHz) | Schematic (MHz) | Extracted over schematic | Limit |
 |---|---|---|---|---|
-| tt | 912.6 | 1248.9 | 0.731 | at least 800 |
-| ss | 706.6 | 965.0 | 0.732 | at least 800 |
-| ff | 1156.7 | 1627.6 | 0.711 | at least 800 |
+| tt | 1251.7 | 1700.1 | 0.736 | at least 800 |
+| ss | 966.2 | 1332.1 | 0.725 | at least 800 |
+| ff | 1590.2 | 2305.5 | 0.690 | at least 800 |
 
-The row is missed at ss. The ring's sizes are the first schematic's, and the
-ring is being resized for extraction.
+With the first sizes (main inverters 5 and 2.5 µm, 1 µm bank unit) the same
+run at commit 1fca8e9 read 912.6, 706.6 and 1156.7 MHz against 1248.9, 965.0
+and 1627.6 MHz on the schematic, and missed the row at ss.
 
 ## 5. Planted fault
 
