@@ -39,13 +39,13 @@ measurement at commit 8379c40 gave the figures below.
 | 0, switches open | 36.1 | 53.9 | 1.49 | 52.3 | 72.8 | 1.39 |
 | 31, switches closed | 203.1 | 228.2 | 1.12 | 219.3 | 247.1 | 1.13 |
 
-About 10 fF of the extracted excess is the node's own wiring (risers, bank
-bus, drain buses, top-plate metal4 and 1 fF to the other output) and about
-8 fF sits on the open bottom plates (plate metal3, switch drain wiring and
-plate riser), which the plate bias holds at the node. Drain junctions of
-shared diffusions are smaller than the schematic's ad and as, which returns
-part of it. The closed band adds the same wiring to a node that its bank
-already loads, so its ratio stays near 1.2.
+In the resized ring about 15 fF of each node's extracted excess is its own
+wiring (risers, drain buses, top-plate metal4 and 1.7 fF to the other
+output) and about 10 fF sits on the open bottom plates (plate metal3, switch
+drain wiring and plate riser), which the plate bias holds at the node. Drain
+junctions of shared diffusions are smaller than the schematic's ad and as,
+which returns part of it. The closed band adds the same wiring to a node
+that its bank already loads, so its ratio stays near 1.1 to 1.2.
 
 ## 3. Earlier banks
 
