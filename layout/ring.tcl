@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # ring.tcl    Magic layout of the four-stage ring
 # ----------------------------------------------------------------------------
-# Run in batch with the kit's rc file:
-#   magic -dnull -noconsole -rcfile sky130A.magicrc layout/ring.tcl
-# The cells and ring.gds are written to $RING_LAYOUT_DIR (default build/layout).
 
 # ----------------------------------------------------------------------------
 # Sizes
@@ -35,7 +32,7 @@ set plate_bias_w    0.42
 set plate_bias_l    0.15
 
 # ----------------------------------------------------------------------------
-# Drawing helpers (um)
+# Drawing primitives (um)
 # ----------------------------------------------------------------------------
 
 # Every shape is drawn relative to (origin_x, origin_y), so that one
@@ -316,7 +313,7 @@ proc draw_core {} {
     wire m3 0.3 [list $track_p 0 $track_p 0.5 $xin_p 0.5 $xin_p $y_gate]
     wire m3 0.3 [list $track_n 0 $track_n 1.3 $xin_n 1.3 $xin_n $y_gate]
 
-    # pfet well, joined above to the bank's bias well
+    # pfet well, tapped from the stage above the top bar
     rect nwell [expr {$x_phalf - 0.5}] [expr {$y_pfet - 0.35}] \
                [expr {[lindex $nstrips end] + 0.5}] [expr {[lindex $top_bar 1] + 0.3}]
 
@@ -329,13 +326,12 @@ proc draw_core {} {
 # Bank frame: the node arrives on metal2 at (0, 0.2), rises along x = 0 and
 # climbs to metal4, which joins the top plates of all bits. Every bit is a
 # slice of its own: from the bottom its tracks, its switch to vss, its
-# plate-bias pfet, whose node side climbs to the bit's own top-plate metal4,
-# and above that its capacitors in a compact block. The plate-bias pfet sits next to the
-# capacitors so that the plate's riser stays short, and no wire runs under a
+# plate-bias pfet and its capacitors in a compact block. The plate-bias pfet
+# sits next to the capacitors so that the plate's riser stays short, and its
+# node side climbs to the bit's own top-plate metal4. No wire runs under a
 # bottom plate, because an open plate is held at its node and everything
 # under it would load the node. Bottom plates of different bits keep 1.34 um
-# from each other's capacitors (capm.11), and so does the node's own metal3
-# at its stack.
+# from each other's capacitors (capm.11), and so does the node's own metal3.
 
 set cap_space     0.84
 set cap_pitch     [expr {$unit_cap + $cap_space}]
@@ -497,7 +493,7 @@ proc draw_bank {} {
     }
     rect nwell [expr {$plate_x0 + 0.3}] [expr {$y_bias - 0.75}] [expr {$xlast + 0.5}] [expr {$y_bias + $plate_bias_w + 0.3}]
 
-    # node: riser from the arrival, bus, stack and the first top plate
+    # node: riser from the arrival, stack and the first top plate
     wire m2 0.4 [list 0 0.2 0 $y_node]
     stack 0 $y_node m2 m4
     wire m4 0.3 [list 0 $y_node 0 $ybridge [expr {$plate_x0 + 0.5}] $ybridge]
