@@ -21,14 +21,14 @@ figures before are those of the sign-off run in the project overview
 signoff/injclock.toml ring --corner C` on commit 87567ba. All are from the
 schematic.
 
-| Figure          | tt before | tt after | ss before | ss after | ff before | ff after |
-|-----------------|-----------|----------|-----------|----------|-----------|----------|
-| low_mhz         | 388.7     | 408.9    | 264.9     | 276.2    | 578.9     | 616.1    |
-| high_mhz        | 1102.8    | 1248.9   | 856.6     | 965.0    | 1428.9    | 1627.6   |
-| overlap_pct     | 13.31     | 12.36    | 10.94     | 9.96     | 15.02     | 14.00    |
-| kvco_mhz_per_v  | 253.7     | 208.7    | 172.9     | 205.4    | 250.9     | 249.6    |
-| ring_ma         | 0.959     | 0.982    | 0.772     | 0.766    | 1.260     | 1.271    |
-| cpu_s           |           | 198.9    |           | 230.3    |           | 317.0    |
+| Figure         | tt before | tt after | ss before | ss after | ff before | ff after |
+|----------------|-----------|----------|-----------|----------|-----------|----------|
+| low_mhz        | 388.7     | 408.9    | 264.9     | 276.2    | 578.9     | 616.1    |
+| high_mhz       | 1102.8    | 1248.9   | 856.6     | 965.0    | 1428.9    | 1627.6   |
+| overlap_pct    | 13.31     | 12.36    | 10.94     | 9.96     | 15.02     | 14.00    |
+| kvco_mhz_per_v | 253.7     | 208.7    | 172.9     | 205.4    | 250.9     | 249.6    |
+| ring_ma        | 0.959     | 0.982    | 0.772     | 0.766    | 1.260     | 1.271    |
+| cpu_s          |           | 198.9    |           | 230.3    |           | 317.0    |
 
 Without the wire estimates the lowest band at ff runs at 616.1 MHz, over the
 specification's 600 MHz, so this schematic alone misses the ring's lowest

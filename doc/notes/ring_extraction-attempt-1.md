@@ -16,15 +16,15 @@ The sizes before and after are given below. Every other device is unchanged
 (injection switch and dummies 3/0.15 µm, bank switches 0.42/0.15 µm for each
 unit, plate bias 0.42/0.15 µm, the vtoi and the bias cell).
 
-| Devices                  | Before            | After             |
-|--------------------------|-------------------|-------------------|
-| MH0 to MH3, header pfet  | 2/0.3 µm x 32     | 2/0.3 µm x 48     |
-| MF0 to MF3, footer nfet  | 1/0.3 µm x 32     | 1/0.3 µm x 48     |
-| MPP, MPN, main pfet      | 5/0.15 µm         | 10/0.15 µm        |
-| MNP, MNN, main nfet      | 2.5/0.15 µm       | 5/0.15 µm         |
-| MPX, MPY, latch pfet     | 2.5/0.15 µm       | 4/0.15 µm         |
-| MNX, MNY, latch nfet     | 1.25/0.15 µm      | 2/0.15 µm         |
-| CP, CN, bank unit (MIM)  | 1 x 1 µm          | 1.55 x 1.55 µm    |
+| Devices                 | Before        | After          |
+|-------------------------|---------------|----------------|
+| MH0 to MH3, header pfet | 2/0.3 µm x 32 | 2/0.3 µm x 48  |
+| MF0 to MF3, footer nfet | 1/0.3 µm x 32 | 1/0.3 µm x 48  |
+| MPP, MPN, main pfet     | 5/0.15 µm     | 10/0.15 µm     |
+| MNP, MNN, main nfet     | 2.5/0.15 µm   | 5/0.15 µm      |
+| MPX, MPY, latch pfet    | 2.5/0.15 µm   | 4/0.15 µm      |
+| MNX, MNY, latch nfet    | 1.25/0.15 µm  | 2/0.15 µm      |
+| CP, CN, bank unit (MIM) | 1 x 1 µm      | 1.55 x 1.55 µm |
 
 The top band at ss is limited by the inverters' drive, not by the header
 current, so the main inverters carry most of the speed. The latch falls from
@@ -90,20 +90,20 @@ signoff/injclock.toml ring --corner C --out build/<run>`, and the allowance
 decks were run at the same corners. Every figure comes from the schematic.
 The table below compares them with the targets.
 
-| Figure                      | Target       | tt bare | ss bare | ff bare | tt allowance | ss allowance | ff allowance |
-|-----------------------------|--------------|---------|---------|---------|--------------|--------------|--------------|
-| low_mhz                     | 570 (ff)     | 368.3   | 259.6   | 559.5   | 307.3        | 222.5        | 452.7       |
-| high_mhz                    | 1320 (ss)    | 1700.1  | 1332.1  | 2305.5  | 1203.9       | 953.9        | 1613.7      |
-| overlap_pct                 | 8            | 15.54   | 12.47   | 19.11   | 19.70        | 16.03        | 23.05       |
-| range (high/low)            | 3.4 (ss)     | 4.62    | 5.13    | 4.12    | 3.92         | 4.29         | 3.56     |
-| largest band step (%)       | 10 (ss bare) |         | 8.96 |         | 6.25         | 7.22         | 5.47      |
-| least band span (%)         | 20           |         | 20.81 |         | 26.34        | 23.40        | 28.82      |
-| band_800                    |              | 11      | 6       | 23      |              |              |              |
-| vctrl_800 (V)               |              | 0.781   | 0.873   | 0.845   |              |              |              |
-| kvco_mhz_per_v              |              | 374.2   | 250.4   | 396.6   |              |              |              |
-| ring_ma                     |              | 1.710   | 1.429   | 2.294   |              |              |              |
-| buffer_ma                   |              | 1.119   | 1.071   | 1.177   |              |              |              |
-| cpu_s                       |              | 299.1   | 292.7   | 384.1   |              |              |              |
+| Figure                | Target       | tt bare | ss bare | ff bare | tt allowance | ss allowance | ff allowance |
+|-----------------------|--------------|---------|---------|---------|--------------|--------------|--------------|
+| low_mhz               | 570 (ff)     | 368.3   | 259.6   | 559.5   | 307.3        | 222.5        | 452.7        |
+| high_mhz              | 1320 (ss)    | 1700.1  | 1332.1  | 2305.5  | 1203.9       | 953.9        | 1613.7       |
+| overlap_pct           | 8            | 15.54   | 12.47   | 19.11   | 19.70        | 16.03        | 23.05        |
+| range (high/low)      | 3.4 (ss)     | 4.62    | 5.13    | 4.12    | 3.92         | 4.29         | 3.56         |
+| largest band step (%) | 10 (ss bare) |         | 8.96    |         | 6.25         | 7.22         | 5.47         |
+| least band span (%)   | 20           |         | 20.81   |         | 26.34        | 23.40        | 28.82        |
+| band_800              |              | 11      | 6       | 23      |              |              |              |
+| vctrl_800 (V)         |              | 0.781   | 0.873   | 0.845   |              |              |              |
+| kvco_mhz_per_v        |              | 374.2   | 250.4   | 396.6   |              |              |              |
+| ring_ma               |              | 1.710   | 1.429   | 2.294   |              |              |              |
+| buffer_ma             |              | 1.119   | 1.071   | 1.177   |              |              |              |
+| cpu_s                 |              | 299.1   | 292.7   | 384.1   |              |              |              |
 
 Every band falls in frequency with each band step at both ends of the
 control window, in every run.
