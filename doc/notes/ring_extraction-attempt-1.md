@@ -141,3 +141,22 @@ and ff is at risk.
 The injection switch and its dummies were kept at 3/0.15 µm. Against the
 stronger ring the same switch corrects less per pulse, so the injection's
 lock range must be measured again.
+
+## 6. Extracted ring
+
+The ring of this attempt was drawn and extracted (layout commit 8379c40,
+`signoff run signoff/ring.toml`). The extracted ring gave the figures below
+in band 0 at 1.3 V, against the schematic and the allowance decks of
+Section 4. The allowance lay within 4 % of the extraction at every corner,
+and below it at tt and ss.
+
+| Corner | Schematic (MHz) | Allowance (MHz) | Extracted (MHz) |
+|--------|-----------------|-----------------|-----------------|
+| tt     | 1700.1          | 1203.9          | 1251.7          |
+| ss     | 1332.1          | 953.9           | 966.2           |
+| ff     | 2305.5          | 1613.7          | 1590.2          |
+
+On that layout the ratio of extracted to schematic node capacitance fell to
+1.39 in band 0 and 1.13 in band 31 (72.8 against 52.3 fF and 247.1 against
+219.3 fF, with the next stage's input), because the larger devices make the
+wiring a smaller share of each node.

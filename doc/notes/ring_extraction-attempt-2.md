@@ -7,7 +7,10 @@ tt from 0.982 to 1.710 mA. This attempt cuts the fixed capacitance that the
 bank puts on each node in its fastest band, and spends the speed gained on a
 smaller ring and a lower header ratio. The targets, the ratio of extracted to
 schematic node capacitance (1.50 in band 0, 1.20 in band 31) and the
-allowance method are those of attempt 1.
+allowance method are those of attempt 1. The extracted layout of attempt 1
+gave a ratio of 1.39 in band 0, but this ring's smaller devices make the
+wiring a larger share of each node again, so the target of 1320 MHz at ss
+was kept.
 
 While a band bit is low, its plate-bias PMOS is on and ties the plate to the
 node, so the node carries the drain junctions of that bit's band switches. In
@@ -113,3 +116,10 @@ ff is at risk.
 
 The injection switch and its dummies were kept at 3/0.15 µm, so the
 injection's lock range against the stronger ring must be measured again.
+
+With half the switch fingers a closed plate moves further while its node
+switches. In the bench's circuit at ff (12 ns transients, schematic), the
+plate of bit 4 of p0 fell to -0.22 V with bit 4 alone closed at 1.3 V,
+against -0.06 V before the resize, and every plate stayed above -0.15 V in
+band 31. Open plates stayed above 0.07 V. No junction conducts noticeably at
+these levels, and the closed switch restores its plate within the cycle.
