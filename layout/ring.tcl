@@ -9,24 +9,25 @@
 # cross widths of each type are finger counts times one finger width.
 
 set core_l          0.15
-set core_pfet_w     2.0     ;# finger width, pfet
-set core_nfet_w     1.0     ;# finger width, nfet
+set core_pfet_w     1.6     ;# finger width, pfet
+set core_nfet_w     0.8     ;# finger width, nfet
 set main_fingers    5       ;# main inverter, each side
 set cross_fingers   2       ;# cross-coupled pair, each side
 
 set tail_l          0.3
 set header_w        2.0
-set header_fingers  48
+set header_fingers  40
 set footer_w        1.0
-set footer_fingers  48
+set footer_fingers  40
 
 set switch_w        3.0     ;# injection switch and dummies
 set switch_l        0.15
 
 set bank_units      {1 2 4 8 16}   ;# band0 to band4
 set bank_rows       4              ;# unit capacitors a column
-set unit_cap        1.55           ;# cap_mim_m3_1 side
-set bit_switch_w    0.42           ;# bank switch, one finger a unit
+set unit_cap        1.35           ;# cap_mim_m3_1 side
+set bit_switch_mult {1 1 2 4 8}    ;# bank switch multiplier, band0 to band4
+set bit_switch_w    0.42
 set bit_switch_l    0.15
 set plate_bias_w    0.42
 set plate_bias_l    0.15
@@ -346,9 +347,14 @@ set y_bitsw       [expr {$y_ptap + 0.8}]
 set y_bias        [expr {$y_bitsw + $bit_finger_w + 1.36}]
 set y_node        [expr {$y_bias + $plate_bias_w + 0.53}]
 
-proc bit_fingers {units} {
-    global bit_switch_w bit_finger_w
-    return [expr {max(1, int(ceil($units * $bit_switch_w / $bit_finger_w - 1e-6)))}]
+proc bit_switch_width {bit} {
+    global bit_switch_mult bit_switch_w
+    return [expr {[lindex $bit_switch_mult $bit] * $bit_switch_w}]
+}
+
+proc bit_fingers {bit} {
+    global bit_finger_w
+    return [expr {max(1, int(ceil([bit_switch_width $bit] / $bit_finger_w - 1e-6)))}]
 }
 
 proc plate_size {units} {
@@ -359,9 +365,10 @@ proc plate_size {units} {
                  [expr {$rows * $cap_pitch - $cap_space + 2 * $plate_margin}]]
 }
 
-proc slice_width {units} {
-    set switches [expr {0.7 + [bit_fingers $units] * [finger_pitch 0.15] + 0.45}]
-    return [expr {max([lindex [plate_size $units] 0], $switches)}]
+proc slice_width {bit} {
+    global bank_units
+    set switches [expr {0.7 + [bit_fingers $bit] * [finger_pitch 0.15] + 0.45}]
+    return [expr {max([lindex [plate_size [lindex $bank_units $bit]] 0], $switches)}]
 }
 
 proc caps_base {} {
@@ -386,7 +393,7 @@ proc well_tap {x y} {
 proc draw_bank {} {
     global bank_units bank_rows unit_cap cap_pitch cap_space plate_margin plate_gap plate_x0
     global bank_track0 track_pitch y_bias y_ptap y_bitsw y_node
-    global bit_switch_w bit_switch_l plate_bias_w plate_bias_l
+    global bit_switch_l plate_bias_w plate_bias_l
 
     set bits [llength $bank_units]
     # tracks from the bottom: vddr, band0 and up, vss
@@ -400,7 +407,7 @@ proc draw_bank {} {
     set px $plate_x0
     for {set bit 0} {$bit < $bits} {incr bit} {
         set units [lindex $bank_units $bit]
-        set width [slice_width $units]
+        set width [slice_width $bit]
         lassign [plate_size $units] pw ph
         set track [expr {$bank_track0 + ($bit + 1) * $track_pitch}]
         set xs [expr {$px + 0.7}]
@@ -419,8 +426,8 @@ proc draw_bank {} {
         rect m4 [expr {$px + 0.1}] [expr {$yc + 0.1}] [expr {$px + $pw - 0.1}] [expr {$yc + $ph - 0.1}]
 
         # switch to vss, sources on the tap below
-        set fingers [bit_fingers $units]
-        set w [expr {$units * $bit_switch_w / $fingers}]
+        set fingers [bit_fingers $bit]
+        set w [expr {[bit_switch_width $bit] / $fingers}]
         lassign [mos_row n $xs $y_bitsw $w $bit_switch_l [lrepeat $fingers band$bit] top] strips contacts
         set ydrain [expr {$y_bitsw + $w / 2.0}]
         set k 0
