@@ -30,14 +30,25 @@ schematic.
 | 0, switches open | 26.7 | 41.9 | 1.57 | 34.9 | 52.1 | 1.50 |
 | 31, switches closed | 97.2 | 116.7 | 1.20 | 105.3 | 126.9 | 1.20 |
 
-After the ring was resized for extraction (main inverters 10 and 5 µm, cross
-pair 4 and 2 µm, 48-finger header and footer, 1.55 µm bank unit) the same
-measurement at commit 8379c40 gave the figures below.
+After the ring's first resize for extraction (main inverters 10 and 5 µm,
+cross pair 4 and 2 µm, 48-finger header and footer, 1.55 µm bank unit) the
+same measurement at commit 8379c40 gave the figures below.
 
 | Band | Node, schematic (fF) | Node, extracted (fF) | Ratio | Ring node, schematic (fF) | Ring node, extracted (fF) | Ratio |
 |---|---|---|---|---|---|---|
 | 0, switches open | 36.1 | 53.9 | 1.49 | 52.3 | 72.8 | 1.39 |
 | 31, switches closed | 203.1 | 228.2 | 1.12 | 219.3 | 247.1 | 1.13 |
+
+The third resize (main inverters 8 and 4 µm, cross pair 3.2 and 1.6 µm,
+40-finger header and footer, 1.35 µm bank unit, bank switches of half the
+width per unit) gave the figures below at commit 2146014. Its schematic node
+is lighter, because the switches' junctions shrank, while the wiring stayed,
+so its ratio at band 0 rose.
+
+| Band | Node, schematic (fF) | Node, extracted (fF) | Ratio | Ring node, schematic (fF) | Ring node, extracted (fF) | Ratio |
+|---|---|---|---|---|---|---|
+| 0, switches open | 27.7 | 45.1 | 1.63 | 40.6 | 60.7 | 1.50 |
+| 31, switches closed | 158.3 | 180.8 | 1.14 | 171.2 | 196.5 | 1.15 |
 
 In the resized ring about 15 fF of each node's extracted excess is its own
 wiring (risers, drain buses, top-plate metal4 and 1.7 fF to the other

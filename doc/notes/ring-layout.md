@@ -35,7 +35,7 @@ capacitors (capm.11). An n-tap stands in the gap after every slice, the
 core's pfet well has its own tap, tied to the p bank's vddr track, and the
 footer has a substrate tap at its far end.
 
-The ring measures 121.7 µm by 121.7 µm (14,806 µm²). The picture
+The ring measures 112.7 µm by 112.7 µm (12,706 µm²). The picture
 doc/plots/ring_layout.png is drawn from the GDS by doc/plots/ring_layout.py.
 
 ## 2. Sizes
@@ -46,13 +46,13 @@ so their widths are finger counts times that width.
 
 | Variable | Value | Schematic device |
 |---|---|---|
-| core_pfet_w, core_nfet_w | 2, 1 µm | finger width of MPP, MPN, MPX, MPY and of MNP, MNN, MNX, MNY |
-| main_fingers, cross_fingers | 5, 2 | main inverter 10 and 5 µm, cross pair 4 and 2 µm |
-| header_w, header_fingers | 2 µm, 48 | MH (mult 48), L = tail_l = 0.3 µm |
-| footer_w, footer_fingers | 1 µm, 48 | MF (mult 48) |
+| core_pfet_w, core_nfet_w | 1.6, 0.8 µm | finger width of MPP, MPN, MPX, MPY and of MNP, MNN, MNX, MNY |
+| main_fingers, cross_fingers | 5, 2 | main inverter 8 and 4 µm, cross pair 3.2 and 1.6 µm |
+| header_w, header_fingers | 2 µm, 40 | MH (mult 40), L = tail_l = 0.3 µm |
+| footer_w, footer_fingers | 1 µm, 40 | MF (mult 40) |
 | switch_w | 3 µm | MI0, MD1 to MD3, cut into fingers when wider than the core |
-| bank_units, unit_cap | 1 2 4 8 16, 1.55 µm | cap_mim_m3_1 of 1.55 by 1.55 µm, units of band0 to band4 |
-| bit_switch_w | 0.42 µm a unit | MSP, MSN, drawn two units to a finger |
+| bank_units, unit_cap | 1 2 4 8 16, 1.35 µm | cap_mim_m3_1 of 1.35 by 1.35 µm, units of band0 to band4 |
+| bit_switch_mult, bit_switch_w | 1 1 2 4 8, 0.42 µm | MSP, MSN, drawn with fingers of up to 0.84 µm |
 | plate_bias_w | 0.42 µm | MBP, MBN |
 
 ## 3. Node capacitance
@@ -65,10 +65,10 @@ the node in the fastest band.
 
 | Node | Node wiring (fF) | Of which to the stage's other node (fF) | Open plates to other nets (fF) | Added with the plates open (fF) |
 |---|---|---|---|---|
-| p0, p1, p2 | 15.31 | 1.71 | 9.97 | 25.3 |
-| n0, n1, n2 | 16.25 | 1.71 | 10.86 | 27.1 |
-| p3 | 15.62 | 1.93 | 9.97 | 25.6 |
-| n3 | 16.37 | 1.93 | 10.86 | 27.2 |
+| p0, p1, p2 | 14.47 | 1.66 | 8.45 | 22.9 |
+| n0, n1, n2 | 15.49 | 1.66 | 9.23 | 24.7 |
+| p3 | 14.82 | 1.87 | 8.45 | 23.3 |
+| n3 | 15.56 | 1.87 | 9.23 | 24.8 |
 
 On one extracted stage against the bare schematic stage, at tt with the
 stage biased at vctrl 1.3 V, the node capacitance at 1 GHz with p and n in
@@ -77,29 +77,31 @@ method).
 
 | Band | Schematic (fF) | Extracted (fF) | Ratio |
 |---|---|---|---|
-| 0, all switches open | 36.1 | 53.9 | 1.49 |
-| 0, with the next stage's input | 52.3 | 72.8 | 1.39 |
-| 31, all switches closed | 203.1 | 228.2 | 1.12 |
-| 31, with the next stage's input | 219.3 | 247.1 | 1.13 |
+| 0, all switches open | 27.7 | 45.1 | 1.63 |
+| 0, with the next stage's input | 40.6 | 60.7 | 1.50 |
+| 31, all switches closed | 158.3 | 180.8 | 1.14 |
+| 31, with the next stage's input | 171.2 | 196.5 | 1.15 |
 
 ## 4. Sign-off
 
-`signoff run -j 2 signoff/ring.toml` at commit 8379c40 passed every check:
+`signoff run -j 2 signoff/ring.toml` at commit 2146014 passed every check:
 DRC (the kit's KLayout deck and Magic's full rules), LVS, the row ring_high
-and the planted fault. It took 104 s of CPU. The row, on the extracted ring
+and the planted fault. It took 109 s of CPU. The row, on the extracted ring
 with vtoi, bias and the eight buffers around it, read the figures below. The
 schematic column is the same bench on the ring schematic, run with `signoff
 sim --schematic` at each corner.
 
 | Corner | Extracted (MHz) | Schematic (MHz) | Extracted over schematic | Limit |
 |---|---|---|---|---|
-| tt | 1251.7 | 1700.1 | 0.736 | at least 800 |
-| ss | 966.2 | 1332.1 | 0.725 | at least 800 |
-| ff | 1590.2 | 2305.5 | 0.690 | at least 800 |
+| tt | 1181.4 | 1697.5 | 0.696 | at least 800 |
+| ss | 913.2 | 1334.2 | 0.684 | at least 800 |
+| ff | 1499.5 | 2270.0 | 0.661 | at least 800 |
 
-With the first sizes (main inverters 5 and 2.5 µm, 1 µm bank unit) the same
-run at commit 1fca8e9 read 912.6, 706.6 and 1156.7 MHz against 1248.9, 965.0
-and 1627.6 MHz on the schematic, and missed the row at ss.
+Earlier sizes gave, in the same run on the extracted ring against the
+schematic: 912.6, 706.6 and 1156.7 MHz against 1248.9, 965.0 and 1627.6 MHz
+with the first sizes (commit 1fca8e9, row missed at ss), and 1251.7, 966.2
+and 1590.2 MHz against 1700.1, 1332.1 and 2305.5 MHz after the first resize
+(commit 8379c40).
 
 ## 5. Planted fault
 
