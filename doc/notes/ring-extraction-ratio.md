@@ -50,9 +50,9 @@ so its ratio at band 0 rose.
 | 0, switches open | 27.7 | 45.1 | 1.63 | 40.6 | 60.7 | 1.50 |
 | 31, switches closed | 158.3 | 180.8 | 1.14 | 171.2 | 196.5 | 1.15 |
 
-In the resized ring about 15 fF of each node's extracted excess is its own
+In the resized rings about 15 fF of each node's extracted excess is its own
 wiring (risers, drain buses, top-plate metal4 and 1.7 fF to the other
-output) and about 10 fF sits on the open bottom plates (plate metal3, switch
+output) and 8 to 11 fF sits on the open bottom plates (plate metal3, switch
 drain wiring and plate riser), which the plate bias holds at the node. Drain
 junctions of shared diffusions are smaller than the schematic's ad and as,
 which returns part of it. The closed band adds the same wiring to a node
