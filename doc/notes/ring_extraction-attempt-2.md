@@ -123,3 +123,26 @@ plate of bit 4 of p0 fell to -0.22 V with bit 4 alone closed at 1.3 V,
 against -0.06 V before the resize, and every plate stayed above -0.15 V in
 band 31. Open plates stayed above 0.07 V. No junction conducts noticeably at
 these levels, and the closed switch restores its plate within the cycle.
+
+## 5. Crossings
+
+The ring bench was also run on this schematic at three of the crossings with
+`signoff sim benches/crossings.toml ring --corner C --out build/<run>`. The
+ff_passive_high crossing was not run. The figures are from the schematic,
+and the table below gives them with those of the ring before the resize
+(Corner crossings, Section 2.6).
+
+| Figure         | ss_cold before | ss_cold | ff_hot_low before | ff_hot_low | ss_passive_low before | ss_passive_low |
+|----------------|----------------|---------|-------------------|------------|-----------------------|----------------|
+| low_mhz        | 245.2          | 215.2   | 518               | 475.1      | 408.8                 | 382.4          |
+| high_mhz       | 863.5          | 1339.3  | 1181              | 1779.3     | 893                   | 1376.9         |
+| overlap_pct    | 14.36          | 13.89   | 10.42             | 10.73      | 8.38                  | 8.95           |
+| band_800       | 0              | 5       | 12                | 16         | 2                     | 10             |
+| vctrl_800 (V)  | 0.884          | 0.898   | 0.784             | 0.843      | 0.818                 | 0.851          |
+| kvco_mhz_per_v | 263.1          | 377.3   | 189.4             | 210.3      | 139.4                 | 192.8          |
+| ring_ma        | 0.717          | 1.072   | 1.043             | 1.581      | 0.819                 | 1.251          |
+| cpu_s          |                | 322.3   |                   | 299.1      |                       | 310.9          |
+
+Every crossing keeps the specification's ring rows on the schematic. At
+ss_cold the slowest band runs at 215.2 MHz, whose period of 4.65 ns leaves
+the ring bench just over four periods after its start-up in band 31.
