@@ -84,9 +84,10 @@ method).
 
 ## 4. Sign-off
 
-`signoff run -j 2 signoff/ring.toml` at commit 2146014 passed every check:
+`signoff run -j 2 signoff/ring.toml` at commit 38ee731 passed every check:
 DRC (the kit's KLayout deck and Magic's full rules), LVS, the row ring_high
-and the planted fault. It took 109 s of CPU. The row, on the extracted ring
+and the planted fault. It took 85 s of CPU, of which the bench took 64 s
+over the three corners. The row, on the extracted ring
 with vtoi, bias and the eight buffers around it, read the figures below. The
 schematic column is the same bench on the ring schematic, run with `signoff
 sim --schematic` at each corner.
