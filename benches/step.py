@@ -364,7 +364,7 @@ cgrid grid 0 1n
 xrefbuf ref 0 0 vdd vdd refb sky130_fd_sc_hd__clkbuf_4
 xbias vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow bias
 xpulse vdd 0 refb {code} vdd inj pulse_gen
-xpfd vdd 0 refb div up upb dn dnb lead wide pfd
+xpfd vdd 0 refb div 0 up upb dn dnb lead wide pfd
 xpump vdd 0 up upb dn dnb cp_en vdd 0 ibias_cp vctrl charge_pump
 xfilter vctrl 0 vmid vlow 0 0 loop_filter
 

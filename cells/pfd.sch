@@ -11,6 +11,7 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -200 20 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 40 0 0 {name=p3 lab=ref}
 C {ipin.sym} -200 60 0 0 {name=p4 lab=div}
+C {ipin.sym} -200 80 0 0 {name=p11 lab=div_rst}
 C {opin.sym} -100 0 0 0 {name=p5 lab=up}
 C {opin.sym} -100 20 0 0 {name=p6 lab=upb}
 C {opin.sym} -100 40 0 0 {name=p7 lab=dn}
@@ -28,12 +29,18 @@ C {lab_pin.sym} 10 130 0 0 {name=l5 lab=div}
 C {lab_pin.sym} 10 150 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 10 170 0 0 {name=l7 lab=rstb}
 C {lab_pin.sym} 190 130 0 0 {name=l8 lab=qdn}
-C {sky130_stdcells/a22oi_2.sym} 400 60 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/a221oi_2.sym} 400 80 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 320 0 0 0 {name=l9 lab=qup}
 C {lab_pin.sym} 320 40 0 0 {name=l10 lab=qdn}
 C {lab_pin.sym} 320 80 0 0 {name=l11 lab=up}
 C {lab_pin.sym} 320 120 0 0 {name=l12 lab=dn}
-C {lab_pin.sym} 480 60 0 0 {name=l13 lab=rstb}
+C {lab_pin.sym} 480 80 0 0 {name=l13 lab=rstb}
+C {lab_pin.sym} 320 160 0 0 {name=l118 lab=held}
+T {held on C1 keeps both flops in reset with the divider. One gate as before, so the reset pulse gains no stage.} 340 170 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 400 220 0 0 {name=x19 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 220 0 0 {name=l119 lab=div_rst}
+C {lab_pin.sym} 440 220 0 0 {name=l120 lab=held}
+T {div_rst falls only a flop's clock-to-output after the reference edge that clears it. The delay keeps the reset past the flops' removal time there.} 340 240 0 0 0.2 0.2 {}
 T {Reset is released only after up or dn has fallen, because a kit flop given a shorter reset sets itself again.} 340 100 0 0 0.2 0.2 {}
 T {Pump drivers} 0 300 0 0 0.3 0.3 {}
 C {sky130_stdcells/buf_2.sym} 300 0 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }

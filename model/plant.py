@@ -90,9 +90,14 @@ class LoopFilter:
 class PhaseDetector:
     """Tristate PFD: up set by the reference, down by the divided edge, both
     cleared once both are set. Missed edges leave a flag set, as in the
-    circuit, so a frequency error keeps one sign of comparison."""
+    circuit, so a frequency error keeps one sign of comparison. div_rst
+    clears both flags and holds them clear until the divider's release."""
 
     def __init__(self):
+        self.up_since = None
+        self.down_since = None
+
+    def clear(self):
         self.up_since = None
         self.down_since = None
 
@@ -156,6 +161,11 @@ class Plant:
     counting, with the edge of the first comparison on the whole ring cycle
     nearest that error. Otherwise the divider is released at time zero, or
     held while div_rst is set.
+
+    div_rst holds the PFD's flags clear with the divider. The release falls
+    on a reference edge, which the PFD ignores as the circuit ignores the
+    edge that clears div_rst, so the first comparison pairs the first
+    divided edge with the next reference edge.
     """
 
     def __init__(self, parameters, controls=None, vctrl=None, ring_phase=0.0,
@@ -196,10 +206,13 @@ class Plant:
         self._pump_edges = collections.deque()
         self.flag_detector = PhaseDetector()
         self.pump_detector = PhaseDetector()
+        self._held = False
         if divider_error_s is not None:
             self._start_divider(controls, divider_error_s)
         elif not controls.div_rst:
             self._target = math.floor(self.phase) + controls.ratio
+        else:
+            self._held = True
 
         # held results
         self.error_s = math.nan
@@ -384,6 +397,9 @@ class Plant:
             self._target = None
             self._flag_edges.clear()
             self._pump_edges.clear()
+            self.flag_detector.clear()
+            self.pump_detector.clear()
+            self._held = True
         elif self._target is None:
             events.append((reference, "release"))
         if controls.inj_en:
@@ -415,13 +431,14 @@ class Plant:
                 continue
 
             events.pop(0)
-            if kind == "reference":
+            if kind == "reference" and not self._held:
                 self.pump_detector.reference(moment)
                 error = self.flag_detector.reference(moment)
                 if error is not None:
                     self._compared(error, controls)
             elif kind == "release":
                 self._target = math.floor(self.phase) + controls.ratio
+                self._held = False
             elif kind == "pulse":
                 self._inject()
             elif kind == "end":

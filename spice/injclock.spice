@@ -20,7 +20,7 @@ xbias vdd vss en ibias_cp ibias_vtoi ibias_pg vmid vlow bias
 xpulse vdd vss refb code6 code5 code4 code3 code2 code1 code0 inj_en inj pulse_gen
 
 * phase detector, pump and filter
-xpfd vdd vss refb div up upb dn dnb lead wide pfd
+xpfd vdd vss refb div div_rst up upb dn dnb lead wide pfd
 xpump vdd vss up upb dn dnb cp_en nsel1 nsel0 ibias_cp vctrl charge_pump
 xfilter vctrl vss vmid vlow preset1 preset0 loop_filter
 

@@ -10,7 +10,7 @@ from cocotb.triggers import Timer
 
 from harness import (AUTO_RELOCK, BAND, BAND_OVERRIDE, BAND_SET, CODE, CODE_OVERRIDE,
                      CODE_SET, CTRL, DIVSEL, ENABLE, RUNNING, S_CALIBRATE, S_HOLD,
-                     S_LOCKED, S_PUMP, S_SEARCH, Bench, finite, load_parameters)
+                     S_LOCKED, S_PUMP, S_SEARCH, S_SETTLE, Bench, finite, load_parameters)
 
 COLD_START_LIMIT = 2500             # cycles from enable to injection
 RELOCK_LIMIT     = 800              # 8 us from the step's end
@@ -164,9 +164,9 @@ def band_edge_parameters(parameters, ratio=8, flatten=0.2, spread=0.95, depth=0.
     """A ring that barely slows below vmid, with band steps widened by
     spread per band, scaled so that the target lies depth of the way down
     the gap between a band and the next slower one. That band reads fast at
-    vmid and at vlow, by more than the 3 % that a fresh divider release
-    needs, and cannot slow to the target even at 0 V, while the next one
-    reaches it above vmid. Returns the band and the parameters, or None."""
+    vmid and by more than 3 % at vlow, and cannot slow to the target even at
+    0 V, while the next one reaches it above vmid. Returns the band and the
+    parameters, or None."""
     p = copy.deepcopy(parameters)
     target = ratio * p.reference_hz
     middle = [p.ring_frequency(b, p.vmid_v) * spread ** b for b in range(len(p.ring_hz))]
@@ -200,6 +200,45 @@ async def target_at_band_edge(dut):
     states = bench.states(begin)
     pumps = sum(1 for a, b in zip(states, states[1:]) if b == S_PUMP and a != S_PUMP)
     bench.check(pumps == 1, f"{pumps} lock attempts")
+    if sample is not None:
+        await check_locked(bench, 8)
+    bench.finish()
+
+
+def fast_band_parameters(parameters, fast, ratio=8, margin=0.01):
+    """The tt ring scaled so that one band runs fast by the fraction fast at
+    vmid, the next slower band is slow there by more than margin, and the
+    band reaches the target at vlow. The search must end on that band and
+    the test at vlow keep it. Returns the band and the parameters, or None."""
+    target = ratio * parameters.reference_hz
+    for band in range(4, len(parameters.ring_hz) - 4):
+        scale = target * (1 + fast) / parameters.ring_frequency(band, parameters.vmid_v)
+        slower = parameters.ring_frequency(band + 1, parameters.vmid_v) * scale
+        reaches = parameters.ring_frequency(band, parameters.vlow_v) * scale < target
+        if slower < target * (1 - margin) and reaches:
+            p = copy.deepcopy(parameters)
+            p.ring_hz = [[f * scale for f in row] for row in p.ring_hz]
+            return band, p
+    return None, parameters
+
+
+@cocotb.test()
+@cocotb.parametrize(fast=[0.01, 0.03])
+async def search_reads_fast_ring(dut, fast):
+    # Every search step pulses div_rst, and the PFD is held with the divider,
+    # so a ring only a little fast must still read fast at its band.
+    band, parameters = fast_band_parameters(load_parameters("tt"), fast)
+    bench = Bench(dut, "tt", parameters)
+    if not bench.check(band is not None, "no band of the tt table fits the case"):
+        bench.finish()
+    begin = len(bench.trace)
+    sample = await cold_start(bench)
+    settled = [s.controls.band for s in bench.trace[begin:]
+               if s.status is not None and s.status.state == S_SETTLE]
+    bench.check(settled[:1] == [band],
+                f"search and test at vlow ended on band {settled[:1]}, expected {band}")
+    bench.check(sample is not None and sample.controls.band == band,
+                f"band {sample.controls.band if sample else None}, expected {band}")
     if sample is not None:
         await check_locked(bench, 8)
     bench.finish()

@@ -180,8 +180,8 @@ def test_figures_complete(parameters):
 def test_command_prints_figures(capsys):
     analysis.main([str(SYNTHETIC), "--ratio", "8"])
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["phase_margin_deg"]) == pytest.approx(54.88, abs=0.05)
-    assert float(lines["band"]) == 6
+    assert float(lines["phase_margin_deg"]) == pytest.approx(58.19, abs=0.05)
+    assert float(lines["band"]) == 8
 
 
 def test_command_fails_on_missing_file(tmp_path):

@@ -2,6 +2,7 @@
 # test_plant.py    known-answer tests of the phase-domain loop
 # ----------------------------------------------------------------------------
 
+import copy
 import dataclasses
 import json
 import math
@@ -117,6 +118,41 @@ def test_divider_reset_holds_edges(parameters):
     for _ in range(5):
         observation = plant.step(controls)
     assert math.isnan(observation.error_s)
+
+
+def scaled(parameters, band, fast):
+    """The ring table scaled so that band runs fast by the fraction fast at vmid."""
+    p = copy.deepcopy(parameters)
+    scale = 8 * p.reference_hz * (1 + fast) / p.ring_frequency(band, p.vmid_v)
+    p.ring_hz = [[f * scale for f in row] for row in p.ring_hz]
+    return p
+
+
+def test_divider_reset_clears_flags(parameters):
+    # The reference edge in a cycle of div_rst sets no flag, nor does the
+    # one at which the divider is released.
+    controls = running(band=8)
+    plant = Plant(parameters, controls)
+    for _ in range(4):
+        plant.step(controls)
+    plant.step(dataclasses.replace(controls, div_rst=True))
+    assert plant.flag_detector.direction() == 0 and plant.pump_detector.direction() == 0
+    plant.step(controls)
+    assert plant.flag_detector.direction() == 0 and plant.pump_detector.direction() == 0
+
+
+@pytest.mark.parametrize("fast", [0.005, 0.01, 0.03])
+def test_release_reads_fast_ring_as_fast(parameters, fast):
+    # As in the search: vctrl preset to vmid, the pump held, one cycle of
+    # div_rst, then the 16 cycles of wait and the 32 that are counted.
+    p = scaled(parameters, 8, fast)
+    controls = Controls(band=8)
+    plant = Plant(p, controls)
+    for _ in range(20):
+        plant.step(controls)
+    plant.step(dataclasses.replace(controls, div_rst=True))
+    leads = [plant.step(controls).lead for _ in range(48)]
+    assert all(leads[16:])
 
 
 # ----------------------------------------------------------------------------
