@@ -90,8 +90,8 @@ class LoopFilter:
 class PhaseDetector:
     """Tristate PFD: up set by the reference, down by the divided edge, both
     cleared once both are set. Missed edges leave a flag set, as in the
-    circuit, so a frequency error keeps one sign of comparison. div_rst
-    clears both flags and holds them clear until the divider's release."""
+    circuit, so a frequency error keeps one sign of comparison. clear()
+    drops both flags, as the reset held with div_rst does."""
 
     def __init__(self):
         self.up_since = None
