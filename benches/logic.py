@@ -25,6 +25,7 @@ INTERFACE = (
     ("inj_en",  "pulse_gen",   "inj_en"),
     ("nsel",    "divider",     "nsel"),
     ("div_rst", "divider",     "rst"),
+    ("div_rst", "pfd",         "div_rst"),
     ("nsel",    "charge_pump", "nsel"),
     ("cp_en",   "charge_pump", "cp_en"),
     ("preset",  "loop_filter", "preset"),

@@ -142,5 +142,6 @@ fitted tables scaled by 0.88 to 1.11 in steps of 0.01 (tt and ff, N = 8),
 every cold start still locked at the first attempt, with vctrl between 0.64
 and 0.92 V. A reset of the PFD flip-flops held with div_rst, so that the first
 comparison pairs the next reference with the first divided edge, would remove
-the bias. It is a change to the pfd and divider, not to the logic.
+the bias. It is a change to the pfd and divider, not to the logic, and the pfd now
+carries it (note "PFD: flags held in reset with the divider").
 

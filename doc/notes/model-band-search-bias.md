@@ -51,3 +51,10 @@ the fitted sets the model locks at every corner (bands 6, 0 and 18 at tt,
 ss and ff, vctrl 0.77, 0.84 and 0.78 V, from `python3 -m model.analysis
 tests/cases/parameters_CORNER.json --ratio 8`). The bias stays open in the
 pending list until the PFD is cleared together with the divider.
+
+## 4. Closed
+
+The PFD's phase flip-flops are now held in reset while div_rst is set
+(note "PFD: flags held in reset with the divider"), and the model clears both
+detectors on the same signal. The logic bench case search_reads_fast_ring
+with the ring 1 % and 3 % fast at a band edge ends in the right band.

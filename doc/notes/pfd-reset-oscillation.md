@@ -6,4 +6,4 @@ To shorten the reset pulse, the reset NAND was changed to a nand2_2 driving both
 
 ## 2. Fix
 
-The reset gate is an a22oi_2 that asserts reset when both flops are set and releases it only when up or dn, after their drivers, has fallen. The reset is held for the flop's full reset time at no cost in overlap.
+The reset gate was an a22oi_2 (an a221oi_2 since the div_rst hold was added, note "PFD: flags held in reset with the divider") that asserts reset when both flops are set and releases it only when up or dn, after their drivers, has fallen. The reset is held for the flop's full reset time at no cost in overlap.
