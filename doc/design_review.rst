@@ -8,7 +8,10 @@ Design review of the clock architecture
 Before any circuit was designed, concrete failing cases were worked through
 the plan with only the specification at hand (R1 to R10), and a second
 reading of the plan added S1 to S4. After the first transistor loop the
-changed plan was read again with the loop's measured figures (R11 to R14). The table below keeps each failing case,
+changed plan was read again with the loop's measured figures (R11 to R14),
+and before the ring was drawn the changes for the layout, the CPU budget
+without a run cache, the settling formula and the phase spacing were read
+with the schematic's figures (R15 to R19). The table below keeps each failing case,
 its severity, the fix that the design now carries, and the bench or run that
 covers it. Where the covering part is not built yet, the case stands in
 ``signoff/pending``.
@@ -173,3 +176,50 @@ covers it. Where the covering part is not built yet, the case stands in
        prints its own CPU time.
      - the table of CPU time by run from the final sign-off run, in the
        design notes (CPU time by run)
+   * - R15
+     - The CPU cap was scaled by 1.7 between machines, so 150 minutes of CPU
+       became 127.5 minutes of wall time on two cores, and ring_inj already
+       ran over its share.
+     - landing refused on a two-core machine
+     - CPU time carries over between machines (106.1 and 106.7 minutes of
+       user time for one commit on two machines), so the cap stays at 150
+       minutes with a budget of 140, and the text no longer scales CPU.
+     - the table of CPU time by run from the final sign-off run and the user
+       time of ``.ci/run``, in the design notes (CPU time by run)
+   * - R16
+     - The loop's share could not hold a settling run that runs until it
+       has settled at every corner, with the fit, the locked run and the step
+       runs beside it.
+     - CI over budget, or settle_agreement left unmeasured
+     - The loop's share is 62 minutes. The tuning decks are dropped where
+       the model's start holds the pump's equilibrium, the locked run is
+       about 20 cycles, and no bench reads back another's decks.
+     - the loop bench's printed CPU by run, and the table of CPU time by run
+   * - R17
+     - The slow-mode formula took the error at the pulse, not at the PFD,
+       which compares a divided edge that left the ring t_lat earlier.
+     - keeps settle_agreement pending
+     - The formula carries (t_lat + t_pg)/T, and the model samples the ring
+       at the divided edge.
+     - open: the test of the formula against a discrete phase model and the
+       loop bench's comparison at every corner are not built yet
+   * - R18
+     - A schematic margin of 20 % does not give the extracted ring 800 MHz
+       at ss, and extraction narrows the ring's range below the 3.4 that
+       coverage at ff needs.
+     - breaks ring_high on the extracted ring
+     - The extraction ratio is measured on one drawn stage first, the
+       schematic is resized for 880 MHz at ss after extraction, and the
+       bank's reach grows with the ring's current.
+     - ring bench on the resized schematic at every corner, ``ring_high``
+       of ``signoff/ring.toml`` on the extracted ring at every corner, and
+       the loop bench's power at tt
+   * - R19
+     - A pulse held at 150 ps or more and a switch cut by at most 15 % leave
+       about 10 ps of pulse-cycle shift, so phase spacing stays over 5
+       degrees at the worst seed.
+     - keeps phase_spacing pending
+     - A sweep of pulse width from 60 ps and of switch size at tt against
+       the lock range at ss sets pulse_gen's width.
+     - open: the sweep is not run yet, and phase_spacing stands pending
+
