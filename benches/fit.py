@@ -17,7 +17,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import bias                         # noqa: E402
 import charge_pump                  # noqa: E402
-import loop                         # noqa: E402
+import circuit                      # noqa: E402
 import ngspice                      # noqa: E402
 import pfd                          # noqa: E402
 from model import measure           # noqa: E402
@@ -85,8 +85,8 @@ def folder():
 def oscillator(vdd, injection):
     bands = " ".join(f"band{bit}" for bit in (4, 3, 2, 1, 0))
     buffers = "\n".join(f"xbuf{k} vdd 0 {node} clk{k} tap{k} phase_buffer"
-                        for k, node in enumerate(loop.PHASES))
-    levels = loop.start_state(0, 1, vdd)
+                        for k, node in enumerate(circuit.PHASES))
+    levels = circuit.start_state(0, 1, vdd)
     lines = [
         "* supplies and tuning sources",
         "vvdd   vdd   0 {vdd}",
@@ -99,7 +99,7 @@ def oscillator(vdd, injection):
         "xvtoi vddr 0 vctrl ibias_vtoi vbp vbn vtoi",
         f"xring vddr 0 vbp vbn {bands} inj p0 p1 p2 p3 n0 n1 n2 n3 ring",
         buffers,
-        loop.samplers(),
+        circuit.samplers(),
         "",
         "* divider on tap 0, in reset unless a case releases it",
         "vrst   rst   0 {vdd}",
@@ -120,7 +120,7 @@ def oscillator(vdd, injection):
         ]
     else:
         lines += ["vinj inj 0 0"]
-    lines += [loop.start_conditions(levels, ""), ".options klu"]
+    lines += [circuit.start_conditions(levels, ""), ".options klu"]
     return "\n".join(lines)
 
 
@@ -283,6 +283,64 @@ def supply_cases(band, vctrl):
                 kit=("sky130_fd_sc_hd__dfrtp_1",))
     return [free_frequency(ngspice.read_table(folder() / f"supply{index}.dat"))
             for index in range(2)]
+
+
+# ----------------------------------------------------------------------------
+# Ring phase from its start
+# ----------------------------------------------------------------------------
+# The supply decks start the ring from the state that the loop's decks use,
+# at the band and vctrl of 800 MHz, so their crossings give the ring phase
+# that the loop's first pulse meets. The two supplies' crossing times are
+# averaged, which leaves the nominal supply's to first order.
+
+def rising_through(time, wave, edges):
+    return np.interp(edges + 20e-12, time, wave) > 0
+
+
+def start_crossings():
+    """Line through the free-running crossings of p0 and n0 after
+    FREE_SETTLE, as (time of crossing 0, half period), and the direction of
+    crossing 0, +1 where p0 rises through n0."""
+    lines = []
+    for index in range(2):
+        table = ngspice.read_table(folder() / f"supply{index}.dat")
+        time, wave = table["time"], table["v(p0)"] - table["v(n0)"]
+        edges = measure.crossings(time, wave, 0.0, "both")
+        edges = edges[edges > FREE_SETTLE]
+        rising = rising_through(time, wave, edges)
+        if edges.size < 4 or np.any(rising[1:] == rising[:-1]):
+            raise ngspice.SimulationError(f"fit_supply {index}: p0 and n0 cross {edges.size} "
+                                          "times or not alternately")
+        half, first = np.polyfit(np.arange(edges.size), edges, 1)
+        lines.append((first, half, 1 if rising[0] else -1))
+    (first, half, direction), (other, other_half, other_direction) = lines
+
+    # crossing 0 of the second deck may be a neighbour of the first's
+    moved = round((first - other) / other_half)
+    other += moved * other_half
+    other_direction *= (-1) ** moved
+    if other_direction != direction or abs(other - first) > half / 4:
+        raise ngspice.SimulationError("fit_supply: the two supplies' rings are more than a "
+                                      "quarter period apart")
+    return dict(first=(first + other) / 2, half=(half + other_half) / 2, direction=direction)
+
+
+def tap_crossing(table):
+    """Direction of the ring crossing behind every rising tap0 edge, and the
+    median delay from that crossing to the tap edge, from the injection run."""
+    vdd = ngspice.supply()
+    time, wave = table["time"], table["v(p0)"] - table["v(n0)"]
+    taps = measure.crossings(time, table["v(tap0)"], vdd / 2, "rise")
+    ring = measure.crossings(time, wave, 0.0, "both")
+    taps = taps[taps > max(FREE_SETTLE, ring[0])]
+    if taps.size < 5:
+        raise ngspice.SimulationError(f"fit_injection: {taps.size} tap edges")
+    behind = ring[np.searchsorted(ring, taps) - 1]
+    rising = rising_through(time, wave, behind)
+    if 0 < np.count_nonzero(rising) < rising.size:
+        raise ngspice.SimulationError("fit_injection: tap0 rises after crossings of both "
+                                      "directions")
+    return (1 if rising[0] else -1), float(np.median(taps - behind))
 
 
 # ----------------------------------------------------------------------------
@@ -497,9 +555,9 @@ def pump_balance(pin_errors, charges, lead, arrival):
 def pump_dynamics(vctrl):
     vdd = ngspice.supply()
     errors = [error * 1e-12 for error in PUMP_ERRORS_PS + WIDE_ERRORS_PS]
-    circuit = pfd.circuit(errors, 0.0, vdd, vctrl=vctrl) + PUMP_OPTIONS
+    deck = pfd.circuit(errors, 0.0, vdd, vctrl=vctrl) + PUMP_OPTIONS
     vectors = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vctl)", "v(lead_sync)", "v(wide_sync)"]
-    data = ngspice.transient("fit_pump", circuit, (len(errors) + 1) * pfd.PERIOD, 1e-12,
+    data = ngspice.transient("fit_pump", deck, (len(errors) + 1) * pfd.PERIOD, 1e-12,
                              vectors, kit=pfd.KIT, initial=f"{PUMP_STEP:g}")
     references, measured, charges, lead, wide = pfd.analyse(data, len(errors))
 
@@ -540,7 +598,7 @@ def wide_window(errors, wide):
 # the impedance.
 
 def filter_and_bias(vctrl):
-    circuit = f"""
+    deck = f"""
 vvdd vdd 0 {{vdd}}
 xbias vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow bias
 {bias.LOADS}
@@ -552,7 +610,7 @@ xfilter vctrl 0 vmid vlow preset preset loop_filter
                f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}\n"
                "let zr = real(-1 / i(vfeed))\nlet zi = imag(-1 / i(vfeed))\n"
                "wrdata fit_filter.dat zr zi")
-    text = ngspice.run("fit_filter", circuit, control)
+    text = ngspice.run("fit_filter", deck, control)
     found = dict(re.findall(r"^v\((vmid|vlow)\)\s*=\s*(\S+)", text, re.M))
     if set(found) != {"vmid", "vlow"}:
         raise ngspice.SimulationError("fit_filter: vmid or vlow not printed")
@@ -714,7 +772,6 @@ def main():
     parameters, spent = fit(corner)
     for name, value in parameters.fit.items():
         print(f"{name} = {value:.6g}")
-    print(ngspice.read_back_note())
     print("# cpu by step: " + ", ".join(f"{name} {value:.1f} s" for name, value in spent.items()))
     print(f"cpu_s = {sum(spent.values()):.1f}")
     parameters.save(folder() / "parameters.json", GENERATOR.format(corner=corner))

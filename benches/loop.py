@@ -14,8 +14,10 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+import fit                          # noqa: E402
 import ngspice                      # noqa: E402
 import step                         # noqa: E402
+from circuit import PHASES, PLATES, samplers, start_conditions, start_state   # noqa: E402,F401
 from model import analysis          # noqa: E402
 from model import measure           # noqa: E402
 
@@ -26,18 +28,18 @@ ICP          = 5e-6 * RATIO
 C1           = 27.6e-12
 C2           = 1.38e-12
 EDGE         = 100e-12
-START        = 2.5e-9               # first reference edge, before calibration moves it
+START        = 2.5e-9               # first reference edge, before the start moves it
 RELEASE      = 0.3e-9               # div_rst falls this long after the second reference edge
-ENABLE_CYCLE = 3                    # cp_en rises before this reference edge
-STEP_CYCLE   = 5                    # reference phase step before this edge
+ENABLE_CYCLE = 2                    # cp_en rises before this reference edge
+STEP_CYCLE   = 3                    # reference phase step before this edge
 STEP         = 0.1e-9               # reference phase error, R7
 STEP_45      = step.STEP            # the step test's reference step, 45 degrees
 WINDOW       = 16                   # lock window, reference cycles
-HOLD         = 20                   # cycles held after settling
-LOCKED       = 30                   # reference cycles of the locked run
+LOCKED       = 22                   # reference cycles of the locked run
+LOCKED_TRIES = 3
 SETTLE_BAND  = 5e-12                # settled: within this of the final error
 DRIFT_LIMIT  = 10e-12               # pump charge per cycle over Icp, in the window
-TIME_STEP    = 1 / (150 * TARGET_HZ)  # 8.33 ps, every deck but the capture decks
+TIME_STEP    = 1 / (150 * TARGET_HZ)  # 8.33 ps, every deck but the capture deck
 
 # At 150 steps a ring cycle the divided edges of an 8-cycle deck of the whole
 # clock lay 3.2 ps from a run at 400 steps, against 1.6 ps at 200 steps. The
@@ -55,19 +57,6 @@ SOLVER       = ".options klu"
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-
-PHASES = ("p0", "n1", "p2", "n3", "n0", "p1", "n2", "p3")     # lag order, 45 degrees apart
-PLATES = tuple(f"{side}{stage}_b{bit}" for side in "pn" for stage in range(4) for bit in range(5))
-
-
-def samplers():
-    # StrongARM clock input and 40 fF of wire on every phase
-    return "\n".join(
-        f"xtail{k} vss_s clk{k} vss_s vss_s sky130_fd_pr__nfet_01v8 w=4 l=0.15\n"
-        f"xpre{k}a vdd_s clk{k} vdd_s vdd_s sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
-        f"xpre{k}b vdd_s clk{k} vdd_s vdd_s sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
-        f"cwire{k} clk{k} 0 40f" for k in range(8)) + "\nvsamp vdd_s 0 {vdd}\nvsampgnd vss_s 0 0"
-
 
 def reference_edges(start, cycles, steps=()):
     # steps: (cycle, delay) pairs, each delaying that edge and every later one
@@ -186,94 +175,54 @@ def pump_drift(data, edges):
 
 
 # ----------------------------------------------------------------------------
-# Ring start
-# ----------------------------------------------------------------------------
-# An open band switch leaves its capacitor plate floating. Started from the
-# operating point, the plate swings below ground with the node, the switch's
-# drain junction rectifies it, and the plate charges for microseconds while
-# the ring speeds up by about 0.4 %. Every deck therefore starts the open
-# plates at their node's level. Every deck also runs at the same time step,
-# because the simulated ring frequency moves by 0.4 % between 25 ps and
-# 6.25 ps steps.
-
-def start_state(band, polarity, vdd):
-    # Ring nodes start at the levels of one half period, which no static
-    # state satisfies, so a transition runs round the ring from the first
-    # step. Open bank plates start at their node's level, the level that
-    # they settle to, and closed ones at ground.
-    high = {"p0", "n1", "p2", "n3"} if polarity > 0 else {"n0", "p1", "n2", "p3"}
-    nodes = {node: vdd if node in high else 0.0 for node in PHASES}
-    plates = {node: 0.0 if (band >> int(node[-1])) & 1 else nodes[node.split("_")[0]]
-              for node in PLATES}
-    return {**nodes, **plates}
-
-
-def start_conditions(levels, top):
-    # ring nodes belong to the level above the ring, plates to the ring
-    return ".ic " + " ".join(
-        f"v({top}{'' if node in PHASES else 'xring.'}{node})={level:.4f}"
-        for node, level in levels.items())
-
-
-def free_running(band, vctrl, tag, stop=40e-9):
-    vdd = ngspice.supply()
-    buffers = "\n".join(f"xbuf{k} vdd 0 {node} clk{k} tap{k} phase_buffer"
-                         for k, node in enumerate(PHASES))
-    circuit = f"""
-vvdd vdd 0 {{vdd}}
-vvddr vddr 0 {{vdd}}
-vctrl vctrl 0 {vctrl:.5f}
-xbias vdd 0 vdd ibias_cp ibias_vtoi ibias_pg vmid vlow bias
-xvtoi vddr 0 vctrl ibias_vtoi vbp vbn vtoi
-xring vddr 0 vbp vbn {" ".join(ngspice.bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 ring
-{buffers}
-xdiv vdd 0 tap0 vdd 0 vdd div divider
-{samplers()}
-{start_conditions(start_state(band, 1, vdd), "")}
-{SOLVER}
-"""
-    data = ngspice.transient(f"free_{tag}", circuit, stop, TIME_STEP, ["v(p0)", "v(n0)"])
-    keep = data["time"] > stop / 3
-    return measure.frequency(data["time"][keep], data["v(p0)"][keep] - data["v(n0)"][keep], 0.0)
-
-
-# ----------------------------------------------------------------------------
 # Start from the model
 # ----------------------------------------------------------------------------
-# The model's start-up gives band, code and vctrl from the block fits. Two
-# short transistor trims remain, because the fits run at coarser steps than
-# the loop: the ring's frequency moves by about 0.4 % between 25 ps and
-# 6.25 ps steps (vctrl is trimmed on free-running decks of the oscillator
-# path at the loop's step), and the pulse delay by a few LSB (the code is
-# trimmed on the pump's net charge in one short deck of the whole clock). The same deck shows which
-# ring crossing the first pulse caught and which ring edge the divider
-# counts from, since the ring starts from a fixed state rather than in lock.
-# The capture decks that read this run at 100 steps a ring cycle, because the
-# code trim that follows reads the pump at the locked run's step.
+# The model's start-up gives band, code and vctrl from the block fits. The
+# ring starts from a fixed state rather than in lock, so the first pulse
+# catches whichever crossing lies near its stable point, and the divider
+# counts from the second tap edge after its release. The fit's supply decks
+# start the ring from the same state at the same band, which gives the ring's
+# crossings ahead of the first pulse, and the fit's injection run gives the
+# crossing direction behind a rising tap edge. The reference start, the
+# ring's polarity and the release follow, so that the divided edge lands on
+# the model's lock without a deck of its own. The release falls midway
+# between tap edges, far from the divider's sampling window.
 
-VCTRL_TRIES  = 2
-VCTRL_CLOSE  = 0.2e6
-CAPTURE      = 6                    # reference cycles of a capture deck
-CAPTURE_STEP = 1 / (100 * TARGET_HZ)
-CAPTURE_READ = 3                    # comparisons averaged at its end
+CAPTURE       = 6                   # reference cycles of the capture deck
+CAPTURE_STEP  = 1 / (100 * TARGET_HZ)
+CAPTURE_READ  = 3                   # comparisons averaged at its end
 CAPTURE_TRIES = 3
-CAL_CYCLES   = 8
-CAL_ENABLE   = 3                    # cp_en rises before this reference edge
 
 
 def wrap(value, span):
     return (value + span / 2) % span - span / 2
 
 
-def trim_vctrl(parameters, band, vctrl):
-    kvco = parameters.kvco(band, vctrl)
-    frequency = None
-    for attempt in range(VCTRL_TRIES):
-        frequency = free_running(band, vctrl, f"v{attempt}")
-        if abs(frequency - TARGET_HZ) < VCTRL_CLOSE:
-            break
-        vctrl += (TARGET_HZ - frequency) / kvco
-    return vctrl, frequency
+def start_setting(parameters, ring, tap, band, code, vctrl):
+    """Setting of the locked run at band, code and vctrl, and the model's
+    divided edge from the pump null that it should give."""
+    period = 1 / TARGET_HZ
+    plant, _ = analysis.locked_plant(parameters, band, code, vctrl, RATIO)
+    stable = plant.injection_centre_s
+    delay = parameters.pulse_delay(code)
+
+    # reference start that puts a free-running crossing on the first pulse's stable point
+    index = round((START + EDGE / 2 + delay + stable - ring["first"]) / ring["half"])
+    start = ring["first"] + index * ring["half"] - EDGE / 2 - delay - stable
+    caught = ring["direction"] * (-1) ** index
+
+    # half periods from the caught crossing to the one behind the divided edge
+    lag = delay + stable + parameters.divider_delay_s - parameters.reference_delay_s
+    halves = round((parameters.pump_null_s - lag) / (period / 2))
+    residual = lag + halves * period / 2 - parameters.pump_null_s
+    polarity = tap["direction"] * caught * (-1) ** halves
+
+    # release 1.5 periods ahead of the tap edge behind the divided edge of reference edge 1
+    counted = start + 1 / REFERENCE_HZ + EDGE / 2 + delay + stable + halves * period / 2
+    release = counted + tap["delay"] - 1.5 * period - EDGE / 2
+    shift = release - (start + 1 / REFERENCE_HZ + RELEASE)
+    return dict(band=band, code=code, vctrl=vctrl, polarity=polarity, release=True,
+                start=start, shift=shift), residual
 
 
 def held(setting, tag):
@@ -289,9 +238,11 @@ def held(setting, tag):
 
 def capture(parameters, band, code, vctrl):
     """Release, ring polarity and code that start the ring in lock with the
-    divided edge at the model's pump null. The reference start moves against
-    every code change, so that the first pulse lands where it did and
-    catches the same ring crossing."""
+    divided edge at the model's pump null, read from decks with the pump
+    held. Only a start whose locked run lands off the null by more than a
+    quarter period comes here. The reference start moves against every code
+    change, so that the first pulse lands where it did and catches the same
+    ring crossing."""
     period = 1 / TARGET_HZ
     lsb = float(np.mean(np.diff(parameters.pulse_delay_s)))
     null = parameters.pump_null_s
@@ -316,26 +267,9 @@ def capture(parameters, band, code, vctrl):
         setting["start"] -= parameters.pulse_delay(setting["code"] + moved) \
             - parameters.pulse_delay(setting["code"])
         setting["code"] += moved
-        return setting, lsb, residual
+        return setting
     raise ngspice.SimulationError(f"capture: the ring held an odd number of half periods "
                                   f"from the pump null in {CAPTURE_TRIES} decks")
-
-
-def trim_code(setting, parameters, lsb):
-    """One deck with the pump running from the third edge. The pump's null in
-    the whole clock lies 10 to 20 ps from the fit's, which the pump's net
-    charge per cycle shows, and the code moves by that over the LSB."""
-    run = dict(setting, pump=True, enable_cycle=CAL_ENABLE)
-    data = simulate("trim", run, CAL_CYCLES, TIME_STEP)
-    feedback, _ = errors(data)
-    if len(feedback) < CAL_CYCLES - CAL_ENABLE:
-        raise ngspice.SimulationError(f"trim: only {len(feedback)} divider edges")
-    drift = pump_drift(data, feedback[-4:])
-    moved = int(min(max(round(setting["code"] - drift / lsb), 0), 127)) - setting["code"]
-    setting = dict(setting, code=setting["code"] + moved,
-                   start=setting["start"] - parameters.pulse_delay(setting["code"] + moved)
-                   + parameters.pulse_delay(setting["code"]))
-    return setting, drift
 
 
 # ----------------------------------------------------------------------------
@@ -343,7 +277,8 @@ def trim_code(setting, parameters, lsb):
 # ----------------------------------------------------------------------------
 # One deck. The 0.1 ns error is set at STEP_CYCLE and settles, the locked
 # window is the last WINDOW cycles before the 45 degree step, and the ten
-# cycles after the step are the transistor step run, started in lock.
+# cycles after the step are the transistor step run, started in lock. The
+# pump runs from ENABLE_CYCLE, the second comparison after the release.
 
 def locked(setting, tag, cycles):
     steps = ((STEP_CYCLE, STEP), (cycles, STEP_45))
@@ -363,10 +298,13 @@ def locked(setting, tag, cycles):
     vdd = ngspice.supply()
     power = -vdd * (cycle_means(data, "i(vvdd)", window) + cycle_means(data, "i(vvddr)", window))
     drift = pump_drift(data, window)
-    keep = (data["time"] >= window[0]) & (data["time"] <= window[-1])
+
+    # The spur's record starts two steps early, so that it holds all WINDOW
+    # reference periods rather than one fewer when cut to whole periods.
+    keep = (data["time"] >= window[0] - 2 * TIME_STEP) & (data["time"] <= window[-1])
     spur = measure.spur_dbc(data["time"][keep], data["v(xdut.p0)"][keep],
                             REFERENCE_HZ, TARGET_HZ)
-    result = dict(error=error, lock=float(np.max(np.abs(error[-WINDOW:]))),
+    result = dict(error=error, lock=float(np.max(np.abs(error[-WINDOW:]))), final=float(final),
                   held=len(error) - settle_index, power=float(np.mean(power)),
                   drift=float(drift), spur=float(spur),
                   frequency=ring_frequency(data, window[0], window[-1]),
@@ -399,66 +337,83 @@ def step_figures(data, moment):
 # Bench
 # ----------------------------------------------------------------------------
 
-def main():
-    # the fit module imports this one
-    import fit
+def recode(setting, parameters, code):
+    # The reference start moves against the pulse delay, so that the first
+    # pulse lands where it did and catches the same ring crossing.
+    return dict(setting, code=code, start=setting["start"] - parameters.pulse_delay(code)
+                + parameters.pulse_delay(setting["code"]))
 
+
+def main():
     sys.stdout.reconfigure(line_buffering=True)
     corner = ngspice.environment()["SIGNOFF_CORNER"]
+    folder = pathlib.Path(ngspice.environment()["SIGNOFF_DIR"])
     parameters, spent = fit.fit(corner)
     cpu_fit = sum(spent.values())
-    parameters.save(pathlib.Path(ngspice.environment()["SIGNOFF_DIR"]) / "parameters.json",
+    parameters.save(folder / "parameters.json",
                     f"benches/fit.py, called by benches/loop.py at {corner} (schematic)")
     start = analysis.startup(parameters)
-    band, code, model_vctrl = start["band"], start["code"], start["vctrl"]
+    band, code, vctrl = start["band"], start["code"], start["vctrl"]
     print("# start: model start-up on the block fits at this corner")
     print(f"band_800 = {band}")
     print(f"code_model = {code}")
-    print(f"vctrl_model = {model_vctrl:.4f}")
+    print(f"vctrl_model = {vctrl:.4f}")
     print(f"pump_null_model_ps = {parameters.pump_null_s * 1e12:.2f}")
 
-    model = analysis.settle_time(parameters, band, code, model_vctrl)
+    # locked run's start
+    ring = fit.start_crossings()
+    direction, delay = fit.tap_crossing(ngspice.read_table(folder / "injected.dat"))
+    setting, residual = start_setting(parameters, ring, dict(direction=direction, delay=delay),
+                                      band, code, vctrl)
+    print("# start: ring crossings of the fit's supply decks, tap edges of its injection run")
+    print(f"start_polarity = {setting['polarity']}")
+    release = setting["start"] + 1 / REFERENCE_HZ + RELEASE + setting["shift"]
+    print(f"start_release_ns = {release * 1e9:.3f}")
+    print(f"start_model_error_ps = {residual * 1e12:.2f}")
+
+    # settling run
+    model = analysis.settle_time(parameters, band, code, vctrl)
     if not math.isfinite(model["settle_us"]):
         raise ngspice.SimulationError("model: the error had not settled at the end of its run")
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    settle_setting = step.behavioural_setting(parameters, band, code, model_vctrl)
+    settle_setting = step.behavioural_setting(parameters, band, code, vctrl)
     settle_setting, measured = step.start_at_null(parameters, settle_setting)
     settle = step.settle_run(settle_setting, step.settle_cycles(model["settle_us"] * 1e-6))
     cpu_settle = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
-    trimmed, frequency = trim_vctrl(parameters, band, model_vctrl)
-    print("# vctrl trim: free-running oscillator path on transistors")
-    print(f"vctrl_800 = {trimmed:.4f}")
-    print(f"vctrl_trim_mv = {(trimmed - model_vctrl) * 1e3:.2f}")
-
-    setting, lsb, residual = capture(parameters, band, code, trimmed)
-    print("# capture: whole clock on transistors, injection alone")
-    print(f"code_capture = {setting['code']}")
-    print(f"code_trim_lsb = {setting['code'] - code}")
-    print(f"capture_error_ps = {residual * 1e12:.2f}")
-    setting, drift = trim_code(setting, parameters, lsb)
-    print("# code trim: whole clock on transistors, pump running")
-    print(f"trim_drift_ps = {drift * 1e12:.2f}")
-    print(f"code_800 = {setting['code']}")
-
-    cycles = LOCKED
-    for attempt in range(3):
+    # locked run, tuned only where the model's start misses
+    lsb = float(np.mean(np.diff(parameters.pulse_delay_s)))
+    cycles, tuning = LOCKED, []
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for attempt in range(LOCKED_TRIES):
         result = locked(setting, f"r{attempt}", cycles)
         print(f"# locked run {attempt}: code {setting['code']} drift "
               f"{result['drift'] * 1e12:.2f} ps lock {result['lock'] * 1e12:.2f} ps "
-              f"held {result['held']} cycles")
-        if result["held"] < HOLD + 1:
-            cycles += HOLD
+              f"final {result['final'] * 1e12:.2f} ps held {result['held']} cycles")
+        missed = abs(result["final"] - parameters.pump_null_s) > 0.25 / TARGET_HZ
+        if missed and "capture" not in tuning:
+            setting = capture(parameters, band, setting["code"], vctrl)
+            tuning.append("capture")
+            continue
+        if result["held"] < WINDOW:
+            cycles += WINDOW - result["held"] + 2
+            tuning.append("longer")
             continue
         if abs(result["drift"]) <= DRIFT_LIMIT:
             break
         correction = round(result["drift"] / lsb)
         if correction == 0:
             break
-        setting["code"] = int(min(max(setting["code"] - correction, 0), 127))
+        setting = recode(setting, parameters, int(min(max(setting["code"] - correction, 0), 127)))
+        tuning.append("code")
     steps = result["step"]
+    cpu_tuning = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started \
+        - result["cpu"] - result["cpu_step"]
 
     print("# locked run: whole clock on transistors, 0.1 ns reference step")
+    print(f"code_800 = {setting['code']}")
+    print(f"locked_runs = {attempt + 1}")
+    print(f"# tuning after the model's start: {', '.join(tuning) or 'none'}")
     print(f"lock_error_ps = {result['lock'] * 1e12:.2f}")
     print(f"settled_cycles = {result['held']}")
     print(f"pump_drift_ps = {abs(result['drift']) * 1e12:.2f}")
@@ -491,11 +446,11 @@ def main():
     print("# model: phase-domain model on the block fits, same band, code and vctrl")
     print(f"settle_model_us = {model_us:.3f}")
     print(f"settle_error_pct = {100 * abs(model_us - run_us) / run_us:.2f}")
-    print(ngspice.read_back_note())
     print(f"cpu_fit_s = {cpu_fit:.1f}")
     print(f"cpu_locked_s = {result['cpu']:.1f}")
     print(f"cpu_step_s = {result['cpu_step']:.1f}")
     print(f"cpu_settle_s = {cpu_settle:.1f}")
+    print(f"cpu_tuning_s = {cpu_tuning:.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print(f"cpu_s_per_us = {result['cpu'] / (result['simulated'] * 1e6):.1f}")
 
@@ -503,7 +458,7 @@ def main():
     if settle["misses"]:
         failures.append(f"settling run: {settle['misses']} divided edges before their "
                         "cycle's step window, so its settling time is not read")
-    if result["held"] < HOLD + 1 or abs(result["drift"]) > DRIFT_LIMIT:
+    if result["held"] < WINDOW or abs(result["drift"]) > DRIFT_LIMIT:
         failures.append("not at equilibrium, vctrl still drifts or the error has not settled")
     if not steps["count_ok"]:
         failures.append(f"step run: ring cycles between divided edges {list(steps['counts'])}")

@@ -93,7 +93,6 @@ def main():
     print("# fit of the block simulations at this corner")
     for name, value in parameters.fit.items():
         figure(f"fit_{name}", value)
-    print(ngspice.read_back_note())
     figure("fit_cpu_s", sum(steps.values()), "{:.1f}")
     figure("noise_cpu_s", noise_cpu, "{:.1f}")
     figure("cpu_s", cpu() - started, "{:.1f}")

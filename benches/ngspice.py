@@ -2,11 +2,8 @@
 # ngspice.py    deck runner for the signoff command benches
 # ----------------------------------------------------------------------------
 
-import fcntl
-import hashlib
 import os
 import pathlib
-import shutil
 import subprocess
 import sys
 
@@ -54,61 +51,22 @@ def run(name, circuit, control, includes=(), stdcells=False, kit=()):
               control.strip(), "quit", ".endc", ".end", ""]
     deck.write_text("\n".join(lines))
 
-    key = fingerprint(circuit, control, netlist.read_text(),
-                      [path.read_text() for path in files if path != netlist])
-    with cached(key, folder, log) as entry:
-        if entry.text is not None:
-            READ_BACK.append(name)
-            return entry.text
-        before = listing(folder)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                capture_output=True, text=True)
-        log.write_text(result.stdout + result.stderr)
-        text = result.stdout + result.stderr
-        failed = [line for line in text.splitlines()
-                  if line.lower().startswith(("error", "fatal"))
-                  or "simulation(s) aborted" in line or "timestep too small" in line]
-        if result.returncode != 0 or failed:
-            raise SimulationError(f"{name}: ngspice failed, see {log}: "
-                                  + (failed[0] if failed else f"exit {result.returncode}"))
-        written = [path for path, stamp in listing(folder).items()
-                   if before.get(path) != stamp and path not in (deck.name, log.name)]
-        entry.keep(text, written)
-        return text
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal"))
+              or "simulation(s) aborted" in line or "timestep too small" in line]
+    if result.returncode != 0 or failed:
+        raise SimulationError(f"{name}: ngspice failed, see {log}: "
+                              + (failed[0] if failed else f"exit {result.returncode}"))
+    return text
 
 
 # ----------------------------------------------------------------------------
-# Run cache
+# Netlist text
 # ----------------------------------------------------------------------------
-# The model and loop benches fit the same block decks at each corner, and a
-# planted fault in one cell leaves every deck that doesn't reach that cell as
-# it was. A deck's results are therefore kept under a hash of all that it
-# reads: its own text, the corner header, the kit cells and hand-written
-# levels that it includes whole, and of the leaf netlists only the cells that
-# its instances reach. A deck with the same hash, run later in the same
-# build, reads back the first run's log and the files it wrote, and its log
-# says so. Failed runs are not kept.
-
-CACHE = ROOT / "build" / "runs"
-READ_BACK = []                      # names of the decks read back in this bench
-
-
-def read_back_note():
-    if not READ_BACK:
-        return "# run cache: every deck of this bench ran here"
-    return (f"# run cache: {len(READ_BACK)} decks read back from an earlier run of the same "
-            "deck in this build, so their CPU time is not counted here: " + " ".join(READ_BACK))
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
 
 def subcircuits(text):
     """Each subcircuit's lines as written, by its name in lower case."""
@@ -123,78 +81,6 @@ def subcircuits(text):
             if word.startswith(".ends"):
                 name = None
     return found
-
-
-def instances(text):
-    """Subcircuit names of the instances in a netlist text."""
-    for line in logical_lines(text):
-        words = line.split()
-        if words and words[0][0] in "xX":
-            names = [word for word in words[1:] if "=" not in word]
-            if names:
-                yield names[-1].lower()
-
-
-def fingerprint(circuit, control, netlist, whole):
-    """Hash of a deck: circuit and control text, the included files read
-    whole, and the cells of the leaf netlist that the circuit reaches."""
-    cells = subcircuits(netlist)
-    others = {}
-    for text in whole:
-        others.update(subcircuits(text))
-    reached, waiting = set(), list(instances(circuit))
-    while waiting:
-        name = waiting.pop()
-        if name in reached:
-            continue
-        reached.add(name)
-        waiting += instances("\n".join(cells.get(name, others.get(name, []))))
-    digest = hashlib.sha256()
-    for part in [*whole, circuit, control] + ["\n".join(cells[name])
-                                             for name in sorted(reached & cells.keys())]:
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:24]
-
-
-def listing(folder):
-    return {path.name: (path.stat().st_mtime_ns, path.stat().st_size)
-            for path in folder.iterdir() if path.is_file()}
-
-
-class cached:
-    """Holds the key's lock while the deck runs, so that a second bench with
-    the same deck waits and reads the result instead of running it again."""
-
-    def __init__(self, key, folder, log):
-        self.place, self.folder, self.log, self.text = CACHE / key, folder, log, None
-
-    def __enter__(self):
-        CACHE.mkdir(parents=True, exist_ok=True)
-        self.lock = open(f"{self.place}.lock", "w")
-        fcntl.flock(self.lock, fcntl.LOCK_EX)
-        if (self.place / "log").is_file():
-            for path in self.place.iterdir():
-                if path.name != "log":
-                    shutil.copyfile(path, self.folder / path.name)
-            self.text = (self.place / "log").read_text()
-            self.log.write_text(f"* read from the run cache {self.place.relative_to(ROOT)}: "
-                                "the same deck, header and cells ran earlier in this build\n"
-                                + self.text)
-        return self
-
-    def keep(self, text, written):
-        partial = self.place.with_name(f"{self.place.name}.{os.getpid()}")
-        partial.mkdir()
-        for name in written:
-            shutil.copyfile(self.folder / name, partial / name)
-        (partial / "log").write_text(text)
-        os.rename(partial, self.place)
-
-    def __exit__(self, *failure):
-        fcntl.flock(self.lock, fcntl.LOCK_UN)
-        self.lock.close()
-        return False
 
 
 # ----------------------------------------------------------------------------
