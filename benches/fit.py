@@ -299,30 +299,25 @@ def rising_through(time, wave, edges):
 
 def start_crossings():
     """Line through the free-running crossings of p0 and n0 after
-    FREE_SETTLE, as (time of crossing 0, half period), and the direction of
-    crossing 0, +1 where p0 rises through n0."""
+    FREE_SETTLE, as (time of crossing 0, half period) with crossings counted
+    from the start, and the direction of crossing 0, +1 where p0 rises
+    through n0."""
     lines = []
     for index in range(2):
         table = ngspice.read_table(folder() / f"supply{index}.dat")
         time, wave = table["time"], table["v(p0)"] - table["v(n0)"]
         edges = measure.crossings(time, wave, 0.0, "both")
-        edges = edges[edges > FREE_SETTLE]
         rising = rising_through(time, wave, edges)
-        if edges.size < 4 or np.any(rising[1:] == rising[:-1]):
-            raise ngspice.SimulationError(f"fit_supply {index}: p0 and n0 cross {edges.size} "
-                                          "times or not alternately")
-        half, first = np.polyfit(np.arange(edges.size), edges, 1)
+        late = np.flatnonzero(edges > FREE_SETTLE)
+        if late.size < 4 or np.any(rising[1:] == rising[:-1]):
+            raise ngspice.SimulationError(f"fit_supply {index}: p0 and n0 cross {late.size} "
+                                          "times after the start or not alternately")
+        half, first = np.polyfit(late, edges[late], 1)
         lines.append((first, half, 1 if rising[0] else -1))
-    (first, half, direction), (other, other_half, other_direction) = lines
-
-    # crossing 0 of the second deck may be a neighbour of the first's
-    moved = round((first - other) / other_half)
-    other += moved * other_half
-    other_direction *= (-1) ** moved
-    if other_direction != direction or abs(other - first) > half / 4:
-        raise ngspice.SimulationError("fit_supply: the two supplies' rings are more than a "
-                                      "quarter period apart")
-    return dict(first=(first + other) / 2, half=(half + other_half) / 2, direction=direction)
+    if lines[0][2] != lines[1][2]:
+        raise ngspice.SimulationError("fit_supply: the two supplies start the ring differently")
+    return dict(first=(lines[0][0] + lines[1][0]) / 2, half=(lines[0][1] + lines[1][1]) / 2,
+                direction=lines[0][2])
 
 
 def tap_crossing(table):

@@ -207,13 +207,13 @@ def start_setting(parameters, ring, tap, band, code, vctrl):
     delay = parameters.pulse_delay(code)
 
     # reference start that puts a free-running crossing on the first pulse's stable point
-    index = round((START + EDGE / 2 + delay + stable - ring["first"]) / ring["half"])
+    index = int(round((START + EDGE / 2 + delay + stable - ring["first"]) / ring["half"]))
     start = ring["first"] + index * ring["half"] - EDGE / 2 - delay - stable
     caught = ring["direction"] * (-1) ** index
 
     # half periods from the caught crossing to the one behind the divided edge
     lag = delay + stable + parameters.divider_delay_s - parameters.reference_delay_s
-    halves = round((parameters.pump_null_s - lag) / (period / 2))
+    halves = int(round((parameters.pump_null_s - lag) / (period / 2)))
     residual = lag + halves * period / 2 - parameters.pump_null_s
     polarity = tap["direction"] * caught * (-1) ** halves
 

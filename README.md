@@ -84,19 +84,25 @@ the fit's pump transient measures. Over errors of -40 to +80 ps its slope is
 the phase margin takes that slope as the pump gain, so it is 55.92 degrees
 at ss, close to its limit.
 
-The loop bench fits the model at its corner, starts the transistor loop from
-the band, code and vctrl that the model's start-up and calibration give, and
-trims vctrl on free-running decks and the code on one short deck of the whole
-clock with the pump running, because the whole clock's pump null lies about
-13 ps from the fitted one. These decks and the locked run take 150 time steps
-a ring cycle (8.33 ps); their divided edges lie about 3 ps from a run at
-400 steps (note "CPU of the sign-off run, attempt 4"). The locked run then
-steps the reference by 0.1 ns
-and holds lock for 20 cycles, 30 cycles in all. Ten more cycles of the same
-deck follow the 45 degree reference step. In every corner they showed eight
-ring cycles between divided edges, an early divided clock, lead set and C1
-falling. The settling run after the same step uses a phase-domain stand-in of
-the ring and divider, fitted at that corner, with pfd, charge_pump,
+The loop bench fits the model at its corner and starts the transistor loop
+from the band, code and vctrl that the model's start-up and calibration
+give. The reference start, the ring's start polarity and the divider's
+release are set from the fit's own decks at that corner (the ring's free-
+running crossings from its start state, and the ring crossing behind each
+tap edge), so that the first pulse catches the ring crossing that puts the
+divided edge on the model's lock. The code is moved by the pump's net charge
+only where the locked run misses pump_equilibrium, and a capture deck with
+the pump held runs only where the divided edge lands more than a quarter
+ring period from the pump null. The locked run takes 150 time steps a ring
+cycle (8.33 ps), whose divided edges lie about 3 ps from a run at 400 steps
+(note "CPU of the sign-off run, attempt 4"). It enables the pump at the
+second reference edge, steps the reference by 0.1 ns at the third, and ends
+after 22 cycles, with the last 16 as the lock, spur and power window (note
+"CPU of the sign-off run, attempt 5"). Ten more cycles of the same deck
+follow the 45 degree reference step. In every corner they showed eight ring
+cycles between divided edges, an early divided clock, lead set and C1
+falling. The settling run after the same step uses a phase-domain stand-in
+of the ring and divider, fitted at that corner, with pfd, charge_pump,
 loop_filter, pulse_gen and bias on transistors. It lasts 1.25 times the
 model's settling time, and where it had not settled by then its figure is a
 lower bound (marked >). Three attempts at the settling agreement are
@@ -134,13 +140,6 @@ xschem. `make model` and `make logic` run the model and logic benches,
 parameter sets that the logic bench reads (`tests/cases/parameters_*.json`),
 and `make crossings` runs the block benches at the corner crossings. `make
 signoff` runs the whole sign-off, which `.ci/run` also does on every landing.
-
-Every ngspice deck that a bench runs is kept in `build/runs/` under a hash of
-its text, the corner header, the files that it includes and the leaf cells
-that it reaches. A later bench in the same build that runs the same deck, as
-the model and loop benches do with the fit's decks, reads the kept log and
-files back, waits if the first bench is still running it, and says so in its
-print and the deck's log. Deleting `build/runs/` makes every deck run again.
 
 ## 4. Sign-off
 

@@ -4,16 +4,16 @@
 
 Two changes, each measured on its own runs before the sign-off run.
 
-- Run cache (benches/ngspice.py). The model and loop benches ran the same
-  five fit decks at each corner, and the planted loop filter slip ran them a
-  third time, though only one of them (the .ac of the loop filter) reaches
-  the slipped cell. Every deck is now kept under a hash of its own text, the
-  corner header, the files that it includes whole, and of the leaf netlists
-  only the cells that its instances reach. A deck with the same hash, run
-  later in the same build, reads back the first run's log and files instead
-  of running, and its log and the bench's print say so. A second bench that
-  asks for a deck while the first still runs it waits for it. No figure can
-  move, since the decks are the same text on the same models and cells.
+- Run cache (benches/ngspice.py, removed in attempt 5). The model and loop
+  benches ran the same five fit decks at each corner, and the planted loop
+  filter slip ran them a third time, though only one of them (the .ac of the
+  loop filter) reaches the slipped cell. In this attempt every deck was kept
+  under a hash of its own text, the corner header, the files that it
+  included whole, and of the leaf netlists only the cells that its instances
+  reached. A deck with the same hash, run later in the same build, read back
+  the first run's log and files instead of running. A figure read back from
+  another run is not a simulation of the design under test, so attempt 5
+  removed the cache.
 - Loop time step. Every deck of the loop bench but the capture decks ran at
   200 steps a ring cycle (6.25 ps), and now runs at 150 (8.33 ps).
 
@@ -52,8 +52,9 @@ Loop bench at 150 steps, `signoff sim signoff/injclock.toml loop --corner C
 
 The CPU columns at 200 steps come from the sign-off run (six benches at
 once), those at 150 from runs with three benches at once, so they differ by
-more than the 0.75 of the time points. The tt fit was read back from the run
-cache (a fit bench run before it), and the ss and ff fits ran.
+more than the 0.75 of the time points. In these runs the tt fit was read
+back from the run cache (a fit bench run before it), and the ss and ff fits
+ran.
 
 The run cache, on the fit bench at tt run twice: 127 s of user time the
 first time, 2.3 s the second, with the same parameters file.

@@ -28,16 +28,18 @@ Section 6.
 | netlists, pytest and the benches' Python |                  | about 1.6     | about 2       |              |
 | sum                                    |                    | 117.4         | 178.5         | 142 (cap 150)|
 
-The fit's decks now run once a corner, in whichever of the model and loop
-benches reaches them first, and the other bench reads them back from the run
-cache (benches/ngspice.py). In this run the loop bench ran all of them at ss
-and ff and three of six at tt, where the model bench ran the other three at
-the same time, so 6.3 of the loop's 76.9 minutes are the fit that the plan
-budgets under the model. The model bench and its fit together took 7.5
-minutes against 12, and the loop bench without the fit 70.6 against 60.
-The planted loop filter slip reran only the .ac of the loop filter, the one
-fit deck that reaches the slipped cell, and read the others back from the
-copy of the build that signoff gives each fault.
+In this run of 4d6ceea the fit's decks ran once a corner, in whichever of
+the model and loop benches reached them first, and the other bench read
+them back from a run cache. The loop bench ran all of them at ss and ff and
+three of six at tt, where the model bench ran the other three at the same
+time, so 6.3 of the loop's 76.9 minutes are the fit of both benches. The
+model bench and its fit together took 7.5 minutes against 12, and the loop
+bench without the fit 70.6 against 60. The planted loop filter slip reran
+only the .ac of the loop filter and read the other fit decks back from the
+copy of the build that signoff gives each fault. The cache has since been
+removed, so that every bench and every fault's copy runs its own decks
+(note "CPU of the sign-off run, attempt 5"), and the model and fault rows
+of this table understate what those runs now take.
 
 The machine ran faster in this run than in that of 9d73d88. The ring,
 ring_inj, pfd and pulse_gen benches, whose decks did not change, took 0.74,
