@@ -87,20 +87,20 @@ at ss, close to its limit.
 The loop bench fits the model at its corner and starts the transistor loop
 from the band, code and vctrl that the model's start-up and calibration
 give. The reference start, the ring's start polarity and the divider's
-release are set from the fit's own decks at that corner (the ring's free-
-running crossings from its start state, and the ring crossing behind each
-tap edge), so that the first pulse catches the ring crossing that puts the
-divided edge on the model's lock. The code is moved by the pump's net charge
-only where the locked run misses pump_equilibrium, and a capture deck with
-the pump held runs only where the divided edge lands more than a quarter
-ring period from the pump null. The locked run takes 150 time steps a ring
-cycle (8.33 ps), whose divided edges lie about 3 ps from a run at 400 steps
-(note "CPU of the sign-off run, attempt 4"). It enables the pump at the
-second reference edge, steps the reference by 0.1 ns at the third, and ends
-after 22 cycles, with the last 16 as the lock, spur and power window (note
-"CPU of the sign-off run, attempt 5"). Ten more cycles of the same deck
-follow the 45 degree reference step. In every corner they showed eight ring
-cycles between divided edges, an early divided clock, lead set and C1
+release are set from the fit's own decks at that corner (the ring's
+free-running crossings from its start state, and the ring crossing behind
+each tap edge), so that the first pulse catches the ring crossing that puts
+the divided edge on the model's lock. The code is moved by the pump's net
+charge only where the locked run misses pump_equilibrium, and a capture deck
+with the pump held runs only where the divided edge lands more than a
+quarter ring period from the pump null. The locked run takes 150 time steps
+a ring cycle (8.33 ps), whose divided edges lie about 3 ps from a run at 400
+steps (note "CPU of the sign-off run, attempt 4"). It enables the pump at
+the second reference edge, steps the reference by 0.1 ns at the third, and
+ends after 22 cycles, with the last 16 as the lock, spur and power window
+(note "CPU of the sign-off run, attempt 5"). Ten more cycles of the same
+deck follow the 45 degree reference step. In every corner they showed eight
+ring cycles between divided edges, an early divided clock, lead set and C1
 falling. The settling run after the same step uses a phase-domain stand-in
 of the ring and divider, fitted at that corner, with pfd, charge_pump,
 loop_filter, pulse_gen and bias on transistors. It lasts 1.25 times the
