@@ -140,6 +140,45 @@ def test_initial_phase_known_answer():
 
 
 # ----------------------------------------------------------------------------
+# Locked run's start
+# ----------------------------------------------------------------------------
+
+def start_case(ring_direction=-1, tap_direction=-1):
+    from model.parameters import Parameters
+    parameters = Parameters.load(ROOT / "tests" / "cases" / "parameters_synthetic.json")
+    ring = dict(first=0.07e-9, half=RING / 2 * 1.001, direction=ring_direction)
+    tap = dict(direction=tap_direction, delay=78e-12)
+    band, code, vctrl = 6, 70, 0.8
+    plant, _ = loop.analysis.locked_plant(parameters, band, code, vctrl, loop.RATIO)
+    setting, residual = loop.start_setting(parameters, ring, tap, band, code, vctrl)
+    return parameters, ring, tap, plant.injection_centre_s, setting, residual
+
+
+def test_start_puts_a_crossing_on_the_first_pulse():
+    parameters, ring, _, stable, setting, residual = start_case()
+    pulse = setting["start"] + loop.EDGE / 2 + parameters.pulse_delay(70) + stable
+    index = (pulse - ring["first"]) / ring["half"]
+    assert index == pytest.approx(round(index), abs=1e-6)
+    assert abs(setting["start"] - loop.START) <= ring["half"] / 2 + 1e-15
+    assert abs(residual) <= RING / 4
+
+
+def test_start_release_midway_between_tap_edges():
+    parameters, _, tap, stable, setting, residual = start_case()
+    reference = setting["start"] + PERIOD + loop.EDGE / 2
+    crossing = reference + parameters.reference_delay_s + parameters.pump_null_s + residual \
+        - parameters.divider_delay_s
+    release = reference - loop.EDGE / 2 + loop.RELEASE + setting["shift"] + loop.EDGE / 2
+    assert crossing + tap["delay"] - release == pytest.approx(1.5 * RING, abs=1e-15)
+
+
+def test_start_polarity_follows_the_crossing_directions():
+    first = start_case(-1, -1)[4]["polarity"]
+    assert start_case(1, -1)[4]["polarity"] == -first
+    assert start_case(1, 1)[4]["polarity"] == first
+
+
+# ----------------------------------------------------------------------------
 # CPU split of the locked deck
 # ----------------------------------------------------------------------------
 
