@@ -225,6 +225,17 @@ def start_setting(parameters, ring, tap, band, code, vctrl):
                 start=start, shift=shift), residual
 
 
+def trim_vctrl(parameters, ring, band, vctrl):
+    # The fit's supply decks give the ring table's error at its 800 MHz
+    # point, which free-running decks at the loop's step matched within
+    # 0.01 % at tt and ss. Left in, it held the pump 20 ps off its null at
+    # ss, and a code moved to make up for it raised the spur to -30.5 dBc.
+    free = 1 / (2 * ring["half"])
+    table = parameters.ring_frequency(parameters.fit["band_800"], parameters.fit["vctrl_800"])
+    error = free / table - 1
+    return vctrl - error * parameters.ring_frequency(band, vctrl) / parameters.kvco(band, vctrl), free
+
+
 def held(setting, tag):
     # Injection alone holds the ring, so the error at the PFD is the pulse
     # position plus the divider's delay, whole half periods apart.
@@ -363,9 +374,13 @@ def main():
     # locked run's start
     ring = fit.start_crossings()
     direction, delay = fit.tap_crossing(ngspice.read_table(folder / "injected.dat"))
+    trimmed, free = trim_vctrl(parameters, ring, band, vctrl)
     setting, residual = start_setting(parameters, ring, dict(direction=direction, delay=delay),
-                                      band, code, vctrl)
+                                      band, code, trimmed)
     print("# start: ring crossings of the fit's supply decks, tap edges of its injection run")
+    print(f"ring_free_mhz = {free / 1e6:.2f}")
+    print(f"vctrl_800 = {trimmed:.4f}")
+    print(f"vctrl_trim_mv = {(trimmed - vctrl) * 1e3:.2f}")
     print(f"start_polarity = {setting['polarity']}")
     release = setting["start"] + 1 / REFERENCE_HZ + RELEASE + setting["shift"]
     print(f"start_release_ns = {release * 1e9:.3f}")
