@@ -209,13 +209,13 @@ def start_setting(parameters, ring, tap, band, code, vctrl):
     # reference start that puts a free-running crossing on the first pulse's stable point
     index = int(round((START + EDGE / 2 + delay + stable - ring["first"]) / ring["half"]))
     start = ring["first"] + index * ring["half"] - EDGE / 2 - delay - stable
-    caught = ring["direction"] * (-1) ** index
+    caught = ring["direction"] * (1 if index % 2 == 0 else -1)
 
     # half periods from the caught crossing to the one behind the divided edge
     lag = delay + stable + parameters.divider_delay_s - parameters.reference_delay_s
     halves = int(round((parameters.pump_null_s - lag) / (period / 2)))
     residual = lag + halves * period / 2 - parameters.pump_null_s
-    polarity = tap["direction"] * caught * (-1) ** halves
+    polarity = tap["direction"] * caught * (1 if halves % 2 == 0 else -1)
 
     # release 1.5 periods ahead of the tap edge behind the divided edge of reference edge 1
     counted = start + 1 / REFERENCE_HZ + EDGE / 2 + delay + stable + halves * period / 2
