@@ -181,8 +181,9 @@ def pump_drift(data, edges):
 # ring starts from a fixed state rather than in lock, so the first pulse
 # catches whichever crossing lies near its stable point, and the divider
 # counts from the second tap edge after its release. The fit's supply decks
-# start the ring from the same state at the same band, which gives the ring's
-# crossings ahead of the first pulse, and the fit's injection run gives the
+# start the ring from the same state at the table's 800 MHz point, one band
+# from the model's at tt, which gives the ring's crossings ahead of the
+# first pulse, and the fit's injection run gives the
 # crossing direction behind a rising tap edge. The reference start, the
 # ring's polarity and the release follow, so that the divided edge lands on
 # the model's lock without a deck of its own. The release falls midway

@@ -95,6 +95,6 @@ Every loop row holds at tt and ss with one locked deck and no tuning deck
 drift are larger than after the code trim of 4d6ceea, because the model's
 code 83 puts the divided edge about 8 ps below the whole clock's pump null,
 where the trim took code 84. The CPU of the whole sign-off run was not
-measured. The fit, at 3.4 to 4.3 minutes a corner when run alone, stays above the 2
-minutes that the plan allows it, and its injection deck is the part to
-shorten next.
+measured. The fit, at 3.4 to 4.3 minutes a corner when run alone, stays
+above the 2 minutes a corner of the architecture, Section 6, and its
+injection deck is the part to shorten next.
