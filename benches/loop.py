@@ -182,12 +182,12 @@ def pump_drift(data, edges):
 # catches whichever crossing lies near its stable point, and the divider
 # counts from the second tap edge after its release. The fit's supply decks
 # start the ring from the same state at the table's 800 MHz point, one band
-# from the model's at tt, which gives the ring's crossings ahead of the
-# first pulse, and the fit's injection run gives the
-# crossing direction behind a rising tap edge. The reference start, the
-# ring's polarity and the release follow, so that the divided edge lands on
-# the model's lock without a deck of its own. The release falls midway
-# between tap edges, far from the divider's sampling window.
+# from the model's at tt, which gives the ring's crossings ahead of the first
+# pulse, and the fit's injection run gives the crossing direction behind a
+# rising tap edge. The reference start, the ring's polarity and the release
+# follow, so that the divided edge lands on the model's lock without a deck of
+# its own. The release falls midway between tap edges, far from the divider's
+# sampling window.
 
 CAPTURE       = 6                   # reference cycles of the capture deck
 CAPTURE_STEP  = 1 / (100 * TARGET_HZ)
