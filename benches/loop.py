@@ -408,7 +408,7 @@ def main():
               f"final {result['final'] * 1e12:.2f} ps held {result['held']} cycles")
         missed = abs(result["final"] - parameters.pump_null_s) > 0.25 / TARGET_HZ
         if missed and "capture" not in tuning:
-            setting = capture(parameters, band, setting["code"], vctrl)
+            setting = capture(parameters, band, setting["code"], setting["vctrl"])
             tuning.append("capture")
             continue
         if result["held"] < WINDOW:
