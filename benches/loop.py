@@ -228,11 +228,15 @@ def start_setting(parameters, ring, tap, band, code, vctrl):
 
 def trim_vctrl(parameters, ring, band, vctrl):
     # The fit's supply decks give the ring table's error at its 800 MHz
-    # point, which free-running decks at the loop's step matched within
-    # 0.01 % at tt and ss. Left in, it held the pump 20 ps off its null at
-    # ss, and a code moved to make up for it raised the spur to -30.5 dBc.
+    # point, which a free-running deck at the loop's step matched within
+    # 0.01 % at ss. Left in, it held the pump 20 ps off its null at ss, and
+    # a code moved to make up for it raised the spur to -30.5 dBc. The error
+    # does not carry over to another band: moved by the error at band 19,
+    # the ring at band 18 ran 0.24 % slow at ff, against 0.05 % unmoved.
     free = 1 / (2 * ring["half"])
-    table = parameters.ring_frequency(parameters.fit["band_800"], parameters.fit["vctrl_800"])
+    if band != parameters.fit["band_800"]:
+        return vctrl, free
+    table = parameters.ring_frequency(band, parameters.fit["vctrl_800"])
     error = free / table - 1
     return vctrl - error * parameters.ring_frequency(band, vctrl) / parameters.kvco(band, vctrl), free
 
