@@ -86,32 +86,33 @@ at ss, close to its limit.
 
 The loop bench fits the model at its corner and starts the transistor loop
 from the band and code that the model's start-up and calibration give. Its
-vctrl is the model's, moved by the ring table's error at the fit's 800 MHz
-point, which the fit's supply decks measure (note "Locked run started off
-the pump null at ss"). The reference start, the ring's start polarity and
-the divider's release come from the same decks and the fit's injection run
-(the ring's free-running crossings from its start state, and the ring
-crossing behind each tap edge), so that the first pulse catches the ring
-crossing that puts the divided edge on the model's lock. No tuning deck runs
-where that start holds pump_equilibrium. Elsewhere the code is moved by the
-pump's net charge and the locked deck runs again, and a capture deck with
-the pump held runs only where the divided edge lands more than a quarter
-ring period from the pump null. The locked run takes 150 time steps a ring
-cycle (8.33 ps), whose divided edges lie about 3 ps from a run at 400 steps
-(note "CPU of the sign-off run, attempt 4"). It enables the pump at the
-second reference edge, steps the reference by 0.1 ns at the third, and ends
-after 22 cycles, with the last 16 as the lock, spur and power window (note
-"CPU of the sign-off run, attempt 5"). Ten more cycles of the same deck
-follow the 45 degree reference step. In every corner they showed eight ring
-cycles between divided edges, an early divided clock, lead set and C1
-falling. The settling run after the same step uses a phase-domain stand-in
-of the ring and divider, fitted at that corner, with pfd, charge_pump,
-loop_filter, pulse_gen and bias on transistors. It lasts 1.25 times the
-model's settling time, and where it had not settled by then its figure is a
-lower bound (marked >). Three attempts at the settling agreement are
-recorded in the notes (settle_agreement-attempt-1 to -3). The figure below
-shows the error at the PFD inputs and vctrl in the locked run at tt of the
-sign-off run (`doc/plots/lock_transient.py`).
+vctrl is the model's, moved by the ring table's error where the model locks
+at the band of the fit's 800 MHz point, whose supply decks measure that
+error (note "Locked run started off the pump null at ss"). The reference
+start, the ring's start polarity and the divider's release come from the
+same decks and the fit's injection run (the ring's free-running crossings
+from its start state, and the ring crossing behind each tap edge), so that
+the first pulse catches the ring crossing that puts the divided edge on the
+model's lock. No tuning deck runs where that start holds pump_equilibrium.
+Elsewhere the code is moved by the pump's net charge and the locked deck
+runs again, and a capture deck with the pump held runs only where the
+divided edge lands more than a quarter ring period from the pump null. The
+locked run takes 150 time steps a ring cycle (8.33 ps), whose divided edges
+lie about 3 ps from a run at 400 steps (note "CPU of the sign-off run,
+attempt 4"). It enables the pump at the second reference edge, steps the
+reference by 0.1 ns at the third, and ends after 22 cycles, with the last 16
+as the lock, spur and power window (note "CPU of the sign-off run, attempt
+5"). Ten more cycles of the same deck follow the 45 degree reference step.
+In every corner they showed eight ring cycles between divided edges, an
+early divided clock, lead set and C1 falling. The settling run after the
+same step uses a phase-domain stand-in of the ring and divider, fitted at
+that corner, with pfd, charge_pump, loop_filter, pulse_gen and bias on
+transistors. It lasts 1.25 times the model's settling time, and where it had
+not settled by then its figure is a lower bound (marked >). Three attempts
+at the settling agreement are recorded in the notes
+(settle_agreement-attempt-1 to -3). The figure below shows the error at the
+PFD inputs and vctrl in the locked run at tt of the sign-off run
+(`doc/plots/lock_transient.py`).
 
 ![Locked run at tt](doc/plots/lock_tt.png)
 

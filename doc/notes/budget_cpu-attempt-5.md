@@ -16,8 +16,9 @@ to make up for it, within its budget of 62 minutes over three corners
   pulse is placed on a crossing's stable point, and the release falls
   midway between two tap edges, 1.5 ring periods ahead of the tap edge
   behind the divided edge. The vctrl is the model's, moved by the ring
-  table's error that the same supply decks measure (note "Locked run
-  started off the pump null at ss"). The code is moved, and the locked
+  table's error that the same supply decks measure where the model locks
+  at their band (note "Locked run started off the pump null at ss"). The
+  code is moved, and the locked
   deck runs again, only where the locked run misses pump_equilibrium. A
   capture deck runs only where the divided edge lands more than a quarter
   ring period from the pump null.
@@ -39,9 +40,12 @@ to make up for it, within its budget of 62 minutes over three corners
 
 Each run is `signoff sim signoff/injclock.toml loop --corner C --out
 build/sim_loop_C` on the schematic, three benches at once on the shared
-machine. The first runs started at the model's vctrl, the second ones at
-the trimmed vctrl. The sign-off run of 4d6ceea is given for comparison
-(tuning decks, 30 cycles).
+machine. The first runs started at the model's vctrl. The second ones
+started at the vctrl moved by the supply decks' error at every corner, which
+the bench now does only at the supply decks' band (ss here). The start of
+the bench as it stands is therefore the first run at tt and the second at
+ss. The sign-off run of 4d6ceea is given for comparison (tuning decks, 30
+cycles).
 
 The table below gives the figures.
 
@@ -59,10 +63,14 @@ The table below gives the figures.
 
 Every first pulse caught the crossing that the start aimed at, so no
 capture deck ran. The first run at ss missed pump_equilibrium (25.19 ps)
-and ran its locked deck again at code 43. The model bench at tt (`signoff
-sim signoff/injclock.toml model --corner tt --out build/sim_model_tt`) gave
-the figures of the sign-off run (phase margin 58.84 degrees, relock 6.57
-us, jitter estimate 2.655 ps).
+and ran its locked deck again at code 43. The second run at ff, with vctrl
+moved by -4.7 mV from the error at band 19 while the model locks at band
+18, missed pump_equilibrium by 36.41 ps in its first locked deck (note
+"Locked run started off the pump null at ss"). No run of the bench as it
+stands was made at ff. The model bench at tt (`signoff sim
+signoff/injclock.toml model --corner tt --out build/sim_model_tt`) gave the
+figures of the sign-off run (phase margin 58.84 degrees, relock 6.57 us,
+jitter estimate 2.655 ps).
 
 The table below gives the CPU time that each bench printed, in seconds.
 
@@ -80,7 +88,8 @@ deck did not change, took 2.5 and 2.4 times its time in the sign-off run of
 4d6ceea in the second runs (396 s at tt and 545 s at ss there). Scaled by
 that ratio, the second runs come to about 920 s at tt and 1060 s at ss,
 against 1430 s and 1448 s in the sign-off run, and the locked run to about
-0.7 of its 30-cycle time.
+0.7 of its 30-cycle time. The first run at tt, scaled by its own ratio of
+1.71, comes to about 1070 s.
 
 The fit alone (`signoff sim signoff/injclock.toml fit --corner C`) took
 204 s at tt and 258 s at ff on the same machine, of which the injection
@@ -90,11 +99,11 @@ deck 27 s and 48 s.
 ## 3. Result
 
 Every loop row holds at tt and ss with one locked deck and no tuning deck
-(lock error 21.06 and 12.35 ps, spur -41.81 and -37.87 dBc, power 4.106 and
-3.464 mW, pump drift 8.45 and 6.29 ps). At tt the lock error and the pump
-drift are larger than after the code trim of 4d6ceea, because the model's
-code 83 puts the divided edge about 8 ps below the whole clock's pump null,
-where the trim took code 84. The CPU of the whole sign-off run was not
-measured. The fit, at 3.4 to 4.3 minutes a corner when run alone, stays
-above the 2 minutes a corner of the architecture, Section 6, and its
-injection deck is the part to shorten next.
+(lock error 15.15 and 12.35 ps, spur -38.09 and -37.87 dBc, power 4.102 and
+3.464 mW, pump drift 2.42 and 6.29 ps). The spur is 4.6 dB and 1.2 dB above
+the sign-off run of 4d6ceea, whose vctrl and code trims left the ring
+closer to 800 MHz free-running, and its window is not the cause. The CPU of
+the whole sign-off run was not measured. The fit, at 3.4 to 4.3 minutes a
+corner when run alone, stays above the 2 minutes a corner of the
+architecture, Section 6, and its injection deck is the part to shorten
+next.

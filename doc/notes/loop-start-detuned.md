@@ -23,9 +23,18 @@ the detuning in place.
 
 ## 3. Fix
 
-The fit's two supply decks run the ring at its 800 MHz point of the table
-from the locked run's start state. The mean of their half periods gave
-797.86 MHz at ss and 799.37 MHz at tt, within 0.01 % of the free-running
-decks above, with no deck of its own. The locked run now starts at the
-model's vctrl moved by that error over Kvco (10.4 mV at ss, 2.7 mV at tt and
--4.7 mV at ff), and the code stays the model's.
+The fit's two supply decks run the ring at the table's 800 MHz point from
+the locked run's start state. The mean of their half periods gave 797.86
+MHz at ss, within 0.01 % of the free-running deck above, with no deck of its
+own. Where the model locks at that band, the locked run now starts at the
+model's vctrl moved by that error over Kvco (10.4 mV at ss), and the code
+stays the model's. The second run at ss then held the pump at 6.29 ps with
+the spur at -37.87 dBc and one locked deck.
+
+The error does not carry over to another band. At tt and ff the model locks
+one band below the fit's 800 MHz point. Moved by the error at band 19
+(-4.7 mV), the ring at band 18 ran 0.24 % slow at ff on the free-running
+deck, against 0.05 % slow at the model's vctrl, and the locked run held the
+pump 36.41 ps off equilibrium. At those corners the model's vctrl is left
+as it is, which at tt ran the ring 0.08 % slow and held the pump at
+2.42 ps.
