@@ -24,9 +24,6 @@ from model import measure           # noqa: E402
 REFERENCE_HZ = 100e6
 RATIO        = 8
 TARGET_HZ    = REFERENCE_HZ * RATIO
-ICP          = 5e-6 * RATIO
-C1           = 27.6e-12
-C2           = 1.38e-12
 EDGE         = 100e-12
 START        = 2.5e-9               # first reference edge, before the start moves it
 RELEASE      = 0.3e-9               # div_rst falls this long after the second reference edge
@@ -163,15 +160,16 @@ def cycle_means(data, vector, edges):
     return np.array(means)
 
 
-def pump_drift(data, edges):
+def pump_drift(data, edges, parameters):
     # Net pump charge per reference cycle, as the phase error that would give
-    # it. The charge on C1 and C2 together is read 2 ns before each edge, when
-    # no pump current flows, because the vctrl ripple recovers through R C2
-    # (18 ns) and its mean is still building up in the first cycles.
+    # it, with C1, C2 and Icp of this corner's fit. The charge on C1 and C2
+    # together is read 2 ns before each edge, when no pump current flows,
+    # because the vctrl ripple recovers through R C2 and its mean is still
+    # building up in the first cycles.
     moments = np.asarray(edges) - 2e-9
-    charge = (C1 * np.interp(moments, data["time"], data["v(xdut.xfilter.zero)"])
-              + C2 * np.interp(moments, data["time"], data["v(vctrl)"]))
-    return np.polyfit(np.arange(len(charge)), charge, 1)[0] / ICP
+    charge = (parameters.c1_f * np.interp(moments, data["time"], data["v(xdut.xfilter.zero)"])
+              + parameters.c2_f * np.interp(moments, data["time"], data["v(vctrl)"]))
+    return np.polyfit(np.arange(len(charge)), charge, 1)[0] / parameters.icp(RATIO)
 
 
 # ----------------------------------------------------------------------------
@@ -296,7 +294,7 @@ def capture(parameters, band, code, vctrl):
 # cycles after the step are the transistor step run, started in lock. The
 # pump runs from ENABLE_CYCLE, the second comparison after the release.
 
-def locked(setting, tag, cycles):
+def locked(setting, tag, cycles, parameters):
     steps = ((STEP_CYCLE, STEP), (cycles, STEP_45))
     total = cycles + step.STEP_CYCLES
     run = dict(setting, pump=True, steps=steps)
@@ -313,7 +311,7 @@ def locked(setting, tag, cycles):
     window = feedback[-WINDOW - 1:]
     vdd = ngspice.supply()
     power = -vdd * (cycle_means(data, "i(vvdd)", window) + cycle_means(data, "i(vvddr)", window))
-    drift = pump_drift(data, window)
+    drift = pump_drift(data, window, parameters)
 
     # The spur's record starts two steps early, so that it holds all WINDOW
     # reference periods rather than one fewer when cut to whole periods.
@@ -406,7 +404,7 @@ def main():
     cycles, tuning = LOCKED, []
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for attempt in range(LOCKED_TRIES):
-        result = locked(setting, f"r{attempt}", cycles)
+        result = locked(setting, f"r{attempt}", cycles, parameters)
         print(f"# locked run {attempt}: code {setting['code']} drift "
               f"{result['drift'] * 1e12:.2f} ps lock {result['lock'] * 1e12:.2f} ps "
               f"final {result['final'] * 1e12:.2f} ps held {result['held']} cycles")
