@@ -793,6 +793,7 @@ proc leg_position {net first} {
 proc draw_legs {first leave} {
     global globals leg_width
     foreach net $globals {
+        if {$net eq "inj"} continue
         set t [leg_position $net $first]
         wire m3 $leg_width [list $t 0 $t $t 0 $t]
     }
@@ -822,9 +823,14 @@ proc draw_legs {first leave} {
 }
 
 # tie of the switch gate to its leg, in the stage's frame
+# inj is no square ring: only stage 0's switch takes the pulse, so its leg
+# runs from the gate's via straight to the pin in the gap, which keeps the
+# pulse generator's load to the switch gate and a short wire away from vbp.
 proc draw_tie {net first} {
-    global sw_y
-    via2_at [leg_position $net $first] $sw_y
+    global sw_y leg_width
+    set t [leg_position $net $first]
+    via2_at $t $sw_y
+    if {$net eq "inj"} { wire m3 $leg_width [list $t $sw_y $t 0] }
 }
 
 # ----------------------------------------------------------------------------
@@ -912,7 +918,11 @@ proc draw_gap_legs {k first} {
     global globals gap leg_width
     foreach net $globals {
         set t [leg_position $net $first]
-        turned_wire $k m3 $leg_width [list $t 0 $t [expr {-$gap}]]
+        if {$net eq "inj"} {
+            if {$k == 0} { turned_wire $k m3 $leg_width [list $t 0 $t [expr {-$gap / 2.0 - 0.3}]] }
+        } else {
+            turned_wire $k m3 $leg_width [list $t 0 $t [expr {-$gap}]]
+        }
         if {$k == 0} {
             lassign [turn 0 $t [expr {-$gap / 2.0}]] x y
             pin $net m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
