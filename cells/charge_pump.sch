@@ -19,12 +19,12 @@ C {ipin.sym} -200 160 0 0 {name=p9 lab=nsel0}
 C {iopin.sym} -200 180 0 0 {name=p10 lab=ibias}
 C {iopin.sym} -200 200 0 0 {name=p11 lab=vctrl}
 T {Bias mirrors} 0 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB1 W=16 L=2 nf=1 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB1 W=16 L=2 nf=1 mult=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {two units take the 10 uA sink, gate near vdd - 1.15 V} 40 -10 0 0 0.2 0.2 {}
+T {three units take the 10 uA sink, gate near vdd - 1.12 V} 40 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MB2 W=16 L=2 nf=1 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l5 lab=nbias}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=ibias}
@@ -37,7 +37,7 @@ C {lab_pin.sym} -20 350 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 20 380 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 350 0 0 {name=l12 lab=vss}
 T {unit nmos, long for output resistance} 40 340 0 0 0.2 0.2 {}
-T {Up current, 5 uA a unit} 400 -100 0 0 0.3 0.3 {}
+T {Up current, 3.33 uA a unit} 400 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MU1 W=16 L=2 nf=1 mult=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l13 lab=pu}
 C {lab_pin.sym} 380 0 0 0 {name=l14 lab=ibias}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 380 500 0 0 {name=l30 lab=nsel1b}
 C {lab_pin.sym} 420 470 0 0 {name=l31 lab=pu2}
 C {lab_pin.sym} 420 500 0 0 {name=l32 lab=vdd}
 T {unit select, drop under 10 mV} 440 490 0 0 0.2 0.2 {}
-T {Down current, 5 uA a unit} 800 -100 0 0 0.3 0.3 {}
+T {Down current, 3.33 uA a unit} 800 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MD1 W=2 L=4 nf=1 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l33 lab=nd}
 C {lab_pin.sym} 780 0 0 0 {name=l34 lab=nbias}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 230 1100 0 0 {name=l162 lab=dump}
 C {lab_pin.sym} 270 1130 0 0 {name=l163 lab=atn}
 C {lab_pin.sym} 270 1100 0 0 {name=l164 lab=vss}
 T {matched to its pair} 290 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 1250 0 0 {name=MA3 W=2 L=4 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1250 0 0 {name=MA3 W=2 L=4 nf=1 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 1220 0 0 {name=l165 lab=atn}
 C {lab_pin.sym} 100 1250 0 0 {name=l166 lab=nbias}
 C {lab_pin.sym} 140 1280 0 0 {name=l167 lab=vss}
@@ -300,7 +300,7 @@ C {lab_pin.sym} 830 1100 0 0 {name=l182 lab=dump}
 C {lab_pin.sym} 870 1070 0 0 {name=l183 lab=atp}
 C {lab_pin.sym} 870 1100 0 0 {name=l184 lab=atp}
 T {matched to its pair} 890 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 950 0 0 {name=MA8 W=16 L=2 nf=1 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 950 0 0 {name=MA8 W=16 L=2 nf=1 mult=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 980 0 0 {name=l185 lab=atp}
 C {lab_pin.sym} 700 950 0 0 {name=l186 lab=ibias}
 C {lab_pin.sym} 740 920 0 0 {name=l187 lab=vdd}

@@ -9,9 +9,9 @@ L 4 -600 -420 1200 -420 {}
 L 4 -600 -340 1200 -340 {}
 T {Filter network} -600 -190 0 0 0.45 0.45 {}
 L 4 -600 -150 1200 -150 {}
-T {13.2 kOhm sets the crossover} 40 -50 0 0 0.2 0.2 {}
-T {16 units of 1.73 pF make 27.6 pF} 440 -50 0 0 0.2 0.2 {}
-T {1.35 pF, with the wire and switches 1.38 pF} 840 -50 0 0 0.2 0.2 {}
+T {13.2 kOhm, the bias cell's unit, so Icp R tracks} 40 -50 0 0 0.2 0.2 {}
+T {20 units of 1.73 pF make 34.6 pF, zero at 350 kHz} 440 -50 0 0 0.2 0.2 {}
+T {0.83 pF, with the wire and switches 0.86 pF, pole at 14 MHz} 840 -50 0 0 0.2 0.2 {}
 T {wire estimate} 1120 10 0 0 0.2 0.2 {}
 T {Bottom plates go to vss.} -600 80 0 0 0.3 0.3 {}
 T {Preset switches} -600 210 0 0 0.45 0.45 {}
@@ -29,10 +29,10 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=R1 L=26.98 model=res_high_po
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=zero}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=29.2 L=29.2 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=29.2 L=29.2 MF=20 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l4 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 400 30 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C2 model=cap_mim_m3_1 W=25.8 L=25.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C2 model=cap_mim_m3_1 W=20.2 L=20.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l6 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 800 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/parax_cap.sym} 1100 0 0 0 {name=Cw1 gnd=vss value=20f m=1}
