@@ -3,9 +3,8 @@
 ## 1. Design
 
 The resized ring raised Kvco at 800 MHz by 1.2 to 1.8 times (ring bench),
-and the plan's
-loop (the architecture, Section 3) then fell to 49.6 degrees of phase margin
-at ss. The loop is designed again with a smaller pump unit, a larger C1 and
+and the plan's loop (the architecture, Section 3) then fell to 49.6 degrees
+of phase margin at ss. The loop is designed again with a smaller pump unit, a larger C1 and
 a smaller C2. R keeps its single res_high_po unit, which is also the unit of
 the bias cell's reference resistor, so Icp R still tracks over the corners.
 The values are given below.
