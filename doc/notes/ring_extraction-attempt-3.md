@@ -83,6 +83,30 @@ reasons given in attempts 1 and 2. At ss, 800 MHz now falls at 0.731 V in
 band 6, lower in the control window than in attempt 2 (0.830 V), where the
 vtoi's current is steeper.
 
+## 5. Crossings
+
+The ring bench was run on this schematic at two crossings with `signoff sim
+benches/crossings.toml ring --corner C --out build/<run>`, ss_cold for the
+slowest band and ff_passive_high, which no run of attempt 2 covered. The
+figures are from the schematic, and the table below gives them with those of
+the ring before the resize (Corner crossings, Section 2.6).
+
+| Figure         | ss_cold before | ss_cold | ff_passive_high before | ff_passive_high |
+|----------------|----------------|---------|------------------------|-----------------|
+| low_mhz        | 245.2          | 237.5   | 346.5                  | 338.4           |
+| high_mhz       | 863.5          | 1340.3  | 1364                   | 2170.8          |
+| overlap_pct    | 14.36          | 15.05   | 22.96                  | 24.82           |
+| band_800       | 0              | 5       | 8                      | 13              |
+| vctrl_800 (V)  | 0.884          | 0.817   | 0.826                  | 0.871           |
+| kvco_mhz_per_v | 263.1          | 389.1   | 388.7                  | 530.8           |
+| ring_ma        | 0.717          | 1.019   | 1.145                  | 1.746           |
+| cpu_s          |                | 381.2   |                        | 383.4           |
+
+Both crossings keep the specification's ring rows on the schematic. The
+slowest band at ss_cold now has a period of 4.2 ns, so the ring bench keeps
+four periods in band 31 with some margin. Kvco reaches 530.8 MHz/V at
+ff_passive_high, against 388.7 before the resize, which the loop's next
+design must cover.
+
 The injection switch is still 3/0.15 µm, and its lock range against the
-resized ring was not measured. The crossings were run on attempt 2 only.
-This is the ring's sizing as committed.
+resized ring was not measured.
