@@ -48,27 +48,27 @@ build/layout/ring.gds: layout/ring.tcl
 	@test -s $@ || { cat build/layout/magic.log; echo "no $@"; exit 1; }
 
 # Closed loop at the typical corner
-loop: deps netlist
+loop: deps netlist layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # Logic bench and phase-domain model at the typical corner
-logic: deps netlist
+logic: deps netlist layout
 	signoff sim $(CONFIG) logic
 
-model: deps netlist
+model: deps netlist layout
 	signoff sim $(CONFIG) model --corner tt
 
 # Fitted model parameters, the logic bench's inputs (tests/cases)
 CORNERS := tt ss ff
 
-parameters: deps netlist
+parameters: deps netlist layout
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) fit --corner $$corner --out build/parameters/$$corner || exit 1; \
 	    cp build/parameters/$$corner/spec/fit/*/parameters.json tests/cases/parameters_$$corner.json || exit 1; \
 	done
 
 # Block benches at the crossings of the corners, outside CI
-crossings: deps netlist
+crossings: deps netlist layout
 	$(PYTHON) benches/crossings.py
 
 test: deps netlist layout
