@@ -410,39 +410,58 @@ def split_devices(vectors, group=""):
     return white, flicker
 
 
-ROLE_SWAP = {"pn": "pp", "nn": "np", "px": "py", "nx": "ny", "pp": "pn", "np": "nn",
-             "py": "px", "ny": "nx", "sn": "sp", "sp": "sn"}
-
-
-def role(device, node):
-    """Part that a ring device plays for a node, the same at every stage."""
-    name = device.split(".")[2] if device.count(".") >= 2 else device
-    match = re.match(r"xm(pp|pn|np|nn|px|py|nx|ny|sp|sn|h|f|i|d)(\d)(\d?)$", name)
+def ring_position(net):
+    """Place of a ring net along the ring, p0 to p3 then n0 to n3, since the
+    last stage crosses over; None for a net that is no ring node."""
+    match = re.match(r"(p|n)(\d)(_b\d)?$", net)
     if not match:
-        return re.sub(r"\d", "", name)
-    kind, stage, bit = match.groups()
-    relation = "own" if stage == node[1] else f"stage{(int(stage) - int(node[1])) % 4}"
-    if node[0] == "n" and kind in ROLE_SWAP:
-        kind = ROLE_SWAP[kind]
-    kind = "switch" if kind in ("i", "d") else kind
-    return f"{kind}{bit}_{relation}"
+        return None
+    side, stage, bit = match.groups()
+    return int(stage) + (4 if side == "n" else 0), bit or ""
+
+
+def relative(net, node):
+    """A ring net named by where it lies from the sense node."""
+    if net == "inj":
+        return "vss"                # held at ground in the noise decks
+    here = ring_position(node)[0]
+    place = ring_position(net)
+    if place is not None:
+        return f"node{(place[0] - here) % 8}{place[1]}"
+    match = re.match(r"(top|bot)(\d)$", net)
+    if match:
+        return f"{match.group(1)}{(int(match.group(2)) - here) % 4}"
+    return net
+
+
+def role(device, node, devices):
+    """Part that a ring device plays for a node, from its connections, so
+    that the schematic and the extracted ring give the same parts at every
+    stage and the fingers of one device pool."""
+    if device not in devices:
+        raise MeasureError(f"{device}: noise of a device that the ring netlist lacks")
+    model, drain, gate, source = devices[device]
+    ends = sorted(relative(net, node) for net in (drain, source))
+    return " ".join([model.rsplit("__", 1)[-1], relative(gate, node)] + ends)
 
 
 def ring_devices():
-    """Noise vector stems of the ring's transistors, from the netlist."""
+    """Noise vector stem of every ring transistor, with its model and its
+    drain, gate and source nets, from the netlist."""
     text = pathlib.Path(ngspice.environment()["SIGNOFF_NETLIST"]).read_text()
     ring = ngspice.subcircuits(text).get("ring")
     if not ring:
         raise MeasureError("ring subcircuit not in the netlist")
-    stems = []
+    devices = {}
     for line in ring:
         words = line.split()
         models = [w for w in words if w.startswith("sky130_fd_pr__") and "fet" in w]
-        if words and words[0][0] in "Xx" and models:
-            stems.append(f"m.xring.{words[0].lower()}.m{models[0]}")
-    if not stems:
+        if words and words[0][0] in "Xx" and models and len(words) > 5:
+            stem = f"m.xring.{words[0].lower()}.m{models[0]}"
+            devices[stem] = (models[0], *(w.lower() for w in words[1:4]))
+    if not devices:
         raise MeasureError("no transistors found in the ring subcircuit")
-    return stems
+    return devices
 
 
 def noise_run(output, source, name, vectors="all"):
@@ -497,8 +516,7 @@ xring   vddr 0 vbp vbn {" ".join(ngspice.bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 
 ebn     probe_n 0       vbn 0 1
 ebp     probe   probe_n vbp 0 1
 """
-    parts = (".id", ".rd", ".rs", ".1overf")
-    wanted = " ".join(f"onoise.{stem}{part}" for stem in ring_devices() for part in parts)
+    devices = ring_devices()
     lines = ["set filetype=ascii",
              "op", "let bn0 = v(vbn)", "let bp0 = v(vbp)",
              f"alter vctrl dc = {vctrl + 0.01:.4f}", "op",
@@ -513,7 +531,7 @@ ebp     probe   probe_n vbp 0 1
         lines += ["op", "print " + " ".join(f"i(vhold{k})" for k in range(len(NODES))),
                   "destroy all"]
         for k in range(len(NODES)):
-            lines += noise_run(f"sense{k}", "vctrl", f"noise_ring_{index}_{k}", wanted)
+            lines += noise_run(f"sense{k}", "vctrl", f"noise_ring_{index}_{k}")
     text = ngspice.run("ring_noise", circuit, "\n".join(lines))
 
     gains = re.findall(r"gain vbn\s*([0-9.eE+-]+)\s*vbp\s*([0-9.eE+-]+)", text)
@@ -536,7 +554,7 @@ ebp     probe   probe_n vbp 0 1
             by_role = {"white": {}, "flicker": {}}
             for kind, powers in (("white", white), ("flicker", flicker)):
                 for device, power in powers.items():
-                    key = role(device, node)
+                    key = role(device, node, devices)
                     by_role[kind][key] = by_role[kind].get(key, 0.0) + power
             exponents += [(flicker[d], e) for d, e in exponent.items()]
             samples.append(dict(node=node, phase=state["phase"][node],

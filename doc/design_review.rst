@@ -223,3 +223,38 @@ covers it. Where the covering part is not built yet, the case stands in
        the lock range at ss sets pulse_gen's width.
      - open: the sweep is not run yet, and phase_spacing stands pending
 
+
+2. Layout cases
+===============
+
+The ring is the one drawn block. The table below names the run that covers
+each case of its layout. Every run listed is part of ``signoff run
+signoff/ring.toml``, which ``.ci/run`` makes on every landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Check
+     - Run
+   * - Design rules of the kit, in KLayout's deck and Magic's full rules
+     - drc, zero errors
+     - ``signoff run signoff/ring.toml``
+   * - Layout against the ring's schematic, dummies and injection switch
+       included
+     - lvs, a match
+     - ``signoff run signoff/ring.toml``
+   * - Highest frequency of the extracted ring at every corner
+     - ring_high, at least 800 MHz
+     - ``signoff run signoff/ring.toml``, bench ``benches/ring_top.py``
+   * - A dummy switch left out of the script
+     - fault ring_dummy_missing, caught by lvs
+     - ``signoff run signoff/ring.toml``
+   * - Extracted ring in the loop, spur, power and ring rows
+     - every row of ``signoff/injclock.toml``
+     - ``signoff run signoff/injclock.toml``, with the ring's layout key
+   * - Equal stage-to-stage wires
+     - none; the four links are one procedure of the script, turned with
+       the stages
+     - not checked by a run

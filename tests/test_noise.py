@@ -245,14 +245,23 @@ def test_raw_table_garbled_fails(tmp_path, damage):
 
 
 def test_roles_match_across_nodes():
-    # The p-side pull-up of stage 1 drives p1, the n-side one drives n1, and
-    # both play the same part for their own node.
+    # A main pull-up plays the same part for its own node at every stage,
+    # across the crossover too, and a header plays its part by stage offset.
     module = bench()
-    assert module.role("m.xring.xmpp1.msky130_fd_pr__pfet_01v8", "p1") == "pp_own"
-    assert module.role("m.xring.xmpn1.msky130_fd_pr__pfet_01v8", "n1") == "pp_own"
-    assert module.role("m.xring.xmpn1.msky130_fd_pr__pfet_01v8", "p1") == "pn_own"
-    assert module.role("m.xring.xmh2.msky130_fd_pr__pfet_01v8", "n0") == "h_stage2"
-    assert module.role("m.xring.xmsn03.msky130_fd_pr__nfet_01v8", "n0") == "sp3_own"
+    pfet = "sky130_fd_pr__pfet_01v8"
+    devices = {f"m.xring.{name}.m{pfet}": (pfet, *nets) for name, nets in {
+        "x1": ("p1", "p0", "top1"), "x2": ("n1", "n0", "top1"),
+        "x3": ("p0", "n3", "top0"), "x4": ("top2", "vbp", "vddr"),
+        "x5": ("n0", "p0", "top0"), "x6": ("p0_b3", "band3", "p0")}.items()}
+    def role(name, node):
+        return module.role(f"m.xring.{name}.m{pfet}", node, devices)
+    assert role("x1", "p1") == role("x2", "n1") == role("x3", "p0")
+    assert role("x1", "p1") != role("x1", "n1")
+    assert role("x4", "n0") == role("x4", "p0") != role("x4", "p2")
+    assert role("x5", "n0") != role("x1", "p1")
+    assert "node0_b3" in role("x6", "p0") and "node4_b3" in role("x6", "n0")
+    with pytest.raises(module.MeasureError):
+        role("x9", "p0")
 
 
 def test_saved_typical_run_reproduces(parameters):
