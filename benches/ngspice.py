@@ -42,8 +42,7 @@ def run(name, circuit, control, includes=(), stdcells=False, kit=()):
     deck = folder / f"{name}.spice"
     log = folder / f"{name}.log"
 
-    netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
-    files = [pathlib.Path(env["SIGNOFF_HEADER"])] + ([STDCELLS] if stdcells else []) + [netlist] \
+    files = [pathlib.Path(env["SIGNOFF_HEADER"])] + ([STDCELLS] if stdcells else []) + [netlist()] \
         + ([kit_cells(kit, folder)] if kit else []) + [ROOT / path for path in includes]
     lines = [f"* {name}"] + [f'.include "{path}"' for path in files]
     lines += [".options method=trap", circuit.strip(), ".control",
@@ -67,6 +66,83 @@ def run(name, circuit, control, includes=(), stdcells=False, kit=()):
 # ----------------------------------------------------------------------------
 # Netlist text
 # ----------------------------------------------------------------------------
+# The extracted ring holds every finger as its own device, four times the
+# devices of its schematic and about as much more simulation time. Fingers
+# that share their gate, body, size and pair of channel nets are therefore
+# merged into one device with m, carrying the mean junction area and
+# perimeter on each net, so that the totals stay those of the extraction.
+# MIM units with the same plates and size merge the same way. Every wire
+# capacitor stays as extracted.
+
+def netlist():
+    """The leaf netlist that signoff hands over, parallel fingers merged,
+    written into the run folder."""
+    env = environment()
+    path = pathlib.Path(env["SIGNOFF_DIR"]) / "cells_merged.spice"
+    path.write_text(merged(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()))
+    return path
+
+
+def merged(text):
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    lines, groups, order = [], {}, []
+    for line in joined:
+        words = line.split()
+        single = words and words[0][0] in "xX" and "=" in line
+        models = [w for w in words if w.lower().startswith("sky130_fd_pr__")]
+        if not single or not models:
+            if line.strip().lower().startswith(".ends"):
+                lines += [merge(groups[key]) for key in order]
+                groups, order = {}, []
+            lines.append(line)
+            continue
+        model = models[0]
+        nets = words[1:words.index(model)]
+        values = dict(w.lower().split("=", 1) for w in words[words.index(model) + 1:] if "=" in w)
+        if "fet" in model and len(nets) == 4:
+            drain, gate, source, body = nets
+            key = (model, gate, body, frozenset((drain, source)),
+                   tuple(sorted((k, v) for k, v in values.items()
+                                if k not in ("ad", "as", "pd", "ps", "m", "mult"))))
+        elif "cap_mim" in model and len(nets) == 2:
+            key = (model, *nets, tuple(sorted(values.items())))
+        else:
+            lines.append(line)
+            continue
+        if any(k in values for k in ("m", "mult")):
+            lines.append(line)
+            continue
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((words[0], model, nets, values))
+    return "\n".join(lines) + "\n"
+
+
+def merge(fingers):
+    name, model, nets, values = fingers[0]
+    count = len(fingers)
+    if "fet" not in model:
+        return " ".join([name, *nets, model] + [f"{k}={v}" for k, v in values.items()]
+                        + [f"m={count}"])
+    area, perimeter = {}, {}
+    for _, _, (drain, _, source, _), finger in fingers:
+        for net, a, p in ((drain, "ad", "pd"), (source, "as", "ps")):
+            area[net] = area.get(net, 0.0) + float(finger.get(a, 0))
+            perimeter[net] = perimeter.get(net, 0.0) + float(finger.get(p, 0))
+    drain, gate, source, body = nets
+    share = 2 if drain == source else 1
+    rest = {k: v for k, v in values.items() if k not in ("ad", "as", "pd", "ps")}
+    junction = dict(ad=area[drain] / count / share, pd=perimeter[drain] / count / share,
+                    **{"as": area[source] / count / share, "ps": perimeter[source] / count / share})
+    return " ".join([name, drain, gate, source, body, model]
+                    + [f"{k}={v:.6g}" for k, v in junction.items()]
+                    + [f"{k}={v}" for k, v in rest.items()] + [f"m={count}"])
 
 def subcircuits(text):
     """Each subcircuit's lines as written, by its name in lower case."""

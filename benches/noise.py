@@ -448,8 +448,7 @@ def role(device, node, devices):
 def ring_devices():
     """Noise vector stem of every ring transistor, with its model and its
     drain, gate and source nets, from the netlist."""
-    text = pathlib.Path(ngspice.environment()["SIGNOFF_NETLIST"]).read_text()
-    ring = ngspice.subcircuits(text).get("ring")
+    ring = ngspice.subcircuits(ngspice.netlist().read_text()).get("ring")
     if not ring:
         raise MeasureError("ring subcircuit not in the netlist")
     devices = {}
