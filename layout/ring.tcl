@@ -229,6 +229,29 @@ set x_nnode   [expr {$x_nhalf + $side_fingers * $core_pitch + 1.05}]
 set bot_bar   [list [expr {$y_nfet - 0.5}] [expr {$y_nfet - 0.25}]]
 set top_bar   [list [expr {$y_pfet + $core_pfet_w + 0.25}] [expr {$y_pfet + $core_pfet_w + 0.5}]]
 
+# one half of the core: both rows, sources to the bars, drains to the buses
+proc core_half {x0 gates mirrored nbus pbus} {
+    global y_nfet y_pfet y_gate core_nfet_w core_pfet_w core_l bot_bar top_bar
+    lassign [mos_row n $x0 $y_nfet $core_nfet_w $core_l $gates top] strips contacts
+    mos_row p $x0 $y_pfet $core_pfet_w $core_l $gates none $y_gate
+    set drains {}
+    set count [llength $strips]
+    set k 0
+    foreach x $strips {
+        set from_outer [expr {$mirrored ? $count - 1 - $k : $k}]
+        if {$from_outer % 2 == 0} {
+            strip_to $x $y_nfet $core_nfet_w [lindex $bot_bar 0]
+            strip_to $x $y_pfet $core_pfet_w [lindex $top_bar 1]
+        } else {
+            lappend drains $x
+            mcon_bare $x $nbus
+            mcon_bare $x $pbus
+        }
+        incr k
+    }
+    return [list $strips $contacts $drains]
+}
+
 proc draw_core {} {
     global core_l core_pfet_w core_nfet_w main_fingers cross_fingers core_pitch
     global y_nfet y_pfet y_gate track_p track_n x_pnode x_phalf x_nhalf x_nnode bot_bar top_bar
@@ -240,40 +263,9 @@ proc draw_core {} {
     set nbus [expr {$y_nfet + $core_nfet_w / 2.0}]
     set pbus [expr {$y_pfet + $core_pfet_w / 2.0}]
 
-    # p half: sources at even strips from the outer end
-    lassign [mos_row n $x_phalf $y_nfet $core_nfet_w $core_l $pgates top] pstrips pcontacts
-    mos_row p $x_phalf $y_pfet $core_pfet_w $core_l $pgates none [expr {$y_gate}]
-    set pdrains {}
-    set k 0
-    foreach x $pstrips {
-        if {$k % 2 == 0} {
-            strip_to $x $y_nfet $core_nfet_w [lindex $bot_bar 0]
-            strip_to $x $y_pfet $core_pfet_w [lindex $top_bar 1]
-        } else {
-            lappend pdrains $x
-            mcon_bare $x $nbus
-            mcon_bare $x $pbus
-        }
-        incr k
-    }
-
-    # n half: mirror of the p half, sources at even strips from the outer end
-    lassign [mos_row n $x_nhalf $y_nfet $core_nfet_w $core_l $ngates top] nstrips ncontacts
-    mos_row p $x_nhalf $y_pfet $core_pfet_w $core_l $ngates none [expr {$y_gate}]
-    set ndrains {}
-    set count [llength $nstrips]
-    set k 0
-    foreach x $nstrips {
-        if {($count - 1 - $k) % 2 == 0} {
-            strip_to $x $y_nfet $core_nfet_w [lindex $bot_bar 0]
-            strip_to $x $y_pfet $core_pfet_w [lindex $top_bar 1]
-        } else {
-            lappend ndrains $x
-            mcon_bare $x $nbus
-            mcon_bare $x $pbus
-        }
-        incr k
-    }
+    # p half, then the n half as its mirror: sources at even strips from the outer end
+    lassign [core_half $x_phalf $pgates 0 $nbus $pbus] pstrips pcontacts pdrains
+    lassign [core_half $x_nhalf $ngates 1 $nbus $pbus] nstrips ncontacts ndrains
 
     # source bars, top over the pfets and bottom under the nfets
     rect li [expr {$x_phalf - 0.3}] [lindex $bot_bar 0] [expr {[lindex $nstrips end] + 0.3}] [lindex $bot_bar 1]
