@@ -121,9 +121,3 @@ at ss and 12.56 µA at ff (`signoff sim signoff/injclock.toml bias --corner
 C`, schematic). The transistor loop's Icp is therefore 0.83 times the
 model's at ss and 1.26 times at ff, which moves both worst cases of the
 model toward the centre.
-
-The loop bench reads the pump's net charge for pump_drift_ps with the
-plan's C1, C2 and Icp (27.6 pF, 1.38 pF, 40 µA). With this loop the charge
-per volt of the filter is 1.22 times those values and Icp is 0.67 times, so
-the printed figure is about 0.55 times the drift of this design until the
-bench takes the values from its own fit.

@@ -31,7 +31,7 @@ also couples into vbp, the header bias of the ring.
 
 ## 3. Fix
 
-Not fixed here, because the layout is outside this change. The inj wire
-should reach stage 0's switch only, away from vbp, which leaves the switch
-gate and a short wire on pulse_gen's output. A stronger output stage in
-pulse_gen would not remove the kick into vbp.
+The layout now brings inj from its pin to stage 0's switch gate by a short
+leg of its own, and inj has left the square ring. The extracted netlist then
+holds 6.1 fF on inj (3.6 fF of it to vss), which the pulse generator drives
+as it drives the schematic's switch gate.
