@@ -12,9 +12,9 @@ injection switch's source and drain near the ring's mean level, a gate at
 
 ## 2. Cause
 
-The layout runs inj as one of the global metal3 legs, a square ring around
-all four stages, although only stage 0's switch uses it. Its leg lies next
-to the vbp leg at 0.6 µm spacing. The extracted netlist gives the capacitance
+The layout ran inj as one of the global metal3 legs, a square ring around
+all four stages, although only stage 0's switch uses it. Its leg lay next
+to the vbp leg at 0.6 µm spacing. The extracted netlist gave the capacitance
 on inj in the table below (layout of the resize of attempt 3, `signoff
 extract signoff/injclock.toml ring`).
 
