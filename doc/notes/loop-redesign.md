@@ -138,9 +138,11 @@ that was measured holds, and the loop needs no change.
 | fitted pump gain (µA)           | 32.34          | 34.30          | 31.34          |             |
 | cpu_s                           | bench stopped  | 587.3          | 639.8          |             |
 
-Kvco at 800 MHz on the extracted ring lies within 0.86 to 1.13 times the
-bare schematic's of the same resize, inside the 0.7 to 1.3 that the design
-allowed for. At ss the loop locks at 800 MHz in band 0, the fastest band.
+At N = 8 Kvco on the extracted ring lies within 0.98 to 1.13 times that of
+the bare schematic of the same resize. Over all nine cases the ratio is 0.95
+to 1.51, and the one case outside the design's 0.7 to 1.3 is ff at N = 6,
+where the higher Kvco lifts the case of the lowest loop gain. At ss the loop
+locks at 800 MHz in band 0, the fastest band.
 
 ## 5. Caveats
 
