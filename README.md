@@ -13,15 +13,17 @@ transistors on the SKY130 PDK.
 ## 1. Block diagram
 
 The signal path is shown below. Leaf cells are xschem schematics in `cells/`,
-and the level above is `spice/injclock.spice`.
+and the level above is `spice/injclock.spice`. The ring, with its injection
+switch and dummies, is the drawn block (`layout/ring.tcl`, a Magic script),
+and every bench simulates its extracted netlist.
 
 ```
 ref -> refbuf -+-> pfd <----------- div <-- divider <-- tap of phase_buffer 0
                |    | up/dn, lead, wide           ^ nsel, div_rst
                |    v                             |
-               |  charge_pump -> loop_filter -> vctrl -> vtoi -> ring -> phase_buffer x8 -> clk[7:0]
+               |  charge_pump -> loop_filter -> vctrl -> vtoi -> ring (drawn) -> phase_buffer x8 -> clk[7:0]
                |    ^ cp_en       ^ preset[1:0]            ^ vbp/vbn ^ band[4:0] ^ inj
-               +-> pulse_gen -------------------------------------------------------+
+               +-> pulse_gen ---------------------------------------------------------------+
                     ^ code[6:0], inj_en
 bias: ibias_cp, ibias_vtoi, vmid, vlow
 logic (rtl/, ref domain): band, code, nsel, cp_en, preset, div_rst, inj_en <- lead, wide
@@ -139,7 +141,8 @@ make test
 ```
 
 `make netlist` writes `build/netlist/CELL.spice` from each schematic with
-xschem. `make model` and `make logic` run the model and logic benches,
+xschem, and `make layout` writes the ring's layout into `build/layout/` with
+Magic. `make model` and `make logic` run the model and logic benches,
 `make parameters` fits the model at the three corners and writes the
 parameter sets that the logic bench reads (`tests/cases/parameters_*.json`),
 and `make crossings` runs the block benches at the corner crossings. `make
@@ -148,15 +151,19 @@ signoff` runs the whole sign-off, which `.ci/run` also does on every landing.
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off command that the build machine
-provides, together with ngspice, xschem, Icarus Verilog and the SKY130 PDK
-under `$PDK_ROOT`. The configuration is `signoff/injclock.toml`, of kind
-models, which includes the specification's limits in
-`signoff/injclock.limits.toml`. Each row is judged at the typical, slow and
-fast corners of process, supply and temperature. Three planted faults are
-applied to copies of the project and must each fail a row: C2 of the loop
-filter drawn ten times too large (phase_margin), lead taken from the wrong
-arbiter output (lead_held), and calibration stepping the code the wrong way
-(logic_bench). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+provides, together with ngspice, xschem, Magic, Icarus Verilog and the
+SKY130 PDK under `$PDK_ROOT`. The configuration `signoff/injclock.toml`, of
+kind models, includes the specification's limits in
+`signoff/injclock.limits.toml` and simulates the extracted ring in every
+bench. The drawn ring has its own configuration, `signoff/ring.toml` of kind
+analog, which includes `signoff/ring.limits.toml` and judges its DRC, LVS and
+the highest frequency of the extracted ring. Each row is judged at the
+typical, slow and fast corners of process, supply and temperature. Four
+planted faults are applied to copies of the project and must each fail a
+check: C2 of the loop filter drawn ten times too large (phase_margin), lead
+taken from the wrong arbiter output (lead_held), calibration stepping the
+code the wrong way (logic_bench), and a dummy switch left out of the ring's
+layout script (lvs of the drawn ring). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands on the pending list, `signoff/pending`,
 with its reason and best figure, and CI prints that list.
 
@@ -167,6 +174,7 @@ The table below lists the folders.
 | Folder      | Contents                                                           |
 |-------------|--------------------------------------------------------------------|
 | cells/      | leaf schematics (xschem)                                           |
+| layout/     | the ring's layout script (Magic Tcl)                               |
 | spice/      | hand-written level above the leaf cells                            |
 | rtl/        | the logic (SystemVerilog)                                          |
 | benches/    | ngspice decks and their Python drivers, one per bench              |

@@ -18,12 +18,10 @@ bench runs the noise decks at tt only, so ss and ff are not affected.
 
 ## 3. Fix
 
-Not fixed here, because the noise decks are outside this change. The ring's
-vectors can be written in groups of a few hundred, each to its own raw
-file, or the ring's fingers can be summed by device group inside ngspice
-before the write.
-
-The figures that the model bench would print at tt without the noise decks
-were computed with model/analysis.py on the same fit's parameters.json
-(build/xmodel_tt, identical to the loop bench's fit at tt), and are given in
-the note "Charge-pump loop for the resized ring".
+The noise deck now writes every vector of each .noise plot (`write FILE
+all`), and the ring's devices are taken apart by their connections rather
+than by their schematic names (`benches/noise.py`, role), so that the
+extracted ring's fingers pool into the same parts as the schematic's
+devices. The benches also merge the extracted fingers into devices with m
+before a deck includes the netlist (note "Extracted ring: one device a
+finger"), which brings the ring back to the schematic's device count.
