@@ -117,26 +117,25 @@ With every Kvco of these sets scaled by 0.8 to 1.2 the worst margin is
 
 The drawn ring of the resize of attempt 3, with inj on its own short leg,
 replaced the ring's schematic in every bench through its layout key. The
-model bench ran at ss and ff on the extracted ring (`signoff sim
-signoff/injclock.toml model --corner C --out build/xmodel_C`). At tt the
-model bench stopped in its noise decks (note "Jitter estimate not measured
-on the extracted ring"), so the figures at tt below come from
-model/analysis.py on the parameter set of that run's fit (build/xmodel_tt),
-which is the one that the loop bench fitted at tt as well. Every model row
-that was measured holds, and the loop needs no change.
+model bench ran at each corner on the extracted ring (`signoff sim
+signoff/injclock.toml model --corner C`, runs xmodel_ss and xmodel_ff, and
+xmodel2_tt after the noise decks were mended, note "Jitter estimate not
+measured on the extracted ring"). Every model row holds, and the loop needs
+no change.
 
 | Figure                          | tt             | ss             | ff             | Limit       |
 |---------------------------------|----------------|----------------|----------------|-------------|
 | Kvco at N = 6, 7, 8 (MHz/V)     | 244.4, 291.3, 330.9 | 207.6, 232.5, 280.1 | 282.3, 215.1, 381.6 | |
 | band at N = 8                   | 6              | 0              | 15             |             |
-| phase_margin_deg (worst N)      | 67.02          | 65.12          | 65.62          | at least 55 |
+| phase_margin_deg (worst N)      | 67.04          | 65.12          | 65.62          | at least 55 |
 | worst N                         | 8              | 8              | 7              |             |
 | crossover at N = 6, 7, 8 (MHz)  | 2.04, 2.41, 2.72 | 2.12, 2.35, 2.80 | 1.96, 1.52, 2.61 | |
 | relock_us                       | 6.87           | 7.20           | 6.58           | at most 8   |
 | lock_time_us                    | 9.62           | 10.26          | 9.63           |             |
 | settling after 45 degrees (µs)  | 2.24           | 2.26           | 2.36           |             |
 | fitted pump gain (µA)           | 32.34          | 34.30          | 31.34          |             |
-| cpu_s                           | bench stopped  | 587.3          | 639.8          |             |
+| jitter_estimate_ps              | 4.154          |                |                | at most 8   |
+| cpu_s                           | 330.7          | 587.3          | 639.8          |             |
 
 At N = 8 Kvco on the extracted ring lies within 0.98 to 1.13 times that of
 the bare schematic of the same resize. Over all nine cases the ratio is 0.95
