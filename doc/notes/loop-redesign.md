@@ -143,6 +143,11 @@ to 1.51, and the one case outside the design's 0.7 to 1.3 is ff at N = 6,
 where the higher Kvco lifts the case of the lowest loop gain. At ss the loop
 locks at 800 MHz in band 0, the fastest band.
 
+The settling times come from model/analysis.py on each run's fitted set.
+The ss and ff runs simulated the extracted ring finger by finger, before the
+benches merged its parallel fingers (note "Extracted ring: one device a
+finger").
+
 ## 5. Caveats
 
 The fit drives the pump from an ideal 10 µA bias current at every corner,
