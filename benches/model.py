@@ -65,7 +65,8 @@ def main():
         jitter = phase_noise.estimate(parameters, sources, sources["band"], sources["vctrl"], 8)
     noise_cpu = cpu() - noise_started
 
-    print("# model figures: phase-domain model fitted to block simulations of the schematic")
+    print("# model figures: phase-domain model fitted to block simulations of the netlists "
+          "that signoff hands over (the ring extracted, where its layout key is set)")
     figure("phase_margin_deg", margins[worst][0])
     figure("phase_margin_ratio", worst, "{:d}")
     for ratio in RATIOS:
