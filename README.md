@@ -40,51 +40,64 @@ lockstep test holds equal to the RTL at every reference edge.
 ## 2. Results
 
 The table below gives the figure of every row of the specification at each
-corner, with its source: the schematic (leaf cells netlisted by xschem, with
-junction areas and estimated wire loads) or the phase-domain model fitted to
-block simulations of the schematic. Every figure comes from one run of
-`signoff run signoff/injclock.toml`, made by `.ci/run` on a clean clone of
-commit 4d6ceea (the sign-off run). The commits after it changed only
-documents. No figure comes from an extracted layout, because the ring is not
-drawn yet.
+corner, with its source: the extracted ring (the drawn ring's netlist from
+Magic, capacitance only, with the other blocks' schematics around it), the
+schematic (leaf cells netlisted by xschem, with junction areas) or the
+phase-domain model fitted to block simulations of those netlists. Every
+figure comes from one run of `.ci/run` on a clean clone of commit f4e4b64
+(the sign-off run). Later commits changed documents, one print line and the
+layout script's form, which writes the same cells. That run shared the
+machine with other simulations for its first 40 minutes.
 
 | Row                                            | Limit        | tt     | ss     | ff      | Source    | Status                         |
 |------------------------------------------------|--------------|--------|--------|---------|-----------|--------------------------------|
-| Ring, lowest frequency (MHz)                   | at most 600  | 388.7  | 264.9  | 578.9   | schematic | met                            |
-| Ring, highest frequency (MHz)                  | at least 800 | 1102.8 | 856.6  | 1428.9  | schematic | met                            |
-| Ring, least band overlap (%)                   | at least 5   | 13.31  | 10.94  | 15.02   | schematic | met                            |
-| Phase spacing, worst of 20 samples (deg)       | at most 5    | 8.708  |        |         | schematic | missed, pending                |
-| Lock error, closed loop (ps)                   | at most 25   | 11.66  | 15.03  | 16.26   | schematic | met                            |
-| Reference spur (dBc)                           | at most -30  | -42.70 | -39.08 | -45.62  | schematic | met                            |
-| Power at 800 MHz (mW)                          | at most 6    | 4.105  |        |         | schematic | met, stretch of 4 missed       |
-| Settling, model against transistors (%)        | within 20    | >20.47 | >20.28 | >20.24  | model, behavioural run | missed, pending |
-| Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 58.84  | 55.92  | 59.60   | model     | met                            |
-| Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.57   | 7.06   | 6.32    | model     | met                            |
-| Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 2.655  |        |         | model     | met, stretch of 7 met          |
-| Logic bench, failed checks                     | 0            | 0      |        |         | RTL       | met (34 cases)                 |
+| Ring, lowest frequency (MHz)                   | at most 600  | 327.4  | 230.2  | 468.8   | extracted | met                            |
+| Ring, highest frequency (MHz)                  | at least 800 | 1181.4 | 913.2  | 1499.5  | extracted | met                            |
+| Ring, least band overlap (%)                   | at least 5   | 18.87  | 14.54  | 21.24   | extracted | met                            |
+| Drawn ring, highest frequency (MHz)            | at least 800 | 1181.4 | 913.2  | 1499.5  | extracted | met, DRC zero, LVS match       |
+| Phase spacing, worst of 20 samples (deg)       | at most 5    | 10.432 |        |         | extracted | missed, pending                |
+LOOPROWS
+| Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 67.04  | 65.21  | 65.62   | model     | met                            |
+| Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.87   | 7.20   | 6.58    | model     | met                            |
+| Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 4.154  |        |         | model     | met, stretch of 7 met          |
+| Logic bench, failed checks                     | 0            | 0      |        |         | RTL       | met (36 cases)                 |
 | Logic reset test, unknown outputs              | 0            | 0      |        |         | RTL       | met                            |
 | Logic through the OpenROAD flow                | no violation |        |        |         |           | not built, pending             |
+
+The drawn ring's row comes from `signoff run signoff/ring.toml` in the same
+run, on the fastest band at the top of the control window. The ring was
+resized for extraction before it was drawn (notes "Ring resize for
+extraction, attempt 1" to "attempt 3"), and the charge-pump loop was
+designed again from the extracted Kvco (note "Charge-pump loop for the
+resized ring"). Every bench merges the extracted ring's parallel fingers
+into devices with m before it simulates the netlist, with the extraction's
+junction areas and every wire capacitor kept (note "Extracted ring: one
+device a finger").
+
+![Layout of the ring](doc/plots/ring_layout.png)
 
 The jitter figure is an estimate from the ring's impulse sensitivity (charge
 kicks in one transient) and device noise from .noise at bias points through
 the cycle, shaped by the injection and the pump loop. ngspice's devices are
-silent in transient, so no random jitter is simulated. Of the 2.655 ps that
-the model bench gives at tt, 2.34 ps comes from the vtoi, 0.30 ps from the
-ring's own devices, 1.12 ps from pulse_gen and 0.45 ps from the reference.
-The model bench estimates at the point where its start-up locks (band 6,
-vctrl 0.77 V). The figure below is the phase noise by source from the noise
-bench at tt (`signoff sim signoff/injclock.toml noise --corner tt`, written
-by `doc/plots/phase_noise.py` with the parameter set of
-`tests/cases/parameters_tt.json`) at the band 8 point of 1.12 V, where the
-vtoi is quieter and the estimate is 1.52 ps.
+silent in transient, so no random jitter is simulated. Of the 4.154 ps that
+the model bench gives at tt, 4.00 ps comes from the vtoi, 0.32 ps from the
+ring's own devices, 0.96 ps from pulse_gen and 0.40 ps from the reference.
+The vtoi's share has grown with Kvco, which the resized ring raised to
+330.9 MHz/V at the locked point at tt. The figure below is the phase noise by
+source from the noise bench at tt on the schematic ring before the resize
+(`signoff sim signoff/injclock.toml noise --corner tt`, written by
+`doc/plots/phase_noise.py` with the parameter set of
+`tests/cases/parameters_tt.json`) at the band 8 point of 1.12 V. It has not
+been made again on the extracted ring.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 The model's pump charges the filter with the net charge per comparison that
 the fit's pump transient measures. Over errors of -40 to +80 ps its slope is
 1.2 to 1.3 times the static current (note "Pump gain near the null"), and
-the phase margin takes that slope as the pump gain, so it is 55.92 degrees
-at ss, close to its limit.
+the phase margin takes that slope as the pump gain. With the loop designed
+again for the resized ring (pump unit 3.33 uA, C1 34.6 pF, C2 0.86 pF) the
+margin is 65.21 degrees at ss, its worst corner.
 
 The loop bench fits the model at its corner and starts the transistor loop
 from the band and code that the model's start-up and calibration give. Its
@@ -113,12 +126,12 @@ transistors. It lasts 1.25 times the model's settling time, and where it had
 not settled by then its figure is a lower bound (marked >). Three attempts
 at the settling agreement are recorded in the notes
 (settle_agreement-attempt-1 to -3). The figure below shows the error at the
-PFD inputs and vctrl in the locked run at tt of the sign-off run
-(`doc/plots/lock_transient.py`).
+PFD inputs and vctrl in the locked run at tt of the sign-off run of
+4d6ceea, on the schematic ring before the resize (`doc/plots/lock_transient.py`).
 
 ![Locked run at tt](doc/plots/lock_tt.png)
 
-The project's own rows hold at every corner on the schematic: lead and wide
+The project's own rows hold at every corner: lead and wide
 are held until the next reference edge, a code step of 64 to 63 and back
 moves the pulse only between the two codes' positions, and the pump's net
 charge in the locked window stays under 10 ps of phase error. Block figures

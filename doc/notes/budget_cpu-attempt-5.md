@@ -107,3 +107,33 @@ the whole sign-off run was not measured. The fit, at 3.4 to 4.3 minutes a
 corner when run alone, stays above the 2 minutes a corner of the
 architecture, Section 6, and its injection deck is the part to shorten
 next.
+
+## 4. Sign-off run on the extracted ring
+
+`.ci/run` ran on a clean clone of f4e4b64, with the ring resized and drawn,
+its extracted netlist in every bench (fingers merged, note "Extracted ring:
+one device a finger") and the loop designed again. For its first 40 minutes
+the machine also ran three loop and model benches of other work, so that
+up to ten simulations shared eight cores. The table below gives the CPU
+time that each bench printed, summed over its corners or samples.
+
+| Run                 | f4e4b64 (min) | 4d6ceea (min) | Budget (min) |
+|---------------------|---------------|---------------|--------------|
+| ring                | 17.8          | 8.3           | 9            |
+| ring_inj, 20 samples| 58.4          | 21.9          | 20           |
+| model               | 14.3          | 1.2           | 10           |
+| pfd and pulse_gen   | 7.4           | 3.2           | 4            |
+| logic               | 1.6           | 1.0           | 2            |
+
+The loop bench, the faults and the drawn ring's configuration had not
+ended when this note was written, and the user time of the whole run was
+not read. The loop bench's first locked runs missed pump_equilibrium at
+every corner (32.61, 22.76 and 45.10 ps at tt, ss and ff), so each corner
+runs a second and possibly a third locked deck of about 20 minutes.
+
+The ring bench took 2.1 times its earlier time and ring_inj 2.7 times. Part
+of that is the machine's load, which slowed the unchanged settling deck 1.7
+to 2.5 times in the runs of Section 2, and part is the resized ring. The
+merged netlist holds the schematic's device count, so the extracted wire
+capacitors and the larger devices are what is left to measure on a quiet
+machine. The sum stays missed, and budget_cpu stands in the pending list.

@@ -1,0 +1,33 @@
+# Locked run on the extracted ring starts off the pump's equilibrium
+
+## 1. Failure
+
+In the sign-off run of f4e4b64 (`.ci/run` on a clean clone), the loop
+bench's first locked run on the extracted ring missed pump_equilibrium at
+every corner. The table below gives its prints.
+
+| Corner | Code | Drift (ps) | Lock error (ps) | Final error (ps) | Settled cycles |
+|--------|------|------------|-----------------|------------------|----------------|
+| tt     | 83   | 32.61      | 18.86           | 14.57            | 17             |
+| ss     | 43   | 22.76      | 9.90            | 6.45             | 17             |
+| ff     | 57   | 45.10      | 16.64           | 11.50            | 15             |
+
+## 2. Cause
+
+The model's start puts the ring at 800 MHz from the fit's band table, whose
+residual on the extracted ring is 1.29 % at tt (fit_fit_residual_pct), against
+a few tenths of a percent on the schematic. The fit's supply decks found the
+ring free-running at 809.85 MHz at the model's vctrl at tt, and the bench
+moved vctrl by -29.77 mV for it, but a ring left off its frequency by a
+fraction of that is held by the injection at every pulse, and the pump then
+integrates the divided edge's offset from its null. The smaller pump unit
+of the new loop (3.33 uA) also lengthens the settling from the 0.1 ns step,
+and at ff only 15 comparisons had settled.
+
+## 3. Fix
+
+Not yet made. The bench moves the code by the drift over one LSB, or
+lengthens the deck where the window had not settled, and runs the locked
+deck again, up to three times. The fit's band table on the extracted ring
+is the cause to mend, so that the start holds the equilibrium without
+further locked decks, which also cost about 20 minutes of CPU each.
