@@ -23,7 +23,7 @@ ref -> refbuf -+-> pfd <----------- div <-- divider <-- tap of phase_buffer 0
                |    v                             |
                |  charge_pump -> loop_filter -> vctrl -> vtoi -> ring (drawn) -> phase_buffer x8 -> clk[7:0]
                |    ^ cp_en       ^ preset[1:0]            ^ vbp/vbn ^ band[4:0] ^ inj
-               +-> pulse_gen ---------------------------------------------------------------+
+               +-> pulse_gen ----------------------------------------------------+
                     ^ code[6:0], inj_en
 bias: ibias_cp, ibias_vtoi, vmid, vlow
 logic (rtl/, ref domain): band, code, nsel, cp_en, preset, div_rst, inj_en <- lead, wide
