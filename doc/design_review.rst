@@ -32,9 +32,8 @@ covers it. Where the covering part is not built yet, the case stands in
      - breaks band_overlap, ring_low, ring_high
      - 5-bit bank of 32 bands, unit sized at cap-high, ring current defined
        across res_high_po, speed ratio measured.
-     - ring bench at every corner, met on the schematic with an overlap of
-       at least 10.25 % and a speed ratio of 2.05; extracted ring not built
-       yet
+     - ring bench at every corner, met on the extracted ring with an
+       overlap of at least 14.54 % (sign-off run of f4e4b64)
    * - R2
      - Band bits decided at vmid leave the target up to one band step below
        the chosen band, outside the vctrl window at ss.
@@ -88,8 +87,8 @@ covers it. Where the covering part is not built yet, the case stands in
      - breaks power with a poor layout
      - Buffers budgeted at 2.0 mW with at most 80 ps rise, ring layout held to
        1.3 times its estimated node capacitance.
-     - loop bench power_mw at tt, met on the schematic; extracted ring not
-       built yet
+     - loop bench power_mw at tt, 4.884 mW on the extracted ring (sign-off
+       run of f4e4b64)
    * - R10
      - A lock time-out restarts the same band search, which returns the same
        band, with no flag.
@@ -211,9 +210,10 @@ covers it. Where the covering part is not built yet, the case stands in
      - The extraction ratio is measured on one drawn stage first, the
        schematic is resized for 880 MHz at ss after extraction, and the
        bank's reach grows with the ring's current.
-     - ring bench on the resized schematic at every corner, ``ring_high``
-       of ``signoff/ring.toml`` on the extracted ring at every corner, and
-       the loop bench's power at tt
+     - ring bench on the extracted ring at every corner (913.2 MHz at ss,
+       468.8 MHz lowest at ff, at least 14.54 % overlap in the sign-off run
+       of f4e4b64), ``ring_high`` of ``signoff/ring.toml``, and the loop
+       bench's power at tt (4.884 mW)
    * - R19
      - A pulse held at 150 ps or more and a switch cut by at most 15 % leave
        about 10 ps of pulse-cycle shift, so phase spacing stays over 5
