@@ -56,11 +56,11 @@ machine with other simulations for its first 40 minutes.
 | Ring, least band overlap (%)                   | at least 5   | 18.87  | 14.54  | 21.24   | extracted | met                            |
 | Drawn ring, highest frequency (MHz)            | at least 800 | 1181.4 | 913.2  | 1499.5  | extracted | met, DRC zero, LVS match       |
 | Phase spacing, worst of 20 samples (deg)       | at most 5    | 10.432 |        |         | extracted | missed, pending                |
-| Lock error, closed loop (ps)                   | at most 25   | 11.33  | 12.74  | FF_LOCK | extracted | FF_LOCK_STATUS |
-| Pump drift in the locked window (ps)           | at most 10   | 1.25   | 3.58   | FF_DRIFT | extracted | FF_DRIFT_STATUS |
-| Reference spur (dBc)                           | at most -30  | -30.11 | -29.55 | FF_SPUR | extracted | missed at ss, pending          |
+| Lock error, closed loop (ps)                   | at most 25   | 11.33  | 12.74  |         | extracted | ff not read                    |
+| Pump drift in the locked window (ps)           | at most 10   | 1.25   | 3.58   |         | extracted | ff not read                    |
+| Reference spur (dBc)                           | at most -30  | -30.11 | -29.55 |         | extracted | missed at ss, pending          |
 | Power at 800 MHz (mW)                          | at most 6    | 4.884  |        |         | extracted | met, stretch of 4 missed       |
-| Settling, model against transistors (%)        | within 20    | >20.35 | >20.42 | FF_SETTLE | model, behavioural run | missed, pending |
+| Settling, model against transistors (%)        | within 20    | >20.35 | >20.42 |         | model, behavioural run | missed, pending |
 | Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 67.04  | 65.21  | 65.62   | model     | met                            |
 | Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.87   | 7.20   | 6.58    | model     | met                            |
 | Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 4.154  |        |         | model     | met, stretch of 7 met          |
@@ -78,7 +78,9 @@ designed again from the extracted Kvco (note "Charge-pump loop for the
 resized ring"). The loop bench's first locked run missed pump_equilibrium at
 every corner (32.61, 22.76 and 45.10 ps), and the bench ran further locked
 decks with the code moved, whose figures the table gives (note "Locked run
-on the extracted ring starts off the pump's equilibrium"). FF_NOTE Every bench merges the extracted ring's parallel fingers
+on the extracted ring starts off the pump's equilibrium"). The loop bench at ff had not printed its
+figures when this table was written, and neither had the faults, so those
+cells are empty and not read here. Every bench merges the extracted ring's parallel fingers
 into devices with m before it simulates the netlist, with the extraction's
 junction areas and every wire capacitor kept (note "Extracted ring: one
 device a finger").
