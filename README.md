@@ -69,9 +69,9 @@ machine with other simulations for its first 40 minutes.
 | Logic through the OpenROAD flow                | no violation |        |        |         |           | not built, pending             |
 
 The drawn ring's row comes from `signoff run signoff/ring.toml` on commit
-be1be8f (the same layout and sizes, two cores), on the fastest band at the
-top of the control window, where DRC, LVS and the planted dummy fault also
-passed. The ring was
+9c88d1a (the same layout and sizes, two cores, SIGNOFF PASS), on the fastest
+band at the top of the control window, where DRC, LVS and the planted dummy
+fault also passed. The ring was
 resized for extraction before it was drawn (notes "Ring resize for
 extraction, attempt 1" to "attempt 3"), and the charge-pump loop was
 designed again from the extracted Kvco (note "Charge-pump loop for the
