@@ -56,11 +56,11 @@ machine with other simulations for its first 40 minutes.
 | Ring, least band overlap (%)                   | at least 5   | 18.87  | 14.54  | 21.24   | extracted | met                            |
 | Drawn ring, highest frequency (MHz)            | at least 800 | 1181.4 | 913.2  | 1499.5  | extracted | met, DRC zero, LVS match       |
 | Phase spacing, worst of 20 samples (deg)       | at most 5    | 10.432 |        |         | extracted | missed, pending                |
-| Lock error, closed loop (ps)                   | at most 25   | 11.33  | 12.74  |         | extracted | ff not read                    |
-| Pump drift in the locked window (ps)           | at most 10   | 1.25   | 3.58   |         | extracted | ff not read                    |
-| Reference spur (dBc)                           | at most -30  | -30.11 | -29.55 |         | extracted | missed at ss, pending          |
+| Lock error, closed loop (ps)                   | at most 25   | 11.33  | 12.74  | 23.69   | extracted | met at tt, ss; ff not measured, pending |
+| Pump drift in the locked window (ps)           | at most 10   | 1.25   | 3.58   | 13.23   | extracted | missed at ff, pending          |
+| Reference spur (dBc)                           | at most -30  | -30.11 | -29.55 | -27.20  | extracted | missed at ss and ff, pending   |
 | Power at 800 MHz (mW)                          | at most 6    | 4.884  |        |         | extracted | met, stretch of 4 missed       |
-| Settling, model against transistors (%)        | within 20    | >20.35 | >20.42 |         | model, behavioural run | missed, pending |
+| Settling, model against transistors (%)        | within 20    | >20.35 | >20.42 | 13.40   | model, behavioural run | missed at tt and ss, pending |
 | Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 67.04  | 65.21  | 65.62   | model     | met                            |
 | Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.87   | 7.20   | 6.58    | model     | met                            |
 | Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 4.154  |        |         | model     | met, stretch of 7 met          |
@@ -78,10 +78,13 @@ designed again from the extracted Kvco (note "Charge-pump loop for the
 resized ring"). The loop bench's first locked run missed pump_equilibrium at
 every corner (32.61, 22.76 and 45.10 ps), and the bench ran further locked
 decks with the code moved, whose figures the table gives (note "Locked run
-on the extracted ring starts off the pump's equilibrium"). The loop bench at ff had not printed its
-figures when this table was written, and neither had the faults, so those
-cells are empty and not read here. Every bench merges the extracted ring's parallel fingers
-into devices with m before it simulates the netlist, with the extraction's
+on the extracted ring starts off the pump's equilibrium").
+At ff the bench exited non-zero after its third deck, because the drift
+stayed over its limit and the ten cycles after the 45 degree step showed
+the correction with the wrong sign. signoff therefore counts every loop row at ff
+as not measured, and the ff figures above are the bench's prints.
+
+Every bench merges the extracted ring's parallel fingers into devices with m before it simulates the netlist, with the extraction's
 junction areas and every wire capacitor kept (note "Extracted ring: one
 device a finger").
 
@@ -144,8 +147,9 @@ PFD inputs and vctrl in the locked run at tt of the sign-off run of
 
 The project's own rows hold at every corner: lead and wide
 are held until the next reference edge, a code step of 64 to 63 and back
-moves the pulse only between the two codes' positions, and the pump's net
-charge in the locked window stays under 10 ps of phase error. Block figures
+moves the pulse only between the two codes' positions, and, at tt and ss, the pump's net
+charge in the locked window stays under 10 ps of phase error (13.23 ps at ff,
+pending). Block figures
 against the architecture's budgets, the budgets still missed and the CPU
 time of every run are in `signoff/pending` and in the notes under
 `doc/notes/`. The block benches were also run once at the crossings of the

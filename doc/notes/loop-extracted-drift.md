@@ -33,6 +33,11 @@ only ran longer, because 15 comparisons had settled, and the drift stayed.
 | tt     | 1    | 80   | -1.25      | 11.33           | -11.29           | 17             |
 | ss     | 1    | 41   | 3.58       | 12.74           | -12.66           | 16             |
 | ff     | 1    | 57   | 44.00      | 12.30           | 10.99            | 18             |
+| ff     | 2    | 52   | -13.23     | 23.69           | -23.29           | 20             |
+
+At ff the third deck, the last that the bench runs, left the drift at
+-13.23 ps, and its ten cycles after the 45 degree step showed the correction
+with the wrong sign, so the bench exited non-zero there.
 
 ## 3. Fix
 
