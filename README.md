@@ -145,11 +145,12 @@ PFD inputs and vctrl in the locked run at tt of the sign-off run of
 
 ![Locked run at tt](doc/plots/lock_tt.png)
 
-The project's own rows hold at every corner: lead and wide
-are held until the next reference edge, a code step of 64 to 63 and back
-moves the pulse only between the two codes' positions, and, at tt and ss, the pump's net
-charge in the locked window stays under 10 ps of phase error (13.23 ps at ff,
-pending). Block figures
+The project's own rows hold at every corner except one. lead and wide are
+held until the next reference edge, the first comparison after div_rst's
+release is the reference's own, and a code step of 64 to 63 and back moves
+the pulse only between the two codes' positions. The pump's net charge in
+the locked window stays under 10 ps of phase error at tt and ss, and is
+13.23 ps at ff (pending). Block figures
 against the architecture's budgets, the budgets still missed and the CPU
 time of every run are in `signoff/pending` and in the notes under
 `doc/notes/`. The block benches were also run once at the crossings of the
