@@ -124,12 +124,16 @@ time that each bench printed, summed over its corners or samples.
 | model               | 14.3          | 1.2           | 10           |
 | pfd and pulse_gen   | 7.4           | 3.2           | 4            |
 | logic               | 1.6           | 1.0           | 2            |
+| loop                | 168.8         | 76.9          | 62           |
 
-The loop bench, the faults and the drawn ring's configuration had not
-ended when this note was written, and the user time of the whole run was
-not read. The loop bench's first locked runs missed pump_equilibrium at
-every corner (32.61, 22.76 and 45.10 ps at tt, ss and ff), so each corner
-runs a second and possibly a third locked deck of about 20 minutes.
+The loop bench took 50.6, 46.6 and 71.6 minutes at tt, ss and ff. Its first
+locked runs missed pump_equilibrium at every corner (32.61, 22.76 and
+45.10 ps), so tt and ss ran a second locked deck and ff a second and a
+third, 15.1, 13.6 and 32.6 minutes of further decks (note "Locked run on
+the extracted ring starts off the pump's equilibrium"). The faults and the
+drawn ring's configuration had not ended when this note was written, and
+the user time of the whole run was not read. The benches alone printed 268
+minutes, against the cap of 150.
 
 The ring bench took 2.1 times its earlier time and ring_inj 2.7 times. Part
 of that is the machine's load, which slowed the unchanged settling deck 1.7
