@@ -130,10 +130,11 @@ The loop bench took 50.6, 46.6 and 71.6 minutes at tt, ss and ff. Its first
 locked runs missed pump_equilibrium at every corner (32.61, 22.76 and
 45.10 ps), so tt and ss ran a second locked deck and ff a second and a
 third, 15.1, 13.6 and 32.6 minutes of further decks (note "Locked run on
-the extracted ring starts off the pump's equilibrium"). The faults and the
-drawn ring's configuration had not ended when this note was written, and
-the user time of the whole run was not read. The benches alone printed 268
-minutes, against the cap of 150.
+the extracted ring starts off the pump's equilibrium"). The faults (3 of 3
+caught) took 578 s of wall time after the benches, and the drawn ring's
+configuration passed in seconds. The user time of the whole `.ci/run` was
+291.8 minutes with 98.7 minutes of wall time, against the cap of 150
+minutes of CPU. On two cores it would not land.
 
 The ring bench took 2.1 times its earlier time and ring_inj 2.7 times. Part
 of that is the machine's load, which slowed the unchanged settling deck 1.7
