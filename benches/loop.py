@@ -17,7 +17,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import fit                          # noqa: E402
 import ngspice                      # noqa: E402
 import step                         # noqa: E402
-from circuit import PHASES, PLATES, samplers, start_conditions, start_state   # noqa: E402,F401
+from circuit import samplers, start_conditions, start_state   # noqa: E402
 from model import analysis          # noqa: E402
 from model import measure           # noqa: E402
 
