@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import circuit                                # noqa: E402
+from circuit import PHASES, samplers, start_conditions, start_state   # noqa: E402
 import ngspice                                # noqa: E402
 from model import measure as wave             # noqa: E402
 from model import noise as phase_noise        # noqa: E402
@@ -61,7 +61,7 @@ RESET_PULSE  = 300e-12
 ROOM_C       = 27.0
 REFERENCE_FLOOR = -150.0            # dBc/Hz, an input of the estimate
 
-NODES = circuit.PHASES
+NODES = PHASES
 WHITE_PARTS = (".id", ".rd", ".rs", ".rg", ".igb", ".igd", ".igs", ".rbdb", ".rbpb",
                ".rbpd", ".rbps", ".rbsb", "_thermal")
 FLICKER_PARTS = (".1overf", "_1overf")
@@ -89,7 +89,7 @@ def ring_circuit(band, vctrl):
     taps = "\n".join(f"xtapn{k} 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
                       f"xtapp{k} vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\n"
                       f"ctap{k} tap{k} 0 3f" for k in range(len(NODES)))
-    start = circuit.start_conditions(circuit.start_state(band, 1, vdd), "")
+    start = start_conditions(start_state(band, 1, vdd), "")
     return f"""
 vvdd    vdd   0 {{vdd}}
 vvddr   vddr  0 {{vdd}}
@@ -99,7 +99,7 @@ xvtoi   vddr 0 vctrl ibias_vtoi vbp vbn vtoi
 xring   vddr 0 vbp vbn {" ".join(ngspice.bits(band, 5))} 0 p0 p1 p2 p3 n0 n1 n2 n3 ring
 {buffers}
 {taps}
-{circuit.samplers()}
+{samplers()}
 ikick   0 p0 pulse(0 0 {SETTLE:.4g} {KICK_RISE:.3g} {KICK_RISE:.3g} {KICK_FLAT:.3g} 1e-6)
 {start}
 """

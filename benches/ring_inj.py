@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import circuit                      # noqa: E402
+from circuit import PHASES, samplers   # noqa: E402
 import ngspice                      # noqa: E402
 from model import measure           # noqa: E402
 
@@ -77,7 +77,7 @@ def circuit(vdd):
         "",
         "* phase buffers in lag order",
         *(f"xbuf{k} vdd 0 {node} clk{k} tap{k} phase_buffer"
-          for k, node in enumerate(circuit.PHASES)),
+          for k, node in enumerate(PHASES)),
         "",
         "* divider on tap 0, held in reset",
         "xdiv   vdd 0 tap0 vdd 0 vdd div divider",
@@ -88,7 +88,7 @@ def circuit(vdd):
         lines += [f"xtapn{k} 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
                   f"xtapp{k} vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15",
                   f"ctap{k} tap{k} 0 3f"]
-    lines += ["", "* samplers", circuit.samplers(), "", f".ic v(p0)={vdd:.4f} v(n0)=0"]
+    lines += ["", "* samplers", samplers(), "", f".ic v(p0)={vdd:.4f} v(n0)=0"]
 
     # KLU solves this deck of 2800 equations about a fifth faster
     lines += [".options klu"]
