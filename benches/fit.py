@@ -772,7 +772,8 @@ def main():
     parameters.save(folder() / "parameters.json", GENERATOR.format(corner=corner))
 
 
-GENERATOR = ("benches/fit.py on the schematic: signoff sim signoff/injclock.toml fit --corner "
+GENERATOR = ("benches/fit.py on the extracted ring and the other blocks' schematics: "
+             "signoff sim signoff/injclock.toml fit --corner "
              "{corner}, then the run folder's parameters.json copied")
 
 

@@ -34,6 +34,7 @@ STEP_45      = step.STEP            # the step test's reference step, 45 degrees
 WINDOW       = 16                   # lock window, reference cycles
 LOCKED       = 22                   # reference cycles of the locked run
 LOCKED_TRIES = 3
+CODE_REACH   = 3                    # codes either side of the model's for the start
 SETTLE_BAND  = 5e-12                # settled: within this of the final error
 DRIFT_LIMIT  = 10e-12               # pump charge per cycle over Icp, in the window
 TIME_STEP    = 1 / (150 * TARGET_HZ)  # 8.33 ps, every deck but the capture deck
@@ -224,19 +225,30 @@ def start_setting(parameters, ring, tap, band, code, vctrl):
                 start=start, shift=shift), residual
 
 
-def trim_vctrl(parameters, ring, band, vctrl):
-    # The fit's supply decks give the ring table's error at its 800 MHz
-    # point, which a free-running deck at the loop's step matched within
-    # 0.01 % at ss. Left in, it held the pump 20 ps off its null at ss, and
-    # a code moved to make up for it raised the spur to -30.5 dBc. The error
-    # does not carry over to another band: moved by the error at band 19,
-    # the ring at band 18 ran 0.24 % slow at ff, against 0.05 % unmoved.
-    free = 1 / (2 * ring["half"])
-    if band != parameters.fit["band_800"]:
-        return vctrl, free
-    table = parameters.ring_frequency(band, parameters.fit["vctrl_800"])
-    error = free / table - 1
-    return vctrl - error * parameters.ring_frequency(band, vctrl) / parameters.kvco(band, vctrl), free
+# The vtoi's gate lines settle over tens of nanoseconds after the start
+# state, because the headers' and footers' gate capacitance couples the ring's
+# swing into them and only the vtoi's diodes restore it. The ring slows by
+# about 0.4 % meanwhile, so the fit's decks, which read the ring within 5 ns
+# of its start, give it fast (note "Ring read before its bias settled"). One
+# deck runs the ring free at the model's band and vctrl until it has settled,
+# and vctrl moves by the error over the table's gain.
+
+SETTLED_STOP = 40e-9                # settled deck: end, and the read span before it
+SETTLED_SPAN = 10e-9
+
+
+def settled_vctrl(parameters, band, vctrl):
+    vdd = ngspice.supply()
+    control = [ngspice.save(fit.FREE)] + fit.band_alters(band, vdd) + [
+        f"alter vctrl dc = {vctrl:.5f}", f"tran {fit.STEP:.4g} {SETTLED_STOP:.4g}",
+        "wrdata settled.dat " + " ".join(fit.FREE)]
+    ngspice.run("settled", fit.oscillator(vdd, False), "\n".join(control),
+                kit=("sky130_fd_sc_hd__dfrtp_1",))
+    table = ngspice.read_table(fit.folder() / "settled.dat")
+    keep = table["time"] >= SETTLED_STOP - SETTLED_SPAN
+    free = measure.frequency(table["time"][keep],
+                             table["v(p0)"][keep] - table["v(n0)"][keep], 0.0)
+    return vctrl - (free - TARGET_HZ) / parameters.kvco(band, vctrl), free
 
 
 def held(setting, tag):
@@ -365,7 +377,7 @@ def main():
     parameters, spent = fit.fit(corner)
     cpu_fit = sum(spent.values())
     parameters.save(folder / "parameters.json",
-                    f"benches/fit.py, called by benches/loop.py at {corner} (schematic)")
+                    f"benches/fit.py, called by benches/loop.py at {corner} (extracted ring)")
     start = analysis.startup(parameters)
     band, code, vctrl = start["band"], start["code"], start["vctrl"]
     print("# start: model start-up on the block fits at this corner")
@@ -377,16 +389,23 @@ def main():
     # locked run's start
     ring = fit.start_crossings()
     direction, delay = fit.tap_crossing(ngspice.read_table(folder / "injected.dat"))
-    trimmed, free = trim_vctrl(parameters, ring, band, vctrl)
-    setting, residual = start_setting(parameters, ring, dict(direction=direction, delay=delay),
-                                      band, code, trimmed)
-    print("# start: ring crossings of the fit's supply decks, tap edges of its injection run")
-    print(f"ring_free_mhz = {free / 1e6:.2f}")
+    trimmed, free = settled_vctrl(parameters, band, vctrl)
+    # The model's start ends where the logic declared lock, up to an LSB off
+    # the null; its drift tracking would go on to the code whose divided edge
+    # lies nearest the pump null, so the locked run starts there.
+    tap = dict(direction=direction, delay=delay)
+    starts = [start_setting(parameters, ring, tap, band, near, trimmed)
+              for near in range(max(code - CODE_REACH, 0), min(code + CODE_REACH, 127) + 1)]
+    setting, residual = min(starts, key=lambda start: abs(start[1]))
+    print("# start: ring crossings of the fit's supply decks, tap edges of its injection run, "
+          f"vctrl from the ring settled {SETTLED_STOP * 1e9:.0f} ns")
+    print(f"ring_settled_mhz = {free / 1e6:.2f}")
     print(f"vctrl_800 = {trimmed:.4f}")
     print(f"vctrl_trim_mv = {(trimmed - vctrl) * 1e3:.2f}")
     print(f"start_polarity = {setting['polarity']}")
     release = setting["start"] + 1 / REFERENCE_HZ + RELEASE + setting["shift"]
     print(f"start_release_ns = {release * 1e9:.3f}")
+    print(f"code_start = {setting['code']}")
     print(f"start_model_error_ps = {residual * 1e12:.2f}")
 
     # settling run
@@ -405,6 +424,7 @@ def main():
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for attempt in range(LOCKED_TRIES):
         result = locked(setting, f"r{attempt}", cycles, parameters)
+        code_run = setting["code"]
         print(f"# locked run {attempt}: code {setting['code']} drift "
               f"{result['drift'] * 1e12:.2f} ps lock {result['lock'] * 1e12:.2f} ps "
               f"final {result['final'] * 1e12:.2f} ps held {result['held']} cycles")
@@ -413,23 +433,26 @@ def main():
             setting = capture(parameters, band, setting["code"], setting["vctrl"])
             tuning.append("capture")
             continue
+        # A window not yet settled still gives the drift's sign and size, so a
+        # deck that needs both a longer run and another code gets both at once.
+        correction = round(result["drift"] / lsb) if abs(result["drift"]) > DRIFT_LIMIT else 0
+        if result["held"] >= WINDOW and correction == 0:
+            break
+        if attempt == LOCKED_TRIES - 1:
+            break
         if result["held"] < WINDOW:
             cycles += WINDOW - result["held"] + 2
             tuning.append("longer")
-            continue
-        if abs(result["drift"]) <= DRIFT_LIMIT:
-            break
-        correction = round(result["drift"] / lsb)
-        if correction == 0:
-            break
-        setting = recode(setting, parameters, int(min(max(setting["code"] - correction, 0), 127)))
-        tuning.append("code")
+        if correction:
+            setting = recode(setting, parameters,
+                             int(min(max(setting["code"] - correction, 0), 127)))
+            tuning.append("code")
     steps = result["step"]
     cpu_tuning = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started \
         - result["cpu"] - result["cpu_step"]
 
     print("# locked run: whole clock on transistors, 0.1 ns reference step")
-    print(f"code_800 = {setting['code']}")
+    print(f"code_800 = {code_run}")
     print(f"locked_runs = {attempt + 1}")
     print(f"# tuning after the model's start: {', '.join(tuning) or 'none'}")
     print(f"lock_error_ps = {result['lock'] * 1e12:.2f}")

@@ -49,7 +49,7 @@ def main():
     parameters, steps = fit.fit(corner)
     parameters.save(fit.folder() / "parameters.json",
                     f"benches/fit.py within signoff sim signoff/injclock.toml model --corner "
-                    f"{corner} (schematic)")
+                    f"{corner} (extracted ring)")
 
     # loop figures
     starts, margins, relock = model(parameters)

@@ -6,7 +6,9 @@
 # RUN_FOLDER is the loop bench's folder of one corner under build/signoff,
 # holding loop_r0.dat and, where the code was trimmed again, loop_r1.dat and
 # on. The last of them is the run whose figures the bench printed. The PNG in
-# this folder was written by this script.
+# this folder was written by this script from the loop bench at tt on the
+# extracted ring (signoff sim signoff/injclock.toml loop --corner tt), whose
+# first locked deck held.
 # The deck ends with the ten cycles of the step run, which are cut off at
 # the first comparison that the 45 degree step moves.
 

@@ -6,7 +6,9 @@
 # SOURCES.json is noise_sources.json as the noise bench writes it into its
 # run folder, or the record of the run at tt in tests/cases/noise_sources_tt.json.
 # PARAMETERS.json defaults to tests/cases/parameters_synthetic.json. The PNG
-# in this folder was written by this script from that run.
+# in this folder was written by this script from the noise bench's run at tt
+# on the extracted ring (signoff sim signoff/injclock.toml noise --corner tt),
+# with tests/cases/parameters_tt.json, the fit of the same ring.
 
 import json
 import pathlib

@@ -41,8 +41,12 @@ with the wrong sign, so the bench exited non-zero there.
 
 ## 3. Fix
 
-Not yet made. The bench moves the code by the drift over one LSB, or
-lengthens the deck where the window had not settled, and runs the locked
-deck again, up to three times. The fit's band table on the extracted ring
-is the cause to mend, so that the start holds the equilibrium without
-further locked decks, which also cost about 20 minutes of CPU each.
+The band table was not the whole cause. The fit reads the ring within 5 ns
+of its start, before the vtoi's gate lines have settled, so it and the
+supply decks read the ring about 0.4 % fast, and the locked ring ran
+0.3 to 0.5 % slow (note "Ring read before its bias settled"). The bench now
+sets vctrl from a 40 ns deck of the free ring at the model's band and vctrl,
+starts at the code that the model puts nearest the pump null, and moves the
+code and lengthens the deck in one step where both are needed. In its runs
+at the three corners every loop row held, with one locked deck at tt and
+two at ss and ff (that note, Section 3).
