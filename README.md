@@ -98,11 +98,10 @@ the model bench gives at tt, 4.00 ps comes from the vtoi, 0.32 ps from the
 ring's own devices, 0.96 ps from pulse_gen and 0.40 ps from the reference.
 The vtoi's share has grown with Kvco, which the resized ring raised to
 330.9 MHz/V at the locked point at tt. The figure below is the phase noise by
-source from the noise bench at tt on the schematic ring before the resize
-(`signoff sim signoff/injclock.toml noise --corner tt`, written by
-`doc/plots/phase_noise.py` with the parameter set of
-`tests/cases/parameters_tt.json`) at the band 8 point of 1.12 V. It has not
-been made again on the extracted ring.
+source from the noise bench at tt on the extracted ring (`signoff sim
+signoff/injclock.toml noise --corner tt`, written by `doc/plots/phase_noise.py`
+with `tests/cases/parameters_tt.json`, the fit of the same ring), at band 6
+and the 0.798 V that the noise bench trims to, 4.141 ps in all.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -114,12 +113,14 @@ again for the resized ring (pump unit 3.33 uA, C1 34.6 pF, C2 0.86 pF) the
 margin is 65.21 degrees at ss, its worst corner.
 
 The loop bench fits the model at its corner and starts the transistor loop
-from the band and code that the model's start-up and calibration give. Its
-vctrl is the model's, moved by the ring table's error where the model locks
-at the band of the fit's 800 MHz point, whose supply decks measure that
-error (note "Locked run started off the pump null at ss"). The reference
+from the band that the model's start-up gives, at the code within three of
+the model's whose divided edge the model puts nearest the pump null. Its
+vctrl is set from one deck of the free ring at that band, run for 40 ns,
+because the ring slows by about 0.4 % over its first tens of nanoseconds
+while the vtoi's gate lines settle, and the fit reads it within 5 ns of its
+start (note "Ring read before its bias settled"). The reference
 start, the ring's start polarity and the divider's release come from the
-same decks and the fit's injection run (the ring's free-running crossings
+fit's supply decks and its injection run (the ring's free-running crossings
 from its start state, and the ring crossing behind each tap edge), so that
 the first pulse catches the ring crossing that puts the divided edge on the
 model's lock. No tuning deck runs where that start holds pump_equilibrium.
@@ -140,8 +141,9 @@ transistors. It lasts 1.25 times the model's settling time, and where it had
 not settled by then its figure is a lower bound (marked >). Three attempts
 at the settling agreement are recorded in the notes
 (settle_agreement-attempt-1 to -3). The figure below shows the error at the
-PFD inputs and vctrl in the locked run at tt of the sign-off run of
-4d6ceea, on the schematic ring before the resize (`doc/plots/lock_transient.py`).
+PFD inputs and vctrl in the locked run at tt on the extracted ring
+(`signoff sim signoff/injclock.toml loop --corner tt`, one locked deck,
+`doc/plots/lock_transient.py`).
 
 ![Locked run at tt](doc/plots/lock_tt.png)
 
