@@ -68,18 +68,21 @@ puts nearest the null (44 at ss), as the logic's drift tracking would go on
 to do. At ff the divided edge came 8.6 ps earlier than the model put it,
 and the second deck remains.
 
-That offset comes from the fit's injection run, which runs at a 25 ps step
-limit against the locked run's 8.33 ps. Its deck at tt (the loop bench's
-fit_injection.spice of the runs above) was run by hand at four step limits.
-Against the run at 8.33 ps, the pulse delay of every code came out late by
-7.59 ps on average at 25 ps (6.90 to 8.28 ps over the codes), 4.39 ps at
-20 ps and 2.40 ps at 15 ps, and the model's lag from the reference pin to
-the divided edge at code 83 (pulse delay, divider delay less the reference
-buffer's) long by 9.17, 5.17 and 3.01 ps. The LSB stayed at 10.72 ps. The
-offsets at tt, ss and ff above (7.6, 5.4 and 8.6 ps) are of that size. The
-15 ps run took 270 s of CPU and the 20 ps run 218 s, against 149 s at
-25 ps, and the fit runs six times in a sign-off, so the step stays at 25 ps
-and the bench's second deck at ff stays, at about 16 minutes of CPU.
+The fit's injection run runs at a 25 ps step limit against the locked
+run's 8.33 ps. Its deck at tt (the loop bench's fit_injection.spice of the
+runs above) was run by hand at four step limits. Against the run at
+8.33 ps, the pulse delay of every code came out late by 7.59 ps on average
+at 25 ps (6.90 to 8.28 ps over the codes), 4.39 ps at 20 ps and 2.40 ps at
+15 ps, and the lag from the reference pin to the divided edge at code 83
+(pulse delay and divider delay, less the reference buffer's) long by 9.17,
+5.17 and 3.01 ps. The LSB stayed at 10.72 ps. Those offsets are of the size
+of the ones above, but they do not carry over to the locked ring: four
+pulses at code 83 into the ring at its settled vctrl, at 8.33 ps from the
+same start (a deck written for this and not kept), gave the pulse 2.38 ps
+earlier, the reference buffer 1.82 ps earlier and the divider 0.51 ps later
+than the fit, a lag shorter by only 0.05 ps. So the step limit alone does
+not explain the offsets at tt, ss and ff, and their cause is not found. The
+bench's second deck at ff stays, at about 16 minutes of CPU.
 
 The fit's table keeps its early read, so the model sees the ring about
 0.4 % fast. The ring bench starts from the operating point and reads from
