@@ -33,7 +33,7 @@ covers it. Where the covering part is not built yet, the case stands in
      - 5-bit bank of 32 bands, unit sized at cap-high, ring current defined
        across res_high_po, speed ratio measured.
      - ring bench at every corner, met on the extracted ring with an
-       overlap of at least 14.54 % (sign-off run of f4e4b64)
+       overlap of at least 14.54 % (sign-off run of 57e7ce5)
    * - R2
      - Band bits decided at vmid leave the target up to one band step below
        the chosen band, outside the vctrl window at ss.
@@ -87,8 +87,8 @@ covers it. Where the covering part is not built yet, the case stands in
      - breaks power with a poor layout
      - Buffers budgeted at 2.0 mW with at most 80 ps rise, ring layout held to
        1.3 times its estimated node capacitance.
-     - loop bench power_mw at tt, 4.884 mW on the extracted ring (sign-off
-       run of f4e4b64)
+     - loop bench power_mw at tt, 4.896 mW on the extracted ring (sign-off
+       run of 57e7ce5)
    * - R10
      - A lock time-out restarts the same band search, which returns the same
        band, with no flag.
@@ -193,7 +193,9 @@ covers it. Where the covering part is not built yet, the case stands in
      - The loop's share is 62 minutes. The tuning decks are dropped where
        the model's start holds the pump's equilibrium, the locked run is
        about 20 cycles, and no bench reads back another's decks.
-     - the loop bench's printed CPU by run, and the table of CPU time by run
+     - the loop bench's printed CPU by run, and the table of CPU time by run;
+       open: the loop took 162.6 minutes in the sign-off run of 57e7ce5,
+       70.9 of them in settling runs that had not settled at tt and ss
    * - R17
      - The slow-mode formula took the error at the pulse, not at the PFD,
        which compares a divided edge that left the ring t_lat earlier.
@@ -212,8 +214,8 @@ covers it. Where the covering part is not built yet, the case stands in
        bank's reach grows with the ring's current.
      - ring bench on the extracted ring at every corner (913.2 MHz at ss,
        468.8 MHz lowest at ff, at least 14.54 % overlap in the sign-off run
-       of f4e4b64), ``ring_high`` of ``signoff/ring.toml``, and the loop
-       bench's power at tt (4.884 mW)
+       of 57e7ce5), ``ring_high`` of ``signoff/ring.toml``, and the loop
+       bench's power at tt (4.896 mW)
    * - R19
      - A pulse held at 150 ps or more and a switch cut by at most 15 % leave
        about 10 ps of pulse-cycle shift, so phase spacing stays over 5

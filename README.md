@@ -44,10 +44,12 @@ corner, with its source: the extracted ring (the drawn ring's netlist from
 Magic, capacitance only, with the other blocks' schematics around it), the
 schematic (leaf cells netlisted by xschem, with junction areas) or the
 phase-domain model fitted to block simulations of those netlists. Every
-figure comes from one run of `.ci/run` on a clean clone of commit f4e4b64
-(the sign-off run). Later commits changed documents, one print line and the
-layout script's form, which writes the same cells. That run shared the
-machine with other simulations for its first 40 minutes.
+figure comes from one run of `.ci/run` on a clean clone of commit 57e7ce5
+(the sign-off run), which took 320.2 minutes of CPU and 115.1 minutes of
+wall time on eight cores, against a cap of 150 minutes of CPU (budget_cpu,
+pending; note "CPU time by run"). Later commits changed documents, the
+pending list and the number of sign-off runs that `.ci/run` starts at once
+(four in that run, six again since).
 
 | Row                                            | Limit        | tt     | ss     | ff      | Source    | Status                         |
 |------------------------------------------------|--------------|--------|--------|---------|-----------|--------------------------------|
@@ -56,10 +58,10 @@ machine with other simulations for its first 40 minutes.
 | Ring, least band overlap (%)                   | at least 5   | 18.87  | 14.54  | 21.24   | extracted | met                            |
 | Drawn ring, highest frequency (MHz)            | at least 800 | 1181.4 | 913.2  | 1499.5  | extracted | met, DRC zero, LVS match       |
 | Phase spacing, worst of 20 samples (deg)       | at most 5    | 10.432 |        |         | extracted | missed, pending                |
-| Lock error, closed loop (ps)                   | at most 25   | 11.33  | 12.74  | 23.69   | extracted | met at tt, ss; ff not measured, pending |
-| Pump drift in the locked window (ps)           | at most 10   | 1.25   | 3.58   | 13.23   | extracted | missed at ff, pending          |
-| Reference spur (dBc)                           | at most -30  | -30.11 | -29.55 | -27.20  | extracted | missed at ss and ff, pending   |
-| Power at 800 MHz (mW)                          | at most 6    | 4.884  |        |         | extracted | met, stretch of 4 missed       |
+| Lock error, closed loop (ps)                   | at most 25   | 17.09  | 19.26  | 11.54   | extracted | met                            |
+| Pump drift in the locked window (ps)           | at most 10   | 7.42   | 3.04   | 3.50    | extracted | met                            |
+| Reference spur (dBc)                           | at most -30  | -47.41 | -44.62 | -51.54  | extracted | met                            |
+| Power at 800 MHz (mW)                          | at most 6    | 4.896  |        |         | extracted | met, stretch of 4 missed       |
 | Settling, model against transistors (%)        | within 20    | >20.35 | >20.42 | 13.40   | model, behavioural run | missed at tt and ss, pending |
 | Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 67.04  | 65.21  | 65.62   | model     | met                            |
 | Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.87   | 7.20   | 6.58    | model     | met                            |
@@ -68,21 +70,18 @@ machine with other simulations for its first 40 minutes.
 | Logic reset test, unknown outputs              | 0            | 0      |        |         | RTL       | met                            |
 | Logic through the OpenROAD flow                | no violation |        |        |         |           | not built, pending             |
 
-The drawn ring's row comes from `signoff run signoff/ring.toml` on commit
-9c88d1a (the same layout and sizes, two cores, SIGNOFF PASS), on the fastest
-band at the top of the control window, where DRC, LVS and the planted dummy
-fault also passed. The ring was
-resized for extraction before it was drawn (notes "Ring resize for
-extraction, attempt 1" to "attempt 3"), and the charge-pump loop was
-designed again from the extracted Kvco (note "Charge-pump loop for the
-resized ring"). The loop bench's first locked run missed pump_equilibrium at
-every corner (32.61, 22.76 and 45.10 ps), and the bench ran further locked
-decks with the code moved, whose figures the table gives (note "Locked run
-on the extracted ring starts off the pump's equilibrium").
-At ff the bench exited non-zero after its third deck, because the drift
-stayed over its limit and the ten cycles after the 45 degree step showed
-the correction with the wrong sign. signoff therefore counts every loop row at ff
-as not measured, and the ff figures above are the bench's prints.
+The drawn ring's row comes from `signoff run signoff/ring.toml` in the same
+run, on the fastest band at the top of the control window, where DRC, LVS
+and the planted dummy fault also passed. The ring was resized for
+extraction before it was drawn (notes "Ring resize for extraction, attempt
+1" to "attempt 3"), and the charge-pump loop was designed again from the
+extracted Kvco (note "Charge-pump loop for the resized ring"). The loop
+bench's first locked deck held at tt and ss; at ff it missed
+pump_equilibrium (-19.23 ps at code 57), and the bench ran a second deck
+two codes later, whose figures the table gives (note "Ring read before its
+bias settled"). Of 20 phase-spacing samples, sample 8 had not settled after
+ten reference cycles and sample 12 did not lock (ring at 796.81 MHz), so
+signoff counts them as giving no value.
 
 Every bench merges the extracted ring's parallel fingers into devices with m before it simulates the netlist, with the extraction's
 junction areas and every wire capacitor kept (note "Extracted ring: one
@@ -147,12 +146,11 @@ PFD inputs and vctrl in the locked run at tt on the extracted ring
 
 ![Locked run at tt](doc/plots/lock_tt.png)
 
-The project's own rows hold at every corner except one. lead and wide are
+The project's own rows hold at every corner. lead and wide are
 held until the next reference edge, the first comparison after div_rst's
 release is the reference's own, and a code step of 64 to 63 and back moves
 the pulse only between the two codes' positions. The pump's net charge in
-the locked window stays under 10 ps of phase error at tt and ss, and is
-13.23 ps at ff (pending). Block figures
+the locked window stays under 10 ps of phase error at every corner. Block figures
 against the architecture's budgets, the budgets still missed and the CPU
 time of every run are in `signoff/pending` and in the notes under
 `doc/notes/`. The block benches were also run once at the crossings of the
