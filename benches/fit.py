@@ -162,10 +162,19 @@ def free_stop(band):
     return FREE_SETTLE + FREE_PERIODS * period
 
 
-def free_frequency(table):
+def free_frequency(table, settle=FREE_SETTLE):
     time = table["time"]
-    keep = time >= FREE_SETTLE
+    keep = time >= settle
     return measure.frequency(time[keep], table["v(p0)"][keep] - table["v(n0)"][keep], 0.0)
+
+
+def free_run(name, band, vctrl, runs):
+    """The oscillator deck free-running at band and vctrl, with the control
+    lines of each run after the band and vctrl are set."""
+    vdd = ngspice.supply()
+    control = [ngspice.save(FREE)] + band_alters(band, vdd) + [f"alter vctrl dc = {vctrl:.5f}"]
+    ngspice.run(name, oscillator(vdd, False), "\n".join(control + runs),
+                kit=("sky130_fd_sc_hd__dfrtp_1",))
 
 
 # ----------------------------------------------------------------------------
@@ -273,14 +282,12 @@ def vctrl_for(parameters, band, target):
 
 def supply_cases(band, vctrl):
     vdd = ngspice.supply()
-    control = [ngspice.save(FREE)] + band_alters(band, vdd) + [
-        f"alter vctrl dc = {vctrl:.5f}"]
+    runs = []
     for index, offset in enumerate((SUPPLY_STEP, -SUPPLY_STEP)):
-        control += [f"alter vvddr dc = {vdd + offset:.4f}",
-                    f"tran {STEP:.4g} {free_stop(band):.4g}",
-                    f"wrdata supply{index}.dat " + " ".join(FREE), "destroy all"]
-    ngspice.run("fit_supply", oscillator(vdd, False), "\n".join(control),
-                kit=("sky130_fd_sc_hd__dfrtp_1",))
+        runs += [f"alter vvddr dc = {vdd + offset:.4f}",
+                 f"tran {STEP:.4g} {free_stop(band):.4g}",
+                 f"wrdata supply{index}.dat " + " ".join(FREE), "destroy all"]
+    free_run("fit_supply", band, vctrl, runs)
     return [free_frequency(ngspice.read_table(folder() / f"supply{index}.dat"))
             for index in range(2)]
 

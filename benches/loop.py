@@ -238,16 +238,10 @@ SETTLED_SPAN = 10e-9
 
 
 def settled_vctrl(parameters, band, vctrl):
-    vdd = ngspice.supply()
-    control = [ngspice.save(fit.FREE)] + fit.band_alters(band, vdd) + [
-        f"alter vctrl dc = {vctrl:.5f}", f"tran {fit.STEP:.4g} {SETTLED_STOP:.4g}",
-        "wrdata settled.dat " + " ".join(fit.FREE)]
-    ngspice.run("settled", fit.oscillator(vdd, False), "\n".join(control),
-                kit=("sky130_fd_sc_hd__dfrtp_1",))
-    table = ngspice.read_table(fit.folder() / "settled.dat")
-    keep = table["time"] >= SETTLED_STOP - SETTLED_SPAN
-    free = measure.frequency(table["time"][keep],
-                             table["v(p0)"][keep] - table["v(n0)"][keep], 0.0)
+    fit.free_run("settled", band, vctrl, [f"tran {fit.STEP:.4g} {SETTLED_STOP:.4g}",
+                                          "wrdata settled.dat " + " ".join(fit.FREE)])
+    free = fit.free_frequency(ngspice.read_table(fit.folder() / "settled.dat"),
+                              SETTLED_STOP - SETTLED_SPAN)
     return vctrl - (free - TARGET_HZ) / parameters.kvco(band, vctrl), free
 
 
