@@ -496,9 +496,13 @@ def injection_figures(data):
 # ----------------------------------------------------------------------------
 # Pump currents come from the pump testbench's static deck. The null and the
 # arbiter's balance come from one transient of the PFD driving the pump at
-# the locked control voltage, one phase error a cycle, with a 50 ps step
-# limit and a tight truncation error, which read the null within 0.6 ps of
-# a 5 ps step limit at a fifth of the CPU time. Errors at the pins are the set
+# the locked control voltage, one phase error a cycle, with a 10 ps step
+# limit and a tight truncation error. At 50 ps the charge of the cycle next
+# to the null came out 0.13 fC off a run at 2.5 ps, which put the null 2.9 ps
+# late and the charge per picosecond across it at 1.71 times Icp against
+# 1.41, so the model settled faster than the transistors (note "Pump table
+# near its null"). 10 ps reads every charge within 0.02 fC of 2.5 ps at 1.9
+# times the CPU time of 50 ps. Errors at the pins are the set
 # errors plus the clock buffers' skew, taken as the median over the cycles,
 # because single crossings between coarse time points scatter by 1 to 2 ps.
 # The arbiter's balance is where up and dn reach the latch together, and the
@@ -507,7 +511,7 @@ def injection_figures(data):
 
 PUMP_ERRORS_PS = (0, -30, 0, 20, 40, 60, 90)
 WIDE_ERRORS_PS = (-150, 150, -250, 250, -350, 350, -450, 450, 0)
-PUMP_STEP      = 50e-12
+PUMP_STEP      = 10e-12
 PUMP_OPTIONS   = ".options trtol=1"
 
 

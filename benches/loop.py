@@ -368,6 +368,7 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     corner = ngspice.environment()["SIGNOFF_CORNER"]
     folder = pathlib.Path(ngspice.environment()["SIGNOFF_DIR"])
+    print(f"# fit of the block decks at {corner}, started")
     parameters, spent = fit.fit(corner)
     cpu_fit = sum(spent.values())
     parameters.save(folder / "parameters.json",
@@ -409,6 +410,8 @@ def main():
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     settle_setting = step.behavioural_setting(parameters, band, code, vctrl)
     settle_setting, measured = step.start_at_null(parameters, settle_setting)
+    print(f"# settling run: {step.settle_cycles(model['settle_us'] * 1e-6)} reference cycles, "
+          "started")
     settle = step.settle_run(settle_setting, step.settle_cycles(model["settle_us"] * 1e-6))
     cpu_settle = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
@@ -417,6 +420,7 @@ def main():
     cycles, tuning = LOCKED, []
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for attempt in range(LOCKED_TRIES):
+        print(f"# locked run {attempt}: {cycles} reference cycles and the step run, started")
         result = locked(setting, f"r{attempt}", cycles, parameters)
         code_run = setting["code"]
         print(f"# locked run {attempt}: code {setting['code']} drift "
@@ -481,6 +485,20 @@ def main():
     print("# model: phase-domain model on the block fits, same band, code and vctrl")
     print(f"settle_model_us = {model_us:.3f}")
     print(f"settle_error_pct = {100 * abs(model_us - run_us) / run_us:.2f}")
+
+    # slip and slow mode of each settling, against the hand figure
+    slip, tau = analysis.tail(settle["error"], settle["compared"], settle["step_time"],
+                              settle["pre"])
+    hand = analysis.hand_tau(parameters, band, code, vctrl)
+    print("# slip and slow mode: run and model from their tails, hand figure from the fit")
+    for name, value in (("settle_run_slip_us", slip * 1e6), ("settle_run_tau_us", tau * 1e6),
+                        ("settle_model_slip_us", model["slip_us"]),
+                        ("settle_model_tau_us", model["tau_us"]),
+                        ("settle_hand_tau_us", hand["tau_s"] * 1e6),
+                        ("settle_hand_beta", hand["beta"]),
+                        ("settle_hand_gain_ua", hand["gain_a"] * 1e6),
+                        ("settle_hand_seen", hand["seen"])):
+        print(f"{name} = {value:.3f}" if math.isfinite(value) else f"# {name}: not fitted")
     print(f"cpu_fit_s = {cpu_fit:.1f}")
     print(f"cpu_locked_s = {result['cpu']:.1f}")
     print(f"cpu_step_s = {result['cpu_step']:.1f}")

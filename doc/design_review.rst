@@ -202,8 +202,11 @@ covers it. Where the covering part is not built yet, the case stands in
      - keeps settle_agreement pending
      - The formula carries (t_lat + t_pg)/T, and the model samples the ring
        at the divided edge.
-     - open: the test of the formula against a discrete phase model and the
-       loop bench's comparison at every corner are not built yet
+     - open: tests/test_analysis.py holds the formula to a discrete phase
+       model with a known sampling offset, and the loop bench prints the
+       slip, the slow mode of the run and of the model, and the hand figure
+       at every corner (record "Settling agreement, attempt 4"); the row
+       stays pending
    * - R18
      - A schematic margin of 20 % does not give the extracted ring 800 MHz
        at ss, and extraction narrows the ring's range below the 3.4 that

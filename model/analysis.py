@@ -215,6 +215,65 @@ def settling(errors, times, step_time, band=SETTLE_BAND_S):
     return float(times[outside[-1]] - step_time), pre
 
 
+# The slip ends at the last comparison more than SLIP_S from the pre-step
+# error, and the slow mode's time constant is fitted to the log of the error
+# over the comparisons that follow, down to TAIL_FLOOR_S, where the ripple of
+# single crossings would bias it.
+SLIP_S              = 100e-12
+TAIL_SKIP_S         = 0.1e-6
+TAIL_FLOOR_S        = 4e-12
+NULL_SPAN_S         = 20e-12        # pump gain: charge across the null, either side
+
+
+def tail(errors, times, step_time, pre):
+    """Slip's duration and the slow mode's time constant after the step."""
+    errors = np.asarray(errors, dtype=float) - pre
+    times = np.asarray(times, dtype=float) - step_time
+    after = np.isfinite(errors) & (times >= 0)
+    errors, times = errors[after], times[after]
+    slipping = np.flatnonzero(np.abs(errors) > SLIP_S)
+    slip = float(times[slipping[-1]]) if slipping.size else 0.0
+    keep = times > slip + TAIL_SKIP_S
+    sign = np.sign(np.median(errors[keep])) if keep.any() else 0.0
+    keep &= (errors * sign > TAIL_FLOOR_S)
+    if keep.sum() < 5:
+        return slip, math.nan
+    slope = np.polyfit(times[keep], np.log(np.abs(errors[keep])), 1)[0]
+    return slip, (-1 / slope if slope < 0 else math.inf)
+
+
+def hand_tau(parameters, band, code, vctrl, ratio=8):
+    """Slow mode of the pump loop with injection on (the architecture,
+    Section 6), from the fitted parameters, and the factors that set it."""
+    p = parameters
+    period = 1 / p.reference_hz
+    frequency = ratio * p.reference_hz
+    plant, _ = locked_plant(p, band, code, vctrl, ratio)
+    centre = plant.injection_centre_s
+    errors = np.asarray(p.injection_error_s)
+    corrections = np.asarray(p.injection_correction_s)
+    span = 0.5 * float(np.min(np.diff(errors)))
+    beta = -float(np.interp(centre + span, errors, corrections)
+                  - np.interp(centre - span, errors, corrections)) / (2 * span)
+    table_error, table_charge = np.asarray(p.pump_error_s), np.asarray(p.pump_charge_c)
+    gain = float(np.interp(p.pump_null_s + NULL_SPAN_S, table_error, table_charge)
+                 - np.interp(p.pump_null_s - NULL_SPAN_S, table_error, table_charge)) \
+        / (2 * NULL_SPAN_S) * p.icp(ratio) / p.icp(8)
+    latency = p.divider_delay_s - p.pump_null_s
+    pulse = p.pulse_delay(code) - p.reference_delay_s
+    kvco = p.kvco(band, vctrl)
+    tau = slow_mode_tau(p.c1_f + p.c2_f, frequency, kvco, gain, beta, latency + pulse,
+                        period, p.r_ohm * p.c1_f)
+    return dict(tau_s=tau, beta=beta, gain_a=gain, latency_s=latency, pulse_s=pulse,
+                seen=1 / beta - (latency + pulse) / period, kvco_hz_v=kvco)
+
+
+def slow_mode_tau(c_total, frequency, kvco, gain, beta, offset, period, zero=0.0):
+    """tau = C_tot f0 / (Kvco Icp (1/beta - offset/T)) + R C1. The PFD samples
+    the ring offset before the next pulse, after the drift of T - offset."""
+    return c_total * frequency / (kvco * gain * (1 / beta - offset / period)) + zero
+
+
 def settle_time(parameters, band=None, code=None, vctrl=None, ratio=8, start=None):
     """Injection on and held by fixed controls (no relock), reference moved
     by 45 degrees of its period. Returns the time from the step to the last
@@ -248,10 +307,12 @@ def settle_time(parameters, band=None, code=None, vctrl=None, ratio=8, start=Non
         trace.add(plant, controls, observation, logic.LOCKED)
 
     settle, pre = settling(errors, times, step_time)
+    slip, tau = tail(errors, times, step_time, pre)
     arrays = trace.arrays()
     arrays["time_s"] = arrays["time_s"] - step_time
     return {"settle_us": settle * 1e6, "pre_step_error_s": pre, "band": band,
-            "code": code, "vctrl": vctrl, "trace": arrays}
+            "code": code, "vctrl": vctrl, "slip_us": slip * 1e6, "tau_us": tau * 1e6,
+            "trace": arrays}
 
 
 # ----------------------------------------------------------------------------

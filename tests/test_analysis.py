@@ -149,6 +149,49 @@ def test_settling_unsettled_and_garbled():
         analysis.settling(errors[:12], times[:12], times[10])
 
 
+def discrete_slow_mode(beta, offset, gain, kvco, c_total, cycles=3000):
+    """Ring drift, pulse and PFD sample once a reference period, the PFD
+    reading the ring offset before the next pulse. Returns the sampled
+    errors and their times."""
+    period, frequency = 10e-9, 800e6
+    detuning, after = 2e6, 0.0
+    times, errors = [], []
+    for cycle in range(cycles):
+        drift = period * detuning / frequency
+        sampled = after + drift * (1 - offset / period)
+        after = (1 - beta) * (after + drift)
+        detuning -= kvco * gain * sampled / c_total
+        times.append(cycle * period)
+        errors.append(sampled)
+    return np.array(errors), np.array(times)
+
+
+@pytest.mark.parametrize("beta, offset", [(1.0, 2.5e-9), (0.8, 2.0e-9), (0.6, 0.5e-9)])
+def test_slow_mode_with_sampling_offset(beta, offset):
+    gain, kvco, c_total = 35e-6, 300e6, 35e-12
+    errors, times = discrete_slow_mode(beta, offset, gain, kvco, c_total)
+    errors = np.concatenate((np.zeros(10), errors))
+    times = np.concatenate((times[0] - np.arange(10, 0, -1) * 10e-9, times))
+    _, tau = analysis.tail(errors, times, times[10], 0.0)
+    expected = analysis.slow_mode_tau(c_total, 800e6, kvco, gain, beta, offset, 10e-9)
+    assert tau == pytest.approx(expected, rel=0.01)
+
+    # without the offset the formula misses by about beta times its share of the period
+    naive = analysis.slow_mode_tau(c_total, 800e6, kvco, gain, beta, 0.0, 10e-9)
+    assert 1 - naive / tau > 0.5 * beta * offset / 10e-9
+
+
+def test_tail_reports_slip_and_unfitted():
+    times = np.arange(400) * 10e-9
+    errors = np.zeros(400)
+    errors[10:20] = -1e-9
+    errors[20:] = 30 * PS * np.exp(-(times[20:] - times[20]) / 1e-6)
+    slip, tau = analysis.tail(errors, times, times[10], 0.0)
+    assert slip == pytest.approx(times[19] - times[10])
+    assert tau == pytest.approx(1e-6, rel=1e-6)
+    assert math.isnan(analysis.tail(np.zeros(40), times[:40], times[10], 0.0)[1])
+
+
 def test_settle_after_reference_step(parameters, start):
     result = analysis.settle_time(parameters, start=start)
     trace = result["trace"]
