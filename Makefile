@@ -47,16 +47,38 @@ build/layout/ring.gds: layout/ring.tcl
 	    || { cat build/layout/magic.log; exit 1; }
 	@test -s $@ || { cat build/layout/magic.log; echo "no $@"; exit 1; }
 
+# One bench at the typical corner. signoff sim runs in the background while
+# the bench's own prints are followed, because it reports only at its end.
+# A missed row ends the target with one line naming it.
+define bench
+	@rm -rf build/$(1) && mkdir -p build/$(1)
+	@echo "$(1): $(2) of one core; the bench's prints follow"
+	@signoff sim $(CONFIG) $(1) $(3) --out build/$(1) > build/$(1).log 2>&1 & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && ! ls build/$(1)/spec/$(1)/*/command.log >/dev/null 2>&1; do \
+	    sleep 2; \
+	done; \
+	log=$$(ls build/$(1)/spec/$(1)/*/command.log 2>/dev/null | head -n 1); \
+	[ -n "$$log" ] && tail --pid=$$sim -n +1 -f "$$log"; \
+	wait $$sim; status=$$?; \
+	cat build/$(1).log; \
+	if [ $$status -ne 0 ]; then \
+	    missed=$$(awk -F'|' '$$9 ~ /missed/ && $$9 !~ /stretch/ {for (i = 2; i <= 5; i++) gsub(/^ +| +$$/, "", $$i); print $$2 " (" $$4 " " $$5 " against " $$3 ")"}' build/$(1)/spec/table.md 2>/dev/null); \
+	    if [ -n "$$missed" ]; then echo "$$missed" | sed 's/^/$(1): row missed: /'; \
+	    else echo "$(1): the bench failed, see build/$(1).log"; fi; \
+	    exit 1; \
+	fi
+endef
+
 # Closed loop at the typical corner
 loop: deps netlist layout
-	signoff sim $(CONFIG) loop --corner tt
+	$(call bench,loop,about 45 minutes,--corner tt)
 
 # Logic bench and phase-domain model at the typical corner
 logic: deps netlist layout
-	signoff sim $(CONFIG) logic
+	$(call bench,logic,about 2 minutes,)
 
 model: deps netlist layout
-	signoff sim $(CONFIG) model --corner tt
+	$(call bench,model,about 8 minutes,--corner tt)
 
 # Fitted model parameters, the logic bench's inputs (tests/cases)
 CORNERS := tt ss ff

@@ -160,14 +160,33 @@ specification's ranges, outside CI (`make crossings`, recorded in
 ## 3. Use
 
 Two commands set up a fresh machine and run the work. The first runs the
-closed loop on transistors at the typical corner and prints its figures. The
-second installs the Python packages (cocotb among them), builds the netlists
-and runs the tests, the lockstep test of the logic on Icarus included.
+closed loop on transistors at the typical corner and prints its figures, in
+about 45 minutes of one core. The second installs the Python packages
+(cocotb among them), builds the netlists and runs the tests, the lockstep
+test of the logic on Icarus included, in about 3 minutes.
 
 ```
 make loop
 make test
 ```
+
+`make loop`, `make model` and `make logic` print the bench's own lines as it
+reaches each run (fit, settled deck, settling run, locked run), then
+signoff's verdict on each row. A missed row ends the target with one line
+such as `loop: row missed: Model and transistors agree on settling after a
+45 degree reference step (20.35 % against at most 20)`, and the run's
+folder is `build/loop/`. The table below gives the running time of each
+command on one core of the build machine, from the runs named in the note
+"CPU time by run".
+
+| Command          | What it runs                                              | Time             |
+|------------------|-----------------------------------------------------------|------------------|
+| `make loop`      | fit, settling run, locked and step runs at tt             | about 45 min     |
+| `make model`     | fit, phase-domain model, noise decks at tt                | about 8 min      |
+| `make logic`     | cocotb bench and reset test on Icarus                     | about 2 min      |
+| `make parameters`| fit at tt, ss and ff, one after another                   | about 15 min     |
+| `make test`      | pytest, the lockstep test included                        | about 3 min      |
+| `make signoff`   | both sign-off configurations, every corner and fault      | about 100 min on eight cores |
 
 `make netlist` writes `build/netlist/CELL.spice` from each schematic with
 xschem, and `make layout` writes the ring's layout into `build/layout/` with
