@@ -28,6 +28,12 @@ SETTLE      = 3e-9
 MIN_SWING   = 0.6
 MIN_EDGES   = 4
 
+# Lowest ring frequency of the corner over that of ss, rounded down (ring
+# bench of the sign-off run of 57e7ce5: 327.4, 230.2 and 468.8 MHz). Any
+# other corner keeps the run lengths of ss. Band 0 at 0.5 V held only three
+# rising edges at ff with its whole run so shortened.
+PACE        = {"tt": 1.35, "ss": 1.0, "ff": 1.9}
+
 SEARCH_VCTRL = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 PHASES = ("p0", "n1", "p2", "n3", "n0", "p1", "n2", "p3")
 
@@ -82,8 +88,10 @@ def circuit(vdd):
 # One ngspice process runs every case in turn, altering the band sources and
 # vctrl between transients. Slower bands get longer runs and coarser steps,
 # so every case keeps four periods of the slow corner after start-up at about
-# 50 steps a period. A vctrl step can't be taken within one transient, because
-# the ring's frequency follows it with a tail of more than 10 ns.
+# 50 steps a period. The faster corners keep the same step and a shorter
+# band term, which leaves every band at least five of its own periods. A
+# vctrl step can't be taken within one transient, because the ring's
+# frequency follows it with a tail of more than 10 ns.
 #
 # Only the written vectors are saved, which cut the CPU time by about 3 %.
 # KLU left it unchanged on this deck.
@@ -92,12 +100,14 @@ VECTORS = ("v(p0)", "v(n0)", "i(vvddr)", "i(vvdd)")
 
 
 def control(cases):
+    pace = PACE.get(ngspice.environment()["SIGNOFF_CORNER"], 1.0)
     lines = [ngspice.save(VECTORS)]
     for index, (band, vctrl) in enumerate(cases):
         lines += [f"alter vctrl dc = {vctrl:g}"]
         lines += [f"alter vb{b} dc = {ngspice.supply() if band >> b & 1 else 0:g}" for b in range(5)]
         step = STEP + band * STEP_BAND
-        lines += [f"tran {step:g} {STOP + band * STOP_BAND:g} 0 {step:g}",
+        stop = STOP + band * STOP_BAND / pace
+        lines += [f"tran {step:g} {stop:g} 0 {step:g}",
                   f"wrdata case{index}.dat " + " ".join(VECTORS),
                   "destroy all", ""]
     return "\n".join(lines)
