@@ -11,7 +11,7 @@ CONFIG    := signoff/injclock.toml
 CELLS     := ring vtoi phase_buffer divider pfd charge_pump loop_filter pulse_gen bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout loop logic model parameters crossings test signoff clean
+.PHONY: all deps netlist layout loop logic model parameters crossings tuning plots test signoff clean
 
 all: netlist
 
@@ -70,6 +70,12 @@ parameters: deps netlist layout
 # Block benches at the crossings of the corners, outside CI
 crossings: deps netlist layout
 	$(PYTHON) benches/crossings.py
+
+# Tuning curves of the extracted ring at three corners, outside CI
+tuning: deps netlist layout
+	$(PYTHON) doc/plots/tuning_curves.py
+
+plots: tuning
 
 test: deps netlist layout
 	$(PYTHON) -m pytest -q tests

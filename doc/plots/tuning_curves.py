@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# tuning_curves.py    plot the ring's tuning curves at three corners
+# ----------------------------------------------------------------------------
+# Usage: python3 doc/plots/tuning_curves.py [OUTPUT.png]
+# Runs the tuning bench at tt, ss and ff on the extracted ring, two corners at
+# a time, into build/tuning_CORNER, then draws every band against vctrl.
+# Given --plot-only, it draws from the folders already there.
+
+import pathlib
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt     # noqa: E402
+import numpy as np                  # noqa: E402
+
+ROOT    = pathlib.Path(__file__).resolve().parents[2]
+CORNERS = ("tt", "ss", "ff")
+WORKERS = 2
+OUTPUT  = ROOT / "doc/plots/tuning_curves.png"
+
+
+# ----------------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------------
+
+def simulate(corner):
+    command = ["signoff", "sim", "signoff/injclock.toml", "tuning",
+               "--corner", corner, "--out", f"build/tuning_{corner}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (ROOT / f"build/tuning_{corner}.log").write_text(result.stdout + result.stderr)
+    return corner, result.returncode
+
+
+def table(corner):
+    found = sorted((ROOT / f"build/tuning_{corner}").rglob("tuning.csv"))
+    if not found:
+        sys.exit(f"build/tuning_{corner}: no tuning.csv")
+    data = np.loadtxt(found[-1], delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[0] == 0:
+        sys.exit(f"{found[-1]}: empty")
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------------
+
+def draw(output):
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3.6), sharey=True)
+    colours = plt.get_cmap("viridis")
+    for axis, corner in zip(axes, CORNERS):
+        data = table(corner)
+        for band in np.unique(data[:, 0]).astype(int):
+            rows = data[data[:, 0] == band]
+            axis.plot(rows[:, 1], rows[:, 2], "-", marker=".", markersize=2,
+                      linewidth=0.7, color=colours(band / 31))
+        axis.axhspan(600, 800, color="grey", alpha=0.15, linewidth=0)
+        axis.set_title(corner)
+        axis.set_xlabel("vctrl (V)")
+        axis.set_xlim(0.5, 1.3)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("frequency (MHz)")
+    bar = figure.colorbar(plt.cm.ScalarMappable(cmap=colours, norm=plt.Normalize(0, 31)),
+                          ax=axes, fraction=0.03, pad=0.02)
+    bar.set_label("band")
+    figure.suptitle("Extracted ring, 32 bands, tuning bench")
+    figure.savefig(output, dpi=80)
+
+
+def main(arguments):
+    plot_only = "--plot-only" in arguments
+    names = [argument for argument in arguments if not argument.startswith("--")]
+    output = pathlib.Path(names[0]) if names else OUTPUT
+
+    if not plot_only:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            failed = [corner for corner, code in pool.map(simulate, CORNERS) if code]
+        if failed:
+            sys.exit("tuning bench failed at " + " ".join(failed)
+                     + ", see build/tuning_CORNER.log")
+
+    draw(output)
+    print(f"wrote {output}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
