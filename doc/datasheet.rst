@@ -1,0 +1,985 @@
+==============================================
+fourlane-injclock, injection-locked ring clock
+==============================================
+
+1. Description
+==============
+
+fourlane-injclock is the receive clock of a quad serial-lane macro on the
+SKY130 PDK. It delivers eight clock phases, 45 degrees apart, at 600, 700 or
+800 MHz from a 100 MHz reference. A charge-pump PLL with a bandwidth of about
+2 MHz holds a four-stage pseudo-differential ring at N times the reference
+(N = 6, 7 or 8, integer only). At every reference edge a short pulse closes
+an NMOS switch across the outputs of stage 0, which pulls the ring's zero
+crossing onto the pulse and realigns its phase once per reference cycle. The
+ring's own noise is suppressed in this way well beyond the loop bandwidth.
+
+Every analog block is built of PDK transistors, resistors and capacitors.
+The leaf cells are xschem schematics, the level above them is hand-written
+SPICE, and the ring with its injection switch and dummies is drawn in Magic.
+Every simulation of the clock uses the extracted ring. The control logic is
+SystemVerilog clocked by the buffered reference. It searches the band,
+calibrates the pulse delay with the pump held, tracks the delay's drift while
+locked and relocks after a loss of lock without a register write.
+
+Each figure in this datasheet is marked with its source, which is one of
+the following:
+
+- extracted, the drawn ring's netlist from Magic (capacitance only) with the
+  other blocks' schematics around it
+- schematic, leaf cells netlisted by xschem with junction areas and
+  estimated wire loads
+- model, the phase-domain model fitted to block simulations at the same
+  corner
+
+Unless another run is named, a figure comes from the sign-off run, one run
+of ``.ci/run`` on a clean clone of commit 57e7ce5.
+
+2. Block diagram
+================
+
+The signal path is shown below. Only the tap of phase buffer 0 drives the
+divider, and every other tap carries an equal load.
+
+::
+
+   ref -> refbuf -+-> pfd <----------- div <-- divider <-- tap of phase_buffer 0
+                  |    | up/dn, lead, wide           ^ nsel, div_rst
+                  |    v                             |
+                  |  charge_pump -> loop_filter -> vctrl -> vtoi -> ring -> phase_buffer x8 -> clk[7:0]
+                  |    ^ cp_en       ^ preset[1:0]          ^ vbp/vbn ^ band[4:0] ^ inj
+                  +-> pulse_gen -----------------------------------------------+
+                       ^ code[6:0], inj_en
+   bias: ibias_cp, ibias_vtoi, ibias_pg, vmid, vlow
+   logic (ref domain): band, code, nsel, cp_en, preset, div_rst, inj_en <- lead, wide
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - ring
+     - Four stages of starved inverters with a cross-coupled pair, a 5-bit
+       binary cap_mim_m3_1 bank on each of the eight nodes, the injection
+       switch across stage 0 and equal dummy switches across stages 1 to 3.
+       Every open bank plate is held near its node by a weak device.
+   * - vtoi
+     - Control voltage to ring current, defined across res_high_po.
+   * - phase_buffer
+     - Two-inverter buffer with a matched tap inverter, one on every node.
+   * - divider
+     - TSPC counter dividing by 6 + nsel, output retimed.
+   * - pfd
+     - Tristate PFD of PDK flip-flops with a delayed reset. A symmetric NAND
+       arbiter gives lead, and wide flags an error beyond the window. Both are
+       held until the next comparison.
+   * - charge_pump
+     - Current-steering pump with a replica amplifier on the dump node. A low
+       cp_en steers both currents to the dump node and holds vctrl.
+   * - loop_filter
+     - R of 13.2 kOhm in series with C1 of 34.6 pF, C2 of 0.86 pF in
+       parallel, and preset switches to vmid and vlow.
+   * - pulse_gen
+     - Reference edge delayed by a 7-bit trimmed line, then a delay-and-AND
+       to the injection pulse. code and inj_en pass latches that are
+       transparent only while the reference is low.
+   * - bias
+     - Reference current set across res_high_po, mirrors, vmid and vlow.
+   * - logic
+     - Band search, pump lock, delay calibration, drift tracking, lock and
+       loss-of-lock detection, and the register block.
+
+3. Pins
+=======
+
+The pins of the analog macro (subcircuit ``injclock``) are listed below.
+Bused pins are single nets in the netlist (band4 to band0, and so on), most
+significant bit first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 10 60
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - vdd
+     - supply
+     - 1
+     - 1.8 V supply of every block but the ring and vtoi
+   * - vddr
+     - supply
+     - 1
+     - 1.8 V supply of the ring and vtoi
+   * - vss
+     - supply
+     - 1
+     - ground
+   * - ref
+     - in
+     - 1
+     - 100 MHz reference, buffered by a PDK clkbuf_4
+   * - en
+     - in
+     - 1
+     - bias enable, active high
+   * - band
+     - in
+     - 5
+     - ring band, a higher code adds capacitance and slows the ring
+   * - code
+     - in
+     - 7
+     - injection pulse delay code
+   * - inj_en
+     - in
+     - 1
+     - injection pulse enable
+   * - cp_en
+     - in
+     - 1
+     - pump enable, low holds vctrl on the filter
+   * - nsel
+     - in
+     - 2
+     - divide ratio 6 + nsel, also scales Icp
+   * - preset
+     - in
+     - 2
+     - bit 0 presets vctrl to vmid, bit 1 to vlow
+   * - div_rst
+     - in
+     - 1
+     - divider reset, and PFD flip-flops held while it is set
+   * - clk0 to clk7
+     - out
+     - 8
+     - clock phases, clk k at k times 45 degrees, each into one sampler input
+   * - lead
+     - out
+     - 1
+     - held PFD result, divided clock early
+   * - wide
+     - out
+     - 1
+     - held PFD result, phase error beyond the window
+   * - vctrl
+     - analog
+     - 1
+     - control voltage on the loop filter, for observation only
+
+The ring nodes reach the phases as given below. Every stage inverts and
+delays by an eighth of the period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - clk0
+     - clk1
+     - clk2
+     - clk3
+     - clk4
+     - clk5
+     - clk6
+     - clk7
+   * - Ring node
+     - p0
+     - n1
+     - p2
+     - n3
+     - n0
+     - p1
+     - n2
+     - p3
+
+The logic (``injclock_logic``) drives the control pins of the macro from the
+buffered reference and has the ports below. Every output comes straight from
+a flip-flop and changes just after a rising reference edge. lead and wide
+pass a two-flop synchroniser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 10 63
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - buffered reference, rising edge
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - lead, wide
+     - in
+     - 1 each
+     - held PFD results
+   * - addr
+     - in
+     - 4
+     - register address
+   * - wdata
+     - in
+     - 8
+     - write data
+   * - we
+     - in
+     - 1
+     - write enable, sampled at the rising edge
+   * - rdata
+     - out
+     - 8
+     - read data, registered one edge after addr
+   * - band, code, nsel, cp_en, inj_en, preset, div_rst
+     - out
+     - 5, 7, 2, 1, 1, 2, 1
+     - to the macro pins of the same names
+
+4. Registers
+============
+
+The register port is synchronous and 8 bits wide. A write takes effect at
+the rising edge where we is high, and rdata shows the addressed register one
+edge after addr is set. Unused bits read 0 and unused addresses read 0x00.
+The registers are listed below with their reset values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 52 14
+
+   * - Address
+     - Register
+     - Access
+     - Bits
+     - Reset
+   * - 0x0
+     - ctrl
+     - read, write
+     - 0 enable, 1 inj_enable, 2 auto_relock, 3 band_override,
+       4 code_override
+     - 0x00
+   * - 0x1
+     - divsel
+     - read, write
+     - 1:0 nsel, ratio 6 + nsel. A write of 3 is dropped.
+     - 0x02
+   * - 0x2
+     - band_set
+     - read, write
+     - 4:0 band used while band_override is set
+     - 0x10
+   * - 0x3
+     - code_set
+     - read, write
+     - 6:0 code used while code_override is set
+     - 0x40
+   * - 0x4
+     - status
+     - read
+     - 0 locked, 1 injecting, 2 cal_fail, 3 lock_fail, 7:4 state
+     - 0x00
+   * - 0x5
+     - band
+     - read
+     - 4:0 band driven
+     - 0x10
+   * - 0x6
+     - code
+     - read
+     - 6:0 code driven
+     - 0x40
+
+Clearing enable returns the logic to idle, presets vctrl to vmid and clears
+every flag. A divsel write that changes nsel while enabled restarts the
+sequence at the preset, because a band found for one ratio does not serve
+another. The field status.state takes the values below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - Name
+     - idle
+     - preset
+     - search
+     - final
+     - settle
+     - pump
+     - calibrate
+     - locked
+     - track
+     - hold
+     - settled
+
+injecting is set in the locked and track states. band_override applies
+band_set at the next edge in every state and skips the band search.
+code_override skips calibration. The code takes code_set when injection
+starts, and a later write of code_set is slewed one LSB a cycle.
+
+5. Operating conditions
+=======================
+
+The clock is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 20 15
+
+   * - Parameter
+     - Value
+     - Range
+     - Unit
+   * - Supply vdd and vddr
+     - 1.80
+     - 1.71 to 1.89
+     - V
+   * - Temperature
+     - 27
+     - -40 to 100
+     - C
+   * - Reference frequency
+     - 100
+     - fixed
+     - MHz
+   * - Divide ratio N
+     - 8
+     - 6, 7, 8
+     -
+   * - Output frequency
+     - 800
+     - 600, 700, 800
+     - MHz
+   * - Load on each phase
+     - one sampler input
+     - about 48
+     - fF
+
+Each sampler input is the clock of a StrongARM sampler (a PDK nfet of
+4/0.15 um as tail and two pfets of 1/0.15 um as precharge) with 40 fF of
+wire. It is part of the testbenches, not of the IP.
+
+Every row is judged at the three corners below. Resistors and capacitors
+follow the process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss
+     - ss
+     - 1.71
+     - 100
+     - high
+   * - ff
+     - ff
+     - 1.89
+     - -40
+     - low
+
+The main design values of the loop are given below. Kvco is that of the
+ring bench at 800 MHz on the extracted ring in the sign-off run, and the band at N = 8 is the
+model's start-up result from the model bench on the extracted ring (runs
+xmodel2_tt, xmodel_ss and xmodel_ff, note "Charge-pump loop for the resized
+ring").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Control window vctrl (V)
+     - 0.5 to 1.3
+     - 0.5 to 1.3
+     - 0.5 to 1.3
+     - design
+   * - Icp at N = 6, 7, 8 (uA)
+     - 20.0, 23.3, 26.7
+     -
+     -
+     - design
+   * - Kvco at 800 MHz (MHz/V)
+     - 292.4
+     - 217.9
+     - 366.2
+     - extracted
+   * - Band at N = 8
+     - 6
+     - 0
+     - 15
+     - model
+   * - vmid, vlow (V)
+     - 0.9, 0.7
+     -
+     -
+     - design
+
+6. Results
+==========
+
+6.1 Rows of the specification
+-----------------------------
+
+The table below gives the figure of every row of the specification at each
+corner, followed by the project's own rows of the sign-off configuration and
+the checks of the drawn ring. Every figure comes from the sign-off run of
+57e7ce5. A blank cell is a corner at which the row is not judged. Stretch
+rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 9 9 9 17 22
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Status
+   * - ring_low, lowest ring frequency (MHz)
+     - at most 600
+     - 327.4
+     - 230.2
+     - 468.8
+     - extracted
+     - met
+   * - ring_high, highest ring frequency (MHz)
+     - at least 800
+     - 1181.4
+     - 913.2
+     - 1499.5
+     - extracted
+     - met
+   * - band_overlap, least overlap of adjacent bands (%)
+     - at least 5
+     - 18.87
+     - 14.54
+     - 21.24
+     - extracted
+     - met
+   * - phase_spacing, worst of 20 mismatch samples (deg)
+     - at most 5
+     - 10.432
+     -
+     -
+     - extracted
+     - missed, pending
+   * - lock_tt, lock error (ps)
+     - at most 25
+     - 17.09
+     -
+     -
+     - extracted
+     - met
+   * - lock_corners, lock error (ps)
+     - at most 25
+     - 17.09
+     - 19.26
+     - 11.54
+     - extracted
+     - met
+   * - spur, reference spur (dBc)
+     - at most -30
+     - -47.41
+     - -44.62
+     - -51.54
+     - extracted
+     - met
+   * - power, at 800 MHz (mW)
+     - at most 6
+     - 4.896
+     -
+     -
+     - extracted
+     - met
+   * - power_stretch (mW)
+     - at most 4
+     - 4.896
+     -
+     -
+     - extracted
+     - missed, stretch
+   * - settle_agreement, model against transistors (%)
+     - at most 20
+     - >20.35
+     - >20.42
+     - 13.40
+     - model and behavioural run
+     - missed at tt and ss, pending
+   * - phase_margin, worst of N = 6, 7, 8 (deg)
+     - at least 55
+     - 67.04
+     - 65.21
+     - 65.62
+     - model
+     - met
+   * - relock, after a 90 mV, 1 us supply step (us)
+     - at most 8
+     - 6.87
+     - 7.20
+     - 6.58
+     - model
+     - met
+   * - jitter, 10 kHz to 50 MHz, an estimate (ps)
+     - at most 8
+     - 4.154
+     -
+     -
+     - model
+     - met
+   * - jitter_stretch, an estimate (ps)
+     - at most 7
+     - 4.154
+     -
+     -
+     - model
+     - met
+   * - logic_bench, failed checks
+     - 0
+     - 0
+     -
+     -
+     - model, RTL around it
+     - met
+   * - logic_cases, cases run
+     - at least 6
+     - 36
+     -
+     -
+     - model, RTL around it
+     - met
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL
+     - met
+   * - flow_setup, flow_hold, flow_routing
+     - no negative slack, no violation
+     -
+     -
+     -
+     -
+     - not built, pending
+   * - lead_held (project)
+     - held
+     - held
+     - held
+     - held
+     - schematic
+     - met
+   * - wide_held (project)
+     - held
+     - held
+     - held
+     - held
+     - schematic
+     - met
+   * - pfd_release (project)
+     - held
+     - held
+     - held
+     - held
+     - schematic
+     - met
+   * - code_step (project)
+     - held
+     - held
+     - held
+     - held
+     - schematic
+     - met
+   * - pump_equilibrium, pump drift in the locked window (ps)
+     - at most 10
+     - 7.42
+     - 3.04
+     - 3.50
+     - extracted
+     - met
+   * - ring_high of the drawn ring (MHz)
+     - at least 800
+     - 1181.4
+     - 913.2
+     - 1499.5
+     - extracted
+     - met
+   * - drc, lvs and fault ring_dummy_missing of the drawn ring
+     - zero errors, a match, caught
+     - passed
+     -
+     -
+     - drawn layout
+     - met
+
+The lock, spur, power and pump rows come from the loop bench's locked run
+of the whole clock on transistors, which starts with a 0.1 ns reference
+phase error and ends after 22 reference cycles, the last 16 of them the
+window of the figures. Its first locked deck held at tt and ss. At ff it
+missed pump_equilibrium (-19.23 ps at code 57), and the bench ran a second
+deck two codes later, whose figures the table gives. Of the 20 phase spacing
+samples, sample 8 had not settled after ten reference cycles and sample 12
+did not lock (ring at 796.81 MHz), so signoff counted neither as a value.
+The settling figures at tt and ss are lower bounds, because the behavioural
+settling runs had not settled when they ended at 1.25 times the model's
+settling time. The logic rows hold at one corner only, because no process
+corner bears on an RTL simulation. The pfd rows come from the pfd bench
+(pfd and charge_pump), and code_step from the pulse_gen bench.
+
+6.2 Tuning curves
+-----------------
+
+The tuning curves of the extracted ring are plotted below for every band
+at the three corners, at vctrl of 0.5, 0.7, 0.9, 1.1 and 1.3 V, with the
+band of 600 to 800 MHz shaded. The tuning bench uses the ring bench's
+circuit (vtoi, bias and the eight buffers with their sampler loads) and
+runs every case from the operating point. The plot is made by ``make
+tuning`` (``doc/plots/tuning_curves.py``), which runs ``signoff sim
+signoff/injclock.toml tuning --corner C --out build/tuning_C`` at each
+corner.
+
+.. image:: plots/tuning_curves.png
+   :alt: Tuning curves of the extracted ring at tt, ss and ff
+
+TUNING_TABLE
+
+7. Start-up and relock sequence
+===============================
+
+After reset the logic is idle, with the pump off, injection off and vctrl
+preset to vmid. Setting ctrl.enable starts the sequence below. Times are in
+reference cycles of 10 ns, and every step is set by the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 45 35
+
+   * - state
+     - Name
+     - Action
+     - Leaves after
+   * - 1
+     - preset
+     - vctrl held at vmid, pump and injection off
+     - 16 cycles
+   * - 2
+     - search
+     - five binary steps of the band from 16. Each pulses div_rst, waits 16
+       cycles and counts lead over 32. A majority means a fast divided clock,
+       and the step's bit is kept, which adds capacitance.
+     - 48 cycles a step
+   * - 3
+     - final
+     - the chosen band tested once at vlow, and the next slower band taken
+       if it is still fast
+     - 48 cycles
+   * - 4
+     - settle
+     - vctrl back at vmid, then one div_rst pulse
+     - 16 cycles
+   * - 5
+     - pump
+     - pump on, no preset. Lock is 64 cycles in a row with wide low.
+     - lock, or a time-out of 2048 cycles
+   * - 10
+     - settled
+     - pump loop left to settle before the pump is held
+     - 256 cycles
+   * - 6
+     - calibrate
+     - pump held, injection on, delay code searched (Section 8)
+     - a passed try
+   * - 7
+     - locked
+     - pump and injection on, one tracking window every 4096 cycles
+     - loss of lock, or inj_enable cleared
+
+The settled state exists because C2 and C1 share their charge once the pump
+stops, so a loop still settling would leave the ring detuned while the code
+is searched. The model puts the cold start at N = 8 from enable to the
+locked state at 9.62 us (tt), 10.26 us (ss) and 9.63 us (ff), with the
+model bench on the extracted ring (runs xmodel2_tt, xmodel_ss and
+xmodel_ff, note "Charge-pump loop for the resized ring").
+
+A pump state that does not lock within 2048 cycles counts lead over its
+last 32 cycles and restarts at the preset, skipping the search, with the
+band moved one step toward that majority. A second such failure sets
+lock_fail while the retries go on, and the next pump lock clears it.
+
+Loss of lock is detected by a counter that counts up on wide and down
+otherwise, from 0 to 16. It runs in the settled, locked, track and hold
+states and is held at 0 during calibration, where the search moves the
+comparison past the wide window on purpose. At a count of 16 locked clears.
+With auto_relock set the logic turns injection off, returns to the pump
+state, waits for lock and the 256 cycles, calibrates again and turns
+injection back on, all without a register write. Without auto_relock the
+state is kept, tracking stops, and locked is set again after 64 cycles with
+wide low.
+
+The relock row measures this path in the model after a 90 mV, 1 us step
+on the ring supply, from the step's end to the return of injection lock.
+It took 6.87 us (tt), 7.20 us (ss) and 6.58 us (ff) in the sign-off run,
+against 8 us. The logic bench case supply_step_relock runs the same steps of
++90 and -90 mV through the RTL around the model at every corner.
+
+8. Calibration and drift tracking
+=================================
+
+Calibration sets the pulse delay code so that the charge pump's average
+correction is zero with injection on. The pump is held, so vctrl stays on
+C1, and the ring runs at the frequency that the pump loop left it. The code
+is set to 64 with inj_en low for one cycle, and the pulse is then enabled,
+which pulls the ring to the nearest crossing. The code moves only one LSB a
+reference cycle, so the ring is dragged with the pulse and never jumps to
+the crossing of the other sign.
+
+The search steps by 32, 16, 8, 4, 2 and 1 LSB. At each code it waits 8
+cycles and counts lead over 16. A majority of lead moves the code up,
+because an early divided clock wants a later pulse. The highest code read
+early and the lowest code read late bound the balance, and the try passes
+when they are adjacent after the last step. A reading on the wrong side of
+an earlier one fails the try at once. A failed try returns to the pump state
+with injection off, and the next try starts after lock and the 256-cycle
+wait. After three failed tries cal_fail is set and the logic holds lock
+without injection (state hold), retrying one try every 2048 cycles. cal_fail
+clears when a try passes.
+
+The delay that calibration finds drifts with supply and temperature. The
+pump then detunes the ring until the injection corrects it every cycle,
+which no lock flag shows. Every 4096 cycles (40.96 us) the logic therefore
+skips one injection pulse and holds the pump for four reference edges, until
+the comparison after the skipped pulse has passed the synchroniser. That
+comparison carries one reference period of free drift. A lead then lowers
+the code by one LSB, because a fast ring means that the pump is keeping up
+with a late pulse, and no lead raises it. A code that reaches 0 or 127
+starts a calibration. Only one pulse is skipped, so the ring runs free for
+two reference periods and can't reach the crossing of the other sign within
+the injection's lock range. Note that the window reads the sign of the
+detuning only while the pump's null lies within about 10 ps of the
+arbiter's balance, which is not yet met at ss (Section 11).
+
+Tracking, calibration and its retries act only while inj_enable is set.
+Clearing it turns injection off, freezes the code and leaves the pump
+running (state hold), and setting it again starts a calibration.
+
+The logic bench closes the RTL around the model fitted at each corner and
+covers calibration (calibration_passes, calibration_cannot_succeed), drift
+(tracking_follows_drift with the delay ramped by 4 LSB and the supply by
+20 mV over seven windows, tracking_holds_without_drift, small_step_in_window)
+and the inj_enable writes, among its cases. Every case passed in the
+sign-off run (36 cases, no failed check). The loop bench on transistors
+sets its code from the pump's net charge per reference cycle instead of
+running the logic, and holds the pump drift in the locked window to
+7.42 ps (tt), 3.04 ps (ss) and 3.50 ps (ff) against 10 ps.
+
+9. Phase noise by source
+========================
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so the jitter figure is an estimate and no random jitter is
+simulated. The ring's impulse sensitivity comes from small charge kicks in
+one transient of the free-running ring, and the device noise from .noise at
+held states through the cycle. The model shapes each source by the
+injection, which multiplies the ring's phase error by one less the per-pulse
+correction at every reference edge, and by the pump loop, and integrates the
+phase noise from 10 kHz to 50 MHz. The reference enters as a floor of
+-150 dBc/Hz at 100 MHz, an input of the estimate.
+
+The shares of the estimate at tt are given below, from the model bench in
+the sign-off run (extracted ring). The shares add in power, and the smaller
+sources (charge_pump, loop_filter and refbuf) make up the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Noise source
+     - rms jitter (ps)
+     - Source
+   * - vtoi
+     - 4.00
+     - model, estimate
+   * - pulse_gen
+     - 0.96
+     - model, estimate
+   * - reference floor
+     - 0.40
+     - model, estimate
+   * - ring devices
+     - 0.32
+     - model, estimate
+   * - total, 10 kHz to 50 MHz
+     - 4.154
+     - model, estimate
+
+The vtoi dominates because the resized ring raised Kvco to 330.9 MHz/V at
+the locked point at tt, and the vtoi's noise reaches the ring's frequency
+through Kvco. The phase noise by source is plotted below, from the noise
+bench at tt on the extracted ring (``signoff sim signoff/injclock.toml noise
+--corner tt``, drawn by ``doc/plots/phase_noise.py`` with the fitted
+parameters of tt). That run trimmed the ring to 0.798 V in band 6 and gives
+4.141 ps in all.
+
+.. image:: plots/phase_noise_tt.png
+   :alt: Phase noise estimate by source at tt
+
+10. Layout
+==========
+
+The ring, with its injection switch and dummies, is the one drawn block. It
+is written by one Magic Tcl script (``make layout``). The four stages are
+copies of one cell, each turned by 90 degrees about the ring's centre, so
+that all eight stage links are alike and 3.8 um long. Each stage holds its
+core next to the centre, the n and p banks, the header and footer rows and
+its switch under the core. The ring measures 112.7 um by 112.7 um
+(12,706 um2), as recorded in the note "Ring layout".
+
+.. image:: plots/ring_layout.png
+   :alt: Layout of the ring
+
+The drawn ring passed DRC (the PDK's KLayout deck and Magic's full rules)
+with zero errors and LVS with a match in the sign-off run, and its planted
+fault (a dummy switch left out) failed LVS as it must. The extracted ring's
+highest frequency against the same bench on the ring schematic is given
+below, from ``signoff run signoff/ring.toml`` at commit 38ee731 and
+``signoff sim --schematic`` at each corner (note "Ring layout"). The
+injection gate's leg was redrawn after that run, and the extracted
+figures of the sign-off run of 57e7ce5 are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted (MHz)
+     - Schematic (MHz)
+     - Ratio
+   * - tt
+     - 1181.4
+     - 1697.5
+     - 0.696
+   * - ss
+     - 913.2
+     - 1334.2
+     - 0.684
+   * - ff
+     - 1499.5
+     - 2270.0
+     - 0.661
+
+Every testbench merges the extracted ring's parallel fingers into devices
+with m, keeping the extraction's junction areas and every wire capacitor.
+
+11. Not met
+===========
+
+The items below are not met yet and stand on the pending list. Every one is
+still run and printed by the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Item
+     - Best figure and run
+     - Reason
+   * - phase_spacing
+     - 10.432 deg worst over 20 samples at tt (sample 8), 10 of 20 above
+       5 deg, sample 12 not locked, against 5 deg. Nominal deck 2.822 deg
+       (``signoff sim`` ring_inj with no samples, extracted ring).
+     - The resized ring kept the 3 um injection switch, so the lock range
+       fell to 0.81 % at tt. Three attempts resized the phase buffer. The
+       sweep of switch size and pulse width is the next step.
+   * - settle_agreement
+     - above 20.35 % (tt) and 20.42 % (ss), 13.40 % at ff, against 20 %
+       (loop bench, extracted ring's fit). Best measured figure 32.81 % at
+       tt on the schematic ring (attempt 2).
+     - The behavioural runs return to the null along a slow tail that the
+       model does not reproduce. Three attempts are recorded, and the cause
+       is not found.
+   * - flow_setup, flow_hold, flow_routing
+     - not built
+     - The logic has not been run through the PDK's stock OpenROAD flow.
+   * - power_stretch
+     - 4.896 mW at tt against 4 mW
+     - A stretch row. The eight buffers with their taps take 2.02 mW alone.
+   * - budget_pump_offset
+     - pump null -5.1 ps (tt), -20.1 ps (ss) and -8.2 ps (ff) from zero
+       error at the locked vctrl, up to -47 ps at 0.5 V, against 10 ps
+       (charge_pump bench, schematic)
+     - The divider's slow output edge and the replica amplifier's error at
+       the window ends. Two attempts are recorded.
+   * - budget_pfd_reset
+     - reset pulse 146.5 ps (ff) and 309.7 ps (ss) against 150 to 300 ps
+       (pfd bench, schematic)
+     - The PDK flip-flop reset path spreads 2.1 times against a window of
+       2 times, so no delay holds both ends.
+   * - budget_pfd_wide
+     - wide set beyond 0.30 (tt), 0.30 (ss) and 0.20 ns (ff) against the
+       designed 0.5 ns (model fit)
+     - The logic holds its loss counter during calibration because of it.
+   * - budget_buffer_power
+     - 2.02 mW at tt against 2.0 mW (ring bench, extracted ring)
+     - Eight buffers with their taps into sampler loads.
+   * - budget_vtoi_supply
+     - (df/f)/(dV/V) of 1.36 at tt against 0.3 (model fit, extracted ring)
+     - The vtoi's headers run near triode.
+   * - budget_vtoi_kvco
+     - 292.4 (tt), 217.9 (ss) and 366.2 MHz/V (ff) at 800 MHz against 150
+       to 250 (ring bench, extracted ring)
+     - The resized ring follows the vtoi's current more closely, and the
+       band span at ss is at its bound. The loop was designed again for it.
+   * - budget_band_span
+     - 19.64 % at ss against 20 % (ring bench, bare schematic of resize
+       attempt 3)
+     - The ring bench does not print band span or bank reach, so the
+       extracted figures are not measured.
+   * - budget_injection_range
+     - 0.81 % at tt against 1.5 % (model bench, extracted ring)
+     - The 3 um switch was kept while the ring's drive doubled, so the
+       per-pulse correction fell to 0.84.
+   * - budget_jitter_shares
+     - vtoi 4.00 ps and ring devices 0.32 ps against 0.5 ps, pulse_gen
+       0.96 ps against 0.5 ps (model bench, extracted ring, an estimate)
+     - The vtoi's share grew with Kvco.
+   * - budget_crossings
+     - charge_pump bench failed at ff_passive_high, Kvco 263.1 and
+       388.7 MHz/V at ss_cold and ff_passive_high (crossings document)
+     - The bench's fine bracket missed the arbiter's balance at -10 ps. It
+       was widened since and not run again there.
+   * - budget_cpu
+     - 320.2 minutes of CPU (115.1 minutes of wall time on eight cores)
+       against a cap of 150
+     - The loop bench took 162.6 minutes, 70.9 of them in settling runs.
+       Six attempts are recorded.

@@ -10,6 +10,8 @@ per reference cycle and its noise is suppressed well beyond the loop
 bandwidth. It runs from 1.8 V +-5 % over -40 to 100 C. Every analog block is
 transistors on the SKY130 PDK.
 
+The datasheet, with pins, registers, sequences and every figure by corner, is `doc/datasheet.rst`.
+
 ## 1. Block diagram
 
 The signal path is shown below. Leaf cells are xschem schematics in `cells/`,
