@@ -38,8 +38,8 @@ of ``.ci/run`` on a clean clone of commit 57e7ce5.
 2. Block diagram
 ================
 
-The signal path is shown below. Only the tap of phase buffer 0 drives the
-divider, and every other tap carries an equal load.
+The signal path is shown below. Every phase buffer carries a matched tap
+inverter, and only the tap of phase buffer 0 drives the divider.
 
 ::
 
@@ -728,8 +728,9 @@ reference cycles of 10 ns, and every step is set by the RTL.
 
 The settled state exists because C2 and C1 share their charge once the pump
 stops, so a loop still settling would leave the ring detuned while the code
-is searched. The model puts the cold start at N = 8 from enable to the
-locked state at 9.62 us (tt), 10.26 us (ss) and 9.63 us (ff), with the
+is searched. The model puts the cold start at N = 8, from reset to
+injection lock with a calibrated delay, at 9.62 us (tt), 10.26 us (ss) and
+9.63 us (ff), with the
 model bench on the extracted ring (runs xmodel2_tt, xmodel_ss and
 xmodel_ff, note "Charge-pump loop for the resized ring").
 
@@ -788,7 +789,8 @@ starts a calibration. Only one pulse is skipped, so the ring runs free for
 two reference periods and can't reach the crossing of the other sign within
 the injection's lock range. Note that the window reads the sign of the
 detuning only while the pump's null lies within about 10 ps of the
-arbiter's balance, which is not yet met at ss (Section 11).
+arbiter's balance. The pump's null is not yet within its budget
+(budget_pump_offset, Section 11).
 
 Tracking, calibration and its retries act only while inj_enable is set.
 Clearing it turns injection off, freezes the code and leaves the pump
