@@ -7,6 +7,7 @@
 # a time, into build/tuning_CORNER, then draws every band against vctrl.
 # Given --plot-only, it draws from the folders already there.
 
+import io
 import pathlib
 import subprocess
 import sys
@@ -16,11 +17,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt     # noqa: E402
 import numpy as np                  # noqa: E402
+from PIL import Image               # noqa: E402
 
 ROOT    = pathlib.Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "ss", "ff")
 WORKERS = 2
 OUTPUT  = ROOT / "doc/plots/tuning_curves.png"
+TARGETS_MHZ = (600.0, 700.0, 800.0)
 
 
 # ----------------------------------------------------------------------------
@@ -67,8 +70,27 @@ def draw(output):
     bar = figure.colorbar(plt.cm.ScalarMappable(cmap=colours, norm=plt.Normalize(0, 31)),
                           ax=axes, fraction=0.03, pad=0.02)
     bar.set_label("band")
-    figure.suptitle("Extracted ring, 32 bands, tuning bench")
-    figure.savefig(output, dpi=80)
+    figure.suptitle("Extracted ring, 32 bands, tuning bench", y=1.02)
+    # a 256-colour palette keeps the PNG near a third of its RGBA size
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=80, bbox_inches="tight")
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(256).save(output, optimize=True)
+
+
+def summary():
+    for corner in CORNERS:
+        data = table(corner)
+        bands = np.unique(data[:, 0]).astype(int)
+        low = np.array([data[data[:, 0] == band][:, 2].min() for band in bands])
+        high = np.array([data[data[:, 0] == band][:, 2].max() for band in bands])
+        holding = {target: [int(band) for band in bands if low[band] <= target <= high[band]]
+                   for target in TARGETS_MHZ}
+        spans = 100 * (high - low) / low
+        print(f"{corner}: " + ", ".join(
+            f"{target:g} MHz in bands {min(found)} to {max(found)}" if found else f"{target:g} MHz in no band"
+            for target, found in holding.items())
+            + f", span {spans.min():.1f} to {spans.max():.1f} %")
 
 
 def main(arguments):
@@ -84,6 +106,7 @@ def main(arguments):
                      + ", see build/tuning_CORNER.log")
 
     draw(output)
+    summary()
     print(f"wrote {output}")
 
 
