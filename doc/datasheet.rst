@@ -673,7 +673,57 @@ corner.
 .. image:: plots/tuning_curves.png
    :alt: Tuning curves of the extracted ring at tt, ss and ff
 
-TUNING_TABLE
+The bench's figures at each corner are given below, from the runs of
+``make tuning`` at commit c7ef668 (extracted ring, two corners at once).
+Its lowest and highest frequencies and least overlap equal those of the
+ring bench in the sign-off run, which reads the same circuit at 0.5 and
+1.3 V. A band's span is its frequency at 1.3 V over that at 0.5 V, less
+one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lowest frequency (MHz)
+     - 327.4
+     - 230.2
+     - 468.8
+   * - Highest frequency (MHz)
+     - 1181.4
+     - 913.2
+     - 1499.5
+   * - Least overlap of adjacent bands (%)
+     - 18.87
+     - 14.54
+     - 21.24
+   * - Band span, least to largest (%)
+     - 25.0 to 30.4
+     - 21.4 to 25.5
+     - 26.7 to 32.2
+   * - Bands holding 600 MHz
+     - 10 to 16
+     - 4 to 7
+     - 20 to 31
+   * - Bands holding 700 MHz
+     - 7 to 12
+     - 2 to 4
+     - 15 to 24
+   * - Bands holding 800 MHz
+     - 4 to 8
+     - 0 to 2
+     - 10 to 19
+   * - Frequency rising with vctrl in every band
+     - yes
+     - yes
+     - yes
+   * - CPU time of the run (s)
+     - 952.8
+     - 829.9
+     - 1037.8
 
 7. Start-up and relock sequence
 ===============================
@@ -964,9 +1014,11 @@ still run and printed by the sign-off.
        band span at ss is at its bound. The loop was designed again for it.
    * - budget_band_span
      - 19.64 % at ss against 20 % (ring bench, bare schematic of resize
-       attempt 3)
+       attempt 3). The tuning bench gives a least span of 21.4 % at ss on
+       the extracted ring (Section 6.2).
      - The ring bench does not print band span or bank reach, so the
-       extracted figures are not measured.
+       sign-off does not measure them on the extracted ring. Bank reach is
+       not measured.
    * - budget_injection_range
      - 0.81 % at tt against 1.5 % (model bench, extracted ring)
      - The 3 um switch was kept while the ring's drive doubled, so the

@@ -5,7 +5,10 @@
 # Usage: python3 doc/plots/tuning_curves.py [OUTPUT.png]
 # Runs the tuning bench at tt, ss and ff on the extracted ring, two corners at
 # a time, into build/tuning_CORNER, then draws every band against vctrl.
-# Given --plot-only, it draws from the folders already there.
+# Given --plot-only, it draws from the folders already there. The PNG in this
+# folder was drawn with --plot-only from the runs of make tuning at commit
+# c7ef668 on the extracted ring (952.8, 829.9 and 1037.8 s of CPU at tt, ss
+# and ff).
 
 import io
 import pathlib
@@ -19,10 +22,10 @@ import matplotlib.pyplot as plt     # noqa: E402
 import numpy as np                  # noqa: E402
 from PIL import Image               # noqa: E402
 
-ROOT    = pathlib.Path(__file__).resolve().parents[2]
-CORNERS = ("tt", "ss", "ff")
-WORKERS = 2
-OUTPUT  = ROOT / "doc/plots/tuning_curves.png"
+ROOT        = pathlib.Path(__file__).resolve().parents[2]
+CORNERS     = ("tt", "ss", "ff")
+WORKERS     = 2
+OUTPUT      = ROOT / "doc/plots/tuning_curves.png"
 TARGETS_MHZ = (600.0, 700.0, 800.0)
 
 
