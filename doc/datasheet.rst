@@ -46,9 +46,9 @@ inverter, and only the tap of phase buffer 0 drives the divider.
    ref -> refbuf -+-> pfd <----------- div <-- divider <-- tap of phase_buffer 0
                   |    | up/dn, lead, wide           ^ nsel, div_rst
                   |    v                             |
-                  |  charge_pump -> loop_filter -> vctrl -> vtoi -> ring -> phase_buffer x8 -> clk[7:0]
-                  |    ^ cp_en       ^ preset[1:0]          ^ vbp/vbn ^ band[4:0] ^ inj
-                  +-> pulse_gen -----------------------------------------------+
+                  |  charge_pump -> loop_filter -> vctrl -> vtoi -> vbp/vbn -> ring -> phase_buffer x8 -> clk[7:0]
+                  |    ^ cp_en        ^ preset[1:0]                            ^ ^ band[4:0]
+                  +-> pulse_gen -> inj ----------------------------------------+
                        ^ code[6:0], inj_en
    bias: ibias_cp, ibias_vtoi, ibias_pg, vmid, vlow
    logic (ref domain): band, code, nsel, cp_en, preset, div_rst, inj_en <- lead, wide
@@ -852,9 +852,11 @@ covers calibration (calibration_passes, calibration_cannot_succeed), drift
 20 mV over seven windows, tracking_holds_without_drift, small_step_in_window)
 and the inj_enable writes, among its cases. Every case passed in the
 sign-off run (36 cases, no failed check). The loop bench on transistors
-sets its code from the pump's net charge per reference cycle instead of
-running the logic, and holds the pump drift in the locked window to
-7.42 ps (tt), 3.04 ps (ss) and 3.50 ps (ff) against 10 ps.
+does not run the logic. It starts at the code within three of the model's
+calibrated code whose divided edge the model puts nearest the pump null,
+and moves the code by the pump's net charge where the first locked deck
+misses pump_equilibrium. The pump drift in the locked window was 7.42 ps
+(tt), 3.04 ps (ss) and 3.50 ps (ff) against 10 ps.
 
 9. Phase noise by source
 ========================
