@@ -658,6 +658,14 @@ settling time. The logic rows hold at one corner only, because no process
 corner bears on an RTL simulation. The pfd rows come from the pfd bench
 (pfd and charge_pump), and code_step from the pulse_gen bench.
 
+The error at the PFD inputs and vctrl in the locked run at tt are plotted
+below. The run is ``signoff sim signoff/injclock.toml loop --corner tt`` on
+the extracted ring, whose first locked deck held, drawn by
+``doc/plots/lock_transient.py``. The limit of 25 ps is marked.
+
+.. image:: plots/lock_tt.png
+   :alt: Error at the PFD and vctrl in the locked run at tt
+
 6.2 Tuning curves
 -----------------
 
