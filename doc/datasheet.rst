@@ -788,9 +788,8 @@ The settled state exists because C2 and C1 share their charge once the pump
 stops, so a loop still settling would leave the ring detuned while the code
 is searched. The model puts the cold start at N = 8, from reset to
 injection lock with a calibrated delay, at 9.62 us (tt), 10.26 us (ss) and
-9.63 us (ff), with the
-model bench on the extracted ring (runs xmodel2_tt, xmodel_ss and
-xmodel_ff, note "Charge-pump loop for the resized ring").
+9.63 us (ff), from the model bench on the extracted ring (runs xmodel2_tt,
+xmodel_ss and xmodel_ff, note "Charge-pump loop for the resized ring").
 
 A pump state that does not lock within 2048 cycles counts lead over its
 last 32 cycles and restarts at the preset, skipping the search, with the
