@@ -11,7 +11,7 @@ CONFIG    := signoff/injclock.toml
 CELLS     := ring vtoi phase_buffer divider pfd charge_pump loop_filter pulse_gen bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout loop logic model parameters crossings test signoff clean
+.PHONY: all deps netlist layout loop logic model parameters ratios crossings test signoff clean
 
 all: netlist
 
@@ -66,6 +66,18 @@ parameters: deps netlist layout
 	    signoff sim $(CONFIG) fit --corner $$corner --out build/parameters/$$corner || exit 1; \
 	    cp build/parameters/$$corner/spec/fit/*/parameters.json tests/cases/parameters_$$corner.json || exit 1; \
 	done
+
+# Loop at N = 6, 7 and 8, outside CI (make -k -j2 ratios runs two at once)
+RATIO_RUNS := 6-tt 7-tt 8-tt 6-ss 7-ss 8-ss 6-ff 7-ff 8-ff
+
+ratios: $(RATIO_RUNS:%=ratio-%)
+
+.PHONY: $(RATIO_RUNS:%=ratio-%)
+$(RATIO_RUNS:%=ratio-%): ratio-%: deps netlist layout
+	mkdir -p build/ratios
+	INJCLOCK_RATIO=$(word 1,$(subst -, ,$*)) signoff sim $(CONFIG) ratios \
+	    --corner $(word 2,$(subst -, ,$*)) --out build/ratios/$* \
+	    > build/ratios/$*.log 2>&1; status=$$?; cat build/ratios/$*.log; exit $$status
 
 # Block benches at the crossings of the corners, outside CI
 crossings: deps netlist layout

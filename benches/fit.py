@@ -82,7 +82,7 @@ def folder():
 # its switch within a few picoseconds, so one set of initial conditions
 # serves every band.
 
-def oscillator(vdd, injection):
+def oscillator(vdd, injection, ratio=8):
     bands = " ".join(f"band{bit}" for bit in (4, 3, 2, 1, 0))
     buffers = "\n".join(f"xbuf{k} vdd 0 {node} clk{k} tap{k} phase_buffer"
                         for k, node in enumerate(circuit.PHASES))
@@ -103,7 +103,7 @@ def oscillator(vdd, injection):
         "",
         "* divider on tap 0, in reset unless a case releases it",
         "vrst   rst   0 {vdd}",
-        "xdiv vdd 0 tap0 vdd 0 rst div divider",
+        f"xdiv vdd 0 tap0 {' '.join(ngspice.bits(ratio - 6, 2))} rst div divider",
         "xdivload div vdd vdd 0 0 vdd vdd divq sky130_fd_sc_hd__dfrtp_1",
         "",
     ]
@@ -360,14 +360,14 @@ def tap_crossing(table):
 INJECTED = ("v(p0)", "v(n0)", "v(ref)", "v(refb)", "v(inj)", "v(tap0)", "v(div)")
 
 
-def injection_run(band, detuned):
+def injection_run(band, detuned, ratio=8):
     vdd = ngspice.supply()
     control = band_alters(band, vdd) + [
         f"alter vctrl dc = {detuned:.5f}", "alter vrst dc = 0",
         ngspice.save(INJECTED),
         f"tran {INJ_STEP:.4g} {reference_edges()[-1] + 0.5 / REFERENCE_HZ:.4g}",
         "wrdata injected.dat " + " ".join(INJECTED)]
-    ngspice.run("fit_injection", oscillator(vdd, True), "\n".join(control),
+    ngspice.run("fit_injection", oscillator(vdd, True, ratio), "\n".join(control),
                 kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_1"))
     return ngspice.read_table(folder() / "injected.dat")
 
@@ -655,18 +655,19 @@ def fit_filter(frequency, impedance):
 # Fit
 # ----------------------------------------------------------------------------
 
-def injection_table(before, change, period):
+def injection_table(before, change, period, target=TARGET_HZ):
     """Correction against the offset before the pulse, in seconds at the
-    800 MHz period, over a quarter period either side."""
+    target's period, over a quarter period either side."""
     phase, correction = before / period, change / period
     grid = np.linspace(-0.25, 0.25, GRID)
     table, gap = correction_table(phase, correction, grid)
-    return grid / TARGET_HZ, table / TARGET_HZ, table_gain(grid, table), gap
+    return grid / target, table / target, table_gain(grid, table), gap
 
 
-def fit(corner):
-    """Every block simulation and fit at the corner. Returns the parameters
-    and the CPU seconds of each step."""
+def fit(corner, target=TARGET_HZ):
+    """Every block simulation and fit at the corner, with the ring at target
+    (N times the reference) wherever it runs at the locked point. Returns
+    the parameters and the CPU seconds of each step."""
     marks = [("start", cpu())]
     vdd = ngspice.supply()
 
@@ -682,13 +683,13 @@ def fit(corner):
         pump_charge_c=[], r_ohm=0.0, c1_f=0.0,
         c2_f=0.0, pulse_delay_s=[], pulse_width_s=0.0, divider_delay_s=0.0,
         reference_delay_s=0.0, vmid_v=VMID, vlow_v=VLOW)
-    band = search_band(table)
-    vctrl = vctrl_for(table, band, TARGET_HZ)
+    band = search_band(table, target)
+    vctrl = vctrl_for(table, band, target)
     if vctrl is None:
-        raise ngspice.SimulationError(f"band {band} does not reach {TARGET_HZ / 1e6:.0f} MHz")
-    detuned = vctrl_for(table, band, TARGET_HZ * (1 + DETUNING))
+        raise ngspice.SimulationError(f"band {band} does not reach {target / 1e6:.0f} MHz")
+    detuned = vctrl_for(table, band, target * (1 + DETUNING))
     if detuned is None:
-        detuned = vctrl_for(table, band, TARGET_HZ * (1 - DETUNING))
+        detuned = vctrl_for(table, band, target * (1 - DETUNING))
     if detuned is None:
         raise ngspice.SimulationError(f"band {band} can't be detuned by {DETUNING:.0%}")
 
@@ -697,10 +698,10 @@ def fit(corner):
     marks.append(("supply", cpu()))
     nominal = (high + low) / 2
     table.supply_sensitivity = (high - low) / nominal / (2 * SUPPLY_STEP / vdd)
-    injection = injection_figures(injection_run(band, detuned))
+    injection = injection_figures(injection_run(band, detuned, round(target / REFERENCE_HZ)))
     marks.append(("injection", cpu()))
     error_grid, correction, beta, gap = injection_table(
-        injection["before"], injection["change"], injection["period"])
+        injection["before"], injection["change"], injection["period"], target)
     table.injection_error_s = [float(value) for value in error_grid]
     table.injection_correction_s = [float(value) for value in correction]
     table.pulse_delay_s = [float(value) for value in injection["delay_table"]]

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import pathlib
 import re
 import resource
@@ -22,7 +23,7 @@ from model import analysis          # noqa: E402
 from model import measure           # noqa: E402
 
 REFERENCE_HZ = 100e6
-RATIO        = 8
+RATIO        = int(os.environ.get("INJCLOCK_RATIO", "8"))   # N, 6 to 8
 TARGET_HZ    = REFERENCE_HZ * RATIO
 EDGE         = 100e-12
 START        = 2.5e-9               # first reference edge, before the start moves it
@@ -74,6 +75,7 @@ def deck(setting, cycles):
     enable = setting.get("enable_cycle", ENABLE_CYCLE)
     enable = [(start + (enable - 0.5) / REFERENCE_HZ, 1)] if setting["pump"] else []
     controls = " ".join(ngspice.bits(setting["band"], 5) + ngspice.bits(setting["code"], 7))
+    nsel = " ".join(ngspice.bits(RATIO - 6, 2))
     levels = start_state(setting["band"], setting["polarity"], vdd)
     return f"""
 vvdd vdd 0 {{vdd}}
@@ -84,7 +86,7 @@ vrst rstsource 0 {ngspice.pwl(release, vdd, 0, EDGE) if release else vdd}
 rrst rstsource div_rst 50
 vcpen cpsource 0 {ngspice.pwl(enable, 0, vdd, EDGE) if enable else 0}
 rcpen cpsource cp_en 50
-xdut vdd vddr 0 ref vdd {controls} vdd cp_en vdd 0 0 0 div_rst
+xdut vdd vddr 0 ref vdd {controls} vdd cp_en {nsel} 0 0 div_rst
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 lead wide vctrl injclock
 {samplers()}
 xleadff ref lead 0 0 vdd vdd leadq sky130_fd_sc_hd__dfxtp_1
@@ -300,9 +302,11 @@ def capture(parameters, band, code, vctrl):
 # cycles after the step are the transistor step run, started in lock. The
 # pump runs from ENABLE_CYCLE, the second comparison after the release.
 
-def locked(setting, tag, cycles, parameters):
-    steps = ((STEP_CYCLE, STEP), (cycles, STEP_45))
-    total = cycles + step.STEP_CYCLES
+def locked(setting, tag, cycles, parameters, step_run=True):
+    # Without the step run the deck still ends a cycle past the window, so
+    # that the window's last divided edge and the spur's record are as above.
+    steps = ((STEP_CYCLE, STEP), (cycles, STEP_45)) if step_run else ((STEP_CYCLE, STEP),)
+    total = cycles + (step.STEP_CYCLES if step_run else 1)
     run = dict(setting, pump=True, steps=steps)
     moment = setting.get("start", START) + cycles / REFERENCE_HZ
     data = simulate(f"loop_{tag}", run, total, TIME_STEP, pause=moment - 2e-9)
@@ -332,7 +336,7 @@ def locked(setting, tag, cycles, parameters):
                   cpu_step=data["cpu_after_pause_s"], simulated=moment - 2e-9)
 
     # step run
-    result["step"] = step_figures(data, moment)
+    result["step"] = step_figures(data, moment) if step_run else None
     return result
 
 
@@ -368,11 +372,11 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     corner = ngspice.environment()["SIGNOFF_CORNER"]
     folder = pathlib.Path(ngspice.environment()["SIGNOFF_DIR"])
-    parameters, spent = fit.fit(corner)
+    parameters, spent = fit.fit(corner, TARGET_HZ)
     cpu_fit = sum(spent.values())
     parameters.save(folder / "parameters.json",
                     f"benches/fit.py, called by benches/loop.py at {corner} (extracted ring)")
-    start = analysis.startup(parameters)
+    start = analysis.startup(parameters, RATIO)
     band, code, vctrl = start["band"], start["code"], start["vctrl"]
     print("# start: model start-up on the block fits at this corner")
     print(f"band_800 = {band}")

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# ratios.py    loop figures at one divide ratio, outside CI
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import fit                          # noqa: E402
+import loop                         # noqa: E402
+import ngspice                      # noqa: E402
+from model import analysis          # noqa: E402
+
+RATIOS            = (6, 7, 8)
+TRANSISTOR_CORNER = "tt"
+
+
+def cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def figure(name, value, form="{:.4g}"):
+    print(f"{name} = {form.format(value)}")
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def model_figures(parameters):
+    ratio = loop.RATIO
+    start = analysis.startup(parameters, ratio)
+    margin, crossover = analysis.phase_margin_deg(parameters, start["band"], start["vctrl"], ratio)
+    relock = analysis.relock_us(parameters, ratio, start)
+    print(f"# model: phase-domain model on the block fits at {loop.TARGET_HZ / 1e6:.0f} MHz")
+    figure("model_phase_margin_deg", margin)
+    figure("model_crossover_mhz", crossover / 1e6)
+    figure("model_lock_time_us", analysis.lock_time_us(parameters, ratio, start))
+    figure("model_relock_us", relock["relock_us"])
+    figure("model_relock_up_us", relock["step_up_us"])
+    figure("model_relock_down_us", relock["step_down_us"])
+    figure("model_band", start["band"], "{:d}")
+    figure("model_code", start["code"], "{:d}")
+    figure("model_vctrl_v", start["vctrl"])
+
+    # The settling time is printed for reference, and a loop that is not
+    # steady at the start's controls is reported rather than ending the run.
+    try:
+        settle = analysis.settle_time(parameters, ratio=ratio, start=start)
+        figure("model_settle_us", settle["settle_us"])
+    except RuntimeError as failure:
+        print(f"# model settling not read: {failure}")
+    return start, relock["relock_us"]
+
+
+# ----------------------------------------------------------------------------
+# Locked run on transistors
+# ----------------------------------------------------------------------------
+# The start and the tuning of the locked run are the loop bench's. The step
+# run is left out, because the 45 degree step is judged at N = 8 only.
+
+def start_setting(parameters, folder, band, code, vctrl):
+    ring = fit.start_crossings()
+    direction, delay = fit.tap_crossing(ngspice.read_table(folder / "injected.dat"))
+    trimmed, free = loop.settled_vctrl(parameters, band, vctrl)
+    tap = dict(direction=direction, delay=delay)
+    reach = range(max(code - loop.CODE_REACH, 0), min(code + loop.CODE_REACH, 127) + 1)
+    starts = [loop.start_setting(parameters, ring, tap, band, near, trimmed) for near in reach]
+    setting, residual = min(starts, key=lambda start: abs(start[1]))
+    print(f"ring_settled_mhz = {free / 1e6:.2f}")
+    print(f"vctrl_start = {trimmed:.4f}")
+    print(f"code_start = {setting['code']}")
+    print(f"start_model_error_ps = {residual * 1e12:.2f}")
+    return setting
+
+
+def locked_runs(parameters, setting):
+    lsb = float(np.mean(np.diff(parameters.pulse_delay_s)))
+    cycles, tuning = loop.LOCKED, []
+    for attempt in range(loop.LOCKED_TRIES):
+        result = loop.locked(setting, f"r{attempt}", cycles, parameters, step_run=False)
+        result["code"] = setting["code"]
+        print(f"# locked run {attempt}: code {setting['code']} drift "
+              f"{result['drift'] * 1e12:.2f} ps lock {result['lock'] * 1e12:.2f} ps "
+              f"final {result['final'] * 1e12:.2f} ps held {result['held']} cycles "
+              f"cpu {result['cpu']:.1f} s")
+        missed = abs(result["final"] - parameters.pump_null_s) > 0.25 / loop.TARGET_HZ
+        if missed and "capture" not in tuning:
+            setting = loop.capture(parameters, setting["band"], setting["code"], setting["vctrl"])
+            tuning.append("capture")
+            continue
+        correction = round(result["drift"] / lsb) if abs(result["drift"]) > loop.DRIFT_LIMIT else 0
+        if result["held"] >= loop.WINDOW and correction == 0:
+            break
+        if attempt == loop.LOCKED_TRIES - 1:
+            break
+        if result["held"] < loop.WINDOW:
+            cycles += loop.WINDOW - result["held"] + 2
+            tuning.append("longer")
+        if correction:
+            setting = loop.recode(setting, parameters,
+                                  int(min(max(setting["code"] - correction, 0), 127)))
+            tuning.append("code")
+    result["runs"] = attempt + 1
+    result["tuning"] = tuning
+    return result
+
+
+def transistor_loop(parameters, folder, start):
+    started = cpu()
+    setting = start_setting(parameters, folder, start["band"], start["code"], start["vctrl"])
+    result = locked_runs(parameters, setting)
+    print("# locked run: whole clock on transistors (ring extracted), 0.1 ns reference step")
+    figure("code_locked", result["code"], "{:d}")
+    figure("locked_runs", result["runs"], "{:d}")
+    print(f"# tuning after the model's start: {', '.join(result['tuning']) or 'none'}")
+    figure("lock_error_ps", result["lock"] * 1e12, "{:.2f}")
+    figure("final_error_ps", result["final"] * 1e12, "{:.2f}")
+    figure("settled_cycles", result["held"], "{:d}")
+    figure("pump_drift_ps", abs(result["drift"]) * 1e12, "{:.2f}")
+    figure("power_mw", result["power"] * 1e3, "{:.3f}")
+    figure("spur_dbc", result["spur"], "{:.2f}")
+    figure("locked_mhz", result["frequency"] / 1e6, "{:.2f}")
+    figure("cpu_locked_s", result["cpu"], "{:.1f}")
+    figure("cpu_transistor_s", cpu() - started, "{:.1f}")
+
+    failures = []
+    if abs(result["final"] - parameters.pump_null_s) > 0.25 / loop.TARGET_HZ:
+        failures.append("the divided edge settled off the pump null by more than a quarter period")
+    if result["held"] < loop.WINDOW or abs(result["drift"]) > loop.DRIFT_LIMIT:
+        failures.append("not at equilibrium, vctrl still drifts or the error has not settled")
+    return failures
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    if loop.RATIO not in RATIOS:
+        raise ngspice.SimulationError(f"INJCLOCK_RATIO {loop.RATIO} is not one of {RATIOS}")
+    corner = ngspice.environment()["SIGNOFF_CORNER"]
+    folder = fit.folder()
+    figure("ratio", loop.RATIO, "{:d}")
+    figure("target_mhz", loop.TARGET_HZ / 1e6, "{:.0f}")
+
+    # fit at the ratio's frequency
+    parameters, spent = fit.fit(corner, loop.TARGET_HZ)
+    parameters.save(folder / "parameters.json",
+                    f"benches/fit.py at {loop.TARGET_HZ / 1e6:.0f} MHz, called by "
+                    f"benches/ratios.py at {corner} (extracted ring)")
+    figure("fit_band", parameters.fit["band_800"], "{:.0f}")
+    figure("fit_vctrl_v", parameters.fit["vctrl_800"])
+    figure("fit_beta", parameters.fit["beta"])
+    figure("fit_kvco_mhz_per_v", parameters.fit["kvco_mhz_per_v"])
+    figure("fit_icp_ua", parameters.icp(loop.RATIO) * 1e6)
+    figure("cpu_fit_s", sum(spent.values()), "{:.1f}")
+
+    # model
+    started = cpu()
+    try:
+        start, relock = model_figures(parameters)
+    except RuntimeError as failure:
+        sys.exit(f"ratios: model at N = {loop.RATIO}: {failure}")
+    figure("cpu_model_s", cpu() - started, "{:.1f}")
+    failures = []
+    if not math.isfinite(relock):
+        failures.append(f"model: no injection lock within {analysis.RELOCK_CYCLES} reference "
+                        "cycles after the supply step")
+
+    # The locked run at N = 8 is the loop bench's own.
+    if corner == TRANSISTOR_CORNER and loop.RATIO != 8:
+        failures += transistor_loop(parameters, folder, start)
+    else:
+        print(f"# locked run on transistors: N = 6 and 7 at {TRANSISTOR_CORNER} only")
+    figure("cpu_s", cpu(), "{:.1f}")
+    if failures:
+        sys.exit(f"ratios at N = {loop.RATIO}: " + "; ".join(failures))
+
+
+if __name__ == "__main__":
+    ngspice.bench(main)
