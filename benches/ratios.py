@@ -26,6 +26,10 @@ def cpu():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
+def own_cpu():
+    return resource.getrusage(resource.RUSAGE_SELF).ru_utime
+
+
 def figure(name, value, form="{:.4g}"):
     print(f"{name} = {form.format(value)}")
 
@@ -165,12 +169,13 @@ def main():
     figure("cpu_fit_s", sum(spent.values()), "{:.1f}")
 
     # model
-    started = cpu()
+    # The model runs in this process, so its time is the bench's own.
+    started = own_cpu()
     try:
         start, relock = model_figures(parameters)
     except RuntimeError as failure:
         sys.exit(f"ratios: model at N = {loop.RATIO}: {failure}")
-    figure("cpu_model_s", cpu() - started, "{:.1f}")
+    figure("cpu_model_s", own_cpu() - started, "{:.1f}")
     failures = []
     if not math.isfinite(relock):
         failures.append(f"model: no injection lock within {analysis.RELOCK_CYCLES} reference "
@@ -181,7 +186,7 @@ def main():
         failures += transistor_loop(parameters, folder, start)
     else:
         print(f"# locked run on transistors: N = 6 and 7 at {TRANSISTOR_CORNER} only")
-    figure("cpu_s", cpu(), "{:.1f}")
+    figure("cpu_s", cpu() + own_cpu(), "{:.1f}")
     if failures:
         sys.exit(f"ratios at N = {loop.RATIO}: " + "; ".join(failures))
 
