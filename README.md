@@ -175,7 +175,10 @@ Magic. `make model` and `make logic` run the model and logic benches,
 `make parameters` fits the model at the three corners and writes the
 parameter sets that the logic bench reads (`tests/cases/parameters_*.json`),
 and `make crossings` runs the block benches at the corner crossings. `make
-signoff` runs the whole sign-off, which `.ci/run` also does on every landing.
+-k -j2 ratios` runs the fit, the model and, at tt, the locked run on
+transistors at N = 6, 7 and 8, outside CI (note "Loop at the three divide
+ratios"). `make signoff` runs the whole sign-off, which `.ci/run` also does
+on every landing.
 
 ## 4. Sign-off
 
