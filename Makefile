@@ -11,7 +11,7 @@ CONFIG    := signoff/injclock.toml
 CELLS     := ring vtoi phase_buffer divider pfd charge_pump loop_filter pulse_gen bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout loop logic model parameters crossings test signoff clean
+.PHONY: all deps netlist layout loop logic flow model parameters crossings test signoff clean
 
 all: netlist
 
@@ -57,6 +57,10 @@ logic: deps netlist layout
 
 model: deps netlist layout
 	signoff sim $(CONFIG) model --corner tt
+
+# Logic through the stock OpenROAD flow, work folder build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # Fitted model parameters, the logic bench's inputs (tests/cases)
 CORNERS := tt ss ff
