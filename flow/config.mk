@@ -29,7 +29,13 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and placement
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.55
+export PLACE_DENSITY    = 0.60
+
+# Padding leaves the router room at the pins. Without it the first routing
+# pass left 690 shorts and spacing errors, and two shorts inside one a221oi_1
+# took the router's stubborn pass over six minutes of CPU to clear.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Timing repair
 export SETUP_SLACK_MARGIN     = 0.1
