@@ -68,7 +68,9 @@ pending list and the number of sign-off runs that `.ci/run` starts at once
 | Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 4.154  |        |         | model     | met, stretch of 7 met          |
 | Logic bench, failed checks                     | 0            | 0      |        |         | RTL       | met (36 cases)                 |
 | Logic reset test, unknown outputs              | 0            | 0      |        |         | RTL       | met                            |
-| Logic through the OpenROAD flow                | no violation |        |        |         |           | not built, pending             |
+| Logic flow, worst setup slack (ns)             | at least 0   | 0.452  |        |         | extracted | met (run of Section 4)         |
+| Logic flow, worst hold slack (ns)              | at least 0   | 0.162  |        |         | extracted | met (run of Section 4)         |
+| Logic flow, routing violations                 | 0            | 0      |        |         | routed    | met (run of Section 4)         |
 
 The drawn ring's row comes from `signoff run signoff/ring.toml` in the same
 run, on the fastest band at the top of the control window, where DRC, LVS
@@ -175,9 +177,60 @@ Magic. `make model` and `make logic` run the model and logic benches,
 `make parameters` fits the model at the three corners and writes the
 parameter sets that the logic bench reads (`tests/cases/parameters_*.json`),
 and `make crossings` runs the block benches at the corner crossings. `make
+flow` runs the logic through the stock OpenROAD flow (Section 4), and `make
 signoff` runs the whole sign-off, which `.ci/run` also does on every landing.
 
-## 4. Sign-off
+## 4. Logic flow
+
+The logic is placed and routed by the PDK's stock OpenROAD flow (ORFS under
+`$FLOW_HOME`, platform sky130hd), which the flow bench `benches/flow.py` runs
+with the settings in `flow/config.mk` and the constraints in
+`flow/constraint.sdc`. The flow times and repairs the logic at two corners of
+the sky130_fd_sc_hd library, ss at 100 C and 1.60 V and ff at -40 C and
+1.95 V, which lie outside the specification's supply range on both sides.
+The constraints are given in the table below.
+
+| Constraint                         | Value                                              |
+|------------------------------------|----------------------------------------------------|
+| clk                                | 100 MHz, uncertainty 0.2 ns setup, 0.05 ns hold    |
+| Derate, cell and net delays        | 0.95 early, 1.05 late                              |
+| addr, wdata, we, rst_n             | input delay 4.0 ns max, 0.1 ns min                 |
+| Every output                       | output delay 4.0 ns max, 0.0 ns min, 10 fF load    |
+| lead, wide                         | 2.0 ns max delay into the synchroniser, no hold    |
+| Repair margins                     | 0.1 ns setup, 0.1 ns hold                          |
+
+Port delays count from the registers' mean clock arrival once the clock tree
+is built. The flow's own timing repair after clock tree synthesis is
+therefore skipped, and the constraints are read again on the built tree
+before the repair runs. rst_n clears the registers with no synchroniser, so
+its release is timed for recovery and removal like the register port. lead
+and wide change at the phase detector's comparison, whose phase against clk
+is not known, so they are bounded in setup only. The flow's `make lvs` fails
+as installed and is not run.
+
+`make flow` runs the bench alone in `build/flow/`, which it empties first,
+and `signoff sim signoff/injclock.toml flow --out build/flowsim` runs it as
+the sign-off does. The bench reads slack from the flow's final metrics
+(`6_report.json`, the worse of the two corners, timed on the OpenRCX
+extraction of the routed layout) and the routing violations from the
+detailed router's metrics (`5_2_route.json`). It fails when a report is
+missing or unreadable. The table below gives the figures of `signoff sim
+signoff/injclock.toml flow` on commit 8fa2210 with an empty HOME.
+
+| Figure                                    | Limit      | Value  |
+|-------------------------------------------|------------|--------|
+| Setup slack, worse of ss and ff (ns)      | at least 0 | 0.452  |
+| Hold slack, worse of ss and ff (ns)       | at least 0 | 0.162  |
+| Routing violations                        | 0          | 0      |
+| CPU (s)                                   | 480        | 823.1  |
+
+The run took 9 minutes 15 seconds of wall time on eight cores shared with
+other simulations. Its CPU time misses the budget of 8 minutes of the
+architecture, Section 6 (budget_flow_cpu, pending). Pin access, which the
+flow runs once in global and once in detailed routing, took 6.6 minutes of
+it, and the router's passes 4.0 minutes.
+
+## 5. Sign-off
 
 The project needs `signoff`, the sign-off command that the build machine
 provides, together with ngspice, xschem, Magic, Icarus Verilog and the
@@ -196,7 +249,7 @@ layout script (lvs of the drawn ring). Only a last line of SIGNOFF PASS is signe
 means that every failing item stands on the pending list, `signoff/pending`,
 with its reason and best figure, and CI prints that list.
 
-## 5. Repository
+## 6. Repository
 
 The table below lists the folders.
 
@@ -206,6 +259,7 @@ The table below lists the folders.
 | layout/     | the ring's layout script (Magic Tcl)                               |
 | spice/      | hand-written level above the leaf cells                            |
 | rtl/        | the logic (SystemVerilog)                                          |
+| flow/       | settings and constraints of the logic's OpenROAD flow              |
 | benches/    | ngspice decks and their Python drivers, one per bench              |
 | model/      | phase-domain model, its fitted parameters, measurement code        |
 | tb/         | cocotb bench of the logic around the model, reset test, lockstep   |
