@@ -32,7 +32,7 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
 # Padding leaves the router room at the pins. Without it the first routing
-# pass left 690 shorts and spacing errors, and two shorts inside one a221oi_1
+# pass left 690 violations, and two shorts on met1 inside one a221oi_1
 # took the router's stubborn pass over six minutes of CPU to clear.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
