@@ -11,7 +11,7 @@ CONFIG    := signoff/injclock.toml
 CELLS     := ring vtoi phase_buffer divider pfd charge_pump loop_filter pulse_gen bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout loop logic model parameters ratios crossings tuning plots test signoff clean
+.PHONY: all deps netlist layout loop logic flow model parameters ratios crossings tuning plots test signoff clean
 
 all: netlist
 
@@ -79,6 +79,10 @@ logic: deps netlist layout
 
 model: deps netlist layout
 	$(call bench,model,about 8 minutes,--corner tt)
+
+# Logic through the stock OpenROAD flow, work folder build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # Fitted model parameters, the logic bench's inputs (tests/cases)
 CORNERS := tt ss ff
