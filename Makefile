@@ -11,7 +11,7 @@ CONFIG    := signoff/injclock.toml
 CELLS     := ring vtoi phase_buffer divider pfd charge_pump loop_filter pulse_gen bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout loop logic model parameters crossings test signoff clean
+.PHONY: all deps netlist layout loop logic model parameters crossings sweep_injection test signoff clean
 
 all: netlist
 
@@ -80,3 +80,7 @@ signoff: deps netlist layout
 
 clean:
 	rm -rf build
+
+# Pulse width and injection switch sweep, outside CI
+sweep_injection: deps netlist layout
+	$(PYTHON) benches/injection_sweep.py $(POINTS)

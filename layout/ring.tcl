@@ -21,6 +21,7 @@ set footer_w        1.0
 set footer_fingers  40
 
 set switch_w        3.0     ;# injection switch and dummies
+if {[info exists ::env(RING_SWITCH_W)]} { set switch_w $::env(RING_SWITCH_W) }
 set switch_l        0.15
 
 set bank_units      {1 2 4 8 16}   ;# band0 to band4
