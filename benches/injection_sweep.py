@@ -27,6 +27,7 @@ POINTS = {
     "late3_w45":  ("late_n", 3.0, 4.5),
     "node22_w6":  ("node_w", 2.2, 6.0),
     "node4_w45":  ("node_w", 4.5, 4.5),
+    "node6_w6":   ("node_w", 6.0, 6.0),
     "late05_w6":  ("late_n", 0.5, 6.0),
     "late05_w45": ("late_n", 0.5, 4.5),
 }

@@ -20,7 +20,7 @@ set header_fingers  40
 set footer_w        1.0
 set footer_fingers  40
 
-set switch_w        3.0     ;# injection switch and dummies
+set switch_w        4.5     ;# injection switch and dummies
 if {[info exists ::env(RING_SWITCH_W)]} { set switch_w $::env(RING_SWITCH_W) }
 set switch_l        0.15
 
