@@ -47,14 +47,14 @@ and widths at ss from the fit. The first row is the drawn design before the
 sweep, from the sign-off run of 57e7ce5, whose lock range is the model
 bench's at tt.
 
-| Point     | End of pulse | Rw L (um) | Switch W (um) | Width tt (ps) | Width ss (ps) | Spacing tt (deg) | Pulse-cycle shift tt (ps) | Lock range ss (%) | beta ss |
-|-----------|--------------|-----------|---------------|---------------|---------------|------------------|---------------------------|-------------------|---------|
-| late3_w3  | late_n       | 3         | 3             | 188.0         | not run       | 2.822            | not read                  | 0.81 at tt        |         |
-| late3_w45 | late_n       | 3         | 4.5           | 188.0         | 258.2         | 3.616            | 11.1                      | 1.092             | 0.938   |
-| late3_w6  | late_n       | 3         | 6             | 188.0         | 258.2         | 3.910            | 12.4                      | 1.287             | 0.808   |
-| node6_w6  | node_w       | 6         | 6             | 226.4         | 213.5         | 3.121            | 9.5                       | 0.790             | 0.765   |
-| node4_w6  | node_w       | 4.5       | 6             | not run       | 140.0         | 0.774            | 1.4                       | 0.313             | 0.089   |
-| node3_w6  | node_w       | 3         | 6             | 114.6         | runt          | 0.510, not settled | 2.2                     | fit failed        |         |
+| Point     | End of pulse | Rw L (um) | Switch W (um) | Width tt (ps) | Width ss (ps) | Spacing tt (deg)   | Pulse-cycle shift tt (ps) | Lock range ss (%) | beta ss |
+|-----------|--------------|-----------|---------------|---------------|---------------|--------------------|---------------------------|-------------------|---------|
+| late3_w3  | late_n       | 3         | 3             | 188.0         | not run       | 2.822              | not read                  | 0.81 at tt        |         |
+| late3_w45 | late_n       | 3         | 4.5           | 188.0         | 258.2         | 3.616              | 11.1                      | 1.092             | 0.938   |
+| late3_w6  | late_n       | 3         | 6             | 188.0         | 258.2         | 3.910              | 12.4                      | 1.287             | 0.808   |
+| node6_w6  | node_w       | 6         | 6             | 226.4         | 213.5         | 3.121              | 9.5                       | 0.790             | 0.765   |
+| node4_w6  | node_w       | 4.5       | 6             | not run       | 140.0         | 0.774              | 1.4                       | 0.313             | 0.089   |
+| node3_w6  | node_w       | 3         | 6             | 114.6         | runt          | 0.510, not settled | 2.2                       | fit failed        |         |
 
 At node3_w6 the ring_inj run ended after ten reference cycles with clk0
 still moving by 1.56 ps a cycle, and in the fit at ss only 4 of 20 pulses
@@ -62,7 +62,7 @@ crossed half supply. In the scratch deck at tt the node_w pulse peaked at
 1.42 V with Rw 3 um, and at 0.86 V and 0.64 V with Rw 1.5 and 0.5 um. On
 late_n, Rw 1.5 and 0.5 um gave 172.3 and 164.3 ps, so the two inverters
 after node_w set most of the drawn width. The nominal ring_inj runs took
-136 to 255 s of CPU and the fits at ss 311 to 322 s.
+136 to 255 s of CPU and the fits at ss 286 to 322 s.
 
 ## 4. Findings
 
@@ -83,4 +83,5 @@ behind an out-of-reach record of phase_spacing.
 The point of best spacing that holds 1 % at ss is late3_w45, so pulse_gen
 keeps its width path and the switch and its dummies are now 4.5 um. A short
 pulse with full swing at ss would need a faster rising edge through the
-gate and output driver of pulse_gen, which this sweep did not try.
+gate and output driver of pulse_gen, which this sweep did not try. The 20
+samples at late3_w45 are recorded in the note on phase spacing, attempt 4.
