@@ -81,7 +81,8 @@ def prepare(tap, length, width):
 
     gds = BUILD / "layout/ring.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
-    magicrc = "/opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc"
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    magicrc = str(kit / f"libs.tech/magic/{kit.name}.magicrc")
     with open(BUILD / "layout/magic.log", "w") as log:
         run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc, "layout/ring.tcl"],
             stdout=log, stderr=subprocess.STDOUT,
