@@ -80,8 +80,10 @@ the one that flattens the crossing at tt. No point reaches the 3.5 ps of
 the injection's share at a 1 % lock range, so this sweep is the analysis
 behind an out-of-reach record of phase_spacing.
 
-The point of best spacing that holds 1 % at ss is late3_w45, so pulse_gen
-keeps its width path and the switch and its dummies are now 4.5 um. A short
+The point of best spacing that holds 1 % at ss is late3_w45, with
+pulse_gen's width path as drawn and the switch and its dummies at 4.5 um.
+The design keeps the 3 um switch until the loop bench has run on that
+point. A short
 pulse with full swing at ss would need a faster rising edge through the
 gate and output driver of pulse_gen, which this sweep did not try. The 20
 samples at late3_w45 are recorded in the note on phase spacing, attempt 4.

@@ -9,7 +9,10 @@ The injection switch MI0 and its dummies MD1 to MD3 went from 3 to
 (Rw 3 um on the three-inverter path, 188 ps at tt and 258 ps at ss). This is
 the point of best spacing in the injection sweep that holds a 1 % lock
 range at ss. The ring's LVS, DRC and extraction passed
-(`signoff run signoff/ring.toml`).
+(`signoff run signoff/ring.toml`). The drawn ring of the design keeps the
+3 um switch for now, because the loop bench and the fitted parameter sets
+have not been run on the 4.5 um one, and its spur and lock rows are not
+known.
 
 Every sample locked, at 799.93 to 800.25 MHz, and every one settled within
 four to nine reference cycles. The error ranged from 2.18 to 9.24 degrees,
