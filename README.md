@@ -46,33 +46,32 @@ corner, with its source: the extracted ring (the drawn ring's netlist from
 Magic, capacitance only, with the other blocks' schematics around it), the
 schematic (leaf cells netlisted by xschem, with junction areas) or the
 phase-domain model fitted to block simulations of those netlists. Every
-figure comes from one run of `.ci/run` on a clean clone of commit 57e7ce5
-(the sign-off run), which took 320.2 minutes of CPU and 115.1 minutes of
+figure comes from one run of `.ci/run` on a clean clone of commit 61a9250
+(the sign-off run), which took 295.8 minutes of CPU and 84.1 minutes of
 wall time on eight cores, against a cap of 150 minutes of CPU (budget_cpu,
-pending; note "CPU time by run"). Later commits changed documents, the
-pending list and the number of sign-off runs that `.ci/run` starts at once
-(four in that run, six again since).
+pending; note "CPU time by run"). Later commits changed documents and the
+pending list only.
 
 | Row                                            | Limit        | tt     | ss     | ff      | Source    | Status                         |
 |------------------------------------------------|--------------|--------|--------|---------|-----------|--------------------------------|
-| Ring, lowest frequency (MHz)                   | at most 600  | 327.4  | 230.2  | 468.8   | extracted | met                            |
+| Ring, lowest frequency (MHz)                   | at most 600  | 327.7  | 230.2  | 470.1   | extracted | met                            |
 | Ring, highest frequency (MHz)                  | at least 800 | 1181.4 | 913.2  | 1499.5  | extracted | met                            |
-| Ring, least band overlap (%)                   | at least 5   | 18.87  | 14.54  | 21.24   | extracted | met                            |
+| Ring, least band overlap (%)                   | at least 5   | 18.87  | 14.54  | 21.16   | extracted | met                            |
 | Drawn ring, highest frequency (MHz)            | at least 800 | 1181.4 | 913.2  | 1499.5  | extracted | met, DRC zero, LVS match       |
 | Phase spacing, worst of 20 samples (deg)       | at most 5    | 10.432 |        |         | extracted | missed, pending                |
 | Lock error, closed loop (ps)                   | at most 25   | 17.09  | 19.26  | 11.54   | extracted | met                            |
 | Pump drift in the locked window (ps)           | at most 10   | 7.42   | 3.04   | 3.50    | extracted | met                            |
 | Reference spur (dBc)                           | at most -30  | -47.41 | -44.62 | -51.54  | extracted | met                            |
 | Power at 800 MHz (mW)                          | at most 6    | 4.896  |        |         | extracted | met, stretch of 4 missed       |
-| Settling, model against transistors (%)        | within 20    | >20.35 | >20.42 | 13.40   | model, behavioural run | missed at tt and ss, pending |
-| Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 67.04  | 65.21  | 65.62   | model     | met                            |
-| Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.87   | 7.20   | 6.58    | model     | met                            |
+| Settling, model against transistors (%)        | within 20    | 15.04  | >20.31 | 14.77   | model, behavioural run | missed at ss, pending |
+| Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 67.04  | 65.47  | 65.42   | model     | met                            |
+| Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.87   | 7.19   | 6.59    | model     | met                            |
 | Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 4.154  |        |         | model     | met, stretch of 7 met          |
 | Logic bench, failed checks                     | 0            | 0      |        |         | RTL       | met (36 cases)                 |
 | Logic reset test, unknown outputs              | 0            | 0      |        |         | RTL       | met                            |
-| Logic flow, worst setup slack (ns)             | at least 0   | 0.452  |        |         | extracted | met (run of Section 4)         |
-| Logic flow, worst hold slack (ns)              | at least 0   | 0.162  |        |         | extracted | met (run of Section 4)         |
-| Logic flow, routing violations                 | 0            | 0      |        |         | routed    | met (run of Section 4)         |
+| Logic flow, worst setup slack (ns)             | at least 0   | 0.452  |        |         | extracted | met                            |
+| Logic flow, worst hold slack (ns)              | at least 0   | 0.162  |        |         | extracted | met                            |
+| Logic flow, routing violations                 | 0            | 0      |        |         | routed    | met                            |
 
 The drawn ring's row comes from `signoff run signoff/ring.toml` in the same
 run, on the fastest band at the top of the control window, where DRC, LVS
@@ -85,7 +84,14 @@ pump_equilibrium (-19.23 ps at code 57), and the bench ran a second deck
 two codes later, whose figures the table gives (note "Ring read before its
 bias settled"). Of 20 phase-spacing samples, sample 8 had not settled after
 ten reference cycles and sample 12 did not lock (ring at 796.81 MHz), so
-signoff counts them as giving no value.
+signoff counts them as giving no value. A sweep of the pulse's width and
+the injection switch's size (`make sweep_injection`, note "Injection pulse
+width and switch sweep") found no point that holds a 1 % lock range at ss
+with the pulse cycle's shift under the injection's share of 3.5 ps. With a
+4.5 um switch the 20 samples all locked and the worst read 9.237 degrees
+(record phase_spacing-attempt-4), and the lock range rose to 1.09 to
+1.25 %. The drawn ring keeps the 3 um switch until the loop bench has run
+on that point.
 
 Every bench merges the extracted ring's parallel fingers into devices with m before it simulates the netlist, with the extraction's
 junction areas and every wire capacitor kept (note "Extracted ring: one
@@ -109,11 +115,13 @@ and the 0.798 V that the noise bench trims to, 4.141 ps in all.
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 The model's pump charges the filter with the net charge per comparison that
-the fit's pump transient measures. Over errors of -40 to +80 ps its slope is
-1.2 to 1.3 times the static current (note "Pump gain near the null"), and
-the phase margin takes that slope as the pump gain. With the loop designed
-again for the resized ring (pump unit 3.33 uA, C1 34.6 pF, C2 0.86 pF) the
-margin is 65.21 degrees at ss, its worst corner.
+the fit's pump transient measures, run at a 10 ps step limit because a
+50 ps limit put the null 2.9 ps late and the charge per picosecond across
+it 1.2 times too high (note "Pump table near its null"). Over errors of -40
+to +80 ps its slope is 1.2 to 1.3 times the static current (note "Pump gain
+near the null"), and the phase margin takes that slope as the pump gain.
+With the loop designed again for the resized ring (pump unit 3.33 uA, C1
+34.6 pF, C2 0.86 pF) the margin is 65.42 degrees at ff, its worst corner.
 
 The loop bench fits the model at its corner and starts the transistor loop
 from the band that the model's start-up gives, at the code within three of
@@ -141,9 +149,12 @@ early divided clock, lead set and C1 falling. The settling run after the
 same step uses a phase-domain stand-in of the ring and divider, fitted at
 that corner, with pfd, charge_pump, loop_filter, pulse_gen and bias on
 transistors. It lasts 1.25 times the model's settling time, and where it had
-not settled by then its figure is a lower bound (marked >). Three attempts
+not settled by then its figure is a lower bound (marked >). Four attempts
 at the settling agreement are recorded in the notes
-(settle_agreement-attempt-1 to -3). The figure below shows the error at the
+(settle_agreement-attempt-1 to -4). The loop bench prints the slip's
+duration and the slow mode's time constant of the run and of the model,
+and the hand figure of the architecture, Section 6, from the fit; at tt
+they read 3.38, 2.68 and 3.04 us. The figure below shows the error at the
 PFD inputs and vctrl in the locked run at tt on the extracted ring
 (`signoff sim signoff/injclock.toml loop --corner tt`, one locked deck,
 `doc/plots/lock_transient.py`).
@@ -191,7 +202,7 @@ command on one core of the build machine, from the runs named in the note
 | `make parameters`| fit at tt, ss and ff, one after another                   | about 15 min     |
 | `make test`      | pytest, the lockstep test included                        | about 3 min      |
 | `make flow`      | stock OpenROAD flow on the logic, two threads             | about 14 min (9 min of wall time) |
-| `make signoff`   | both sign-off configurations, every corner and fault      | about 100 min on eight cores |
+| `make signoff`   | both sign-off configurations, every corner and fault      | 84 to 115 min on eight cores |
 
 `make netlist` writes `build/netlist/CELL.spice` from each schematic with
 xschem, and `make layout` writes the ring's layout into `build/layout/` with

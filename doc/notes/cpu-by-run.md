@@ -3,62 +3,62 @@
 ## 1. Sign-off run
 
 The table below gives the CPU time of every run that CI makes, from the run
-of `.ci/run` on a clean clone of commit 57e7ce5 with an empty HOME (at most
-four sign-off runs at once on eight cores), against the run of f4e4b64
-(at most six at once, with other simulations beside it for its first 40
-minutes). Each bench prints its own CPU time (`cpu_s`, the user time of its
-ngspice and simulator children), and the figures are the sums of those
-prints over the bench's corners and samples; the faults' figures are the
-sums over the benches that each fault's copy ran. The user time of the
-whole `.ci/run` was 19214.7 s (320.2 minutes) with 115.1 minutes of wall
-time, against 291.8 minutes and 98.7 minutes for f4e4b64. The budget is the
-one of the architecture, Section 6.
+of `.ci/run` on a clean clone of commit 61a9250 with an empty HOME (at most
+six sign-off runs at once on eight cores, with two other simulations
+beside it for its first 35 minutes), against the run of 57e7ce5 (at most
+four at once).
+Each bench prints its own CPU time (`cpu_s`, the user time of its ngspice,
+flow and simulator children), and the figures are the sums of those prints
+over the bench's corners and samples; the faults' figures are the sums over
+the benches that each fault's copy ran. The user time of the whole
+`.ci/run` was 17747.2 s (295.8 minutes) with 84.1 minutes of wall time,
+against 320.2 and 115.1 minutes for 57e7ce5. The budget is the one of the
+architecture, Section 6.
 
-| Run in CI                                 | Corners or samples | 57e7ce5 (min) | f4e4b64 (min) | Budget (min) |
+| Run in CI                                 | Corners or samples | 61a9250 (min) | 57e7ce5 (min) | Budget (min) |
 |-------------------------------------------|--------------------|---------------|---------------|--------------|
-| ring                                      | 3                  | 23.9          | 17.8          | 9            |
-| ring_inj                                  | 20 samples at tt   | 70.6          | 58.4          | 20           |
-| pfd and pulse_gen                         | 3 each             | 10.0          | 7.4           | 4            |
-| model (its own fit, noise decks at tt)    | 3                  | 22.8          | 14.3          | 10           |
-| loop                                      | 3                  | 162.6         | 168.8         | 62           |
-| logic                                     | 1                  | 2.3           | 1.6           | 2            |
-| faults (filter slip through the model)    | 3                  | 18.4          |               |              |
-| faults (lead swapped, pfd bench)          | 3                  | 3.8           |               |              |
-| faults (logic slip)                       | 1                  | 2.2           |               |              |
-| faults in all                             |                    | 24.4          | not summed    | 15           |
-| ring.toml (DRC, LVS, extraction, one deck)| 3                  | 0.3           | not summed    | 5            |
-| netlists, layout, pytest and the benches' Python |             | about 3.3     |               | 5            |
-| sum                                       |                    | 320.2         | 291.8         | 140 (cap 150)|
+| ring                                      | 3                  | 19.4          | 23.9          | 9            |
+| ring_inj                                  | 20 samples at tt   | 63.6          | 70.6          | 20           |
+| pfd and pulse_gen                         | 3 each             | 7.8           | 10.0          | 4            |
+| model (its own fit, noise decks at tt)    | 3                  | 23.2          | 22.8          | 10           |
+| loop                                      | 3                  | 141.4         | 162.6         | 62           |
+| logic                                     | 1                  | 1.9           | 2.3           | 2            |
+| flow                                      | 1                  | 13.0          | not built     | 8            |
+| faults (filter slip through the model)    | 3                  | 16.4          | 18.4          |              |
+| faults (lead swapped, pfd bench)          | 3                  | 3.7           | 3.8           |              |
+| faults (logic slip)                       | 1                  | 2.0           | 2.2           |              |
+| faults in all                             |                    | 22.1          | 24.4          | 15           |
+| ring.toml (DRC, LVS, extraction, one deck)| 3                  | 0.3           | 0.3           | 5            |
+| netlists, layout, pytest and the benches' Python |             | about 3.2     | about 3.3     | 5            |
+| sum                                       |                    | 295.8         | 320.2         | 140 (cap 150)|
 
-The machine ran slower in this run than in that of f4e4b64. The ring,
-ring_inj, model, pfd, pulse_gen and logic benches, whose decks did not
-change, took 1.34, 1.21, 1.59, 1.35 and 1.44 times their earlier time. One
-oscillator deck of 14 ns, run by hand beside the sign-off's four runs, took
-14.0 s of CPU at 12:53 (alone), 19.6 s at 13:48, 13.8 s at 14:18 and 20.2 s
-at 14:28, so the machine's speed moved by half again within the run. At
-the state of f4e4b64's run, about 1.35 times faster, the sum would be about
-237 minutes. Either way it is far over the cap of 150, and on two cores it
-would not land.
+The ring_inj, pfd, pulse_gen and logic benches, whose decks did not
+change, took 0.78 to 0.90 times their time in the run of 57e7ce5, so the
+machine ran faster than in that run. The ring bench also ran shorter decks
+at tt and ff. The fit, which both
+the model and the loop bench run, grew by about 40 s a corner with its pump
+transient at a 10 ps step limit (note "Pump table near its null"), and the
+loop's settling runs lasted longer with the model's longer settling time.
+The flow bench is new. The sum stays about twice the cap.
 
 ## 2. The loop bench
 
-Its runs at each corner, from the bench's own prints in the sign-off run of
-57e7ce5, in seconds.
+Its runs at each corner, from the bench's own prints in the run of
+61a9250, in seconds.
 
 | Run                                        | tt     | ss     | ff     |
 |--------------------------------------------|--------|--------|--------|
-| fit of the block simulations (run here)    | 333.5  | 333.5  | 396.6  |
-| settled deck of the free ring, 40 ns       | 47.5   | 48.7   | 50.9   |
-| settling run with its probes               | 1395.0 | 1318.0 | 1539.4 |
-| locked run, whole clock, 22 cycles         | 741.4  | 709.9  | 756.1  |
-| step run, whole clock, 10 cycles           | 336.9  | 327.8  | 310.4  |
-| further locked deck (ff: code moved by two)| 0      | 0      | 1111.9 |
-| whole bench                                | 2854.3 | 2737.9 | 4165.3 |
+| fit of the block simulations (run here)    | 381.7  | 387.4  | 443.6  |
+| settling run with its probes               | 1221.6 | 1100.3 | 1229.3 |
+| locked run, whole clock, 22 cycles         | 644.0  | 595.4  | 576.4  |
+| step run, whole clock, 10 cycles           | 290.2  | 273.8  | 267.3  |
+| further locked deck (ff: code moved by two)| 0      | 0      | 945.4  |
+| whole bench                                | 2581.7 | 2395.8 | 3507.0 |
 
-The settled deck's time is the whole bench less the other prints. The
-further locked decks after a missed pump_equilibrium took 61 minutes in the
-run of f4e4b64 and 18.5 minutes here, at ff alone (note "Ring read before
-its bias settled"). The settling run, which lasts 1.25 times the model's
-settling time and had not settled by then at tt and ss, is now the largest
-part of the bench, 70.9 of its 162.6 minutes, and the whole-clock locked
-and step runs take 53.0.
+The settled deck of the free ring (39 to 45 s a corner) is the whole bench
+less the other prints. The settling runs lasted 1.25 times the model's
+settling time of 2.83, 2.59 and 2.72 us (2.27 to 2.37 us before the pump
+table was refitted), and they are the largest part of the bench, 59.2 of
+its 141.4 minutes. At ff the first locked deck again missed
+pump_equilibrium at code 57 (-19.23 ps) and a second deck ran at code 59,
+as in the run of 57e7ce5.
