@@ -33,7 +33,7 @@ the following:
   corner
 
 Unless another run is named, a figure comes from the sign-off run, one run
-of ``.ci/run`` on a clean clone of commit 57e7ce5.
+of ``.ci/run`` on a clean clone of commit 61a9250.
 
 2. Block diagram
 ================
@@ -454,7 +454,7 @@ ring").
 The table below gives the figure of every row of the specification at each
 corner, followed by the project's own rows of the sign-off configuration and
 the checks of the drawn ring. Every figure comes from the sign-off run of
-57e7ce5. A blank cell is a corner at which the row is not judged. Stretch
+61a9250. A blank cell is a corner at which the row is not judged. Stretch
 rows gate nothing.
 
 .. list-table::
@@ -470,9 +470,9 @@ rows gate nothing.
      - Status
    * - ring_low, lowest ring frequency (MHz)
      - at most 600
-     - 327.4
+     - 327.7
      - 230.2
-     - 468.8
+     - 470.1
      - extracted
      - met
    * - ring_high, highest ring frequency (MHz)
@@ -486,7 +486,7 @@ rows gate nothing.
      - at least 5
      - 18.87
      - 14.54
-     - 21.24
+     - 21.16
      - extracted
      - met
    * - phase_spacing, worst of 20 mismatch samples (deg)
@@ -533,23 +533,23 @@ rows gate nothing.
      - missed, stretch
    * - settle_agreement, model against transistors (%)
      - at most 20
-     - >20.35
-     - >20.42
-     - 13.40
+     - 15.04
+     - >20.31
+     - 14.77
      - model and behavioural run
-     - missed at tt and ss, pending
+     - missed at ss, pending
    * - phase_margin, worst of N = 6, 7, 8 (deg)
      - at least 55
      - 67.04
-     - 65.21
-     - 65.62
+     - 65.47
+     - 65.42
      - model
      - met
    * - relock, after a 90 mV, 1 us supply step (us)
      - at most 8
      - 6.87
-     - 7.20
-     - 6.58
+     - 7.19
+     - 6.59
      - model
      - met
    * - jitter, 10 kHz to 50 MHz, an estimate (ps)
@@ -587,13 +587,27 @@ rows gate nothing.
      -
      - RTL
      - met
-   * - flow_setup, flow_hold, flow_routing
-     - no negative slack, no violation
+   * - flow_setup, worst setup slack, slow and fast, 5 % derate (ns)
+     - at least 0
+     - 0.452
      -
      -
+     - routed logic
+     - met
+   * - flow_hold, worst hold slack, slow and fast, 5 % derate (ns)
+     - at least 0
+     - 0.162
      -
      -
-     - not built, pending
+     - routed logic
+     - met
+   * - flow_routing, routing violations
+     - 0
+     - 0
+     -
+     -
+     - routed logic
+     - met
    * - lead_held (project)
      - held
      - held
@@ -808,7 +822,7 @@ wide low.
 
 The relock row measures this path in the model after a 90 mV, 1 us step
 on the ring supply, from the step's end to the return of injection lock.
-It took 6.87 us (tt), 7.20 us (ss) and 6.58 us (ff) in the sign-off run,
+It took 6.87 us (tt), 7.19 us (ss) and 6.59 us (ff) in the sign-off run,
 against 8 us. The logic bench case supply_step_relock runs the same steps of
 +90 and -90 mV through the RTL around the model at every corner.
 
@@ -937,7 +951,7 @@ highest frequency against the same bench on the ring schematic is given
 below, from ``signoff run signoff/ring.toml`` at commit 38ee731 and
 ``signoff sim --schematic`` at each corner (note "Ring layout"). The
 injection gate's leg was redrawn after that run, and the extracted
-figures of the sign-off run of 57e7ce5 are the same.
+figures of the sign-off run of 61a9250 are the same.
 
 .. list-table::
    :header-rows: 1
@@ -979,19 +993,24 @@ still run and printed by the sign-off.
      - 10.432 deg worst over 20 samples at tt (sample 8), 10 of 20 above
        5 deg, sample 12 not locked, against 5 deg. Nominal deck 2.822 deg
        (``signoff sim`` ring_inj with no samples, extracted ring).
-     - The resized ring kept the 3 um injection switch, so the lock range
-       fell to 0.81 % at tt. Three attempts resized the phase buffer. The
-       sweep of switch size and pulse width is the next step.
+     - In the pulse's own cycle the switch moves an edge by 10 to 13 ps
+       against the injection's share of 3.5 ps, and a sweep of switch size
+       and pulse width found no point under 3.5 ps that holds a 1 % lock
+       range at ss. A 4.5 um switch gave 9.237 deg with every sample
+       locked (attempt 4) and is not yet drawn, because the loop bench has
+       not run on it. Four attempts are recorded.
    * - settle_agreement
-     - above 20.35 % (tt) and 20.42 % (ss), 13.40 % at ff, against 20 %
-       (loop bench, extracted ring's fit). Best measured figure 32.81 % at
-       tt on the schematic ring (attempt 2).
-     - The behavioural runs return to the null along a slow tail that the
-       model does not reproduce. Three attempts are recorded, and the cause
-       is not found.
-   * - flow_setup, flow_hold, flow_routing
-     - not built
-     - The logic has not been run through the PDK's stock OpenROAD flow.
+     - above 20.31 % at ss (run not settled at 3.25 us), against 20 %
+       (loop bench, extracted ring's fit). Met at tt (15.04 %) and ff
+       (14.77 %).
+     - The fit's pump table at a 50 ps step limit had made the model too
+       fast, and the table is now run at 10 ps (attempt 4). At ss the run's
+       slow mode (4.66 us) is still longer than the model's (3.97 us). Four
+       attempts are recorded.
+   * - budget_flow_cpu
+     - 13.0 minutes of CPU against 8 (flow bench)
+     - The stock flow runs pin access in both global and detailed routing.
+       Two attempts are recorded.
    * - power_stretch
      - 4.896 mW at tt against 4 mW
      - A stretch row. The eight buffers with their taps take 2.02 mW alone.
@@ -1022,16 +1041,15 @@ still run and printed by the sign-off.
      - The resized ring follows the vtoi's current more closely, and the
        band span at ss is at its bound. The loop was designed again for it.
    * - budget_band_span
-     - 19.64 % at ss against 20 % (ring bench, bare schematic of resize
-       attempt 3). The tuning bench gives a least span of 21.4 % at ss on
-       the extracted ring (Section 6.2).
-     - The ring bench does not print band span or bank reach, so the
-       sign-off does not measure them on the extracted ring. Bank reach is
-       not measured.
+     - band span met, least 21.4 % at ss on the extracted ring against
+       20 % (tuning bench, Section 6.2); bank reach not measured
+     - No bench prints the bank's reach at the cap-low corner.
    * - budget_injection_range
-     - 0.81 % at tt against 1.5 % (model bench, extracted ring)
+     - 0.81 % at tt against 1.5 % (model bench, extracted ring); 1.09 to
+       1.25 % with a 4.5 um switch (fit at each corner)
      - The 3 um switch was kept while the ring's drive doubled, so the
-       per-pulse correction fell to 0.84.
+       per-pulse correction fell to 0.84. The 4.5 um switch waits for its
+       loop bench runs.
    * - budget_jitter_shares
      - vtoi 4.00 ps and ring devices 0.32 ps against 0.5 ps, pulse_gen
        0.96 ps against 0.5 ps (model bench, extracted ring, an estimate)
@@ -1042,7 +1060,7 @@ still run and printed by the sign-off.
      - The bench's fine bracket missed the arbiter's balance at -10 ps. It
        was widened since and not run again there.
    * - budget_cpu
-     - 320.2 minutes of CPU (115.1 minutes of wall time on eight cores)
+     - 295.8 minutes of CPU (84.1 minutes of wall time on eight cores)
        against a cap of 150
-     - The loop bench took 162.6 minutes, 70.9 of them in settling runs.
-       Six attempts are recorded.
+     - The loop bench took 141.4 minutes, 59.2 of them in settling runs,
+       and ring_inj 63.6. Seven attempts are recorded.
