@@ -33,7 +33,7 @@ covers it. Where the covering part is not built yet, the case stands in
      - 5-bit bank of 32 bands, unit sized at cap-high, ring current defined
        across res_high_po, speed ratio measured.
      - ring bench at every corner, met on the extracted ring with an
-       overlap of at least 14.54 % (sign-off run of 57e7ce5)
+       overlap of at least 14.54 % (sign-off run of 61a9250)
    * - R2
      - Band bits decided at vmid leave the target up to one band step below
        the chosen band, outside the vctrl window at ss.
@@ -88,7 +88,7 @@ covers it. Where the covering part is not built yet, the case stands in
      - Buffers budgeted at 2.0 mW with at most 80 ps rise, ring layout held to
        1.3 times its estimated node capacitance.
      - loop bench power_mw at tt, 4.896 mW on the extracted ring (sign-off
-       run of 57e7ce5)
+       run of 61a9250)
    * - R10
      - A lock time-out restarts the same band search, which returns the same
        band, with no flag.
@@ -194,8 +194,9 @@ covers it. Where the covering part is not built yet, the case stands in
        the model's start holds the pump's equilibrium, the locked run is
        about 20 cycles, and no bench reads back another's decks.
      - the loop bench's printed CPU by run, and the table of CPU time by run;
-       open: the loop took 162.6 minutes in the sign-off run of 57e7ce5,
-       70.9 of them in settling runs that had not settled at tt and ss
+       open: the loop took 141.4 minutes in the sign-off run of 61a9250,
+       59.2 of them in settling runs, of which the run at ss had not
+       settled
    * - R17
      - The slow-mode formula took the error at the pulse, not at the PFD,
        which compares a divided edge that left the ring t_lat earlier.
@@ -216,8 +217,8 @@ covers it. Where the covering part is not built yet, the case stands in
        schematic is resized for 880 MHz at ss after extraction, and the
        bank's reach grows with the ring's current.
      - ring bench on the extracted ring at every corner (913.2 MHz at ss,
-       468.8 MHz lowest at ff, at least 14.54 % overlap in the sign-off run
-       of 57e7ce5), ``ring_high`` of ``signoff/ring.toml``, and the loop
+       470.1 MHz lowest at ff, at least 14.54 % overlap in the sign-off run
+       of 61a9250), ``ring_high`` of ``signoff/ring.toml``, and the loop
        bench's power at tt (4.896 mW)
    * - R19
      - A pulse held at 150 ps or more and a switch cut by at most 15 % leave
@@ -226,7 +227,11 @@ covers it. Where the covering part is not built yet, the case stands in
      - keeps phase_spacing pending
      - A sweep of pulse width from 60 ps and of switch size at tt against
        the lock range at ss sets pulse_gen's width.
-     - open: the sweep is not run yet, and phase_spacing stands pending
+     - open: the sweep is run (``make sweep_injection``, note "Injection
+       pulse width and switch sweep") and found no point under 3.5 ps of
+       shift that holds a 1 % lock range at ss; the 4.5 um switch of
+       phase_spacing attempt 4 (9.237 degrees, every sample locked) waits
+       for its loop bench runs, and phase_spacing stands pending
 
 
 2. Layout cases
