@@ -45,3 +45,28 @@ had given 799.5 to 800.5 MHz, so the trim moved the ring by up to 0.64 %
 because each nanosecond of free start runs at the injected step limit and
 10 ns more would lengthen the injected run by about an eighth. The 20 samples
 took 57.5 minutes of CPU (139.6 to 217.1 s each).
+
+## Loop bench on the 4.5 um switch
+
+The loop bench ran once at tt on the final sources with the switch and its
+dummies at 4.5 um in the schematic and the layout script (`signoff sim
+signoff/injclock.toml loop --corner tt`, extracted ring, on a scratch
+branch of commit ee890a4), to see what taking the switch into the design
+would move. The table gives its figures against the sign-off run of
+61a9250 with the 3 um switch.
+
+| Figure at tt                 | 3 um (61a9250) | 4.5 um         |
+|------------------------------|----------------|----------------|
+| locked decks                 | 1              | 2 (code 82, then 83) |
+| lock error (ps)              | 17.09          | 12.70          |
+| pump drift (ps)              | 7.42           | 1.73           |
+| spur (dBc)                   | -47.41         | -42.22         |
+| power (mW)                   | 4.896          | 4.934          |
+| settling, model and run (us) | 2.83, 2.46     | 2.25, 1.05     |
+| settle agreement (%)         | 15.04          | 114.29         |
+
+The lock, spur and power rows hold, but the first locked deck missed the
+pump's equilibrium (-12.53 ps at code 82), and the settling run settled in
+less than half the model's time. The model's slow mode (2.95 us) came out
+longer than the run's (2.21 us) with the stronger pulse, so the settling
+agreement must be taken up again before the switch goes into the design.
