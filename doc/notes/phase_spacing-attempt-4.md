@@ -48,25 +48,28 @@ took 57.5 minutes of CPU (139.6 to 217.1 s each).
 
 ## Loop bench on the 4.5 um switch
 
-The loop bench ran once at tt on the final sources with the switch and its
-dummies at 4.5 um in the schematic and the layout script (`signoff sim
-signoff/injclock.toml loop --corner tt`, extracted ring, on a scratch
-branch of commit ee890a4), to see what taking the switch into the design
-would move. The table gives its figures against the sign-off run of
-61a9250 with the 3 um switch.
+The loop bench ran once at tt and once at ss on the final sources with the
+switch and its dummies at 4.5 um in the schematic and the layout script
+(`signoff sim signoff/injclock.toml loop --corner tt` and `--corner ss`,
+extracted ring, on a scratch branch of commit ee890a4), to see what taking
+the switch into the design would move. The table gives its figures against
+the sign-off run of 61a9250 with the 3 um switch.
 
-| Figure at tt                 | 3 um (61a9250) | 4.5 um         |
-|------------------------------|----------------|----------------|
-| locked decks                 | 1              | 2 (code 82, then 83) |
-| lock error (ps)              | 17.09          | 12.70          |
-| pump drift (ps)              | 7.42           | 1.73           |
-| spur (dBc)                   | -47.41         | -42.22         |
-| power (mW)                   | 4.896          | 4.934          |
-| settling, model and run (us) | 2.83, 2.46     | 2.25, 1.05     |
-| settle agreement (%)         | 15.04          | 114.29         |
+| Figure                       | tt, 3 um   | tt, 4.5 um           | ss, 3 um   | ss, 4.5 um |
+|------------------------------|------------|----------------------|------------|------------|
+| locked decks                 | 1          | 2 (code 82, then 83) | 1          | 1          |
+| lock error (ps)              | 17.09      | 12.70                | 19.26      | 28.66      |
+| pump drift (ps)              | 7.42       | 1.73                 | 3.04       | 9.28       |
+| spur (dBc)                   | -47.41     | -42.22               | -44.62     | -41.08     |
+| power (mW)                   | 4.896      | 4.934                | 3.871      | 3.912      |
+| settling, model and run (us) | 2.83, 2.46 | 2.25, 1.05           | 2.59, not settled at 3.25 | 6.11, 6.81 |
+| settle agreement (%)         | 15.04      | 114.29               | above 20.31 | 10.28     |
 
-The lock, spur and power rows hold, but the first locked deck missed the
-pump's equilibrium (-12.53 ps at code 82), and the settling run settled in
-less than half the model's time. The model's slow mode (2.95 us) came out
-longer than the run's (2.21 us) with the stronger pulse, so the settling
-agreement must be taken up again before the switch goes into the design.
+At ss the locked error reads 28.66 ps against the 25 ps of the lock row, so
+the 4.5 um switch would break lock_corners there. At tt the first locked
+deck missed the pump's equilibrium (-12.53 ps at code 82), and the
+settling run settled in less than half the model's time, the model's slow
+mode (2.95 us) coming out longer than the run's (2.21 us). At ss the model
+put the settling at 6.11 us, more than twice its figure with the 3 um
+switch. The switch stays at 3 um until the loop is designed again for the
+stronger pulse.
