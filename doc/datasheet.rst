@@ -997,8 +997,8 @@ still run and printed by the sign-off.
        against the injection's share of 3.5 ps, and a sweep of switch size
        and pulse width found no point under 3.5 ps that holds a 1 % lock
        range at ss. A 4.5 um switch gave 9.237 deg with every sample
-       locked (attempt 4) and is not yet drawn, because the loop bench has
-       not run on it. Four attempts are recorded.
+       locked (attempt 4) but a lock error of 28.66 ps at ss in the loop
+       bench, so it is not drawn. Four attempts are recorded.
    * - settle_agreement
      - above 20.31 % at ss (run not settled at 3.25 us), against 20 %
        (loop bench, extracted ring's fit). Met at tt (15.04 %) and ff
@@ -1048,8 +1048,8 @@ still run and printed by the sign-off.
      - 0.81 % at tt against 1.5 % (model bench, extracted ring); 1.09 to
        1.25 % with a 4.5 um switch (fit at each corner)
      - The 3 um switch was kept while the ring's drive doubled, so the
-       per-pulse correction fell to 0.84. The 4.5 um switch waits for its
-       loop bench runs.
+       per-pulse correction fell to 0.84. The 4.5 um switch missed the
+       lock row at ss in the loop bench.
    * - budget_jitter_shares
      - vtoi 4.00 ps and ring devices 0.32 ps against 0.5 ps, pulse_gen
        0.96 ps against 0.5 ps (model bench, extracted ring, an estimate)

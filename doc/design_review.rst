@@ -230,8 +230,9 @@ covers it. Where the covering part is not built yet, the case stands in
      - open: the sweep is run (``make sweep_injection``, note "Injection
        pulse width and switch sweep") and found no point under 3.5 ps of
        shift that holds a 1 % lock range at ss; the 4.5 um switch of
-       phase_spacing attempt 4 (9.237 degrees, every sample locked) waits
-       for its loop bench runs, and phase_spacing stands pending
+       phase_spacing attempt 4 (9.237 degrees, every sample locked) missed
+       the lock row at ss in the loop bench, and phase_spacing stands
+       pending
 
 
 2. Layout cases

@@ -90,8 +90,9 @@ width and switch sweep") found no point that holds a 1 % lock range at ss
 with the pulse cycle's shift under the injection's share of 3.5 ps. With a
 4.5 um switch the 20 samples all locked and the worst read 9.237 degrees
 (record phase_spacing-attempt-4), and the lock range rose to 1.09 to
-1.25 %. The drawn ring keeps the 3 um switch until the loop bench has run
-on that point.
+1.25 %. The drawn ring keeps the 3 um switch, because the loop bench on
+the 4.5 um one read a lock error of 28.66 ps at ss against 25 (record
+phase_spacing-attempt-4).
 
 Every bench merges the extracted ring's parallel fingers into devices with m before it simulates the netlist, with the extraction's
 junction areas and every wire capacitor kept (note "Extracted ring: one

@@ -82,8 +82,8 @@ behind an out-of-reach record of phase_spacing.
 
 The point of best spacing that holds 1 % at ss is late3_w45, with
 pulse_gen's width path as drawn and the switch and its dummies at 4.5 um.
-The design keeps the 3 um switch until the loop bench has run on that
-point. A short
+The design keeps the 3 um switch, because the loop bench on that point
+missed the lock row at ss (record phase_spacing-attempt-4). A short
 pulse with full swing at ss would need a faster rising edge through the
 gate and output driver of pulse_gen, which this sweep did not try. The 20
 samples at late3_w45 are recorded in the note on phase spacing, attempt 4.
