@@ -10,9 +10,8 @@ The injection switch MI0 and its dummies MD1 to MD3 went from 3 to
 the point of best spacing in the injection sweep that holds a 1 % lock
 range at ss. The ring's LVS, DRC and extraction passed
 (`signoff run signoff/ring.toml`). The drawn ring of the design keeps the
-3 um switch for now, because the loop bench and the fitted parameter sets
-have not been run on the 4.5 um one, and its spur and lock rows are not
-known.
+3 um switch, because the loop bench on the 4.5 um one missed the lock row
+at ss (last section).
 
 Every sample locked, at 799.93 to 800.25 MHz, and every one settled within
 four to nine reference cycles. The error ranged from 2.18 to 9.24 degrees,
@@ -36,7 +35,7 @@ from each sample's saved clocks.
 The pulse cycle shift is 10 to 13 ps in most samples, against the 3.5 ps of
 the injection's share, and sample 14 adds a random offset of 20.3 ps on
 one phase. The lock range from the fit at ss is 1.092 % (beta 0.938). The
-spur was not run, because the loop bench was not run on this ring.
+spur is in the last section.
 
 The injected run trims vctrl from the ring read between 11.25 and 15 ns.
 Over the samples that read gave 794.84 to 801.38 MHz where the tuning runs
