@@ -41,6 +41,17 @@ transient at a 10 ps step limit (note "Pump table near its null"), and the
 loop's settling runs lasted longer with the model's longer settling time.
 The flow bench is new. The sum stays about twice the cap.
 
+A second run of `.ci/run` on a clean clone of ee890a4, whose benches are
+those of 61a9250 (later commits changed documents, added the injection
+sweep's script and gave the layout script an override of the switch's
+width), took 253.1 minutes of CPU and 70.9 minutes of wall time, with two
+loop benches running beside it for most of its time. Its benches printed
+122.6 minutes for loop, 52.9 for ring_inj, 18.4 for model, 15.5 for ring,
+13.0 for flow, 7.9 for pfd and pulse_gen, 1.9 for logic and 17.8 for the
+faults, and gave the same figures. The same work thus took 14 % less CPU
+than in the run of 61a9250, which is how far the machine's speed moved
+the sum between two runs of one evening.
+
 ## 2. The loop bench
 
 Its runs at each corner, from the bench's own prints in the run of
