@@ -361,6 +361,59 @@ def step_figures(data, moment):
 # Bench
 # ----------------------------------------------------------------------------
 
+def locked_start(parameters, folder, band, code, vctrl):
+    """Setting of the first locked deck, its model residual, and the trimmed
+    vctrl with the settled ring's frequency behind it."""
+    ring = fit.start_crossings()
+    direction, delay = fit.tap_crossing(ngspice.read_table(folder / "injected.dat"))
+    trimmed, free = settled_vctrl(parameters, band, vctrl)
+    # The model's start ends where the logic declared lock, up to an LSB off
+    # the null; its drift tracking would go on to the code whose divided edge
+    # lies nearest the pump null, so the locked run starts there.
+    tap = dict(direction=direction, delay=delay)
+    starts = [start_setting(parameters, ring, tap, band, near, trimmed)
+              for near in range(max(code - CODE_REACH, 0), min(code + CODE_REACH, 127) + 1)]
+    setting, residual = min(starts, key=lambda start: abs(start[1]))
+    return setting, residual, trimmed, free
+
+
+def tuned_locked(parameters, setting, step_run=True):
+    """Locked decks from setting, tuned only where the model's start misses.
+    The last deck's result carries its code, the decks run and the tuning."""
+    lsb = float(np.mean(np.diff(parameters.pulse_delay_s)))
+    cycles, tuning = LOCKED, []
+    also = " and the step run" if step_run else ""
+    for attempt in range(LOCKED_TRIES):
+        print(f"# locked run {attempt}: {cycles} reference cycles{also}, started")
+        result = locked(setting, f"r{attempt}", cycles, parameters, step_run)
+        result["code"] = setting["code"]
+        print(f"# locked run {attempt}: code {setting['code']} drift "
+              f"{result['drift'] * 1e12:.2f} ps lock {result['lock'] * 1e12:.2f} ps "
+              f"final {result['final'] * 1e12:.2f} ps held {result['held']} cycles")
+        missed = abs(result["final"] - parameters.pump_null_s) > 0.25 / TARGET_HZ
+        if missed and "capture" not in tuning:
+            setting = capture(parameters, setting["band"], setting["code"], setting["vctrl"])
+            tuning.append("capture")
+            continue
+        # A window not yet settled still gives the drift's sign and size, so a
+        # deck that needs both a longer run and another code gets both at once.
+        correction = round(result["drift"] / lsb) if abs(result["drift"]) > DRIFT_LIMIT else 0
+        if result["held"] >= WINDOW and correction == 0:
+            break
+        if attempt == LOCKED_TRIES - 1:
+            break
+        if result["held"] < WINDOW:
+            cycles += WINDOW - result["held"] + 2
+            tuning.append("longer")
+        if correction:
+            setting = recode(setting, parameters,
+                             int(min(max(setting["code"] - correction, 0), 127)))
+            tuning.append("code")
+    result["runs"] = attempt + 1
+    result["tuning"] = tuning
+    return result
+
+
 def recode(setting, parameters, code):
     # The reference start moves against the pulse delay, so that the first
     # pulse lands where it did and catches the same ring crossing.
@@ -386,16 +439,7 @@ def main():
     print(f"pump_null_model_ps = {parameters.pump_null_s * 1e12:.2f}")
 
     # locked run's start
-    ring = fit.start_crossings()
-    direction, delay = fit.tap_crossing(ngspice.read_table(folder / "injected.dat"))
-    trimmed, free = settled_vctrl(parameters, band, vctrl)
-    # The model's start ends where the logic declared lock, up to an LSB off
-    # the null; its drift tracking would go on to the code whose divided edge
-    # lies nearest the pump null, so the locked run starts there.
-    tap = dict(direction=direction, delay=delay)
-    starts = [start_setting(parameters, ring, tap, band, near, trimmed)
-              for near in range(max(code - CODE_REACH, 0), min(code + CODE_REACH, 127) + 1)]
-    setting, residual = min(starts, key=lambda start: abs(start[1]))
+    setting, residual, trimmed, free = locked_start(parameters, folder, band, code, vctrl)
     print("# start: ring crossings of the fit's supply decks, tap edges of its injection run, "
           f"vctrl from the ring settled {SETTLED_STOP * 1e9:.0f} ns")
     print(f"ring_settled_mhz = {free / 1e6:.2f}")
@@ -414,49 +458,22 @@ def main():
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     settle_setting = step.behavioural_setting(parameters, band, code, vctrl)
     settle_setting, measured = step.start_at_null(parameters, settle_setting)
-    print(f"# settling run: {step.settle_cycles(model['settle_us'] * 1e-6)} reference cycles, "
-          "started")
-    settle = step.settle_run(settle_setting, step.settle_cycles(model["settle_us"] * 1e-6))
+    settle_cycles = step.settle_cycles(model["settle_us"] * 1e-6)
+    print(f"# settling run: {settle_cycles} reference cycles, started")
+    settle = step.settle_run(settle_setting, settle_cycles)
     cpu_settle = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
     # locked run, tuned only where the model's start misses
-    lsb = float(np.mean(np.diff(parameters.pulse_delay_s)))
-    cycles, tuning = LOCKED, []
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for attempt in range(LOCKED_TRIES):
-        print(f"# locked run {attempt}: {cycles} reference cycles and the step run, started")
-        result = locked(setting, f"r{attempt}", cycles, parameters)
-        code_run = setting["code"]
-        print(f"# locked run {attempt}: code {setting['code']} drift "
-              f"{result['drift'] * 1e12:.2f} ps lock {result['lock'] * 1e12:.2f} ps "
-              f"final {result['final'] * 1e12:.2f} ps held {result['held']} cycles")
-        missed = abs(result["final"] - parameters.pump_null_s) > 0.25 / TARGET_HZ
-        if missed and "capture" not in tuning:
-            setting = capture(parameters, band, setting["code"], setting["vctrl"])
-            tuning.append("capture")
-            continue
-        # A window not yet settled still gives the drift's sign and size, so a
-        # deck that needs both a longer run and another code gets both at once.
-        correction = round(result["drift"] / lsb) if abs(result["drift"]) > DRIFT_LIMIT else 0
-        if result["held"] >= WINDOW and correction == 0:
-            break
-        if attempt == LOCKED_TRIES - 1:
-            break
-        if result["held"] < WINDOW:
-            cycles += WINDOW - result["held"] + 2
-            tuning.append("longer")
-        if correction:
-            setting = recode(setting, parameters,
-                             int(min(max(setting["code"] - correction, 0), 127)))
-            tuning.append("code")
+    result = tuned_locked(parameters, setting)
     steps = result["step"]
     cpu_tuning = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started \
         - result["cpu"] - result["cpu_step"]
 
     print("# locked run: whole clock on transistors, 0.1 ns reference step")
-    print(f"code_800 = {code_run}")
-    print(f"locked_runs = {attempt + 1}")
-    print(f"# tuning after the model's start: {', '.join(tuning) or 'none'}")
+    print(f"code_800 = {result['code']}")
+    print(f"locked_runs = {result['runs']}")
+    print(f"# tuning after the model's start: {', '.join(result['tuning']) or 'none'}")
     print(f"lock_error_ps = {result['lock'] * 1e12:.2f}")
     print(f"settled_cycles = {result['held']}")
     print(f"pump_drift_ps = {abs(result['drift']) * 1e12:.2f}")

@@ -8,8 +8,6 @@ import pathlib
 import resource
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -21,18 +19,14 @@ from model import analysis          # noqa: E402
 RATIOS            = (6, 7, 8)
 TRANSISTOR_CORNER = "tt"
 
-
 def cpu():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
 
 def own_cpu():
     return resource.getrusage(resource.RUSAGE_SELF).ru_utime
 
-
 def figure(name, value, form="{:.4g}"):
     print(f"{name} = {form.format(value)}")
-
 
 # ----------------------------------------------------------------------------
 # Model
@@ -63,7 +57,6 @@ def model_figures(parameters):
         print(f"# model settling not read: {failure}")
     return start, relock["relock_us"]
 
-
 # ----------------------------------------------------------------------------
 # Locked run on transistors
 # ----------------------------------------------------------------------------
@@ -71,56 +64,17 @@ def model_figures(parameters):
 # run is left out, because the 45 degree step is judged at N = 8 only.
 
 def start_setting(parameters, folder, band, code, vctrl):
-    ring = fit.start_crossings()
-    direction, delay = fit.tap_crossing(ngspice.read_table(folder / "injected.dat"))
-    trimmed, free = loop.settled_vctrl(parameters, band, vctrl)
-    tap = dict(direction=direction, delay=delay)
-    reach = range(max(code - loop.CODE_REACH, 0), min(code + loop.CODE_REACH, 127) + 1)
-    starts = [loop.start_setting(parameters, ring, tap, band, near, trimmed) for near in reach]
-    setting, residual = min(starts, key=lambda start: abs(start[1]))
+    setting, residual, trimmed, free = loop.locked_start(parameters, folder, band, code, vctrl)
     print(f"ring_settled_mhz = {free / 1e6:.2f}")
     print(f"vctrl_start = {trimmed:.4f}")
     print(f"code_start = {setting['code']}")
     print(f"start_model_error_ps = {residual * 1e12:.2f}")
     return setting
 
-
-def locked_runs(parameters, setting):
-    lsb = float(np.mean(np.diff(parameters.pulse_delay_s)))
-    cycles, tuning = loop.LOCKED, []
-    for attempt in range(loop.LOCKED_TRIES):
-        result = loop.locked(setting, f"r{attempt}", cycles, parameters, step_run=False)
-        result["code"] = setting["code"]
-        print(f"# locked run {attempt}: code {setting['code']} drift "
-              f"{result['drift'] * 1e12:.2f} ps lock {result['lock'] * 1e12:.2f} ps "
-              f"final {result['final'] * 1e12:.2f} ps held {result['held']} cycles "
-              f"cpu {result['cpu']:.1f} s")
-        missed = abs(result["final"] - parameters.pump_null_s) > 0.25 / loop.TARGET_HZ
-        if missed and "capture" not in tuning:
-            setting = loop.capture(parameters, setting["band"], setting["code"], setting["vctrl"])
-            tuning.append("capture")
-            continue
-        correction = round(result["drift"] / lsb) if abs(result["drift"]) > loop.DRIFT_LIMIT else 0
-        if result["held"] >= loop.WINDOW and correction == 0:
-            break
-        if attempt == loop.LOCKED_TRIES - 1:
-            break
-        if result["held"] < loop.WINDOW:
-            cycles += loop.WINDOW - result["held"] + 2
-            tuning.append("longer")
-        if correction:
-            setting = loop.recode(setting, parameters,
-                                  int(min(max(setting["code"] - correction, 0), 127)))
-            tuning.append("code")
-    result["runs"] = attempt + 1
-    result["tuning"] = tuning
-    return result
-
-
 def transistor_loop(parameters, folder, start):
     started = cpu()
     setting = start_setting(parameters, folder, start["band"], start["code"], start["vctrl"])
-    result = locked_runs(parameters, setting)
+    result = loop.tuned_locked(parameters, setting, step_run=False)
     print("# locked run: whole clock on transistors (ring extracted), 0.1 ns reference step")
     figure("code_locked", result["code"], "{:d}")
     figure("locked_runs", result["runs"], "{:d}")
@@ -141,7 +95,6 @@ def transistor_loop(parameters, folder, start):
     if result["held"] < loop.WINDOW or abs(result["drift"]) > loop.DRIFT_LIMIT:
         failures.append("not at equilibrium, vctrl still drifts or the error has not settled")
     return failures
-
 
 # ----------------------------------------------------------------------------
 # Bench
@@ -189,7 +142,6 @@ def main():
     figure("cpu_s", cpu() + own_cpu(), "{:.1f}")
     if failures:
         sys.exit(f"ratios at N = {loop.RATIO}: " + "; ".join(failures))
-
 
 if __name__ == "__main__":
     ngspice.bench(main)

@@ -255,10 +255,7 @@ def hand_tau(parameters, band, code, vctrl, ratio=8):
     span = 0.5 * float(np.min(np.diff(errors)))
     beta = -float(np.interp(centre + span, errors, corrections)
                   - np.interp(centre - span, errors, corrections)) / (2 * span)
-    table_error, table_charge = np.asarray(p.pump_error_s), np.asarray(p.pump_charge_c)
-    gain = float(np.interp(p.pump_null_s + NULL_SPAN_S, table_error, table_charge)
-                 - np.interp(p.pump_null_s - NULL_SPAN_S, table_error, table_charge)) \
-        / (2 * NULL_SPAN_S) * p.icp(ratio) / p.icp(8)
+    gain = p.pump_gain_near_null(ratio, NULL_SPAN_S)
     latency = p.divider_delay_s - p.pump_null_s
     pulse = p.pulse_delay(code) - p.reference_delay_s
     kvco = p.kvco(band, vctrl)

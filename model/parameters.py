@@ -86,6 +86,13 @@ class Parameters:
         slope = np.polyfit(self.pump_error_s, self.pump_charge_c, 1)[0]
         return float(slope * self.icp(ratio) / self.icp(8))
 
+    def pump_gain_near_null(self, ratio, span):
+        """Pump gain across the null, the table's charge from span below it
+        to span above it, scaled to the ratio's current."""
+        charge = np.interp([self.pump_null_s - span, self.pump_null_s + span],
+                           self.pump_error_s, self.pump_charge_c)
+        return float((charge[1] - charge[0]) / (2 * span) * self.icp(ratio) / self.icp(8))
+
     def pump_excess(self):
         """Errors of the pump table and the net charge of one comparison
         there beyond the static current over the error's distance from the
