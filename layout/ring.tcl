@@ -11,8 +11,8 @@
 set core_l          0.15
 set core_pfet_w     1.6     ;# finger width, pfet
 set core_nfet_w     0.8     ;# finger width, nfet
-set main_fingers    5       ;# main inverter, each side
-set cross_fingers   2       ;# cross-coupled pair, each side
+set main_fingers    5       ;# main inverter 8 and 4 um
+set cross_fingers   2       ;# cross pair 3.2 and 1.6 um
 
 set tail_l          0.3
 set header_w        2.0
@@ -20,9 +20,9 @@ set header_fingers  40
 set footer_w        1.0
 set footer_fingers  40
 
-set switch_w        3.0     ;# injection switch and dummies
-if {[info exists ::env(RING_SWITCH_W)]} { set switch_w $::env(RING_SWITCH_W) }
 set switch_l        0.15
+set switch_fingers  3       ;# 3 um in all
+set switch_finger_w 1.0     ;# the kit bins the low-threshold nfet at this width
 
 set bank_units      {1 2 4 8 16}   ;# band0 to band4
 set bank_rows       4              ;# unit capacitors a column
@@ -34,26 +34,32 @@ set plate_bias_w    0.42
 set plate_bias_l    0.15
 
 # ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+set half_gap_x   2.5     ;# p risers and two link departures between the cores
+set half_gap_y   1.0     ;# link jogs between the cores
+set riser_x      0.6     ;# p riser from the centre line
+set link_length  13.6    ;# every link, the longest at its shortest
+set strip_pitch  0.6
+set strip_height 3.0     ;# five core lines under the n bank
+set leg_width    0.7
+set leg_pitch    1.3
+
+set globals  {band0 band1 band2 band3 band4 vss vddr vbn vbp}
+set stage_sx {1 -1 -1 1}
+set stage_sy {1 1 -1 -1}
+
+# ----------------------------------------------------------------------------
 # Drawing primitives (um)
 # ----------------------------------------------------------------------------
 
-# Every shape is drawn relative to (origin_x, origin_y), so that one
-# procedure can draw a block anywhere in the cell being edited.
-set origin_x 0.0
-set origin_y 0.0
-
 proc grid {value} { return [expr {int(round($value * 200.0))}] }
 
-proc place_box {x1 y1 x2 y2} {
-    global origin_x origin_y
+proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [grid [expr {$x1 + $origin_x}]] [grid [expr {$y1 + $origin_y}]] \
-               [grid [expr {$x2 + $origin_x}]] [grid [expr {$y2 + $origin_y}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    place_box $x1 $y1 $x2 $y2
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     paint $layer
 }
 
@@ -71,8 +77,8 @@ proc wire {layer width points} {
     }
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
+proc pin {name layer x y} {
+    square $layer $x $y 0.3
     label $name c $layer
     port make
 }
@@ -144,9 +150,7 @@ proc mos_row {type x0 y0 w l gates side {ystop ""}} {
     set count [llength $gates]
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
-    set xa [expr {$x0 - 0.15}]
-    set xb [expr {$x0 + $count * $pitch + 0.15}]
-    rect $diff $xa $y0 $xb [expr {$y0 + $w}]
+    rect $diff [expr {$x0 - 0.15}] $y0 [expr {$x0 + $count * $pitch + 0.15}] [expr {$y0 + $w}]
 
     set strips {}
     for {set k 0} {$k <= $count} {incr k} {
@@ -206,19 +210,28 @@ proc strip_to {x y0 w level} {
     }
 }
 
-# ----------------------------------------------------------------------------
-# Core of a stage
-# ----------------------------------------------------------------------------
-# Stage cell frame: the stage's outputs leave at its left edge (x = 0) and
-# its inputs arrive at its bottom edge (y = 0), each at the same distance
-# from the corner, so four copies turned by 90 degrees meet wire for wire.
-# The p half lies left, the n half right; nfets below, pfets above, with a
-# poly finger common to both rows and every gate contact in the channel.
+proc well_tap {x y} {
+    rect nsd [expr {$x - 0.225}] $y [expr {$x + 0.225}] [expr {$y + 0.45}]
+    rect nsc [expr {$x - 0.085}] [expr {$y + 0.14}] [expr {$x + 0.085}] [expr {$y + 0.31}]
+    mcon_at $x [expr {$y + 0.225}]
+    via1_at $x [expr {$y + 0.225}]
+}
 
-set core_pitch [finger_pitch $core_l]
+# ----------------------------------------------------------------------------
+# Core cell
+# ----------------------------------------------------------------------------
+# From the bottom: substrate tap, the switch (its own cell, ring_switch, in
+# the same frame), nfets, the gate channel, pfets and their well tap. The p
+# half lies left, the n half right, on poly fingers common to both rows.
+# Every net that leaves the core is a metal2 line across the whole cell, so
+# that a stage on either side of the ring reaches it at the same length.
+# in_p and in_n rise to metal3 at their gate contacts.
+
+set core_pitch   [finger_pitch $core_l]
 set side_fingers [expr {$main_fingers + $cross_fingers}]
 
-set y_nfet    2.7
+set y_switch  1.2
+set y_nfet    [expr {$y_switch + $switch_finger_w + 0.8}]
 set y_pfet    [expr {$y_nfet + $core_nfet_w + 2.25}]
 set y_gate    [expr {$y_nfet + $core_nfet_w + 0.385}]
 set track_p   [expr {$y_gate + 0.565}]
@@ -227,8 +240,27 @@ set x_pnode   1.0
 set x_phalf   1.9
 set x_nhalf   [expr {$x_phalf + $side_fingers * $core_pitch + 0.6}]
 set x_nnode   [expr {$x_nhalf + $side_fingers * $core_pitch + 1.05}]
+set core_w    [expr {$x_nnode + $x_pnode}]
+set core_right [expr {$x_nhalf + $side_fingers * $core_pitch}]
 set bot_bar   [list [expr {$y_nfet - 0.5}] [expr {$y_nfet - 0.25}]]
 set top_bar   [list [expr {$y_pfet + $core_pfet_w + 0.25}] [expr {$y_pfet + $core_pfet_w + 0.5}]]
+set y_ntap    [expr {[lindex $top_bar 1] + 0.3}]
+set core_h    [expr {$y_ntap + 0.65}]
+set bus_p     [expr {$y_switch + $switch_finger_w - 0.25}]
+set bus_n     [expr {$y_switch + 0.25}]
+
+# lines across the core, {net y}
+set core_lines [list \
+    sub  0.225 \
+    sw   [expr {$y_switch - 0.385}] \
+    bot  [expr {[lindex $bot_bar 0] + 0.125}] \
+    top  [expr {[lindex $top_bar 0] + 0.125}] \
+    vddr [expr {$y_ntap + 0.225}]]
+
+proc line_across {y} {
+    global core_w
+    rect m2 0 [expr {$y - 0.15}] $core_w [expr {$y + 0.15}]
+}
 
 # one half of the core: both rows, sources to the bars, drains to the buses
 proc core_half {x0 gates mirrored nbus pbus} {
@@ -254,78 +286,97 @@ proc core_half {x0 gates mirrored nbus pbus} {
 }
 
 proc draw_core {} {
-    global core_l core_pfet_w core_nfet_w main_fingers cross_fingers core_pitch
-    global y_nfet y_pfet y_gate track_p track_n x_pnode x_phalf x_nhalf x_nnode bot_bar top_bar
+    global main_fingers cross_fingers core_nfet_w core_pfet_w core_w core_h core_right
+    global y_nfet y_pfet track_p track_n x_pnode x_phalf x_nhalf x_nnode bot_bar top_bar
+    global y_ntap bus_p bus_n core_lines in_x
 
     # finger patterns, outer end first
     set pgates [concat [lrepeat $main_fingers in_p] [lrepeat $cross_fingers n]]
     set ngates [concat [lrepeat $cross_fingers p] [lrepeat $main_fingers in_n]]
-
     set nbus [expr {$y_nfet + $core_nfet_w / 2.0}]
     set pbus [expr {$y_pfet + $core_pfet_w / 2.0}]
-
-    # p half, then the n half as its mirror: sources at even strips from the outer end
     lassign [core_half $x_phalf $pgates 0 $nbus $pbus] pstrips pcontacts pdrains
     lassign [core_half $x_nhalf $ngates 1 $nbus $pbus] nstrips ncontacts ndrains
 
-    # source bars, top over the pfets and bottom under the nfets
-    rect li [expr {$x_phalf - 0.3}] [lindex $bot_bar 0] [expr {[lindex $nstrips end] + 0.3}] [lindex $bot_bar 1]
-    rect li [expr {$x_phalf - 0.3}] [lindex $top_bar 0] [expr {[lindex $nstrips end] + 0.3}] [lindex $top_bar 1]
-
-    # drain buses and node columns
+    # drain buses and node columns, down to the switch's buses
     foreach bus [list $nbus $pbus] {
         wire m1 0.29 [list $x_pnode $bus [lindex $pdrains end] $bus]
         wire m1 0.29 [list [lindex $ndrains 0] $bus $x_nnode $bus]
     }
-    wire m1 0.3 [list $x_pnode $nbus $x_pnode $pbus]
-    wire m1 0.3 [list $x_nnode $nbus $x_nnode $pbus]
+    wire m1 0.3 [list $x_pnode $bus_p $x_pnode $pbus]
+    wire m1 0.3 [list $x_nnode $bus_n $x_nnode $pbus]
 
-    # cross-coupled gates onto the node tracks
+    # node lines, with the cross-coupled gates on them
+    line_across $track_p
+    line_across $track_n
+    via1_at $x_pnode $track_p
+    via1_at $x_nnode $track_n
     foreach contact [concat $pcontacts $ncontacts] {
         lassign $contact net x y
         switch $net {
-            n { wire m1 0.29 [list $x $y $x $track_n]; via1_at $x $track_n
-                wire m2 0.3 [list $x $track_n $x_nnode $track_n] }
-            p { wire m1 0.29 [list $x $y $x $track_p]; via1_at $x $track_p
-                wire m2 0.3 [list $x $track_p $x_pnode $track_p] }
-            in_p { set xin_p $x }
-            in_n { set xin_n $x }
+            n { wire m1 0.29 [list $x $y $x $track_n]; via1_at $x $track_n }
+            p { wire m1 0.29 [list $x $y $x $track_p]; via1_at $x $track_p }
+            default { stack $x $y m1 m3; dict set in_x $net $x }
         }
     }
-    via1_at $x_pnode $track_p
-    via1_at $x_nnode $track_n
 
-    # nodes out on metal4 to the left edge
-    stack $x_pnode $track_p m1 m4
-    stack $x_nnode $track_n m1 m4
-    wire m4 0.3 [list 0 $track_p $x_pnode $track_p]
-    wire m4 0.3 [list 0 $track_n $x_nnode $track_n]
+    # source bars, substrate tap and well tap onto their lines
+    set x_left [expr {$x_phalf - 0.3}]
+    set x_right [expr {$core_right + 0.3}]
+    rect li $x_left [lindex $bot_bar 0] $x_right [lindex $bot_bar 1]
+    rect li $x_left [lindex $top_bar 0] $x_right [lindex $top_bar 1]
+    rect psd $x_phalf 0 $core_right 0.45
+    rect psc [expr {$x_phalf + 0.15}] 0.14 [expr {$core_right - 0.15}] 0.31
+    rect li [expr {$x_phalf + 0.07}] 0.14 [expr {$core_right - 0.07}] 0.31
+    rect nsd $x_phalf $y_ntap $core_right [expr {$y_ntap + 0.45}]
+    rect nsc [expr {$x_phalf + 0.15}] [expr {$y_ntap + 0.14}] [expr {$core_right - 0.15}] [expr {$y_ntap + 0.31}]
+    rect li [expr {$x_phalf + 0.07}] [expr {$y_ntap + 0.14}] [expr {$core_right - 0.07}] [expr {$y_ntap + 0.31}]
+    rect nwell [expr {$x_phalf - 0.5}] [expr {$y_pfet - 0.35}] [expr {$core_right + 0.5}] $core_h
+    foreach {net y} $core_lines {
+        line_across $y
+        if {$net eq "sw"} continue
+        foreach x [list [expr {$x_phalf + 0.5}] [expr {$core_right - 0.5}]] {
+            mcon_bare $x $y
+            via1_at $x $y
+        }
+    }
+}
 
-    # inputs up from the bottom edge on metal3
-    stack $xin_p $y_gate m1 m3
-    stack $xin_n $y_gate m1 m3
-    wire m3 0.3 [list $track_p 0 $track_p 0.5 $xin_p 0.5 $xin_p $y_gate]
-    wire m3 0.3 [list $track_n 0 $track_n 1.3 $xin_n 1.3 $xin_n $y_gate]
-
-    # pfet well, tapped from the stage above the top bar
-    rect nwell [expr {$x_phalf - 0.5}] [expr {$y_pfet - 0.35}] \
-               [expr {[lindex $nstrips end] + 0.5}] [expr {[lindex $top_bar 1] + 0.3}]
-
-    return [list $pdrains $ndrains [lindex $nstrips end]]
+# Injection switch or dummy across the nodes, in the core's frame, with its
+# poly along y as in the core. Even strips are p, odd strips n; each set
+# joins its node column on metal1. The low-threshold implant covers the
+# gates only.
+proc draw_switch {} {
+    global switch_fingers switch_finger_w switch_l core_w y_switch bus_p bus_n x_pnode x_nnode
+    set pitch [finger_pitch $switch_l]
+    set x0 [expr {($core_w - $switch_fingers * $pitch) / 2.0}]
+    lassign [mos_row n $x0 $y_switch $switch_finger_w $switch_l [lrepeat $switch_fingers sw] bottom] strips contacts
+    for {set f 0} {$f < $switch_fingers} {incr f} {
+        set x [expr {$x0 + $f * $pitch + ($pitch - $switch_l) / 2.0}]
+        rect nfetlvt $x $y_switch [expr {$x + $switch_l}] [expr {$y_switch + $switch_finger_w}]
+    }
+    set k 0
+    foreach x $strips {
+        mcon_bare $x [expr {$k % 2 == 0 ? $bus_p : $bus_n}]
+        incr k
+    }
+    wire m1 0.29 [list $x_pnode $bus_p [lindex $strips [expr {$switch_fingers / 2 * 2}]] $bus_p]
+    wire m1 0.29 [list [lindex $strips 1] $bus_n $x_nnode $bus_n]
+    lassign [lindex $contacts 0] net xg yg
+    via1_at $xg $yg
 }
 
 # ----------------------------------------------------------------------------
 # Band bank of one node
 # ----------------------------------------------------------------------------
-# Bank frame: the node arrives on metal2 at (0, 0.2), rises along x = 0 and
-# climbs to metal4, which joins the top plates of all bits. Every bit is a
-# slice of its own: from the bottom its tracks, its switch to vss, its
-# plate-bias pfet and its capacitors in a compact block. The plate-bias pfet
-# sits next to the capacitors so that the plate's riser stays short, and its
-# node side climbs to the bit's own top-plate metal4. No wire runs under a
-# bottom plate, because an open plate is held at its node and everything
-# under it would load the node. Bottom plates of different bits keep 1.34 um
-# from each other's capacitors (capm.11), and so does the node's own metal3.
+# Every bit is a slice of its own: from the bottom its tracks, its switch to
+# vss, its plate-bias pfet and its capacitors in a compact block. The
+# plate-bias pfet's node side climbs straight to the bit's own top plate. No
+# wire runs under a bottom plate, because an open plate is held at its node
+# and everything under it would load the node. Bottom plates of different
+# bits keep 1.34 um from each other's capacitors (capm.11). The tracks
+# (metal1) and the node's bridge over the top plates (metal4) run across the
+# whole cell, so the stage reaches them from either end.
 
 set cap_space     0.84
 set cap_pitch     [expr {$unit_cap + $cap_space}]
@@ -339,6 +390,8 @@ set y_ptap        [expr {$bank_track0 + ([llength $bank_units] + 1) * $track_pit
 set y_bitsw       [expr {$y_ptap + 0.8}]
 set y_bias        [expr {$y_bitsw + $bit_finger_w + 1.36}]
 set y_node        [expr {$y_bias + $plate_bias_w + 0.53}]
+set caps_base     [expr {$y_node + 1.55}]
+set y_bridge      [expr {$caps_base + $plate_margin + $unit_cap / 2.0}]
 
 proc bit_switch_width {bit} {
     global bit_switch_mult bit_switch_w
@@ -364,44 +417,25 @@ proc slice_width {bit} {
     return [expr {max([lindex [plate_size [lindex $bank_units $bit]] 0], $switches)}]
 }
 
-proc caps_base {} {
-    global y_node
-    return [expr {$y_node + 1.55}]
-}
-
-proc bank_height {} {
-    global bank_units
-    set tallest 0
-    foreach units $bank_units { set tallest [expr {max($tallest, [lindex [plate_size $units] 1])}] }
-    return [expr {[caps_base] + $tallest}]
-}
-
-proc well_tap {x y} {
-    rect nsd [expr {$x - 0.225}] $y [expr {$x + 0.225}] [expr {$y + 0.45}]
-    rect nsc [expr {$x - 0.085}] [expr {$y + 0.14}] [expr {$x + 0.085}] [expr {$y + 0.31}]
-    mcon_at $x [expr {$y + 0.225}]
-    via1_at $x [expr {$y + 0.225}]
-}
-
 proc draw_bank {} {
-    global bank_units bank_rows unit_cap cap_pitch cap_space plate_margin plate_gap plate_x0
-    global bank_track0 track_pitch y_bias y_ptap y_bitsw y_node
+    global bank_units bank_rows unit_cap cap_pitch plate_margin plate_gap plate_x0
+    global bank_track0 track_pitch y_bias y_ptap y_bitsw y_node caps_base y_bridge
     global bit_switch_l plate_bias_w plate_bias_l
 
     set bits [llength $bank_units]
     # tracks from the bottom: vddr, band0 and up, vss
     set vddr_track $bank_track0
     set vss_track [expr {$bank_track0 + ($bits + 1) * $track_pitch}]
-    set yc [caps_base]
-    set ybridge [expr {$yc + $plate_margin + $unit_cap / 2.0}]
-    set ytap [expr {$y_bias}]
+    set yc $caps_base
+    set top 0
 
-    # slices, band0 nearest the node's stack
+    # slices, band0 at the left end
     set px $plate_x0
     for {set bit 0} {$bit < $bits} {incr bit} {
         set units [lindex $bank_units $bit]
         set width [slice_width $bit]
         lassign [plate_size $units] pw ph
+        set top [expr {max($top, $yc + $ph)}]
         set track [expr {$bank_track0 + ($bit + 1) * $track_pitch}]
         set xs [expr {$px + 0.7}]
         set xplate [expr {$px + 0.35}]
@@ -409,10 +443,8 @@ proc draw_bank {} {
         # bottom plate, unit capacitors and the top plate's metal4
         rect m3 $px $yc [expr {$px + $pw}] [expr {$yc + $ph}]
         for {set unit 0} {$unit < $units} {incr unit} {
-            set column [expr {$unit / $bank_rows}]
-            set row [expr {$unit % $bank_rows}]
-            set cx [expr {$px + $plate_margin + $column * $cap_pitch}]
-            set cy [expr {$yc + $plate_margin + $row * $cap_pitch}]
+            set cx [expr {$px + $plate_margin + ($unit / $bank_rows) * $cap_pitch}]
+            set cy [expr {$yc + $plate_margin + ($unit % $bank_rows) * $cap_pitch}]
             rect mimcap $cx $cy [expr {$cx + $unit_cap}] [expr {$cy + $unit_cap}]
             square mimcc [expr {$cx + $unit_cap / 2.0}] [expr {$cy + $unit_cap / 2.0}] 0.4
         }
@@ -470,95 +502,26 @@ proc draw_bank {} {
         set next [expr {$px + $width + $plate_gap}]
         set xw [expr {$px + $width + $plate_gap / 2.0}]
         if {$bit == $bits - 1} { set xw [expr {$px + $width + 0.6}] }
-        well_tap $xw $ytap
-        wire m2 0.3 [list $xw [expr {$ytap + 0.225}] $xw $vddr_track]
+        well_tap $xw $y_bias
+        wire m2 0.3 [list $xw [expr {$y_bias + 0.225}] $xw $vddr_track]
         via1_at $xw $vddr_track
-
-        # top plates of neighbouring bits joined along the first row
-        if {$bit < $bits - 1} {
-            wire m4 0.5 [list [expr {$px + $pw / 2.0}] $ybridge [expr {$next + 0.5}] $ybridge]
-        }
         set xlast $xw
         set px $next
     }
     set xend [expr {$px - $plate_gap}]
+    set width [expr {$xlast + 0.6}]
 
-    # taps, tracks and wells across the bank
+    # taps, tracks, wells and the node's bridge across the bank
     rect psd [expr {$plate_x0 + 0.3}] $y_ptap $xend [expr {$y_ptap + 0.45}]
     rect psc [expr {$plate_x0 + 0.45}] [expr {$y_ptap + 0.14}] [expr {$xend - 0.15}] [expr {$y_ptap + 0.31}]
     rect li [expr {$plate_x0 + 0.37}] [expr {$y_ptap + 0.1}] [expr {$xend - 0.07}] [expr {$y_ptap + 0.35}]
     for {set k 0} {$k <= $bits + 1} {incr k} {
         set y [expr {$bank_track0 + $k * $track_pitch}]
-        wire m1 0.3 [list [expr {$plate_x0 + 0.3}] $y [expr {max($xend, $xlast)}] $y]
+        rect m1 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
     }
     rect nwell [expr {$plate_x0 + 0.3}] [expr {$y_bias - 0.75}] [expr {$xlast + 0.5}] [expr {$y_bias + $plate_bias_w + 0.3}]
-
-    # node: riser from the arrival, stack and the first top plate
-    wire m2 0.4 [list 0 0.2 0 $y_node]
-    stack 0 $y_node m2 m4
-    wire m4 0.3 [list 0 $y_node 0 $ybridge [expr {$plate_x0 + 0.5}] $ybridge]
-    return [list $xend [bank_height]]
-}
-
-# ----------------------------------------------------------------------------
-# Injection switch or dummy across a stage's outputs
-# ----------------------------------------------------------------------------
-# Drawn in its own cell, in the stage's frame, under the core. The poly
-# fingers run along x, stacked in y, and the contact rows between them
-# alternate n (the lowest) and p. A wide switch is cut into as many fingers
-# as keep its gate contact left of the n node's column. The rows join the
-# nfet drain buses through one metal1 riser each; the gate leaves on metal2
-# at the cell's via.
-
-set switch_x0      $x_phalf
-set switch_room    [expr {$x_nnode - 0.9 - $switch_x0}]
-set switch_fingers [expr {int(ceil($switch_w / $switch_room - 1e-6))}]
-set switch_finger  [expr {$switch_w / $switch_fingers}]
-set switch_pitch   [expr {$switch_l + 0.31}]
-set switch_y0      [expr {2.0 - 0.29 - $switch_fingers * $switch_pitch}]
-set switch_gate    [list [expr {$switch_x0 + $switch_finger + 0.385}] \
-                         [expr {$switch_y0 + 0.145 + $switch_fingers * $switch_pitch / 2.0}]]
-
-proc draw_switch {} {
-    global switch_l switch_x0 switch_y0 switch_gate switch_fingers switch_finger switch_pitch
-    global y_nfet core_nfet_w x_phalf x_nhalf
-    set x1 [expr {$switch_x0 + $switch_finger}]
-    set ytop [expr {$switch_y0 + 0.29 + $switch_fingers * $switch_pitch}]
-    rect ndiff $switch_x0 $switch_y0 $x1 $ytop
-    lassign $switch_gate xg yg
-
-    # contact rows and poly fingers from the bottom
-    set rows {}
-    for {set k 0} {$k <= $switch_fingers} {incr k} {
-        set y [expr {$switch_y0 + 0.06 + $k * $switch_pitch}]
-        rect ndc [expr {$switch_x0 + 0.06}] $y [expr {$x1 - 0.06}] [expr {$y + 0.17}]
-        rect li [expr {$switch_x0 - 0.02}] $y [expr {$x1 + 0.02}] [expr {$y + 0.17}]
-        lappend rows [expr {$y + 0.085}]
-        if {$k < $switch_fingers} {
-            set yp [expr {$y + 0.24}]
-            rect poly [expr {$switch_x0 - 0.13}] $yp [expr {$xg - 0.1}] [expr {$yp + $switch_l}]
-        }
-    }
-    rect poly [expr {$xg - 0.165}] [expr {$switch_y0 + 0.3}] [expr {$xg + 0.165}] [expr {$ytop - 0.3}]
-    rect poly [expr {$xg - 0.165}] [expr {$yg - 0.135}] [expr {$xg + 0.165}] [expr {$yg + 0.135}]
-    square pc $xg $yg 0.17
-    rect li [expr {$xg - 0.085}] [expr {$yg - 0.165}] [expr {$xg + 0.085}] [expr {$yg + 0.165}]
-    mcon_bare $xg $yg
-    via1_at $xg $yg
-
-    # rows onto the nfet drain buses, n by a jog above the switch
-    set nbus [expr {$y_nfet + $core_nfet_w / 2.0}]
-    set xp [expr {$x_phalf + 0.7}]
-    set xn [expr {$x1 - 0.35}]
-    set xbus [expr {$x_nhalf + 0.7}]
-    set yjog [expr {$ytop + 0.2}]
-    set k 0
-    foreach y $rows {
-        if {$k % 2 == 0} { mcon_bare $xn $y } else { mcon_bare $xp $y }
-        incr k
-    }
-    wire m1 0.29 [list $xp [lindex $rows 1] $xp $nbus]
-    wire m1 0.29 [list $xn [lindex $rows 0] $xn $yjog $xbus $yjog $xbus $nbus]
+    rect m4 0 [expr {$y_bridge - 0.25}] $width [expr {$y_bridge + 0.25}]
+    return [list $width $top]
 }
 
 # ----------------------------------------------------------------------------
@@ -566,9 +529,8 @@ proc draw_switch {} {
 # ----------------------------------------------------------------------------
 # Two footer rows share one poly bar between them, and so do the two header
 # rows above, in their own well. Drains go to li bars, top_k and bot_k,
-# joined at the left end by metal1; sources go to metal1 buses that leave
-# to the right. Frame: origin at the lower left of the first footer row's
-# drain bar. Returns the y of every net that leaves to the right.
+# joined at the left end by metal1; sources go to metal1 buses. Every net
+# leaves on a metal2 line across the whole cell, which the global legs cross.
 
 proc tail_pair {type y0 w fingers rows_gap bars xr} {
     global tail_l
@@ -583,7 +545,7 @@ proc tail_pair {type y0 w fingers rows_gap bars xr} {
         lassign [mos_row $type 0 $y1 $w $tail_l [lrepeat $upper g] none $bar] strips_high
     }
 
-    # drains to the bars outside, sources to metal1 buses leaving right
+    # drains to the bars outside, sources to metal1 buses
     lassign $bars bar_low bar_high
     set buses {}
     foreach strips [list $strips_low $strips_high] y [list $y0 $y1] level [list [lindex $bar_low 0] [lindex $bar_high 1]] {
@@ -603,8 +565,8 @@ proc tail_pair {type y0 w fingers rows_gap bars xr} {
     }
     foreach b $bars { rect li -1.2 [lindex $b 0] $xr [lindex $b 1] }
     lassign [lindex $contacts 0] net xg yg
-    wire m1 0.29 [list $xg $yg [expr {$xr + 0.6}] $yg]
-    return [list $buses $yg]
+    via1_at $xg $yg
+    return [list $buses $xg $yg]
 }
 
 proc draw_tails {} {
@@ -614,15 +576,18 @@ proc draw_tails {} {
     set pitch [finger_pitch $tail_l]
     set columns [expr {(max($header_fingers, $footer_fingers) + 1) / 2}]
     set xr [expr {$columns * $pitch + 0.3}]
-    set leave {}
+    set lines {}
 
     # footer: drains to bot_k bars, joined at the left end
     set yf 0.5
     set low [list 0.0 0.25]
     set high [list [expr {$yf + 2 * $footer_w + $rows_gap + 0.25}] [expr {$yf + 2 * $footer_w + $rows_gap + 0.5}]]
-    lassign [tail_pair n $yf $footer_w $footer_fingers $rows_gap [list $low $high] $xr] buses yg
-    foreach y $buses { lappend leave vss $y }
-    lappend leave vbn $yg
+    lassign [tail_pair n $yf $footer_w $footer_fingers $rows_gap [list $low $high] $xr] buses xg yg
+    set ybot [list [expr {[lindex $low 0] + 0.125}] [expr {[lindex $high 0] + 0.125}]]
+    foreach y $ybot { mcon_bare -0.5 $y }
+    wire m1 0.29 [list -0.5 [lindex $ybot 0] -0.5 [lindex $ybot 1]]
+    via1_at -0.5 [lindex $ybot 0]
+    lappend lines bot [lindex $ybot 0] vbn $yg
 
     # substrate tap at the footer's far end, on its vss buses
     set xp [expr {$xr + 0.375}]
@@ -632,346 +597,321 @@ proc draw_tails {} {
     rect psc [expr {$xp - 0.085}] [expr {$yp0 + 0.12}] [expr {$xp + 0.085}] [expr {$yp1 - 0.12}]
     rect li [expr {$xp - 0.085}] [expr {$yp0 + 0.04}] [expr {$xp + 0.085}] [expr {$yp1 - 0.04}]
     foreach y $buses { mcon_bare $xp $y }
-    set ybot [list [expr {[lindex $low 0] + 0.125}] [expr {[lindex $high 0] + 0.125}]]
-    foreach y $ybot { mcon_bare -0.5 $y }
-    wire m1 0.29 [list -0.5 [lindex $ybot 0] -0.5 [lindex $ybot 1]]
+    via1_at $xp [lindex $buses 0]
+    lappend lines vss [lindex $buses 0]
 
     # header, in its own well: drains to top_k bars
     set yh [expr {[lindex $high 1] + 0.75}]
     set low [list [expr {$yh - 0.5}] [expr {$yh - 0.25}]]
     set high [list [expr {$yh + 2 * $header_w + $rows_gap + 0.25}] [expr {$yh + 2 * $header_w + $rows_gap + 0.5}]]
-    lassign [tail_pair p $yh $header_w $header_fingers $rows_gap [list $low $high] $xr] buses yg
-    foreach y $buses { lappend leave vddr $y }
-    lappend leave vbp $yg
+    lassign [tail_pair p $yh $header_w $header_fingers $rows_gap [list $low $high] $xr] buses xg yg
     set ytop [list [expr {[lindex $low 0] + 0.125}] [expr {[lindex $high 0] + 0.125}]]
     foreach y $ytop { mcon_bare -1.0 $y }
     wire m1 0.29 [list -1.0 [lindex $ytop 0] -1.0 [lindex $ytop 1]]
+    via1_at -1.0 [lindex $ytop 0]
+    lappend lines top [lindex $ytop 0] vbp $yg
 
-    # well tap above the header
+    # well tap above the header, joined to both header buses at the right end
     set yt [expr {[lindex $high 1] + 0.4}]
     rect nsd 0 $yt $xr [expr {$yt + 0.45}]
     rect nsc 0.15 [expr {$yt + 0.14}] [expr {$xr - 0.15}] [expr {$yt + 0.31}]
     rect li 0.07 [expr {$yt + 0.14}] [expr {$xr - 0.07}] [expr {$yt + 0.31}]
     mcon_bare [expr {$xr - 0.4}] [expr {$yt + 0.225}]
-    wire m1 0.29 [list [expr {$xr - 0.4}] [expr {$yt + 0.225}] [expr {$xr + 0.6}] [expr {$yt + 0.225}]]
-    lappend leave vddr [expr {$yt + 0.225}]
+    wire m1 0.29 [list [expr {$xr - 0.4}] [expr {$yt + 0.225}] [expr {$xr + 0.6}] [expr {$yt + 0.225}] \
+                       [expr {$xr + 0.6}] [lindex $buses 0]]
+    via1_at [expr {$xr + 0.6}] [lindex $buses 0]
+    lappend lines vddr [lindex $buses 0]
     rect nwell -0.4 [expr {$yh - 0.4}] [expr {$xr + 0.3}] [expr {$yt + 0.65}]
 
-    return [list $xr [lindex $ybot 0] [lindex $ytop 0] [expr {$yt + 0.65}] $leave]
+    foreach {net y} $lines { rect m2 -1.5 [expr {$y - 0.15}] [expr {$xr + 0.9}] [expr {$y + 0.15}] }
+    return $lines
 }
 
 # ----------------------------------------------------------------------------
-# Stage
+# Stage frame
 # ----------------------------------------------------------------------------
-# The n bank sits to the right of the core and the p bank above both, each
-# with its node stack next to the core. top_k and bot_k reach the header and
-# footer, beyond the p bank, through a channel between the two banks. Every
-# global net leaves to the right, at x_out.
+# Stage k lies in quadrant k counter-clockwise from the upper right. Its
+# slots are those of stage 0 mirrored about the ring's centre lines, and
+# every cell sits in its slot at orientation 0, so each device of stage k is
+# a translation of the same device of stage 0. Slots are given in stage 0's
+# offsets (u, v) from the corner at (half_gap_x, half_gap_y).
 
-set bank_n_y   0.7
-set bank_p_y   [expr {$bank_n_y + [bank_height] + 1.4}]
-set channel_bot [expr {$bank_p_y - 1.05}]
-set channel_top [expr {$bank_p_y - 0.55}]
-set sw_y       0.25
+proc ring_x {k u} {
+    global half_gap_x stage_sx
+    return [expr {[lindex $stage_sx $k] * ($half_gap_x + $u)}]
+}
 
-proc draw_stage {} {
-    global origin_x origin_y x_pnode x_nnode x_phalf track_p track_n y_nfet y_pfet core_nfet_w bot_bar top_bar
-    global bank_p_y bank_n_y channel_bot channel_top sw_y switch_gate bank_units bank_track0 track_pitch plate_x0
+proc ring_y {k v} {
+    global half_gap_y stage_sy
+    return [expr {[lindex $stage_sy $k] * ($half_gap_y + $v)}]
+}
 
-    lassign [draw_core] pdrains ndrains core_right
+# lower left corner in the ring of a slot of stage k
+proc slot {k u0 u1 v0 v1} {
+    global half_gap_x half_gap_y stage_sx stage_sy
+    set x [expr {[lindex $stage_sx $k] > 0 ? $half_gap_x + $u0 : -$half_gap_x - $u1}]
+    set y [expr {[lindex $stage_sy $k] > 0 ? $half_gap_y + $v0 : -$half_gap_y - $v1}]
+    return [list $x $y]
+}
 
-    # p bank above, n bank to the right
-    set origin_x $x_pnode; set origin_y $bank_p_y
-    lassign [draw_bank] bank_width bank_height
-    set x_bank_n [expr {$x_nnode + 1.2}]
-    set origin_x $x_bank_n; set origin_y $bank_n_y
-    draw_bank
-    set origin_x 0.0; set origin_y 0.0
-    wire m2 0.3 [list $x_pnode $track_p $x_pnode [expr {$bank_p_y + 0.2}]]
-    wire m2 0.3 [list $x_nnode $track_n $x_nnode [expr {$bank_n_y + 0.2}] $x_bank_n [expr {$bank_n_y + 0.2}]]
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell 0 child 0 0 parent [grid $x] [grid $y]
+}
 
-    # tap of the core's pfet well, tied up to the p bank's vddr track
-    set ytap [expr {[lindex $top_bar 1] + 0.3}]
-    set xtap [expr {$x_phalf + 0.3}]
-    rect nsd [expr {$x_phalf}] $ytap [expr {$core_right}] [expr {$ytap + 0.45}]
-    rect nsc [expr {$x_phalf + 0.15}] [expr {$ytap + 0.14}] [expr {$core_right - 0.15}] [expr {$ytap + 0.31}]
-    rect li [expr {$x_phalf + 0.07}] [expr {$ytap + 0.14}] [expr {$core_right - 0.07}] [expr {$ytap + 0.31}]
-    rect nwell [expr {$x_phalf - 0.5}] [expr {[lindex $top_bar 1] + 0.2}] \
-               [expr {$core_right + 0.5}] [expr {$ytap + 0.65}]
-    mcon_bare $xtap [expr {$ytap + 0.225}]
-    via1_at $xtap [expr {$ytap + 0.225}]
-    set yvddr [expr {$bank_p_y + $bank_track0}]
-    wire m2 0.3 [list $xtap [expr {$ytap + 0.225}] $xtap $yvddr]
-    via1_at $xtap $yvddr
-    wire m1 0.3 [list $xtap $yvddr [expr {$x_pnode + $plate_x0 + 0.5}] $yvddr]
+proc cell_box {} {
+    select top cell
+    return [lmap value [box values] { expr {$value / 200.0} }]
+}
 
-    # header and footer beyond the p bank
-    set xh [expr {$x_pnode + $bank_width + 3.3}]
-    set yh [expr {$channel_bot - 0.125}]
-    set origin_x $xh; set origin_y $yh
-    lassign [draw_tails] tails_width ybot ytop tails_top leave_tails
-    set origin_x 0.0; set origin_y 0.0
-    set x_out [expr {$xh + $tails_width + 1.5}]
-
-    # bot_k and top_k from the core's bars through the channel
-    set xc [expr {$x_nnode + 0.575}]
-    set ybar [expr {([lindex $bot_bar 0] + [lindex $bot_bar 1]) / 2.0}]
-    rect li [expr {$core_right}] [lindex $bot_bar 0] [expr {$xc + 0.2}] [lindex $bot_bar 1]
-    mcon_bare $xc $ybar
-    via1_at $xc $ybar
-    wire m2 0.3 [list $xc $ybar $xc $channel_bot [expr {$xh - 0.5}] $channel_bot]
-    via1_at [expr {$xh - 0.5}] $channel_bot
-    set xt [expr {$core_right + 0.5}]
-    set ytb [expr {([lindex $top_bar 0] + [lindex $top_bar 1]) / 2.0}]
-    rect li [expr {$core_right}] [lindex $top_bar 0] [expr {$xt + 0.2}] [lindex $top_bar 1]
-    mcon_bare $xt $ytb
-    wire m1 0.29 [list $xt $ytb $xt $channel_top]
-    via1_at $xt $channel_top
-    wire m2 0.3 [list $xt $channel_top [expr {$xh - 1.0}] $channel_top]
-    via1_at [expr {$xh - 1.0}] $channel_top
-    wire m1 0.29 [list [expr {$xh - 1.0}] $channel_top [expr {$xh - 1.0}] [expr {$yh + $ytop}]]
-
-    # nets leaving to the right: {net y layer from}
-    set leave {}
-    foreach {net y} $leave_tails { lappend leave [list $net [expr {$y + $yh}] m1 [expr {$xh + $tails_width + 0.6}]] }
-    set bits [llength $bank_units]
-    set names {}
-    for {set bit 0} {$bit < $bits} {incr bit} { lappend names band$bit }
-    set names [concat vddr $names vss]
-    set xend_n [expr {$x_bank_n + $bank_width}]
-    set xend_p [expr {$x_pnode + $bank_width}]
-    set k 0
-    foreach net $names {
-        set y [expr {$bank_n_y + $bank_track0 + $k * $track_pitch}]
-        lappend leave [list $net $y m1 $xend_n]
-        set y [expr {$bank_p_y + $bank_track0 + $k * $track_pitch}]
-        via1_at [expr {$xend_p + 1.4}] $y
-        wire m1 0.3 [list $xend_p $y [expr {$xend_p + 1.4}] $y]
-        lappend leave [list $net $y m2 [expr {$xend_p + 1.4}]]
-        incr k
-    }
-
-    # switch gate
-    lassign $switch_gate xg yg
-    wire m2 0.3 [list $xg $yg $xg $sw_y]
-    lappend leave [list sw $sw_y m2 $xg]
-
-    # every leaving net reaches x_out on its own layer
-    foreach item $leave {
-        lassign $item net y layer from
-        wire $layer 0.3 [list $from $y $x_out $y]
-    }
-    return [list $x_out [expr {max($tails_top + $yh, $bank_p_y + $bank_height)}] $leave]
+# Slot heights of the banks: the bridge stands as far from the slot's
+# middle as its node line does from the core's, so a node's riser has the
+# same length above and below the centre line.
+proc floorplan {bank_w bank_h tails_box} {
+    global core_w core_h track_p track_n y_bridge strip_height leg_pitch globals plan
+    set gap_core 6.3
+    set slot_n [expr {$core_h + 2 * ($y_bridge - $track_n)}]
+    set slot_p [expr {$core_h + 2 * ($y_bridge - $track_p)}]
+    set above [expr {$strip_height + $slot_n + 1.0}]
+    dict set plan bank_n [list [expr {$core_w + $gap_core}] [expr {$core_w + $gap_core + $bank_w}] \
+                               $strip_height [expr {$strip_height + $slot_n}]]
+    dict set plan bank_p [list 0 $bank_w $above [expr {$above + $slot_p}]]
+    dict set plan node_n [expr {$core_w + 0.6}]
+    dict set plan leg_u [expr {$core_w + $gap_core + $bank_w + 4.0}]
+    dict set plan leg_v [expr {$above + $slot_p + 1.5}]
+    lassign $tails_box x0 y0 x1 y1
+    set u0 [expr {[dict get $plan leg_u] - 1.0}]
+    set v0 [expr {$above + 4.4}]
+    dict set plan tails [list $u0 [expr {$u0 + $x1 - $x0}] $v0 [expr {$v0 + $y1 - $y0}]]
 }
 
 # ----------------------------------------------------------------------------
-# Global legs
+# Stage wiring
 # ----------------------------------------------------------------------------
-# Every global net runs as an L of metal3 around the stage, down to its
-# bottom edge and left to its left edge at the same distance from the
-# corner, so the four turned stages close each net into a square ring.
-# A leaving wire stops at its own leg and drops a via there. The band legs
-# come first, so that no metal2 wire passes a leg where a metal1 wire of
-# another net stacks up to it.
+# The p line leaves the core towards the centre line, rises on metal3 beside
+# it and enters the p bank's bridge at the bank's inner end; the n line
+# leaves the other way to the n bank. The other core lines drop to a strip
+# under the n bank and run out to their legs, or to the tails beyond.
 
-set globals     {band0 band1 band2 band3 band4 vss vddr vbn vbp inj}
-set leg_width   0.7
-set leg_pitch   1.3
-
-proc leg_position {net first} {
-    global globals leg_pitch
-    return [expr {$first + [lsearch $globals $net] * $leg_pitch}]
+proc leg_x {k net} {
+    global globals leg_pitch plan
+    return [ring_x $k [expr {[dict get $plan leg_u] + [lsearch $globals $net] * $leg_pitch}]]
 }
 
-proc draw_legs {first leave} {
-    global globals leg_width
-    foreach net $globals {
-        if {$net eq "inj"} continue
-        set t [leg_position $net $first]
-        wire m3 $leg_width [list $t 0 $t $t 0 $t]
+proc to_leg {k net layer x y} {
+    set xl [leg_x $k $net]
+    wire $layer 0.3 [list $x $y $xl $y]
+    if {$layer eq "m1"} { via1_at $xl $y }
+    via2_at $xl $y
+}
+
+proc draw_stage {k bank_w tails_box tails_lines} {
+    global core_w core_h track_p track_n y_bridge core_lines riser_x strip_height strip_pitch
+    global stage_sx stage_sy bank_track0 track_pitch bank_units plan
+
+    set sx [lindex $stage_sx $k]
+    set sy [lindex $stage_sy $k]
+    lassign [slot $k 0 $core_w 0 $core_h] cx cy
+    set inner [expr {$sx > 0 ? $cx : $cx + $core_w}]
+    set outer [expr {$sx > 0 ? $cx + $core_w : $cx}]
+    place ring_core $cx $cy
+
+    # banks
+    foreach bank {bank_n bank_p} {
+        lassign [slot $k {*}[dict get $plan $bank]] bx by
+        place ring_bank $bx $by
+        dict set ends $bank [list [expr {$sx > 0 ? $bx : $bx + $bank_w}] \
+            [expr {$sx > 0 ? $bx + $bank_w : $bx}] [expr {$by + $y_bridge}] $by]
     }
-    set drops {}
-    foreach item $leave {
-        lassign $item net y layer from
-        if {$net eq "sw"} {
-            set t [leg_position inj $first]
+
+    # p node to the p bank
+    lassign [dict get $ends bank_p] bank_in bank_out ybridge
+    set xr [expr {$sx * $riser_x}]
+    set y [expr {$cy + $track_p}]
+    wire m2 0.3 [list $inner $y $xr $y]
+    via2_at $xr $y
+    wire m3 0.3 [list $xr $y $xr $ybridge]
+    via3_at $xr $ybridge
+    wire m4 0.5 [list $xr $ybridge $bank_in $ybridge]
+    pin p$k m3 $xr [expr {($y + $ybridge) / 2.0}]
+
+    # n node to the n bank
+    lassign [dict get $ends bank_n] bank_in bank_out ybridge
+    set xn [ring_x $k [dict get $plan node_n]]
+    set y [expr {$cy + $track_n}]
+    wire m2 0.3 [list $outer $y $xn $y]
+    via2_at $xn $y
+    wire m3 0.3 [list $xn $y $xn $ybridge]
+    via3_at $xn $ybridge
+    wire m4 0.5 [list $xn $ybridge $bank_in $ybridge]
+    pin n$k m3 $xn [expr {($y + $ybridge) / 2.0}]
+
+    # core lines to the strip, the nearest line first
+    set order {sub sw bot top vddr}
+    if {$sy < 0} { set order [lreverse $order] }
+    set position 0
+    foreach net $order {
+        set y [expr {$cy + [dict get $core_lines $net]}]
+        set xv [ring_x $k [expr {$core_w + 1.6 + $position}]]
+        set ys [ring_y $k [expr {0.3 + $strip_pitch * $position}]]
+        wire m2 0.3 [list $outer $y $xv $y]
+        via2_at $xv $y
+        wire m3 0.3 [list $xv $y $xv $ys]
+        via2_at $xv $ys
+        dict set strip $net [list $xv $ys]
+        incr position
+    }
+    foreach net {sub sw vddr} {
+        lassign [dict get $strip $net] x y
+        if {$net eq "sw" && $k == 0} {
+            set xe [ring_x $k [expr {[dict get $plan leg_u] - 3.8}]]
+            wire m2 0.3 [list $x $y $xe $y]
+            pin inj m2 $xe $y
         } else {
-            set t [leg_position $net $first]
-        }
-        wire $layer 0.3 [list $from $y $t $y]
-        if {$net ne "sw"} {
-            stack $t $y $layer m3
-            dict lappend drops $t $y
+            to_leg $k [expr {$net eq "vddr" ? "vddr" : "vss"}] m2 $x $y
         }
     }
 
-    # drops of one net closer than a pad's spacing share their metal2
-    dict for {t ys} $drops {
-        set ys [lsort -real $ys]
-        foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
-            if {$y2 - $y1 < 0.8} { wire m2 0.4 [list $t $y1 $t $y2] }
+    # bank tracks to the legs
+    set names [list vddr]
+    for {set bit 0} {$bit < [llength $bank_units]} {incr bit} { lappend names band$bit }
+    lappend names vss
+    foreach bank {bank_n bank_p} {
+        lassign [dict get $ends $bank] bank_in bank_out ybridge by
+        set position 0
+        foreach net $names {
+            to_leg $k $net m1 $bank_out [expr {$by + $bank_track0 + $position * $track_pitch}]
+            incr position
         }
     }
-    return [expr {[leg_position [lindex $globals end] $first] + $leg_width / 2.0}]
-}
 
-# tie of the switch gate to its leg, in the stage's frame
-# inj is no square ring: only stage 0's switch takes the pulse, so its leg
-# runs from the gate's via straight to the pin in the gap, which keeps the
-# pulse generator's load to the switch gate and a short wire away from vbp.
-proc draw_tie {net first} {
-    global sw_y leg_width
-    set t [leg_position $net $first]
-    via2_at $t $sw_y
-    if {$net eq "inj"} { wire m3 $leg_width [list $t $sw_y $t 0] }
+    # tails under the legs, top_k and bot_k up from the strip
+    lassign [slot $k {*}[dict get $plan tails]] tx ty
+    lassign $tails_box x0 y0 x1 y1
+    place ring_tails [expr {$tx - $x0}] [expr {$ty - $y0}]
+    set tails_in [expr {$sx > 0 ? $tx : $tx + $x1 - $x0}]
+    foreach {net y} $tails_lines {
+        set y [expr {$ty - $y0 + $y}]
+        if {$net in {top bot}} {
+            set xv [ring_x $k [expr {[dict get $plan leg_u] - ($net eq "top" ? 3.0 : 2.0)}]]
+            lassign [dict get $strip $net] x ys
+            wire m2 0.3 [list $x $ys $xv $ys]
+            via2_at $xv $ys
+            wire m3 0.3 [list $xv $ys $xv $y]
+            via2_at $xv $y
+            wire m2 0.3 [list $xv $y $tails_in $y]
+        } else {
+            via2_at [leg_x $k $net] $y
+        }
+    }
 }
 
 # ----------------------------------------------------------------------------
 # Links between stages
 # ----------------------------------------------------------------------------
-# A link crosses the gap between two stages, from the outputs on metal4 at
-# u = 0 to the next stage's inputs on metal3 at u = gap, with v the
-# distance from the ring's centre line. The last link crosses p and n, so
-# every link has the same length: its wires take the same detour as the
-# crossing wires do. link_pieces returns, for the wire leaving at a1 and the
-# one leaving at a2, its {layer points} pieces in (u, v) and its via's u.
+# The cores sit in a square around the centre, so link 0 to 1 runs west, 1
+# to 2 south, 2 to 3 east and 3 to 0 north, where p and n cross. A link
+# leaves its node line on a via and lands on the next core's input stack.
+# Horizontal links run on metal4 and set their length by where they leave
+# the line; vertical links run on metal3 with a metal4 jog between the
+# cores, whose length sets theirs. Every link is link_length long.
 
-set gap 3.0
+proc draw_links {} {
+    global core_w core_h track_p track_n y_gate in_x link_length half_gap_x half_gap_y
+    set width [expr {2 * $half_gap_x + $core_w}]
+    foreach k {0 1 2 3} { dict set corner $k [slot $k 0 $core_w 0 $core_h] }
 
-proc link_pieces {crossed} {
-    global gap track_p track_n
-    set a1 $track_p
-    set a2 $track_n
-    set jog [expr {$a2 - $a1}]
-    set half [expr {$jog / 2.0}]
-    set u_in 0.5
-    set u_out [expr {$gap - 0.5}]
-    set u_jog 1.4
-    if {$crossed} {
-        set first  [list m4 [list 0 $a1 $u_jog $a1 $u_jog $a2 $u_out $a2] m3 [list $u_out $a2 $gap $a2]]
-        set second [list m4 [list 0 $a2 $u_in $a2] m3 [list $u_in $a2 [expr {$u_jog + 0.3}] $a2 \
-                                                        [expr {$u_jog + 0.3}] $a1 $gap $a1]]
-    } else {
-        set low [expr {$a1 - $half}]
-        set high [expr {$a2 + $half}]
-        set first  [list m4 [list 0 $a1 $u_jog $a1 $u_jog $low [expr {$u_jog + 0.3}] $low \
-                                  [expr {$u_jog + 0.3}] $a1 $u_out $a1] m3 [list $u_out $a1 $gap $a1]]
-        set second [list m4 [list 0 $a2 $u_in $a2] m3 [list $u_in $a2 [expr {$u_jog + 0.3}] $a2 \
-                                  [expr {$u_jog + 0.3}] $high [expr {$u_jog + 0.6}] $high \
-                                  [expr {$u_jog + 0.6}] $a2 $gap $a2]]
-    }
-    return [list $first $u_out $second $u_in]
-}
-
-# ----------------------------------------------------------------------------
-# Ring
-# ----------------------------------------------------------------------------
-# Stage k sits in quadrant k counter-clockwise from the upper right, turned
-# by k * 90 degrees about the ring's centre, with its corner at half the gap
-# from both centre lines. Its outputs p<k> and n<k> cross the gap to stage
-# k + 1; from stage 3 they cross over to stage 0.
-
-proc turn {k x y} {
-    # stage frame to ring frame
-    global gap
-    set h [expr {$gap / 2.0}]
-    set x [expr {$x + $h}]
-    set y [expr {$y + $h}]
-    switch [expr {$k % 4}] {
-        0 { return [list $x $y] }
-        1 { return [list [expr {-$y}] $x] }
-        2 { return [list [expr {-$x}] [expr {-$y}]] }
-        3 { return [list $y [expr {-$x}]] }
-    }
-}
-
-proc turned_wire {k layer width points} {
-    set turned {}
-    foreach {x y} $points { lappend turned {*}[turn $k $x $y] }
-    wire $layer $width $turned
-}
-
-# link from stage k's left edge, (u, v) being (-u, v) in stage k's frame
-proc draw_link {k} {
-    lassign [link_pieces [expr {$k == 3}]] first u1 second u2
-    foreach pieces [list $first $second] u_via [list $u1 $u2] name [list p$k n$k] {
-        foreach {layer points} $pieces {
-            set frame {}
-            foreach {u v} $points { lappend frame [expr {-$u}] $v }
-            turned_wire $k $layer 0.3 $frame
+    # {from to line input side}
+    set links [list \
+        0 1 $track_p in_p - 0 1 $track_n in_n - \
+        2 3 $track_p in_p - 2 3 $track_n in_n - \
+        1 2 $track_p in_p 1 1 2 $track_n in_n 1 \
+        3 0 $track_p in_n -1 3 0 $track_n in_p -1]
+    foreach {from to line input side} $links {
+        lassign [dict get $corner $from] ax ay
+        lassign [dict get $corner $to] bx by
+        set xi [expr {$bx + [dict get $in_x $input]}]
+        set yo [expr {$ay + $line}]
+        set yi [expr {$by + $y_gate}]
+        set drop [expr {$line - $y_gate}]
+        switch $from {
+            0 { set xo [expr {$ax + $link_length - $drop - $width + [dict get $in_x $input]}] }
+            2 { set xo [expr {$ax + $width + [dict get $in_x $input] + $drop - $link_length}] }
+            1 { set xo [expr {$xi + $side * ($link_length - 2 * $half_gap_y - $line - $core_h + $y_gate)}] }
+            3 { set xo [expr {$xi + $side * ($link_length - 2 * $half_gap_y - $core_h + $line - $y_gate)}] }
         }
-        via3_at {*}[turn $k [expr {-$u_via}] [lindex [lindex $pieces 3] 1]]
-        lassign [turn $k -0.15 [lindex [lindex $pieces 1] 1]] x y
-        pin $name m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-}
-
-# global legs across the gap under stage k
-proc draw_gap_legs {k first} {
-    global globals gap leg_width
-    foreach net $globals {
-        set t [leg_position $net $first]
-        if {$net eq "inj"} {
-            if {$k == 0} { turned_wire $k m3 $leg_width [list $t 0 $t [expr {-$gap / 2.0 - 0.3}]] }
+        set edge [expr {min(max($xo, $ax), $ax + $core_w)}]
+        wire m2 0.3 [list $edge $yo $xo $yo]
+        via2_at $xo $yo
+        if {$from % 2 == 0} {
+            via3_at $xo $yo
+            wire m4 0.3 [list $xo $yo $xi $yo]
+            via3_at $xi $yo
+            wire m3 0.3 [list $xi $yo $xi $yi]
         } else {
-            turned_wire $k m3 $leg_width [list $t 0 $t [expr {-$gap}]]
+            wire m3 0.3 [list $xo $yo $xo 0]
+            via3_at $xo 0
+            wire m4 0.3 [list $xo 0 $xi 0]
+            via3_at $xi 0
+            wire m3 0.3 [list $xi 0 $xi $yi]
         }
-        if {$k == 0} {
-            lassign [turn 0 $t [expr {-$gap / 2.0}]] x y
-            pin $net m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Global rings
+# ----------------------------------------------------------------------------
+# Each global net is a square ring of metal3 round the ring, labelled at the
+# top. The stages drop onto its sides.
+
+proc draw_rings {} {
+    global globals leg_pitch leg_width plan half_gap_x half_gap_y
+    set position 0
+    foreach net $globals {
+        set x [expr {$half_gap_x + [dict get $plan leg_u] + $position * $leg_pitch}]
+        set y [expr {$half_gap_y + [dict get $plan leg_v] + $position * $leg_pitch}]
+        wire m3 $leg_width [list -$x -$y $x -$y $x $y -$x $y -$x -$y]
+        pin $net m3 0 $y
+        incr position
     }
 }
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-# Stage, switch and tie cells are drawn in the stage frame and placed four
-# times with the same turn. Stage 0 ties its switch gate to inj, the others
-# tie their dummies to vss.
-
-set stage_orient {0 270 180 90}
-
-proc place {cell k} {
-    global stage_orient
-    lassign [turn $k 0 0] x y
-    box values 0 0 0 0
-    getcell $cell [lindex $stage_orient $k] child 0 0 parent [grid $x] [grid $y]
-}
 
 proc build_ring {folder} {
-    global globals
+    global core_w core_h
     snap internal
     cd $folder
+
+    load ring_core -force
+    draw_core
+    save ring_core
 
     load ring_switch -force
     draw_switch
     save ring_switch
 
-    load ring_stage -force
-    lassign [draw_stage] x_out y_top leave
-    set first [expr {max($x_out, $y_top) + 1.0}]
-    draw_legs $first $leave
-    save ring_stage
+    load ring_bank -force
+    lassign [draw_bank] bank_w bank_h
+    save ring_bank
 
-    foreach net {inj vss} {
-        load ring_tie_$net -force
-        draw_tie $net $first
-        save ring_tie_$net
-    }
+    load ring_tails -force
+    set tails_lines [draw_tails]
+    set tails_box [cell_box]
+    save ring_tails
 
     load ring -force
+    floorplan $bank_w $bank_h $tails_box
     foreach k {0 1 2 3} {
-        place ring_stage $k
-        place [expr {$k == 0 ? "ring_tie_inj" : "ring_tie_vss"}] $k
+        draw_stage $k $bank_w $tails_box $tails_lines
     }
     foreach k {0 1 2 3} {
-        place ring_switch $k
+        place ring_switch {*}[slot $k 0 $core_w 0 $core_h]
     }
-    foreach k {0 1 2 3} {
-        draw_link $k
-        draw_gap_legs $k $first
-    }
+    draw_links
+    draw_rings
     save ring
     gds write ring.gds
 }
