@@ -39,8 +39,8 @@ set plate_bias_l    0.15
 
 set half_gap_x   2.5     ;# p risers and two link departures between the cores
 set half_gap_y   1.0     ;# link jogs between the cores
-set riser_x      0.6     ;# p riser from the centre line
-set link_length  13.6    ;# every link, the longest at its shortest
+set riser_u      0.0     ;# p riser on the inner edge of the core and the p bank
+set link_length  14.2    ;# every link, the longest at its shortest
 set strip_pitch  0.6
 set strip_height 3.0     ;# five core lines under the n bank
 set leg_width    0.7
@@ -235,7 +235,7 @@ set y_nfet    [expr {$y_switch + $switch_finger_w + 0.8}]
 set y_pfet    [expr {$y_nfet + $core_nfet_w + 2.25}]
 set y_gate    [expr {$y_nfet + $core_nfet_w + 0.385}]
 set track_p   [expr {$y_gate + 0.565}]
-set track_n   [expr {$track_p + 0.8}]
+set track_n   [expr {$track_p + 1.3}]     ;# over the pfets, away from the p line
 set x_pnode   1.0
 set x_phalf   1.9
 set x_nhalf   [expr {$x_phalf + $side_fingers * $core_pitch + 0.6}]
@@ -449,6 +449,7 @@ proc draw_bank {} {
             square mimcc [expr {$cx + $unit_cap / 2.0}] [expr {$cy + $unit_cap / 2.0}] 0.4
         }
         rect m4 [expr {$px + 0.1}] [expr {$yc + 0.1}] [expr {$px + $pw - 0.1}] [expr {$yc + $ph - 0.1}]
+        set caps_end [expr {$px + $pw - $plate_margin}]
 
         # switch to vss, sources on the tap below
         set fingers [bit_fingers $bit]
@@ -509,7 +510,7 @@ proc draw_bank {} {
         set px $next
     }
     set xend [expr {$px - $plate_gap}]
-    set width [expr {$xlast + 0.6}]
+    set width [expr {$caps_end + $plate_x0 + $plate_margin}]
 
     # taps, tracks, wells and the node's bridge across the bank
     rect psd [expr {$plate_x0 + 0.3}] $y_ptap $xend [expr {$y_ptap + 0.45}]
@@ -706,7 +707,7 @@ proc to_leg {k net layer x y} {
 }
 
 proc draw_stage {k bank_w tails_box tails_lines} {
-    global core_w core_h track_p track_n y_bridge core_lines riser_x strip_height strip_pitch
+    global core_w core_h track_p track_n y_bridge core_lines riser_u strip_height strip_pitch
     global stage_sx stage_sy bank_track0 track_pitch bank_units plan
 
     set sx [lindex $stage_sx $k]
@@ -724,15 +725,13 @@ proc draw_stage {k bank_w tails_box tails_lines} {
             [expr {$sx > 0 ? $bx + $bank_w : $bx}] [expr {$by + $y_bridge}] $by]
     }
 
-    # p node to the p bank
+    # p node up to the p bank's bridge
     lassign [dict get $ends bank_p] bank_in bank_out ybridge
-    set xr [expr {$sx * $riser_x}]
+    set xr [ring_x $k $riser_u]
     set y [expr {$cy + $track_p}]
-    wire m2 0.3 [list $inner $y $xr $y]
     via2_at $xr $y
     wire m3 0.3 [list $xr $y $xr $ybridge]
     via3_at $xr $ybridge
-    wire m4 0.5 [list $xr $ybridge $bank_in $ybridge]
     pin p$k m3 $xr [expr {($y + $ybridge) / 2.0}]
 
     # n node to the n bank
