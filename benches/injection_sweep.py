@@ -79,15 +79,27 @@ def prepare(tap, length, width):
              for line in ring.read_text().splitlines()]
     ring.write_text("\n".join(lines) + "\n")
 
+    # the switch is drawn as fingers of the script's own width, so a copy of
+    # the script takes the finger count of this point
     gds = BUILD / "layout/ring.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
+    script = (ROOT / "layout/ring.tcl").read_text()
+    finger = float(re.search(r"^set switch_finger_w\s+(\S+)", script, re.M).group(1))
+    fingers = round(width / finger)
+    if abs(fingers * finger - width) > 1e-6:
+        sys.exit(f"injection_sweep: a {width:g} um switch is no whole number of {finger:g} um fingers")
+    script, count = re.subn(r"^set switch_fingers\s+\S+", f"set switch_fingers  {fingers}", script, flags=re.M)
+    if count != 1:
+        sys.exit("injection_sweep: no switch_fingers line in layout/ring.tcl")
+    copy = BUILD / "layout/ring_sweep.tcl"
+    copy.write_text(script)
+
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
     magicrc = str(kit / f"libs.tech/magic/{kit.name}.magicrc")
     with open(BUILD / "layout/magic.log", "w") as log:
-        run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc, "layout/ring.tcl"],
+        run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc, str(copy.relative_to(ROOT))],
             stdout=log, stderr=subprocess.STDOUT,
-            env={**os.environ, "RING_LAYOUT_DIR": "build/layout",
-                 "RING_SWITCH_W": f"{width:g}"})
+            env={**os.environ, "RING_LAYOUT_DIR": "build/layout"})
     if not gds.exists() or gds.stat().st_size == 0:
         sys.exit(f"injection_sweep: no layout for a {width:g} um switch")
 
