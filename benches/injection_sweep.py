@@ -88,7 +88,7 @@ def prepare(tap, length, width):
     fingers = round(width / finger)
     if abs(fingers * finger - width) > 1e-6:
         sys.exit(f"injection_sweep: a {width:g} um switch is no whole number of {finger:g} um fingers")
-    script, count = re.subn(r"^set switch_fingers\s+\S+", f"set switch_fingers  {fingers}", script, flags=re.M)
+    script, count = re.subn(r"^set switch_fingers\s.*$", f"set switch_fingers  {fingers}", script, flags=re.M)
     if count != 1:
         sys.exit("injection_sweep: no switch_fingers line in layout/ring.tcl")
     copy = BUILD / "layout/ring_sweep.tcl"
