@@ -19,7 +19,7 @@ parts in the mirrored slots.
 
 | Part | Place | Node connection |
 |---|---|---|
-| Core and switch | corner next to the ring's centre; the four cores form a square, 4.0 µm apart in x and 1.2 µm in y | p and n lines on metal2 across the whole core |
+| Core and switch | corner next to the ring's centre, the four cores 4.0 µm apart in x and 1.2 µm in y | p and n lines on metal2 across the whole core |
 | n bank | right of the core, above a strip that carries the core's other lines | n line out of the core's outer edge, metal3 riser, metal4 into the bank's bridge |
 | p bank | above the n bank | p line up the core's inner edge on metal3 into the bank's bridge |
 | Header and footer | under the global legs, above the p bank's tracks | top_k and bot_k from the strip on metal3 risers |
