@@ -11,7 +11,7 @@ CONFIG    := signoff/injclock.toml
 CELLS     := ring vtoi phase_buffer divider pfd charge_pump loop_filter pulse_gen bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout loop logic flow model parameters ratios crossings tuning plots sweep_injection test signoff clean
+.PHONY: all deps netlist layout loop logic flow model parameters ratios crossings tuning plots sweep_injection mismatch test signoff clean
 
 all: netlist
 
@@ -108,6 +108,10 @@ $(RATIO_RUNS:%=ratio-%): ratio-%: deps netlist layout
 # Block benches at the crossings of the corners, outside CI
 crossings: deps netlist layout
 	$(PYTHON) benches/crossings.py
+
+# Merged fingers against separate ones under the kit's mismatch, outside CI
+mismatch: deps
+	$(PYTHON) benches/mismatch.py build/mismatch
 
 # Tuning curves of the extracted ring at three corners, outside CI
 tuning: deps netlist layout

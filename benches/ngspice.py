@@ -73,6 +73,11 @@ def run(name, circuit, control, includes=(), stdcells=False, kit=()):
 # perimeter on each net, so that the totals stay those of the extraction.
 # MIM units with the same plates and size merge the same way. Every wire
 # capacitor stays as extracted.
+#
+# A merged device also carries mult = m. The kit scales its mismatch draw by
+# 1/sqrt(l w mult) and leaves mult out of the device itself, so without it
+# the one draw of a merged device would stand for every finger at the width
+# of one. m alone multiplies the current.
 
 def netlist():
     """The leaf netlist that signoff hands over, parallel fingers merged,
@@ -129,7 +134,7 @@ def merge(fingers):
     count = len(fingers)
     if "fet" not in model:
         return " ".join([name, *nets, model] + [f"{k}={v}" for k, v in values.items()]
-                        + [f"m={count}"])
+                        + [f"m={count}", f"mult={count}"])
     area, perimeter = {}, {}
     for _, _, (drain, _, source, _), finger in fingers:
         for net, a, p in ((drain, "ad", "pd"), (source, "as", "ps")):
@@ -142,7 +147,7 @@ def merge(fingers):
                     **{"as": area[source] / count / share, "ps": perimeter[source] / count / share})
     return " ".join([name, drain, gate, source, body, model]
                     + [f"{k}={v:.6g}" for k, v in junction.items()]
-                    + [f"{k}={v}" for k, v in rest.items()] + [f"m={count}"])
+                    + [f"{k}={v}" for k, v in rest.items()] + [f"m={count}", f"mult={count}"])
 
 def subcircuits(text):
     """Each subcircuit's lines as written, by its name in lower case."""

@@ -67,3 +67,23 @@ XM2 a g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29
     found = devices(ngspice.merged(schematic))
     assert set(found) == {"XM1", "XM2"}
     assert found["XM1"][-1] == "m=4"
+
+
+def settings(words):
+    return dict(word.lower().split("=", 1) for word in words if "=" in word)
+
+
+def test_merged_devices_carry_mult_with_m():
+    fingers = "\n".join(f"X{k} d g s vss sky130_fd_pr__pfet_01v8 ad=0.2 pd=1.4 as=0.2 ps=1.4 w=0.8 l=0.15"
+                        for k in range(5))
+    text = (".subckt ring d g s vss\n" + fingers
+            + "\nX9 d g s vss sky130_fd_pr__pfet_01v8 ad=0.2 pd=1.4 as=0.2 ps=1.4 w=1.6 l=0.15\n.ends\n")
+    found = devices(ngspice.merged(text))
+    assert set(found) == {"X0", "X9"}
+    assert settings(found["X0"])["m"] == "5" and settings(found["X0"])["mult"] == "5"
+    assert settings(found["X9"])["m"] == "1" and settings(found["X9"])["mult"] == "1"
+
+    found = devices(ngspice.merged(EXTRACTED))
+    for name, count in (("X0", "2"), ("X2", "1"), ("X3", "2"), ("X5", "1")):
+        values = settings(found[name])
+        assert values["m"] == count and values["mult"] == count, name
