@@ -128,8 +128,10 @@ def phase_error(reference_edges, feedback_edges, period):
     return error
 
 
-def spacing_error_deg(edge_lists):
-    """Worst deviation of the eight phases from 45-degree steps behind phase 0."""
+def phase_offsets(edge_lists):
+    """Each phase's edges against 45-degree steps behind the phase 0 edge
+    before them, positive when late: phase 0 edges, offsets with one row a
+    ring cycle and one column a phase, and the mean period."""
     try:
         phases = [_increasing(f"phase {k} edges", edges)
                   for k, edges in enumerate(edge_lists)]
@@ -154,11 +156,54 @@ def spacing_error_deg(edge_lists):
     if origins.size == 0:
         raise ValueError("the common window holds no full set of eight edges")
 
-    worst_deg = 0.0
+    offsets = np.zeros((origins.size, PHASES))
     for k in range(1, PHASES):
-        offset = phase_error(phases[k], origins + k * step, mean_period)
-        worst_deg = max(worst_deg, float(np.max(np.abs(offset))) / mean_period * 360)
-    return worst_deg
+        offsets[:, k] = -phase_error(phases[k], origins + k * step, mean_period)
+    return origins, offsets, float(mean_period)
+
+
+def spacing_error_deg(edge_lists):
+    """Worst deviation of the eight phases from 45-degree steps behind phase 0."""
+    _, offsets, mean_period = phase_offsets(edge_lists)
+    return float(np.max(np.abs(offsets))) / mean_period * 360
+
+
+def adjacent_error_deg(edge_lists):
+    """Worst deviation from 45 degrees between neighbouring phases, phase 7
+    to the next phase 0 included."""
+    origins, offsets, mean_period = phase_offsets(edge_lists)
+    step = mean_period / PHASES
+    times = (origins[:, None] + np.arange(PHASES) * step + offsets).ravel()
+    return float(np.max(np.abs(np.diff(times) - step))) / mean_period * 360
+
+
+def mean_error_deg(edge_lists):
+    """Worst deviation from 45-degree steps about the mean of the eight
+    phases, cycle by cycle."""
+    _, offsets, mean_period = phase_offsets(edge_lists)
+    spread = offsets - offsets.mean(axis=1, keepdims=True)
+    return float(np.max(np.abs(spread))) / mean_period * 360
+
+
+def phase_parts(edge_lists, pulses):
+    """Each phase's median offset behind phase 0, its largest departure from
+    that median in the ring cycles of a pulse, and its largest departure in
+    the other cycles, all in seconds."""
+    origins, offsets, mean_period = phase_offsets(edge_lists)
+    pulses = _increasing("pulses", pulses)
+    static = np.median(offsets, axis=0)
+    departure = np.abs(offsets - static)
+
+    # The pulse's cycles are the one that holds it and the next one, whose
+    # phase 0 edge the pulse has moved.
+    near = np.zeros(origins.size, dtype=bool)
+    for pulse in pulses:
+        near |= (origins > pulse - mean_period) & (origins <= pulse + mean_period)
+    if not np.any(near):
+        raise ValueError("no pulse falls inside the measured ring cycles")
+    shift = departure[near].max(axis=0)
+    quiet = departure[~near].max(axis=0) if np.any(~near) else np.zeros(PHASES)
+    return static, shift, quiet
 
 
 # ----------------------------------------------------------------------------

@@ -140,6 +140,64 @@ def test_spacing_picks_worst_edge():
     assert measure.spacing_error_deg(lists) == pytest.approx(5.0, abs=0.01)
 
 
+def degrees(seconds):
+    return np.asarray(seconds) / PERIOD * 360
+
+
+def moved(lists, cycle, shift_deg):
+    """The edges of one ring cycle moved, phase by phase."""
+    for k, shift in shift_deg.items():
+        lists[k][cycle - k % 3] += shift / 360 * PERIOD
+    return lists
+
+
+@pytest.mark.parametrize("shift", [2.0, 4.0, -2.0])
+def test_offsets_sign_and_size(shift):
+    origins, offsets, period = measure.phase_offsets(phases({3: shift}))
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert offsets.shape == (origins.size, 8)
+    expected = np.zeros(8)
+    expected[3] = shift
+    np.testing.assert_allclose(degrees(offsets), np.tile(expected, (origins.size, 1)), atol=1e-6)
+
+
+@pytest.mark.parametrize("shifts, spacing, adjacent, mean", [
+    ({3: 4.0},            4.0, 4.0, 3.5),
+    ({0: 4.0},            4.0, 4.0, 3.5),
+    ({2: 3.0, 3: -3.0},   3.0, 6.0, 3.0),
+    ({2: 3.0, 3: 3.0},    3.0, 3.0, 2.25),
+])
+def test_spacing_variants(shifts, spacing, adjacent, mean):
+    lists = phases(shifts)
+    assert measure.spacing_error_deg(lists) == pytest.approx(spacing, abs=1e-6)
+    assert measure.adjacent_error_deg(lists) == pytest.approx(adjacent, abs=1e-6)
+    assert measure.mean_error_deg(lists) == pytest.approx(mean, abs=1e-6)
+
+
+def test_swapped_phases():
+    lists = phases()
+    lists[1], lists[2] = lists[2], lists[1]
+    assert measure.spacing_error_deg(lists) == pytest.approx(45.0, abs=1e-6)
+    assert measure.adjacent_error_deg(lists) == pytest.approx(90.0, abs=1e-6)
+    assert measure.mean_error_deg(lists) == pytest.approx(45.0, abs=1e-6)
+
+
+def test_parts_split_static_from_pulse_cycle():
+    lists = moved(phases({6: -2.0}), 20, {5: 1.5, 2: -1.0, 6: 0.5})
+    pulse = 0.3e-9 + (20 - 0.1) * PERIOD
+    static, shift, quiet = measure.phase_parts(lists, [pulse, pulse + 8 * PERIOD])
+    np.testing.assert_allclose(degrees(static), [0, 0, 0, 0, 0, 0, -2.0, 0], atol=1e-6)
+    np.testing.assert_allclose(degrees(shift), [0, 0, 1.0, 0, 0, 1.5, 0.5, 0], atol=1e-6)
+    np.testing.assert_allclose(degrees(quiet), 0, atol=1e-6)
+
+
+def test_parts_departure_away_from_pulse():
+    lists = moved(phases(), 20, {4: 2.0})
+    static, shift, quiet = measure.phase_parts(lists, [0.3e-9 + 30 * PERIOD])
+    np.testing.assert_allclose(degrees(shift), 0, atol=1e-6)
+    np.testing.assert_allclose(degrees(quiet), [0, 0, 0, 0, 2.0, 0, 0, 0], atol=1e-6)
+
+
 # ----------------------------------------------------------------------------
 # Reference spur
 # ----------------------------------------------------------------------------
@@ -234,6 +292,13 @@ GARBLED = {
     "NaN in a phase":        lambda: measure.spacing_error_deg(EIGHT[:7] + [np.append(EIGHT[7], np.nan)]),
     "missing edge":          lambda: measure.spacing_error_deg(EIGHT[:3] + [np.delete(EIGHT[3], 20)] + EIGHT[4:]),
     "no common window":      lambda: measure.spacing_error_deg(EIGHT[:7] + [EIGHT[7] + 1e-6]),
+    "adjacent, seven":       lambda: measure.adjacent_error_deg(EIGHT[:7]),
+    "mean, missing lists":   lambda: measure.mean_error_deg(None),
+    "offsets, text":         lambda: measure.phase_offsets(["edges"] * 8),
+    "parts, no pulse":       lambda: measure.phase_parts(EIGHT, []),
+    "parts, NaN pulse":      lambda: measure.phase_parts(EIGHT, [np.nan]),
+    "parts, pulse outside":  lambda: measure.phase_parts(EIGHT, [1e-6]),
+    "parts, unsorted":       lambda: measure.phase_parts(EIGHT, [3e-9, 2e-9]),
     "short record":          lambda: measure.spur_dbc(*modulated(0.1, cycles=1.9), REFERENCE, CARRIER),
     "NaN in record":         lambda: measure.spur_dbc(TIME, np.full_like(TIME, np.nan), REFERENCE, CARRIER),
     "carrier below ref":     lambda: measure.spur_dbc(*modulated(0.1), REFERENCE, REFERENCE / 2),
