@@ -26,6 +26,7 @@ WINDOW         = 2                  # measured reference cycles at the end
 SETTLED        = 0.5e-12            # clk0 drift from one reference cycle to the next
 PROBED         = 6                  # clk0 edges compared, all inside one cycle
 LOCK_LIMIT     = 5e-4               # relative frequency error that counts as locked
+LOOP_PHASE     = 4                  # phase whose rising edge follows the pulse in the loop
 
 # ngspice keeps one step limit for a whole transient. 6.25 ps moved the
 # spacing by less than 0.01 degree against 10 ps and cost 40 % more CPU time.
@@ -375,6 +376,13 @@ end
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+# The pulse can hold either crossing of p0 and n0, and the row reads the two
+# differently, because a pulse on clk0's own crossing moves the edge that
+# every other phase is taken against. The loop's calibration at tt (code 83)
+# puts the pulse an even number of half periods ahead of the crossing behind
+# a rising tap0 edge, and the tap inverts, so in the loop the pulse meets the
+# crossing behind clk4's rising edge. START makes every seed's first pulse
+# catch that crossing, and a seed that catches the other one fails.
 
 def echoed(text, word, size):
     """Fields of every line that the control script echoed under word."""
@@ -449,6 +457,7 @@ def main():
     locked = (edges[0].size - 1) / (edges[0][-1] - edges[0][0])
     spacing = measure.spacing_error_deg(edges)
     static, shift, quiet = measure.phase_parts(edges, pulses)
+    pulsed = measure.pulsed_phase(edges, pulses)
 
     # tuning
     print(f"band_800 = {steps['band']}")
@@ -466,6 +475,7 @@ def main():
     print(f"injected_cycles = {cycles}")
     print(f"drift_ps = {drift * 1e12:.3f}")
     print(f"locked_mhz = {locked / 1e6:.3f}")
+    print(f"pulsed_phase = {pulsed}")
     print(f"spacing_error_deg = {spacing:.3f}")
     print(f"adjacent_error_deg = {measure.adjacent_error_deg(edges):.3f}")
     print(f"mean_error_deg = {measure.mean_error_deg(edges):.3f}")
@@ -481,6 +491,9 @@ def main():
     if drift > 2 * SETTLED:
         sys.exit(f"ring_inj: injection not settled after {cycles} cycles, "
                  f"clk0 moved {drift * 1e12:.2f} ps in the last one")
+    if pulsed != LOOP_PHASE:
+        sys.exit(f"ring_inj: the pulse holds the crossing behind clk{pulsed}, "
+                 f"where the loop holds the one behind clk{LOOP_PHASE}")
 
 
 if __name__ == "__main__":

@@ -206,6 +206,29 @@ def phase_parts(edge_lists, pulses):
     return static, shift, quiet
 
 
+def pulsed_phase(edge_lists, pulses):
+    """0 where every pulse falls on the crossing behind a rising edge of
+    phase 0, 4 where it falls on the opposite one."""
+    if len(edge_lists) != PHASES:
+        raise ValueError(f"{len(edge_lists)} edge lists, need {PHASES}")
+    first = _increasing("phase 0 edges", edge_lists[0])
+    opposite = _increasing("phase 4 edges", edge_lists[PHASES // 2])
+    pulses = _increasing("pulses", pulses)
+
+    # the nearer of the two edges that follow each pulse
+    found = set()
+    for pulse in pulses:
+        after = [edges[edges > pulse] for edges in (first, opposite)]
+        if min(edges.size for edges in after) == 0:
+            continue
+        found.add(0 if after[0][0] < after[1][0] else PHASES // 2)
+    if not found:
+        raise ValueError("no pulse is followed by edges of phases 0 and 4")
+    if len(found) > 1:
+        raise ValueError("the pulses fall on both crossings")
+    return found.pop()
+
+
 # ----------------------------------------------------------------------------
 # Reference spur
 # ----------------------------------------------------------------------------

@@ -198,6 +198,13 @@ def test_parts_departure_away_from_pulse():
     np.testing.assert_allclose(degrees(quiet), [0, 0, 0, 0, 2.0, 0, 0, 0], atol=1e-6)
 
 
+@pytest.mark.parametrize("lead, phase", [(0.15, 0), (0.65, 4)])
+def test_pulsed_phase(lead, phase):
+    lists = phases()
+    edge = lists[0][20]
+    assert measure.pulsed_phase(lists, [edge - lead * PERIOD, edge - lead * PERIOD + 8 * PERIOD]) == phase
+
+
 # ----------------------------------------------------------------------------
 # Reference spur
 # ----------------------------------------------------------------------------
@@ -299,6 +306,10 @@ GARBLED = {
     "parts, NaN pulse":      lambda: measure.phase_parts(EIGHT, [np.nan]),
     "parts, pulse outside":  lambda: measure.phase_parts(EIGHT, [1e-6]),
     "parts, unsorted":       lambda: measure.phase_parts(EIGHT, [3e-9, 2e-9]),
+    "pulsed, both crossings": lambda: measure.pulsed_phase(
+        EIGHT, [EIGHT[0][10] - 0.15 * PERIOD, EIGHT[0][20] - 0.65 * PERIOD]),
+    "pulsed, after the edges": lambda: measure.pulsed_phase(EIGHT, [1e-6]),
+    "pulsed, seven phases":  lambda: measure.pulsed_phase(EIGHT[:7], [3e-9]),
     "short record":          lambda: measure.spur_dbc(*modulated(0.1, cycles=1.9), REFERENCE, CARRIER),
     "NaN in record":         lambda: measure.spur_dbc(TIME, np.full_like(TIME, np.nan), REFERENCE, CARRIER),
     "carrier below ref":     lambda: measure.spur_dbc(*modulated(0.1), REFERENCE, REFERENCE / 2),
