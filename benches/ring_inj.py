@@ -305,6 +305,7 @@ if ready = 1
   echo "trimmed $&trims $&vtest $&coarse_natural"
 
 * injected run, free on the settled ring at the fine step first
+  let checked = 0
   if abs(coarse_natural / target - 1) < {DETUNING_LIMIT:.4g}
     save {vectors} v(p0) v(n0)
     alter vctrl dc = $&vtest
@@ -314,7 +315,6 @@ if ready = 1
     tran {STEP:.4g} {fine_stop:.6g}
     delete all
     let checks = 0
-    let checked = 0
     while checks <= {FINE_TRIES}{frequency_since("$&read_from", "natural", "rise")}
       let detuning = natural / target - 1
       echo "fine $&checks $&vtest $&natural"
