@@ -120,13 +120,16 @@ def main():
 
     # the same start-up settings as the signoff command's decks
     (folder / ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
+    (folder / "mismatch.raw").unlink(missing_ok=True)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", "mismatch.spice"], cwd=folder,
                             capture_output=True, text=True,
                             env=dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve())))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    (folder / "mismatch.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (folder / "mismatch.raw").exists():
+    text = result.stdout + result.stderr
+    (folder / "mismatch.log").write_text(text)
+    failed = any(line.lower().startswith(("error", "fatal")) for line in text.splitlines())
+    if result.returncode != 0 or failed or not (folder / "mismatch.raw").exists():
         raise ngspice.SimulationError(f"ngspice failed, see {folder / 'mismatch.log'}")
     point = operating_point(folder / "mismatch.raw")
 
@@ -141,6 +144,8 @@ def main():
     # checks
     failures = []
     merged, separate = figures["merged"], figures["fingers"]
+    if not separate[1] > 0.01:
+        sys.exit(f"mismatch: five fingers scatter by {separate[1]:.2%}, so no mismatch was drawn")
     if abs(merged[0] / separate[0] - 1) > CURRENT:
         failures.append(f"merged Id mean {merged[0] * 1e6:.2f} uA against "
                         f"{separate[0] * 1e6:.2f} uA for five fingers")
