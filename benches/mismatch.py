@@ -27,8 +27,8 @@ SETTINGS = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa")
 
 # Five separate fingers are the reference, as the extraction writes them.
 # One device of the same total width is printed beside them but is no
-# reference, because the kit scales the threshold draw of narrow and small
-# devices up beyond 1/sqrt(l w mult), by about 1.7 times at 0.8/0.15
+# reference, because the kit's nfet scales the threshold draw of narrow and
+# small devices up beyond 1/sqrt(l w mult), by about 1.7 times at 0.8/0.15
 # against 4/0.15.
 
 # ----------------------------------------------------------------------------

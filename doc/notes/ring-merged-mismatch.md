@@ -39,8 +39,10 @@ the commit that added the target.
 
 The merged device lies 3.8 % above the separate fingers in σ/mean, and
 without mult it read 2.2 times too high. One device of the same total width
-is printed but is no reference. Beside 1/sqrt(l w mult) the kit scales the
-threshold draw by (0.035·7/w + 0.965)(0.056/(w l) + 0.999), which is 1.86
-for a 0.8/0.15 finger and 1.12 for a 4/0.15 device, and the wide device
-also carries 38 % more current at the same bias. Five 0.8 µm fingers
-therefore scatter about twice as much as one 4 µm device, merged or not.
+is printed but is no reference. Beside 1/sqrt(l w mult) the kit's
+nfet_01v8 scales its threshold draw by (0.035·7/w + 0.965)(0.056/(w l) +
+0.999), which is 1.86 for a 0.8/0.15 finger and 1.12 for a 4/0.15 device,
+and the wide device also carries 38 % more current at the same bias. Five
+0.8 µm fingers therefore scatter about twice as much as one 4 µm device,
+merged or not. The kit's pfet_01v8 applies such factors to its corner shift
+only.
