@@ -20,9 +20,13 @@ set header_fingers  40
 set footer_w        1.0
 set footer_fingers  40
 
-set switch_w        3.0     ;# injection switch and dummies
+set switch_w        3.0     ;# injection switch and dummies, low threshold
 if {[info exists ::env(RING_SWITCH_W)]} { set switch_w $::env(RING_SWITCH_W) }
 set switch_l        0.15
+# The kit's low-threshold nfet is binned at L = 0.15 for a few finger widths
+# only (0.42, 0.55, 0.64, 0.74, 0.84, 1.0, 1.65, 3.0, 5.0, 5.05 and 7.0 um),
+# so the switch is cut into whole fingers of one of them.
+set switch_finger_w 3.0
 
 set bank_units      {1 2 4 8 16}   ;# band0 to band4
 set bank_rows       4              ;# unit capacitors a column
@@ -505,15 +509,19 @@ proc draw_bank {} {
 # ----------------------------------------------------------------------------
 # Drawn in its own cell, in the stage's frame, under the core. The poly
 # fingers run along x, stacked in y, and the contact rows between them
-# alternate n (the lowest) and p. A wide switch is cut into as many fingers
-# as keep its gate contact left of the n node's column. The rows join the
+# alternate n (the lowest) and p. A wide switch is cut into fingers of
+# switch_finger_w, and its gate contact must stay left of the n node's
+# column. The gates are painted as low-threshold nfet. The rows join the
 # nfet drain buses through one metal1 riser each; the gate leaves on metal2
 # at the cell's via.
 
 set switch_x0      $x_phalf
 set switch_room    [expr {$x_nnode - 0.9 - $switch_x0}]
-set switch_fingers [expr {int(ceil($switch_w / $switch_room - 1e-6))}]
-set switch_finger  [expr {$switch_w / $switch_fingers}]
+set switch_fingers [expr {int(round($switch_w / $switch_finger_w))}]
+set switch_finger  $switch_finger_w
+if {$switch_finger > $switch_room || abs($switch_fingers * $switch_finger - $switch_w) > 1e-6} {
+    error "switch of $switch_w um is no whole number of $switch_finger um fingers within $switch_room um"
+}
 set switch_pitch   [expr {$switch_l + 0.31}]
 set switch_y0      [expr {2.0 - 0.29 - $switch_fingers * $switch_pitch}]
 set switch_gate    [list [expr {$switch_x0 + $switch_finger + 0.385}] \
@@ -537,6 +545,7 @@ proc draw_switch {} {
         if {$k < $switch_fingers} {
             set yp [expr {$y + 0.24}]
             rect poly [expr {$switch_x0 - 0.13}] $yp [expr {$xg - 0.1}] [expr {$yp + $switch_l}]
+            rect nfetlvt $switch_x0 $yp $x1 [expr {$yp + $switch_l}]
         }
     }
     rect poly [expr {$xg - 0.165}] [expr {$switch_y0 + 0.3}] [expr {$xg + 0.165}] [expr {$ytop - 0.3}]
