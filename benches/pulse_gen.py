@@ -29,8 +29,10 @@ SWEEP = (0, 1, 31, 32, 62, 63, 64, 65, 95, 96, 126, 127)
 # ----------------------------------------------------------------------------
 # Block under test
 # ----------------------------------------------------------------------------
-# The injection switch of the ring is stood in for by a kit nfet with its
-# channel held at mid-supply, as it sits across stage 0 of a running ring.
+# The injection switch of the ring is stood in for by a kit device of the
+# ring's size and kind with its channel held at mid-supply, as it sits across
+# stage 0 of a running ring. The bench is handed the pulse_gen netlist alone,
+# so the switch is copied here and must follow the ring's MI0.
 
 FIXTURE = """
 vdd      vdd     0  {vdd}
@@ -44,7 +46,7 @@ xrefbuf  src vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 xdut     vpg vss ref code6 code5 code4 code3 code2 code1 code0 enable inj pulse_gen
 venable  enable  0  {vdd}
 
-xswitch  vhalf inj vhalf vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xswitch  vhalf inj vhalf vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.9 as=0.9 pd=6.6 ps=6.6 nrd=0.1 nrs=0.1 sa=0 sb=0
 cwire    inj     0  10f
 """
 

@@ -78,26 +78,24 @@ T {sharp edge into the next driver} 12220 1150 0 0 0.2 0.2 {}
 T {half the pull-up width} 12640 1150 0 0 0.2 0.2 {}
 T {Pulse width delay} -600 1610 0 0 0.45 0.45 {}
 T {resets the node while ref is low} 40 1750 0 0 0.2 0.2 {}
-T {on-resistance small beside R} 460 1750 0 0 0.2 0.2 {}
-T {sets the fall time constant} 880 1750 0 0 0.2 0.2 {}
+T {strong beside R, so R sets the width} 460 1750 0 0 0.2 0.2 {}
+T {width trim, shortest drawn} 880 1750 0 0 0.2 0.2 {}
 T {wire estimate} 1280 1810 0 0 0.2 0.2 {}
-T {receiver, trips near mid-rail} 1720 1750 0 0 0.2 0.2 {}
+T {receiver, fast rise into the NOR} 1720 1750 0 0 0.2 0.2 {}
 T {half the pull-up width} 2140 1750 0 0 0.2 0.2 {}
-T {light load on the receiver} 4240 1750 0 0 0.2 0.2 {}
-T {half the pull-up width} 4660 1750 0 0 0.2 0.2 {}
 T {Pulse gate and output driver} -600 2210 0 0 0.45 0.45 {}
-T {ref and the enable mask the gate while the latches are open.} -600 2290 0 0 0.3 0.3 {}
+T {ref and the enable mask the end of the width delay, which leaves two series devices on the pulse's start.} -600 2290 0 0 0.3 0.3 {}
 T {kit gate, off the timing path} 40 2350 0 0 0.2 0.2 {}
-T {drives one gate input} 460 2350 0 0 0.2 0.2 {}
-T {half the pull-up width} 880 2350 0 0 0.2 0.2 {}
-T {pull-up, one of three} 1300 2350 0 0 0.2 0.2 {}
-T {pull-up, one of three} 1720 2350 0 0 0.2 0.2 {}
-T {pull-up, one of three} 2140 2350 0 0 0.2 0.2 {}
-T {latest input nearest the output} 2560 2350 0 0 0.2 0.2 {}
-T {series stack, twice the pull-up} 2980 2350 0 0 0.2 0.2 {}
-T {series stack, twice the pull-up} 3400 2350 0 0 0.2 0.2 {}
-T {drives a 4 um switch gate} 3820 2350 0 0 0.2 0.2 {}
-T {half the pull-up width} 4240 2350 0 0 0.2 0.2 {}
+T {NOR pull-up, off the timing path} 460 2350 0 0 0.2 0.2 {}
+T {NOR pull-up, off the timing path} 880 2350 0 0 0.2 0.2 {}
+T {ends the pulse, drives the gate's late pair} 1300 2350 0 0 0.2 0.2 {}
+T {masks the gate while ref is low} 1720 2350 0 0 0.2 0.2 {}
+T {resets inj_n with the line, off the timing path} 2140 2350 0 0 0.2 0.2 {}
+T {ends the pulse, sized for a fast inj_n rise} 2560 2350 0 0 0.2 0.2 {}
+T {latest input nearest the output} 2980 2350 0 0 0.2 0.2 {}
+T {two in series, sized for a fast start} 3400 2350 0 0 0.2 0.2 {}
+T {full swing on the switch gate within the pulse} 3820 2350 0 0 0.2 0.2 {}
+T {fast end of the pulse} 4240 2350 0 0 0.2 0.2 {}
 T {wire estimate} 4640 2410 0 0 0.2 0.2 {}
 C {ipin.sym} -560 -180 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -440 -180 0 0 {name=p2 lab=vss}
@@ -390,94 +388,84 @@ C {lab_pin.sym} 12580 1200 0 0 {name=l216 sig_type=std_logic lab=node_b_y}
 C {lab_pin.sym} 12620 1230 0 0 {name=l217 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 12620 1200 0 0 {name=l218 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=Mwp W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1830 0 0 {name=l219 sig_type=std_logic lab=node_w}
-C {lab_pin.sym} -20 1800 0 0 {name=l220 sig_type=std_logic lab=line_b}
-C {lab_pin.sym} 20 1770 0 0 {name=l221 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1800 0 0 {name=l222 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=Mwn W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1770 0 0 {name=l223 sig_type=std_logic lab=node_w_r}
-C {lab_pin.sym} 400 1800 0 0 {name=l224 sig_type=std_logic lab=line_b}
-C {lab_pin.sym} 440 1830 0 0 {name=l225 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 1800 0 0 {name=l226 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 1800 0 0 {name=Rw L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 840 1770 0 0 {name=l227 sig_type=std_logic lab=node_w}
-C {lab_pin.sym} 840 1830 0 0 {name=l228 sig_type=std_logic lab=node_w_r}
-C {lab_pin.sym} 820 1800 0 0 {name=l229 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1830 0 0 {name=l301 sig_type=std_logic lab=node_w}
+C {lab_pin.sym} -20 1800 0 0 {name=l302 sig_type=std_logic lab=line_b}
+C {lab_pin.sym} 20 1770 0 0 {name=l303 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1800 0 0 {name=l304 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=Mwn W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1770 0 0 {name=l305 sig_type=std_logic lab=node_w_r}
+C {lab_pin.sym} 400 1800 0 0 {name=l306 sig_type=std_logic lab=line_b}
+C {lab_pin.sym} 440 1830 0 0 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 1800 0 0 {name=l308 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 1800 0 0 {name=Rw L=0.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1770 0 0 {name=l309 sig_type=std_logic lab=node_w}
+C {lab_pin.sym} 840 1830 0 0 {name=l310 sig_type=std_logic lab=node_w_r}
+C {lab_pin.sym} 820 1800 0 0 {name=l311 sig_type=std_logic lab=vss}
 C {devices/parax_cap.sym} 1260 1800 0 0 {name=Cww gnd=vss value=4f m=1}
-C {lab_pin.sym} 1260 1790 0 0 {name=l230 sig_type=std_logic lab=node_w}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1800 0 0 {name=Mwxp W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1830 0 0 {name=l231 sig_type=std_logic lab=node_w_x}
-C {lab_pin.sym} 1660 1800 0 0 {name=l232 sig_type=std_logic lab=node_w}
-C {lab_pin.sym} 1700 1770 0 0 {name=l233 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 1800 0 0 {name=l234 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1800 0 0 {name=Mwxn W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1770 0 0 {name=l235 sig_type=std_logic lab=node_w_x}
-C {lab_pin.sym} 2080 1800 0 0 {name=l236 sig_type=std_logic lab=node_w}
-C {lab_pin.sym} 2120 1830 0 0 {name=l237 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 1800 0 0 {name=l238 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1800 0 0 {name=Mlatep W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4220 1830 0 0 {name=l239 sig_type=std_logic lab=late_n}
-C {lab_pin.sym} 4180 1800 0 0 {name=l240 sig_type=std_logic lab=node_w_x}
-C {lab_pin.sym} 4220 1770 0 0 {name=l241 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4220 1800 0 0 {name=l242 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4620 1800 0 0 {name=Mlaten W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4640 1770 0 0 {name=l243 sig_type=std_logic lab=late_n}
-C {lab_pin.sym} 4600 1800 0 0 {name=l244 sig_type=std_logic lab=node_w_x}
-C {lab_pin.sym} 4640 1830 0 0 {name=l245 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4640 1800 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 1790 0 0 {name=l312 sig_type=std_logic lab=node_w}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1800 0 0 {name=Mwxp W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1830 0 0 {name=l313 sig_type=std_logic lab=node_w_x}
+C {lab_pin.sym} 1660 1800 0 0 {name=l314 sig_type=std_logic lab=node_w}
+C {lab_pin.sym} 1700 1770 0 0 {name=l315 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 1800 0 0 {name=l316 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1800 0 0 {name=Mwxn W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1770 0 0 {name=l317 sig_type=std_logic lab=node_w_x}
+C {lab_pin.sym} 2080 1800 0 0 {name=l318 sig_type=std_logic lab=node_w}
+C {lab_pin.sym} 2120 1830 0 0 {name=l319 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 1800 0 0 {name=l320 sig_type=std_logic lab=vss}
 C {sky130_stdcells/nand2_1.sym} 0 2400 0 0 {name=xmask VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -60 2380 0 0 {name=l247 sig_type=std_logic lab=ref_line}
-C {lab_pin.sym} -60 2420 0 0 {name=l248 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 60 2400 0 0 {name=l249 sig_type=std_logic lab=mask_n}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2400 0 0 {name=Mmaskp W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2430 0 0 {name=l250 sig_type=std_logic lab=mask}
-C {lab_pin.sym} 400 2400 0 0 {name=l251 sig_type=std_logic lab=mask_n}
-C {lab_pin.sym} 440 2370 0 0 {name=l252 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 2400 0 0 {name=l253 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2400 0 0 {name=Mmaskn W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2370 0 0 {name=l254 sig_type=std_logic lab=mask}
-C {lab_pin.sym} 820 2400 0 0 {name=l255 sig_type=std_logic lab=mask_n}
-C {lab_pin.sym} 860 2430 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 2400 0 0 {name=l257 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 2400 0 0 {name=Mgate0p W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2430 0 0 {name=l258 sig_type=std_logic lab=inj_n}
-C {lab_pin.sym} 1240 2400 0 0 {name=l259 sig_type=std_logic lab=line_b}
-C {lab_pin.sym} 1280 2370 0 0 {name=l260 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 2400 0 0 {name=l261 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2400 0 0 {name=Mgate1p W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 2430 0 0 {name=l262 sig_type=std_logic lab=inj_n}
-C {lab_pin.sym} 1660 2400 0 0 {name=l263 sig_type=std_logic lab=late_n}
-C {lab_pin.sym} 1700 2370 0 0 {name=l264 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 2400 0 0 {name=l265 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2400 0 0 {name=Mgate2p W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 2430 0 0 {name=l266 sig_type=std_logic lab=inj_n}
-C {lab_pin.sym} 2080 2400 0 0 {name=l267 sig_type=std_logic lab=mask}
-C {lab_pin.sym} 2120 2370 0 0 {name=l268 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 2400 0 0 {name=l269 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 2400 0 0 {name=Mgate0n W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 2370 0 0 {name=l270 sig_type=std_logic lab=inj_n}
-C {lab_pin.sym} 2500 2400 0 0 {name=l271 sig_type=std_logic lab=line_b}
-C {lab_pin.sym} 2540 2430 0 0 {name=l272 sig_type=std_logic lab=gate_x}
-C {lab_pin.sym} 2540 2400 0 0 {name=l273 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 2400 0 0 {name=Mgate1n W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 2370 0 0 {name=l274 sig_type=std_logic lab=gate_x}
-C {lab_pin.sym} 2920 2400 0 0 {name=l275 sig_type=std_logic lab=late_n}
-C {lab_pin.sym} 2960 2430 0 0 {name=l276 sig_type=std_logic lab=gate_y}
-C {lab_pin.sym} 2960 2400 0 0 {name=l277 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3360 2400 0 0 {name=Mgate2n W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3380 2370 0 0 {name=l278 sig_type=std_logic lab=gate_y}
-C {lab_pin.sym} 3340 2400 0 0 {name=l279 sig_type=std_logic lab=mask}
-C {lab_pin.sym} 3380 2430 0 0 {name=l280 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3380 2400 0 0 {name=l281 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3780 2400 0 0 {name=Moutp W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3800 2430 0 0 {name=l282 sig_type=std_logic lab=inj}
-C {lab_pin.sym} 3760 2400 0 0 {name=l283 sig_type=std_logic lab=inj_n}
-C {lab_pin.sym} 3800 2370 0 0 {name=l284 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3800 2400 0 0 {name=l285 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 2400 0 0 {name=Moutn W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4220 2370 0 0 {name=l286 sig_type=std_logic lab=inj}
-C {lab_pin.sym} 4180 2400 0 0 {name=l287 sig_type=std_logic lab=inj_n}
-C {lab_pin.sym} 4220 2430 0 0 {name=l288 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4220 2400 0 0 {name=l289 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 2380 0 0 {name=l321 sig_type=std_logic lab=ref_line}
+C {lab_pin.sym} -60 2420 0 0 {name=l322 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 60 2400 0 0 {name=l323 sig_type=std_logic lab=mask_n}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2400 0 0 {name=Mlate0p W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2430 0 0 {name=l324 sig_type=std_logic lab=late_s}
+C {lab_pin.sym} 400 2400 0 0 {name=l325 sig_type=std_logic lab=mask_n}
+C {lab_pin.sym} 440 2370 0 0 {name=l326 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 2400 0 0 {name=l327 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2400 0 0 {name=Mlate1p W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2430 0 0 {name=l328 sig_type=std_logic lab=late_m}
+C {lab_pin.sym} 820 2400 0 0 {name=l329 sig_type=std_logic lab=node_w_x}
+C {lab_pin.sym} 860 2370 0 0 {name=l330 sig_type=std_logic lab=late_s}
+C {lab_pin.sym} 860 2400 0 0 {name=l331 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2400 0 0 {name=Mlate0n W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2370 0 0 {name=l332 sig_type=std_logic lab=late_m}
+C {lab_pin.sym} 1240 2400 0 0 {name=l333 sig_type=std_logic lab=node_w_x}
+C {lab_pin.sym} 1280 2430 0 0 {name=l334 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 2400 0 0 {name=l335 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2400 0 0 {name=Mlate1n W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2370 0 0 {name=l336 sig_type=std_logic lab=late_m}
+C {lab_pin.sym} 1660 2400 0 0 {name=l337 sig_type=std_logic lab=mask_n}
+C {lab_pin.sym} 1700 2430 0 0 {name=l338 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 2400 0 0 {name=l339 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2400 0 0 {name=Mgate0p W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2430 0 0 {name=l340 sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 2080 2400 0 0 {name=l341 sig_type=std_logic lab=line_b}
+C {lab_pin.sym} 2120 2370 0 0 {name=l342 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 2400 0 0 {name=l343 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 2400 0 0 {name=Mgate1p W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 2430 0 0 {name=l344 sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 2500 2400 0 0 {name=l345 sig_type=std_logic lab=late_m}
+C {lab_pin.sym} 2540 2370 0 0 {name=l346 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 2400 0 0 {name=l347 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 2400 0 0 {name=Mgate0n W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2960 2370 0 0 {name=l348 sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 2920 2400 0 0 {name=l349 sig_type=std_logic lab=line_b}
+C {lab_pin.sym} 2960 2430 0 0 {name=l350 sig_type=std_logic lab=gate_x}
+C {lab_pin.sym} 2960 2400 0 0 {name=l351 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 2400 0 0 {name=Mgate1n W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3380 2370 0 0 {name=l352 sig_type=std_logic lab=gate_x}
+C {lab_pin.sym} 3340 2400 0 0 {name=l353 sig_type=std_logic lab=late_m}
+C {lab_pin.sym} 3380 2430 0 0 {name=l354 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3380 2400 0 0 {name=l355 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3780 2400 0 0 {name=Moutp W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3800 2430 0 0 {name=l356 sig_type=std_logic lab=inj}
+C {lab_pin.sym} 3760 2400 0 0 {name=l357 sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 3800 2370 0 0 {name=l358 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3800 2400 0 0 {name=l359 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 2400 0 0 {name=Moutn W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 2370 0 0 {name=l360 sig_type=std_logic lab=inj}
+C {lab_pin.sym} 4180 2400 0 0 {name=l361 sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 4220 2430 0 0 {name=l362 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 2400 0 0 {name=l363 sig_type=std_logic lab=vss}
 C {devices/parax_cap.sym} 4620 2400 0 0 {name=Cw3 gnd=vss value=2f m=1}
-C {lab_pin.sym} 4620 2390 0 0 {name=l290 sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 4620 2390 0 0 {name=l364 sig_type=std_logic lab=inj_n}
