@@ -148,6 +148,51 @@ def sweep(name, cases):
 
 
 # ----------------------------------------------------------------------------
+# Injection switch at the crossing
+# ----------------------------------------------------------------------------
+# Every device whose gate is on inj is copied from the ring as the netlist
+# gives it, with its source at half the supply (the level where p0 and n0
+# cross), 10 mV across it and its gate at the supply. The body stays at vss,
+# as in the ring, so the figure carries the switch's body effect.
+
+SWITCH_ACROSS = 0.01
+
+
+def switch_devices(text):
+    ring = ngspice.subcircuits(ngspice.merged(text)).get("ring")
+    if ring is None:
+        raise ngspice.SimulationError("no subcircuit ring in the netlist")
+    devices = []
+    for line in ring:
+        words = line.split()
+        models = [w for w in words if w.lower().startswith("sky130_fd_pr__") and "fet" in w.lower()]
+        if not words or words[0][0] not in "xX" or not models:
+            continue
+        nets = words[1:words.index(models[0])]
+        if len(nets) == 4 and nets[1] == "inj":
+            devices.append(" ".join([f"{words[0]}_switch", "sw_d", "sw_g", "sw_s", "0",
+                                     *words[words.index(models[0]):]]))
+    if not devices:
+        raise ngspice.SimulationError("no device on inj in the ring")
+    return devices
+
+
+def switch_us():
+    env = ngspice.environment()
+    vdd = ngspice.supply()
+    devices = switch_devices(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text())
+    circuit = "\n".join([f"vdrain sw_d 0 {vdd / 2 + SWITCH_ACROSS:.4f}",
+                         f"vsource sw_s 0 {vdd / 2:.4f}",
+                         f"vgate sw_g 0 {vdd:.4f}", *devices])
+    control = f"op\nlet conductance = -i(vdrain) / {SWITCH_ACROSS:g}\necho \"switch $&conductance\""
+    text = ngspice.run("ring_switch", circuit, control)
+    found = [line.split() for line in text.splitlines() if line.startswith("switch ")]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise ngspice.SimulationError("switch deck printed no conductance")
+    return 1e6 * float(found[0][1])
+
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
@@ -200,6 +245,7 @@ def main():
     print(f"kvco_mhz_per_v = {kvco:.1f}")
     print(f"ring_ma = {1e3 * np.interp(target, vctrl, table[:, 1]):.3f}")
     print(f"buffer_ma = {1e3 * np.interp(target, vctrl, table[:, 2]):.3f}")
+    print(f"switch_us = {switch_us():.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started:.1f}")
 
 
