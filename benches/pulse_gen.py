@@ -46,7 +46,7 @@ xrefbuf  src vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 xdut     vpg vss ref code6 code5 code4 code3 code2 code1 code0 enable inj pulse_gen
 venable  enable  0  {vdd}
 
-xswitch  vhalf inj vhalf vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.9 as=0.9 pd=6.6 ps=6.6 nrd=0.1 nrs=0.1 sa=0 sb=0
+xswitch  vhalf inj vhalf vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7 nf=1 ad=2.1 as=2.1 pd=14.6 ps=14.6 nrd=0.0429 nrs=0.0429 sa=0 sb=0
 cwire    inj     0  10f
 """
 

@@ -20,13 +20,13 @@ set header_fingers  40
 set footer_w        1.0
 set footer_fingers  40
 
-set switch_w        3.0     ;# injection switch and dummies, low threshold
+set switch_w        7.0     ;# injection switch and dummies, low threshold
 if {[info exists ::env(RING_SWITCH_W)]} { set switch_w $::env(RING_SWITCH_W) }
 set switch_l        0.15
 # The kit's low-threshold nfet is binned at L = 0.15 for a few finger widths
 # only (0.42, 0.55, 0.64, 0.74, 0.84, 1.0, 1.65, 3.0, 5.0, 5.05 and 7.0 um),
 # so the switch is cut into whole fingers of one of them.
-set switch_finger_w 3.0
+set switch_finger_w 7.0
 
 set bank_units      {1 2 4 8 16}   ;# band0 to band4
 set bank_rows       4              ;# unit capacitors a column
