@@ -26,6 +26,7 @@ attempt 1.
 | Figure                            | tt     | ss     | ff     |
 |-----------------------------------|--------|--------|--------|
 | pulse width, pulse_gen bench (ps) | 110.2  | 135.8  | 90.74  |
+| pulse width, fit (ps)             |        | 138.8  |        |
 | switch_us (uS)                    | 1527   | 774.4  | 2893.6 |
 | lock_range_pct                    |        | 0.986  |        |
 | beta                              |        | 0.889  |        |
