@@ -50,3 +50,26 @@ phase.
 The wider pulse brought the lock range at ss to 1.002 %, on the limit, with
 the pulse 145.7 ps wide at ss in the fit, 4.3 ps inside the 150 ps row.
 Neither figure has margin, so the design did not take this point.
+
+## 5. Closed loop
+
+The loop bench ran on the same working files at tt and ss, at the same
+time as the ff run of attempt 4 (`signoff sim signoff/injclock.toml loop
+--corner C --out build/sim/loop3_C`, extracted ring). Its figures are given
+below.
+
+| Figure                       | tt                   | ss                          |
+|------------------------------|----------------------|-----------------------------|
+| locked decks                 | 2 (code 87, then 88) | 1 (code 49)                 |
+| lock error (ps)              | 14.24                | 23.05                       |
+| pump drift (ps)              | 3.85                 | 3.59                        |
+| spur (dBc)                   | -44.85               | -51.11                      |
+| power (mW)                   | 4.953                | 3.928                       |
+| settling, model and run (us) | 2.86, 1.74           | 6.30, not read              |
+| settle agreement (%)         | 64.37                | not read                    |
+
+At ss the bench exited with an error after its figures, because four
+divided edges of the settling run fell before their cycle's step window
+(the run had not settled 7.89 us after the step), so no row of the loop
+bench was judged there. At tt the settling run settled in 61 % of the
+model's time.
