@@ -17,7 +17,8 @@ but for a schematic comment. The other runs were made at 94ca2e8.
 
 - `signoff sim signoff/injclock.toml pulse_gen --corner C --out build/sim/pg_4_C` for C = tt, ss, ff (schematic)
 - `signoff sim signoff/injclock.toml ring --corner C` for C = tt, ss, ff (extracted ring)
-- `signoff sim signoff/injclock.toml fit --corner ss --out build/sim/fit_ss_7` (extracted ring)
+- `signoff sim signoff/injclock.toml fit --corner ss --out build/sim/fit_ss_7` (extracted ring), and again at 94ca2e8 (`--out build/sim/fit_ss_4`) with the same figures
+- `signoff sim signoff/injclock.toml fit --corner tt --out build/sim/fit_tt_4` (extracted ring)
 - `signoff sim signoff/injclock.toml ring_inj --corner tt --samples 0 --out build/sim/inj_7` (extracted ring)
 - `signoff sim signoff/injclock.toml loop --corner C --out build/sim/loop_C` for C = tt and ss, at once (extracted ring)
 
@@ -29,10 +30,10 @@ attempt 1.
 | Figure                            | tt     | ss     | ff     |
 |-----------------------------------|--------|--------|--------|
 | pulse width, pulse_gen bench (ps) | 110.3  | 136.0  | 90.89  |
-| pulse width, fit (ps)             |        | 137.8  |        |
+| pulse width, fit (ps)             | 111.7  | 137.8  |        |
 | switch_us (uS)                    | 2226.6 | 1098.1 | 4434.6 |
-| lock_range_pct                    |        | 1.061  |        |
-| beta                              |        | 0.966  |        |
+| lock_range_pct                    | 1.160  | 1.061  |        |
+| beta                              | 0.954  | 0.966  |        |
 | spacing_error_deg, nominal        | 1.583  |        |        |
 
 The pulse_gen bench's other rows held at every corner: range 1.36, 1.49
@@ -81,3 +82,26 @@ power and pump rows hold at both corners, with the lock error at ss
 about twice as long as with the 3 um standard switch at both corners. The
 settle agreement row now holds at ss and misses at tt, where the run had
 not settled 1.25 times the model's time after the step.
+
+At ff the bench stopped before its settling run, with "pump_null_s must be
+shorter than divider_delay_s" (`signoff sim signoff/injclock.toml loop
+--corner ff --out build/sim/loop_ff`, at the same time as the runs of
+attempt 3). The cause is the device bypass of the settling decks (note
+"Settling probe at ff broken by device bypass"). In a copy of commit
+9ba1fe3 whose settling decks run without bypass, and which is otherwise the
+same, the bench at ff gave the figures below (`--out
+build/sim/loop_ff_nobypass`, extracted ring, 37.6 minutes of CPU).
+
+| Figure                        | ff, 7 um lvt, settling without bypass |
+|-------------------------------|---------------------------------------|
+| locked decks                  | 2 (code 61, then 64)                  |
+| lock error (ps)               | 8.87                                  |
+| pump drift (ps)               | 6.62                                  |
+| spur (dBc)                    | -49.51                                |
+| power (mW)                    | 6.165                                 |
+| settling, model and run (us)  | 4.06, 4.81                            |
+| settle agreement (%)          | 15.59                                 |
+| slow mode, run and model (us) | 3.17, 2.51                            |
+
+The first locked deck (code 61) left a lock error of 32.86 ps with the pump
+drifting by -31.84 ps, and the bench's tuning moved the code to 64.
