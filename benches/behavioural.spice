@@ -25,7 +25,7 @@
 
 * inputs
 xvctrlload vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5
-xinjload   mid inj mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+xinjload   mid inj mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15
 bmid mid vss v=0.5*v(vdd,vss)
 
 * excess phase

@@ -48,7 +48,7 @@ BUDGETS = [
     ("pulse_gen",   "code_step_ok",   1,      None,   OWN_ROW + " code_step"),
     ("pulse_gen",   "range_ns",       1.1,    None,   ARCHITECTURE),
     ("pulse_gen",   "lsb_max_ps",     None,   20,     ARCHITECTURE),
-    ("pulse_gen",   "width_ps",       150,    300,    ARCHITECTURE),
+    ("pulse_gen",   "width_ps",       None,   150,    ARCHITECTURE + ", under a stage delay"),
     ("divider",     "n6_ratio",       6,      6,      ARCHITECTURE),
     ("divider",     "n7_ratio",       7,      7,      ARCHITECTURE),
     ("divider",     "n8_ratio",       8,      8,      ARCHITECTURE),

@@ -289,7 +289,7 @@ vhalf    vhalf 0 {vdd / 2:.4f}
 xrefbuf  ref 0 0 vdd vdd refb sky130_fd_sc_hd__clkbuf_4
 xpfdload refb refb 0 0 vdd vdd pfdq sky130_fd_sc_hd__dfxtp_1
 xpulse   vdd 0 refb {" ".join(ngspice.bits(code, 7))} vdd inj pulse_gen
-xswitch  vhalf inj vhalf 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
+xswitch  vhalf inj vhalf 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0
 """
 
 

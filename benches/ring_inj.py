@@ -482,6 +482,11 @@ def main():
     print(f"static_worst_ps = {np.max(np.abs(static)) * 1e12:.2f}")
     print(f"pulse_shift_worst_ps = {np.max(shift) * 1e12:.2f}")
     print(f"quiet_shift_worst_ps = {np.max(quiet) * 1e12:.2f}")
+    # each phase's static offset against clk0 as its own figure, so that the
+    # sign-off's summary over the seeds gives sigma per phase on the row's
+    # own measure (the random share needs at most 2.7 ps)
+    for k in range(1, 8):
+        print(f"static_clk{k}_ps = {static[k] * 1e12:.2f}")
     print("phase  static_ps  pulse_shift_ps  quiet_shift_ps")
     for k in range(8):
         print(f"clk{k}   {static[k] * 1e12:9.2f}  {shift[k] * 1e12:14.2f}  {quiet[k] * 1e12:14.2f}")

@@ -64,8 +64,9 @@ The blocks are listed in the table below.
    * - ring
      - Four stages of starved inverters with a cross-coupled pair, a 5-bit
        binary cap_mim_m3_1 bank on each of the eight nodes, the injection
-       switch across stage 0 and equal dummy switches across stages 1 to 3.
-       Every open bank plate is held near its node by a weak device.
+       switch across stage 0 and equal dummy switches across stages 1 to 3,
+       all of the kit's low-threshold nfet, so that the switch conducts with
+       both terminals at the crossing level. Every open bank plate is held near its node by a weak device.
    * - vtoi
      - Control voltage to ring current, defined across res_high_po.
    * - phase_buffer
@@ -453,9 +454,15 @@ ring").
 
 The table below gives the figure of every row of the specification at each
 corner, followed by the project's own rows of the sign-off configuration and
-the checks of the drawn ring. Every figure comes from the sign-off run of
-61a9250. A blank cell is a corner at which the row is not judged. Stretch
-rows gate nothing.
+the checks of the drawn ring. The ring rows come from ``signoff sim
+signoff/injclock.toml ring --corner C`` at commit a375db3, phase spacing
+from ``signoff sim signoff/injclock.toml ring_inj --corner tt`` (20 seeds)
+and the lock, spur, power and settling rows from ``signoff sim
+signoff/injclock.toml loop --corner C`` at commit 7b60dbe, the redrawn ring
+with its low-threshold switch (note "Phase spacing, attempt 7"). The other
+rows come from the sign-off run of 61a9250, before the redraw, and were not
+run again outside ``.ci/run``. A blank cell is a corner at which the row is
+not judged. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -470,74 +477,74 @@ rows gate nothing.
      - Status
    * - ring_low, lowest ring frequency (MHz)
      - at most 600
-     - 327.7
-     - 230.2
-     - 470.1
+     - 325.3
+     - 228.7
+     - 466.0
      - extracted
      - met
    * - ring_high, highest ring frequency (MHz)
      - at least 800
-     - 1181.4
-     - 913.2
-     - 1499.5
+     - 1157.3
+     - 896.0
+     - 1466.0
      - extracted
      - met
    * - band_overlap, least overlap of adjacent bands (%)
      - at least 5
-     - 18.87
-     - 14.54
-     - 21.16
+     - 18.35
+     - 14.20
+     - 20.55
      - extracted
      - met
    * - phase_spacing, worst of 20 mismatch samples (deg)
      - at most 5
-     - 10.432
+     - 5.837
      -
      -
      - extracted
      - missed, pending
    * - lock_tt, lock error (ps)
      - at most 25
-     - 17.09
+     - 13.1
      -
      -
      - extracted
      - met
    * - lock_corners, lock error (ps)
      - at most 25
-     - 17.09
-     - 19.26
-     - 11.54
+     - 13.1
+     - 20.66
+     - 12.61
      - extracted
      - met
    * - spur, reference spur (dBc)
      - at most -30
-     - -47.41
-     - -44.62
-     - -51.54
+     - -43.23
+     - -42.47
+     - -48.84
      - extracted
      - met
    * - power, at 800 MHz (mW)
      - at most 6
-     - 4.896
+     - 4.952
      -
      -
      - extracted
      - met
    * - power_stretch (mW)
      - at most 4
-     - 4.896
+     - 4.952
      -
      -
      - extracted
      - missed, stretch
    * - settle_agreement, model against transistors (%)
      - at most 20
-     - 15.04
-     - >20.31
-     - 14.77
+     - 100
+     - >20.26
+     - 92.11
      - model and behavioural run
-     - missed at ss, pending
+     - missed, pending
    * - phase_margin, worst of N = 6, 7, 8 (deg)
      - at least 55
      - 67.04
@@ -645,9 +652,9 @@ rows gate nothing.
      - met
    * - ring_high of the drawn ring (MHz)
      - at least 800
-     - 1181.4
-     - 913.2
-     - 1499.5
+     - 1157.3
+     - 896.0
+     - 1466.0
      - extracted
      - met
    * - drc, lvs and fault ring_dummy_missing of the drawn ring
@@ -661,21 +668,21 @@ rows gate nothing.
 The lock, spur, power and pump rows come from the loop bench's locked run
 of the whole clock on transistors, which starts with a 0.1 ns reference
 phase error and ends after 22 reference cycles, the last 16 of them the
-window of the figures. Its first locked deck held at tt and ss. At ff it
-missed pump_equilibrium (-19.23 ps at code 57), and the bench ran a second
-deck two codes later, whose figures the table gives. Of the 20 phase spacing
-samples, sample 8 had not settled after ten reference cycles and sample 12
-did not lock (ring at 796.81 MHz), so signoff counted neither as a value.
-The settling figures at tt and ss are lower bounds, because the behavioural
-settling runs had not settled when they ended at 1.25 times the model's
-settling time. The logic rows hold at one corner only, because no process
+window of the figures. Its first locked deck held at ss. At tt and ff it
+missed pump_equilibrium (-12.88 ps at code 82 and -23.18 ps at code 56),
+and the bench ran a second deck, whose figures the table gives. Every one
+of the 20 phase-spacing seeds locked within five reference cycles; the
+worst edge of every worst seed is the loop's crossing in the pulse's own
+cycle (note "Phase spacing, attempt 7"). The settling figure at ss is a lower bound, because the behavioural
+settling run had not settled when it ended at 1.25 times the model's
+settling time; at tt and ff the run settled faster than the model. The logic rows hold at one corner only, because no process
 corner bears on an RTL simulation. The pfd rows come from the pfd bench
 (pfd and charge_pump), and code_step from the pulse_gen bench.
 
 The error at the PFD inputs and vctrl in the locked run at tt are plotted
-below. The run is ``signoff sim signoff/injclock.toml loop --corner tt`` on
-the extracted ring, whose first locked deck held, drawn by
-``doc/plots/lock_transient.py``. The limit of 25 ps is marked.
+below. The run is ``signoff sim signoff/injclock.toml loop --corner tt`` at
+commit 7b60dbe on the extracted ring, its second locked deck (code 83),
+drawn by ``doc/plots/lock_transient.py``. The limit of 25 ps is marked.
 
 .. image:: plots/lock_tt.png
    :alt: Error at the PFD and vctrl in the locked run at tt
@@ -934,47 +941,49 @@ parameters of tt). That run trimmed the ring to 0.798 V in band 6 and gives
 ==========
 
 The ring, with its injection switch and dummies, is the one drawn block. It
-is written by one Magic Tcl script (``make layout``). The four stages are
-copies of one cell, each turned by 90 degrees about the ring's centre, so
-that all eight stage links are alike and 3.8 um long. Each stage holds its
-core next to the centre, the n and p banks, the header and footer rows and
-its switch under the core. The ring measures 112.7 um by 112.7 um
-(12,706 um2), as recorded in the note "Ring layout".
+is written by one Magic Tcl script (``make layout``) in four cells (core,
+switch, bank, header and footer), each drawn once. Each stage lies in its
+own quadrant round the ring's centre, in slots mirrored about the centre
+lines, but the cells themselves are placed at orientation 0 in every stage,
+so every matched device of the four stages has the same gate direction and
+the same source and drain order. The four cores sit next to the centre and
+all eight stage links are 13.2 um long. The injection switch and its three
+dummies are the kit's low-threshold nfet, 3 um as three 1.0 um fingers. The
+ring measures 124.6 um by 108.4 um, as recorded in the note "Ring layout
+with every device at one orientation".
 
 .. image:: plots/ring_layout.png
    :alt: Layout of the ring
 
-The drawn ring passed DRC (the PDK's KLayout deck and Magic's full rules)
-with zero errors and LVS with a match in the sign-off run, and its planted
-fault (a dummy switch left out) failed LVS as it must. The extracted ring's
-highest frequency against the same bench on the ring schematic is given
-below, from ``signoff run signoff/ring.toml`` at commit 38ee731 and
-``signoff sim --schematic`` at each corner (note "Ring layout"). The
-injection gate's leg was redrawn after that run, and the extracted
-figures of the sign-off run of 61a9250 are the same.
+``signoff run -j 2 signoff/ring.toml`` at commit 7ce4903 passed DRC (the
+kit's KLayout deck and Magic's full rules) with zero errors and LVS with a
+match (164 devices, 18 ports), and its planted fault (a dummy switch left
+out) failed LVS as it must. The extracted ring's highest frequency from
+``signoff sim signoff/injclock.toml ring --corner C`` at commit a88d363 (the
+same drawing) is given below, against the layout with turned stages of
+commit 89610ad, both extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Extracted (MHz)
-     - Schematic (MHz)
-     - Ratio
+     - One orientation (MHz)
+     - Turned stages (MHz)
    * - tt
+     - 1157.3
      - 1181.4
-     - 1697.5
-     - 0.696
    * - ss
+     - 896.0
      - 913.2
-     - 1334.2
-     - 0.684
    * - ff
+     - 1466.0
      - 1499.5
-     - 2270.0
-     - 0.661
 
 Every testbench merges the extracted ring's parallel fingers into devices
-with m, keeping the extraction's junction areas and every wire capacitor.
+with m and mult both set to the finger count, so that the kit's mismatch
+draw of a merged device is that of its fingers together, and keeps the
+extraction's junction areas and every wire capacitor (``make mismatch``,
+note "Merged fingers carrying one finger's mismatch").
 
 11. Not met
 ===========
@@ -990,23 +999,23 @@ still run and printed by the sign-off.
      - Best figure and run
      - Reason
    * - phase_spacing
-     - 10.432 deg worst over 20 samples at tt (sample 8), 10 of 20 above
-       5 deg, sample 12 not locked, against 5 deg. Nominal deck 2.822 deg
-       (``signoff sim`` ring_inj with no samples, extracted ring).
-     - In the pulse's own cycle the switch moves an edge by 10 to 13 ps
-       against the injection's share of 3.5 ps, and a sweep of switch size
-       and pulse width found no point under 3.5 ps that holds a 1 % lock
-       range at ss. A 4.5 um switch gave 9.237 deg with every sample
-       locked (attempt 4) but a lock error of 28.66 ps at ss in the loop
-       bench, so it is not drawn. Four attempts are recorded.
+     - 5.837 deg worst over 20 seeds at tt (sample 13), 6 of 20 above
+       5 deg, every seed locked and trimmed within 0.0176 % of 800 MHz,
+       against 5 deg (``signoff sim`` ring_inj at 7b60dbe, extracted ring).
+       Nominal deck 4.071 deg.
+     - The worst edge of every worst seed is the loop's crossing in the
+       pulse's own cycle, moved 10.2 to 16.6 ps by the pulse. A pulse under
+       a stage delay cut that to 4.0 to 4.6 ps, but needs a switch wider
+       than 3 um for a 1 % lock range at ss, which took the redrawn ring's
+       top below its margin. Three attempts on the true bench are recorded
+       (attempts 5 to 7).
    * - settle_agreement
-     - above 20.31 % at ss (run not settled at 3.25 us), against 20 %
-       (loop bench, extracted ring's fit). Met at tt (15.04 %) and ff
-       (14.77 %).
-     - The fit's pump table at a 50 ps step limit had made the model too
-       fast, and the table is now run at 10 ps (attempt 4). At ss the run's
-       slow mode (4.66 us) is still longer than the model's (3.97 us). Four
-       attempts are recorded.
+     - 100 % at tt and 92.11 % at ff (the run settled faster than the
+       model), above 20.26 % at ss (run not settled), against 20 % (loop
+       bench at 7b60dbe, extracted ring's fit). Met at tt and ff before the
+       switch changed.
+     - The model's injection table does not follow the low-threshold
+       switch's faster settling. Four attempts are recorded.
    * - budget_flow_cpu
      - 13.0 minutes of CPU against 8 (flow bench)
      - The stock flow runs pin access in both global and detailed routing.
@@ -1045,11 +1054,16 @@ still run and printed by the sign-off.
        20 % (tuning bench, Section 6.2); bank reach not measured
      - No bench prints the bank's reach at the cap-low corner.
    * - budget_injection_range
-     - 0.81 % at tt against 1.5 % (model bench, extracted ring); 1.09 to
-       1.25 % with a 4.5 um switch (fit at each corner)
-     - The 3 um switch was kept while the ring's drive doubled, so the
-       per-pulse correction fell to 0.84. The 4.5 um switch missed the
-       lock row at ss in the loop bench.
+     - 0.846 % at ss (beta 0.838) with the 3 um low-threshold switch
+       against 1.5 % (fit at a375db3, extracted ring)
+     - A 7 um switch held 1.061 % at ss with the short pulse but not in
+       the redrawn ring (injection switch, attempts 4 and 5).
+   * - budget_injection_pulse
+     - 257.1 ps at ss against under 150 ps and under a stage delay
+       (pulse_gen bench at a375db3, schematic)
+     - The short pulse held only 0.749 % of lock range at ss with the 3 um
+       switch, and the wider switches that held 1 % cost the ring's top
+       band. Five attempts are recorded.
    * - budget_jitter_shares
      - vtoi 4.00 ps and ring devices 0.32 ps against 0.5 ps, pulse_gen
        0.96 ps against 0.5 ps (model bench, extracted ring, an estimate)

@@ -11,7 +11,10 @@ reading of the plan added S1 to S4. After the first transistor loop the
 changed plan was read again with the loop's measured figures (R11 to R14),
 and before the ring was drawn the changes for the layout, the CPU budget
 without a run cache, the settling formula and the phase spacing were read
-with the schematic's figures (R15 to R19). The table below keeps each failing case,
+with the schematic's figures (R15 to R19). After the ring was drawn, its
+sign-off run was read again with its saved clocks and decks and short decks
+of single devices (R20 to R35, of which R20 to R22, R30, R33 and R34 are in
+the table so far). The table below keeps each failing case,
 its severity, the fix that the design now carries, and the bench or run that
 covers it. Where the covering part is not built yet, the case stands in
 ``signoff/pending``.
@@ -231,9 +234,78 @@ covers it. Where the covering part is not built yet, the case stands in
        pulse width and switch sweep") and found no point under 3.5 ps of
        shift that holds a 1 % lock range at ss; the 4.5 um switch of
        phase_spacing attempt 4 (9.237 degrees, every sample locked) missed
-       the lock row at ss in the loop bench, and phase_spacing stands
-       pending
+       the lock row at ss in the loop bench; the sweep ran on detuned
+       seeds with over-scaled mismatch (R20, R21), so it is no analysis
+       for an out-of-reach record, and R21 and R22 replace this case
 
+   * - R20
+     - The benches merged the extracted ring's parallel fingers with m = N
+       and no mult, so a merged device carried one finger's threshold draw
+       over all its fingers.
+     - phase_spacing judged on twice the kit's mismatch
+     - benches/ngspice.py writes mult = N beside m = N for transistors and
+       MIM capacitors.
+     - tests/test_netlist.py checks mult on a netlist with known fingers;
+       ``make mismatch`` (300 draws, seed 1): Id sigma/mean 9.80 % for a
+       merged five-finger device against 9.44 % for five separate fingers
+       and 20.76 % with m alone (note "Merged fingers carrying one finger's
+       mismatch")
+   * - R21
+     - The phase-spacing seeds were trimmed once before the vtoi settled
+       and at band 8, so they ran 0.05 to 0.48 % off 800 MHz where the loop
+       locks at band 6.
+     - the 10.4 degree figure measured the bench
+     - Each seed takes the logic's band search, is trimmed at the coarse
+       step without injection on the settled ring and checked at the fine
+       step within 0.02 %, or fails; the bench prints band, vctrl and
+       detuning.
+     - ring_inj on 20 seeds at commit 7b60dbe: every seed within -0.0176
+       to +0.0109 % before injection (note "Phase spacing, attempt 7")
+   * - R22
+     - The standard injection switch barely conducts with both terminals
+       at the crossing level, so the pulse must outlast a stage delay.
+     - phase_spacing and the lock range
+     - The switch and its dummies are the kit's low-threshold nfet (3 um,
+       three 1 um fingers); the ring bench prints its conductance at the
+       crossing (switch_us). The pulse under a stage delay is not taken:
+       with the 3 um switch it held 0.749 % of lock range at ss, and the
+       7 um switch that held 1 % took the ring's top below its margin.
+     - ring bench at every corner (switch_us 729.5 uS at tt and 314.3 uS
+       at ss at commit a375db3); open: budget_injection_pulse and
+       phase_spacing stay pending (notes "Injection switch, attempt 1" to
+       "attempt 5")
+   * - R30
+     - The four stages were drawn in four rotations, so matched devices of
+       different stages lay at different orientations.
+     - phase spacing on silicon, unseen in simulation
+     - Every cell of every stage is placed at orientation 0 in slots
+       mirrored about the ring's centre, so every matched device has one
+       gate direction and one source and drain order.
+     - layout/ring.tcl read in full for it, LVS and DRC in ``signoff run
+       signoff/ring.toml`` (note "Ring layout with every device at one
+       orientation")
+   * - R33
+     - The phase-spacing forecast took the error against the mean of the
+       phases, not the row's measure behind phase 0.
+     - phase_spacing forecast too hopeful
+     - The bench prints each phase's static offset behind clk0 as a
+       figure, so the sign-off's summary over the seeds gives sigma per
+       phase on the row's measure; the worst adjacent spacing and the error
+       against the mean are printed beside the row, not in its place.
+     - ring_inj on 20 seeds: sigma 2.75 to 4.21 ps per phase behind clk0,
+       2.57 ps pooled against the mean, against 2.7 ps (note "Phase
+       spacing, attempt 7"); open, the row stays pending
+   * - R34
+     - One orientation with equal links was expected to put about 51 um
+       more wire on every node and take the top band at ss to about
+       851 MHz.
+     - breaks the ring's top margin
+     - The cells are translations of stage 0's in mirrored slots, and the
+       eight links are 13.2 um each, against 3.8 um with turned stages;
+       each node gains 0.8 to 2.5 fF.
+     - ring bench on the extracted ring at every corner: 896.0 MHz at ss
+       against the 880 MHz margin, 466.0 MHz lowest at ff, overlap at
+       least 14.20 % (commit a375db3)
 
 2. Layout cases
 ===============
@@ -266,6 +338,18 @@ signoff/ring.toml``, which ``.ci/run`` makes on every landing.
      - every row of ``signoff/injclock.toml``
      - ``signoff run signoff/injclock.toml``, with the ring's layout key
    * - Equal stage-to-stage wires
-     - none; the four links are one procedure of the script, turned with
-       the stages
-     - not checked by a run
+     - none by a check; every stage's cells are translations of stage 0's,
+       and the script draws the eight links at 13.2 um each; the extracted
+       p nodes agree within 0.34 fF, and so do the n nodes (note "Ring
+       layout with every device at one orientation", Section 4)
+     - ``signoff run signoff/ring.toml --only pex`` at commit a88d363, its
+       node capacitances read from the extraction
+   * - Every matched device of the four stages at one gate direction and
+       source and drain order
+     - none by a check; the script places every cell at orientation 0 in
+       mirrored slots (layout/ring.tcl read in full for it), and LVS matches
+     - ``signoff run signoff/ring.toml``
+   * - A switch that is no whole number of the script's fingers in a sweep
+       copy
+     - the sweep stops with its plain message
+     - ``make sweep_injection``, not run since the redraw

@@ -7,8 +7,8 @@
 # holding loop_r0.dat and, where the code was trimmed again, loop_r1.dat and
 # on. The last of them is the run whose figures the bench printed. The PNG in
 # this folder was written by this script from the loop bench at tt on the
-# extracted ring (signoff sim signoff/injclock.toml loop --corner tt), whose
-# first locked deck held.
+# extracted ring (signoff sim signoff/injclock.toml loop --corner tt at
+# commit 7b60dbe), from its second locked deck (code 83).
 # The deck ends with the ten cycles of the step run, which are cut off at
 # the first comparison that the 45 degree step moves.
 

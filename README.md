@@ -45,25 +45,32 @@ The table below gives the figure of every row of the specification at each
 corner, with its source: the extracted ring (the drawn ring's netlist from
 Magic, capacitance only, with the other blocks' schematics around it), the
 schematic (leaf cells netlisted by xschem, with junction areas) or the
-phase-domain model fitted to block simulations of those netlists. Every
-figure comes from one run of `.ci/run` on a clean clone of commit 61a9250
-(the sign-off run), which took 295.8 minutes of CPU and 84.1 minutes of
-wall time on eight cores, against a cap of 150 minutes of CPU (budget_cpu,
-pending; note "CPU time by run"). Later commits changed documents and the
-pending list only.
+phase-domain model fitted to block simulations of those netlists. The rows
+of the ring, phase spacing, lock, pump drift, spur, power and settling come
+from the redrawn ring with its low-threshold injection switch: the ring
+rows from `signoff sim signoff/injclock.toml ring --corner C` at commit
+a375db3, phase spacing from `signoff sim signoff/injclock.toml ring_inj
+--corner tt` (20 seeds) and the loop rows from `signoff sim
+signoff/injclock.toml loop --corner C` at commit 7b60dbe (the same ring and
+blocks; note "Phase spacing, attempt 7"). The other rows come from one run
+of `.ci/run` on a clean clone of commit 61a9250 (the sign-off run before the
+redraw), which took 295.8 minutes of CPU and 84.1 minutes of wall time on
+eight cores, against a cap of 150 minutes of CPU (budget_cpu, pending; note
+"CPU time by run"); the model's rows were not run again on the redrawn
+ring outside `.ci/run`.
 
 | Row                                            | Limit        | tt     | ss     | ff      | Source    | Status                         |
 |------------------------------------------------|--------------|--------|--------|---------|-----------|--------------------------------|
-| Ring, lowest frequency (MHz)                   | at most 600  | 327.7  | 230.2  | 470.1   | extracted | met                            |
-| Ring, highest frequency (MHz)                  | at least 800 | 1181.4 | 913.2  | 1499.5  | extracted | met                            |
-| Ring, least band overlap (%)                   | at least 5   | 18.87  | 14.54  | 21.16   | extracted | met                            |
-| Drawn ring, highest frequency (MHz)            | at least 800 | 1181.4 | 913.2  | 1499.5  | extracted | met, DRC zero, LVS match       |
-| Phase spacing, worst of 20 samples (deg)       | at most 5    | 10.432 |        |         | extracted | missed, pending                |
-| Lock error, closed loop (ps)                   | at most 25   | 17.09  | 19.26  | 11.54   | extracted | met                            |
-| Pump drift in the locked window (ps)           | at most 10   | 7.42   | 3.04   | 3.50    | extracted | met                            |
-| Reference spur (dBc)                           | at most -30  | -47.41 | -44.62 | -51.54  | extracted | met                            |
-| Power at 800 MHz (mW)                          | at most 6    | 4.896  |        |         | extracted | met, stretch of 4 missed       |
-| Settling, model against transistors (%)        | within 20    | 15.04  | >20.31 | 14.77   | model, behavioural run | missed at ss, pending |
+| Ring, lowest frequency (MHz)                   | at most 600  | 325.3  | 228.7  | 466.0   | extracted | met                            |
+| Ring, highest frequency (MHz)                  | at least 800 | 1157.3 | 896.0  | 1466.0  | extracted | met                            |
+| Ring, least band overlap (%)                   | at least 5   | 18.35  | 14.20  | 20.55   | extracted | met                            |
+| Drawn ring, highest frequency (MHz)            | at least 800 | 1157.3 | 896.0  | 1466.0  | extracted | met, DRC zero, LVS match       |
+| Phase spacing, worst of 20 samples (deg)       | at most 5    | 5.837  |        |         | extracted | missed, pending                |
+| Lock error, closed loop (ps)                   | at most 25   | 13.1   | 20.66  | 12.61   | extracted | met                            |
+| Pump drift in the locked window (ps)           | at most 10   | 2.24   | 2.64   | 2.24    | extracted | met                            |
+| Reference spur (dBc)                           | at most -30  | -43.23 | -42.47 | -48.84  | extracted | met                            |
+| Power at 800 MHz (mW)                          | at most 6    | 4.952  |        |         | extracted | met, stretch of 4 missed       |
+| Settling, model against transistors (%)        | within 20    | 100    | >20.26 | 92.11   | model, behavioural run | missed, pending       |
 | Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 67.04  | 65.47  | 65.42   | model     | met                            |
 | Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.87   | 7.19   | 6.59    | model     | met                            |
 | Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 4.154  |        |         | model     | met, stretch of 7 met          |
@@ -73,30 +80,41 @@ pending list only.
 | Logic flow, worst hold slack (ns)              | at least 0   | 0.162  |        |         | extracted | met                            |
 | Logic flow, routing violations                 | 0            | 0      |        |         | routed    | met                            |
 
-The drawn ring's row comes from `signoff run signoff/ring.toml` in the same
-run, on the fastest band at the top of the control window, where DRC, LVS
-and the planted dummy fault also passed. The ring was resized for
-extraction before it was drawn (notes "Ring resize for extraction, attempt
-1" to "attempt 3"), and the charge-pump loop was designed again from the
-extracted Kvco (note "Charge-pump loop for the resized ring"). The loop
-bench's first locked deck held at tt and ss; at ff it missed
-pump_equilibrium (-19.23 ps at code 57), and the bench ran a second deck
-two codes later, whose figures the table gives (note "Ring read before its
-bias settled"). Of 20 phase-spacing samples, sample 8 had not settled after
-ten reference cycles and sample 12 did not lock (ring at 796.81 MHz), so
-signoff counts them as giving no value. A sweep of the pulse's width and
-the injection switch's size (`make sweep_injection`, note "Injection pulse
-width and switch sweep") found no point that holds a 1 % lock range at ss
-with the pulse cycle's shift under the injection's share of 3.5 ps. With a
-4.5 um switch the 20 samples all locked and the worst read 9.237 degrees
-(record phase_spacing-attempt-4), and the lock range rose to 1.09 to
-1.25 %. The drawn ring keeps the 3 um switch, because the loop bench on
-the 4.5 um one read a lock error of 28.66 ps at ss against 25 (record
-phase_spacing-attempt-4).
+The drawn ring's row comes from `signoff run signoff/ring.toml`, on the
+fastest band at the top of the control window, where DRC, LVS and the
+planted dummy fault also passed (at commit 7ce4903, the same drawing). The
+ring is drawn with every matched device of the four stages at one gate
+direction and one source and drain order, in slots mirrored about the
+ring's centre, with all eight links 13.2 um long (note "Ring layout with
+every device at one orientation"). It measures 124.6 um by 108.4 um. The
+injection switch and its three dummies are the kit's low-threshold nfet,
+3 um as three 1 um fingers, which conducts 314.3 uS at ss with its source
+at half the supply and 10 mV across it (ring bench, switch_us).
 
-Every bench merges the extracted ring's parallel fingers into devices with m before it simulates the netlist, with the extraction's
-junction areas and every wire capacitor kept (note "Extracted ring: one
-device a finger").
+The loop bench's first locked deck missed pump_equilibrium at tt (-12.88 ps
+at code 82) and at ff (-23.18 ps at code 56), and the bench ran a second
+deck, whose figures the table gives. The run settled faster than the model
+after the 45-degree step at tt and ff, so settle_agreement, met at tt and
+ff before the switch changed, now misses at every corner.
+
+The phase-spacing seeds run at the band that the logic's band search picks
+and are trimmed on the settled ring within 0.02 % of 800 MHz before
+injection, with each merged device carrying mult (note "Merged fingers
+carrying one finger's mismatch"). Every seed locked. The worst edge of
+every worst seed is the loop's crossing in the pulse's own cycle, which
+the pulse moved by 10.2 to 16.6 ps, while the static spread alone (worst
+9.29 ps, sigma 2.75 to 4.21 ps a phase behind clk0) would hold the row. A
+pulse under a stage delay cut that shift to 4.0 to 4.6 ps but needs a
+switch wider than 3 um for a 1 % lock range at ss, and that switch took the
+redrawn ring's top at ss below its 880 MHz margin (notes "Injection switch,
+attempt 1" to "attempt 5"), so the earlier pulse stays and the row is
+pending after three attempts on the true bench (notes "Phase spacing,
+attempt 5" to "attempt 7").
+
+Every bench merges the extracted ring's parallel fingers into devices with
+m and mult both set to the finger count before it simulates the netlist,
+with the extraction's junction areas and every wire capacitor kept (note
+"Extracted ring: one device a finger").
 
 ![Layout of the ring](doc/plots/ring_layout.png)
 
@@ -155,10 +173,11 @@ at the settling agreement are recorded in the notes
 (settle_agreement-attempt-1 to -4). The loop bench prints the slip's
 duration and the slow mode's time constant of the run and of the model,
 and the hand figure of the architecture, Section 6, from the fit; at tt
-they read 3.38, 2.68 and 3.04 us. The figure below shows the error at the
-PFD inputs and vctrl in the locked run at tt on the extracted ring
-(`signoff sim signoff/injclock.toml loop --corner tt`, one locked deck,
-`doc/plots/lock_transient.py`).
+they read 2.19, 2.74 and 3.19 us on the redrawn ring with its
+low-threshold switch (loop bench at commit 7b60dbe). The figure below shows
+the error at the PFD inputs and vctrl in the locked run at tt on the
+extracted ring (`signoff sim signoff/injclock.toml loop --corner tt` at
+commit 7b60dbe, its second locked deck, `doc/plots/lock_transient.py`).
 
 ![Locked run at tt](doc/plots/lock_tt.png)
 
@@ -213,7 +232,11 @@ parameter sets that the logic bench reads (`tests/cases/parameters_*.json`),
 and `make crossings` runs the block benches at the corner crossings. `make
 -k -j2 ratios` runs the fit, the model and, at tt, the locked run on
 transistors at N = 6, 7 and 8, outside CI (note "Loop at the three divide
-ratios"). `make flow` runs the logic through the stock OpenROAD flow
+ratios"). `make mismatch` compares the kit's mismatch of a merged
+five-finger device with five separate fingers (300 draws, note "Merged
+fingers carrying one finger's mismatch"), and `make sweep_injection` sweeps
+the pulse's width and the injection switch's size in copies of the design
+(outside CI, not run on the redrawn ring). `make flow` runs the logic through the stock OpenROAD flow
 (Section 4), and `make signoff` runs the whole sign-off, which `.ci/run`
 also does on every landing.
 

@@ -4,7 +4,7 @@
 
 One stage was drawn with both of its banks, the plate-bias devices, a dummy
 switch, the header and the footer, in the frame that the whole ring later
-uses (layout/ring.tcl, procedure draw_stage), and extracted by Magic with
+used then (layout/ring.tcl at commit 4a1f3dd, procedure draw_stage), and extracted by Magic with
 capacitance only. The bare schematic stage is stage 1 of the ring schematic,
 without the wire estimates CW0 to CW7.
 

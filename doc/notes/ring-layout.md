@@ -1,5 +1,11 @@
 # Ring layout
 
+This note describes the ring as it was drawn before every device was put at
+one orientation, with the four stages turned by 90 degrees each. The ring
+is now drawn as the note "Ring layout with every device at one
+orientation" gives; the figures below are those of the turned stages and
+name their runs.
+
 ## 1. Floorplan
 
 The ring is drawn by one Magic Tcl script, layout/ring.tcl, which `make
