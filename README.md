@@ -45,19 +45,13 @@ The table below gives the figure of every row of the specification at each
 corner, with its source: the extracted ring (the drawn ring's netlist from
 Magic, capacitance only, with the other blocks' schematics around it), the
 schematic (leaf cells netlisted by xschem, with junction areas) or the
-phase-domain model fitted to block simulations of those netlists. The rows
-of the ring, phase spacing, lock, pump drift, spur, power and settling come
-from the redrawn ring with its low-threshold injection switch: the ring
-rows from `signoff sim signoff/injclock.toml ring --corner C` at commit
-a375db3, phase spacing from `signoff sim signoff/injclock.toml ring_inj
---corner tt` (20 seeds) and the loop rows from `signoff sim
-signoff/injclock.toml loop --corner C` at commit 7b60dbe (the same ring and
-blocks; note "Phase spacing, attempt 7"). The other rows come from one run
-of `.ci/run` on a clean clone of commit 61a9250 (the sign-off run before the
-redraw), which took 295.8 minutes of CPU and 84.1 minutes of wall time on
-eight cores, against a cap of 150 minutes of CPU (budget_cpu, pending; note
-"CPU time by run"); the model's rows were not run again on the redrawn
-ring outside `.ci/run`.
+phase-domain model fitted to block simulations of those netlists. Every
+figure comes from one run of `.ci/run` on a clean clone of commit 7410569
+(the sign-off run), the redrawn ring with its low-threshold injection
+switch, which took 278.8 minutes of CPU and 77.7 minutes of wall time on
+eight cores (budget_cpu, pending, because the run does not yet time the
+reference deck against which the cap of 150 review minutes is judged).
+Later commits changed documents and the pending list only.
 
 | Row                                            | Limit        | tt     | ss     | ff      | Source    | Status                         |
 |------------------------------------------------|--------------|--------|--------|---------|-----------|--------------------------------|
@@ -70,19 +64,19 @@ ring outside `.ci/run`.
 | Pump drift in the locked window (ps)           | at most 10   | 2.24   | 2.64   | 2.24    | extracted | met                            |
 | Reference spur (dBc)                           | at most -30  | -43.23 | -42.47 | -48.84  | extracted | met                            |
 | Power at 800 MHz (mW)                          | at most 6    | 4.952  |        |         | extracted | met, stretch of 4 missed       |
-| Settling, model against transistors (%)        | within 20    | 100    | >20.26 | 92.11   | model, behavioural run | missed, pending       |
-| Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 67.04  | 65.47  | 65.42   | model     | met                            |
-| Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.87   | 7.19   | 6.59    | model     | met                            |
-| Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 4.154  |        |         | model     | met, stretch of 7 met          |
+| Settling, model against transistors (%)        | within 20    | 73.05  | 9.22   | 85.28   | model, behavioural run | missed at tt and ff, pending |
+| Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 67.11  | 65.89  | 65.50   | model     | met                            |
+| Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.97   | 7.23   | 6.62    | model     | met                            |
+| Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 3.83   |        |         | model     | met, stretch of 7 met          |
 | Logic bench, failed checks                     | 0            | 0      |        |         | RTL       | met (36 cases)                 |
 | Logic reset test, unknown outputs              | 0            | 0      |        |         | RTL       | met                            |
 | Logic flow, worst setup slack (ns)             | at least 0   | 0.452  |        |         | extracted | met                            |
 | Logic flow, worst hold slack (ns)              | at least 0   | 0.162  |        |         | extracted | met                            |
 | Logic flow, routing violations                 | 0            | 0      |        |         | routed    | met                            |
 
-The drawn ring's row comes from `signoff run signoff/ring.toml`, on the
-fastest band at the top of the control window, where DRC, LVS and the
-planted dummy fault also passed (at commit 7ce4903, the same drawing). The
+The drawn ring's row comes from `signoff run signoff/ring.toml` in the same
+run, on the fastest band at the top of the control window, where DRC, LVS
+and the planted dummy fault also passed. The
 ring is drawn with every matched device of the four stages at one gate
 direction and one source and drain order, in slots mirrored about the
 ring's centre, with all eight links 13.2 um long (note "Ring layout with
@@ -95,7 +89,8 @@ The loop bench's first locked deck missed pump_equilibrium at tt (-12.88 ps
 at code 82) and at ff (-23.18 ps at code 56), and the bench ran a second
 deck, whose figures the table gives. The run settled faster than the model
 after the 45-degree step at tt and ff, so settle_agreement, met at tt and
-ff before the switch changed, now misses at every corner.
+ff before the switch changed, now misses there, and it is met at ss
+(9.22 %), where it missed before.
 
 The phase-spacing seeds run at the band that the logic's band search picks
 and are trimmed on the settled ring within 0.02 % of 800 MHz before
@@ -121,12 +116,13 @@ with the extraction's junction areas and every wire capacitor kept (note
 The jitter figure is an estimate from the ring's impulse sensitivity (charge
 kicks in one transient) and device noise from .noise at bias points through
 the cycle, shaped by the injection and the pump loop. ngspice's devices are
-silent in transient, so no random jitter is simulated. Of the 4.154 ps that
-the model bench gives at tt, 4.00 ps comes from the vtoi, 0.32 ps from the
-ring's own devices, 0.96 ps from pulse_gen and 0.40 ps from the reference.
-The vtoi's share has grown with Kvco, which the resized ring raised to
-330.9 MHz/V at the locked point at tt. The figure below is the phase noise by
-source from the noise bench at tt on the extracted ring (`signoff sim
+silent in transient, so no random jitter is simulated. Of the 3.83 ps that
+the model bench gives at tt in the sign-off run, 3.654 ps comes from the
+vtoi, 0.308 ps from the ring's own devices, 0.985 ps from pulse_gen and
+0.411 ps from the reference. The vtoi's share has grown with Kvco, which the
+resized ring raised. The figure below is the phase noise by source from an
+earlier noise bench at tt on the extracted ring with the turned stages and
+the standard switch (`signoff sim
 signoff/injclock.toml noise --corner tt`, written by `doc/plots/phase_noise.py`
 with `tests/cases/parameters_tt.json`, the fit of the same ring), at band 6
 and the 0.798 V that the noise bench trims to, 4.141 ps in all.
@@ -173,8 +169,8 @@ at the settling agreement are recorded in the notes
 (settle_agreement-attempt-1 to -4). The loop bench prints the slip's
 duration and the slow mode's time constant of the run and of the model,
 and the hand figure of the architecture, Section 6, from the fit; at tt
-they read 2.19, 2.74 and 3.19 us on the redrawn ring with its
-low-threshold switch (loop bench at commit 7b60dbe). The figure below shows
+they read 2.40, 2.74 and 3.19 us on the redrawn ring with its
+low-threshold switch. The figure below shows
 the error at the PFD inputs and vctrl in the locked run at tt on the
 extracted ring (`signoff sim signoff/injclock.toml loop --corner tt` at
 commit 7b60dbe, its second locked deck, `doc/plots/lock_transient.py`).
