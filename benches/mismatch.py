@@ -93,18 +93,8 @@ def deck(blocks):
 # ----------------------------------------------------------------------------
 
 def operating_point(path):
-    lines = path.read_text().splitlines()
-    if "Variables:" not in lines:
-        raise ngspice.SimulationError(f"{path}: no variables")
-    start = lines.index("Variables:") + 1
-    names = []
-    while not lines[start].startswith("Values:"):
-        names.append(lines[start].split()[1].lower())
-        start += 1
-    values = [float(line.split()[-1]) for line in lines[start + 1:] if line.strip()]
-    if len(values) != len(names):
-        raise ngspice.SimulationError(f"{path}: {len(names)} names and {len(values)} values")
-    return dict(zip(names, values))
+    """The operating point's value of every vector, by its name."""
+    return {name.lower(): float(values[0]) for name, values in ngspice.raw_table(path).items()}
 
 
 def spread(point, name):

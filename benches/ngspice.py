@@ -222,6 +222,26 @@ def transient(name, circuit, stop, step, vectors, includes=(), stdcells=False,
     return read_table(pathlib.Path(environment()["SIGNOFF_DIR"]) / data)
 
 
+def raw_table(path):
+    """Vectors of one ASCII raw file (ngspice's write): name -> array."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+        numbers = np.array([float(v) for v in values], dtype=float)
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{path}: missing or garbled raw file") from error
+    if numbers.size != points * (count + 1):
+        raise SimulationError(f"{path}: {numbers.size} values for {points} points")
+    table = numbers.reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: NaN or inf in the raw file")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
 def read_table(path):
     with open(path) as handle:
         names = handle.readline().split()

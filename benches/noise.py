@@ -374,23 +374,11 @@ def held_states(reference, period):
 # breaks .noise.
 
 def raw_table(path):
-    """Vectors of one ASCII raw file: name -> array."""
+    """Vectors of one ASCII raw file: name -> array, read by ngspice.raw_table."""
     try:
-        lines = pathlib.Path(path).read_text().splitlines()
-        count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
-        first = lines.index("Variables:") + 1
-        names = [lines[first + k].split()[1] for k in range(count)]
-        values = " ".join(lines[lines.index("Values:") + 1:]).split()
-        numbers = np.array([float(v) for v in values], dtype=float)
-    except (OSError, StopIteration, ValueError, IndexError) as error:
-        raise MeasureError(f"{path}: missing or garbled raw file") from error
-    if numbers.size != points * (count + 1):
-        raise MeasureError(f"{path}: {numbers.size} values for {points} points")
-    table = numbers.reshape(points, count + 1)[:, 1:]
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: NaN or inf in the noise")
-    return {name: table[:, k] for k, name in enumerate(names)}
+        return ngspice.raw_table(path)
+    except ngspice.SimulationError as error:
+        raise MeasureError(str(error)) from error
 
 
 def split_devices(vectors, group=""):
