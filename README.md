@@ -234,7 +234,11 @@ fingers carrying one finger's mismatch"), and `make sweep_injection` sweeps
 the pulse's width and the injection switch's size in copies of the design
 (outside CI, not run on the redrawn ring). `make flow` runs the logic through the stock OpenROAD flow
 (Section 4), and `make signoff` runs the whole sign-off, which `.ci/run`
-also does on every landing.
+also does on every landing. `.ci/run` also times the reference deck of the
+Tool notes, Section 6 (`tests/fixtures/reference_deck.spice`, copied
+unchanged), alone at its start and end, and prints its own CPU in review
+minutes against that deck (26.1 s of user time on the review machine) and
+its wall time.
 
 ## 4. Logic flow
 
@@ -321,4 +325,4 @@ The table below lists the folders.
 | tb/         | cocotb bench of the logic around the model, reset test, lockstep   |
 | signoff/    | sign-off configuration, locked limits and the pending list         |
 | doc/        | design review, crossings, notes on failures and attempts, plots    |
-| tests/      | pytest tests, test inputs (cases) and planted faults               |
+| tests/      | pytest tests, test inputs (cases), the reference deck (fixtures) and planted faults |
