@@ -1012,10 +1012,6 @@ still run and printed by the sign-off.
        ring's fit).
      - The model's injection table does not follow the low-threshold
        switch's faster settling at tt and ff. Four attempts are recorded.
-   * - budget_flow_cpu
-     - 13.0 minutes of CPU against 8 (flow bench)
-     - The stock flow runs pin access in both global and detailed routing.
-       Two attempts are recorded.
    * - power_stretch
      - 4.896 mW at tt against 4 mW
      - A stretch row. The eight buffers with their taps take 2.02 mW alone.
@@ -1070,12 +1066,11 @@ still run and printed by the sign-off.
      - The bench's fine bracket missed the arbiter's balance at -10 ps. It
        was widened since and not run again there.
    * - budget_cpu
-     - 278.8 minutes of CPU (77.7 minutes of wall time on eight cores),
-       about 110.6 review minutes against a cap of 150 by a reference deck
-       timed outside the run
-     - ``.ci/run`` does not yet time the reference deck in the same run,
-       so the cap is not judged. The loop bench took 135.5 minutes and
-       ring_inj 71.3. Seven attempts are recorded.
+     - ring_inj 35.6 review minutes against its share of 28; the whole
+       run 121.3 review minutes against the cap of 150 (run of b453c6a,
+       scaled by the reference deck timed alone on the same machine)
+     - Each seed's trim on the settled ring lengthened the seeds. Seven
+       attempts are recorded.
    * - step_bypass
      - the settling decks run with device bypass on
      - At ff, with the short pulse and the 7 um switch, bypass broke the

@@ -1,5 +1,40 @@
 # CPU time by run
 
+## 0. Sign-off run of b453c6a, in review minutes
+
+The table below gives the CPU time of every run that CI makes, from the
+run of `.ci/run` on a clean clone of commit b453c6a with an empty HOME (at
+most six sign-off runs at once on eight cores, nothing else on the
+machine), the redrawn ring with its low-threshold switch. The figures are
+the sums of the benches' own `cpu_s` prints. That `.ci/run` did not yet time
+the reference deck; the deck was timed alone on the same machine by a trial
+of the present `.ci/run`'s timing, 58.0 and 52.9 s (mean 55.45 s), and the
+review minutes below are the CPU minutes times 26.1 over 55.45. The whole
+run's user time was 257.8 minutes (70.7 minutes of wall time), about 121.3
+review minutes against the cap of 150. Since commit 9be93e2, `.ci/run`
+times the deck at its own start and end and prints its review minutes.
+
+| Run in CI                                 | Corners or samples | CPU (min) | Review (min) | Budget (review min) |
+|-------------------------------------------|--------------------|-----------|--------------|---------------------|
+| ring                                      | 3                  | 12.7      | 6.0          | 9                   |
+| ring_inj                                  | 20 samples at tt   | 75.7      | 35.6         | 28                  |
+| pfd and pulse_gen                         | 3 each             | 5.2       | 2.4          | 4                   |
+| model (its own fit, noise decks at tt)    | 3                  | 16.0      | 7.5          | 10                  |
+| loop                                      | 3                  | 113.9     | 53.6         | 54                  |
+| logic                                     | 1                  | 1.4       | 0.7          | 2                   |
+| flow                                      | 1                  | 9.8       | 4.6          | 8                   |
+| faults (filter slip, lead swapped, logic slip) | 3, 3, 1       | 20.3      | 9.5          | 15                  |
+| benches in all                            |                    | 255.1     | 120.0        |                     |
+| whole `.ci/run`                           |                    | 257.8     | 121.3        | 140 (cap 150)       |
+
+ring_inj is over its share: each seed now takes 210 to 280 s of CPU on this
+machine, against 75 to 117 s for the seeds of attempt 5 on the machine of
+the session before, whose reference deck ran at 28.2 s; in review minutes
+the seeds grew from about 27 to 35.6, by the trim on the settled ring and
+the longer free start. The loop's runs at tt, ss and ff took 2262.3, 1872.0
+and 2700.2 s, of which the settling runs 694.3, 1001.3 and 970.7 s, the
+tuning decks 585.1, 0 and 594.5 s and the fits 334.7, 303.8 and 327.4 s.
+
 ## 1. Sign-off run
 
 The table below gives the CPU time of every run that CI makes, from the run
