@@ -39,27 +39,28 @@ def filter_impedance(s, r_ohm, c1_f, c2_f):
     return (1 + s * r_ohm * c1_f) / (s * (c1_f + c2_f) * (1 + s * r_ohm * series))
 
 
-def open_loop(frequency_hz, icp_a, kvco_hz_v, r_ohm, c1_f, c2_f, ratio, reference_hz):
+def open_loop(frequency_hz, icp_a, kvco_hz_v, r_ohm, c1_f, c2_f, ratio, reference_hz,
+              vtoi_tau_s=0.0):
     """Loop gain in radians per radian. The PFD and pump give Icp / (2 pi)
-    per radian and the ring 2 pi Kvco / s, and the sampling PFD adds half a
-    reference period of delay."""
+    per radian and the ring 2 pi Kvco / (s (1 + s tau)), tau being the vtoi's
+    pole, and the sampling PFD adds half a reference period of delay."""
     s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
     pump = icp_a / (2 * np.pi)
-    ring = 2 * np.pi * kvco_hz_v / s
+    ring = 2 * np.pi * kvco_hz_v / (s * (1 + s * vtoi_tau_s))
     delay = np.exp(-s / (2 * reference_hz))
     return pump * filter_impedance(s, r_ohm, c1_f, c2_f) * ring / ratio * delay
 
 
-def margin(icp_a, kvco_hz_v, r_ohm, c1_f, c2_f, ratio, reference_hz):
+def margin(icp_a, kvco_hz_v, r_ohm, c1_f, c2_f, ratio, reference_hz, vtoi_tau_s=0.0):
     def gain(log_hz):
         return abs(open_loop(10 ** log_hz, icp_a, kvco_hz_v, r_ohm, c1_f, c2_f,
-                             ratio, reference_hz)) - 1
+                             ratio, reference_hz, vtoi_tau_s)) - 1
     low, high = 2.0, math.log10(reference_hz)
     if not gain(low) > 0 > gain(high):
         raise ValueError("loop gain does not cross unity below the reference")
     crossover = 10 ** brentq(gain, low, high, xtol=1e-12)
     phase = np.angle(open_loop(crossover, icp_a, kvco_hz_v, r_ohm, c1_f, c2_f,
-                               ratio, reference_hz), deg=True)
+                               ratio, reference_hz, vtoi_tau_s), deg=True)
     return 180.0 + float(phase), crossover
 
 
@@ -68,7 +69,8 @@ def phase_margin_deg(parameters, band, vctrl, ratio=8):
     kvco = p.kvco(band, vctrl)
     if not kvco > 0:
         raise ValueError(f"Kvco at band {band}, {vctrl} V is {kvco}")
-    return margin(p.pump_gain(ratio), kvco, p.r_ohm, p.c1_f, p.c2_f, ratio, p.reference_hz)
+    return margin(p.pump_gain(ratio), kvco, p.r_ohm, p.c1_f, p.c2_f, ratio, p.reference_hz,
+                  p.vtoi_tau_s)
 
 
 # ----------------------------------------------------------------------------

@@ -58,6 +58,9 @@ class Parameters:
     # figures of the fit, printed by the model bench
     fit: dict = field(default_factory=dict)
 
+    # vctrl to ring frequency, one pole; no step deck measures it yet
+    vtoi_tau_s: float = 0.0
+
     # ------------------------------------------------------------------------
 
     def ring_frequency(self, band, vctrl, supply_offset=0.0):

@@ -57,6 +57,21 @@ def test_phase_margin_tracks_pump_current(scale):
     assert (crossover > 2.001e6) == (scale > 1)
 
 
+def test_phase_margin_with_vtoi_pole():
+    # By hand: the pole at 10 ns takes atan(2 pi 2.0 MHz 10 ns) = 7.2 degrees
+    # at the crossover, which it barely moves
+    margin, crossover = analysis.margin(ICP, KVCO, R, C1, C2, 8, 100e6, vtoi_tau_s=10e-9)
+    hand = 61.78 - math.degrees(math.atan(2 * math.pi * 2.001e6 * 10e-9))
+    assert margin == pytest.approx(hand, abs=2.0)
+    assert crossover < 2.001e6
+
+
+def test_phase_margin_from_parameters_with_pole(parameters):
+    ring = dataclasses.replace(linear_ring(parameters, KVCO), vtoi_tau_s=10e-9)
+    assert analysis.phase_margin_deg(ring, 9, 1.0)[0] == pytest.approx(
+        analysis.margin(ICP, KVCO, R, C1, C2, 8, 100e6, vtoi_tau_s=10e-9)[0], abs=0.05)
+
+
 def test_phase_margin_from_parameters(parameters):
     margin, crossover = analysis.phase_margin_deg(linear_ring(parameters, KVCO), 9, 1.0)
     assert margin == pytest.approx(61.78, abs=0.05)
