@@ -39,6 +39,11 @@ def filter_impedance(s, r_ohm, c1_f, c2_f):
     return (1 + s * r_ohm * c1_f) / (s * (c1_f + c2_f) * (1 + s * r_ohm * series))
 
 
+def ring_gain(s, kvco_hz_v, vtoi_tau_s):
+    """Ring phase per volt of vctrl, the vtoi's pole included."""
+    return 2 * np.pi * kvco_hz_v / (s * (1 + s * vtoi_tau_s))
+
+
 def open_loop(frequency_hz, icp_a, kvco_hz_v, r_ohm, c1_f, c2_f, ratio, reference_hz,
               vtoi_tau_s=0.0):
     """Loop gain in radians per radian. The PFD and pump give Icp / (2 pi)
@@ -46,7 +51,7 @@ def open_loop(frequency_hz, icp_a, kvco_hz_v, r_ohm, c1_f, c2_f, ratio, referenc
     pole, and the sampling PFD adds half a reference period of delay."""
     s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
     pump = icp_a / (2 * np.pi)
-    ring = 2 * np.pi * kvco_hz_v / (s * (1 + s * vtoi_tau_s))
+    ring = ring_gain(s, kvco_hz_v, vtoi_tau_s)
     delay = np.exp(-s / (2 * reference_hz))
     return pump * filter_impedance(s, r_ohm, c1_f, c2_f) * ring / ratio * delay
 

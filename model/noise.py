@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from model import measure
+from model import analysis, measure
 
 BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15
@@ -172,11 +172,6 @@ def injection(beta, frequency, reference_hz):
 # Charge-pump loop
 # ----------------------------------------------------------------------------
 
-def filter_impedance(parameters, s):
-    r, c1, c2 = parameters.r_ohm, parameters.c1_f, parameters.c2_f
-    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
-
-
 def resistor_to_vctrl(parameters, s):
     r, c1, c2 = parameters.r_ohm, parameters.c1_f, parameters.c2_f
     return (1 / (s * c2)) / (r + 1 / (s * c1) + 1 / (s * c2))
@@ -190,10 +185,10 @@ def transfers(parameters, band, vctrl, ratio, beta, frequency):
     (rad of the ring), pump as current (A), filter as resistor voltage (V).
     """
     s = 2j * np.pi * frequency
-    kv = 2 * np.pi * parameters.kvco(band, vctrl)
+    ring = analysis.ring_gain(s, parameters.kvco(band, vctrl), parameters.vtoi_tau_s)
     gain = parameters.pump_gain(ratio)
-    impedance = filter_impedance(parameters, s)
-    open_loop = kv * gain * impedance / (2 * np.pi * ratio * s)
+    impedance = analysis.filter_impedance(s, parameters.r_ohm, parameters.c1_f, parameters.c2_f)
+    open_loop = ring * gain * impedance / (2 * np.pi * ratio)
     high, low = injection(beta, frequency, parameters.reference_hz)
     loop = 1 + high * open_loop
     return dict(
@@ -202,8 +197,8 @@ def transfers(parameters, band, vctrl, ratio, beta, frequency):
         reference=ratio * (high * open_loop + low) / loop,
         refbuf=ratio * (high * open_loop + low) / loop,
         pulse=low / loop,
-        pump=high * kv * impedance / (s * loop),
-        filter=high * kv * resistor_to_vctrl(parameters, s) / (s * loop))
+        pump=high * ring * impedance / loop,
+        filter=high * ring * resistor_to_vctrl(parameters, s) / loop)
 
 
 # ----------------------------------------------------------------------------
