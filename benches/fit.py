@@ -20,6 +20,7 @@ import charge_pump                  # noqa: E402
 import circuit                      # noqa: E402
 import ngspice                      # noqa: E402
 import pfd                          # noqa: E402
+import vtoi_step                    # noqa: E402
 from model import measure           # noqa: E402
 from model.parameters import BANDS, CODES, Parameters    # noqa: E402
 
@@ -697,6 +698,11 @@ def fit(corner, target=TARGET_HZ):
     if detuned is None:
         raise ngspice.SimulationError(f"band {band} can't be detuned by {DETUNING:.0%}")
 
+    # vtoi pole
+    step = vtoi_step.step(band, vctrl, "fit_vtoi_step")
+    marks.append(("vtoi", cpu()))
+    table.vtoi_tau_s = step["tau_s"]
+
     # supply and injection
     high, low = supply_cases(band, vctrl)
     marks.append(("supply", cpu()))
@@ -733,6 +739,10 @@ def fit(corner, target=TARGET_HZ):
         "kvco_mhz_per_v":        table.kvco(band, vctrl) / 1e6,
         "ring_unit_ratio":       u,
         "ring_switch_ratio":     w,
+        "vtoi_tau_ns":           1e9 * table.vtoi_tau_s,
+        "vtoi_tau_one_pole":     step["one_pole"],
+        "vtoi_first_period_pct": 100 * step["first_fraction"],
+        "vtoi_settle_5ns_pct":   step["settle_pct"],
         "fit_residual_pct":      100 * float(np.max(np.abs(residual))),
         "check_800_pct":         100 * (nominal / table.ring_frequency(band, vctrl) - 1),
         "supply_sensitivity":    table.supply_sensitivity,

@@ -58,7 +58,7 @@ class Parameters:
     # figures of the fit, printed by the model bench
     fit: dict = field(default_factory=dict)
 
-    # vctrl to ring frequency, one pole; no step deck measures it yet
+    # vctrl to ring frequency, one pole, from the vtoi step deck
     vtoi_tau_s: float = 0.0
 
     # ------------------------------------------------------------------------
