@@ -21,7 +21,7 @@ from model.parameters import Parameters     # noqa: E402
 
 # deck
 SETTLE      = 30e-9                 # start-up tail of the vtoi before the step
-AFTER       = 40e-9
+AFTER       = 60e-9
 STEP_V      = 0.025
 RAMP        = 20e-12
 STEP        = 10e-12
