@@ -124,10 +124,10 @@ def response(edges, moment, after=AFTER):
     fraction = (frequency - base) / change
     first = float(fraction[np.flatnonzero(after_step)[0]])
     reached = np.flatnonzero(after_step & (fraction >= 1 - np.exp(-1)))
-    if reached.size == 0 or not after_step[reached[0] - 1]:
+    if reached.size == 0:
         raise ValueError("the frequency never reaches 63 % of its change after the step")
     pair = slice(reached[0] - 1, reached[0] + 1)
-    t63 = float(np.interp(1 - np.exp(-1), fraction[pair], middle[pair])) - moment
+    t63 = max(float(np.interp(1 - np.exp(-1), fraction[pair], middle[pair])) - moment, 0.0)
     settle = 100 * abs(1 - float(np.interp(moment + SETTLE_AT, middle, fraction)))
 
     # one-pole fit

@@ -71,6 +71,13 @@ def test_fast_pole_settles_within_a_percent():
     assert result["settle_pct"] < 1
 
 
+def test_pole_under_a_period_is_read_from_the_fit():
+    result = vtoi_step.response(edges(lambda late: shape(late, 0.2e-9, 0.0)[1]), MOMENT)
+    assert result["one_pole"]
+    assert result["tau_s"] == pytest.approx(0.2e-9, rel=0.05)
+    assert result["settle_pct"] < 0.1
+
+
 def test_response_that_never_settles_raises():
     def ramp(late):
         late = np.maximum(late, 0.0)
