@@ -93,8 +93,9 @@ def one_pole_mean(start, stop, moment, base, change, tau):
 
 
 def response(edges, moment, after=AFTER):
-    """Time constant, fast fraction and settling of the frequency after a
-    step at moment, from the ring's zero crossings."""
+    """Time constant, fast fraction, mean delay and settling of the
+    frequency after a step at moment, from the ring's zero crossings."""
+    edges = np.asarray(edges, dtype=float)
     start, stop, frequency = windows(edges)
     middle = (start + stop) / 2
     end = moment + after
@@ -130,6 +131,13 @@ def response(edges, moment, after=AFTER):
     t63 = max(float(np.interp(1 - np.exp(-1), fraction[pair], middle[pair])) - moment, 0.0)
     settle = 100 * abs(1 - float(np.interp(moment + SETTLE_AT, middle, fraction)))
 
+    # Mean delay, the area above the normalised response, which sets its
+    # phase at low frequency. It is read from the phase that the ring lost
+    # against an instant step, counted in crossings up to the late windows.
+    counted = np.flatnonzero((edges >= moment) & (edges <= end - LATE))
+    cycles = (counted[-1] - counted[0]) / 2 + base * (edges[counted[0]] - moment)
+    delay = (final * (edges[counted[-1]] - moment) - cycles) / change
+
     # one-pole fit
     used = start >= moment - BASELINE
 
@@ -147,7 +155,8 @@ def response(edges, moment, after=AFTER):
 
     described = worst <= ONE_POLE and 0 < fitted[2] <= after / 4
     return dict(tau_s=float(fitted[2]) if described else t63, one_pole=described,
-                fit_tau_s=float(fitted[2]), misfit=worst, t63_s=t63, first_fraction=first,
+                fit_tau_s=float(fitted[2]), misfit=worst, t63_s=t63, delay_s=float(delay),
+                first_fraction=first,
                 settle_pct=settle, change_hz=float(change), base_hz=float(base))
 
 
@@ -184,6 +193,7 @@ def report(result):
     print(f"vtoi_tau_ns = {result['tau_s'] * 1e9:.4g}")
     print(f"vtoi_first_period_pct = {100 * result['first_fraction']:.2f}")
     print(f"vtoi_settle_5ns_pct = {result['settle_pct']:.3f}")
+    print(f"vtoi_mean_delay_ns = {result['delay_s'] * 1e9:.4g}")
     print(f"vtoi_tau_one_pole = {int(result['one_pole'])}")
     print(f"vtoi_misfit_pct = {100 * result['misfit']:.2f}")
     print(f"vtoi_change_mhz = {result['change_hz'] / 1e6:.4f}")

@@ -53,6 +53,7 @@ def test_one_pole_gives_its_time_constant():
     assert result["change_hz"] == pytest.approx(CHANGE, rel=0.01)
     assert result["first_fraction"] == pytest.approx(first_period(tau, 0.0), abs=0.01)
     assert result["settle_pct"] == pytest.approx(100 * np.exp(-5e-9 / tau), rel=0.03)
+    assert result["delay_s"] == pytest.approx(tau, rel=0.02)
 
 
 def test_fast_part_falls_back_to_the_63_percent_time():
@@ -63,6 +64,7 @@ def test_fast_part_falls_back_to_the_63_percent_time():
     assert result["first_fraction"] == pytest.approx(first_period(tau, fast), abs=0.01)
     assert result["settle_pct"] == pytest.approx(100 * (1 - fast) * np.exp(-5e-9 / tau),
                                                  rel=0.03)
+    assert result["delay_s"] == pytest.approx((1 - fast) * tau, rel=0.02)
 
 
 def test_fast_pole_settles_within_a_percent():
