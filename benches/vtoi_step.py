@@ -20,8 +20,8 @@ from model import measure           # noqa: E402
 from model.parameters import Parameters     # noqa: E402
 
 # deck
-SETTLE      = 30e-9                 # start-up tail of the vtoi before the step
-AFTER       = 60e-9
+SETTLE      = 40e-9                 # start-up tail of the vtoi before the step
+AFTER       = 50e-9
 STEP_V      = 0.025
 RAMP        = 20e-12
 STEP        = 10e-12
@@ -45,8 +45,9 @@ def cpu():
 # The fit's free-running oscillator, its vctrl source replaced by a ramp of
 # 20 ps after the settling time. The ring starts from its operating point,
 # and the vtoi's lines take the same slow tail from the static ring current
-# to the oscillating one as they do after a step (a frequency drift of about
-# 5 MHz at tt), so the step waits for SETTLE.
+# to the oscillating one as they do after a step, a drift of about 5 MHz.
+# After 30 ns that drift still moved the baseline by 0.9 % of the change at
+# ss, so the step waits 40 ns (0.24 %).
 
 def deck(vctrl, vdd):
     text = fit.oscillator(vdd, False)
