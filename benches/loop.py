@@ -34,11 +34,9 @@ STEP         = 0.1e-9               # reference phase error, R7
 STEP_45      = step.STEP            # the step test's reference step, 45 degrees
 WINDOW       = 16                   # lock window, reference cycles
 LOCKED       = 22                   # reference cycles of the locked run
-LOCKED_TRIES = 3
-CODE_REACH   = 3                    # codes either side of the model's for the start
 SETTLE_BAND  = 5e-12                # settled: within this of the final error
 DRIFT_LIMIT  = 10e-12               # pump charge per cycle over Icp, in the window
-TIME_STEP    = 1 / (150 * TARGET_HZ)  # 8.33 ps, every deck but the capture deck
+TIME_STEP    = 1 / (150 * TARGET_HZ)  # 8.33 ps
 
 # At 150 steps a ring cycle the divided edges of an 8-cycle deck of the whole
 # clock lay 3.2 ps from a run at 400 steps, against 1.6 ps at 200 steps. The
@@ -175,6 +173,15 @@ def pump_drift(data, edges, parameters):
     return np.polyfit(np.arange(len(charge)), charge, 1)[0] / parameters.icp(RATIO)
 
 
+def integrator_current(data, edges, parameters):
+    # Mean current through R into C1 over the window's last reference
+    # period, read 2 ns before its two edges as in pump_drift. A lock figure
+    # taken while C1 still slews shows here.
+    moments = np.asarray(edges[-2:]) - 2e-9
+    zero = np.interp(moments, data["time"], data["v(xdut.xfilter.zero)"])
+    return parameters.c1_f * (zero[1] - zero[0]) / (moments[1] - moments[0])
+
+
 # ----------------------------------------------------------------------------
 # Start from the model
 # ----------------------------------------------------------------------------
@@ -189,16 +196,6 @@ def pump_drift(data, edges, parameters):
 # follow, so that the divided edge lands on the model's lock without a deck of
 # its own. The release falls midway between tap edges, far from the divider's
 # sampling window.
-
-CAPTURE       = 6                   # reference cycles of the capture deck
-CAPTURE_STEP  = 1 / (100 * TARGET_HZ)
-CAPTURE_READ  = 3                   # comparisons averaged at its end
-CAPTURE_TRIES = 3
-
-
-def wrap(value, span):
-    return (value + span / 2) % span - span / 2
-
 
 def start_setting(parameters, ring, tap, band, code, vctrl):
     """Setting of the locked run at band, code and vctrl, and the model's
@@ -247,53 +244,6 @@ def settled_vctrl(parameters, band, vctrl):
     return vctrl - (free - TARGET_HZ) / parameters.kvco(band, vctrl), free
 
 
-def held(setting, tag):
-    # Injection alone holds the ring, so the error at the PFD is the pulse
-    # position plus the divider's delay, whole half periods apart.
-    run = dict(setting, pump=False)
-    data = simulate(f"capture_{tag}", run, CAPTURE, CAPTURE_STEP)
-    _, error = errors(data)
-    if len(error) < CAPTURE_READ + 1:
-        raise ngspice.SimulationError(f"capture_{tag}: only {len(error)} divider edges")
-    return float(np.mean(error[-CAPTURE_READ:]))
-
-
-def capture(parameters, band, code, vctrl):
-    """Release, ring polarity and code that start the ring in lock with the
-    divided edge at the model's pump null, read from decks with the pump
-    held. Only a start whose locked run lands off the null by more than a
-    quarter period comes here. The reference start moves against every code
-    change, so that the first pulse lands where it did and catches the same
-    ring crossing."""
-    period = 1 / TARGET_HZ
-    lsb = float(np.mean(np.diff(parameters.pulse_delay_s)))
-    null = parameters.pump_null_s
-    setting = dict(band=band, code=code, vctrl=vctrl, polarity=1, release=True, shift=0.0,
-                   start=START + parameters.pulse_delay(64) - parameters.pulse_delay(code))
-    for attempt in range(CAPTURE_TRIES):
-        error = held(setting, f"c{attempt}")
-        print(f"# capture {attempt}: code {setting['code']} polarity {setting['polarity']} "
-              f"error {error * 1e12:.1f} ps")
-
-        # The other crossing moves the divided edge half a period either way,
-        # depending on where the release falls, so it is read again.
-        halves = round((error - null) / (period / 2))
-        if halves % 2:
-            setting["polarity"] = -setting["polarity"]
-            continue
-
-        # count from another ring edge, and the code for the rest
-        setting["shift"] = wrap(setting["shift"] - halves / 2 * period, 1 / REFERENCE_HZ)
-        residual = error - null - halves * period / 2
-        moved = int(min(max(round(setting["code"] - residual / lsb), 0), 127)) - setting["code"]
-        setting["start"] -= parameters.pulse_delay(setting["code"] + moved) \
-            - parameters.pulse_delay(setting["code"])
-        setting["code"] += moved
-        return setting
-    raise ngspice.SimulationError(f"capture: the ring held an odd number of half periods "
-                                  f"from the pump null in {CAPTURE_TRIES} decks")
-
-
 # ----------------------------------------------------------------------------
 # Locked run and the transistor step run
 # ----------------------------------------------------------------------------
@@ -322,6 +272,7 @@ def locked(setting, tag, cycles, parameters, step_run=True):
     vdd = ngspice.supply()
     power = -vdd * (cycle_means(data, "i(vvdd)", window) + cycle_means(data, "i(vvddr)", window))
     drift = pump_drift(data, window, parameters)
+    integrator = integrator_current(data, window, parameters)
 
     # The spur's record starts two steps early, so that it holds all WINDOW
     # reference periods rather than one fewer when cut to whole periods.
@@ -330,7 +281,7 @@ def locked(setting, tag, cycles, parameters, step_run=True):
                             REFERENCE_HZ, TARGET_HZ)
     result = dict(error=error, lock=float(np.max(np.abs(error[-WINDOW:]))), final=float(final),
                   held=len(error) - settle_index, power=float(np.mean(power)),
-                  drift=float(drift), spur=float(spur),
+                  drift=float(drift), integrator=float(integrator), spur=float(spur),
                   frequency=ring_frequency(data, window[0], window[-1]),
                   cpu=data["cpu_s"] - data["cpu_after_pause_s"],
                   cpu_step=data["cpu_after_pause_s"], simulated=moment - 2e-9)
@@ -362,63 +313,25 @@ def step_figures(data, moment):
 # ----------------------------------------------------------------------------
 
 def locked_start(parameters, folder, band, code, vctrl):
-    """Setting of the first locked deck, its model residual, and the trimmed
-    vctrl with the settled ring's frequency behind it."""
+    """Setting of the locked deck at the model's band and calibrated code,
+    its model residual, and the trimmed vctrl with the settled ring's
+    frequency behind it."""
     ring = fit.start_crossings()
     direction, delay = fit.tap_crossing(ngspice.read_table(folder / "injected.dat"))
     trimmed, free = settled_vctrl(parameters, band, vctrl)
-    # The model's start ends where the logic declared lock, up to an LSB off
-    # the null; its drift tracking would go on to the code whose divided edge
-    # lies nearest the pump null, so the locked run starts there.
     tap = dict(direction=direction, delay=delay)
-    starts = [start_setting(parameters, ring, tap, band, near, trimmed)
-              for near in range(max(code - CODE_REACH, 0), min(code + CODE_REACH, 127) + 1)]
-    setting, residual = min(starts, key=lambda start: abs(start[1]))
+    setting, residual = start_setting(parameters, ring, tap, band, code, trimmed)
     return setting, residual, trimmed, free
 
 
-def tuned_locked(parameters, setting, step_run=True):
-    """Locked decks from setting, tuned only where the model's start misses.
-    The last deck's result carries its code, the decks run and the tuning."""
-    lsb = float(np.mean(np.diff(parameters.pulse_delay_s)))
-    cycles, tuning = LOCKED, []
+def locked_deck(parameters, setting, step_run=True):
+    """The one locked deck, LOCKED cycles at the setting's code, whatever
+    its figures."""
     also = " and the step run" if step_run else ""
-    for attempt in range(LOCKED_TRIES):
-        print(f"# locked run {attempt}: {cycles} reference cycles{also}, started")
-        result = locked(setting, f"r{attempt}", cycles, parameters, step_run)
-        result["code"] = setting["code"]
-        print(f"# locked run {attempt}: code {setting['code']} drift "
-              f"{result['drift'] * 1e12:.2f} ps lock {result['lock'] * 1e12:.2f} ps "
-              f"final {result['final'] * 1e12:.2f} ps held {result['held']} cycles")
-        missed = abs(result["final"] - parameters.pump_null_s) > 0.25 / TARGET_HZ
-        if missed and "capture" not in tuning:
-            setting = capture(parameters, setting["band"], setting["code"], setting["vctrl"])
-            tuning.append("capture")
-            continue
-        # A window not yet settled still gives the drift's sign and size, so a
-        # deck that needs both a longer run and another code gets both at once.
-        correction = round(result["drift"] / lsb) if abs(result["drift"]) > DRIFT_LIMIT else 0
-        if result["held"] >= WINDOW and correction == 0:
-            break
-        if attempt == LOCKED_TRIES - 1:
-            break
-        if result["held"] < WINDOW:
-            cycles += WINDOW - result["held"] + 2
-            tuning.append("longer")
-        if correction:
-            setting = recode(setting, parameters,
-                             int(min(max(setting["code"] - correction, 0), 127)))
-            tuning.append("code")
-    result["runs"] = attempt + 1
-    result["tuning"] = tuning
+    print(f"# locked run: {LOCKED} reference cycles{also}, started")
+    result = locked(setting, "run", LOCKED, parameters, step_run)
+    result["code"] = setting["code"]
     return result
-
-
-def recode(setting, parameters, code):
-    # The reference start moves against the pulse delay, so that the first
-    # pulse lands where it did and catches the same ring crossing.
-    return dict(setting, code=code, start=setting["start"] - parameters.pulse_delay(code)
-                + parameters.pulse_delay(setting["code"]))
 
 
 def main():
@@ -463,20 +376,18 @@ def main():
     settle = step.settle_run(settle_setting, settle_cycles)
     cpu_settle = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
-    # locked run, tuned only where the model's start misses
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = tuned_locked(parameters, setting)
+    # locked run at the model's code
+    result = locked_deck(parameters, setting)
     steps = result["step"]
-    cpu_tuning = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started \
-        - result["cpu"] - result["cpu_step"]
 
     print("# locked run: whole clock on transistors, 0.1 ns reference step")
     print(f"code_800 = {result['code']}")
-    print(f"locked_runs = {result['runs']}")
-    print(f"# tuning after the model's start: {', '.join(result['tuning']) or 'none'}")
     print(f"lock_error_ps = {result['lock'] * 1e12:.2f}")
+    print(f"final_error_ps = {result['final'] * 1e12:.2f}")
     print(f"settled_cycles = {result['held']}")
     print(f"pump_drift_ps = {abs(result['drift']) * 1e12:.2f}")
+    print(f"pump_drift_signed_ps = {result['drift'] * 1e12:.2f}")
+    print(f"integrator_na = {result['integrator'] * 1e9:.3f}")
     print(f"power_mw = {result['power'] * 1e3:.3f}")
     print(f"spur_dbc = {result['spur']:.2f}")
     print(f"locked_mhz = {result['frequency'] / 1e6:.2f}")
@@ -524,7 +435,6 @@ def main():
     print(f"cpu_locked_s = {result['cpu']:.1f}")
     print(f"cpu_step_s = {result['cpu_step']:.1f}")
     print(f"cpu_settle_s = {cpu_settle:.1f}")
-    print(f"cpu_tuning_s = {cpu_tuning:.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print(f"cpu_s_per_us = {result['cpu'] / (result['simulated'] * 1e6):.1f}")
 

@@ -60,7 +60,7 @@ def model_figures(parameters):
 # ----------------------------------------------------------------------------
 # Locked run on transistors
 # ----------------------------------------------------------------------------
-# The start and the tuning of the locked run are the loop bench's. The step
+# The start and the locked deck are the loop bench's. The step
 # run is left out, because the 45 degree step is judged at N = 8 only.
 
 def start_setting(parameters, folder, band, code, vctrl):
@@ -74,11 +74,9 @@ def start_setting(parameters, folder, band, code, vctrl):
 def transistor_loop(parameters, folder, start):
     started = cpu()
     setting = start_setting(parameters, folder, start["band"], start["code"], start["vctrl"])
-    result = loop.tuned_locked(parameters, setting, step_run=False)
+    result = loop.locked_deck(parameters, setting, step_run=False)
     print("# locked run: whole clock on transistors (ring extracted), 0.1 ns reference step")
     figure("code_locked", result["code"], "{:d}")
-    figure("locked_runs", result["runs"], "{:d}")
-    print(f"# tuning after the model's start: {', '.join(result['tuning']) or 'none'}")
     figure("lock_error_ps", result["lock"] * 1e12, "{:.2f}")
     figure("final_error_ps", result["final"] * 1e12, "{:.2f}")
     figure("settled_cycles", result["held"], "{:d}")
