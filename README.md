@@ -138,21 +138,23 @@ near the null"), and the phase margin takes that slope as the pump gain.
 With the loop designed again for the resized ring (pump unit 3.33 uA, C1
 34.6 pF, C2 0.86 pF) the margin is 65.42 degrees at ff, its worst corner.
 
-The loop bench fits the model at its corner and starts the transistor loop
-from the band that the model's start-up gives, at the code within three of
-the model's whose divided edge the model puts nearest the pump null. Its
-vctrl is set from one deck of the free ring at that band, run for 40 ns,
-because the ring slows by about 0.4 % over its first tens of nanoseconds
-while the vtoi's gate lines settle, and the fit reads it within 5 ns of its
-start (note "Ring read before its bias settled"). The reference
-start, the ring's start polarity and the divider's release come from the
-fit's supply decks and its injection run (the ring's free-running crossings
-from its start state, and the ring crossing behind each tap edge), so that
-the first pulse catches the ring crossing that puts the divided edge on the
-model's lock. No tuning deck runs where that start holds pump_equilibrium.
-Elsewhere the code is moved by the pump's net charge and the locked deck
-runs again, and a capture deck with the pump held runs only where the
-divided edge lands more than a quarter ring period from the pump null. The
+The loop bench fits the model at its corner and runs one locked deck at the
+band and code that the model's start-up gives, the code being the one that
+the logic's calibration finds on the fitted model. Its vctrl is set from
+one deck of the free ring at that band, run for 40 ns, because the ring
+slows by about 0.4 % over its first tens of nanoseconds while the vtoi's
+gate lines settle, and the fit reads it within 5 ns of its start (note
+"Ring read before its bias settled"). The reference start, the ring's
+start polarity and the divider's release come from the fit's supply decks
+and its injection run (the ring's free-running crossings from its start
+state, and the ring crossing behind each tap edge), so that the first
+pulse catches the ring crossing that puts the divided edge on the model's
+lock. The lock, spur, power and drift figures come from that deck, and no
+other deck is run whatever they read. Where it misses pump_equilibrium,
+the model's code is wrong on transistors, and that is mended in the fit.
+The bench prints the current through R into C1 over the window's last
+reference period (integrator_na), which shows a lock figure taken while C1
+still slews. The
 locked run takes 150 time steps a ring cycle (8.33 ps), whose divided edges
 lie about 3 ps from a run at 400 steps (note "CPU of the sign-off run,
 attempt 4"). It enables the pump at the second reference edge, steps the
