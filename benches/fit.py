@@ -41,9 +41,8 @@ VLOW          = 0.7
 SUPPLY_STEP   = 0.045
 DETUNING      = 0.04
 INJ_START     = 3e-9
-INJ_CYCLES    = 20                  # detuned cycles
-NULL_SETTLE   = 4                   # cycles after vctrl returns, before samples count
-INJ_STEP      = 25e-12
+INJ_CYCLES    = 20
+INJ_STEP      = 1 / (150 * TARGET_HZ)   # the loop deck's step, 8.33 ps
 CODE_CHANGE   = 6e-9                # after each reference edge, while ref is low
 RECOVERY      = 2.5e-9              # ring settling after a pulse before its edges count
 GRID          = 33
@@ -62,15 +61,6 @@ AC_STOP       = 1e9
 # also set every bit independently, for the delay fit.
 CODE_SEQUENCE = (64, 93, 117, 75, 88, 124, 67, 16, 65, 112, 20, 93, 24, 80, 102, 94, 5,
                  83, 47, 121)
-
-# Codes of the cycles that follow, with the ring back at the control voltage
-# of 800 MHz. The injection holds it there, so each pulse meets the crossing
-# at the stable point, moved by the code step from the cycle before. Steps of
-# none, one and two codes put samples on the stable point and an LSB or two
-# either side of it (10 to 25 ps apart at every corner), where the detuned
-# cycles leave gaps of up to 135 ps (injection_gap_pct of 16 to 22 %). The
-# last cycle gives no sample.
-NULL_CODES    = (64, 64, 64, 64, 64, 65, 66, 64, 63, 62, 64, 64)
 
 
 def cpu():
@@ -92,7 +82,7 @@ def folder():
 # its switch within a few picoseconds, so one set of initial conditions
 # serves every band.
 
-def oscillator(vdd, injection, ratio=8, vctrl=None):
+def oscillator(vdd, injection, ratio=8):
     bands = " ".join(f"band{bit}" for bit in (4, 3, 2, 1, 0))
     buffers = "\n".join(f"xbuf{k} vdd 0 {node} clk{k} tap{k} phase_buffer"
                         for k, node in enumerate(circuit.PHASES))
@@ -101,7 +91,7 @@ def oscillator(vdd, injection, ratio=8, vctrl=None):
         "* supplies and tuning sources",
         "vvdd   vdd   0 {vdd}",
         "vvddr  vddr  0 {vdd}",
-        f"vctrl  vctrl 0 {VMID if vctrl is None else vctrl}",
+        f"vctrl  vctrl 0 {VMID}",
         *(f"vband{bit} band{bit} 0 0" for bit in range(5)),
         "",
         "* oscillator",
@@ -134,24 +124,8 @@ def oscillator(vdd, injection, ratio=8, vctrl=None):
     return "\n".join(lines)
 
 
-def injection_codes():
-    return CODE_SEQUENCE[:INJ_CYCLES] + NULL_CODES
-
-
 def reference_edges():
-    return [INJ_START + cycle / REFERENCE_HZ for cycle in range(len(injection_codes()))]
-
-
-def null_return():
-    # vctrl returns halfway through the first cycle at the null codes, after its pulse
-    return reference_edges()[INJ_CYCLES] + 0.5 / REFERENCE_HZ
-
-
-def counted_pulses():
-    # The vctrl step crosses the late line of the first null cycle, and the
-    # vtoi settles over the next few, so those samples are left out.
-    skipped = range(INJ_CYCLES, INJ_CYCLES + NULL_SETTLE)
-    return [cycle for cycle in range(len(injection_codes())) if cycle not in skipped]
+    return [INJ_START + cycle / REFERENCE_HZ for cycle in range(INJ_CYCLES)]
 
 
 def reference_source(vdd):
@@ -163,12 +137,11 @@ def reference_source(vdd):
 
 def code_sources(vdd):
     changes = [edge + CODE_CHANGE for edge in reference_edges()]
-    codes = injection_codes()
     sources = []
     for bit in range(7):
-        level = vdd * (codes[0] >> bit & 1)
+        level = vdd * (CODE_SEQUENCE[0] >> bit & 1)
         points = [(0.0, level)]
-        for moment, code in zip(changes, codes[1:]):
+        for moment, code in zip(changes, CODE_SEQUENCE[1:]):
             target = vdd * (code >> bit & 1)
             if target != level:
                 points += [(moment, level), (moment + EDGE, target)]
@@ -378,28 +351,25 @@ def tap_crossing(table):
 # Pulses at 100 MHz into the ring detuned by 4 % in the band of 800 MHz, so
 # that it never locks. The code changes in every cycle, which spreads the
 # phase errors and gives the pulse delay of each code in the same run, with
-# the ring's switch as the load. vctrl then returns to the 800 MHz point for
-# the null codes, which sample the table near its stable point. The divider
-# runs here, which gives its delay.
-# A 25 ps step limit moves the free-running frequency by several percent,
-# as a 10 ps limit does not, but the correction per pulse read within 1 ps
-# and the pulse delay within 5 ps of the 10 ps run at tt, so this deck alone
-# runs at 25 ps. At 40 ps the pulse came 10 to 15 ps late.
+# the ring's switch as the load. The divider runs here, which gives its delay.
+# The deck runs at the step of the loop's locked deck, because the pulse
+# delay, stable point, divider and reference delays together place the
+# divided edge that the model's calibration reads. At 25 ps that edge lay
+# 5.1 ps (tt) and 5.2 ps (ff) later than at 8.33 ps, which moved the
+# calibrated code, for 2.3 times the CPU of the deck (note "Fit: injection
+# deck at the loop's step").
 
 INJECTED = ("v(p0)", "v(n0)", "v(ref)", "v(refb)", "v(inj)", "v(tap0)", "v(div)")
 
 
-def injection_run(band, detuned, locked, ratio=8):
+def injection_run(band, detuned, ratio=8):
     vdd = ngspice.supply()
-    moment = null_return()
-    steps = [(0.0, detuned), (moment, detuned), (moment + EDGE, locked)]
-    source = "pwl(" + " ".join(f"{time:.5e} {level:.5f}" for time, level in steps) + ")"
     control = band_alters(band, vdd) + [
-        "alter vrst dc = 0",
+        f"alter vctrl dc = {detuned:.5f}", "alter vrst dc = 0",
         ngspice.save(INJECTED),
         f"tran {INJ_STEP:.4g} {reference_edges()[-1] + 0.5 / REFERENCE_HZ:.4g}",
         "wrdata injected.dat " + " ".join(INJECTED)]
-    ngspice.run("fit_injection", oscillator(vdd, True, ratio, source), "\n".join(control),
+    ngspice.run("fit_injection", oscillator(vdd, True, ratio), "\n".join(control),
                 kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_1"))
     return ngspice.read_table(folder() / "injected.dat")
 
@@ -432,17 +402,13 @@ def nearest(intercept, half, moment):
     return intercept + half * np.round((moment - intercept) / half) - moment
 
 
-def injection_samples(time, differential, centres, widths, counted=None):
+def injection_samples(time, differential, centres, widths):
     """Offset of the nearest ring crossing from each pulse centre before the
     pulse, and its change, from lines through the free-running crossings on
-    either side of the pulse, for the pulses in counted (every pulse by
-    default). Also returns the mean half period."""
+    either side of the pulse. Also returns the mean half period."""
     crossings = measure.crossings(time, differential, 0.0, "both")
-    counted = range(len(centres)) if counted is None else counted
     before, change, halves = [], [], []
     for index, (centre, width) in enumerate(zip(centres, widths)):
-        if index not in counted:
-            continue
         start = centres[index - 1] + RECOVERY if index else time[0] + FREE_SETTLE
         stop = centres[index + 1] - widths[index + 1] if index + 1 < len(centres) else time[-1]
         early = crossings[(crossings > start) & (crossings < centre - width)]
@@ -512,17 +478,15 @@ def injection_figures(data):
     buffered = measure.crossings(time, data["v(refb)"], vdd / 2, "rise")
     rising = measure.crossings(time, data["v(inj)"], vdd / 2, "rise")
     falling = measure.crossings(time, data["v(inj)"], vdd / 2, "fall")
-    codes = injection_codes()
-    if not (pins.size == buffered.size == rising.size == falling.size == len(codes)):
+    if not (pins.size == buffered.size == rising.size == falling.size == INJ_CYCLES):
         raise ngspice.SimulationError(
             f"fit_injection: {pins.size} reference edges, {buffered.size} buffered, "
-            f"{rising.size} and {falling.size} pulse edges, expected {len(codes)}")
+            f"{rising.size} and {falling.size} pulse edges, expected {INJ_CYCLES}")
     if np.any(falling <= rising) or np.any(rising <= pins):
         raise ngspice.SimulationError("fit_injection: pulses out of order with the reference")
     centres, widths = (rising + falling) / 2, falling - rising
-    delay_table, delay_residual = pulse_delays(codes, centres - pins)
-    before, change, half = injection_samples(time, data["v(p0)"] - data["v(n0)"], centres, widths,
-                                             counted_pulses())
+    delay_table, delay_residual = pulse_delays(CODE_SEQUENCE[:INJ_CYCLES], centres - pins)
+    before, change, half = injection_samples(time, data["v(p0)"] - data["v(n0)"], centres, widths)
     return dict(reference_delay=float(np.median(buffered - pins)), delay_table=delay_table,
                 delay_residual=delay_residual, width=float(np.median(widths)),
                 divider_delay=divider_delay(data), before=before, change=change,
@@ -743,8 +707,7 @@ def fit(corner, target=TARGET_HZ):
     marks.append(("supply", cpu()))
     nominal = (high + low) / 2
     table.supply_sensitivity = (high - low) / nominal / (2 * SUPPLY_STEP / vdd)
-    injection = injection_figures(injection_run(band, detuned, vctrl,
-                                                round(target / REFERENCE_HZ)))
+    injection = injection_figures(injection_run(band, detuned, round(target / REFERENCE_HZ)))
     marks.append(("injection", cpu()))
     error_grid, correction, beta, gap = injection_table(
         injection["before"], injection["change"], injection["period"], target)
