@@ -665,9 +665,49 @@ rows gate nothing.
 The lock, spur, power and pump rows come from the loop bench's locked run
 of the whole clock on transistors, which starts with a 0.1 ns reference
 phase error and ends after 22 reference cycles, the last 16 of them the
-window of the figures. Its first locked deck held at ss. At tt and ff it
-missed pump_equilibrium (-12.88 ps at code 82 and -23.18 ps at code 56),
-and the bench ran a second deck, whose figures the table gives. Every one
+window of the figures. In the sign-off run its first locked deck held at
+ss. At tt and ff it missed pump_equilibrium (-12.88 ps at code 82 and
+-23.18 ps at code 56), and the bench ran a second deck, whose figures the
+table gives. The bench has since run one deck alone at the code that the
+logic's calibration finds on the fitted model, whatever its figures. Its
+figures are given in the table below, from ``signoff sim
+signoff/injclock.toml loop --corner C`` at 39f21bd (extracted ring).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14
+
+   * - Figure of the one locked deck
+     - tt
+     - ss
+     - ff
+   * - code of the calibration
+     - 83
+     - 43
+     - 57
+   * - lock error (ps)
+     - 13.10
+     - 20.66
+     - 20.43
+   * - pump drift (ps)
+     - 2.24
+     - 2.64
+     - 10.22
+   * - integrator current at the window's end (nA)
+     - -6.21
+     - -7.04
+     - -26.43
+   * - reference spur (dBc)
+     - -43.29
+     - -42.47
+     - -46.22
+   * - power (mW)
+     - 4.952
+     - 3.918
+     - 6.116
+
+pump_equilibrium is missed at ff by 0.22 ps (note "Pump equilibrium,
+attempt 1"). Every one
 of the 20 phase-spacing seeds locked within five reference cycles; the
 worst edge of every worst seed is the loop's crossing in the pulse's own
 cycle (note "Phase spacing, attempt 7"). The settling figure at ss is a lower bound, because the behavioural
@@ -877,11 +917,11 @@ covers calibration (calibration_passes, calibration_cannot_succeed), drift
 20 mV over seven windows, tracking_holds_without_drift, small_step_in_window)
 and the inj_enable writes, among its cases. Every case passed in the
 sign-off run (36 cases, no failed check). The loop bench on transistors
-does not run the logic. It starts at the code within three of the model's
-calibrated code whose divided edge the model puts nearest the pump null,
-and moves the code by the pump's net charge where the first locked deck
-misses pump_equilibrium. The pump drift in the locked window was 7.42 ps
-(tt), 3.04 ps (ss) and 3.50 ps (ff) against 10 ps.
+does not run the logic. It runs one locked deck at the code that the
+logic's calibration finds on the fitted model, and no other. The
+calibration ends on the code of its last reading, which lies on either side
+of the arbiter's balance, so the locked edge can fall up to one LSB from
+the pump null. Section 6.1 gives the pump drift of that deck.
 
 9. Phase noise by source
 ========================

@@ -179,6 +179,48 @@ def test_start_polarity_follows_the_crossing_directions():
 
 
 # ----------------------------------------------------------------------------
+# Locked window
+# ----------------------------------------------------------------------------
+
+def window_case(slope, last=None):
+    from types import SimpleNamespace
+    time = np.linspace(0, 200e-9, 20001)
+    zero = 0.86 + slope * time
+    if last is not None:
+        zero = np.where(time > 168e-9, zero + last * (time - 168e-9), zero)
+    edges = 20e-9 + np.arange(17) * PERIOD
+    return {"time": time, "v(xdut.xfilter.zero)": zero}, edges, SimpleNamespace(c1_f=34.6e-12)
+
+
+def test_integrator_current_known_answer():
+    data, edges, parameters = window_case(-1.8e3)
+    assert loop.integrator_current(data, edges, parameters) == pytest.approx(-62.28e-9, rel=1e-6)
+
+
+def test_integrator_current_reads_the_last_period_alone():
+    data, edges, parameters = window_case(0.0, last=1e3)
+    assert loop.integrator_current(data, edges, parameters) == pytest.approx(34.6e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_start_code_is_the_calibration_result(corner):
+    from model.parameters import Parameters
+    from model import sequencer
+    parameters = Parameters.load(ROOT / "tests" / "cases" / f"parameters_{corner}.json")
+    start = loop.analysis.startup(parameters, loop.RATIO)
+    trace = start["trace"]
+    calibrating = np.flatnonzero(trace["state"] == sequencer.CALIBRATE)
+    assert calibrating.size
+    assert not np.any(trace["state"] == sequencer.TRACK)
+    assert np.all(trace["code"][calibrating[-1] + 1:] == start["code"])
+
+
+def test_fit_injection_deck_runs_at_the_loop_step():
+    import fit
+    assert fit.INJ_STEP == pytest.approx(loop.TIME_STEP, rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
 # CPU split of the locked deck
 # ----------------------------------------------------------------------------
 
