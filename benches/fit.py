@@ -43,7 +43,7 @@ SUPPLY_STEP   = 0.045
 DETUNING      = 0.04
 INJ_START     = 3e-9
 INJ_CYCLES    = 20
-INJ_STEP      = 25e-12
+INJ_STEP      = 1 / (150 * TARGET_HZ)   # the loop deck's step, 8.33 ps
 CODE_CHANGE   = 6e-9                # after each reference edge, while ref is low
 RECOVERY      = 2.5e-9              # ring settling after a pulse before its edges count
 GRID          = 33
@@ -353,10 +353,12 @@ def tap_crossing(table):
 # that it never locks. The code changes in every cycle, which spreads the
 # phase errors and gives the pulse delay of each code in the same run, with
 # the ring's switch as the load. The divider runs here, which gives its delay.
-# A 25 ps step limit moves the free-running frequency by several percent,
-# as a 10 ps limit does not, but the correction per pulse read within 1 ps
-# and the pulse delay within 5 ps of the 10 ps run at tt, so this deck alone
-# runs at 25 ps. At 40 ps the pulse came 10 to 15 ps late.
+# The deck runs at the step of the loop's locked deck, because the pulse
+# delay, stable point, divider and reference delays together place the
+# divided edge that the model's calibration reads. At 25 ps that edge lay
+# 5.1 ps (tt) and 5.2 ps (ff) later than at 8.33 ps, which moved the
+# calibrated code, for 2.3 times the CPU of the deck (note "Fit: injection
+# deck at the loop's step").
 
 INJECTED = ("v(p0)", "v(n0)", "v(ref)", "v(refb)", "v(inj)", "v(tap0)", "v(div)")
 
@@ -503,14 +505,17 @@ def injection_figures(data):
 # late and the charge per picosecond across it at 1.71 times Icp against
 # 1.41, so the model settled faster than the transistors (note "Pump table
 # near its null"). 10 ps reads every charge within 0.02 fC of 2.5 ps at 1.9
-# times the CPU time of 50 ps. Errors at the pins are the set
+# times the CPU time of 50 ps. The set errors lie 10 ps apart from -30 to
+# +20 ps, which holds the null at every corner (-10 ps at the pins at tt,
+# -19 ps at ss and -17 ps at ff), because the null is read between the two
+# cycles that bracket it. Errors at the pins are the set
 # errors plus the clock buffers' skew, taken as the median over the cycles,
 # because single crossings between coarse time points scatter by 1 to 2 ps.
 # The arbiter's balance is where up and dn reach the latch together, and the
 # held lead must change sign across it. The wide window lies between the
 # largest error that leaves wide low and the smallest that sets it.
 
-PUMP_ERRORS_PS = (0, -30, 0, 20, 40, 60, 90)
+PUMP_ERRORS_PS = (0, -30, -20, -10, 0, 10, 20, 40, 60, 90)
 WIDE_ERRORS_PS = (-150, 150, -250, 250, -350, 350, -450, 450, 0)
 PUMP_STEP      = 10e-12
 PUMP_OPTIONS   = ".options trtol=1"
