@@ -274,22 +274,99 @@ def vctrl_for(parameters, band, target):
 
 
 # ----------------------------------------------------------------------------
-# Supply sensitivity
+# Supply sensitivity and starving devices
 # ----------------------------------------------------------------------------
 # The ring free-running at the band and vctrl of 800 MHz, with vddr 45 mV
 # above and below its nominal level. The mean of the two stands for the
 # nominal frequency, which also checks the ring table at a point outside it.
+# A third, shorter run at the nominal supply gives each stage's header and
+# footer Vds and Vdsat, averaged over whole ring periods because the virtual
+# rails ripple at twice the ring frequency.
+
+STARVING_PERIODS = 2
+
+
+def starving_devices():
+    """Header and footer of each stage in the merged ring, as
+    (kind, rail node, device vector name) with kind header or footer."""
+    text = pathlib.Path(ngspice.environment()["SIGNOFF_NETLIST"]).read_text()
+    ring = ngspice.subcircuits(ngspice.merged(text)).get("ring")
+    if ring is None:
+        raise ngspice.SimulationError("fit_supply: no subcircuit ring in the netlist")
+    found = {}
+    for line in ring:
+        words = line.split()
+        models = [word for word in words if word.lower().startswith("sky130_fd_pr__")
+                  and "fet" in word.lower()]
+        if not words or words[0][0] not in "xX" or not models:
+            continue
+        nets = words[1:words.index(models[0])]
+        if len(nets) != 4:
+            continue
+        channel = {nets[0], nets[2]}
+        for kind, gate, rail in (("header", "vbp", "vddr"), ("footer", "vbn", "vss")):
+            inner = channel - {rail}
+            if nets[1] == gate and rail in channel and len(inner) == 1:
+                node = inner.pop()
+                vector = f"@m.xring.{words[0].lower()}.m{models[0].lower()}[vdsat]"
+                found.setdefault((kind, node), vector)
+    stages = [node for kind, node in found if kind == "header"]
+    if len(stages) != 4 or len(found) != 8:
+        raise ngspice.SimulationError(f"fit_supply: {len(found)} starving devices found "
+                                      "in the ring, expected a header and a footer a stage")
+    return [(kind, node, vector) for (kind, node), vector in sorted(found.items())]
+
 
 def supply_cases(band, vctrl):
+    """Frequencies at the high and low supply, and the starving devices'
+    figures at the nominal one."""
     vdd = ngspice.supply()
+    devices = starving_devices()
+    rails = [f"v(xring.{node})" for _, node, _ in devices]
+    starving = list(FREE) + rails + [vector for _, _, vector in devices]
     runs = []
     for index, offset in enumerate((SUPPLY_STEP, -SUPPLY_STEP)):
         runs += [f"alter vvddr dc = {vdd + offset:.4f}",
                  f"tran {STEP:.4g} {free_stop(band):.4g}",
                  f"wrdata supply{index}.dat " + " ".join(FREE), "destroy all"]
+    period = (free_stop(band) - FREE_SETTLE) / FREE_PERIODS
+    runs += [ngspice.save(starving), f"alter vvddr dc = {vdd:.4f}",
+             f"tran {STEP:.4g} {FREE_SETTLE + STARVING_PERIODS * period:.4g}",
+             "wrdata starving.dat " + " ".join(starving), "destroy all"]
     free_run("fit_supply", band, vctrl, runs)
-    return [free_frequency(ngspice.read_table(folder() / f"supply{index}.dat"))
-            for index in range(2)]
+    frequencies = [free_frequency(ngspice.read_table(folder() / f"supply{index}.dat"))
+                   for index in range(2)]
+    return frequencies + [starving_figures(ngspice.read_table(folder() / "starving.dat"),
+                                           devices, vdd)]
+
+
+def starving_figures(table, devices, vdd):
+    """Mean Vds, Vdsat and margin |Vds| - |Vdsat| of the headers and of the
+    footers, each over whole periods after FREE_SETTLE and over the stages."""
+    time = table["time"]
+    rising = measure.crossings(time, table["v(p0)"] - table["v(n0)"], 0.0, "rise")
+    rising = rising[rising > FREE_SETTLE]
+    if rising.size < 2:
+        raise ngspice.SimulationError(f"fit_supply: {rising.size} ring periods at the "
+                                      "nominal supply, need one whole")
+    start, stop = rising[0], rising[-1]
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+
+    def mean(wave):
+        return float(np.trapezoid(np.interp(grid, time, wave), grid) / (stop - start))
+
+    figures = {}
+    for kind in ("header", "footer"):
+        drops, saturation = [], []
+        for _, node, vector in (device for device in devices if device[0] == kind):
+            rail = table[f"v(xring.{node})"]
+            drops.append(abs(mean(vdd - rail if kind == "header" else rail)))
+            saturation.append(abs(mean(table[vector])))
+        figures[f"{kind}_vds_mv"] = 1e3 * float(np.mean(drops))
+        figures[f"{kind}_vdsat_mv"] = 1e3 * float(np.mean(saturation))
+        figures[f"{kind}_margin_mv"] = 1e3 * float(np.mean(np.subtract(drops, saturation)))
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -698,7 +775,7 @@ def fit(corner, target=TARGET_HZ):
         raise ngspice.SimulationError(f"band {band} can't be detuned by {DETUNING:.0%}")
 
     # supply and injection
-    high, low = supply_cases(band, vctrl)
+    high, low, starving = supply_cases(band, vctrl)
     marks.append(("supply", cpu()))
     nominal = (high + low) / 2
     table.supply_sensitivity = (high - low) / nominal / (2 * SUPPLY_STEP / vdd)
@@ -736,6 +813,7 @@ def fit(corner, target=TARGET_HZ):
         "fit_residual_pct":      100 * float(np.max(np.abs(residual))),
         "check_800_pct":         100 * (nominal / table.ring_frequency(band, vctrl) - 1),
         "supply_sensitivity":    table.supply_sensitivity,
+        **starving,
         "beta":                  beta,
         "lock_range_pct":        100 * float(np.max(np.abs(correction))) * REFERENCE_HZ,
         "injection_pulses":      len(injection["before"]),

@@ -204,6 +204,29 @@ def test_filter_fit_refuses_garbled_impedance():
 
 
 # ----------------------------------------------------------------------------
+# Starving devices
+# ----------------------------------------------------------------------------
+# Rails that ripple at twice the ring frequency, sampled unevenly and cut off
+# mid-period, must average to their mean over whole periods.
+
+def test_starving_figures_average_whole_periods():
+    devices = [("header", "top0", "hsat"), ("footer", "bot0", "fsat")]
+    time = np.sort(np.concatenate([np.linspace(0, 5.3 * PERIOD, 4000),
+                                   np.linspace(2e-9, 2.5e-9, 500)]))
+    phase = 2 * np.pi * time / PERIOD
+    table = {"time": time, "v(p0)": np.sin(phase), "v(n0)": -np.sin(phase),
+             "v(xring.top0)": 1.6 + 0.05 * np.sin(2 * phase),
+             "v(xring.bot0)": 0.3 + 0.04 * np.cos(2 * phase),
+             "hsat": -0.33 + 0.01 * np.sin(2 * phase), "fsat": 0.2 + 0 * time}
+    figures = fit.starving_figures(table, devices, 1.8)
+    assert figures["header_vds_mv"] == pytest.approx(200, abs=0.1)
+    assert figures["header_vdsat_mv"] == pytest.approx(330, abs=0.1)
+    assert figures["header_margin_mv"] == pytest.approx(-130, abs=0.2)
+    assert figures["footer_vds_mv"] == pytest.approx(300, abs=0.1)
+    assert figures["footer_margin_mv"] == pytest.approx(100, abs=0.1)
+
+
+# ----------------------------------------------------------------------------
 # Generated parameter sets
 # ----------------------------------------------------------------------------
 
