@@ -22,8 +22,8 @@ Not made yet. The probes of attempts 1 to 7 (notes "Ring starving devices,
 attempt 1" to "attempt 7") show what a ring in saturation needs at ss. Wider
 starving devices alone leave them in triode, because at ss the inverters
 need nearly the whole supply for 800 MHz. Saturation with 100 mV of margin
-and a supply sensitivity under 0.3 at every corner came only with a
-decoupling capacitor on every virtual rail (2 pF with inverters of twice
+and a supply sensitivity under 0.3 at every corner (with ideal bias
+currents) came only with a decoupling capacitor on every virtual rail (2 pF with inverters of twice
 today's fingers), 160 header and 120 footer fingers, and header and footer
 currents matched within a few per cent. The rail capacitor also slows the
 ring's answer to its bias, so the vtoi's diodes grow to half a stage, and a
