@@ -51,6 +51,10 @@ against 2.6 mW today, which would put the total near 5.75 mW against the
 6 mW row, and 2.4 mW at ss.
 
 No version meets every row. The supply sensitivity at ff stays between
-0.32 and 0.38 once the vtoi is made of transistors, and the footer margin in
-7e needs a slightly larger header share. The ring of attempt 6 is also not
+0.32 and 0.38 once the vtoi is made of transistors. The ring alone, with
+the ideal bias of attempt 6 at 160 µA, gives 0.242 at ff in band 14
+(582.0 MHz) and 0.195 at tt in band 8 (646.9 MHz), so the vtoi may add only
+about 0.05 at ff, and longer starving devices or a loop on the rails' common
+level would be needed for more room. The footer margin in 7e also needs a
+slightly larger header share. The ring of attempt 6 is also not
 drawn, so none of this was put into the design.
