@@ -26,8 +26,8 @@ ff.
 | 240, 180                      | 810.1 MHz    | 201.8, 117.5           | 226.4, 107.9           | 0.099, 0.107       |
 
 At tt (band 8, 796.6 MHz) the 160 and 120 fingers gave 0.196. The longer
-devices halve the ring's own sensitivity at ff, from 0.242 to 0.107 to
-0.124. Their Vdsat rises, so at 160 and 120 fingers the header holds only
+devices halve the ring's own sensitivity at ff, from 0.242 to 0.124 (160
+and 120 fingers) and 0.107 (240 and 180). Their Vdsat rises, so at 160 and 120 fingers the header holds only
 +68.5 mV at ss. With 240 and 180 fingers the header holds +84.3 mV and the
 footer +118.5 mV at 810.1 MHz, which a header share a few per cent lower
 would even out near +100 mV each. That size puts about 8 pF of header gate
