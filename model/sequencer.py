@@ -15,8 +15,6 @@ IDLE, PRESET, SEARCH, FINAL, SETTLE, PUMP, CALIBRATE, LOCKED, TRACK, HOLD, SETTL
 STATE_NAMES = ("idle", "preset", "search", "final", "settle", "pump", "calibrate",
                "locked", "track", "hold", "settled")
 
-# Old name of the state that reset leaves, still read by the analysis tests.
-
 CAL_START, CAL_SLEW, CAL_MEASURE = range(3)
 
 BANDS          = 32
@@ -42,6 +40,7 @@ TRACK_PERIOD   = 4096
 TRACK_RESUME   = 3
 TRACK_DECIDE   = 4
 TRACK_WINDOW   = 4                  # edges with the pump held
+TRACK_HISTORY  = 4                  # comparisons read before a window
 LOCK_RUN       = 64
 LOSS_LIMIT     = 16
 
@@ -49,6 +48,7 @@ TIMER_MASK     = 0xFFF
 COUNT_MASK     = 0x3F
 CODE_MASK      = 0x7F
 RETRY_MASK     = 0x7FF
+HISTORY_MASK   = (1 << (TRACK_HISTORY - 1)) - 1
 
 # ctrl fields
 ENABLE, INJ_ENABLE, AUTO_RELOCK, BAND_OVERRIDE, CODE_OVERRIDE = (1 << bit for bit in range(5))
@@ -56,31 +56,35 @@ CTRL, DIVSEL, BAND_SET, CODE_SET, STATUS, BAND, CODE = range(7)
 
 # flops of the sequencer and their reset values
 FLOPS = {
-    "state":     IDLE,
-    "band":      BAND_START,
-    "code":      CODE_START,
-    "cp_en":     False,
-    "inj_en":    False,
-    "preset":    PRESET_VMID,
-    "div_rst":   False,
-    "timer":     0,
-    "count":     0,
-    "bit":       0,
-    "phase":     CAL_START,
-    "target":    CODE_START,
-    "scale":     0,
-    "low":       0,
-    "high":      0,
-    "low_seen":  False,
-    "high_seen": False,
-    "tries":     0,
-    "failures":  0,
-    "retry":     False,
-    "run":       0,
-    "loss":      0,
-    "locked":    False,
-    "cal_fail":  False,
-    "lock_fail": False,
+    "state":        IDLE,
+    "band":         BAND_START,
+    "code":         CODE_START,
+    "cp_en":        False,
+    "inj_en":       False,
+    "preset":       PRESET_VMID,
+    "div_rst":      False,
+    "timer":        0,
+    "count":        0,
+    "bit":          0,
+    "phase":        CAL_START,
+    "target":       CODE_START,
+    "scale":        0,
+    "low":          0,
+    "high":         0,
+    "low_seen":     False,
+    "high_seen":    False,
+    "tries":        0,
+    "failures":     0,
+    "retry":        False,
+    "run":          0,
+    "loss":         0,
+    "locked":       False,
+    "cal_fail":     False,
+    "lock_fail":    False,
+    "history":      0,
+    "rest":         False,
+    "rest_seen":    False,
+    "deferred":     False,
 }
 
 
@@ -214,6 +218,9 @@ class Sequencer:
         new.count = terms.count_next
         new.run = terms.run_next
         new.loss = terms.loss_next
+        new.history = ((self.history << 1) | lead) & HISTORY_MASK
+        new.rest_seen = self.rest_seen and self.state in (LOCKED, TRACK)
+        new.deferred = False
 
         # lock monitor, with the pump running
         if self.state in (SETTLED, LOCKED, TRACK, HOLD):
@@ -260,6 +267,10 @@ class Sequencer:
             broken = self.low_seen and self.code <= self.low
             tight = self.low_seen and self.low + 1 == self.code
 
+        # tracking window gate, as in the RTL
+        steady = self.history == (HISTORY_MASK if lead else 0)
+        pulling_in = self.rest_seen and steady and lead != self.rest
+
         return SimpleNamespace(
             count_next=count_next,
             search_fast=count_next > SEARCH_COUNT // 2,
@@ -275,6 +286,9 @@ class Sequencer:
             retry_due=(self.timer & RETRY_MASK) == RETRY_CYCLES - 1,
             bracket_broken=broken,
             bracket_tight=tight,
+            pulling_in=pulling_in,
+            window_due=self.timer == TRACK_PERIOD - 1 or self.deferred,
+            window_forced=self.deferred and self.timer == TRACK_PERIOD - 1,
         )
 
     # ------------------------------------------------------------------------
@@ -489,11 +503,17 @@ class Sequencer:
                 new.code = self.code - 1
         elif not self.locked:
             new.timer = 0
-        elif self.timer == TRACK_PERIOD - 1:
+        elif terms.window_due:
+            # held off for one interval at most
+            if terms.pulling_in and not terms.window_forced:
+                new.deferred = True
+                return
             new.state = TRACK
             new.inj_en = False
             new.cp_en = False
             new.timer = 0
+            new.rest = lead
+            new.rest_seen = True
 
     def _track(self, new, terms, lead):
         if self.timer == 0:

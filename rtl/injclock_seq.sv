@@ -110,6 +110,11 @@ module injclock_seq (
     logic        lock_fail_q, lock_fail_d;
     logic        inj_enable_q;
 
+    logic [2:0]  history_q,   history_d;
+    logic        rest_q,      rest_d;
+    logic        rest_seen_q, rest_seen_d;
+    logic        deferred_q,  deferred_d;
+
     // ------------------------------------------------------------------------
     // Shared terms
     // ------------------------------------------------------------------------
@@ -130,6 +135,10 @@ module injclock_seq (
     logic        retry_due;
     logic        bracket_broken;
     logic        bracket_tight;
+    logic        lead_steady;
+    logic        pulling_in;
+    logic        window_due;
+    logic        window_forced;
 
     always_comb begin
         case (state_q)
@@ -165,6 +174,18 @@ module injclock_seq (
     assign bracket_tight  = cal_fast ? (high_seen_q && {1'b0, high_q} == {1'b0, code_q} + 8'd1)
                                      : (low_seen_q && {1'b0, low_q} + 8'd1 == {1'b0, code_q});
 
+    // Tracking window gate. The logic can't hold the injection table and
+    // reads only the sign of the detuning, so a window is held off while the
+    // last four comparisons all read against lead at the last window, as they
+    // do while the pump removes a step. Tracking alone then leaves the code
+    // within two LSB of its balance, where the fitted tables hold
+    // c(e* + D) > 1.5 D. A step toward lead's rest sign is not seen.
+    assign history_d     = {history_q[1:0], lead};
+    assign lead_steady   = lead ? &history_q : ~|history_q;
+    assign pulling_in    = rest_seen_q && lead_steady && lead != rest_q;
+    assign window_due    = timer_q == TRACK_INTERVAL || deferred_q;
+    assign window_forced = deferred_q && timer_q == TRACK_INTERVAL;
+
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
@@ -195,6 +216,9 @@ module injclock_seq (
         locked_d    = locked_q;
         cal_fail_d  = cal_fail_q;
         lock_fail_d = lock_fail_q;
+        rest_d      = rest_q;
+        rest_seen_d = rest_seen_q && (state_q == S_LOCKED || state_q == S_TRACK);
+        deferred_d  = 1'b0;
 
         // lock monitor, with the pump running
         if (state_q == S_SETTLED || state_q == S_LOCKED || state_q == S_TRACK
@@ -433,11 +457,20 @@ module injclock_seq (
                         code_d = code_q - 7'd1;
                 end else if (!locked_q) begin
                     timer_d = '0;
-                end else if (timer_q == TRACK_INTERVAL) begin
-                    state_d  = S_TRACK;
-                    inj_en_d = 1'b0;
-                    cp_en_d  = 1'b0;
-                    timer_d  = '0;
+                end else if (window_due) begin
+                    // The timer runs on while the window is held off, and the
+                    // next interval opens it whatever lead reads, so that a rest
+                    // sign taken during a pull-in can't stop tracking.
+                    if (pulling_in && !window_forced) begin
+                        deferred_d = 1'b1;
+                    end else begin
+                        state_d     = S_TRACK;
+                        inj_en_d    = 1'b0;
+                        cp_en_d     = 1'b0;
+                        timer_d     = '0;
+                        rest_d      = lead;
+                        rest_seen_d = 1'b1;
+                    end
                 end
             end
 
@@ -578,6 +611,10 @@ module injclock_seq (
             cal_fail_q   <= 1'b0;
             lock_fail_q  <= 1'b0;
             inj_enable_q <= 1'b0;
+            history_q    <= '0;
+            rest_q       <= 1'b0;
+            rest_seen_q  <= 1'b0;
+            deferred_q   <= 1'b0;
         end else begin
             state_q      <= state_d;
             band_q       <= band_d;
@@ -605,6 +642,10 @@ module injclock_seq (
             cal_fail_q   <= cal_fail_d;
             lock_fail_q  <= lock_fail_d;
             inj_enable_q <= inj_enable;
+            history_q    <= history_d;
+            rest_q       <= rest_d;
+            rest_seen_q  <= rest_seen_d;
+            deferred_q   <= deferred_d;
         end
     end
 

@@ -327,6 +327,43 @@ async def tracking_to_range_end(dut):
     bench.finish()
 
 
+@cocotb.test()
+async def tracking_held_off(dut):
+    # A step inside the lock range against lead's sign at rest, due to hold
+    # off a window. The arbiter's balance is then moved across the null, so
+    # that the rest sign learnt at the last window is wrong, and the next
+    # interval must open the window regardless.
+    bench = Lockstep(dut, "tt")
+    p = bench.parameters
+    await start_up(bench)
+    window = await bench.run_until(lambda s: not s.controls.cp_en, TRACK_PERIOD + SETTLE)
+    bench.check(window is not None, "no tracking window")
+    await bench.run(TRACK_PERIOD - 60)
+    rest = bench.trace[-1].lead
+    table = zip(p.injection_error_s, p.injection_correction_s)
+    if rest:
+        detuning = -max(-c for e, c in table if e > 0) * p.reference_hz
+    else:
+        detuning = max(c for e, c in table if e < 0) * p.reference_hz
+    bench.supply_offset = 0.9 * detuning * p.vdd / p.supply_sensitivity
+    deferred = 0
+    for _ in range(2000):
+        await bench.cycle()
+        deferred += bench.model.deferred
+    bench.check(deferred > 0, "no window held off in the step")
+    bench.supply_offset = 0.0
+    await bench.run(SETTLE)
+
+    p.arbiter_offset_s = (10e-12 if not rest else -10e-12) + p.arbiter_offset_s
+    forced = 0
+    for _ in range(3 * TRACK_PERIOD):
+        forcing = bench.model.deferred and bench.model.timer == TRACK_PERIOD - 1
+        await bench.cycle()
+        forced += forcing and bench.model.state == S_TRACK
+    bench.check(forced > 0, "no window opened after a whole interval held off")
+    bench.finish()
+
+
 # ----------------------------------------------------------------------------
 # Runner
 # ----------------------------------------------------------------------------

@@ -20,6 +20,7 @@ TRACK_WINDOWS    = 6                # windows watched without drift
 WALK_LIMIT       = 4                # LSB from the calibrated code
 LOCK_ERROR_S     = 25e-12
 MISALIGNMENT_S   = 20e-12           # residual of the spur budget
+SKIP_MARGIN      = 1.5              # c(e* + D) over D at a window
 BALANCE_LSB      = 1.5              # held error from lead's balance, in LSB
 CORNERS          = ["tt", "ss", "ff"]
 
@@ -111,12 +112,32 @@ def steady(trace, state):
             if inside[k - 1] and inside[k] and inside[k + 1]]
 
 
-def lock_range(bench):
-    """Fast detuning that the injection still corrects, as a fraction. A fast
-    ring reaches the pulse early, where the correction is positive."""
+def lock_range(bench, fast=True):
+    """Detuning that the injection still corrects, as a fraction. A fast ring
+    reaches the pulse early, where the correction is positive, and a slow one
+    late, where it is negative."""
     p = bench.parameters
-    pushes = [c for e, c in zip(p.injection_error_s, p.injection_correction_s) if e < 0]
-    return max(pushes) * p.reference_hz
+    table = zip(p.injection_error_s, p.injection_correction_s)
+    if fast:
+        return max(c for e, c in table if e < 0) * p.reference_hz
+    return max(-c for e, c in table if e > 0) * p.reference_hz
+
+
+def skip_margin(bench, drift):
+    """c(e* + D) / D for a ring drifting by drift (positive: fast) in a
+    reference period, with e* the error at which the correction c(e*) holds
+    that drift, nearest the injection's stable point. None where no error of
+    the table holds it."""
+    plant = bench.plant
+    period = bench.ring_period_s()
+    sign = 1 if drift > 0 else -1
+    error = plant.injection_centre_s
+    step = 0.1e-12
+    while abs(error - plant.injection_centre_s) < period / 4:
+        if sign * plant.correction(error, period) >= abs(drift):
+            return sign * plant.correction(error - drift, period) / abs(drift)
+        error -= sign * step
+    return None
 
 
 # ----------------------------------------------------------------------------
@@ -506,6 +527,75 @@ async def small_step_in_window(dut, corner):
     bench.check(jump < quarter, f"error jumped {jump * 1e12:.0f} ps between comparisons")
     bench.check(not injection_breaks(trace), "injection dropped")
     bench.check(all(not s.wide for s in trace), "wide set")
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, direction=["against", "along"])
+async def step_during_tracking(dut, corner, direction):
+    # A supply step at 0.9 of the lock range, 60 cycles before a window is
+    # due. Against lead's sign at rest the pump's pull-in shows on lead, and
+    # the window must wait for it. With that sign lead shows nothing.
+    bench = Bench(dut, corner)
+    p = bench.parameters
+    await cold_start(bench)
+    first = await bench.run_until(lambda s: not s.controls.cp_en and not s.controls.inj_en,
+                                  WINDOW + 300)
+    if not bench.check(first is not None, "no tracking window"):
+        bench.finish()
+    await bench.run(WINDOW - 200)
+    rest = bench.trace[-1].lead
+    bench.check(all(s.lead == rest for s in bench.trace[-100:]), "lead not steady before the step")
+    await bench.run(140)
+    due = first.cycle + WINDOW
+
+    # lead reads an early divided clock, so a fast ring sets it
+    fast = (not rest) == (direction == "against")
+    detuning = 0.9 * lock_range(bench, fast) * (1 if fast else -1)
+    bench.supply_offset = detuning * p.vdd / p.supply_sensitivity
+    begin = len(bench.trace)
+    offsets = []
+    for _ in range(3000):
+        await bench.cycle()
+        sample = bench.trace[-1]
+        offsets.append(bench.plant.phase - sample.controls.ratio * bench.plant.reference_s
+                       * p.reference_hz)
+    trace = bench.trace[begin:]
+
+    # every phase held: the ring keeps its count of cycles against the reference
+    quarter = bench.ring_period_s() / 4
+    bench.check(max(offsets) - min(offsets) < 0.25,
+                f"ring moved {max(offsets) - min(offsets):.2f} cycles against the reference")
+    centre = bench.plant.injection_centre_s
+    pulls = [abs(s.pulled_s - centre) for s in trace if finite(s.pulled_s)]
+    bench.check(max(pulls) < quarter, f"pull of {max(pulls) * 1e12:.0f} ps")
+    bench.check(not injection_breaks(trace), "injection dropped")
+    bench.check(all(not s.wide for s in trace), "wide set")
+    bench.check(all(s.status.locked for s in trace if s.status is not None), "loss of lock")
+
+    # held off while lead kept the sign against its rest, read through the
+    # synchroniser (a comparison reaches the sequencer three edges later)
+    found = windows(trace)
+    index = {s.cycle: k for k, s in enumerate(trace)}
+    for cycle in found:
+        k = index[cycle]
+        read = [s.lead for s in trace[max(k - 7, 0):k - 3]]
+        bench.check(not (len(read) == 4 and all(lead != rest for lead in read)),
+                    f"window at cycle {cycle} opened after four comparisons against rest")
+    if direction == "against":
+        pulled_in = [s.cycle for s in trace if s.lead != rest]
+        bench.check(bool(pulled_in) and pulled_in[0] < due < pulled_in[-1],
+                    "no window due while lead read against rest")
+        bench.check(bool(found) and found[0] > due, f"windows at {found}, due at {due}")
+
+    # the injection table's margin at the detuning each window met
+    for cycle in found:
+        sample = trace[index[cycle]]
+        drift = bench.detuning(sample) / p.reference_hz
+        margin = skip_margin(bench, drift)
+        bench.check(margin is not None and margin > SKIP_MARGIN,
+                    f"window at cycle {cycle} met {drift * 1e12:.1f} ps of drift a period, "
+                    f"c(e* + D) / D = {margin if margin is None else round(margin, 2)}")
     bench.finish()
 
 

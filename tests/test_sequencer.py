@@ -7,6 +7,7 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from model import sequencer as logic
@@ -158,6 +159,74 @@ def test_tracking_moves_code_by_skipped_comparison(lead, move):
     assert len(window) == logic.TRACK_WINDOW
     assert [held[k].inj_en for k in window] == [False, True, True, True]
     assert sequencer.code == start + move
+
+
+def window_edges(sequencer, lead, cycles):
+    """Steps with lead(cycle) and returns the cycles at which a window opened,
+    both counted by the sequencer."""
+    opened = []
+    for _ in range(cycles):
+        before = sequencer.state
+        sequencer.step(lead(sequencer.cycle), False)
+        if before == logic.LOCKED and sequencer.state == logic.TRACK:
+            opened.append(sequencer.cycle)
+    return opened
+
+
+def test_window_held_off_while_lead_reads_against_rest():
+    sequencer = locked_sequencer()
+    first = window_edges(sequencer, lambda cycle: False, logic.TRACK_PERIOD + 10)
+    assert len(first) == 1 and sequencer.rest_seen and not sequencer.rest
+
+    # lead set from 20 cycles before the next window until 300 after it
+    due = first[0] + logic.TRACK_PERIOD
+    rise, fall = due - 20, due + 300
+    opened = window_edges(sequencer, lambda cycle: rise <= cycle < fall, logic.TRACK_PERIOD + 400)
+    assert opened == [fall + 1]
+
+
+def test_single_comparisons_against_rest_do_not_hold_off():
+    sequencer = locked_sequencer()
+    first = window_edges(sequencer, lambda cycle: False, logic.TRACK_PERIOD + 10)
+    opened = window_edges(sequencer, lambda cycle: cycle % 4 == 0, logic.TRACK_PERIOD)
+    assert opened == [first[0] + logic.TRACK_PERIOD]
+
+
+def test_window_opens_after_an_interval_held_off():
+    # a rest sign learnt during a pull-in must not stop tracking
+    sequencer = locked_sequencer()
+    first = window_edges(sequencer, lambda cycle: False, logic.TRACK_PERIOD + 10)
+    opened = window_edges(sequencer, lambda cycle: True, 3 * logic.TRACK_PERIOD)
+    due = first[0] + logic.TRACK_PERIOD
+    assert opened == [due + logic.TRACK_PERIOD, due + 2 * logic.TRACK_PERIOD]
+    assert sequencer.rest
+
+
+def skip_margin(plant, drift, period):
+    """c(e* + D) / D for a ring drifting by drift (positive: fast) in a
+    reference period, e* being the error whose correction holds it."""
+    sign = 1 if drift > 0 else -1
+    for error in plant.injection_centre_s - sign * np.arange(0, period / 4, 0.1e-12):
+        if sign * plant.correction(error, period) >= abs(drift):
+            return sign * plant.correction(error - drift, period) / abs(drift)
+    return 0.0
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_tracking_detuning_within_skip_margin(corner):
+    # Tracking alone keeps the code within two LSB of its balance, and the
+    # fitted table must hold c(e* + D) > 1.5 D at the detuning that leaves.
+    from model import analysis
+    fitted = Parameters.load(SYNTHETIC.parent / f"parameters_{corner}.json")
+    start = analysis.startup(fitted)
+    period = 1 / (8 * fitted.reference_hz)
+    for offset in (-2, 2):
+        plant, controls = analysis.locked_plant(fitted, start["band"], start["code"] + offset,
+                                                start["vctrl"])
+        for _ in range(analysis.SETTLE_WARMUP):
+            observation = plant.step(controls)
+        drift = (observation.ring_hz / (8 * fitted.reference_hz) - 1) / fitted.reference_hz
+        assert skip_margin(plant, drift, period) > 1.5
 
 
 def test_clearing_injection_freezes_code():
