@@ -593,6 +593,9 @@ async def step_during_tracking(dut, corner, direction):
         sample = trace[index[cycle]]
         drift = bench.detuning(sample) / p.reference_hz
         margin = skip_margin(bench, drift)
+        dut._log.info("%s %s: window at cycle %d, due at %d, drift %.1f ps, margin %s",
+                      corner, direction, cycle, due, drift * 1e12,
+                      margin if margin is None else f"{margin:.2f}")
         bench.check(margin is not None and margin > SKIP_MARGIN,
                     f"window at cycle {cycle} met {drift * 1e12:.1f} ps of drift a period, "
                     f"c(e* + D) / D = {margin if margin is None else round(margin, 2)}")
