@@ -867,6 +867,70 @@ detuning only while the pump's null lies within about 10 ps of the
 arbiter's balance. The pump's null is not yet within its budget
 (budget_pump_offset, Section 11).
 
+A ring held at a drift D a reference period sits at the error e* where the
+injection's correction c(e*) equals D, and after a skipped pulse it sits at
+e* + D, from which it returns only while c(e* + D) exceeds D. A window must
+therefore open only where c(e* + D) > 1.5 D on the fitted injection table.
+The logic can't hold the table and reads only the sign of the detuning, so
+the limit is met in two parts. Tracking alone keeps the code within two LSB
+of its balance, and at that detuning the fitted tables hold the limit at
+every corner (tests/test_sequencer.py). A supply step inside the lock range
+adds a detuning that the pump removes over several microseconds, and while
+it does, the comparison lies off the pump's null. A window is held off
+while the last four comparisons that reach the sequencer all read against
+lead's value at the last window, which is its value at rest. The timer runs
+on, and a window still held off one interval later opens regardless, so
+that a rest value taken during a pull-in can't stop tracking.
+
+Note that a step toward lead's rest value is not seen, because lead then
+reads as it does at rest. The logic bench case step_during_tracking steps
+the supply by 0.9 of the lock range 60 cycles before a window, and the ring
+slipped in neither direction at any corner. The table below gives the drift
+that the window met, from the logic bench at 18d7ac2 (``signoff sim
+signoff/injclock.toml logic``, 42 cases, 2 failed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Window after its due cycle
+     - Drift a period (ps)
+     - c(e* + D) / D
+   * - tt
+     - against rest
+     - 1033 cycles
+     - -6.2
+     - 1.79
+   * - ss
+     - against rest
+     - 1215 cycles
+     - 0.7
+     - 1.68
+   * - ff
+     - against rest
+     - 332 cycles
+     - -17.1
+     - 1.58
+   * - tt
+     - toward rest
+     - on time
+     - -60.2
+     - 1.27 (fails)
+   * - ss
+     - toward rest
+     - on time
+     - -53.4
+     - 1.40 (fails)
+   * - ff
+     - toward rest
+     - on time
+     - 46.0
+     - 1.64
+
+The note "Tracking: a step toward lead's rest value" gives the cause of the
+two failures.
+
 Tracking, calibration and its retries act only while inj_enable is set.
 Clearing it turns injection off, freezes the code and leaves the pump
 running (state hold), and setting it again starts a calibration.

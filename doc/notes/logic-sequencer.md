@@ -101,6 +101,17 @@ edge after the pump is released. Lead then lowers the code by one LSB, because
 a fast ring means the pump is keeping up with a late pulse, and no lead raises
 it. A code of 0 or 127 starts a calibration.
 
+A window is held off while the last four comparisons that reach the
+sequencer all read against lead's value when the last window opened, which
+is its value at rest, because the pump is then still removing a step and the
+skipped pulse would meet its detuning. The timer runs on, and the window
+opens at the first edge at which that no longer holds, or one interval after
+it was due whatever lead reads, so that a rest value taken during a pull-in
+can't stop tracking. The rest value is forgotten outside the locked and
+track states, and the first window after lock takes it. A step that moves
+the comparison toward the rest value is not seen (note "Tracking: a step
+toward lead's rest value").
+
 ## 5. Special cases
 
 A failed try returns to the pump state with injection off, and the next try
