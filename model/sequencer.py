@@ -252,7 +252,8 @@ class Sequencer:
         else:
             counting = False
         count_next = (self.count + (counting and lead)) & COUNT_MASK
-        cal_fast = count_next > CAL_COUNT // 2
+        # used only at the last count of a reading, as in the RTL
+        cal_fast = self.count > CAL_COUNT // 2 or (self.count == CAL_COUNT // 2 and lead)
 
         run_next = 0 if wide else min(self.run + 1, LOCK_RUN)
         loss_next = min(self.loss + 1, LOSS_LIMIT) if wide else max(self.loss - 1, 0)

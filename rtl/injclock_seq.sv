@@ -151,7 +151,12 @@ module injclock_seq (
 
     assign count_next   = count_q + {5'd0, counting & lead};
     assign search_fast  = count_next > SEARCH_COUNT[6:1];
-    assign cal_fast     = count_next > CAL_COUNT[6:1];
+
+    // cal_fast is used only at the last count of a reading, where counting
+    // is set, so it is taken from count_q and lead alone. The timer's decode
+    // and the count's adder then stay off the path to target_d, which missed
+    // setup at the slow corner.
+    assign cal_fast     = count_q > CAL_COUNT[6:1] || (count_q == CAL_COUNT[6:1] && lead);
     assign timeout_fast = count_next > TIMEOUT_COUNT[6:1];
 
     // lock run and loss counter
