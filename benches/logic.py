@@ -132,9 +132,10 @@ def read_results(path):
         tree = ElementTree.parse(path)
     except ElementTree.ParseError as error:
         raise BenchError(f"results unreadable: {error}")
-    cases, misses = 0, []
+    cases, misses, names = 0, [], set()
     for case in tree.iter("testcase"):
         cases += 1
+        names.add(case.get("name"))
         failure = case.find("failure")
         if failure is None:
             failure = case.find("error")
@@ -143,7 +144,7 @@ def read_results(path):
             misses.append((case.get("name"), message[0] if message else "failed"))
     if cases == 0:
         raise BenchError("no case ran")
-    return cases, misses
+    return cases, misses, names
 
 
 # ----------------------------------------------------------------------------
@@ -180,6 +181,19 @@ def cpu_seconds():
     return own.ru_utime + children.ru_utime
 
 
+def listed_misses():
+    """Cases that fail and stay in, by name, from the project's own list."""
+    path = ROOT / "tests" / "cases" / "logic_listed_misses.txt"
+    if not path.exists():
+        raise BenchError(f"no list of listed misses ({path})")
+    listed = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, _, reason = line.strip().partition(" ")
+            listed[name] = reason.strip()
+    return listed
+
+
 def main():
     work = folder()
     cases_folder = ROOT / "tests" / "cases"
@@ -194,7 +208,8 @@ def main():
         print(version.stdout.splitlines()[0] if version.stdout else "iverilog: no version")
         interface = check_interface()
         reset = run_reset(work)
-        cases, misses = run_cases(work)
+        listed = listed_misses()
+        cases, misses, names = run_cases(work)
     except BenchError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.1f}")
@@ -204,12 +219,20 @@ def main():
         print(f"missing: fitted parameters tests/cases/parameters_{corner}.json")
     for message in interface:
         print(f"miss: interface: {message}")
+    failed = {name for name, _ in misses}
     for name, message in misses:
-        print(f"miss: {name}: {message}")
+        label = "listed miss" if name in listed else "miss"
+        print(f"{label}: {name}: {message}")
+    stale = [name for name in listed if name not in failed]
+    for name in stale:
+        state = "passed" if name in names else "did not run"
+        print(f"miss: {name}: listed as a miss but {state}, so the list is out of date")
+    unlisted = [name for name in failed if name not in listed]
     if reset["reset_wrong_values"]:
         print(f"miss: reset test: {reset['reset_wrong_values']} outputs off their reset value")
 
-    print(f"failures = {len(misses) + len(interface) + reset['reset_wrong_values']}")
+    print(f"failures = {len(unlisted) + len(stale) + len(interface) + reset['reset_wrong_values']}")
+    print(f"listed_misses = {len(listed) - len(stale)}")
     print(f"cases = {cases}")
     print(f"reset_unknown_outputs = {reset['reset_unknown_outputs']}")
     print(f"cpu_s = {cpu_seconds():.1f}")

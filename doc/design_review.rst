@@ -13,7 +13,7 @@ and before the ring was drawn the changes for the layout, the CPU budget
 without a run cache, the settling formula and the phase spacing were read
 with the schematic's figures (R15 to R19). After the ring was drawn, its
 sign-off run was read again with its saved clocks and decks and short decks
-of single devices (R20 to R35, of which R20 to R22, R30, R33 and R34 are in
+of single devices (R20 to R35, of which R20 to R25, R30, R32 to R35 are in
 the table so far). The table below keeps each failing case,
 its severity, the fix that the design now carries, and the bench or run that
 covers it. Where the covering part is not built yet, the case stands in
@@ -274,6 +274,50 @@ covers it. Where the covering part is not built yet, the case stands in
        at ss at commit a375db3); open: budget_injection_pulse and
        phase_spacing stay pending (notes "Injection switch, attempt 1" to
        "attempt 5")
+   * - R23
+     - The ring is not current-starved. At the locked point the headers
+       have 75 mV across them against a Vdsat of 344 mV, and the footers
+       57 mV against 210 mV (tt), so the vtoi modulates a resistive drop
+       and the supply sensitivity is 1.23 to 1.40.
+     - a supply error of about 11 mV spends the lock range
+     - The fit prints each starving device's Vds, Vdsat and margin at the
+       locked point, averaged over whole ring periods, and the rows
+       header_saturation, footer_saturation (at least 100 mV at ss) and
+       supply_sensitivity (at most 0.3) judge them. The devices are not
+       yet current sources. Eight probe attempts found a ring that holds
+       the margins and the supply row with ideal bias currents (2 pF on
+       every virtual rail, a core of twice the fingers), which the layout
+       script does not draw yet.
+     - model bench at every corner (fit at commit 1fa520e, extracted ring:
+       header margin -271.9 mV and footer -178.6 mV at ss, supply
+       sensitivity 1.396, 1.366 and 1.226); open, the three rows are
+       pending (notes "Ring starving devices, attempt 1" to "attempt 8")
+   * - R24
+     - The vtoi's small diodes set the jitter and a pole that the model
+       leaves out.
+     - phase_margin printed with more margin than the loop has
+     - A vctrl step deck in the fit measures the time to 63 % of the
+       frequency's change at the locked point, and the model's open loop
+       and noise transfers take it as the pole of Kvco(s).
+     - bench vtoi_step and the model bench at every corner (commit
+       644a227, extracted ring): 6.29, 8.10 and 4.88 ns at tt, ss and ff,
+       phase margin with the pole at least 58.41 degrees (ss, N = 8);
+       tests/test_analysis.py holds the margin to a hand figure with a
+       10 ns pole; open, vtoi_time_constant and budget_jitter_shares are
+       pending (note "vtoi: slow vctrl-to-frequency response")
+   * - R25
+     - The lock figures came from a code that the bench chose and a retry.
+     - lock_tt and lock_corners judged the bench's search
+     - The loop bench runs one locked deck at the code that the logic's
+       calibration finds on the fitted model, and prints the integrator's
+       current at the end of the window. The fit's injection deck runs at
+       the loop deck's step and its pump table has points 10 ps apart
+       across every corner's null.
+     - loop bench at every corner (commit 39f21bd): one deck each, pump
+       drift 2.24, 2.64 and 10.22 ps at tt, ss and ff; tests of the start
+       code as the calibration's own in tests/test_loop_step.py; open,
+       pump_equilibrium is pending at ff (notes "Pump equilibrium,
+       attempt 1" and later)
    * - R30
      - The four stages were drawn in four rotations, so matched devices of
        different stages lay at different orientations.
@@ -306,6 +350,18 @@ covers it. Where the covering part is not built yet, the case stands in
      - ring bench on the extracted ring at every corner: 896.0 MHz at ss
        against the 880 MHz margin, 466.0 MHz lowest at ff, overlap at
        least 14.20 % (commit a375db3)
+   * - R35
+     - The vtoi row's numbers conflicted, because a true mirror needs equal
+       lengths and a larger diode slows the pole by the gate area it
+       drives.
+     - vtoi targets out of reach as written
+     - The row gives targets only (time constant at most 1 ns, jitter
+       share at most 1 ps at tt, power within Section 5 of the
+       architecture), measured by the step deck, the noise bench and the
+       loop bench's power at tt.
+     - bench vtoi_step and the model bench (commit 644a227); open, the
+       vtoi is not redesigned yet and the time constant and jitter share
+       are pending
 
 2. Layout cases
 ===============
