@@ -328,6 +328,24 @@ covers it. Where the covering part is not built yet, the case stands in
      - layout/ring.tcl read in full for it, LVS and DRC in ``signoff run
        signoff/ring.toml`` (note "Ring layout with every device at one
        orientation")
+   * - R32
+     - A tracking window slips a ring that strong injection holds, because
+       after the skipped pulse the ring returns only while c(e* + D)
+       exceeds D.
+     - loss of lock in ordinary operation
+     - A window waits while the last four comparisons all read against
+       lead's value at rest, which the logic learns at each window, and
+       opens one interval later at most. Tracking keeps the code within two
+       LSB of its balance, where the fitted tables give c(e* + D) > 1.5 D
+       at every corner. A step toward lead's rest value leaves lead as it
+       is at rest, so the logic can't hold the window off for it.
+     - logic bench case step_during_tracking at tt, ss and ff in both
+       directions (commit 362a356): no slip in any case, the windows
+       against rest waited 332 to 1215 cycles; the two cases toward rest
+       met c(e* + D) / D of 1.27 and 1.40 and are listed misses
+       (logic_step_toward_rest pending); tests/test_sequencer.py checks the
+       fitted tables' margin; model relock 6.97, 7.23 and 6.62 us (note
+       "Tracking: a step toward lead's rest value")
    * - R33
      - The phase-spacing forecast took the error against the mean of the
        phases, not the row's measure behind phase 0.
