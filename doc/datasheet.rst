@@ -1137,9 +1137,23 @@ still run and printed by the sign-off.
    * - budget_buffer_power
      - 2.02 mW at tt against 2.0 mW (ring bench, extracted ring)
      - Eight buffers with their taps into sampler loads.
-   * - budget_vtoi_supply
-     - (df/f)/(dV/V) of 1.36 at tt against 0.3 (model fit, extracted ring)
-     - The vtoi's headers run near triode.
+   * - header_saturation, footer_saturation
+     - header -271.9 mV and footer -178.6 mV of margin over Vdsat at ss
+       against at least 100 mV (fit at 1fa520e, extracted ring)
+     - The starving devices run in triode and the inverters set the ring
+       current. A probe ring with 2 pF on every virtual rail and a core of
+       twice the fingers held the margins with ideal bias currents, but the
+       layout script draws no rail capacitor. Eight attempts are recorded.
+   * - supply_sensitivity
+     - (df/f)/(dV/V) of 1.396 (tt), 1.366 (ss) and 1.226 (ff) against 0.3
+       (fit at 1fa520e, extracted ring)
+     - As for the starving devices. The probe ring of attempt 6 gave 0.201
+       to 0.254 with ideal bias currents.
+   * - vtoi_time_constant
+     - 6.293 (tt), 8.103 (ss) and 4.876 ns (ff) against 1 ns (bench
+       vtoi_step at 644a227, extracted ring)
+     - Single small diodes set vbn and vbp and drive the gates of every
+       starving device. The model's phase margin takes the measured pole.
    * - budget_vtoi_kvco
      - 292.4 (tt), 217.9 (ss) and 366.2 MHz/V (ff) at 800 MHz against 150
        to 250 (ring bench, extracted ring)
@@ -1181,6 +1195,12 @@ still run and printed by the sign-off.
        settling probe (note "Settling probe at ff broken by device
        bypass"). With the earlier pulse the loop bench runs at every
        corner.
+   * - logic_step_toward_rest
+     - two listed misses of the logic bench, a tracking window at
+       c(e* + D) / D of 1.27 (tt) and 1.40 (ss) against 1.5 (logic bench at
+       362a356)
+     - A supply step toward lead's rest value leaves lead at rest, so the
+       logic can't hold the window off. The ring did not slip.
    * - sweep_injection_points
      - ``make sweep_injection`` names switch widths of 4.5 and 6 um
      - 4.5 um is no whole number of the redrawn ring's 1 um fingers, so the
