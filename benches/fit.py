@@ -498,7 +498,7 @@ def injection_figures(data):
 # Charge pump and phase detector
 # ----------------------------------------------------------------------------
 # Pump currents come from the pump testbench's static deck. The null and the
-# arbiter's balance come from one transient of the PFD driving the pump at
+# arbiter's balance come from a transient of the PFD driving the pump at
 # the locked control voltage, one phase error a cycle, with a 10 ps step
 # limit and a tight truncation error. At 50 ps the charge of the cycle next
 # to the null came out 0.13 fC off a run at 2.5 ps, which put the null 2.9 ps
@@ -506,19 +506,76 @@ def injection_figures(data):
 # 1.41, so the model settled faster than the transistors (note "Pump table
 # near its null"). 10 ps reads every charge within 0.02 fC of 2.5 ps at 1.9
 # times the CPU time of 50 ps. The set errors lie 10 ps apart from -30 to
-# +20 ps, which holds the null at every corner (-10 ps at the pins at tt,
-# -19 ps at ss and -17 ps at ff), because the null is read between the two
-# cycles that bracket it. Errors at the pins are the set
-# errors plus the clock buffers' skew, taken as the median over the cycles,
-# because single crossings between coarse time points scatter by 1 to 2 ps.
-# The arbiter's balance is where up and dn reach the latch together, and the
-# held lead must change sign across it. The wide window lies between the
-# largest error that leaves wide low and the smallest that sets it.
+# +20 ps, because the null is read between the two cycles that bracket it.
+# Errors at the pins are the set errors plus the residual skew, taken as the
+# median over the cycles, because single crossings between coarse time
+# points scatter by 1 to 2 ps. The arbiter's balance is where up and dn
+# reach the latch together, and the held lead must change sign across it.
+# The wide window lies between the largest error that leaves wide low and
+# the smallest that sets it.
+#
+# The divider cell drives div from a tap train at 800 MHz, because its slow
+# output edge moves the null (note "Charge pump: null moved by the
+# divider's slow output edge"). Its reset is held over six tap edges and
+# released 1.5 tap periods ahead of the first counted edge, as in the loop
+# deck. The four tap periods after each divided edge take up the change of
+# error between cycles, and the four before the next counted edge are whole
+# periods, so every divided edge follows the same history. A deck of two
+# cycles at zero error measures the divider's lag, and the train of the
+# error deck runs that much early. The first cycle of either deck is not
+# read, because the first tap edge drives div from its operating point.
+#
+# The wide window is read on the set errors. At tt wide sets at +350 ps and
+# not at -350 ps, and the residual skew of -0.07 ps would otherwise order
+# the two magnitudes the wrong way.
 
 PUMP_ERRORS_PS = (0, -30, -20, -10, 0, 10, 20, 40, 60, 90)
 WIDE_ERRORS_PS = (-150, 150, -250, 250, -350, 350, -450, 450, 0)
 PUMP_STEP      = 10e-12
 PUMP_OPTIONS   = ".options trtol=1"
+PUMP_VECTORS   = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vctl)", "v(lead_sync)",
+                  "v(wide_sync)"]
+TAP_PERIOD     = pfd.PERIOD / 8
+TAP_HELD       = 6
+TAP_STRETCH    = 4
+LAG_CYCLES     = 2
+
+
+def tap_edges(div_rises, lag, stop):
+    counted = [rise - lag for rise in div_rises]
+    edges = [counted[0] - k * TAP_PERIOD for k in range(TAP_HELD + 1, -1, -1)]
+    for before, after in zip(counted[:-1], counted[1:]):
+        stretched = (after - before - (8 - TAP_STRETCH) * TAP_PERIOD) / TAP_STRETCH
+        edges += [before + k * stretched for k in range(1, TAP_STRETCH + 1)]
+        edges += [after - k * TAP_PERIOD for k in range(8 - TAP_STRETCH - 1, -1, -1)]
+    while edges[-1] + TAP_PERIOD < stop:
+        edges.append(edges[-1] + TAP_PERIOD)
+    return edges
+
+
+def divider_driver(lag, stop):
+    def driver(div_rises, vdd):
+        edges = tap_edges(div_rises, lag, stop)
+        release = edges[TAP_HELD - 1] + TAP_PERIOD / 2
+        points = [(0.0, 0.0)]
+        for edge in edges:
+            points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd),
+                       (edge + TAP_PERIOD / 2 - EDGE / 2, vdd),
+                       (edge + TAP_PERIOD / 2 + EDGE / 2, 0.0)]
+        train = " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+        return f"""vtap tap_src 0 PWL({train})
+rtap tap_src tap 50
+vdvr dvr_src 0 PWL(0 {vdd:.4g} {release - EDGE / 2:.6e} {vdd:.4g} {release + EDGE / 2:.6e} 0)
+rdvr dvr_src dvr 50
+xdiv vdd 0 tap sel1 sel0 dvr div divider"""
+    return driver
+
+
+def pump_deck(errors, lag, vctrl):
+    vdd = ngspice.supply()
+    stop = (len(errors) + 1) * pfd.PERIOD
+    driver = divider_driver(lag, stop)
+    return pfd.circuit(errors, 0.0, vdd, vctrl=vctrl, driver=driver) + PUMP_OPTIONS, stop
 
 
 def pump_currents(vctrl):
@@ -564,14 +621,20 @@ def pump_balance(pin_errors, charges, lead, arrival):
     return float(null), float(balance), float(slope)
 
 
+def pump_run(name, errors, lag, vctrl):
+    deck, stop = pump_deck(errors, lag, vctrl)
+    data = ngspice.transient(name, deck, stop, 1e-12, PUMP_VECTORS, kit=pfd.KIT,
+                             initial=f"{PUMP_STEP:g}")
+    return data, pfd.analyse(data, len(errors))
+
+
 def pump_dynamics(vctrl):
     vdd = ngspice.supply()
+    _, (_, measured, _, _, _) = pump_run("fit_pump_lag", [0.0] * LAG_CYCLES, 0.0, vctrl)
+    lag = float(measured[-1])
+
     errors = [error * 1e-12 for error in PUMP_ERRORS_PS + WIDE_ERRORS_PS]
-    deck = pfd.circuit(errors, 0.0, vdd, vctrl=vctrl) + PUMP_OPTIONS
-    vectors = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vctl)", "v(lead_sync)", "v(wide_sync)"]
-    data = ngspice.transient("fit_pump", deck, (len(errors) + 1) * pfd.PERIOD, 1e-12,
-                             vectors, kit=pfd.KIT, initial=f"{PUMP_STEP:g}")
-    references, measured, charges, lead, wide = pfd.analyse(data, len(errors))
+    data, (references, measured, charges, lead, wide) = pump_run("fit_pump", errors, lag, vctrl)
 
     small = slice(1, len(PUMP_ERRORS_PS))
     skew = float(np.median(measured[small] - np.array(errors[small])))
@@ -582,7 +645,7 @@ def pump_dynamics(vctrl):
                                         (down - up)[small])
 
     cycles = slice(len(PUMP_ERRORS_PS), len(errors) - 1)
-    window = wide_window(pins[cycles], wide[cycles])
+    window = wide_window(np.array(errors[cycles]), wide[cycles])
     order = np.argsort(pins[small])
     return dict(null=null, balance=balance, slope=slope, skew=skew, window=window,
                 table_error=[float(value) for value in pins[small][order]],

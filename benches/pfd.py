@@ -32,7 +32,8 @@ KIT = ["sky130_fd_sc_hd__" + name for name in (
 # Both clocks come from 50 ohm sources with 100 ps edges. ref passes a kit
 # clkbuf_4 as at the top level. div passes an inverter of the divider's own
 # output size (1/0.15 and 2/0.15) with its 10 fF of wire, because the slow
-# edge that it gives at the PFD pin moves the pump's null. Each cycle k
+# edge that it gives at the PFD pin moves the pump's null. A driver passed
+# to circuit can take the inverter's place. Each cycle k
 # carries its own phase error, so one transient covers a whole list of errors.
 # An error of None leaves that cycle without a divided edge. resets lists
 # the reference edges at which div_rst rises and falls. It then comes from a
@@ -71,8 +72,17 @@ vri init_b 0 PWL(0 0 {PERIOD / 2 - EDGE / 2:.6e} 0 {PERIOD / 2 + EDGE / 2:.6e} {
 xrd ref rst_d init_b 0 0 vdd vdd div_rst sky130_fd_sc_hd__dfrtp_1"""
 
 
+def inverter_driver(div_rises, vdd):
+    return f"""vds div_src 0 PWL({clock_pwl(div_rises, vdd)})
+rds div_src div_in 50
+xdb div_in 0 0 vdd vdd div_pre sky130_fd_sc_hd__inv_1
+xdn div div_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xdp div div_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+cdw div 0 10f"""
+
+
 def circuit(errors, skew, vdd, cp_en="{vdd}", nsel1="{vdd}", nsel0="0", vctrl=None,
-            resets=()):
+            resets=(), driver=inverter_driver):
     vctrl = VCTRL if vctrl is None else vctrl
     ref_rises = reference_rises(len(errors))
     div_rises = [rise + error + skew for rise, error in zip(ref_rises, errors)
@@ -91,12 +101,7 @@ vctl  vctrl 0 {vctrl}
 vrs ref_src 0 PWL({clock_pwl(ref_rises, vdd)})
 rrs ref_src ref_in 50
 xrb ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
-vds div_src 0 PWL({clock_pwl(div_rises, vdd)})
-rds div_src div_in 50
-xdb div_in 0 0 vdd vdd div_pre sky130_fd_sc_hd__inv_1
-xdn div div_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xdp div div_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-cdw div 0 10f
+{driver(div_rises, vdd)}
 
 * divider reset
 {reset_driver(ref_rises, resets, vdd)}
