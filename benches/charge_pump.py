@@ -58,9 +58,9 @@ def static_control(vdd):
     return "\n".join(steps)
 
 
-def static_currents():
+def static_currents(bias=pfd.IDEAL_BIAS):
     vdd = ngspice.supply()
-    text = ngspice.run("pump_static", STATIC, static_control(vdd))
+    text = ngspice.run("pump_static", STATIC.replace(pfd.IDEAL_BIAS, bias), static_control(vdd))
     values = {label: float(value)
               for label, value in re.findall(r"^result (\S+) (\S+)", text, re.M)}
     supplies = {label: float(value)

@@ -497,7 +497,8 @@ def injection_figures(data):
 # ----------------------------------------------------------------------------
 # Charge pump and phase detector
 # ----------------------------------------------------------------------------
-# Pump currents come from the pump testbench's static deck. The null and the
+# Pump currents come from the pump testbench's static deck, biased by the
+# bias cell in place of its ideal source. The null and the
 # arbiter's balance come from a transient of the PFD driving the pump at
 # the locked control voltage, one phase error a cycle, with a 10 ps step
 # limit and a tight truncation error. At 50 ps the charge of the cycle next
@@ -535,6 +536,15 @@ PUMP_STEP      = 10e-12
 PUMP_OPTIONS   = ".options trtol=1"
 PUMP_VECTORS   = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vctl)", "v(lead_sync)",
                   "v(wide_sync)"]
+# The bias cell sinks the pump's bias current as in the clock, on its own
+# supply, with the vtoi's and pulse generator's mirror diodes on its other
+# sinks. Its ibias_cp follows the resistor corner, and Icp and the null
+# follow it (note "Charge-pump loop for the resized ring", Section 5).
+CLOCK_BIAS = """vbias vddb 0 {vdd}
+xbias vddb 0 vddb ibias bias_vtoi bias_pg bias_mid bias_low bias
+xbvtoi bias_vtoi bias_vtoi vddb vddb sky130_fd_pr__pfet_01v8 w=20 l=1
+xbpg bias_pg bias_pg vddb vddb sky130_fd_pr__pfet_01v8 w=20 l=1"""
+
 TAP_PERIOD     = pfd.PERIOD / 8
 TAP_HELD       = 6
 TAP_STRETCH    = 4
@@ -575,11 +585,12 @@ def pump_deck(errors, lag, vctrl):
     vdd = ngspice.supply()
     stop = (len(errors) + 1) * pfd.PERIOD
     driver = divider_driver(lag, stop)
-    return pfd.circuit(errors, 0.0, vdd, vctrl=vctrl, driver=driver) + PUMP_OPTIONS, stop
+    deck = pfd.circuit(errors, 0.0, vdd, vctrl=vctrl, driver=driver, bias=CLOCK_BIAS)
+    return deck + PUMP_OPTIONS, stop
 
 
 def pump_currents(vctrl):
-    values, _ = charge_pump.static_currents()
+    values, _ = charge_pump.static_currents(CLOCK_BIAS)
     levels = charge_pump.LEVELS
     up = float(np.interp(vctrl, levels, [values[f"up_{level}"] for level in levels]))
     down = -float(np.interp(vctrl, levels, [values[f"dn_{level}"] for level in levels]))

@@ -72,6 +72,9 @@ vri init_b 0 PWL(0 0 {PERIOD / 2 - EDGE / 2:.6e} 0 {PERIOD / 2 + EDGE / 2:.6e} {
 xrd ref rst_d init_b 0 0 vdd vdd div_rst sky130_fd_sc_hd__dfrtp_1"""
 
 
+IDEAL_BIAS = "ibias ibias 0 10u"
+
+
 def inverter_driver(div_rises, vdd):
     return f"""vds div_src 0 PWL({clock_pwl(div_rises, vdd)})
 rds div_src div_in 50
@@ -82,7 +85,7 @@ cdw div 0 10f"""
 
 
 def circuit(errors, skew, vdd, cp_en="{vdd}", nsel1="{vdd}", nsel0="0", vctrl=None,
-            resets=(), driver=inverter_driver):
+            resets=(), driver=inverter_driver, bias=IDEAL_BIAS):
     vctrl = VCTRL if vctrl is None else vctrl
     ref_rises = reference_rises(len(errors))
     div_rises = [rise + error + skew for rise, error in zip(ref_rises, errors)
@@ -94,7 +97,7 @@ vpfd  vddp  0 {{vdd}}
 ven   en    0 {cp_en}
 vsel1 sel1  0 {nsel1}
 vsel0 sel0  0 {nsel0}
-ibias ibias 0 10u
+{bias}
 vctl  vctrl 0 {vctrl}
 
 * clocks
