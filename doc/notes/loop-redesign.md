@@ -156,3 +156,9 @@ at ss and 12.56 µA at ff (`signoff sim signoff/injclock.toml bias --corner
 C`, schematic). The transistor loop's Icp is therefore 0.83 times the
 model's at ss and 1.26 times at ff, which moves both worst cases of the
 model toward the centre.
+
+Since commit dd6a3a8 the fit's pump decks take their bias from the bias
+cell as the clock does, so the model's Icp is the clock's at every corner
+(27.19, 22.18 and 33.75 µA at N = 8 at tt, ss and ff in the loop bench's
+fit at that commit, note "Pump equilibrium, attempt 3"), and the ratios
+above no longer apply to the model.
