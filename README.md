@@ -45,13 +45,16 @@ The table below gives the figure of every row of the specification at each
 corner, with its source: the extracted ring (the drawn ring's netlist from
 Magic, capacitance only, with the other blocks' schematics around it), the
 schematic (leaf cells netlisted by xschem, with junction areas) or the
-phase-domain model fitted to block simulations of those netlists. Every
-figure comes from one run of `.ci/run` on a clean clone of commit 7410569
-(the sign-off run), the redrawn ring with its low-threshold injection
-switch, which took 278.8 minutes of CPU and 77.7 minutes of wall time on
-eight cores (budget_cpu, pending, because the run does not yet time the
-reference deck against which the cap of 150 review minutes is judged).
-Later commits changed documents and the pending list only.
+phase-domain model fitted to block simulations of those netlists. The
+ring, phase-spacing and drawn-ring rows come from the run of `.ci/run` on
+a clean clone of commit 7410569, whose ring, vtoi, buffers and pulse
+generator are unchanged since. The model and loop rows come from `signoff
+sim signoff/injclock.toml model` and `loop` at each corner at commit
+e7b86f6, with the vtoi's measured pole in the model, one locked deck at the
+calibration's code and the fit's pump biased from the bias cell. The logic
+rows come from `signoff sim signoff/injclock.toml logic` at 6fea89c and the
+flow rows from the flow bench at 362a356, on the RTL with the tracking
+window's hold-off.
 
 | Row                                            | Limit        | tt     | ss     | ff      | Source    | Status                         |
 |------------------------------------------------|--------------|--------|--------|---------|-----------|--------------------------------|
@@ -60,19 +63,23 @@ Later commits changed documents and the pending list only.
 | Ring, least band overlap (%)                   | at least 5   | 18.35  | 14.20  | 20.55   | extracted | met                            |
 | Drawn ring, highest frequency (MHz)            | at least 800 | 1157.3 | 896.0  | 1466.0  | extracted | met, DRC zero, LVS match       |
 | Phase spacing, worst of 20 samples (deg)       | at most 5    | 5.837  |        |         | extracted | missed, pending                |
-| Lock error, closed loop (ps)                   | at most 25   | 13.1   | 20.66  | 12.61   | extracted | met                            |
-| Pump drift in the locked window (ps)           | at most 10   | 2.24   | 2.64   | 2.24    | extracted | met                            |
-| Reference spur (dBc)                           | at most -30  | -43.23 | -42.47 | -48.84  | extracted | met                            |
+| Lock error, closed loop (ps)                   | at most 25   | 13.1   | 20.66  | 20.43   | extracted | met                            |
+| Pump drift in the locked window (ps)           | at most 10   | 2.20   | 3.16   | 8.07    | extracted | met                            |
+| Reference spur (dBc)                           | at most -30  | -43.29 | -42.47 | -46.22  | extracted | met                            |
 | Power at 800 MHz (mW)                          | at most 6    | 4.952  |        |         | extracted | met, stretch of 4 missed       |
-| Settling, model against transistors (%)        | within 20    | 73.05  | 9.22   | 85.28   | model, behavioural run | missed at tt and ff, pending |
-| Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 67.11  | 65.89  | 65.50   | model     | met                            |
-| Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.97   | 7.23   | 6.62    | model     | met                            |
-| Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 3.83   |        |         | model     | met, stretch of 7 met          |
-| Logic bench, failed checks                     | 0            | 0      |        |         | RTL       | met (36 cases)                 |
+| Settling, model against transistors (%)        | within 20    | 107.83 | 97.36  | 18.03   | model, behavioural run | missed at tt and ss, pending |
+| Phase margin, worst of N = 6, 7, 8 (deg)       | at least 55  | 61.26  | 61.76  | 61.12   | model     | met, with the vtoi's pole      |
+| Relock after a 90 mV, 1 us supply step (us)    | at most 8    | 6.91   | 7.33   | 6.59    | model     | met                            |
+| Jitter, 10 kHz to 50 MHz, estimate (ps)        | at most 8    | 3.777  |        |         | model     | met, stretch of 7 met          |
+| Logic bench, failed checks                     | 0            | 0      |        |         | RTL       | met (42 cases, 2 listed misses) |
 | Logic reset test, unknown outputs              | 0            | 0      |        |         | RTL       | met                            |
-| Logic flow, worst setup slack (ns)             | at least 0   | 0.452  |        |         | extracted | met                            |
-| Logic flow, worst hold slack (ns)              | at least 0   | 0.162  |        |         | extracted | met                            |
+| Logic flow, worst setup slack (ns)             | at least 0   | 0.681  |        |         | extracted | met                            |
+| Logic flow, worst hold slack (ns)              | at least 0   | 0.158  |        |         | extracted | met                            |
 | Logic flow, routing violations                 | 0            | 0      |        |         | routed    | met                            |
+| vtoi time constant, project row (ns)           | at most 1    | 6.293  | 8.103  | 4.876   | extracted | missed, pending                |
+| Header margin over Vdsat, project row (mV)     | at least 100 |        | -271.9 |         | extracted | missed, pending                |
+| Footer margin over Vdsat, project row (mV)     | at least 100 |        | -178.6 |         | extracted | missed, pending                |
+| Supply sensitivity, project row                | at most 0.3  | 1.396  | 1.366  | 1.226   | extracted | missed, pending                |
 
 The drawn ring's row comes from `signoff run signoff/ring.toml` in the same
 run, on the fastest band at the top of the control window, where DRC, LVS
@@ -85,12 +92,22 @@ injection switch and its three dummies are the kit's low-threshold nfet,
 3 um as three 1 um fingers, which conducts 314.3 uS at ss with its source
 at half the supply and 10 mV across it (ring bench, switch_us).
 
-The loop bench's first locked deck missed pump_equilibrium at tt (-12.88 ps
-at code 82) and at ff (-23.18 ps at code 56), and the bench ran a second
-deck, whose figures the table gives. The run settled faster than the model
-after the 45-degree step at tt and ff, so settle_agreement, met at tt and
-ff before the switch changed, now misses there, and it is met at ss
-(9.22 %), where it missed before.
+The loop bench runs one locked deck at the code that the logic's
+calibration finds on the fitted model (83, 43 and 57 at tt, ss and ff), and
+no other. pump_equilibrium holds at ff only since the fit's pump takes its
+bias from the bias cell, which raised the model's Icp there to 33.75 uA,
+the clock's own, while the deck's net charge stayed as it was (note "Pump
+equilibrium, attempt 3"). With that Icp the model settles more slowly than
+the behavioural run at tt and ss, so settle_agreement misses there and is
+met at ff.
+
+The ring's starving devices are not yet current sources. At the locked
+point at ss the header has 69.1 mV across it against a Vdsat of 341.0 mV
+and the footer 56.2 mV against 234.8 mV, so the ring follows its supply
+(sensitivity 1.23 to 1.40). Eight probe attempts are recorded (notes "Ring
+starving devices, attempt 1" to "attempt 8"). The vtoi's vctrl-to-frequency
+time constant is 4.9 to 8.1 ns against 1 ns, and the model's phase margin
+takes it as a pole (note "vtoi: slow vctrl-to-frequency response").
 
 The phase-spacing seeds run at the band that the logic's band search picks
 and are trimmed on the settled ring within 0.02 % of 800 MHz before
@@ -116,10 +133,10 @@ with the extraction's junction areas and every wire capacitor kept (note
 The jitter figure is an estimate from the ring's impulse sensitivity (charge
 kicks in one transient) and device noise from .noise at bias points through
 the cycle, shaped by the injection and the pump loop. ngspice's devices are
-silent in transient, so no random jitter is simulated. Of the 3.83 ps that
-the model bench gives at tt in the sign-off run, 3.654 ps comes from the
-vtoi, 0.308 ps from the ring's own devices, 0.985 ps from pulse_gen and
-0.411 ps from the reference. The vtoi's share has grown with Kvco, which the
+silent in transient, so no random jitter is simulated. Of the 3.777 ps that
+the model bench gives at tt at commit e7b86f6, 3.587 ps comes from the
+vtoi, 0.303 ps from the ring's own devices, 1.029 ps from pulse_gen and
+0.414 ps from the reference. The vtoi's share has grown with Kvco, which the
 resized ring raised. The figure below is the phase noise by source from an
 earlier noise bench at tt on the extracted ring with the turned stages and
 the standard switch (`signoff sim
@@ -136,7 +153,8 @@ it 1.2 times too high (note "Pump table near its null"). Over errors of -40
 to +80 ps its slope is 1.2 to 1.3 times the static current (note "Pump gain
 near the null"), and the phase margin takes that slope as the pump gain.
 With the loop designed again for the resized ring (pump unit 3.33 uA, C1
-34.6 pF, C2 0.86 pF) the margin is 65.42 degrees at ff, its worst corner.
+34.6 pF, C2 0.86 pF) and the vtoi's measured pole in the open loop, the
+margin is 61.12 degrees at ff, its worst corner (model bench at e7b86f6).
 
 The loop bench fits the model at its corner and runs one locked deck at the
 band and code that the model's start-up gives, the code being the one that
@@ -171,8 +189,7 @@ at the settling agreement are recorded in the notes
 (settle_agreement-attempt-1 to -4). The loop bench prints the slip's
 duration and the slow mode's time constant of the run and of the model,
 and the hand figure of the architecture, Section 6, from the fit; at tt
-they read 2.40, 2.74 and 3.19 us on the redrawn ring with its
-low-threshold switch. The figure below shows
+they read 2.42, 3.02 and 3.38 us (loop bench at e7b86f6). The figure below shows
 the error at the PFD inputs and vctrl in the locked run at tt on the
 extracted ring (`signoff sim signoff/injclock.toml loop --corner tt` at
 commit 7b60dbe, its second locked deck, `doc/plots/lock_transient.py`).
