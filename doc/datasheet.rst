@@ -457,9 +457,13 @@ ring").
 
 The table below gives the figure of every row of the specification at each
 corner, followed by the project's own rows of the sign-off configuration and
-the checks of the drawn ring. Every figure comes from the sign-off run of
-7410569. A blank cell is a corner at which the row is not judged. Stretch
-rows gate nothing.
+the checks of the drawn ring. The ring, phase-spacing, pfd, pulse_gen and
+drawn-ring figures come from the sign-off run of 7410569, whose ring, vtoi,
+buffers, pfd and pulse generator are unchanged since. The model and loop
+figures come from ``signoff sim signoff/injclock.toml model`` and ``loop``
+at each corner at commit e7b86f6, the logic figures from the logic bench
+at 6fea89c and the flow figures from the flow bench at 362a356. A blank
+cell is a corner at which the row is not judged. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -511,14 +515,14 @@ rows gate nothing.
      - at most 25
      - 13.1
      - 20.66
-     - 12.61
+     - 20.43
      - extracted
      - met
    * - spur, reference spur (dBc)
      - at most -30
-     - -43.23
+     - -43.29
      - -42.47
-     - -48.84
+     - -46.22
      - extracted
      - met
    * - power, at 800 MHz (mW)
@@ -537,35 +541,35 @@ rows gate nothing.
      - missed, stretch
    * - settle_agreement, model against transistors (%)
      - at most 20
-     - 73.05
-     - 9.22
-     - 85.28
+     - 107.83
+     - 97.36
+     - 18.03
      - model and behavioural run
-     - missed at tt and ff, pending
+     - missed at tt and ss, pending
    * - phase_margin, worst of N = 6, 7, 8 (deg)
      - at least 55
-     - 67.11
-     - 65.89
-     - 65.50
+     - 61.26
+     - 61.76
+     - 61.12
      - model
-     - met
+     - met, with the vtoi's measured pole
    * - relock, after a 90 mV, 1 us supply step (us)
      - at most 8
-     - 6.97
-     - 7.23
-     - 6.62
+     - 6.91
+     - 7.33
+     - 6.59
      - model
      - met
    * - jitter, 10 kHz to 50 MHz, an estimate (ps)
      - at most 8
-     - 3.83
+     - 3.777
      -
      -
      - model
      - met
    * - jitter_stretch, an estimate (ps)
      - at most 7
-     - 3.83
+     - 3.777
      -
      -
      - model
@@ -579,7 +583,7 @@ rows gate nothing.
      - met
    * - logic_cases, cases run
      - at least 6
-     - 36
+     - 42
      -
      -
      - model, RTL around it
@@ -593,14 +597,14 @@ rows gate nothing.
      - met
    * - flow_setup, worst setup slack, slow and fast, 5 % derate (ns)
      - at least 0
-     - 0.452
+     - 0.681
      -
      -
      - routed logic
      - met
    * - flow_hold, worst hold slack, slow and fast, 5 % derate (ns)
      - at least 0
-     - 0.162
+     - 0.158
      -
      -
      - routed logic
@@ -642,9 +646,9 @@ rows gate nothing.
      - met
    * - pump_equilibrium, pump drift in the locked window (ps)
      - at most 10
-     - 2.24
-     - 2.64
-     - 2.24
+     - 2.20
+     - 3.16
+     - 8.07
      - extracted
      - met
    * - ring_high of the drawn ring (MHz)
@@ -662,16 +666,13 @@ rows gate nothing.
      - drawn layout
      - met
 
-The lock, spur, power and pump rows come from the loop bench's locked run
-of the whole clock on transistors, which starts with a 0.1 ns reference
-phase error and ends after 22 reference cycles, the last 16 of them the
-window of the figures. In the sign-off run its first locked deck held at
-ss. At tt and ff it missed pump_equilibrium (-12.88 ps at code 82 and
--23.18 ps at code 56), and the bench ran a second deck, whose figures the
-table gives. The bench has since run one deck alone at the code that the
-logic's calibration finds on the fitted model, whatever its figures. Its
-figures are given in the table below, from ``signoff sim
-signoff/injclock.toml loop --corner C`` at 39f21bd (extracted ring).
+The lock, spur, power and pump rows come from the loop bench's one locked
+deck of the whole clock on transistors, at the code that the logic's
+calibration finds on the fitted model. The deck starts with a 0.1 ns
+reference phase error and ends after 22 reference cycles, the last 16 of
+them the window of the figures. No other deck is run, whatever its figures
+read. Its figures at commit e7b86f6 are given below (``signoff sim
+signoff/injclock.toml loop --corner C``, extracted ring).
 
 .. list-table::
    :header-rows: 1
@@ -690,9 +691,9 @@ signoff/injclock.toml loop --corner C`` at 39f21bd (extracted ring).
      - 20.66
      - 20.43
    * - pump drift (ps)
-     - 2.24
-     - 2.64
-     - 10.22
+     - 2.20
+     - 3.16
+     - 8.07
    * - integrator current at the window's end (nA)
      - -6.21
      - -7.04
@@ -706,13 +707,16 @@ signoff/injclock.toml loop --corner C`` at 39f21bd (extracted ring).
      - 3.918
      - 6.116
 
-pump_equilibrium is missed at ff by 0.22 ps (note "Pump equilibrium,
-attempt 1"). Every one
+The drift is the deck's net charge a cycle over the fit's Icp, which the
+fit reads with the pump biased from the bias cell as in the clock (27.19,
+22.18 and 33.75 uA at tt, ss and ff). With the ideal 10 uA bias of earlier
+fits the same deck read 10.22 ps at ff (notes "Pump equilibrium, attempt
+1" to "attempt 3"). Every one
 of the 20 phase-spacing seeds locked within five reference cycles; the
 worst edge of every worst seed is the loop's crossing in the pulse's own
-cycle (note "Phase spacing, attempt 7"). The settling figure at ss is a lower bound, because the behavioural
-settling run had not settled when it ended at 1.25 times the model's
-settling time; at tt and ff the run settled faster than the model. The logic rows hold at one corner only, because no process
+cycle (note "Phase spacing, attempt 7"). At tt and ss the behavioural
+settling run settled faster than the model (1.66 against 3.45 us and 3.03
+against 5.98 us), and at ff they agree within 18.03 %. The logic rows hold at one corner only, because no process
 corner bears on an RTL simulation. The pfd rows come from the pfd bench
 (pfd and charge_pump), and code_step from the pulse_gen bench.
 
@@ -1000,8 +1004,9 @@ correction at every reference edge, and by the pump loop, and integrates the
 phase noise from 10 kHz to 50 MHz. The reference enters as a floor of
 -150 dBc/Hz at 100 MHz, an input of the estimate.
 
-The shares of the estimate at tt are given below, from the model bench in
-the sign-off run (extracted ring). The shares add in power, and the smaller
+The shares of the estimate at tt are given below, from the model bench at
+commit e7b86f6 (``signoff sim signoff/injclock.toml model --corner tt``,
+extracted ring), whose noise transfers take the vtoi's measured pole. The shares add in power, and the smaller
 sources (charge_pump, loop_filter and refbuf) make up the rest.
 
 .. list-table::
@@ -1012,19 +1017,19 @@ sources (charge_pump, loop_filter and refbuf) make up the rest.
      - rms jitter (ps)
      - Source
    * - vtoi
-     - 3.654
+     - 3.587
      - model, estimate
    * - pulse_gen
-     - 0.985
+     - 1.029
      - model, estimate
    * - reference floor
-     - 0.411
+     - 0.414
      - model, estimate
    * - ring devices
-     - 0.308
+     - 0.303
      - model, estimate
    * - total, 10 kHz to 50 MHz
-     - 3.83
+     - 3.777
      - model, estimate
 
 The vtoi dominates because the resized ring raised Kvco, and the vtoi's
@@ -1111,11 +1116,12 @@ still run and printed by the sign-off.
        top below its margin. Three attempts on the true bench are recorded
        (attempts 5 to 7).
    * - settle_agreement
-     - 73.05 % at tt and 85.28 % at ff (the run settled faster than the
-       model), against 20 %; met at ss, 9.22 % (loop bench, extracted
-       ring's fit).
-     - The model's injection table does not follow the low-threshold
-       switch's faster settling at tt and ff. Four attempts are recorded.
+     - 107.83 % at tt and 97.36 % at ss (the run settled faster than the
+       model), against 20 %; met at ff, 18.03 % (loop bench at e7b86f6,
+       extracted ring's fit).
+     - The model's slow mode is too slow since the fit's pump took the
+       bias cell's current and its null moved. Four attempts are
+       recorded.
    * - power_stretch
      - 4.896 mW at tt against 4 mW
      - A stretch row. The eight buffers with their taps take 2.02 mW alone.
@@ -1175,8 +1181,9 @@ still run and printed by the sign-off.
        switch, and the wider switches that held 1 % cost the ring's top
        band. Five attempts are recorded.
    * - budget_jitter_shares
-     - vtoi 3.654 ps and ring devices 0.308 ps against 0.5 ps, pulse_gen
-       0.985 ps against 0.5 ps (model bench, extracted ring, an estimate)
+     - vtoi 3.587 ps and ring devices 0.303 ps against 0.5 ps, pulse_gen
+       1.029 ps against 0.5 ps (model bench at e7b86f6, extracted ring, an
+       estimate)
      - The vtoi's share grew with Kvco.
    * - budget_crossings
      - charge_pump bench failed at ff_passive_high, Kvco 263.1 and
