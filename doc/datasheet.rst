@@ -1191,11 +1191,12 @@ still run and printed by the sign-off.
      - The bench's fine bracket missed the arbiter's balance at -10 ps. It
        was widened since and not run again there.
    * - budget_cpu
-     - ring_inj 35.6 review minutes against its share of 28; the whole
-       run 121.3 review minutes against the cap of 150 (run of b453c6a,
-       scaled by the reference deck timed alone on the same machine)
-     - Each seed's trim on the settled ring lengthened the seeds. Seven
-       attempts are recorded.
+     - model 13.1 review minutes against its share of 10 and faults 17.9
+       against 15; the whole run 121.3 review minutes against the cap of
+       150 (clean-clone run of .ci/run at d879e3f, reference deck timed in
+       the run)
+     - The fit grew to 4.1 to 4.4 minutes of CPU a corner, and the filter
+       slip reruns it at every corner. Seven attempts are recorded.
    * - step_bypass
      - the settling decks run with device bypass on
      - At ff, with the short pulse and the 7 um switch, bypass broke the

@@ -237,7 +237,7 @@ command on one core of the build machine, from the runs named in the note
 | `make parameters`| fit at tt, ss and ff, one after another                   | about 15 min     |
 | `make test`      | pytest, the lockstep test included                        | about 3 min      |
 | `make flow`      | stock OpenROAD flow on the logic, two threads             | about 14 min (9 min of wall time) |
-| `make signoff`   | both sign-off configurations, every corner and fault      | 84 to 115 min on eight cores |
+| `make signoff`   | both sign-off configurations, every corner and fault      | 39 to 115 min on eight cores |
 
 `make netlist` writes `build/netlist/CELL.spice` from each schematic with
 xschem, and `make layout` writes the ring's layout into `build/layout/` with

@@ -1,39 +1,42 @@
 # CPU time by run
 
-## 0. Sign-off run of b453c6a, in review minutes
+## 0. Sign-off run of d879e3f, in review minutes
 
 The table below gives the CPU time of every run that CI makes, from the
-run of `.ci/run` on a clean clone of commit b453c6a with an empty HOME (at
+run of `.ci/run` on a clean clone of commit d879e3f with an empty HOME (at
 most six sign-off runs at once on eight cores, nothing else on the
-machine), the redrawn ring with its low-threshold switch. The figures are
-the sums of the benches' own `cpu_s` prints. That `.ci/run` did not yet time
-the reference deck; the deck was timed alone on the same machine by a trial
-of the present `.ci/run`'s timing, 58.0 and 52.9 s (mean 55.45 s), and the
-review minutes below are the CPU minutes times 26.1 over 55.45. The whole
-run's user time was 257.8 minutes (70.7 minutes of wall time), about 121.3
-review minutes against the cap of 150. Since commit 9be93e2, `.ci/run`
-times the deck at its own start and end and prints its review minutes.
+machine), against the run of b453c6a. The figures are the sums of the
+benches' own `cpu_s` prints. The run timed the reference deck alone at
+27.9 s at its start and 28.2 s at its end, so a review minute is 0.9305
+minutes of CPU on that machine. The whole run's user time was 130.4
+minutes (38.8 minutes of wall time), which `.ci/run` printed as 121.3
+review minutes against the cap of 150. The run of b453c6a did not yet time
+the deck, and its review minutes come from the deck timed alone on the same
+machine afterwards, 58.0 and 52.9 s (mean 55.45 s).
 
-| Run in CI                                 | Corners or samples | CPU (min) | Review (min) | Budget (review min) |
-|-------------------------------------------|--------------------|-----------|--------------|---------------------|
-| ring                                      | 3                  | 12.7      | 6.0          | 9                   |
-| ring_inj                                  | 20 samples at tt   | 75.7      | 35.6         | 28                  |
-| pfd and pulse_gen                         | 3 each             | 5.2       | 2.4          | 4                   |
-| model (its own fit, noise decks at tt)    | 3                  | 16.0      | 7.5          | 10                  |
-| loop                                      | 3                  | 113.9     | 53.6         | 54                  |
-| logic                                     | 1                  | 1.4       | 0.7          | 2                   |
-| flow                                      | 1                  | 9.8       | 4.6          | 8                   |
-| faults (filter slip, lead swapped, logic slip) | 3, 3, 1       | 20.3      | 9.5          | 15                  |
-| benches in all                            |                    | 255.1     | 120.0        |                     |
-| whole `.ci/run`                           |                    | 257.8     | 121.3        | 140 (cap 150)       |
+| Run in CI                                 | Corners or samples | d879e3f CPU (min) | d879e3f review (min) | b453c6a review (min) | Budget (review min) |
+|-------------------------------------------|--------------------|-------------------|----------------------|----------------------|---------------------|
+| ring                                      | 3                  | 5.8               | 5.4                  | 6.0                  | 9                   |
+| ring_inj                                  | 20 samples at tt   | 26.3              | 24.5                 | 35.6                 | 28                  |
+| pfd and pulse_gen                         | 3 each             | 2.8               | 2.6                  | 2.4                  | 4                   |
+| model (its own fit, noise decks at tt)    | 3                  | 14.0              | 13.1                 | 7.5                  | 10                  |
+| loop                                      | 3                  | 54.4              | 50.6                 | 53.6                 | 54                  |
+| logic                                     | 1                  | 0.9               | 0.9                  | 0.7                  | 2                   |
+| flow                                      | 1                  | 4.3               | 4.0                  | 4.6                  | 8                   |
+| faults (filter slip, lead swapped, logic slip) | 3, 3, 1       | 19.2              | 17.9                 | 9.5                  | 15                  |
+| benches in all                            |                    | 127.7             | 118.8                | 120.0                |                     |
+| whole `.ci/run`                           |                    | 130.4             | 121.3                | 121.3                | 140 (cap 150)       |
 
-ring_inj is over its share: each seed now takes 210 to 280 s of CPU on this
-machine, against 75 to 117 s for the seeds of attempt 5 on the machine of
-the session before, whose reference deck ran at 28.2 s; in review minutes
-the seeds grew from about 27 to 35.6, by the trim on the settled ring and
-the longer free start. The loop's runs at tt, ss and ff took 2262.3, 1872.0
-and 2700.2 s, of which the settling runs 694.3, 1001.3 and 970.7 s, the
-tuning decks 585.1, 0 and 594.5 s and the fits 334.7, 303.8 and 327.4 s.
+The model bench and the filter slip, which reruns it at every corner, are
+over their shares because the fit grew from about 2 to 4.1 to 4.4 minutes
+of CPU a corner: its injection deck now runs at the loop deck's step of
+8.33 ps (note "Fit: injection deck at the loop's step"), its pump decks
+drive div from the divider and take their bias from the bias cell (notes
+"Pump equilibrium, attempt 2" and "attempt 3"), and it runs the vtoi's
+step deck (about 30 s a corner). The loop runs one locked deck at every
+corner and no second one. Its runs at tt, ss and ff took 1034.4, 1286.8 and
+943.3 s, of which the fits 261.7, 244.2 and 266.3 s, the step runs 99.6,
+107.6 and 112.8 s and the settling runs 413.3, 726.4 and 280.5 s.
 
 ## 1. Sign-off run
 
