@@ -60,6 +60,8 @@ def static_control(vdd):
 
 def static_currents(bias=pfd.IDEAL_BIAS):
     vdd = ngspice.supply()
+    if STATIC.count(pfd.IDEAL_BIAS) != 1:
+        raise ngspice.SimulationError("pump_static: the deck's bias source not found")
     text = ngspice.run("pump_static", STATIC.replace(pfd.IDEAL_BIAS, bias), static_control(vdd))
     values = {label: float(value)
               for label, value in re.findall(r"^result (\S+) (\S+)", text, re.M)}

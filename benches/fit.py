@@ -20,7 +20,6 @@ import charge_pump                  # noqa: E402
 import circuit                      # noqa: E402
 import ngspice                      # noqa: E402
 import pfd                          # noqa: E402
-import vtoi_step                    # noqa: E402
 from model import measure           # noqa: E402
 from model.parameters import BANDS, CODES, Parameters    # noqa: E402
 
@@ -253,6 +252,30 @@ def band_table(g, u, w):
             for band in range(BANDS)]
 
 
+def ring_parameters(corner, cases, measured):
+    """Parameters holding the fitted ring table alone, every other block's
+    figure empty, with the band fit's unit and switch ratios and residual."""
+    g, u, w, residual = fit_bands(cases, measured)
+    table = Parameters(
+        corner=corner, vdd=ngspice.supply(), reference_hz=REFERENCE_HZ,
+        ring_vctrl_v=list(TABLE_VCTRL), ring_hz=band_table(g, u, w), supply_sensitivity=0.0,
+        injection_error_s=[], injection_correction_s=[], icp_up_a=0.0, icp_dn_a=0.0,
+        icp_ratio_a=[], pump_null_s=0.0, arbiter_offset_s=0.0, wide_window_s=0.0,
+        pump_error_s=[], pump_charge_c=[], r_ohm=0.0, c1_f=0.0, c2_f=0.0, pulse_delay_s=[],
+        pulse_width_s=0.0, divider_delay_s=0.0, reference_delay_s=0.0, vmid_v=VMID,
+        vlow_v=VLOW)
+    return table, u, w, residual
+
+
+def locked_point(table, target=TARGET_HZ):
+    """Band of the logic's search and the vctrl of target in it."""
+    band = search_band(table, target)
+    vctrl = vctrl_for(table, band, target)
+    if vctrl is None:
+        raise ngspice.SimulationError(f"band {band} does not reach {target / 1e6:.0f} MHz")
+    return band, vctrl
+
+
 def search_band(parameters, target=TARGET_HZ):
     """The logic's band search on the fitted table: the last band still fast
     at vmid, by five binary steps, then the next slower one if it is still
@@ -272,6 +295,48 @@ def vctrl_for(parameters, band, target):
     if not frequency.min() <= target <= frequency.max():
         return None
     return float(np.interp(target, frequency, grid))
+
+
+# ----------------------------------------------------------------------------
+# vtoi pole
+# ----------------------------------------------------------------------------
+VTOI_SETTLE    = 40e-9              # start-up tail of the vtoi before the step
+VTOI_AFTER     = 50e-9
+VTOI_STEP_V    = 0.025
+VTOI_RAMP      = 20e-12
+VTOI_TIME_STEP = 10e-12
+
+# The fit's free-running oscillator, its vctrl source replaced by a ramp of
+# 20 ps after the settling time. The ring starts from its operating point,
+# and the vtoi's lines take the same slow tail from the static ring current
+# to the oscillating one as they do after a step, a drift of about 5 MHz.
+# After 30 ns that drift still moved the baseline by 0.9 % of the change at
+# ss, so the step waits 40 ns (0.24 %).
+
+def vtoi_deck(vctrl, vdd):
+    text = oscillator(vdd, False)
+    line = f"vctrl  vctrl 0 {VMID}"
+    if text.count(line) != 1:
+        raise ngspice.SimulationError("vtoi_step: the oscillator's vctrl source not found")
+    source = (f"vctrl  vctrl 0 pwl(0 {vctrl:.5f} {VTOI_SETTLE:.5e} {vctrl:.5f} "
+              f"{VTOI_SETTLE + VTOI_RAMP:.5e} {vctrl + VTOI_STEP_V:.5f})")
+    return text.replace(line, source)
+
+
+def vtoi_crossings(band, vctrl, name):
+    """Zero crossings of p0 - n0 in the step deck at band and vctrl."""
+    vdd = ngspice.supply()
+    control = [ngspice.save(FREE)] + band_alters(band, vdd) + [
+        f"tran {VTOI_TIME_STEP:.4g} {VTOI_SETTLE + VTOI_AFTER:.6g}",
+        f"wrdata {name}.dat " + " ".join(FREE)]
+    ngspice.run(name, vtoi_deck(vctrl, vdd), "\n".join(control), kit=("sky130_fd_sc_hd__dfrtp_1",))
+    table = ngspice.read_table(folder() / f"{name}.dat")
+    return measure.crossings(table["time"], table["v(p0)"] - table["v(n0)"], 0.0, "both")
+
+
+def vtoi_step(band, vctrl, name="vtoi_step"):
+    """Time constant and settling of the ring frequency after a vctrl step."""
+    return measure.step_response(vtoi_crossings(band, vctrl, name), VTOI_SETTLE, VTOI_AFTER)
 
 
 # ----------------------------------------------------------------------------
@@ -835,19 +900,8 @@ def fit(corner, target=TARGET_HZ):
     # ring table, band and control voltage of 800 MHz
     cases, measured = ring_table()
     marks.append(("ring", cpu()))
-    g, u, w, residual = fit_bands(cases, measured)
-    table = Parameters(
-        corner=corner, vdd=vdd, reference_hz=REFERENCE_HZ, ring_vctrl_v=list(TABLE_VCTRL),
-        ring_hz=band_table(g, u, w), supply_sensitivity=0.0, injection_error_s=[],
-        injection_correction_s=[], icp_up_a=0.0, icp_dn_a=0.0, icp_ratio_a=[],
-        pump_null_s=0.0, arbiter_offset_s=0.0, wide_window_s=0.0, pump_error_s=[],
-        pump_charge_c=[], r_ohm=0.0, c1_f=0.0,
-        c2_f=0.0, pulse_delay_s=[], pulse_width_s=0.0, divider_delay_s=0.0,
-        reference_delay_s=0.0, vmid_v=VMID, vlow_v=VLOW)
-    band = search_band(table, target)
-    vctrl = vctrl_for(table, band, target)
-    if vctrl is None:
-        raise ngspice.SimulationError(f"band {band} does not reach {target / 1e6:.0f} MHz")
+    table, u, w, residual = ring_parameters(corner, cases, measured)
+    band, vctrl = locked_point(table, target)
     detuned = vctrl_for(table, band, target * (1 + DETUNING))
     if detuned is None:
         detuned = vctrl_for(table, band, target * (1 - DETUNING))
@@ -855,7 +909,7 @@ def fit(corner, target=TARGET_HZ):
         raise ngspice.SimulationError(f"band {band} can't be detuned by {DETUNING:.0%}")
 
     # vtoi pole
-    step = vtoi_step.step(band, vctrl, "fit_vtoi_step")
+    step = vtoi_step(band, vctrl, "fit_vtoi_step")
     marks.append(("vtoi", cpu()))
     table.vtoi_tau_s = step["tau_s"]
 

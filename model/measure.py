@@ -5,6 +5,7 @@
 import operator
 
 import numpy as np
+from scipy import optimize
 
 EDGES  = ("rise", "fall", "both")
 SENSES = ("max", "min")
@@ -281,3 +282,104 @@ def worst(values, sense="max"):
         raise ValueError(f"sense must be 'max' or 'min', got {sense!r}")
     values = _vector("values", values)
     return float(values.max() if sense == "max" else values.min())
+
+
+# ----------------------------------------------------------------------------
+# Step response of the ring frequency
+# ----------------------------------------------------------------------------
+
+STEP_BASELINE   = 5e-9              # before the step
+STEP_LATE       = 5e-9              # each of the two late windows
+STEP_SETTLE_AT  = 5e-9
+STEP_ONE_POLE   = 0.02              # largest misfit of the one-pole fit, of the change
+STEP_DRIFT      = 0.01              # largest drift of the baseline or the end, of the change
+STEP_RESOLUTION = 1e-4              # least change, of the frequency
+STEP_LEAST      = 10e-12            # least time constant the fit starts from
+
+# Every pair of crossings two apart spans one period, and its inverse is the
+# mean frequency over that span. The one-pole fit therefore compares each
+# span with the mean of the model over the same span, which keeps the spans
+# that straddle the step.
+
+def windows(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3 or np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{edges.size} ring crossings, or not in order")
+    return edges[:-2], edges[2:], 1 / (edges[2:] - edges[:-2])
+
+
+def one_pole_mean(start, stop, moment, base, change, tau):
+    """Mean over each span of base + change (1 - exp(-(t - moment) / tau))
+    after moment, base before it."""
+    def integral(time):
+        late = np.maximum(time - moment, 0.0)
+        return base * time + change * (late - tau * (1 - np.exp(-late / tau)))
+    return (integral(stop) - integral(start)) / (stop - start)
+
+
+def step_response(edges, moment, after):
+    """Time constant, fast fraction, mean delay and settling of the
+    frequency after a step at moment, from the ring's zero crossings."""
+    edges = np.asarray(edges, dtype=float)
+    start, stop, frequency = windows(edges)
+    middle = (start + stop) / 2
+    end = moment + after
+    if stop[-1] < end - 0.5 * STEP_LATE or start[0] > moment - STEP_BASELINE:
+        raise ValueError("the crossings do not cover the baseline and the run after the step")
+
+    # baseline and final value
+    before = frequency[(start >= moment - STEP_BASELINE) & (stop <= moment)]
+    early = frequency[(middle >= end - 2 * STEP_LATE) & (middle < end - STEP_LATE)]
+    late = frequency[(middle >= end - STEP_LATE) & (middle <= end)]
+    if min(before.size, early.size, late.size) < 3:
+        raise ValueError("too few periods before the step or at the end of the run")
+    halves = before[before.size // 2:].mean() - before[:before.size // 2].mean()
+    base, final = before.mean(), late.mean()
+    change = final - base
+    if abs(change) < STEP_RESOLUTION * base:
+        raise ValueError(f"frequency change {change / 1e6:.4f} MHz below the resolution")
+    if abs(halves) > STEP_DRIFT * abs(change):
+        raise ValueError(f"baseline drifts {100 * halves / change:.2f} % of the change "
+                         "before the step")
+    if abs(late.mean() - early.mean()) > STEP_DRIFT * abs(change):
+        raise ValueError(f"frequency still moves {100 * (late.mean() - early.mean()) / change:.2f}"
+                         f" % of the change in the last {STEP_LATE * 1e9:.0f} ns, not settled")
+
+    # fraction of the change along the run
+    after_step = start >= moment
+    fraction = (frequency - base) / change
+    first = float(fraction[np.flatnonzero(after_step)[0]])
+    reached = np.flatnonzero(after_step & (fraction >= 1 - np.exp(-1)))
+    if reached.size == 0:
+        raise ValueError("the frequency never reaches 63 % of its change after the step")
+    pair = slice(reached[0] - 1, reached[0] + 1)
+    t63 = max(float(np.interp(1 - np.exp(-1), fraction[pair], middle[pair])) - moment, 0.0)
+    settle = 100 * abs(1 - float(np.interp(moment + STEP_SETTLE_AT, middle, fraction)))
+
+    # Mean delay, the area above the normalised response, which sets its
+    # phase at low frequency. It is read from the phase that the ring lost
+    # against an instant step, counted in crossings up to the late windows.
+    counted = np.flatnonzero((edges >= moment) & (edges <= end - STEP_LATE))
+    cycles = (counted[-1] - counted[0]) / 2 + base * (edges[counted[0]] - moment)
+    delay = (final * (edges[counted[-1]] - moment) - cycles) / change
+
+    # one-pole fit
+    used = start >= moment - STEP_BASELINE
+
+    def misfit(values):
+        return (one_pole_mean(start[used], stop[used], moment, values[0], values[1],
+                              values[2]) - frequency[used]) / change
+
+    scale = [abs(change), abs(change), max(t63, STEP_LEAST)]
+    solution = optimize.least_squares(misfit, [base, change, scale[2]], x_scale=scale,
+                                      bounds=([-np.inf, -np.inf, 1e-13], np.inf))
+    if not solution.success:
+        raise ValueError(f"one-pole fit failed: {solution.message}")
+    fitted = solution.x
+    worst = float(np.max(np.abs(misfit(fitted))))
+
+    described = worst <= STEP_ONE_POLE and 0 < fitted[2] <= after / 4
+    return dict(tau_s=float(fitted[2]) if described else t63, one_pole=described,
+                fit_tau_s=float(fitted[2]), misfit=worst, t63_s=t63, delay_s=float(delay),
+                first_fraction=first,
+                settle_pct=settle, change_hz=float(change), base_hz=float(base))

@@ -11,12 +11,13 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import vtoi_step                    # noqa: E402
+import fit                          # noqa: E402
+from model import measure           # noqa: E402
 
 BASE    = 800e6
 CHANGE  = 7e6
-MOMENT  = vtoi_step.SETTLE
-STOP    = vtoi_step.SETTLE + vtoi_step.AFTER
+MOMENT  = fit.VTOI_SETTLE
+STOP    = fit.VTOI_SETTLE + fit.VTOI_AFTER
 LAG     = 0.1e-9                    # first crossing after the step
 
 
@@ -47,7 +48,7 @@ def first_period(tau, fast):
 
 def test_one_pole_gives_its_time_constant():
     tau = 6e-9
-    result = vtoi_step.response(edges(lambda late: shape(late, tau, 0.0)[1]), MOMENT)
+    result = measure.step_response(edges(lambda late: shape(late, tau, 0.0)[1]), MOMENT, fit.VTOI_AFTER)
     assert result["one_pole"]
     assert result["tau_s"] == pytest.approx(tau, rel=0.02)
     assert result["change_hz"] == pytest.approx(CHANGE, rel=0.01)
@@ -58,7 +59,7 @@ def test_one_pole_gives_its_time_constant():
 
 def test_fast_part_falls_back_to_the_63_percent_time():
     tau, fast = 5e-9, 0.3
-    result = vtoi_step.response(edges(lambda late: shape(late, tau, fast)[1]), MOMENT)
+    result = measure.step_response(edges(lambda late: shape(late, tau, fast)[1]), MOMENT, fit.VTOI_AFTER)
     assert not result["one_pole"]
     assert result["tau_s"] == pytest.approx(tau * (1 + np.log(1 - fast)), rel=0.03)
     assert result["first_fraction"] == pytest.approx(first_period(tau, fast), abs=0.01)
@@ -68,13 +69,13 @@ def test_fast_part_falls_back_to_the_63_percent_time():
 
 
 def test_fast_pole_settles_within_a_percent():
-    result = vtoi_step.response(edges(lambda late: shape(late, 0.8e-9, 0.0)[1]), MOMENT)
+    result = measure.step_response(edges(lambda late: shape(late, 0.8e-9, 0.0)[1]), MOMENT, fit.VTOI_AFTER)
     assert result["tau_s"] == pytest.approx(0.8e-9, rel=0.05)
     assert result["settle_pct"] < 1
 
 
 def test_pole_under_a_period_is_read_from_the_fit():
-    result = vtoi_step.response(edges(lambda late: shape(late, 0.2e-9, 0.0)[1]), MOMENT)
+    result = measure.step_response(edges(lambda late: shape(late, 0.2e-9, 0.0)[1]), MOMENT, fit.VTOI_AFTER)
     assert result["one_pole"]
     assert result["tau_s"] == pytest.approx(0.2e-9, rel=0.05)
     assert result["settle_pct"] < 0.1
@@ -83,22 +84,22 @@ def test_pole_under_a_period_is_read_from_the_fit():
 def test_response_that_never_settles_raises():
     def ramp(late):
         late = np.maximum(late, 0.0)
-        return late ** 2 / 2 / vtoi_step.AFTER
+        return late ** 2 / 2 / fit.VTOI_AFTER
     with pytest.raises(ValueError, match="not settled"):
-        vtoi_step.response(edges(ramp), MOMENT)
+        measure.step_response(edges(ramp), MOMENT, fit.VTOI_AFTER)
 
 
 def test_slow_pole_raises():
     with pytest.raises(ValueError, match="not settled"):
-        vtoi_step.response(edges(lambda late: shape(late, 20e-9, 0.0)[1]), MOMENT)
+        measure.step_response(edges(lambda late: shape(late, 20e-9, 0.0)[1]), MOMENT, fit.VTOI_AFTER)
 
 
 def test_no_change_raises():
     with pytest.raises(ValueError, match="resolution"):
-        vtoi_step.response(edges(lambda late: 0.0 * late), MOMENT)
+        measure.step_response(edges(lambda late: 0.0 * late), MOMENT, fit.VTOI_AFTER)
 
 
 def test_missing_run_after_the_step_raises():
     crossings = edges(lambda late: shape(late, 6e-9, 0.0)[1])
     with pytest.raises(ValueError, match="do not cover"):
-        vtoi_step.response(crossings[crossings < MOMENT + 10e-9], MOMENT)
+        measure.step_response(crossings[crossings < MOMENT + 10e-9], MOMENT, fit.VTOI_AFTER)
