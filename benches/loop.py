@@ -3,6 +3,7 @@
 # loop.py    closed loop on transistors with injection on
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -110,11 +111,10 @@ def simulate(name, setting, cycles, step, pause=None):
         lines = [f"stop when time > {pause:.6g}"] + lines + [
             "echo pause", "rusage all", "delete all", "resume"]
     lines += ["echo end", "rusage all", f"wrdata {name}.dat " + " ".join(VECTORS)]
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = ngspice.run(name, circuit, "\n".join(lines), ["spice/injclock.spice"],
                       kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"))
     data = ngspice.read_table(pathlib.Path(ngspice.environment()["SIGNOFF_DIR"]) / f"{name}.dat")
-    data["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    data["cpu_s"] = ngspice.cpu([name])
     if pause is not None:
         data["cpu_after_pause_s"] = analysis_after_pause(log)
     return data
@@ -308,6 +308,27 @@ def step_figures(data, moment):
                             float(np.interp(moment, time, zero)), float(zero[-1]))
 
 
+def settle_chain(parameters, band, code, vctrl):
+    """Settling run from the model's steady state on the run's own
+    parameters, with the model's settling and the hand figure on those
+    same parameters."""
+    setting = step.behavioural_setting(parameters, band, code, vctrl)
+    setting, start, measured = step.start_at_null(parameters, setting)
+    if abs(measured["drift"]) > step.PROBE_DRIFT:
+        raise ngspice.SimulationError(
+            f"settling run: the pump still drifts {measured['drift'] * 1e12:.2f} ps a cycle "
+            f"at the start after {step.PROBE_TRIES} probes")
+    model = analysis.settle_time(start, band, code, setting["v0"])
+    if not math.isfinite(model["settle_us"]):
+        raise ngspice.SimulationError("model: the error had not settled at the end of its run")
+    hand = analysis.hand_tau(start, band, code, setting["v0"])
+    cycles = step.settle_cycles(model["settle_us"] * 1e-6)
+    print(f"# settling run: {cycles} reference cycles, started")
+    settle = step.settle_run(setting, cycles)
+    settle["decks"] = measured["decks"] + ["settle"]
+    return settle, model, hand, setting, measured
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -322,6 +343,11 @@ def locked_start(parameters, folder, band, code, vctrl):
     tap = dict(direction=direction, delay=delay)
     setting, residual = start_setting(parameters, ring, tap, band, code, trimmed)
     return setting, residual, trimmed, free
+
+
+def locked_chain(parameters, folder, band, code, vctrl):
+    setting, residual, trimmed, free = locked_start(parameters, folder, band, code, vctrl)
+    return setting, residual, trimmed, free, locked_deck(parameters, setting)
 
 
 def locked_deck(parameters, setting, step_run=True):
@@ -351,8 +377,14 @@ def main():
     print(f"vctrl_model = {vctrl:.4f}")
     print(f"pump_null_model_ps = {parameters.pump_null_s * 1e12:.2f}")
 
-    # locked run's start
-    setting, residual, trimmed, free = locked_start(parameters, folder, band, code, vctrl)
+    # The settling run and the locked deck are independent, so each runs in
+    # its own ngspice beside the other.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle_chain, parameters, band, code, vctrl)
+        locked_run = pool.submit(locked_chain, parameters, folder, band, code, vctrl)
+        setting, residual, trimmed, free, result = locked_run.result()
+        settle, model, hand, settle_setting, measured = settling.result()
+
     print("# start: ring crossings of the fit's supply decks, tap edges of its injection run, "
           f"vctrl from the ring settled {SETTLED_STOP * 1e9:.0f} ns")
     print(f"ring_settled_mhz = {free / 1e6:.2f}")
@@ -363,21 +395,6 @@ def main():
     print(f"start_release_ns = {release * 1e9:.3f}")
     print(f"code_start = {setting['code']}")
     print(f"start_model_error_ps = {residual * 1e12:.2f}")
-
-    # settling run
-    model = analysis.settle_time(parameters, band, code, vctrl)
-    if not math.isfinite(model["settle_us"]):
-        raise ngspice.SimulationError("model: the error had not settled at the end of its run")
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    settle_setting = step.behavioural_setting(parameters, band, code, vctrl)
-    settle_setting, measured = step.start_at_null(parameters, settle_setting)
-    settle_cycles = step.settle_cycles(model["settle_us"] * 1e-6)
-    print(f"# settling run: {settle_cycles} reference cycles, started")
-    settle = step.settle_run(settle_setting, settle_cycles)
-    cpu_settle = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-
-    # locked run at the model's code
-    result = locked_deck(parameters, setting)
     steps = result["step"]
 
     print("# locked run: whole clock on transistors, 0.1 ns reference step")
@@ -395,42 +412,41 @@ def main():
     print(f"step_count_ok = {int(steps['count_ok'])}")
     print(f"step_sign_ok = {int(steps['early'] and steps['lead_ok'] and steps['falls'])}")
     print(f"step_first_error_ps = {steps['error'][0] * 1e12:.1f}")
+
     print("# settling run: behavioural ring and divider, pfd, charge_pump, loop_filter, "
-          "pulse_gen and bias on transistors")
-    model_us = model["settle_us"]
-    if math.isfinite(settle["settle"]):
-        run_us = settle["settle"] * 1e6
-        print(f"settle_run_us = {run_us:.3f}")
-    else:
-        # The run ends SETTLE_SPAN times the model's settling time after the
-        # step, so an unsettled run bounds the disagreement from below.
-        run_us = (settle["compared"][-analysis.SETTLED_AT_END] - settle["step_time"]) * 1e6
-        print(f"# settling run not settled {run_us:.3f} us after the step, so "
-              "settle_error_pct below is a lower bound")
-    print(f"settle_shape_misfit_ps = {settle_setting['shape_misfit'] * 1e12:.2f}")
-    print(f"settle_window_misses = {settle['misses']}")
-    print(f"settle_start_drift_ps = {measured['drift'] * 1e12:.2f}")
-    print(f"settle_pre_error_ps = {settle['pre'] * 1e12:.2f}")
-    print(f"settle_end_error_ps = {settle['error'][-1] * 1e12:.2f}")
+          "pulse_gen and bias on transistors; model and hand figure on the run's own "
+          "parameters (probed delays and pump null, the stand-in's injection)")
+    print(f"settle_start_drift_ps = {measured['drift'] * 1e12:.3f}")
     print(f"settle_start_error_ps = {settle_setting['model_error'] * 1e12:.2f}")
     print(f"settle_pulse_shift_ps = {(measured['pulse'] - parameters.pulse_delay(code)) * 1e12:.2f}")
-    print("# model: phase-domain model on the block fits, same band, code and vctrl")
-    print(f"settle_model_us = {model_us:.3f}")
-    print(f"settle_error_pct = {100 * abs(model_us - run_us) / run_us:.2f}")
-
-    # slip and slow mode of each settling, against the hand figure
-    slip, tau = analysis.tail(settle["error"], settle["compared"], settle["step_time"],
-                              settle["pre"])
-    hand = analysis.hand_tau(parameters, band, code, vctrl)
-    print("# slip and slow mode: run and model from their tails, hand figure from the fit")
-    for name, value in (("settle_run_slip_us", slip * 1e6), ("settle_run_tau_us", tau * 1e6),
+    print(f"settle_shape_misfit_ps = {settle_setting['shape_misfit'] * 1e12:.2f}")
+    print(f"settle_window_misses = {settle['misses']}")
+    print(f"settle_pre_error_ps = {settle['pre'] * 1e12:.2f}")
+    print(f"settle_final_error_ps = {settle['final'] * 1e12:.2f}")
+    print(f"settle_model_final_error_ps = {model['final_error_s'] * 1e12:.2f}")
+    print(f"settle_end_error_ps = {settle['error'][-1] * 1e12:.2f}")
+    print(f"settle_tail_misfit_ps = {settle['misfit'] * 1e12:.2f}")
+    for name, value in (("settle_run_slip_us", settle["slip"] * 1e6),
+                        ("settle_run_tau_us", settle["tau"] * 1e6),
                         ("settle_model_slip_us", model["slip_us"]),
                         ("settle_model_tau_us", model["tau_us"]),
                         ("settle_hand_tau_us", hand["tau_s"] * 1e6),
                         ("settle_hand_beta", hand["beta"]),
                         ("settle_hand_gain_ua", hand["gain_a"] * 1e6),
                         ("settle_hand_seen", hand["seen"])):
-        print(f"{name} = {value:.3f}" if math.isfinite(value) else f"# {name}: not fitted")
+        print(f"{name} = {value:.3f}")
+    model_us = model["settle_us"]
+    if math.isfinite(settle["settle"]):
+        run_us = settle["settle"] * 1e6
+        print(f"settle_run_us = {run_us:.3f}")
+    else:
+        # An unsettled run bounds the disagreement from below.
+        run_us = (settle["compared"][-analysis.SETTLED_AT_END] - settle["step_time"]) * 1e6
+        print(f"# settling run not settled {run_us:.3f} us after the step, so "
+              "settle_error_pct below is a lower bound")
+    print(f"settle_model_us = {model_us:.3f}")
+    print(f"settle_error_pct = {100 * abs(model_us - run_us) / run_us:.2f}")
+    cpu_settle = ngspice.cpu(settle["decks"])
     print(f"cpu_fit_s = {cpu_fit:.1f}")
     print(f"cpu_locked_s = {result['cpu']:.1f}")
     print(f"cpu_step_s = {result['cpu_step']:.1f}")

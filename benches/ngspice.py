@@ -2,16 +2,22 @@
 # ngspice.py    deck runner for the signoff command benches
 # ----------------------------------------------------------------------------
 
+import hashlib
 import os
 import pathlib
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get(
     "PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+# user time of every deck run so far, by name
+CPU = {}
 
 
 class SimulationError(RuntimeError):
@@ -50,17 +56,29 @@ def run(name, circuit, control, includes=(), stdcells=False, kit=()):
               control.strip(), "quit", ".endc", ".end", ""]
     deck.write_text("\n".join(lines))
 
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    log.write_text(text)
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=output, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU, where decks run side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU[name] = usage.ru_utime
+    text = log.read_text()
     failed = [line for line in text.splitlines()
               if line.lower().startswith(("error", "fatal"))
               or "simulation(s) aborted" in line or "timestep too small" in line]
-    if result.returncode != 0 or failed:
+    if process.returncode != 0 or failed:
         raise SimulationError(f"{name}: ngspice failed, see {log}: "
-                              + (failed[0] if failed else f"exit {result.returncode}"))
+                              + (failed[0] if failed else f"exit {process.returncode}"))
     return text
+
+
+def cpu(names):
+    """User time of the named decks of this bench, in seconds."""
+    missing = [name for name in names if name not in CPU]
+    if missing:
+        raise SimulationError("no CPU time recorded for " + " ".join(missing))
+    return sum(CPU[name] for name in names)
 
 
 # ----------------------------------------------------------------------------
@@ -84,8 +102,18 @@ def netlist():
     written into the run folder."""
     env = environment()
     path = pathlib.Path(env["SIGNOFF_DIR"]) / "cells_merged.spice"
-    path.write_text(merged(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()))
+    write_once(path, merged(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()))
     return path
+
+
+def write_once(path, text):
+    # Decks may run side by side in one folder, so a shared file is only
+    # ever replaced whole, and not at all where it already holds the text.
+    if path.exists() and path.read_text() == text:
+        return
+    partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def merged(text):
@@ -198,8 +226,10 @@ def kit_cells(names, folder):
     missing = wanted - found.keys()
     if missing:
         raise SimulationError("kit cells not found: " + " ".join(sorted(missing)))
-    path = folder / "kit_cells.spice"
-    path.write_text("* kit cells copied at run time\n" + "\n".join(blocks) + "\n")
+    # one file for each set of cells, because decks with other sets may run beside it
+    tag = hashlib.sha1(" ".join(sorted(wanted)).encode()).hexdigest()[:8]
+    path = folder / f"kit_cells_{tag}.spice"
+    write_once(path, "* kit cells copied at run time\n" + "\n".join(blocks) + "\n")
     return path
 
 

@@ -5,7 +5,6 @@
 import copy
 import math
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -28,7 +27,7 @@ START         = 2.5e-9
 # settling run
 SETTLE_ENABLE = 2                           # cp_en rises before this reference edge
 SETTLE_STEP   = 12                          # first stepped reference edge
-SETTLE_SPAN   = 1.25                        # run length over the model's settling time
+SETTLE_SPAN   = 1.5                         # run length over the model's settling time
 SETTLE_TMAX   = 0.5e-9
 GRID          = 20e-12                      # window ramps
 GRID_TONE     = 5e9                         # holds the step near 25 ps in the windows
@@ -179,25 +178,30 @@ def start_state(vctrl, zero, crossing, reference, divider, error):
 # equilibrium and drift for microseconds. A short probe of the settling deck
 # measures the delays as this run sees them, and the model, given those
 # delays and the stand-in's injection, gives the steady state to start from.
+# The model's settling is then computed from those very parameters, because
+# one LSB of pulse delay between the two moved it by 15 to 24 %.
 
 PROBE_CYCLES = 10
 PROBE_SKIP   = 3                            # pump cycles left out after cp_en, its first kick
-PROBE_TRIES  = 3
-PROBE_DRIFT  = 2e-12                        # pump charge a cycle over its gain, at the start
+PROBE_TRIES  = 4
+PROBE_DRIFT  = 0.3e-12                      # pump charge a cycle over its gain, at the start
 
 
 def start_at_null(parameters, setting):
     """Probe, steady state of the model, and the probe again from that state
     until the pump is quiet there. The pump's null moves with vctrl (by 10 ps
     between the model's first state and the steady state at ff), so the null
-    read from the first state does not hold at the second."""
+    read from the first state does not hold at the second. Returns the
+    setting, the parameters that the run starts from and the last probe."""
     measured = probe(setting, parameters)
+    decks = ["settle_probe"]
     for attempt in range(PROBE_TRIES):
-        setting = equilibrium(parameters, setting, measured)
-        measured = probe(setting, parameters, f"settle_probe{attempt + 1}")
+        setting, start = equilibrium(parameters, setting, measured)
+        decks.append(f"settle_probe{attempt + 1}")
+        measured = probe(setting, parameters, decks[-1])
         if abs(measured["drift"]) < PROBE_DRIFT:
             break
-    return setting, measured
+    return setting, start, dict(measured, decks=decks)
 
 
 def probe(setting, parameters, name="settle_probe"):
@@ -249,9 +253,9 @@ def probe(setting, parameters, name="settle_probe"):
                 null=float(np.mean(compared) - drift), drift=float(drift))
 
 
-def equilibrium(parameters, setting, measured):
-    """Steady state of the model with the stand-in's figures and the delays
-    that the settling deck measured."""
+def run_parameters(parameters, setting, measured):
+    """The fit's parameters with the delays and pump null that the settling
+    deck measured and the stand-in's injection."""
     p = copy.deepcopy(parameters)
     setting = dict(setting, width=measured["width"], pulse=measured["pulse"])
     code = setting["code"]
@@ -263,13 +267,22 @@ def equilibrium(parameters, setting, measured):
     p.pump_null_s = measured["null"]
     p.injection_correction_s = list(injection_map(p.injection_error_s, setting["centre"],
                                                   setting["f0"], setting["shape"]))
+    return p
+
+
+def equilibrium(parameters, setting, measured):
+    """Steady state of the model on the run's parameters, and those
+    parameters."""
+    setting = dict(setting, width=measured["width"], pulse=measured["pulse"])
+    p = run_parameters(parameters, setting, measured)
+    code = setting["code"]
     plant, controls = analysis.locked_plant(p, setting["band"], code, setting["v0"], RATIO)
     for _ in range(analysis.SETTLE_WARMUP):
         observation = plant.step(controls)
     return dict(setting, **start_state(plant.vctrl, plant.v1,
                                        p.pulse_delay(code) + observation.pulled_s,
                                        p.reference_delay_s, p.divider_delay_s,
-                                       observation.error_s))
+                                       observation.error_s)), p
 
 
 def oscillator(setting):
@@ -407,16 +420,14 @@ def settle_run(setting, cycles, name="settle", step_at=SETTLE_STEP):
     circuit = settle_deck(setting, cycles, step_at)
     stop = START + (cycles - 0.5) / REFERENCE_HZ
     vectors = ["v(refb)", "v(div)", "v(vctrl)", "v(xfilter.zero)", "v(inj)", "v(xosc.phase)"]
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     data = ngspice.transient(name, circuit, stop, SETTLE_TMAX, vectors,
                              ["benches/behavioural.spice"],
                              kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
     reference, feedback, error = edges_and_errors(data, "v(refb)", "v(div)")
     compared = feedback - error
     step_time = reference[step_at]
-    settle, pre = analysis.settling(error, compared, step_time)
-    return dict(settle=settle, pre=pre, error=error, compared=compared, cpu=cpu,
+    measured = analysis.settling(error, compared, step_time)
+    return dict(measured, error=error, compared=compared,
                 simulated=float(data["time"][-1]), step_time=step_time,
                 misses=window_misses(reference, feedback, step_at))

@@ -7,15 +7,16 @@ import copy
 import math
 
 import numpy as np
+from scipy import optimize
 from scipy.optimize import brentq
 
 from model import sequencer as logic
-from model.parameters import Parameters
+from model.parameters import Parameters, table_value
 from model.plant import LEAD_IN, Plant
 from model.sequencer import Sequencer, Synchroniser
 from model.signals import PRESET_NONE, Controls
 
-SETTLE_BAND_S       = 10e-12        # settled: error within this of its pre-step value
+SETTLE_BAND_S       = 10e-12        # settled: error within this of the tail's final value
 PRE_STEP_COMPARISONS = 4            # comparisons averaged into the pre-step error
 SETTLED_AT_END      = 20            # comparisons that must end the run inside the band
 STEADY_S            = 1e-12         # error spread that counts as steady before the step
@@ -204,7 +205,68 @@ def locked_plant(parameters, band, code, vctrl, ratio=8):
     return plant, controls
 
 
+# The slip ends at the last comparison more than SLIP_S from the pre-step
+# error. The tail after it, from TAIL_SKIP_S on, is fitted as a final value
+# plus one exponential, and the settling time is read against that final
+# value rather than the pre-step mean, because at ss the band lies at about
+# half the residual error, where an offset of 1 ps in the mean moved the
+# figure by 14 to 16 %.
+SLIP_S              = 100e-12
+TAIL_SKIP_S         = 0.1e-6
+TAIL_POINTS         = 8
+NULL_SPAN_S         = 20e-12        # pump gain: charge across the null, either side
+
+
+def exponential_tail(times, errors):
+    """Final value, amplitude and time constant of e = final + amplitude
+    exp(-t / tau), by least squares from a log-linear start."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size < TAIL_POINTS:
+        raise ValueError(f"{times.size} comparisons in the tail, need {TAIL_POINTS}")
+    times = times - times[0]
+    span = times[-1]
+    if not span > 0:
+        raise ValueError("tail comparisons share one time")
+
+    # fitted in units of the tail's spread and span, which keeps the
+    # solver's tolerances meaningful at picoseconds over microseconds
+    middle = float(np.mean(errors))
+    scale = max(float(np.ptp(errors)), 1e-15)
+    level = (errors - middle) / scale
+    moment = times / span
+
+    # start: last quarter as the final value, slope of the log above it
+    final = float(np.mean(level[-max(level.size // 4, 1):]))
+    above = level - final
+    sign = np.sign(above[0]) or 1.0
+    keep = above * sign > 0
+    tau = 1 / 3
+    if keep.sum() >= 2:
+        slope = np.polyfit(moment[keep], np.log(np.abs(above[keep])), 1)[0]
+        if slope < 0:
+            tau = min(-1 / slope, 10.0)
+
+    def residual(x):
+        return x[0] + x[1] * np.exp(-moment / x[2]) - level
+
+    fitted = optimize.least_squares(residual, [final, above[0], tau], max_nfev=2000,
+                                    xtol=1e-12, ftol=1e-12, gtol=1e-12,
+                                    bounds=([-np.inf, -np.inf, 1e-3], [np.inf, np.inf, 100.0]))
+    if not fitted.success:
+        raise ValueError(f"tail fit failed: {fitted.message}")
+    final, amplitude, tau = fitted.x
+    misfit = float(np.sqrt(np.mean(residual(fitted.x) ** 2))) * scale
+    return dict(final=float(middle + final * scale), amplitude=float(amplitude * scale),
+                tau=float(tau * span), misfit=misfit)
+
+
 def settling(errors, times, step_time, band=SETTLE_BAND_S):
+    """Settling after a reference step, against the final value of the
+    fitted tail. Returns the time from the step to the last comparison
+    more than band from that value (inf where one of the last
+    SETTLED_AT_END lies outside it), the pre-step mean, the slip's
+    duration and the tail's final value, amplitude and time constant."""
     errors = np.asarray(errors, dtype=float)
     times = np.asarray(times, dtype=float)
     before = np.flatnonzero(times < step_time)
@@ -214,39 +276,20 @@ def settling(errors, times, step_time, band=SETTLE_BAND_S):
     if not np.all(np.isfinite(errors[np.concatenate((before[-PRE_STEP_COMPARISONS:], after))])):
         raise ValueError("comparison missing around the step")
     pre = float(np.mean(errors[before[-PRE_STEP_COMPARISONS:]]))
-    outside = after[np.abs(errors[after] - pre) > band]
+
+    slipping = after[np.abs(errors[after] - pre) > SLIP_S]
+    slip = float(times[slipping[-1]] - step_time) if slipping.size else 0.0
+    tail = after[times[after] - step_time > slip + TAIL_SKIP_S]
+    fitted = exponential_tail(times[tail], errors[tail])
+
+    outside = after[np.abs(errors[after] - fitted["final"]) > band]
     if outside.size == 0:
-        return 0.0, pre
-    if outside[-1] > after[-SETTLED_AT_END]:
-        return math.inf, pre
-    return float(times[outside[-1]] - step_time), pre
-
-
-# The slip ends at the last comparison more than SLIP_S from the pre-step
-# error, and the slow mode's time constant is fitted to the log of the error
-# over the comparisons that follow, down to TAIL_FLOOR_S, where the ripple of
-# single crossings would bias it.
-SLIP_S              = 100e-12
-TAIL_SKIP_S         = 0.1e-6
-TAIL_FLOOR_S        = 4e-12
-NULL_SPAN_S         = 20e-12        # pump gain: charge across the null, either side
-
-
-def tail(errors, times, step_time, pre):
-    """Slip's duration and the slow mode's time constant after the step."""
-    errors = np.asarray(errors, dtype=float) - pre
-    times = np.asarray(times, dtype=float) - step_time
-    after = np.isfinite(errors) & (times >= 0)
-    errors, times = errors[after], times[after]
-    slipping = np.flatnonzero(np.abs(errors) > SLIP_S)
-    slip = float(times[slipping[-1]]) if slipping.size else 0.0
-    keep = times > slip + TAIL_SKIP_S
-    sign = np.sign(np.median(errors[keep])) if keep.any() else 0.0
-    keep &= (errors * sign > TAIL_FLOOR_S)
-    if keep.sum() < 5:
-        return slip, math.nan
-    slope = np.polyfit(times[keep], np.log(np.abs(errors[keep])), 1)[0]
-    return slip, (-1 / slope if slope < 0 else math.inf)
+        settle = 0.0
+    elif outside[-1] > after[-SETTLED_AT_END]:
+        settle = math.inf
+    else:
+        settle = float(times[outside[-1]] - step_time)
+    return dict(settle=settle, pre=pre, slip=slip, **fitted)
 
 
 def hand_tau(parameters, band, code, vctrl, ratio=8):
@@ -260,8 +303,8 @@ def hand_tau(parameters, band, code, vctrl, ratio=8):
     errors = np.asarray(p.injection_error_s)
     corrections = np.asarray(p.injection_correction_s)
     span = 0.5 * float(np.min(np.diff(errors)))
-    beta = -float(np.interp(centre + span, errors, corrections)
-                  - np.interp(centre - span, errors, corrections)) / (2 * span)
+    ends = table_value([centre - span, centre + span], errors, corrections, "injection table")
+    beta = -float(ends[1] - ends[0]) / (2 * span)
     gain = p.pump_gain_near_null(ratio, NULL_SPAN_S)
     latency = p.divider_delay_s - p.pump_null_s
     pulse = p.pulse_delay(code) - p.reference_delay_s
@@ -281,8 +324,8 @@ def slow_mode_tau(c_total, frequency, kvco, gain, beta, offset, period, zero=0.0
 def settle_time(parameters, band=None, code=None, vctrl=None, ratio=8, start=None):
     """Injection on and held by fixed controls (no relock), reference moved
     by 45 degrees of its period. Returns the time from the step to the last
-    reference edge whose error lies more than SETTLE_BAND_S from the pre-step
-    error."""
+    reference edge whose error lies more than SETTLE_BAND_S from the final
+    value of the fitted tail."""
     p = parameters
     if None in (band, code, vctrl):
         start = start or startup(p, ratio)
@@ -310,12 +353,12 @@ def settle_time(parameters, band=None, code=None, vctrl=None, ratio=8, start=Non
         errors.append(observation.error_s)
         trace.add(plant, controls, observation, logic.LOCKED)
 
-    settle, pre = settling(errors, times, step_time)
-    slip, tau = tail(errors, times, step_time, pre)
+    measured = settling(errors, times, step_time)
     arrays = trace.arrays()
     arrays["time_s"] = arrays["time_s"] - step_time
-    return {"settle_us": settle * 1e6, "pre_step_error_s": pre, "band": band,
-            "code": code, "vctrl": vctrl, "slip_us": slip * 1e6, "tau_us": tau * 1e6,
+    return {"settle_us": measured["settle"] * 1e6, "pre_step_error_s": measured["pre"],
+            "final_error_s": measured["final"], "band": band, "code": code, "vctrl": vctrl,
+            "slip_us": measured["slip"] * 1e6, "tau_us": measured["tau"] * 1e6,
             "trace": arrays}
 
 

@@ -12,6 +12,17 @@ BANDS = 32
 CODES = 128
 
 
+def table_value(x, xs, ys, name="table"):
+    """Linear interpolation that refuses a read outside the table, where
+    np.interp would hold the end value."""
+    x = np.asarray(x, dtype=float)
+    xs = np.asarray(xs, dtype=float)
+    if np.any(x < xs[0]) or np.any(x > xs[-1]):
+        raise ValueError(f"{name} read at {np.min(x):.4g} to {np.max(x):.4g}, "
+                         f"outside its span {xs[0]:.4g} to {xs[-1]:.4g}")
+    return np.interp(x, xs, ys)
+
+
 @dataclass
 class Parameters:
     """Block figures at one corner, each measured by a block simulation.
@@ -92,8 +103,8 @@ class Parameters:
     def pump_gain_near_null(self, ratio, span):
         """Pump gain across the null, the table's charge from span below it
         to span above it, scaled to the ratio's current."""
-        charge = np.interp([self.pump_null_s - span, self.pump_null_s + span],
-                           self.pump_error_s, self.pump_charge_c)
+        charge = table_value([self.pump_null_s - span, self.pump_null_s + span],
+                             self.pump_error_s, self.pump_charge_c, "pump table")
         return float((charge[1] - charge[0]) / (2 * span) * self.icp(ratio) / self.icp(8))
 
     def pump_excess(self):

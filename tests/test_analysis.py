@@ -11,7 +11,7 @@ import pytest
 
 from model import analysis
 from model import sequencer as logic
-from model.parameters import Parameters
+from model.parameters import Parameters, table_value
 
 SYNTHETIC = pathlib.Path(__file__).resolve().parent / "cases" / "parameters_synthetic.json"
 PS        = 1e-12
@@ -146,22 +146,33 @@ def test_settling_known_answer():
     times = np.arange(60) * 10e-9
     errors = np.full(60, 14.5 * PS)
     errors[10:] += 300 * PS * np.exp(-np.arange(50) / 4.0)
-    settle, pre = analysis.settling(errors, times, times[10])
+    measured = analysis.settling(errors, times, times[10])
     # 300 exp(-k/4) > 10 up to k = 13
-    assert settle == pytest.approx(13 * 10e-9)
-    assert pre == pytest.approx(14.5 * PS)
+    assert measured["settle"] == pytest.approx(13 * 10e-9)
+    assert measured["pre"] == pytest.approx(14.5 * PS)
+    assert measured["final"] == pytest.approx(14.5 * PS, abs=1e-3 * PS)
+    assert measured["tau"] == pytest.approx(40e-9, rel=1e-3)
 
 
 def test_settling_unsettled_and_garbled():
     times = np.arange(40) * 10e-9
     errors = np.full(40, 14.5 * PS)
     errors[30:] += 50 * PS
-    assert analysis.settling(errors, times, times[10])[0] == math.inf
+    assert analysis.settling(errors, times, times[10])["settle"] == math.inf
     errors[8] = np.nan
     with pytest.raises(ValueError):
         analysis.settling(errors, times, times[10])
     with pytest.raises(ValueError):
         analysis.settling(errors[:12], times[:12], times[10])
+
+
+def test_tail_too_short_fails():
+    times = np.arange(40) * 10e-9
+    errors = np.zeros(40)
+    errors[10:] = -1e-9
+    errors[35:] = 20 * PS
+    with pytest.raises(ValueError):
+        analysis.settling(errors, times, times[10])
 
 
 def discrete_slow_mode(beta, offset, gain, kvco, c_total, cycles=3000):
@@ -187,7 +198,7 @@ def test_slow_mode_with_sampling_offset(beta, offset):
     errors, times = discrete_slow_mode(beta, offset, gain, kvco, c_total)
     errors = np.concatenate((np.zeros(10), errors))
     times = np.concatenate((times[0] - np.arange(10, 0, -1) * 10e-9, times))
-    _, tau = analysis.tail(errors, times, times[10], 0.0)
+    tau = analysis.settling(errors, times, times[10])["tau"]
     expected = analysis.slow_mode_tau(c_total, 800e6, kvco, gain, beta, offset, 10e-9)
     assert tau == pytest.approx(expected, rel=0.01)
 
@@ -196,15 +207,55 @@ def test_slow_mode_with_sampling_offset(beta, offset):
     assert 1 - naive / tau > 0.5 * beta * offset / 10e-9
 
 
-def test_tail_reports_slip_and_unfitted():
+def test_settling_reports_slip_and_tail():
     times = np.arange(400) * 10e-9
     errors = np.zeros(400)
     errors[10:20] = -1e-9
     errors[20:] = 30 * PS * np.exp(-(times[20:] - times[20]) / 1e-6)
-    slip, tau = analysis.tail(errors, times, times[10], 0.0)
-    assert slip == pytest.approx(times[19] - times[10])
-    assert tau == pytest.approx(1e-6, rel=1e-6)
-    assert math.isnan(analysis.tail(np.zeros(40), times[:40], times[10], 0.0)[1])
+    measured = analysis.settling(errors, times, times[10])
+    assert measured["slip"] == pytest.approx(times[19] - times[10])
+    assert measured["tau"] == pytest.approx(1e-6, rel=1e-4)
+    assert measured["final"] == pytest.approx(0.0, abs=0.01 * PS)
+
+
+def linearised(parameters, beta, kvco):
+    """Linear ring, injection and pump around the synthetic set's point,
+    with no vtoi pole, on which the slow-mode formula should hold."""
+    period = 1 / 800e6
+    errors = np.linspace(-period / 4, period / 4, 81)
+    null = parameters.pump_null_s
+    pump = np.linspace(null - 200 * PS, null + 200 * PS, 9)
+    icp = parameters.icp(8)
+    return dataclasses.replace(
+        linear_ring(parameters, kvco),
+        injection_error_s=list(errors), injection_correction_s=list(-beta * errors),
+        pump_error_s=list(pump), pump_charge_c=list(icp * (pump - null)), vtoi_tau_s=0.0)
+
+
+@pytest.mark.parametrize("beta, kvco", [(0.6, 250e6), (0.9, 150e6)])
+def test_slow_mode_against_model_tail(parameters, start, beta, kvco):
+    p = linearised(parameters, beta, kvco)
+    band, code = start["band"], start["code"]
+    vctrl = 0.9
+    model = analysis.settle_time(p, band, code, vctrl)
+    hand = analysis.hand_tau(p, band, code, vctrl)
+    assert hand["beta"] == pytest.approx(beta, rel=1e-6)
+    assert hand["gain_a"] == pytest.approx(p.icp(8), rel=1e-6)
+    assert model["tau_us"] * 1e-6 == pytest.approx(hand["tau_s"], rel=0.05)
+
+
+def test_table_read_outside_fails(parameters):
+    errors, charges = parameters.pump_error_s, parameters.pump_charge_c
+    assert float(table_value(errors[0], errors, charges)) == pytest.approx(charges[0])
+    for outside in (errors[0] - 1 * PS, errors[-1] + 1 * PS):
+        with pytest.raises(ValueError):
+            table_value(outside, errors, charges)
+
+    # a null within the span of the table's end makes the gain unreadable
+    for null in (errors[0] + 10 * PS, errors[-1] - 10 * PS):
+        shifted = dataclasses.replace(parameters, pump_null_s=null)
+        with pytest.raises(ValueError):
+            shifted.pump_gain_near_null(8, analysis.NULL_SPAN_S)
 
 
 def test_settle_after_reference_step(parameters, start):

@@ -266,3 +266,70 @@ def test_window_misses_counts_early_divided_edges():
     assert step.window_misses(reference, late, 12) == 0
     late[55] = reference[55] - 1.2e-9          # past them
     assert step.window_misses(reference, late, 12) == 1
+
+
+# ----------------------------------------------------------------------------
+# Settling comparison
+# ----------------------------------------------------------------------------
+
+def synthetic_settling(offset, e0=18e-12, tau=4e-6, final=-13e-12, length=6e-6):
+    """Comparisons a reference period apart: a steady error offset from the
+    final value, a slip of 20 cycles after the step, then an exponential
+    tail with a small ripple."""
+    times = np.arange(-20, round(length / PERIOD)) * PERIOD
+    errors = np.full(times.size, final + offset)
+    after = times >= 0
+    errors[after] = -1.25e-9
+    tail = times >= 20 * PERIOD
+    errors[tail] = final + e0 * np.exp(-(times[tail] - 20 * PERIOD) / tau)
+    errors[tail] += 0.3e-12 * np.sin(1.7 * np.arange(tail.sum()))
+    return errors, times
+
+
+def test_final_value_measure_synthetic_tail():
+    settled = []
+    for offset in (0.0, 1e-12):
+        errors, times = synthetic_settling(offset)
+        measured = step.analysis.settling(errors, times, 0.0)
+        settled.append(measured["settle"])
+        assert measured["tau"] == pytest.approx(4e-6, rel=0.05)
+        assert measured["final"] == pytest.approx(-13e-12, abs=0.2e-12)
+    # the ripple moves the last crossing of the 10 ps band by its own size
+    earliest = 20 * PERIOD + 4e-6 * math.log(18 / 10.3)
+    latest = 20 * PERIOD + 4e-6 * math.log(18 / 9.7)
+    assert earliest <= settled[0] <= latest
+    assert abs(settled[1] / settled[0] - 1) < 0.05
+
+
+def test_model_and_run_share_one_parameter_set(monkeypatch):
+    from model.parameters import Parameters
+    parameters = Parameters.load(ROOT / "tests" / "cases" / "parameters_synthetic.json")
+    start = step.analysis.startup(parameters, step.RATIO)
+    band, code, vctrl = start["band"], start["code"], start["vctrl"]
+    setting = step.behavioural_setting(parameters, band, code, vctrl)
+    measured = dict(reference=parameters.reference_delay_s + 4e-12,
+                    pulse=parameters.pulse_delay(code) + 9e-12, width=190e-12,
+                    lag=3e-12, null=parameters.pump_null_s - 2e-12, drift=0.1e-12,
+                    decks=["settle_probe"])
+    probed, run_parameters = step.equilibrium(parameters, setting, measured)
+    assert run_parameters.pump_null_s == measured["null"]
+    assert run_parameters.reference_delay_s == measured["reference"]
+    assert run_parameters.pulse_delay(code) == pytest.approx(measured["pulse"])
+
+    # the settling chain hands the model and the hand figure the run's parameters
+    seen = []
+    real_settle_time, real_hand_tau = step.analysis.settle_time, step.analysis.hand_tau
+    monkeypatch.setattr(step, "start_at_null", lambda p, s: (probed, run_parameters, measured))
+    monkeypatch.setattr(step, "settle_run", lambda s, cycles: dict(started=s))
+    monkeypatch.setattr(step.analysis, "settle_time",
+                        lambda p, *a: seen.append(p) or real_settle_time(p, *a))
+    monkeypatch.setattr(step.analysis, "hand_tau",
+                        lambda p, *a: seen.append(p) or real_hand_tau(p, *a))
+    settle, model, _, used, _ = loop.settle_chain(parameters, band, code, vctrl)
+    assert len(seen) == 2 and all(p is run_parameters for p in seen)
+    assert settle["started"] is used is probed
+
+    # the run's start error is the model's own pre-step error on those parameters
+    assert model["pre_step_error_s"] == pytest.approx(probed["model_error"], abs=0.05e-12)
+    raw = real_settle_time(parameters, band, code, probed["v0"])
+    assert abs(raw["pre_step_error_s"] - probed["model_error"]) > 1e-12
