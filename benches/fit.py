@@ -672,7 +672,7 @@ def injection_figures(data):
 # not at -350 ps, and the residual skew of -0.07 ps would otherwise order
 # the two magnitudes the wrong way.
 
-PUMP_ERRORS_PS = (0, -30, -20, -10, 0, 10, 20, 40, 60, 90)
+PUMP_ERRORS_PS = (0, -30, -20, -10, 0, 10, 20, 40, 60, 90, -40, -50, -60, -80, -100)
 WIDE_ERRORS_PS = (-150, 150, -250, 250, -350, 350, -450, 450, 0)
 PUMP_STEP      = 10e-12
 PUMP_OPTIONS   = ".options trtol=1"
