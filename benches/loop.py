@@ -322,7 +322,7 @@ def settle_chain(parameters, band, code, vctrl):
     if not math.isfinite(model["settle_us"]):
         raise ngspice.SimulationError("model: the error had not settled at the end of its run")
     hand = analysis.hand_tau(start, band, code, setting["v0"])
-    cycles = step.settle_cycles(model["settle_us"] * 1e-6)
+    cycles = step.settle_cycles(model)
     print(f"# settling run: {cycles} reference cycles, started")
     settle = step.settle_run(setting, cycles)
     settle["decks"] = measured["decks"] + ["settle"]
@@ -426,6 +426,7 @@ def main():
     print(f"settle_model_final_error_ps = {model['final_error_s'] * 1e12:.2f}")
     print(f"settle_end_error_ps = {settle['error'][-1] * 1e12:.2f}")
     print(f"settle_tail_misfit_ps = {settle['misfit'] * 1e12:.2f}")
+    print(f"settle_final_sigma_ps = {settle['final_sigma'] * 1e12:.2f}")
     for name, value in (("settle_run_slip_us", settle["slip"] * 1e6),
                         ("settle_run_tau_us", settle["tau"] * 1e6),
                         ("settle_model_slip_us", model["slip_us"]),

@@ -28,6 +28,7 @@ START         = 2.5e-9
 SETTLE_ENABLE = 2                           # cp_en rises before this reference edge
 SETTLE_STEP   = 12                          # first stepped reference edge
 SETTLE_SPAN   = 1.5                         # run length over the model's settling time
+TAIL_TAUS     = 3                           # run length after the slip, in the model's slow modes
 SETTLE_TMAX   = 0.5e-9
 GRID          = 20e-12                      # window ramps
 GRID_TONE     = 5e9                         # holds the step near 25 ps in the windows
@@ -181,7 +182,7 @@ def start_state(vctrl, zero, crossing, reference, divider, error):
 # The model's settling is then computed from those very parameters, because
 # one LSB of pulse delay between the two moved it by 15 to 24 %.
 
-PROBE_CYCLES = 10
+PROBE_CYCLES = 20
 PROBE_SKIP   = 3                            # pump cycles left out after cp_en, its first kick
 PROBE_TRIES  = 4
 PROBE_DRIFT  = 0.3e-12                      # pump charge a cycle over its gain, at the start
@@ -244,7 +245,11 @@ def probe(setting, parameters, name="settle_probe"):
               + parameters.c2_f * np.interp(moments, time, data["v(vctrl)"]))
     if moments.size < 3:
         raise ngspice.SimulationError(f"{name}: {moments.size} cycles with the pump on, need 3")
-    drift = np.polyfit(np.arange(moments.size), charge, 1)[0] / parameters.pump_gain(RATIO)
+    # The charge moves by about 1 uV of vctrl a cycle for 1 ps of error, near
+    # the simulator's own noise, so the slope is taken over every quiet cycle
+    # and divided by the gain across the null, not the table's mean slope.
+    gain = parameters.pump_gain_near_null(RATIO, analysis.NULL_SPAN_S)
+    drift = np.polyfit(np.arange(moments.size), charge, 1)[0] / gain
     compared = error[feedback - error > moments[0]]
 
     return dict(reference=float(np.median((buffered - pins)[later])),
@@ -409,10 +414,14 @@ def edges_and_errors(data, reference_vector, feedback_vector):
     return reference, feedback, error
 
 
-def settle_cycles(model_settle_s):
-    """Cycles of the settling run: the step, SETTLE_SPAN times the model's
-    settling time and the comparisons that must end the run settled."""
-    return (SETTLE_STEP + math.ceil(SETTLE_SPAN * model_settle_s * REFERENCE_HZ)
+def settle_cycles(model):
+    """Cycles of the settling run: the step, then the longer of SETTLE_SPAN
+    times the model's settling time and the model's slip plus TAIL_TAUS of
+    its slow mode, and the comparisons that must end the run settled. A
+    tail cut after about one time constant left its final value 6 ps
+    uncertain at ff, which moved the settling time by a third."""
+    after = max(SETTLE_SPAN * model["settle_us"], model["slip_us"] + TAIL_TAUS * model["tau_us"])
+    return (SETTLE_STEP + math.ceil(after * 1e-6 * REFERENCE_HZ)
             + analysis.SETTLED_AT_END + 1)
 
 

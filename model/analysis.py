@@ -212,7 +212,7 @@ def locked_plant(parameters, band, code, vctrl, ratio=8):
 # half the residual error, where an offset of 1 ps in the mean moved the
 # figure by 14 to 16 %.
 SLIP_S              = 100e-12
-TAIL_SKIP_S         = 0.1e-6
+TAIL_SKIP_S         = 0.4e-6        # the filter's faster mode, about R C1, dies out first
 TAIL_POINTS         = 8
 NULL_SPAN_S         = 20e-12        # pump gain: charge across the null, either side
 
@@ -256,9 +256,15 @@ def exponential_tail(times, errors):
     if not fitted.success:
         raise ValueError(f"tail fit failed: {fitted.message}")
     final, amplitude, tau = fitted.x
-    misfit = float(np.sqrt(np.mean(residual(fitted.x) ** 2))) * scale
+    misfit = float(np.sqrt(np.mean(residual(fitted.x) ** 2)))
+
+    # standard error of the final value, from the fit's Jacobian
+    jacobian = fitted.jac
+    freedom = max(level.size - 3, 1)
+    covariance = np.linalg.pinv(jacobian.T @ jacobian) * np.sum(fitted.fun ** 2) / freedom
+    sigma = float(np.sqrt(max(covariance[0, 0], 0.0)))
     return dict(final=float(middle + final * scale), amplitude=float(amplitude * scale),
-                tau=float(tau * span), misfit=misfit)
+                tau=float(tau * span), misfit=misfit * scale, final_sigma=sigma * scale)
 
 
 def settling(errors, times, step_time, band=SETTLE_BAND_S):

@@ -143,19 +143,19 @@ def test_relock_leaves_start_untouched(parameters, start):
 # ----------------------------------------------------------------------------
 
 def test_settling_known_answer():
-    times = np.arange(60) * 10e-9
+    times = np.arange(60) * 100e-9
     errors = np.full(60, 14.5 * PS)
     errors[10:] += 300 * PS * np.exp(-np.arange(50) / 4.0)
     measured = analysis.settling(errors, times, times[10])
     # 300 exp(-k/4) > 10 up to k = 13
-    assert measured["settle"] == pytest.approx(13 * 10e-9)
+    assert measured["settle"] == pytest.approx(13 * 100e-9)
     assert measured["pre"] == pytest.approx(14.5 * PS)
     assert measured["final"] == pytest.approx(14.5 * PS, abs=1e-3 * PS)
-    assert measured["tau"] == pytest.approx(40e-9, rel=1e-3)
+    assert measured["tau"] == pytest.approx(400e-9, rel=1e-3)
 
 
 def test_settling_unsettled_and_garbled():
-    times = np.arange(40) * 10e-9
+    times = np.arange(40) * 100e-9
     errors = np.full(40, 14.5 * PS)
     errors[30:] += 50 * PS
     assert analysis.settling(errors, times, times[10])["settle"] == math.inf
