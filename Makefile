@@ -13,6 +13,19 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all deps netlist layout loop logic flow model parameters ratios crossings tuning plots sweep_injection mismatch test signoff clean
 
+# HOME check
+# xschem keeps its settings in $HOME/.xschem and pip its cache under HOME,
+# so every goal but clean and flow stops at once without a writable HOME,
+# before anything is written outside the project.
+HOME_FREE := clean flow
+HOME_OK   := $(shell [ -n '$(HOME)' ] && [ -d '$(HOME)' ] && [ -w '$(HOME)' ] && echo yes)
+
+ifneq ($(filter-out $(HOME_FREE),$(or $(MAKECMDGOALS),all)),)
+ifneq ($(HOME_OK),yes)
+$(error HOME must be set to a writable folder, because xschem keeps its settings in HOME/.xschem)
+endif
+endif
+
 all: netlist
 
 # Python packages
