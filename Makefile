@@ -11,7 +11,7 @@ CONFIG    := signoff/injclock.toml
 CELLS     := ring vtoi phase_buffer divider pfd charge_pump loop_filter pulse_gen bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout loop logic flow model parameters ratios crossings tuning plots sweep_injection mismatch test signoff clean
+.PHONY: all deps netlist layout loop logic flow model parameters ratios crossings tuning phase_noise plots sweep_injection mismatch test signoff clean
 
 # HOME check
 # xschem keeps its settings in $HOME/.xschem and pip its cache under HOME,
@@ -130,7 +130,11 @@ mismatch: deps
 tuning: deps netlist layout
 	$(PYTHON) doc/plots/tuning_curves.py
 
-plots: tuning
+# Phase noise by source at tt, from its own noise run
+phase_noise: deps netlist layout
+	$(PYTHON) doc/plots/phase_noise.py
+
+plots: tuning phase_noise
 
 test: deps netlist layout
 	$(PYTHON) -m pytest -q tests
