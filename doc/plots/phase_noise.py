@@ -7,6 +7,8 @@
 # plot can't disagree with the design that it is drawn from. It reads the
 # sources from the run folder and the parameter set that the run names in
 # its log, and it fails where its own total differs from the run's.
+# The PNG in this folder was written by make phase_noise at commit 54016d1
+# (extracted ring, tests/cases/parameters_tt.json), 4.071 ps in all.
 
 import json
 import pathlib

@@ -60,9 +60,7 @@ The figures below come from `signoff sim signoff/injclock.toml noise --corner tt
 
 As a cross-check, the white part of the ring's devices alone gives -109.0 dBc/Hz at 1 MHz, which is about what the usual figure of merit of a ring oscillator gives for the 1.6 mW that the architecture budgets for the ring and vtoi at 800 MHz. The flicker noise of the ring's devices, upconverted through each device's own Γ_dc, raises this to -100.3 dBc/Hz.
 
-The estimate lies well inside the specification's 8 ps and its 7 ps stretch. Against the budget of the architecture (Section 5), the ring after injection (vtoi included) takes 1.02 ps against 0.5 ps, and refbuf with pulse_gen 1.04 ps against 0.5 ps. In a .noise of the same fixture with the contribution of every device, 70 % of the vctrl-referred vtoi noise at 1 MHz is the flicker noise of the vbn diode XMND (1/0.3 µm) and 18 % that of XMNE. Both are small devices that the ring's tails mirror 32 times. In pulse_gen most of the timing noise (about 1.0 ps rms an edge before the transfer) is white noise at node_a_x, the inverter that reads the slow ramp of the first delay line. node_a takes about 750 ps to its crossing, so node_a_x crosses with only 22 µA of net current against the noise of both of its devices. node_b_x, after the second delay line, adds about 0.3 ps. With the synthetic parameter set (β = 0.6) the same sources give 3.9 ps, most of it from vtoi. The phase noise by source is plotted below (`doc/plots/phase_noise.py`, from the sources of the same run, kept in `tests/cases/noise_sources_tt.json`).
-
-![Phase noise by source at tt](../plots/phase_noise_tt.png)
+The estimate lies well inside the specification's 8 ps and its 7 ps stretch. Against the budget of the architecture (Section 5), the ring after injection (vtoi included) takes 1.02 ps against 0.5 ps, and refbuf with pulse_gen 1.04 ps against 0.5 ps. In a .noise of the same fixture with the contribution of every device, 70 % of the vctrl-referred vtoi noise at 1 MHz is the flicker noise of the vbn diode XMND (1/0.3 µm) and 18 % that of XMNE. Both are small devices that the ring's tails mirror 32 times. In pulse_gen most of the timing noise (about 1.0 ps rms an edge before the transfer) is white noise at node_a_x, the inverter that reads the slow ramp of the first delay line. node_a takes about 750 ps to its crossing, so node_a_x crosses with only 22 µA of net current against the noise of both of its devices. node_b_x, after the second delay line, adds about 0.3 ps. With the synthetic parameter set (β = 0.6) the same sources give 3.9 ps, most of it from vtoi. The sources of that run are kept in `tests/cases/noise_sources_tt.json` as a test input. The plot that was drawn from them has been replaced by one from a run on the present design (datasheet, Section 9).
 
 ## 4. Assumptions
 
