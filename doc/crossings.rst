@@ -11,7 +11,17 @@ from an extracted layout or the model. The crossings are run outside CI by
 ``signoff sim benches/crossings.toml BENCH --corner CORNER --out
 build/crossings/BENCH/CORNER`` for every bench and corner, one run at a time.
 
-The runs recorded here started between 2026-12-20 14:36 UTC and 15:39 UTC.
+This document is written by ``benches/crossings.py`` (``make crossings``)
+from the runs that it keeps in ``build/crossings/results.json``. The row
+"committed" of Section 2.6, the marks on the ring's misses in
+Section 3 and this paragraph were added by hand afterwards, and a rerun
+writes the document again without them.
+
+The runs recorded here started between 2026-12-20 14:36 UTC and 15:39 UTC,
+on the schematics of commits c40a242 to f2c40e5, before the ring was resized
+and drawn. No figure here is of the present design, and the crossings have
+not been run again since. The four ring runs are not from committed sources
+(Section 2.6).
 
 1. Crossings
 ============
@@ -221,10 +231,22 @@ margin_pct      at least 20   7.94 *             47.65              11.62 *     
 exit                          0                  0                  0                  0
 HEAD                          ee14138            f2c40e5            f2c40e5            f2c40e5
 edited cells                  ring (a7d31de13b)  ring (a7d31de13b)  ring (a7d31de13b)  ring (a7d31de13b)
+committed                     no                 no                 no                 no
 netlist older                 none               none               none               none
 started (UTC)                 15:30              15:33              15:36              15:39
 CPU (s)                       203                162                190                219
 ==============  ============  =================  =================  =================  =================
+
+None of the four ring runs is from committed sources. Each ran with
+``cells/ring.sch`` changed in the work tree, at digest a7d31de13b, which is
+the schematic with the open bank plates held at their nodes that commit
+f2c40e5 committed at 15:31. The run at ss_cold started at 15:30 on HEAD
+ee14138, whose own ring schematic (digest e787289cc2) lacks that change.
+The runs at ff_hot_low, ss_passive_low and ff_passive_high started on HEAD
+f2c40e5, whose committed schematic has the same digest, but the script
+found the work tree's file changed against it. The script records the
+schematics only, so whether ``benches/ring.py``, which f2c40e5 also
+changed, held edits in these runs is not known.
 
 3. Failures and misses
 ======================
@@ -234,19 +256,19 @@ the message that the run left. The causes that the waveforms of these runs
 show are given in the note "crossings: misses at the corner crossings"
 under ``doc/notes``.
 
-===========  ===============  =============================================================================
+===========  ===============  ====================================================================================
 Bench        Corner           Miss or failure
-===========  ===============  =============================================================================
+===========  ===============  ====================================================================================
 pfd          ff_hot_low       dead_zone_ps = 10 against at most 0 (the architecture, Section 2)
 pfd          ss_passive_low   reset_ps = 304.8 against 150 to 300 (the architecture, Section 2)
 pfd          ff_passive_high  reset_ps = 145.4 against 150 to 300 (the architecture, Section 2)
 charge_pump  ff_passive_high  run failed (exit 1): charge_pump: lead does not change once across the errors
-ring         ss_cold          margin_pct = 7.94 against at least 20 (the architecture, Section 6)
-ring         ss_cold          kvco_mhz_per_v = 263.1 against 150 to 250 (the architecture, Section 2)
-ring         ss_passive_low   margin_pct = 11.62 against at least 20 (the architecture, Section 6)
-ring         ss_passive_low   kvco_mhz_per_v = 139.4 against 150 to 250 (the architecture, Section 2)
-ring         ff_passive_high  kvco_mhz_per_v = 388.7 against 150 to 250 (the architecture, Section 2)
-===========  ===============  =============================================================================
+ring         ss_cold          margin_pct = 7.94 against at least 20 (the architecture, Section 6), edited ring
+ring         ss_cold          kvco_mhz_per_v = 263.1 against 150 to 250 (the architecture, Section 2), edited ring
+ring         ss_passive_low   margin_pct = 11.62 against at least 20 (the architecture, Section 6), edited ring
+ring         ss_passive_low   kvco_mhz_per_v = 139.4 against 150 to 250 (the architecture, Section 2), edited ring
+ring         ff_passive_high  kvco_mhz_per_v = 388.7 against 150 to 250 (the architecture, Section 2), edited ring
+===========  ===============  ====================================================================================
 
 The phase_buffer cell has no block bench. Its eight buffers and taps load the ring bench, which prints their current (buffer_ma).
 
