@@ -6,9 +6,8 @@
 # Runs the tuning bench at tt, ss and ff on the extracted ring, two corners at
 # a time, into build/tuning_CORNER, then draws every band against vctrl.
 # Given --plot-only, it draws from the folders already there. The PNG in this
-# folder was drawn with --plot-only from the runs of make tuning at commit
-# c7ef668 on the extracted ring (952.8, 829.9 and 1037.8 s of CPU at tt, ss
-# and ff).
+# folder was written by make tuning at commit ed4dcd0 on the extracted ring
+# (249.0, 246.9 and 314.4 s of CPU at tt, ss and ff).
 
 import io
 import pathlib
