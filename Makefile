@@ -84,14 +84,14 @@ endef
 
 # Closed loop at the typical corner
 loop: deps netlist layout
-	$(call bench,loop,about 45 minutes,--corner tt)
+	$(call bench,loop,about 17 minutes,--corner tt)
 
 # Logic bench and phase-domain model at the typical corner
 logic: deps netlist layout
-	$(call bench,logic,about 2 minutes,)
+	$(call bench,logic,about a minute,)
 
 model: deps netlist layout
-	$(call bench,model,about 8 minutes,--corner tt)
+	$(call bench,model,about 5 minutes,--corner tt)
 
 # Logic through the stock OpenROAD flow, work folder build/flow
 flow:
