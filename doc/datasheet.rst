@@ -32,11 +32,10 @@ the following:
 - model, the phase-domain model fitted to block simulations at the same
   corner
 
-The rows of Section 6.1 come from the sign-off run, one run of
-``.ci/run`` on a clean clone of commit 7410569 (the redrawn ring with its
-low-threshold switch). Unless another run is named, a figure elsewhere comes
-from the earlier sign-off run of 61a9250 (the ring with turned stages and
-the standard switch).
+Every figure names the run that made it. The sign-off run is one run of
+``.ci/run`` on a clean clone of commit 7410569, and every other run is
+``signoff sim signoff/injclock.toml BENCH`` at the commit given, at each
+corner of its figures.
 
 2. Block diagram
 ================
@@ -409,10 +408,12 @@ follow the process.
      - low
 
 The main design values of the loop are given below. Kvco is that of the
-ring bench at 800 MHz on the extracted ring in the sign-off run, and the band at N = 8 is the
-model's start-up result from the model bench on the extracted ring (runs
-xmodel2_tt, xmodel_ss and xmodel_ff, note "Charge-pump loop for the resized
-ring").
+ring bench at 800 MHz on the extracted ring in the sign-off run of 7410569.
+The band at N = 8 is the model's start-up result from ``signoff sim
+signoff/injclock.toml model --corner C`` on the ring's first drawing, as
+recorded in commit 128c695 (note "Charge-pump loop for the resized ring",
+Section 4). The tuning bench at ed4dcd0 places 800 MHz in bands 4 to 8, 0
+to 2 and 10 to 18 at tt, ss and ff (Section 6.2).
 
 .. list-table::
    :header-rows: 1
@@ -457,13 +458,16 @@ ring").
 
 The table below gives the figure of every row of the specification at each
 corner, followed by the project's own rows of the sign-off configuration and
-the checks of the drawn ring. The ring, phase-spacing, pfd, pulse_gen and
-drawn-ring figures come from the sign-off run of 7410569, whose ring, vtoi,
-buffers, pfd and pulse generator are unchanged since. The model and loop
-figures come from ``signoff sim signoff/injclock.toml model`` and ``loop``
-at each corner at commit e7b86f6, the logic figures from the logic bench
-at 6fea89c and the flow figures from the flow bench at 362a356. A blank
-cell is a corner at which the row is not judged. Stretch rows gate nothing.
+the checks of the drawn ring. The ring, pfd, pulse_gen and drawn-ring
+figures come from the sign-off run of 7410569, whose ring, vtoi, buffers,
+pfd and pulse generator are unchanged since, and the phase-spacing figure
+from the ring_inj bench at 7b60dbe (20 samples). The model and loop figures
+come from the model and loop benches at commit e7b86f6, the logic figures
+from the logic bench at 6fea89c, the flow figures from the flow bench at
+362a356, the vtoi's time constant from the fit's step deck within the model
+bench at 644a227, and the starving devices' margins and the supply
+sensitivity from the fit at 1fa520e. A blank cell is a corner at which the
+row is not judged. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -644,6 +648,34 @@ cell is a corner at which the row is not judged. Stretch rows gate nothing.
      - held
      - schematic
      - met
+   * - vtoi_time_constant (project)
+     - at most 1 ns
+     - 6.293
+     - 8.103
+     - 4.876
+     - extracted
+     - missed, pending
+   * - header_saturation, margin over Vdsat (project, mV)
+     - at least 100
+     -
+     - -271.9
+     -
+     - extracted
+     - missed, pending
+   * - footer_saturation, margin over Vdsat (project, mV)
+     - at least 100
+     -
+     - -178.6
+     -
+     - extracted
+     - missed, pending
+   * - supply_sensitivity, (df/f)/(dV/V) (project)
+     - at most 0.3
+     - 1.396
+     - 1.366
+     - 1.226
+     - extracted
+     - missed, pending
    * - pump_equilibrium, pump drift in the locked window (ps)
      - at most 10
      - 2.20
@@ -671,7 +703,8 @@ deck of the whole clock on transistors, at the code that the logic's
 calibration finds on the fitted model. The deck starts with a 0.1 ns
 reference phase error and ends after 22 reference cycles, the last 16 of
 them the window of the figures. No other deck is run, whatever its figures
-read. Its figures at commit e7b86f6 are given below (``signoff sim
+read (note "Loop bench: locked deck, step runs and settling run"). Its
+figures at commit e7b86f6 are given below (``signoff sim
 signoff/injclock.toml loop --corner C``, extracted ring).
 
 .. list-table::
@@ -709,21 +742,61 @@ signoff/injclock.toml loop --corner C``, extracted ring).
 
 The drift is the deck's net charge a cycle over the fit's Icp, which the
 fit reads with the pump biased from the bias cell as in the clock (27.19,
-22.18 and 33.75 uA at tt, ss and ff). With the ideal 10 uA bias of earlier
-fits the same deck read 10.22 ps at ff (notes "Pump equilibrium, attempt
-1" to "attempt 3"). Every one
-of the 20 phase-spacing seeds locked within five reference cycles; the
-worst edge of every worst seed is the loop's crossing in the pulse's own
-cycle (note "Phase spacing, attempt 7"). At tt and ss the behavioural
-settling run settled faster than the model (1.66 against 3.45 us and 3.03
-against 5.98 us), and at ff they agree within 18.03 %. The logic rows hold at one corner only, because no process
-corner bears on an RTL simulation. The pfd rows come from the pfd bench
-(pfd and charge_pump), and code_step from the pulse_gen bench.
+22.18 and 33.75 uA at tt, ss and ff in the fit at dd6a3a8, note "Pump
+equilibrium, attempt 3"). Every one of the 20 phase-spacing samples locked
+within five reference cycles, and 6 of the 20 exceed 5 degrees. The worst
+edge of every worst sample is the loop's crossing in the pulse's own cycle
+(note "Phase spacing, attempt 7"). The logic rows hold at one corner only,
+because no process corner bears on an RTL simulation. The pfd rows come
+from the pfd bench (pfd and charge_pump), and code_step from the pulse_gen
+bench.
 
-The error at the PFD inputs and vctrl in the locked run at tt are plotted
+The settling row compares the model with a behavioural settling run after
+a 45 degree reference step, with the ring and divider replaced by a
+phase-domain stand-in fitted at the corner and the other blocks on
+transistors. A figure that the run had not reached by its end is a lower
+bound, marked with >. The figures of the loop bench at e7b86f6 are given
+below, with the slow modes of run and model and the hand figure of the
+architecture, Section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14
+
+   * - Settling after the 45 degree step
+     - tt
+     - ss
+     - ff
+   * - behavioural run (us)
+     - 1.66
+     - 3.03
+     - 2.44
+   * - model (us)
+     - 3.45
+     - 5.98
+     - 2.00
+   * - agreement (%)
+     - 107.83
+     - 97.36
+     - 18.03
+   * - slow mode of the run (us)
+     - 2.42
+     - 3.02
+     - 2.32
+   * - slow mode of the model (us)
+     - 3.02
+     - 4.15
+     - 1.82
+   * - hand figure (us)
+     - 3.38
+     - 6.89
+     - 2.17
+
+The error at the PFD inputs and vctrl in the locked deck at tt are plotted
 below. The run is ``signoff sim signoff/injclock.toml loop --corner tt`` at
-commit 7b60dbe on the extracted ring, its second locked deck (code 83),
-drawn by ``doc/plots/lock_transient.py``. The limit of 25 ps is marked.
+commit 7b60dbe on the extracted ring, at code 83, the code of the locked
+deck of e7b86f6, drawn by ``doc/plots/lock_transient.py``. The limit of
+25 ps is marked.
 
 .. image:: plots/lock_tt.png
    :alt: Error at the PFD and vctrl in the locked run at tt
@@ -743,12 +816,12 @@ corner.
 .. image:: plots/tuning_curves.png
    :alt: Tuning curves of the extracted ring at tt, ss and ff
 
-The bench's figures at each corner are given below, from the runs of
-``make tuning`` at commit c7ef668 (extracted ring, two corners at once).
+The bench's figures at each corner are given below, from the run of
+``make tuning`` at commit ed4dcd0 (extracted ring, two corners at once).
 Its lowest and highest frequencies and least overlap equal those of the
-ring bench in the sign-off run, which reads the same circuit at 0.5 and
-1.3 V. A band's span is its frequency at 1.3 V over that at 0.5 V, less
-one.
+ring bench in the sign-off run of 7410569, which reads the same circuit at
+0.5 and 1.3 V. A band's span is its frequency at 1.3 V over that at 0.5 V,
+less one, and a band holds a frequency that lies between those two.
 
 .. list-table::
    :header-rows: 1
@@ -759,41 +832,41 @@ one.
      - ss
      - ff
    * - Lowest frequency (MHz)
-     - 327.4
-     - 230.2
-     - 468.8
+     - 325.3
+     - 228.7
+     - 466.0
    * - Highest frequency (MHz)
-     - 1181.4
-     - 913.2
-     - 1499.5
+     - 1157.3
+     - 896.0
+     - 1466.0
    * - Least overlap of adjacent bands (%)
-     - 18.87
-     - 14.54
-     - 21.24
+     - 18.35
+     - 14.20
+     - 20.55
    * - Band span, least to largest (%)
-     - 25.0 to 30.4
-     - 21.4 to 25.5
-     - 26.7 to 32.2
+     - 24.5 to 30.1
+     - 21.1 to 25.5
+     - 25.9 to 31.6
    * - Bands holding 600 MHz
      - 10 to 16
      - 4 to 7
      - 20 to 31
    * - Bands holding 700 MHz
-     - 7 to 12
-     - 2 to 4
-     - 15 to 24
+     - 6 to 11
+     - 1 to 4
+     - 14 to 23
    * - Bands holding 800 MHz
      - 4 to 8
      - 0 to 2
-     - 10 to 19
+     - 10 to 18
    * - Frequency rising with vctrl in every band
      - yes
      - yes
      - yes
    * - CPU time of the run (s)
-     - 952.8
-     - 829.9
-     - 1037.8
+     - 249.0
+     - 246.9
+     - 314.4
 
 7. Start-up and relock sequence
 ===============================
@@ -850,8 +923,9 @@ The settled state exists because C2 and C1 share their charge once the pump
 stops, so a loop still settling would leave the ring detuned while the code
 is searched. The model puts the cold start at N = 8, from reset to
 injection lock with a calibrated delay, at 9.62 us (tt), 10.26 us (ss) and
-9.63 us (ff), from the model bench on the extracted ring (runs xmodel2_tt,
-xmodel_ss and xmodel_ff, note "Charge-pump loop for the resized ring").
+9.63 us (ff). These figures come from ``signoff sim signoff/injclock.toml
+model --corner C`` on the ring's first drawing, as recorded in commit
+128c695 (note "Charge-pump loop for the resized ring", Section 4).
 
 A pump state that does not lock within 2048 cycles counts lead over its
 last 32 cycles and restarts at the preset, skipping the search, with the
@@ -870,8 +944,8 @@ wide low.
 
 The relock row measures this path in the model after a 90 mV, 1 us step
 on the ring supply, from the step's end to the return of injection lock.
-It took 6.87 us (tt), 7.19 us (ss) and 6.59 us (ff) in the sign-off run,
-against 8 us. The logic bench case supply_step_relock runs the same steps of
+It took 6.91 us (tt), 7.33 us (ss) and 6.59 us (ff) in the model bench at
+e7b86f6, against 8 us. The logic bench case supply_step_relock runs the same steps of
 +90 and -90 mV through the RTL around the model at every corner.
 
 8. Calibration and drift tracking
@@ -931,7 +1005,7 @@ reads as it does at rest. The logic bench case step_during_tracking steps
 the supply by 0.9 of the lock range 60 cycles before a window, and the ring
 slipped in neither direction at any corner. The table below gives the drift
 that the window met, from the logic bench at 18d7ac2 (``signoff sim
-signoff/injclock.toml logic``, 42 cases, 2 failed).
+signoff/injclock.toml logic``).
 
 .. list-table::
    :header-rows: 1
@@ -960,12 +1034,12 @@ signoff/injclock.toml logic``, 42 cases, 2 failed).
      - toward rest
      - on time
      - -60.2
-     - 1.27 (fails)
+     - 1.27 (listed miss)
    * - ss
      - toward rest
      - on time
      - -53.4
-     - 1.40 (fails)
+     - 1.40 (listed miss)
    * - ff
      - toward rest
      - on time
@@ -973,7 +1047,7 @@ signoff/injclock.toml logic``, 42 cases, 2 failed).
      - 1.64
 
 The note "Tracking: a step toward lead's rest value" gives the cause of the
-two failures.
+two listed misses.
 
 Tracking, calibration and its retries act only while inj_enable is set.
 Clearing it turns injection off, freezes the code and leaves the pump
@@ -983,8 +1057,9 @@ The logic bench closes the RTL around the model fitted at each corner and
 covers calibration (calibration_passes, calibration_cannot_succeed), drift
 (tracking_follows_drift with the delay ramped by 4 LSB and the supply by
 20 mV over seven windows, tracking_holds_without_drift, small_step_in_window)
-and the inj_enable writes, among its cases. Every case passed in the
-sign-off run (36 cases, no failed check). The loop bench on transistors
+and the inj_enable writes, among its cases. In the logic bench at 6fea89c
+no check failed over 42 cases, and the two cases toward rest above are
+printed as listed misses. The loop bench on transistors
 does not run the logic. It runs one locked deck at the code that the
 logic's calibration finds on the fitted model, and no other. The
 calibration ends on the code of its last reading, which lies on either side
@@ -1006,8 +1081,9 @@ phase noise from 10 kHz to 50 MHz. The reference enters as a floor of
 
 The shares of the estimate at tt are given below, from the model bench at
 commit e7b86f6 (``signoff sim signoff/injclock.toml model --corner tt``,
-extracted ring), whose noise transfers take the vtoi's measured pole. The shares add in power, and the smaller
-sources (charge_pump, loop_filter and refbuf) make up the rest.
+extracted ring), whose noise transfers take the vtoi's measured pole. The
+shares add in power, and the smaller sources (charge_pump, loop_filter and
+refbuf) make up the rest.
 
 .. list-table::
    :header-rows: 1
@@ -1032,13 +1108,15 @@ sources (charge_pump, loop_filter and refbuf) make up the rest.
      - 3.777
      - model, estimate
 
-The vtoi dominates because the resized ring raised Kvco, and the vtoi's
-noise reaches the ring's frequency through Kvco. The phase noise by source
-is plotted below, from an earlier noise bench at tt on the extracted ring
-with the turned stages and the standard switch (``signoff sim signoff/injclock.toml noise
---corner tt``, drawn by ``doc/plots/phase_noise.py`` with the fitted
-parameters of tt). That run trimmed the ring to 0.798 V in band 6 and gives
-4.141 ps in all.
+The vtoi dominates, because its noise reaches the ring's frequency through
+Kvco (Section 5). The phase noise by source is plotted below from ``make
+phase_noise`` at commit 54016d1, which runs ``signoff sim
+signoff/injclock.toml noise --corner tt`` on the extracted ring and draws
+the estimate with ``doc/plots/phase_noise.py``. That run trimmed the ring
+to 0.844 V in band 6 and gives 4.071 ps in all. The noise bench takes the
+committed parameter set of tt, an earlier fit without the vtoi's pole
+(logic_parameter_sets, Section 11), so its shares differ from the model
+bench's above.
 
 .. image:: plots/phase_noise_tt.png
    :alt: Phase noise estimate by source at tt
@@ -1061,29 +1139,11 @@ with every device at one orientation".
 .. image:: plots/ring_layout.png
    :alt: Layout of the ring
 
-``signoff run -j 2 signoff/ring.toml`` at commit 7ce4903 passed DRC (the
-kit's KLayout deck and Magic's full rules) with zero errors and LVS with a
-match (164 devices, 18 ports), and its planted fault (a dummy switch left
-out) failed LVS as it must. The extracted ring's highest frequency from
-``signoff sim signoff/injclock.toml ring --corner C`` at commit a88d363 (the
-same drawing) is given below, against the layout with turned stages of
-commit 89610ad, both extracted.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - One orientation (MHz)
-     - Turned stages (MHz)
-   * - tt
-     - 1157.3
-     - 1181.4
-   * - ss
-     - 896.0
-     - 913.2
-   * - ff
-     - 1466.0
-     - 1499.5
+In the sign-off run of 7410569, ``signoff run signoff/ring.toml`` passed
+DRC (the kit's KLayout deck and Magic's full rules) with zero errors and LVS
+with a match, and its planted fault (a dummy switch left out) failed LVS as
+it must. The extracted ring's highest frequency in the same run was
+1157.3 MHz at tt, 896.0 MHz at ss and 1466.0 MHz at ff (Section 6.1).
 
 Every testbench merges the extracted ring's parallel fingers into devices
 with m and mult both set to the finger count, so that the kit's mismatch
@@ -1094,8 +1154,9 @@ note "Merged fingers carrying one finger's mismatch").
 11. Not met
 ===========
 
-The items below are not met yet and stand on the pending list. Every one is
-still run and printed by the sign-off.
+The items below are not met yet and stand on the pending list with the same
+names. Every one is still run and printed by the sign-off. The attempts
+behind each item are recorded in the notes that the pending list names.
 
 .. list-table::
    :header-rows: 1
@@ -1105,32 +1166,29 @@ still run and printed by the sign-off.
      - Best figure and run
      - Reason
    * - phase_spacing
-     - 5.837 deg worst over 20 seeds at tt (sample 13), 6 of 20 above
-       5 deg, every seed locked and trimmed within 0.0176 % of 800 MHz,
-       against 5 deg (``signoff sim`` ring_inj at 7b60dbe, extracted ring).
-       Nominal deck 4.071 deg.
-     - The worst edge of every worst seed is the loop's crossing in the
+     - 5.837 deg worst over 20 samples at tt (sample 13), 6 of 20 above
+       5 deg, every sample locked and trimmed within 0.0176 % of 800 MHz,
+       against 5 deg (ring_inj bench at 7b60dbe, extracted ring). Nominal
+       deck 4.071 deg.
+     - The worst edge of every worst sample is the loop's crossing in the
        pulse's own cycle, moved 10.2 to 16.6 ps by the pulse. A pulse under
-       a stage delay cut that to 4.0 to 4.6 ps, but needs a switch wider
-       than 3 um for a 1 % lock range at ss, which took the redrawn ring's
-       top below its margin. Three attempts on the true bench are recorded
-       (attempts 5 to 7).
+       a stage delay cuts that to 4.0 to 4.6 ps but needs a switch wider
+       than 3 um for a 1 % lock range at ss, which takes the ring's top at
+       ss below its margin.
    * - settle_agreement
-     - 107.83 % at tt and 97.36 % at ss (the run settled faster than the
-       model), against 20 %; met at ff, 18.03 % (loop bench at e7b86f6,
-       extracted ring's fit).
-     - The model's slow mode is too slow since the fit's pump took the
-       bias cell's current and its null moved. Four attempts are
-       recorded.
+     - 107.83 % at tt and 97.36 % at ss against 20 %, met at ff with
+       18.03 % (loop bench at e7b86f6, extracted ring, Section 6.1)
+     - The model's slow mode is slower than the run's at tt and ss.
    * - power_stretch
-     - 4.896 mW at tt against 4 mW
+     - 4.952 mW at tt against 4 mW (loop bench at e7b86f6, extracted ring)
      - A stretch row. The eight buffers with their taps take 2.02 mW alone.
    * - budget_pump_offset
      - pump null -5.1 ps (tt), -20.1 ps (ss) and -8.2 ps (ff) from zero
        error at the locked vctrl, up to -47 ps at 0.5 V, against 10 ps
-       (charge_pump bench, schematic)
+       (charge_pump bench, schematic, note "Charge pump: null moves with
+       vctrl")
      - The divider's slow output edge and the replica amplifier's error at
-       the window ends. Two attempts are recorded.
+       the window ends.
    * - budget_pfd_reset
      - reset pulse 146.5 ps (ff) and 309.7 ps (ss) against 150 to 300 ps
        (pfd bench, schematic)
@@ -1141,67 +1199,66 @@ still run and printed by the sign-off.
        designed 0.5 ns (model fit)
      - The logic holds its loss counter during calibration because of it.
    * - budget_buffer_power
-     - 2.02 mW at tt against 2.0 mW (ring bench, extracted ring)
+     - 2.02 mW at tt against 2.0 mW (ring bench, sign-off run of 7410569,
+       extracted ring)
      - Eight buffers with their taps into sampler loads.
    * - header_saturation, footer_saturation
      - header -271.9 mV and footer -178.6 mV of margin over Vdsat at ss
        against at least 100 mV (fit at 1fa520e, extracted ring)
      - The starving devices run in triode and the inverters set the ring
-       current. A probe ring with 2 pF on every virtual rail and a core of
-       twice the fingers held the margins with ideal bias currents, but the
-       layout script draws no rail capacitor. Eight attempts are recorded.
+       current. The layout script draws no rail capacitor, which the probe
+       rings that held the margins needed.
    * - supply_sensitivity
      - (df/f)/(dV/V) of 1.396 (tt), 1.366 (ss) and 1.226 (ff) against 0.3
        (fit at 1fa520e, extracted ring)
-     - As for the starving devices. The probe ring of attempt 6 gave 0.201
-       to 0.254 with ideal bias currents.
+     - As for the starving devices.
    * - vtoi_time_constant
-     - 6.293 (tt), 8.103 (ss) and 4.876 ns (ff) against 1 ns (bench
-       vtoi_step at 644a227, extracted ring)
+     - 6.293 (tt), 8.103 (ss) and 4.876 ns (ff) against 1 ns (the fit's
+       step deck within the model bench at 644a227, extracted ring)
      - Single small diodes set vbn and vbp and drive the gates of every
        starving device. The model's phase margin takes the measured pole.
    * - budget_vtoi_kvco
      - 292.4 (tt), 217.9 (ss) and 366.2 MHz/V (ff) at 800 MHz against 150
-       to 250 (ring bench, extracted ring)
-     - The resized ring follows the vtoi's current more closely, and the
-       band span at ss is at its bound. The loop was designed again for it.
+       to 250 (ring bench, sign-off run of 7410569, extracted ring)
+     - The ring follows the vtoi's current closely, and the band span at ss
+       is at its bound. The loop is designed for this Kvco.
    * - budget_band_span
-     - band span met, least 21.4 % at ss on the extracted ring against
-       20 % (tuning bench, Section 6.2); bank reach not measured
+     - band span least 21.1 % at ss against 20 % (tuning bench at ed4dcd0,
+       extracted ring, Section 6.2). Bank reach not measured.
      - No bench prints the bank's reach at the cap-low corner.
    * - budget_injection_range
      - 0.846 % at ss (beta 0.838) with the 3 um low-threshold switch
        against 1.5 % (fit at a375db3, extracted ring)
-     - A 7 um switch held 1.061 % at ss with the short pulse but not in
-       the redrawn ring (injection switch, attempts 4 and 5).
+     - A wider switch costs the ring's top band at ss.
    * - budget_injection_pulse
      - 257.1 ps at ss against under 150 ps and under a stage delay
        (pulse_gen bench at a375db3, schematic)
-     - The short pulse held only 0.749 % of lock range at ss with the 3 um
-       switch, and the wider switches that held 1 % cost the ring's top
-       band. Five attempts are recorded.
+     - A short pulse with the 3 um switch holds too little lock range at
+       ss, and the wider switches cost the ring's top band.
    * - budget_jitter_shares
      - vtoi 3.587 ps and ring devices 0.303 ps against 0.5 ps, pulse_gen
        1.029 ps against 0.5 ps (model bench at e7b86f6, extracted ring, an
        estimate)
-     - The vtoi's share grew with Kvco.
+     - The vtoi's small diodes set its share, which grows with Kvco.
    * - budget_crossings
-     - charge_pump bench failed at ff_passive_high, Kvco 263.1 and
-       388.7 MHz/V at ss_cold and ff_passive_high (crossings document)
+     - charge_pump bench failed at ff_passive_high. Kvco 263.1 and
+       388.7 MHz/V at ss_cold and ff_passive_high ("Corner crossings",
+       schematics of 20 December, ring runs on an uncommitted ring
+       schematic)
      - The bench's fine bracket missed the arbiter's balance at -10 ps. It
-       was widened since and not run again there.
+       was widened since, and the crossings have not been run again.
    * - budget_cpu
      - model 13.1 review minutes against its share of 10 and faults 17.9
-       against 15; the whole run 121.3 review minutes against the cap of
-       150 (clean-clone run of .ci/run at d879e3f, reference deck timed in
-       the run)
-     - The fit grew to 4.1 to 4.4 minutes of CPU a corner, and the filter
-       slip reruns it at every corner. Seven attempts are recorded.
+       against 15, the whole run 121.3 review minutes against the cap of
+       150 (clean-clone run of ``.ci/run`` at d879e3f, note "CPU time by
+       run", Section 0)
+     - The fit takes 4.1 to 4.4 minutes of CPU a corner, and the filter
+       slip reruns it at every corner.
    * - step_bypass
      - the settling decks run with device bypass on
      - At ff, with the short pulse and the 7 um switch, bypass broke the
        settling probe (note "Settling probe at ff broken by device
-       bypass"). With the earlier pulse the loop bench runs at every
+       bypass"). With the present pulse the loop bench runs at every
        corner.
    * - logic_step_toward_rest
      - two listed misses of the logic bench, a tracking window at
@@ -1211,5 +1268,29 @@ still run and printed by the sign-off.
        logic can't hold the window off. The ring did not slip.
    * - sweep_injection_points
      - ``make sweep_injection`` names switch widths of 4.5 and 6 um
-     - 4.5 um is no whole number of the redrawn ring's 1 um fingers, so the
-       sweep stops there. It was not run since the redraw.
+     - 4.5 um is no whole number of the ring's 1 um fingers, so the sweep
+       stops there. It was not run on the present ring.
+   * - fit_kvco_unsettled
+     - the fit's Kvco at the locked point 323.3, 275.4 and 372 MHz/V at
+       tt, ss and ff against about 273 to 292, 259 and 334 MHz/V from the
+       settled step (vtoi_step bench at 644a227)
+     - The fit reads its ring table within 5 ns of each deck's start,
+       while the vtoi's start-up tail still moves the ring.
+   * - calibration_last_code
+     - the locked edge up to one LSB (9.6 to 11.7 ps) from the pump's null
+       in the model itself (13.1 ps at tt on the fit of b762086)
+     - The calibration ends on the code of its last reading, which lies on
+       either side of the arbiter's balance.
+   * - fit_reference_edge
+     - the clock's pump null 2.3, 5.4 and 7.4 ps later than the fit's at
+       tt, ss and ff (note "Pump equilibrium, attempt 2")
+     - The fit's reference edge is 3 to 4 ps slower than the clock's refb.
+   * - logic_parameter_sets
+     - ``tests/cases/parameters_*.json`` carry no vtoi_tau_s
+     - They come from an earlier fit, so the logic bench's plant and the
+       noise bench run without the vtoi's pole until ``make parameters`` is
+       run again.
+   * - flow_bench_folder
+     - ``signoff sim signoff/injclock.toml flow --out build/flow`` crashes
+     - The flow bench always works in ``build/flow`` and empties it. CI
+       runs it with signoff's default folder.
