@@ -13,8 +13,7 @@ and before the ring was drawn the changes for the layout, the CPU budget
 without a run cache, the settling formula and the phase spacing were read
 with the schematic's figures (R15 to R19). After the ring was drawn, its
 sign-off run was read again with its saved clocks and decks and short decks
-of single devices (R20 to R35, of which R20 to R25, R30, R32 to R35 are in
-the table so far). The table below keeps each failing case,
+of single devices (R20 to R35). The table below keeps each failing case,
 its severity, the fix that the design now carries, and the bench or run that
 covers it. Where the covering part is not built yet, the case stands in
 ``signoff/pending``.
@@ -36,7 +35,7 @@ covers it. Where the covering part is not built yet, the case stands in
      - 5-bit bank of 32 bands, unit sized at cap-high, ring current defined
        across res_high_po, speed ratio measured.
      - ring bench at every corner, met on the extracted ring with an
-       overlap of at least 14.54 % (sign-off run of 61a9250)
+       overlap of at least 14.20 % (sign-off run of 7410569)
    * - R2
      - Band bits decided at vmid leave the target up to one band step below
        the chosen band, outside the vctrl window at ss.
@@ -56,8 +55,12 @@ covers it. Where the covering part is not built yet, the case stands in
        lead on flip-flops leaves the pulse that far off the pump's null.
      - breaks spur at ss
      - Symmetric NAND arbiter on up and dn after the pump drivers.
-     - charge_pump bench (offset_ps within 6 ps at 0.9 V); in the locked loop
-       the pump's null lies 11 to 22 ps away, which stands pending
+     - charge_pump bench at every corner (offset_ps); open: the pump's
+       null lies -5.1, -20.1 and -8.2 ps from zero error at the PFD at the
+       locked vctrl at tt, ss and ff, and up to -47 ps at 0.5 V, against
+       10 ps (charge_pump bench, schematic, note "Charge pump: null moves
+       with vctrl"; budget_pump_offset pending), while the loop bench at
+       e7b86f6 holds the lock error at 13.10, 20.66 and 20.43 ps
    * - R5
      - A 16-LSB calibration step passes a quarter ring period at ss and
        moves the ring to the other crossing.
@@ -90,8 +93,8 @@ covers it. Where the covering part is not built yet, the case stands in
      - breaks power with a poor layout
      - Buffers budgeted at 2.0 mW with at most 80 ps rise, ring layout held to
        1.3 times its estimated node capacitance.
-     - loop bench power_mw at tt, 4.896 mW on the extracted ring (sign-off
-       run of 61a9250)
+     - loop bench power_mw at tt, 4.952 mW on the extracted ring (loop
+       bench at e7b86f6)
    * - R10
      - A lock time-out restarts the same band search, which returns the same
        band, with no flag.
@@ -172,34 +175,38 @@ covers it. Where the covering part is not built yet, the case stands in
        faults and the block benches, and 248 minutes were measured on a clean
        clone, over 120 minutes of wall time on two cores.
      - landing refused on a two-core machine
-     - A CPU budget for every run of CI, 142 minutes in all under a cap of
-       150. The loop starts from the model's band, code and vctrl, ring_inj
-       and the ring and pulse_gen benches were shortened, and every bench
-       prints its own CPU time.
-     - the table of CPU time by run from the final sign-off run, in the
-       design notes (CPU time by run)
+     - A CPU budget for every run of CI, 140 review minutes in all under a
+       cap of 150 (R29, R31). The loop starts from the model's band, code
+       and vctrl, ring_inj and the ring and pulse_gen benches were
+       shortened, and every bench prints its own CPU time.
+     - note "CPU time by run", Section 0: the clean-clone run of
+       ``.ci/run`` at d879e3f took 121.3 review minutes against the cap of
+       150 (130.4 minutes of CPU, 38.8 of wall time on eight cores); open,
+       model 13.1 against its share of 10 and faults 17.9 against 15
+       (budget_cpu pending)
    * - R15
      - The CPU cap was scaled by 1.7 between machines, so 150 minutes of CPU
        became 127.5 minutes of wall time on two cores, and ring_inj already
        ran over its share.
      - landing refused on a two-core machine
-     - CPU time carries over between machines (106.1 and 106.7 minutes of
-       user time for one commit on two machines), so the cap stays at 150
-       minutes with a budget of 140, and the text no longer scales CPU.
-     - the table of CPU time by run from the final sign-off run and the user
-       time of ``.ci/run``, in the design notes (CPU time by run)
+     - The text no longer scales CPU, and the cap stays at 150 with a
+       budget of 140. The premise that CPU carries over between machines
+       did not hold (R29), so both are now in review minutes.
+     - note "CPU time by run", Section 0: 121.3 review minutes and 38.8
+       minutes of wall time on eight cores in the clean-clone run of
+       d879e3f
    * - R16
      - The loop's share could not hold a settling run that runs until it
        has settled at every corner, with the fit, the locked run and the step
        runs beside it.
      - CI over budget, or settle_agreement left unmeasured
-     - The loop's share is 62 minutes. The tuning decks are dropped where
-       the model's start holds the pump's equilibrium, the locked run is
-       about 20 cycles, and no bench reads back another's decks.
-     - the loop bench's printed CPU by run, and the table of CPU time by run;
-       open: the loop took 141.4 minutes in the sign-off run of 61a9250,
-       59.2 of them in settling runs, of which the run at ss had not
-       settled
+     - The loop's share is 54 review minutes (R31). The tuning decks are
+       dropped where the model's start holds the pump's equilibrium, the
+       locked run is 22 cycles, and no bench reads back another's decks.
+     - the loop bench's printed CPU by run, and note "CPU time by run",
+       Section 0: the loop took 50.6 review minutes in the clean-clone run
+       of d879e3f, its settling runs 413.3, 726.4 and 280.5 s at tt, ss
+       and ff
    * - R17
      - The slow-mode formula took the error at the pulse, not at the PFD,
        which compares a divided edge that left the ring t_lat earlier.
@@ -219,10 +226,10 @@ covers it. Where the covering part is not built yet, the case stands in
      - The extraction ratio is measured on one drawn stage first, the
        schematic is resized for 880 MHz at ss after extraction, and the
        bank's reach grows with the ring's current.
-     - ring bench on the extracted ring at every corner (913.2 MHz at ss,
-       470.1 MHz lowest at ff, at least 14.54 % overlap in the sign-off run
-       of 61a9250), ``ring_high`` of ``signoff/ring.toml``, and the loop
-       bench's power at tt (4.896 mW)
+     - ring bench on the extracted ring at every corner (896.0 MHz at ss,
+       466.0 MHz lowest at ff, at least 14.20 % overlap in the sign-off run
+       of 7410569), ``ring_high`` of ``signoff/ring.toml``, and the loop
+       bench's power at tt (4.952 mW at e7b86f6)
    * - R19
      - A pulse held at 150 ps or more and a switch cut by at most 15 % leave
        about 10 ps of pulse-cycle shift, so phase spacing stays over 5
@@ -313,11 +320,59 @@ covers it. Where the covering part is not built yet, the case stands in
        current at the end of the window. The fit's injection deck runs at
        the loop deck's step and its pump table has points 10 ps apart
        across every corner's null.
-     - loop bench at every corner (commit 39f21bd): one deck each, pump
-       drift 2.24, 2.64 and 10.22 ps at tt, ss and ff; tests of the start
-       code as the calibration's own in tests/test_loop_step.py; open,
-       pump_equilibrium is pending at ff (notes "Pump equilibrium,
-       attempt 1" and later)
+     - loop bench at every corner (commit e7b86f6): one deck each, pump
+       drift 2.20, 3.16 and 8.07 ps at tt, ss and ff, integrator current
+       -6.21, -7.04 and -26.43 nA, pump_equilibrium met at every corner
+       (note "Pump equilibrium, attempt 3"); tests of the start code as the
+       calibration's own in tests/test_loop_step.py
+   * - R26
+     - The settling run starts from parameters that its probe moved (pulse
+       delay by up to 20 ps, reference delay, divider lag, pump null), while
+       the model's settling came from the raw fit. Moving the pulse delay
+       by 10 ps either way moves the model's settling by 15 to 24 %.
+     - settle_agreement decided by the setup
+     - The model's settling is computed from the parameter set with which
+       the settling run starts.
+     - tests/test_loop_step.py::test_model_and_run_share_one_parameter_set
+   * - R27
+     - Settling was read against a 10 ps band about the mean of four
+       comparisons before the step, taken soon after the pump is enabled,
+       and the run could start 2 ps off its null. At ss an offset of 1 ps
+       moves the figure by 14 to 16 %.
+     - settle_agreement at ss
+     - Settling is measured against the final value of a fitted
+       exponential tail, the run starts within 0.3 ps of its pump null,
+       and it runs until it has settled at every corner.
+     - tests/test_loop_step.py::test_final_value_measure_synthetic_tail
+       and the loop bench's settling figures at every corner
+       (settle_agreement pending)
+   * - R28
+     - The pump table started at -30 ps while the null at ff lay at -19 ps
+       with a span of 20 ps, so the pump gain at ff was read from a clamped
+       table. The slow-mode formula was tested only against a discrete
+       model written from the same assumptions.
+     - the hand figure at ff 25 % off the model's tail
+     - The pump table reaches at least 30 ps beyond the null plus or minus
+       its span at every corner, a reading outside a table is an error, and
+       the formula is tested against the model's own tail on a linearised
+       parameter set.
+     - tests/test_fit.py::test_pump_table_reach,
+       tests/test_analysis.py::test_table_read_outside_fails and
+       tests/test_analysis.py::test_slow_mode_against_model_tail
+   * - R29
+     - Minutes of CPU do not carry over between machines, as R15 assumed.
+       The benches of 61a9250 took 295.8 and 253.1 minutes of CPU in two
+       runs on the machine where they were developed, and 88.7 minutes in
+       the review's run with every figure equal, each bench 2.2 to 3.6
+       times faster.
+     - budget_cpu can't be judged
+     - CPU is judged in review minutes, the run's user time times 26.1 s
+       over the mean user time of the reference deck of the Tool notes,
+       Section 6, timed alone at the start and end of the same run.
+     - ``.ci/run``'s printed reference-deck times, review minutes and wall
+       time, and note "CPU time by run", Section 0: the run of d879e3f
+       timed the deck at 27.9 and 28.2 s and read 130.4 minutes of CPU as
+       121.3 review minutes
    * - R30
      - The four stages were drawn in four rotations, so matched devices of
        different stages lay at different orientations.
@@ -328,6 +383,23 @@ covers it. Where the covering part is not built yet, the case stands in
      - layout/ring.tcl read in full for it, LVS and DRC in ``signoff run
        signoff/ring.toml`` (note "Ring layout with every device at one
        orientation")
+   * - R31
+     - One reference deck gives one ratio while the benches spread 2.2 to
+       3.6 times between machines, so review minutes can't guard the
+       120-minute landing limit. A trim to 0.02 % on a settled ring would
+       also take ring_inj to 29 to 47 minutes at the fine step.
+     - landing refused, ring_inj over its share
+     - Review minutes judge the budget's shares (ring_inj 28 and loop 54
+       within 140), and ``.ci/run`` prints its own wall time, held under 60
+       minutes on the CI machine. The loop bench and the fit run their
+       independent decks as separate ngspice processes of one thread each,
+       and each seed's free start and trim run at the coarse step without
+       injection.
+     - ``.ci/run``'s printed reference-deck times, review minutes and wall
+       time, and note "CPU time by run", Section 0: 38.8 minutes of wall
+       time on eight cores, ring_inj 24.5 and loop 50.6 review minutes in
+       the run of d879e3f; open, model and faults over their shares
+       (budget_cpu pending)
    * - R32
      - A tracking window slips a ring that strong injection holds, because
        after the skipped pulse the ring returns only while c(e* + D)
@@ -344,8 +416,8 @@ covers it. Where the covering part is not built yet, the case stands in
        against rest waited 332 to 1215 cycles; the two cases toward rest
        met c(e* + D) / D of 1.27 and 1.40 and are listed misses
        (logic_step_toward_rest pending); tests/test_sequencer.py checks the
-       fitted tables' margin; model relock 6.97, 7.23 and 6.62 us (note
-       "Tracking: a step toward lead's rest value")
+       fitted tables' margin; model relock 6.91, 7.33 and 6.59 us (model
+       bench at e7b86f6, note "Tracking: a step toward lead's rest value")
    * - R33
      - The phase-spacing forecast took the error against the mean of the
        phases, not the row's measure behind phase 0.
