@@ -216,7 +216,7 @@ covers it. Where the covering part is not built yet, the case stands in
      - open: tests/test_analysis.py holds the formula to a discrete phase
        model with a known sampling offset, and the loop bench prints the
        slip, the slow mode of the run and of the model, and the hand figure
-       at every corner (record "Settling agreement, attempt 4"); the row
+       at every corner (note "Settling agreement, attempt 4"); the row
        stays pending
    * - R18
      - A schematic margin of 20 % does not give the extracted ring 800 MHz
@@ -306,9 +306,10 @@ covers it. Where the covering part is not built yet, the case stands in
      - A vctrl step deck in the fit measures the time to 63 % of the
        frequency's change at the locked point, and the model's open loop
        and noise transfers take it as the pole of Kvco(s).
-     - bench vtoi_step and the model bench at every corner (commit
-       644a227, extracted ring): 6.29, 8.10 and 4.88 ns at tt, ss and ff,
-       phase margin with the pole at least 58.41 degrees (ss, N = 8);
+     - the fit's step deck within the model bench at every corner (commit
+       644a227, extracted ring): 6.29, 8.10 and 4.88 ns at tt, ss and ff;
+       phase margin with the pole at least 61.12 degrees (ff, model bench
+       at e7b86f6);
        tests/test_analysis.py holds the margin to a hand figure with a
        10 ns pole; open, vtoi_time_constant and budget_jitter_shares are
        pending (note "vtoi: slow vctrl-to-frequency response")
