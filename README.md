@@ -117,7 +117,7 @@ at once on eight cores and took 38.8 minutes of wall time, and the time of
 | `make loop`        | fit, locked deck, step runs and settling run at tt    | about 17 min      |
 | `make model`       | fit, phase-domain model and noise decks at tt         | about 5 min       |
 | `make logic`       | cocotb bench and reset test on Icarus                 | about 1 min       |
-| `make parameters`  | fit at tt, ss and ff, one after another               | about 13 min      |
+| `make parameters`  | fit at tt, ss and ff into `tests/cases/`              | about 13 min      |
 | `make flow`        | stock OpenROAD flow on the logic, two threads         | about 4 min       |
 | `make signoff`     | both sign-off configurations, every corner and fault  | about 128 min     |
 
@@ -133,7 +133,6 @@ The other targets are listed below.
 |------------------------|------------------------------------------------------------------------|
 | `make netlist`         | `build/netlist/CELL.spice` from each schematic with xschem             |
 | `make layout`          | the ring's layout into `build/layout/` with Magic                      |
-| `make parameters`      | parameter sets that the logic bench reads (`tests/cases/parameters_*.json`) |
 | `make crossings`       | block benches at the corner crossings, outside CI                      |
 | `make -k -j2 ratios`   | fit, model and locked run at N = 6, 7 and 8, outside CI                |
 | `make mismatch`        | a merged five-finger device against five fingers, 300 draws            |
