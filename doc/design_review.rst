@@ -362,10 +362,10 @@ covers it. Where the covering part is not built yet, the case stands in
        tests/test_analysis.py::test_slow_mode_against_model_tail
    * - R29
      - Minutes of CPU do not carry over between machines, as R15 assumed.
-       The benches of 61a9250 took 295.8 and 253.1 minutes of CPU in two
-       runs on the machine where they were developed, and 88.7 minutes in
-       the review's run with every figure equal, each bench 2.2 to 3.6
-       times faster.
+       The benches of 61a9250 took 295.8 minutes of CPU in its sign-off run
+       and 253.1 in that of ee890a4 (the same benches) on the machine where
+       they were developed, and 88.7 minutes in the review's run with every
+       figure equal, each bench 2.2 to 3.6 times faster.
      - budget_cpu can't be judged
      - CPU is judged in review minutes, the run's user time times 26.1 s
        over the mean user time of the reference deck of the Tool notes,
