@@ -11,7 +11,20 @@ CONFIG    := signoff/injclock.toml
 CELLS     := ring vtoi phase_buffer divider pfd charge_pump loop_filter pulse_gen bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout loop logic flow model parameters ratios crossings tuning plots sweep_injection mismatch test signoff clean
+.PHONY: all deps netlist layout loop logic flow model parameters ratios crossings tuning phase_noise plots sweep_injection mismatch test signoff clean
+
+# HOME check
+# xschem keeps its settings in $HOME/.xschem and pip its cache under HOME,
+# so every goal but clean and flow stops at once without a writable HOME,
+# before anything is written outside the project.
+HOME_FREE := clean flow
+HOME_OK   := $(shell [ -n '$(HOME)' ] && [ -d '$(HOME)' ] && [ -w '$(HOME)' ] && echo yes)
+
+ifneq ($(filter-out $(HOME_FREE),$(or $(MAKECMDGOALS),all)),)
+ifneq ($(HOME_OK),yes)
+$(error HOME must be set to a writable folder, because xschem keeps its settings in HOME/.xschem)
+endif
+endif
 
 all: netlist
 
@@ -71,14 +84,14 @@ endef
 
 # Closed loop at the typical corner
 loop: deps netlist layout
-	$(call bench,loop,about 45 minutes,--corner tt)
+	$(call bench,loop,about 17 minutes,--corner tt)
 
 # Logic bench and phase-domain model at the typical corner
 logic: deps netlist layout
-	$(call bench,logic,about 2 minutes,)
+	$(call bench,logic,about a minute,)
 
 model: deps netlist layout
-	$(call bench,model,about 8 minutes,--corner tt)
+	$(call bench,model,about 5 minutes,--corner tt)
 
 # Logic through the stock OpenROAD flow, work folder build/flow
 flow:
@@ -117,7 +130,11 @@ mismatch: deps
 tuning: deps netlist layout
 	$(PYTHON) doc/plots/tuning_curves.py
 
-plots: tuning
+# Phase noise by source at tt, from its own noise run
+phase_noise: deps netlist layout
+	$(PYTHON) doc/plots/phase_noise.py
+
+plots: tuning phase_noise
 
 test: deps netlist layout
 	$(PYTHON) -m pytest -q tests
