@@ -2,10 +2,14 @@
 # ngspice.py    deck runner for the signoff command benches
 # ----------------------------------------------------------------------------
 
+import contextlib
+import hashlib
 import os
 import pathlib
 import subprocess
 import sys
+import tempfile
+import threading
 
 import numpy as np
 
@@ -50,17 +54,58 @@ def run(name, circuit, control, includes=(), stdcells=False, kit=()):
               control.strip(), "quit", ".endc", ".end", ""]
     deck.write_text("\n".join(lines))
 
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
+    returncode, text, seconds = spawn(["ngspice", "-b", deck.name], folder)
+    for meter in getattr(METERS, "active", ()):
+        meter.seconds += seconds
     log.write_text(text)
     failed = [line for line in text.splitlines()
               if line.lower().startswith(("error", "fatal"))
               or "simulation(s) aborted" in line or "timestep too small" in line]
-    if result.returncode != 0 or failed:
+    if returncode != 0 or failed:
         raise SimulationError(f"{name}: ngspice failed, see {log}: "
-                              + (failed[0] if failed else f"exit {result.returncode}"))
+                              + (failed[0] if failed else f"exit {returncode}"))
     return text
+
+
+# ----------------------------------------------------------------------------
+# CPU of each deck
+# ----------------------------------------------------------------------------
+# Decks can run side by side from several threads, where marks of
+# RUSAGE_CHILDREN would overlap. Each process is therefore reaped with
+# wait4, whose usage is that child's own, and its user time goes to every
+# meter open in the thread that started it. A child reaped this way still
+# counts in RUSAGE_CHILDREN, so benches that read it keep their totals.
+
+METERS = threading.local()
+
+
+class Meter:
+    def __init__(self):
+        self.seconds = 0.0
+
+
+@contextlib.contextmanager
+def metered():
+    """User time of every deck that this thread runs inside the block."""
+    meter = Meter()
+    active = getattr(METERS, "active", ())
+    METERS.active = active + (meter,)
+    try:
+        yield meter
+    finally:
+        METERS.active = active
+
+
+def spawn(command, folder):
+    """Exit code, stdout followed by stderr, and the child's own user time."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        text = out.read() + err.read()
+    return process.returncode, text, usage.ru_utime
 
 
 # ----------------------------------------------------------------------------
@@ -84,7 +129,20 @@ def netlist():
     written into the run folder."""
     env = environment()
     path = pathlib.Path(env["SIGNOFF_DIR"]) / "cells_merged.spice"
-    path.write_text(merged(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()))
+    return publish(path, merged(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()))
+
+
+def publish(path, text):
+    # A deck running beside may be reading the file, so it is written only
+    # when its text changes, and then under a temporary name and renamed.
+    try:
+        if path.read_text() == text:
+            return path
+    except OSError:
+        pass
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
     return path
 
 
@@ -188,7 +246,9 @@ def pwl(edges, low, high, rise=100e-12):
 # Kit standard cells
 # ----------------------------------------------------------------------------
 # The whole kit netlist costs about 20 s of subcircuit expansion a deck, so
-# a deck takes only the cells that it names and the leaf netlists lack.
+# a deck takes only the cells that it names and the leaf netlists lack. Each
+# set of cells has its own file, named by its text, because decks with
+# different sets can run together.
 
 def kit_cells(names, folder):
     wanted = {name.lower() for name in names} \
@@ -198,9 +258,9 @@ def kit_cells(names, folder):
     missing = wanted - found.keys()
     if missing:
         raise SimulationError("kit cells not found: " + " ".join(sorted(missing)))
-    path = folder / "kit_cells.spice"
-    path.write_text("* kit cells copied at run time\n" + "\n".join(blocks) + "\n")
-    return path
+    text = "* kit cells copied at run time\n" + "\n".join(blocks) + "\n"
+    digest = hashlib.sha1(text.encode()).hexdigest()[:10]
+    return publish(folder / f"kit_cells_{digest}.spice", text)
 
 
 # ----------------------------------------------------------------------------
