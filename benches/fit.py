@@ -21,6 +21,7 @@ import circuit                      # noqa: E402
 import ngspice                      # noqa: E402
 import pfd                          # noqa: E402
 from model import measure           # noqa: E402
+from model.analysis import NULL_SPAN_S   # noqa: E402
 from model.parameters import BANDS, CODES, Parameters    # noqa: E402
 
 REFERENCE_HZ  = 100e6
@@ -648,8 +649,12 @@ def injection_figures(data):
 # late and the charge per picosecond across it at 1.71 times Icp against
 # 1.41, so the model settled faster than the transistors (note "Pump table
 # near its null"). 10 ps reads every charge within 0.02 fC of 2.5 ps at 1.9
-# times the CPU time of 50 ps. The set errors lie 10 ps apart from -30 to
-# +20 ps, because the null is read between the two cycles that bracket it.
+# times the CPU time of 50 ps. The set errors lie 10 ps apart from -80 to
+# +40 ps, because the null is read between the two cycles that bracket it
+# and the model reads the gain 20 ps either side of it. With nulls near
+# -13, -24 and -17 ps (tt, ss, ff) that holds 50 ps either side at every
+# corner, and a table that does not reach that far fails the fit rather
+# than have the model read a clamped end.
 # Errors at the pins are the set errors plus the residual skew, taken as the
 # median over the cycles, because single crossings between coarse time
 # points scatter by 1 to 2 ps. The arbiter's balance is where up and dn
@@ -672,9 +677,11 @@ def injection_figures(data):
 # not at -350 ps, and the residual skew of -0.07 ps would otherwise order
 # the two magnitudes the wrong way.
 
-PUMP_ERRORS_PS = (0, -30, -20, -10, 0, 10, 20, 40, 60, 90)
+PUMP_ERRORS_PS = (0, -80, -70, -60, -50, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60, 90)
 WIDE_ERRORS_PS = (-150, 150, -250, 250, -350, 350, -450, 450, 0)
 PUMP_STEP      = 10e-12
+PUMP_SPAN_S    = NULL_SPAN_S        # gain read this far either side of the null
+PUMP_REACH_S   = 30e-12             # table beyond that span
 PUMP_OPTIONS   = ".options trtol=1"
 PUMP_VECTORS   = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vctl)", "v(lead_sync)",
                   "v(wide_sync)"]
@@ -797,12 +804,24 @@ def pump_dynamics(vctrl):
     null, balance, slope = pump_balance(pins[small], charges[small], lead[small],
                                         (down - up)[small])
 
+    pump_reach(pins[small], null)
+
     cycles = slice(len(PUMP_ERRORS_PS), len(errors) - 1)
     window = wide_window(np.array(errors[cycles]), wide[cycles])
     order = np.argsort(pins[small])
     return dict(null=null, balance=balance, slope=slope, skew=skew, window=window,
                 table_error=[float(value) for value in pins[small][order]],
                 table_charge=[float(value) for value in charges[small][order]])
+
+
+def pump_reach(errors, null):
+    errors = np.asarray(errors, dtype=float)
+    reach = PUMP_SPAN_S + PUMP_REACH_S
+    low, high = null - reach, null + reach
+    if errors.min() > low or errors.max() < high:
+        raise ValueError(f"pump table from {errors.min() * 1e12:.1f} to {errors.max() * 1e12:.1f} "
+                         f"ps does not reach {low * 1e12:.1f} and {high * 1e12:.1f} ps, "
+                         f"{reach * 1e12:.0f} ps either side of its null")
 
 
 def wide_window(errors, wide):

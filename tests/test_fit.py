@@ -171,6 +171,19 @@ def test_pump_null_from_the_cycles_around_zero():
         fit.pump_balance(errors, charges + 2e-15, lead, arrival)
 
 
+@pytest.mark.parametrize("ascending", [True, False])
+def test_pump_table_reaches_past_the_span(ascending):
+    null = -24 * PS
+    errors = np.array([-74, -60, -40, -20, 0, 20, 26]) * PS
+    order = slice(None) if ascending else slice(None, None, -1)
+    fit.pump_reach(errors[order], null)
+    for index, shortfall in ((0, 3 * PS), (-1, -3 * PS)):
+        short = errors.copy()
+        short[index] += shortfall
+        with pytest.raises(ValueError, match="does not reach"):
+            fit.pump_reach(short[order], null)
+
+
 def test_wide_window_bracket():
     errors = np.array([-250, 250, -350, 350, -450, 450]) * PS
     wide = np.array([0, 0, 1, 0, 1, 1], dtype=bool)
