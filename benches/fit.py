@@ -3,10 +3,10 @@
 # fit.py    block simulations and fit of the phase-domain model
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -63,9 +63,9 @@ AC_STOP       = 1e9
 CODE_SEQUENCE = (64, 93, 117, 75, 88, 124, 67, 16, 65, 112, 20, 93, 24, 80, 102, 94, 5,
                  83, 47, 121)
 
-
-def cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+# decks side by side
+JOBS_VARIABLE = "INJCLOCK_FIT_JOBS"
+MOST_JOBS     = 6
 
 
 def folder():
@@ -909,16 +909,62 @@ def injection_table(before, change, period, target=TARGET_HZ):
     return grid / target, table / target, table_gain(grid, table), gap
 
 
+# ----------------------------------------------------------------------------
+# Decks side by side
+# ----------------------------------------------------------------------------
+# Once the ring table has given the band and vctrl, the fit's other decks
+# depend on those alone, so each runs from a thread of its own as a separate
+# ngspice process of one thread. INJCLOCK_FIT_JOBS caps how many run at once
+# (1 runs them one after another in the listed order). A step's CPU is the
+# user time of its own ngspice processes, which stays that of the serial fit
+# however the decks overlap.
+
+def fit_jobs():
+    text = os.environ.get(JOBS_VARIABLE, str(MOST_JOBS))
+    jobs = int(text) if text.strip().isdigit() else 0
+    if jobs < 1:
+        raise ValueError(f"{JOBS_VARIABLE} is {text!r}, expected a whole number from 1")
+    return min(jobs, MOST_JOBS)
+
+
+def side_by_side(tasks, jobs=1):
+    """Each (step, work) task's result in the listed order, and the ngspice
+    user time summed by step. The first failure in that order is raised
+    once every running deck has ended, and tasks still waiting when a
+    failure is seen are dropped."""
+    def metered(work):
+        with ngspice.metered() as meter:
+            result = work()
+        return result, meter.seconds
+
+    with concurrent.futures.ThreadPoolExecutor(min(jobs, len(tasks))) as pool:
+        futures = [pool.submit(metered, work) for _, work in tasks]
+        concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+        for future in futures:
+            future.cancel()
+    failed = [future.exception() for future in futures
+              if not future.cancelled() and future.exception()]
+    if failed:
+        raise failed[0]
+    results, spent = [], {}
+    for (step, _), future in zip(tasks, futures):
+        result, seconds = future.result()
+        results.append(result)
+        spent[step] = spent.get(step, 0.0) + seconds
+    return results, spent
+
+
 def fit(corner, target=TARGET_HZ):
     """Every block simulation and fit at the corner, with the ring at target
     (N times the reference) wherever it runs at the locked point. Returns
     the parameters and the CPU seconds of each step."""
-    marks = [("start", cpu())]
     vdd = ngspice.supply()
+    jobs = fit_jobs()
 
     # ring table, band and control voltage of 800 MHz
-    cases, measured = ring_table()
-    marks.append(("ring", cpu()))
+    with ngspice.metered() as meter:
+        cases, measured = ring_table()
+    spent = {"ring": meter.seconds}
     table, u, w, residual = ring_parameters(corner, cases, measured)
     band, vctrl = locked_point(table, target)
     detuned = vctrl_for(table, band, target * (1 + DETUNING))
@@ -927,18 +973,25 @@ def fit(corner, target=TARGET_HZ):
     if detuned is None:
         raise ngspice.SimulationError(f"band {band} can't be detuned by {DETUNING:.0%}")
 
+    # block decks at the locked point
+    ratio = round(target / REFERENCE_HZ)
+    results, steps = side_by_side([
+        ("vtoi",      lambda: vtoi_step(band, vctrl, "fit_vtoi_step")),
+        ("supply",    lambda: supply_cases(band, vctrl)),
+        ("injection", lambda: injection_figures(injection_run(band, detuned, ratio))),
+        ("pump",      lambda: pump_currents(vctrl)),
+        ("pump",      lambda: pump_dynamics(vctrl)),
+        ("filter",    lambda: filter_and_bias(vctrl)),
+    ], jobs)
+    step, (high, low, starving), injection, currents, dynamics, bias_levels = results
+    spent.update(steps)
+
     # vtoi pole
-    step = vtoi_step(band, vctrl, "fit_vtoi_step")
-    marks.append(("vtoi", cpu()))
     table.vtoi_tau_s = step["tau_s"]
 
     # supply and injection
-    high, low, starving = supply_cases(band, vctrl)
-    marks.append(("supply", cpu()))
     nominal = (high + low) / 2
     table.supply_sensitivity = (high - low) / nominal / (2 * SUPPLY_STEP / vdd)
-    injection = injection_figures(injection_run(band, detuned, round(target / REFERENCE_HZ)))
-    marks.append(("injection", cpu()))
     error_grid, correction, beta, gap = injection_table(
         injection["before"], injection["change"], injection["period"], target)
     table.injection_error_s = [float(value) for value in error_grid]
@@ -949,17 +1002,14 @@ def fit(corner, target=TARGET_HZ):
     table.divider_delay_s = injection["divider_delay"]
 
     # pump, detector, filter and bias
-    table.icp_up_a, table.icp_dn_a, table.icp_ratio_a = pump_currents(vctrl)
-    dynamics = pump_dynamics(vctrl)
-    marks.append(("pump", cpu()))
+    table.icp_up_a, table.icp_dn_a, table.icp_ratio_a = currents
     table.pump_null_s = dynamics["null"]
     table.arbiter_offset_s = dynamics["balance"] - dynamics["null"]
     table.wide_window_s = dynamics["window"]
     table.pump_error_s = dynamics["table_error"]
     table.pump_charge_c = dynamics["table_charge"]
-    table.vmid_v, table.vlow_v, frequency, impedance = filter_and_bias(vctrl)
+    table.vmid_v, table.vlow_v, frequency, impedance = bias_levels
     (table.r_ohm, table.c1_f, table.c2_f), misfit = fit_filter(frequency, impedance)
-    marks.append(("filter", cpu()))
 
     delay = np.array(table.pulse_delay_s)
     figures = {
@@ -1010,7 +1060,6 @@ def fit(corner, target=TARGET_HZ):
     if broken:
         raise ValueError("figures not finite: " + " ".join(broken))
     table.check()
-    spent = {name: later - earlier for (_, earlier), (name, later) in zip(marks, marks[1:])}
     return table, spent
 
 
