@@ -3,10 +3,10 @@
 # fit.py    block simulations and fit of the phase-domain model
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -21,6 +21,7 @@ import circuit                      # noqa: E402
 import ngspice                      # noqa: E402
 import pfd                          # noqa: E402
 from model import measure           # noqa: E402
+from model.analysis import NULL_SPAN_S   # noqa: E402
 from model.parameters import BANDS, CODES, Parameters    # noqa: E402
 
 REFERENCE_HZ  = 100e6
@@ -62,9 +63,9 @@ AC_STOP       = 1e9
 CODE_SEQUENCE = (64, 93, 117, 75, 88, 124, 67, 16, 65, 112, 20, 93, 24, 80, 102, 94, 5,
                  83, 47, 121)
 
-
-def cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+# decks side by side
+JOBS_VARIABLE = "INJCLOCK_FIT_JOBS"
+MOST_JOBS     = 6
 
 
 def folder():
@@ -648,8 +649,12 @@ def injection_figures(data):
 # late and the charge per picosecond across it at 1.71 times Icp against
 # 1.41, so the model settled faster than the transistors (note "Pump table
 # near its null"). 10 ps reads every charge within 0.02 fC of 2.5 ps at 1.9
-# times the CPU time of 50 ps. The set errors lie 10 ps apart from -30 to
-# +20 ps, because the null is read between the two cycles that bracket it.
+# times the CPU time of 50 ps. The set errors lie 10 ps apart from -80 to
+# +40 ps, because the null is read between the two cycles that bracket it
+# and the model reads the gain 20 ps either side of it. With nulls near
+# -13, -24 and -17 ps (tt, ss, ff) that holds 50 ps either side at every
+# corner, and a table that does not reach that far fails the fit rather
+# than have the model read a clamped end.
 # Errors at the pins are the set errors plus the residual skew, taken as the
 # median over the cycles, because single crossings between coarse time
 # points scatter by 1 to 2 ps. The arbiter's balance is where up and dn
@@ -672,9 +677,11 @@ def injection_figures(data):
 # not at -350 ps, and the residual skew of -0.07 ps would otherwise order
 # the two magnitudes the wrong way.
 
-PUMP_ERRORS_PS = (0, -30, -20, -10, 0, 10, 20, 40, 60, 90, -40, -50, -60, -80, -100)
+PUMP_ERRORS_PS = (0, -80, -70, -60, -50, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60, 90)
 WIDE_ERRORS_PS = (-150, 150, -250, 250, -350, 350, -450, 450, 0)
 PUMP_STEP      = 10e-12
+PUMP_SPAN_S    = NULL_SPAN_S        # gain read this far either side of the null
+PUMP_REACH_S   = 30e-12             # table beyond that span
 PUMP_OPTIONS   = ".options trtol=1"
 PUMP_VECTORS   = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vctl)", "v(lead_sync)",
                   "v(wide_sync)"]
@@ -797,12 +804,24 @@ def pump_dynamics(vctrl):
     null, balance, slope = pump_balance(pins[small], charges[small], lead[small],
                                         (down - up)[small])
 
+    pump_reach(pins[small], null)
+
     cycles = slice(len(PUMP_ERRORS_PS), len(errors) - 1)
     window = wide_window(np.array(errors[cycles]), wide[cycles])
     order = np.argsort(pins[small])
     return dict(null=null, balance=balance, slope=slope, skew=skew, window=window,
                 table_error=[float(value) for value in pins[small][order]],
                 table_charge=[float(value) for value in charges[small][order]])
+
+
+def pump_reach(errors, null):
+    errors = np.asarray(errors, dtype=float)
+    reach = PUMP_SPAN_S + PUMP_REACH_S
+    low, high = null - reach, null + reach
+    if errors.min() > low or errors.max() < high:
+        raise ValueError(f"pump table from {errors.min() * 1e12:.1f} to {errors.max() * 1e12:.1f} "
+                         f"ps does not reach {low * 1e12:.1f} and {high * 1e12:.1f} ps, "
+                         f"{reach * 1e12:.0f} ps either side of its null")
 
 
 def wide_window(errors, wide):
@@ -890,16 +909,62 @@ def injection_table(before, change, period, target=TARGET_HZ):
     return grid / target, table / target, table_gain(grid, table), gap
 
 
+# ----------------------------------------------------------------------------
+# Decks side by side
+# ----------------------------------------------------------------------------
+# Once the ring table has given the band and vctrl, the fit's other decks
+# depend on those alone, so each runs from a thread of its own as a separate
+# ngspice process of one thread. INJCLOCK_FIT_JOBS caps how many run at once
+# (1 runs them one after another in the listed order). A step's CPU is the
+# user time of its own ngspice processes, which stays that of the serial fit
+# however the decks overlap.
+
+def fit_jobs():
+    text = os.environ.get(JOBS_VARIABLE, str(MOST_JOBS))
+    jobs = int(text) if text.strip().isdigit() else 0
+    if jobs < 1:
+        raise ValueError(f"{JOBS_VARIABLE} is {text!r}, expected a whole number from 1")
+    return min(jobs, MOST_JOBS)
+
+
+def side_by_side(tasks, jobs=1):
+    """Each (step, work) task's result in the listed order, and the ngspice
+    user time summed by step. The first failure in that order is raised
+    once every running deck has ended, and tasks still waiting when a
+    failure is seen are dropped."""
+    def metered(work):
+        with ngspice.metered() as meter:
+            result = work()
+        return result, meter.seconds
+
+    with concurrent.futures.ThreadPoolExecutor(min(jobs, len(tasks))) as pool:
+        futures = [pool.submit(metered, work) for _, work in tasks]
+        concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+        for future in futures:
+            future.cancel()
+    failed = [future.exception() for future in futures
+              if not future.cancelled() and future.exception()]
+    if failed:
+        raise failed[0]
+    results, spent = [], {}
+    for (step, _), future in zip(tasks, futures):
+        result, seconds = future.result()
+        results.append(result)
+        spent[step] = spent.get(step, 0.0) + seconds
+    return results, spent
+
+
 def fit(corner, target=TARGET_HZ):
     """Every block simulation and fit at the corner, with the ring at target
     (N times the reference) wherever it runs at the locked point. Returns
     the parameters and the CPU seconds of each step."""
-    marks = [("start", cpu())]
     vdd = ngspice.supply()
+    jobs = fit_jobs()
 
     # ring table, band and control voltage of 800 MHz
-    cases, measured = ring_table()
-    marks.append(("ring", cpu()))
+    with ngspice.metered() as meter:
+        cases, measured = ring_table()
+    spent = {"ring": meter.seconds}
     table, u, w, residual = ring_parameters(corner, cases, measured)
     band, vctrl = locked_point(table, target)
     detuned = vctrl_for(table, band, target * (1 + DETUNING))
@@ -908,18 +973,25 @@ def fit(corner, target=TARGET_HZ):
     if detuned is None:
         raise ngspice.SimulationError(f"band {band} can't be detuned by {DETUNING:.0%}")
 
+    # block decks at the locked point
+    ratio = round(target / REFERENCE_HZ)
+    results, steps = side_by_side([
+        ("vtoi",      lambda: vtoi_step(band, vctrl, "fit_vtoi_step")),
+        ("supply",    lambda: supply_cases(band, vctrl)),
+        ("injection", lambda: injection_figures(injection_run(band, detuned, ratio))),
+        ("pump",      lambda: pump_currents(vctrl)),
+        ("pump",      lambda: pump_dynamics(vctrl)),
+        ("filter",    lambda: filter_and_bias(vctrl)),
+    ], jobs)
+    step, (high, low, starving), injection, currents, dynamics, bias_levels = results
+    spent.update(steps)
+
     # vtoi pole
-    step = vtoi_step(band, vctrl, "fit_vtoi_step")
-    marks.append(("vtoi", cpu()))
     table.vtoi_tau_s = step["tau_s"]
 
     # supply and injection
-    high, low, starving = supply_cases(band, vctrl)
-    marks.append(("supply", cpu()))
     nominal = (high + low) / 2
     table.supply_sensitivity = (high - low) / nominal / (2 * SUPPLY_STEP / vdd)
-    injection = injection_figures(injection_run(band, detuned, round(target / REFERENCE_HZ)))
-    marks.append(("injection", cpu()))
     error_grid, correction, beta, gap = injection_table(
         injection["before"], injection["change"], injection["period"], target)
     table.injection_error_s = [float(value) for value in error_grid]
@@ -930,17 +1002,14 @@ def fit(corner, target=TARGET_HZ):
     table.divider_delay_s = injection["divider_delay"]
 
     # pump, detector, filter and bias
-    table.icp_up_a, table.icp_dn_a, table.icp_ratio_a = pump_currents(vctrl)
-    dynamics = pump_dynamics(vctrl)
-    marks.append(("pump", cpu()))
+    table.icp_up_a, table.icp_dn_a, table.icp_ratio_a = currents
     table.pump_null_s = dynamics["null"]
     table.arbiter_offset_s = dynamics["balance"] - dynamics["null"]
     table.wide_window_s = dynamics["window"]
     table.pump_error_s = dynamics["table_error"]
     table.pump_charge_c = dynamics["table_charge"]
-    table.vmid_v, table.vlow_v, frequency, impedance = filter_and_bias(vctrl)
+    table.vmid_v, table.vlow_v, frequency, impedance = bias_levels
     (table.r_ohm, table.c1_f, table.c2_f), misfit = fit_filter(frequency, impedance)
-    marks.append(("filter", cpu()))
 
     delay = np.array(table.pulse_delay_s)
     figures = {
@@ -991,7 +1060,6 @@ def fit(corner, target=TARGET_HZ):
     if broken:
         raise ValueError("figures not finite: " + " ".join(broken))
     table.check()
-    spent = {name: later - earlier for (_, earlier), (name, later) in zip(marks, marks[1:])}
     return table, spent
 
 

@@ -111,10 +111,11 @@ def simulate(name, setting, cycles, step, pause=None):
         lines = [f"stop when time > {pause:.6g}"] + lines + [
             "echo pause", "rusage all", "delete all", "resume"]
     lines += ["echo end", "rusage all", f"wrdata {name}.dat " + " ".join(VECTORS)]
-    log = ngspice.run(name, circuit, "\n".join(lines), ["spice/injclock.spice"],
-                      kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"))
+    with ngspice.metered() as meter:
+        log = ngspice.run(name, circuit, "\n".join(lines), ["spice/injclock.spice"],
+                          kit=("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"))
     data = ngspice.read_table(pathlib.Path(ngspice.environment()["SIGNOFF_DIR"]) / f"{name}.dat")
-    data["cpu_s"] = ngspice.cpu([name])
+    data["cpu_s"] = meter.seconds
     if pause is not None:
         data["cpu_after_pause_s"] = analysis_after_pause(log)
     return data
@@ -312,6 +313,13 @@ def settle_chain(parameters, band, code, vctrl):
     """Settling run from the model's steady state on the run's own
     parameters, with the model's settling and the hand figure on those
     same parameters."""
+    with ngspice.metered() as meter:
+        settle, model, hand, setting, measured = settle_decks(parameters, band, code, vctrl)
+    settle["cpu"] = meter.seconds
+    return settle, model, hand, setting, measured
+
+
+def settle_decks(parameters, band, code, vctrl):
     setting = step.behavioural_setting(parameters, band, code, vctrl)
     setting, start, measured = step.start_at_null(parameters, setting)
     if abs(measured["drift"]) > step.PROBE_DRIFT:
@@ -325,7 +333,6 @@ def settle_chain(parameters, band, code, vctrl):
     cycles = step.settle_cycles(model)
     print(f"# settling run: {cycles} reference cycles, started")
     settle = step.settle_run(setting, cycles)
-    settle["decks"] = measured["decks"] + ["settle"]
     return settle, model, hand, setting, measured
 
 
@@ -447,11 +454,10 @@ def main():
               "settle_error_pct below is a lower bound")
     print(f"settle_model_us = {model_us:.3f}")
     print(f"settle_error_pct = {100 * abs(model_us - run_us) / run_us:.2f}")
-    cpu_settle = ngspice.cpu(settle["decks"])
     print(f"cpu_fit_s = {cpu_fit:.1f}")
     print(f"cpu_locked_s = {result['cpu']:.1f}")
     print(f"cpu_step_s = {result['cpu_step']:.1f}")
-    print(f"cpu_settle_s = {cpu_settle:.1f}")
+    print(f"cpu_settle_s = {settle['cpu']:.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print(f"cpu_s_per_us = {result['cpu'] / (result['simulated'] * 1e6):.1f}")
 

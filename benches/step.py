@@ -195,14 +195,12 @@ def start_at_null(parameters, setting):
     read from the first state does not hold at the second. Returns the
     setting, the parameters that the run starts from and the last probe."""
     measured = probe(setting, parameters)
-    decks = ["settle_probe"]
     for attempt in range(PROBE_TRIES):
         setting, start = equilibrium(parameters, setting, measured)
-        decks.append(f"settle_probe{attempt + 1}")
-        measured = probe(setting, parameters, decks[-1])
+        measured = probe(setting, parameters, f"settle_probe{attempt + 1}")
         if abs(measured["drift"]) < PROBE_DRIFT:
             break
-    return setting, start, dict(measured, decks=decks)
+    return setting, start, measured
 
 
 def probe(setting, parameters, name="settle_probe"):

@@ -309,8 +309,7 @@ def test_model_and_run_share_one_parameter_set(monkeypatch):
     setting = step.behavioural_setting(parameters, band, code, vctrl)
     measured = dict(reference=parameters.reference_delay_s + 4e-12,
                     pulse=parameters.pulse_delay(code) + 9e-12, width=190e-12,
-                    lag=3e-12, null=parameters.pump_null_s - 2e-12, drift=0.1e-12,
-                    decks=["settle_probe"])
+                    lag=3e-12, null=parameters.pump_null_s - 2e-12, drift=0.1e-12)
     probed, run_parameters = step.equilibrium(parameters, setting, measured)
     assert run_parameters.pump_null_s == measured["null"]
     assert run_parameters.reference_delay_s == measured["reference"]
