@@ -322,10 +322,6 @@ def settle_chain(parameters, band, code, vctrl):
 def settle_decks(parameters, band, code, vctrl):
     setting = step.behavioural_setting(parameters, band, code, vctrl)
     setting, start, measured = step.start_at_null(parameters, setting)
-    if abs(measured["drift"]) > step.PROBE_DRIFT:
-        raise ngspice.SimulationError(
-            f"settling run: the pump still drifts {measured['drift'] * 1e12:.2f} ps a cycle "
-            f"at the start after {step.PROBE_TRIES} probes")
     model = analysis.settle_time(start, band, code, setting["v0"])
     if not math.isfinite(model["settle_us"]):
         raise ngspice.SimulationError("model: the error had not settled at the end of its run")
@@ -424,6 +420,7 @@ def main():
           "pulse_gen and bias on transistors; model and hand figure on the run's own "
           "parameters (probed delays and pump null, the stand-in's injection)")
     print(f"settle_start_drift_ps = {measured['drift'] * 1e12:.3f}")
+    print(f"settle_probes = {len(measured['tries'])}")
     print(f"settle_start_error_ps = {settle_setting['model_error'] * 1e12:.2f}")
     print(f"settle_pulse_shift_ps = {(measured['pulse'] - parameters.pulse_delay(code)) * 1e12:.2f}")
     print(f"settle_shape_misfit_ps = {settle_setting['shape_misfit'] * 1e12:.2f}")
@@ -453,7 +450,16 @@ def main():
         print(f"# settling run not settled {run_us:.3f} us after the step, so "
               "settle_error_pct below is a lower bound")
     print(f"settle_model_us = {model_us:.3f}")
-    print(f"settle_error_pct = {100 * abs(model_us - run_us) / run_us:.2f}")
+    disagreement = 100 * abs(model_us - run_us) / run_us
+    if abs(measured["drift"]) < step.PROBE_DRIFT:
+        print(f"settle_error_pct = {disagreement:.2f}")
+    else:
+        # A run that starts off its null drifts before the step, so the
+        # row's figure is left out and shown beside it, not in its place.
+        print(f"# settling run started {measured['drift'] * 1e12:.2f} ps a cycle off its "
+              f"pump null after {len(measured['tries'])} probes, against "
+              f"{step.PROBE_DRIFT * 1e12:.1f} ps, so settle_error_pct is not given; "
+              f"the disagreement read {disagreement:.2f} %")
     print(f"cpu_fit_s = {cpu_fit:.1f}")
     print(f"cpu_locked_s = {result['cpu']:.1f}")
     print(f"cpu_step_s = {result['cpu_step']:.1f}")

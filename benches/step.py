@@ -182,25 +182,37 @@ def start_state(vctrl, zero, crossing, reference, divider, error):
 # The model's settling is then computed from those very parameters, because
 # one LSB of pulse delay between the two moved it by 15 to 24 %.
 
-PROBE_CYCLES = 20
-PROBE_SKIP   = 3                            # pump cycles left out after cp_en, its first kick
-PROBE_TRIES  = 4
+PROBE_CYCLES = 24
+PROBE_SKIP   = 6                            # cycles left out after cp_en, the injection's own pull-in
+PROBE_TRIES  = 5
+PROBE_STEP   = 5e-12                        # largest move of the assumed null between tries
 PROBE_DRIFT  = 0.3e-12                      # pump charge a cycle over its gain, at the start
 
 
 def start_at_null(parameters, setting):
     """Probe, steady state of the model, and the probe again from that state
-    until the pump is quiet there. The pump's null moves with vctrl (by 10 ps
-    between the model's first state and the steady state at ff), so the null
-    read from the first state does not hold at the second. Returns the
-    setting, the parameters that the run starts from and the last probe."""
+    until the pump is quiet there. The null assumed for the next state
+    follows the probe's own reading first and a secant through the last two
+    tries after that, because the model's state and the deck's differ by a
+    few picoseconds of injection offset, so the probe's own reading alone
+    overshot by 1 ps at tt and ss. Returns the setting, the parameters that
+    the run starts from and the last probe."""
     measured = probe(setting, parameters)
+    tries = []
+    assumed = measured["null"]
     for attempt in range(PROBE_TRIES):
-        setting, start = equilibrium(parameters, setting, measured)
+        setting, start = equilibrium(parameters, setting, dict(measured, null=assumed))
         measured = probe(setting, parameters, f"settle_probe{attempt + 1}")
+        tries.append((assumed, measured["drift"]))
         if abs(measured["drift"]) < PROBE_DRIFT:
             break
-    return setting, start, measured
+        if len(tries) < 2 or tries[-1][1] == tries[-2][1]:
+            target = measured["null"]
+        else:
+            (older, early), (newer, late) = tries[-2:]
+            target = newer - late * (newer - older) / (late - early)
+        assumed += float(np.clip(target - assumed, -PROBE_STEP, PROBE_STEP))
+    return setting, start, dict(measured, tries=tries)
 
 
 def probe(setting, parameters, name="settle_probe"):
