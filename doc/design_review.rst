@@ -357,7 +357,7 @@ covers it. Where the covering part is not built yet, the case stands in
        its span at every corner, a reading outside a table is an error, and
        the formula is tested against the model's own tail on a linearised
        parameter set.
-     - tests/test_fit.py::test_pump_table_reach,
+     - tests/test_fit.py::test_pump_table_reaches_past_the_span,
        tests/test_analysis.py::test_table_read_outside_fails and
        tests/test_analysis.py::test_slow_mode_against_model_tail
    * - R29

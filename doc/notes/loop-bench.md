@@ -38,12 +38,32 @@ lead set and C1 falling.
 The settling run after the same step uses a phase-domain stand-in of the
 ring and divider, fitted at that corner, with pfd, charge_pump,
 loop_filter, pulse_gen and bias on transistors (note "Behavioural
-stand-ins"). It lasts 1.25 times the model's settling time, and where it
-has not settled by then its figure is a lower bound, marked with >. The
-bench prints the slip's duration, the slow mode's time constant of the run
-and of the model, and the hand figure of the architecture, Section 6, from
-the fit. Four attempts at the settling agreement are recorded in the notes
-"Settling agreement, attempt 1" to "attempt 4".
+stand-ins"). It runs as its own one-thread ngspice chain beside the locked
+deck.
+
+Before the step, a probe deck reads the pump's drift from the filter's charge at 16 reference
+edges, from the sixth after the pump is enabled (the cycles before are the
+injection's own pull-in), and the model's steady
+state is taken again with a new assumed pump null until the drift is under
+0.3 ps a cycle, at most five tries. The first move is the probe's own
+reading and later moves follow a secant through the last two tries, at
+most 5 ps a try. The model's settling, its slow mode and the hand figure of
+the architecture, Section 6, are then computed from the very parameters
+with which the run starts (the probed pulse delay, reference delay,
+divider lag and pump null, and the stand-in's injection).
+
+The run lasts the longer of 1.5 times the model's settling time and the
+model's slip plus three of its slow modes. Settling is read against the
+final value of an exponential fitted to the run's error from 0.4 us after
+the slip (model/analysis.py, settling), and the same measure is applied to
+the model's own error. Where the fitted error has not entered its 10 ps
+band by the run's end, the figure is a lower bound, marked with >; where
+the probe left the run more than 0.3 ps a cycle off its null,
+settle_error_pct is not given and the disagreement is printed beside it as
+a comment. The bench prints the slip's duration, the slow mode and the
+fitted final value of the run, the model and the hand figure. The attempts
+at the settling agreement are recorded in the notes "Settling agreement,
+attempt 1" onwards.
 
 The time of each part of the bench in the sign-off run is given in the note
 "CPU time by run".
