@@ -1004,7 +1004,7 @@ Note that a step toward lead's rest value is not seen, because lead then
 reads as it does at rest. The logic bench case step_during_tracking steps
 the supply by 0.9 of the lock range 60 cycles before a window, and the ring
 slipped in neither direction at any corner. The table below gives the drift
-that the window met, from the logic bench at 18d7ac2 (``signoff sim
+that the window met, from the logic bench at a701c72 (``signoff sim
 signoff/injclock.toml logic``).
 
 .. list-table::
@@ -1223,7 +1223,7 @@ behind each item are recorded in the notes that the pending list names.
      - The ring follows the vtoi's current closely, and the band span at ss
        is at its bound. The loop is designed for this Kvco.
    * - budget_band_span
-     - band span least 21.1 % at ss against 20 % (tuning bench at ed4dcd0,
+     - band span least 21.1 % at ss against 20 % (make tuning at ed4dcd0,
        extracted ring, Section 6.2). Bank reach not measured.
      - No bench prints the bank's reach at the cap-low corner.
    * - budget_injection_range

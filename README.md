@@ -42,8 +42,8 @@ corner of its figures.
 | Phase margin, worst of N = 6, 7, 8 (deg)    | at least 55  | 61.26  | 61.76  | 61.12  | model     | model, e7b86f6     | met, with the vtoi's pole       |
 | Relock after a 90 mV, 1 us supply step (us) | at most 8    | 6.91   | 7.33   | 6.59   | model     | model, e7b86f6     | met                             |
 | Jitter, 10 kHz to 50 MHz, estimate (ps)     | at most 8    | 3.777  |        |        | model     | model, e7b86f6     | met, stretch of 7 met           |
-| Logic bench, failed checks                  | 0            | 0      |        |        | RTL       | logic, 6fea89c     | met (42 cases, 2 listed misses) |
-| Logic reset test, unknown outputs           | 0            | 0      |        |        | RTL       | logic, 6fea89c     | met                             |
+| Logic bench, failed checks                  | 0            | 0      |        |        | RTL       | logic, a701c72     | met (42 cases, 2 listed misses) |
+| Logic reset test, unknown outputs           | 0            | 0      |        |        | RTL       | logic, a701c72     | met                             |
 | Logic flow, worst setup slack (ns)          | at least 0   | 0.681  |        |        | routed    | flow, 362a356      | met                             |
 | Logic flow, worst hold slack (ns)           | at least 0   | 0.158  |        |        | routed    | flow, 362a356      | met                             |
 | Logic flow, routing violations              | 0            | 0      |        |        | routed    | flow, 362a356      | met                             |
