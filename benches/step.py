@@ -28,7 +28,7 @@ START         = 2.5e-9
 SETTLE_ENABLE = 2                           # cp_en rises before this reference edge
 SETTLE_STEP   = 12                          # first stepped reference edge
 SETTLE_SPAN   = 1.5                         # run length over the model's settling time
-TAIL_TAUS     = 3                           # run length after the slip, in the model's slow modes
+TAIL_TAUS     = 2                           # run length after the slip, in the model's slow modes (CPU)
 SETTLE_TMAX   = 0.5e-9
 GRID          = 20e-12                      # window ramps
 GRID_TONE     = 5e9                         # holds the step near 25 ps in the windows
@@ -184,7 +184,7 @@ def start_state(vctrl, zero, crossing, reference, divider, error):
 
 PROBE_CYCLES = 24
 PROBE_SKIP   = 6                            # cycles left out after cp_en, the injection's own pull-in
-PROBE_TRIES  = 5
+PROBE_TRIES  = 7                            # five left ss 1.19 ps a cycle off, at 4.5 ps a cycle a millivolt
 PROBE_STEP   = 5e-12                        # largest move of the assumed null between tries
 PROBE_DRIFT  = 0.3e-12                      # pump charge a cycle over its gain, at the start
 
@@ -429,7 +429,12 @@ def settle_cycles(model):
     times the model's settling time and the model's slip plus TAIL_TAUS of
     its slow mode, and the comparisons that must end the run settled. A
     tail cut after about one time constant left its final value 6 ps
-    uncertain at ff, which moved the settling time by a third."""
+    uncertain at ff, which moved the settling time by a third. Three slow
+    modes cost the loop bench about 14 review minutes more than two at the
+    three corners, beyond its share, and the tail's fitted final value still
+    moved by 1.8 to 3 ps between two and three at ss and ff, because the run
+    carries a slower drift beside the slow mode (note "Settling agreement,
+    attempt 8")."""
     after = max(SETTLE_SPAN * model["settle_us"], model["slip_us"] + TAIL_TAUS * model["tau_us"])
     return (SETTLE_STEP + math.ceil(after * 1e-6 * REFERENCE_HZ)
             + analysis.SETTLED_AT_END + 1)
