@@ -85,5 +85,6 @@ probes left the run 1.19 ps a cycle off its null. This is the third
 recorded attempt on the mended comparison (attempts 5, 6 and 7), and the
 row stays pending with its best figures. The run and the model differ in
 opposite directions at tt and ff while the model's slow mode stays within
-1 to 5 % of the hand figure at every corner, so the disagreement lies in
-the behavioural run's pump and injection, not in the model's arithmetic.
+1 to 5 % of the hand figure at every corner, so the disagreement lies
+between the fitted parameters and the run's own pump and injection, not in
+the model's arithmetic.
