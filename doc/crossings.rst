@@ -11,17 +11,7 @@ from an extracted layout or the model. The crossings are run outside CI by
 ``signoff sim benches/crossings.toml BENCH --corner CORNER --out
 build/crossings/BENCH/CORNER`` for every bench and corner, one run at a time.
 
-This document is written by ``benches/crossings.py`` (``make crossings``)
-from the runs that it keeps in ``build/crossings/results.json``. The row
-"committed" of Section 2.6, the marks on the ring's misses in
-Section 3 and this paragraph were added by hand afterwards, and a rerun
-writes the document again without them.
-
-The runs recorded here started between 2026-12-20 14:36 UTC and 15:39 UTC,
-on the schematics of commits c40a242 to f2c40e5, before the ring was resized
-and drawn. No figure here is of the present design, and the crossings have
-not been run again since. The four ring runs are not from committed sources
-(Section 2.6).
+The runs recorded here started between 2026-12-23 04:43 UTC and 06:23 UTC.
 
 1. Crossings
 ============
@@ -77,11 +67,11 @@ compliance_pct             5.16       5.863      4.31        4.231           6.6
 off_ua                     0.0009327  2.224e-05  0.2466      0.005038        0.0002149
 icp_r_pct       -15 to 15  0          -6.51      -4.57       -4.76           4.58
 exit                       0          0          0           0               0
-HEAD                       c40a242    c40a242    c40a242     c40a242         c40a242
+HEAD                       ed27af2    ed27af2    ed27af2     ed27af2         ed27af2
 edited cells               none       none       none        none            none
 netlist older              none       none       none        none            none
-started (UTC)              14:36      14:36      14:36       14:36           14:36
-CPU (s)                    4          5          5           6               5
+started (UTC)              04:43      04:43      04:43       04:43           04:43
+CPU (s)                    9          8          5           6               5
 ==============  =========  =========  =========  ==========  ==============  ===============
 
 2.2. pfd
@@ -98,17 +88,18 @@ its children).
 =============  ==========  =======  ==========  ==============  ===============
 Figure         Budget      ss_cold  ff_hot_low  ss_passive_low  ff_passive_high
 =============  ==========  =======  ==========  ==============  ===============
-reset_ps       150 to 300  288      186.6       304.8 *         145.4 *
-dead_zone_ps   at most 0   0        10 *        0               0
-lead_ok        at least 1  1        1           1               1
+reset_ps       150 to 300  287.6    188.7       309.2 *         146.3 *
+dead_zone_ps   at most 0   20 *     40 *        20 *            20 *
+lead_ok        at least 1  0 *      1           1               1
 wide_ok        at least 1  1        1           1               1
-pfd_ua                     42.98    49.95       47.34           49.88
+release_ok                 1        1           1               1
+pfd_ua                     42.28    50.07       47.89           49.83
 exit                       0        0           0               0
-HEAD                       c40a242  c40a242     c40a242         c40a242
+HEAD                       ed27af2  ed27af2     ed27af2         ed27af2
 edited cells               none     none        none            none
 netlist older              none     none        none            none
-started (UTC)              14:36    14:38       14:40           14:43
-CPU (s)                    126      108         145             152
+started (UTC)              04:43    04:44       04:45           04:47
+CPU (s)                    76       66          68              84
 =============  ==========  =======  ==========  ==============  ===============
 
 2.3. charge_pump
@@ -125,21 +116,23 @@ its children).
 =============  =========  =======  ==========  ==============  ===============
 Figure         Budget     ss_cold  ff_hot_low  ss_passive_low  ff_passive_high
 =============  =========  =======  ==========  ==============  ===============
-iup_ua                    39.62    39.84       39.78           failed
-idn_ua                    39.64    39.96       39.83           failed
-mismatch_pct   at most 5  1.92     1.86        2.04            failed
-icp_n6_ua                 29.77    29.95       29.88           failed
-icp_n7_ua                 34.71    34.93       34.85           failed
-icp_n9_ua                 44.57    44.84       44.76           failed
-offset_ps      -10 to 10  0.75     8.26        -0.57           failed
-hold_leak_na              0.184    6.686       7.848           failed
-pump_ua                   86.98    99.14       97.13           failed
-exit                      0        0           0               1
-HEAD                      c40a242  c40a242     c40a242         c40a242
+iup_ua                    26.44    26.59       26.55           26.57
+idn_ua                    26.51    26.74       26.66           26.73
+mismatch_pct   at most 5  2.25     2.26        2.25            2.45
+icp_n6_ua                 19.88    20.02       19.97           20
+icp_n7_ua                 23.18    23.34       23.29           23.32
+icp_n9_ua                 29.77    29.99       29.92           29.98
+null_ps                   -19.03   -28.65      -20.3           -7.01
+null_worst_ps             -22.36   -69.75      -43.49          -44.75
+offset_ps      -10 to 10  -1.01    18.61 *     4.34            -3.04
+hold_leak_na              0.231    6.987       8.385           0.686
+pump_ua                   71.29    83.02       81.6            82.87
+exit                      0        0           0               0
+HEAD                      ed27af2  ed27af2     ed27af2         ed27af2
 edited cells              none     none        none            none
 netlist older             none     none        none            none
-started (UTC)             14:45    14:49       14:52           14:56
-CPU (s)                   211      206         198             352
+started (UTC)             04:48    04:59       05:10           05:20
+CPU (s)                   664      636         610             547
 =============  =========  =======  ==========  ==============  ===============
 
 2.4. pulse_gen
@@ -156,21 +149,21 @@ its children).
 =============  ============  =======  ==========  ==============  ===============
 Figure         Budget        ss_cold  ff_hot_low  ss_passive_low  ff_passive_high
 =============  ============  =======  ==========  ==============  ===============
-delay_min_ns                 1.695    1.088       1.366           1.185
-delay_max_ns                 3.337    2.251       2.562           2.751
+delay_min_ns                 1.693    1.086       1.364           1.183
+delay_max_ns                 3.334    2.249       2.56            2.75
 range_ns       at least 1.1  1.642    1.163       1.197           1.567
-lsb_max_ps     at most 20    13.36    9.395       9.74            12.62
-lsb_min_ps                   12.6     8.78        9.225           11.85
-width_ps       150 to 300    276.1    179.7       245.5           180.1
-swing_pct                    102.1    99.68       100.7           101.2
-pg_ua                        54.43    61.85       57.22           64.16
+lsb_max_ps     at most 20    13.36    9.395       9.74            12.61
+lsb_min_ps                   12.59    8.785       9.23            11.85
+width_ps       at most 150   277.8 *  181.1 *     246.7 *         181.2 *
+swing_pct                    102.4    100.2       101.1           101.5
+pg_ua                        54.29    61.72       57.09           64
 code_step_ok   at least 1    1        1           1               1
 exit                         0        0           0               0
-HEAD                         cb5bf23  cb5bf23     cb5bf23         cb5bf23
+HEAD                         ed27af2  ed27af2     ed27af2         ed27af2
 edited cells                 none     none        none            none
 netlist older                none     none        none            none
-started (UTC)                15:01    15:02       15:03           15:04
-CPU (s)                      48       46          52              48
+started (UTC)                05:29    05:30       05:31           05:32
+CPU (s)                      48       55          61              70
 =============  ============  =======  ==========  ==============  ===============
 
 2.5. divider
@@ -197,11 +190,11 @@ divider_ua                      82.24     89.96       87.4            92.78
 release_ok       at least 1     1         1           1               1
 release_cases                   24        37          24              37
 exit                            0         0           0               0
-HEAD                            cb5bf23   47b0d3f     aca5fbf         ee14138
+HEAD                            ed27af2   ed27af2     ed27af2         ed27af2
 edited cells                    none      none        none            none
 netlist older                   none      none        none            none
-started (UTC)                   15:05     15:10       15:18           15:22
-CPU (s)                         299       474         268             463
+started (UTC)                   05:33     05:42       05:54           06:03
+CPU (s)                         517       729         534             617
 ===============  =============  ========  ==========  ==============  ===============
 
 2.6. ring
@@ -215,38 +208,27 @@ file) when the run started, the cells whose netlist was older than their
 schematic then, the start time, and the CPU time (user time of signoff and
 its children).
 
-==============  ============  =================  =================  =================  =================
-Figure          Budget        ss_cold            ff_hot_low         ss_passive_low     ff_passive_high
-==============  ============  =================  =================  =================  =================
-low_mhz         at most 600   245.2              518                408.8              346.5
-high_mhz        at least 800  863.5              1181               893                1364
-overlap_pct     at least 5    14.36              10.42              8.38               22.96
-fixed_mhz                     406.6              742                571.7              617.5
-band_800                      0                  12                 2                  8
-vctrl_800                     0.884              0.784              0.818              0.826
-kvco_mhz_per_v  150 to 250    263.1 *            189.4              139.4 *            388.7 *
-ring_ma                       0.717              1.043              0.819              1.145
-buffer_ma                     1.034              1.118              1.085              1.16
-margin_pct      at least 20   7.94 *             47.65              11.62 *            70.54
-exit                          0                  0                  0                  0
-HEAD                          ee14138            f2c40e5            f2c40e5            f2c40e5
-edited cells                  ring (a7d31de13b)  ring (a7d31de13b)  ring (a7d31de13b)  ring (a7d31de13b)
-committed                     no                 no                 no                 no
-netlist older                 none               none               none               none
-started (UTC)                 15:30              15:33              15:36              15:39
-CPU (s)                       203                162                190                219
-==============  ============  =================  =================  =================  =================
-
-None of the four ring runs is from committed sources. Each ran with
-``cells/ring.sch`` changed in the work tree, at digest a7d31de13b, which is
-the schematic with the open bank plates held at their nodes that commit
-f2c40e5 committed at 15:31. The run at ss_cold started at 15:30 on HEAD
-ee14138, whose own ring schematic (digest e787289cc2) lacks that change.
-The runs at ff_hot_low, ss_passive_low and ff_passive_high started on HEAD
-f2c40e5, whose committed schematic has the same digest, but the script
-found the work tree's file changed against it. The script records the
-schematics only, so whether ``benches/ring.py``, which f2c40e5 also
-changed, held edits in these runs is not known.
+==============  ============  =======  ==========  ==============  ===============
+Figure          Budget        ss_cold  ff_hot_low  ss_passive_low  ff_passive_high
+==============  ============  =======  ==========  ==============  ===============
+low_mhz         at most 600   237.8    523.1       421.6           338.7
+high_mhz        at least 800  1348     1787        1386            2179
+overlap_pct     at least 5    14.96    11.5        9.67            24.73
+fixed_mhz                     458.8    871.3       686.1           707.9
+band_800                      5        18          11              13
+vctrl_800                     0.809    0.79        0.769           0.868
+kvco_mhz_per_v  150 to 250    390.3 *  250.5 *     219.2           531.8 *
+ring_ma                       1.016    1.545       1.207           1.741
+buffer_ma                     1.037    1.122       1.086           1.16
+switch_us                     273.4    847.6       422.7           1502
+margin_pct      at least 20   68.44    123.4       73.2            172.4
+exit                          0        0           0               0
+HEAD                          ed27af2  ed27af2     ed27af2         ed27af2
+edited cells                  none     none        none            none
+netlist older                 none     none        none            none
+started (UTC)                 06:13    06:17       06:20           06:23
+CPU (s)                       232      204         183             211
+==============  ============  =======  ==========  ==============  ===============
 
 3. Failures and misses
 ======================
@@ -256,19 +238,25 @@ the message that the run left. The causes that the waveforms of these runs
 show are given in the note "crossings: misses at the corner crossings"
 under ``doc/notes``.
 
-===========  ===============  ====================================================================================
+===========  ===============  =======================================================================================
 Bench        Corner           Miss or failure
-===========  ===============  ====================================================================================
-pfd          ff_hot_low       dead_zone_ps = 10 against at most 0 (the architecture, Section 2)
-pfd          ss_passive_low   reset_ps = 304.8 against 150 to 300 (the architecture, Section 2)
-pfd          ff_passive_high  reset_ps = 145.4 against 150 to 300 (the architecture, Section 2)
-charge_pump  ff_passive_high  run failed (exit 1): charge_pump: lead does not change once across the errors
-ring         ss_cold          margin_pct = 7.94 against at least 20 (the architecture, Section 6), edited ring
-ring         ss_cold          kvco_mhz_per_v = 263.1 against 150 to 250 (the architecture, Section 2), edited ring
-ring         ss_passive_low   margin_pct = 11.62 against at least 20 (the architecture, Section 6), edited ring
-ring         ss_passive_low   kvco_mhz_per_v = 139.4 against 150 to 250 (the architecture, Section 2), edited ring
-ring         ff_passive_high  kvco_mhz_per_v = 388.7 against 150 to 250 (the architecture, Section 2), edited ring
-===========  ===============  ====================================================================================
+===========  ===============  =======================================================================================
+pfd          ss_cold          lead_ok = 0 against at least 1 (the project's own row lead_held)
+pfd          ss_cold          dead_zone_ps = 20 against at most 0 (the architecture, Section 2)
+pfd          ff_hot_low       dead_zone_ps = 40 against at most 0 (the architecture, Section 2)
+pfd          ss_passive_low   reset_ps = 309.2 against 150 to 300 (the architecture, Section 2)
+pfd          ss_passive_low   dead_zone_ps = 20 against at most 0 (the architecture, Section 2)
+pfd          ff_passive_high  reset_ps = 146.3 against 150 to 300 (the architecture, Section 2)
+pfd          ff_passive_high  dead_zone_ps = 20 against at most 0 (the architecture, Section 2)
+charge_pump  ff_hot_low       offset_ps = 18.61 against -10 to 10 (the architecture, Section 2)
+pulse_gen    ss_cold          width_ps = 277.8 against at most 150 (the architecture, Section 2, under a stage delay)
+pulse_gen    ff_hot_low       width_ps = 181.1 against at most 150 (the architecture, Section 2, under a stage delay)
+pulse_gen    ss_passive_low   width_ps = 246.7 against at most 150 (the architecture, Section 2, under a stage delay)
+pulse_gen    ff_passive_high  width_ps = 181.2 against at most 150 (the architecture, Section 2, under a stage delay)
+ring         ss_cold          kvco_mhz_per_v = 390.3 against 150 to 250 (the architecture, Section 2)
+ring         ff_hot_low       kvco_mhz_per_v = 250.5 against 150 to 250 (the architecture, Section 2)
+ring         ff_passive_high  kvco_mhz_per_v = 531.8 against 150 to 250 (the architecture, Section 2)
+===========  ===============  =======================================================================================
 
 The phase_buffer cell has no block bench. Its eight buffers and taps load the ring bench, which prints their current (buffer_ma).
 
@@ -289,13 +277,13 @@ for each run in ``build/crossings/results.json``.
 ============  ===================  ======  ===============  =============  ==============
 Cell          Schematic committed  Edited  Schematic saved  Netlist built  Netlist digest
 ============  ===================  ======  ===============  =============  ==============
-ring          f2c40e5 15:31        no      14:27            14:27          da06586bbe
-vtoi          3864e92 08:44        no      14:07            14:09          cb65ae2588
-phase_buffer  a4b070e 10:31        no      14:07            14:09          5779c2e33c
-divider       51f311b 08:51        no      14:07            14:09          6a8dea5e34
-pfd           1eedfd6 08:46        no      15:21            14:09          57f2b8f342
-charge_pump   1eedfd6 08:46        no      14:07            14:09          3f23c25933
-loop_filter   3864e92 08:44        no      14:07            14:09          74abab6aaa
-pulse_gen     3864e92 08:44        no      14:07            14:09          84dddd143f
-bias          51f311b 08:51        no      14:07            14:09          a161f54b83
+ring          5afd4f5 01:06        no      04:42            04:43          0b6380a291
+vtoi          3864e92 08:44        no      04:42            04:43          9d20c71090
+phase_buffer  a4b070e 10:31        no      04:42            04:43          5033ebdbeb
+divider       51f311b 08:51        no      04:42            04:43          ee5913779e
+pfd           c357241 06:08        no      04:42            04:43          8ef8732d38
+charge_pump   48b2d58 06:57        no      04:42            04:43          6913544a8d
+loop_filter   48b2d58 06:57        no      04:42            04:43          7cea07279a
+pulse_gen     3864e92 08:44        no      04:42            04:43          d803f63894
+bias          51f311b 08:51        no      04:42            04:43          8f7651fcbe
 ============  ===================  ======  ===============  =============  ==============

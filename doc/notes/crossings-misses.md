@@ -9,6 +9,22 @@ runs read the committed pfd and charge_pump schematics, and the ring runs
 read a ring schematic with uncommitted edits (saved at 14:27), whose content
 was committed unchanged at 15:31 with the open-plate bias.
 
+
+## 0. Runs of 2026-12-23 on committed sources
+
+`make crossings` ran again on a clean work tree of commit ed27af2 between
+04:43 and 06:23 UTC, every cell committed and unedited, and wrote the
+crossings document anew. Its misses are: the pfd's held lead wrong at
+ss_cold (lead_ok 0, the project's row lead_held) and a dead zone of 20 to
+40 ps at every crossing but tt; the pfd's reset pulse at 309.2 ps
+(ss_passive_low) and 146.3 ps (ff_passive_high); the charge pump's offset
+at 18.61 ps at ff_hot_low; the pulse 181.1 to 277.8 ps wide at every
+crossing against under 150 ps; and Kvco at 390.3, 250.5 and 531.8 MHz/V at
+ss_cold, ff_hot_low and ff_passive_high. The charge_pump bench ran at
+ff_passive_high this time. The waveforms of these runs have not been read
+for causes yet; Sections 1 to 4 below read the runs of 2026-12-20 on the
+earlier design, and their causes are not shown to hold for these misses.
+
 ## 1. pfd: dead zone of 10 ps at ff_hot_low
 
 The pfd bench prints a dead zone of 10 ps at ff, 1.71 V and 100 C, because
