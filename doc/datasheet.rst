@@ -545,9 +545,9 @@ row is not judged. Stretch rows gate nothing.
      - missed, stretch
    * - settle_agreement, model against transistors (%)
      - at most 20
-     - 107.83
-     - 97.36
-     - 18.03
+     - 103.64
+     - 31.17
+     - 1.25
      - model and behavioural run
      - missed at tt and ss, pending
    * - phase_margin, worst of N = 6, 7, 8 (deg)
@@ -754,10 +754,13 @@ bench.
 The settling row compares the model with a behavioural settling run after
 a 45 degree reference step, with the ring and divider replaced by a
 phase-domain stand-in fitted at the corner and the other blocks on
-transistors. A figure that the run had not reached by its end is a lower
-bound, marked with >. The figures of the loop bench at e7b86f6 are given
-below, with the slow modes of run and model and the hand figure of the
-architecture, Section 6.
+transistors. The run starts within 0.3 ps a cycle of its pump null, the
+model's settling and the hand figure of the architecture, Section 6, are
+computed from the parameters with which the run starts, and both settling
+times are read against the final value of an exponential fitted to each
+tail. The run lasts the model's slip plus two of its slow modes. The
+figures of the loop bench at 3ae138e are given below
+(``signoff sim signoff/injclock.toml loop --corner C``, extracted ring).
 
 .. list-table::
    :header-rows: 1
@@ -768,29 +771,42 @@ architecture, Section 6.
      - ss
      - ff
    * - behavioural run (us)
-     - 1.66
-     - 3.03
-     - 2.44
+     - 1.100
+     - 4.010
+     - 1.600
    * - model (us)
-     - 3.45
-     - 5.98
-     - 2.00
+     - 2.240
+     - 2.760
+     - 1.620
    * - agreement (%)
-     - 107.83
-     - 97.36
-     - 18.03
+     - 103.64
+     - 31.17
+     - 1.25
    * - slow mode of the run (us)
-     - 2.42
-     - 3.02
-     - 2.32
+     - 1.324
+     - 4.089
+     - 1.677
    * - slow mode of the model (us)
-     - 3.02
-     - 4.15
-     - 1.82
+     - 2.784
+     - 4.183
+     - 1.747
    * - hand figure (us)
-     - 3.38
-     - 6.89
-     - 2.17
+     - 2.921
+     - 4.208
+     - 1.761
+   * - slip of the run and the model (us)
+     - 0.130, 0.110
+     - 0.160, 0.130
+     - 0.090, 0.080
+   * - fitted final error of the run and the model (ps)
+     - 4.83, 0.75
+     - -3.88, -1.87
+     - -4.33, -7.86
+
+The run's tail carries a drift slower than its slow mode, so its fitted
+final value moves with the run's length: at ff the same run carried to
+three slow modes gave 23.58 % (note "Settling agreement, attempt 7"), and
+the figure of 1.25 % is no agreement of the two tails.
 
 The error at the PFD inputs and vctrl in the locked deck at tt are plotted
 below. The run is ``signoff sim signoff/injclock.toml loop --corner tt`` at
@@ -1176,9 +1192,13 @@ behind each item are recorded in the notes that the pending list names.
        than 3 um for a 1 % lock range at ss, which takes the ring's top at
        ss below its margin.
    * - settle_agreement
-     - 107.83 % at tt and 97.36 % at ss against 20 %, met at ff with
-       18.03 % (loop bench at e7b86f6, extracted ring, Section 6.1)
-     - The model's slow mode is slower than the run's at tt and ss.
+     - 103.64 % at tt and 31.17 % at ss against 20 %, 1.25 % at ff (loop
+       bench at 3ae138e, behavioural run beside the extracted ring,
+       Section 6.1)
+     - The run ends 2.5 to 3.6 ps from its pre-step error at tt and ss, and
+       its tail carries a drift slower than its slow mode, which the model
+       does not carry; the run's pump delivers more charge a picosecond
+       than the fit's pump table at tt and less at ff.
    * - power_stretch
      - 4.952 mW at tt against 4 mW (loop bench at e7b86f6, extracted ring)
      - A stretch row. The eight buffers with their taps take 2.02 mW alone.

@@ -38,7 +38,7 @@ corner of its figures.
 | Pump drift in the locked window (ps)        | at most 10   | 2.20   | 3.16   | 8.07   | extracted | loop, e7b86f6      | met                             |
 | Reference spur (dBc)                        | at most -30  | -43.29 | -42.47 | -46.22 | extracted | loop, e7b86f6      | met                             |
 | Power at 800 MHz (mW)                       | at most 6    | 4.952  |        |        | extracted | loop, e7b86f6      | met, stretch of 4 missed        |
-| Settling, model against transistors (%)     | within 20    | 107.83 | 97.36  | 18.03  | model, behavioural run | loop, e7b86f6 | missed at tt and ss, pending |
+| Settling, model against transistors (%)     | within 20    | 103.64 | 31.17  | 1.25   | model, behavioural run | loop, 3ae138e | missed at tt and ss, pending |
 | Phase margin, worst of N = 6, 7, 8 (deg)    | at least 55  | 61.26  | 61.76  | 61.12  | model     | model, e7b86f6     | met, with the vtoi's pole       |
 | Relock after a 90 mV, 1 us supply step (us) | at most 8    | 6.91   | 7.33   | 6.59   | model     | model, e7b86f6     | met                             |
 | Jitter, 10 kHz to 50 MHz, estimate (ps)     | at most 8    | 3.777  |        |        | model     | model, e7b86f6     | met, stretch of 7 met           |
