@@ -1261,12 +1261,14 @@ behind each item are recorded in the notes that the pending list names.
        estimate)
      - The vtoi's small diodes set its share, which grows with Kvco.
    * - budget_crossings
-     - charge_pump bench failed at ff_passive_high. Kvco 263.1 and
-       388.7 MHz/V at ss_cold and ff_passive_high ("Corner crossings",
-       schematics of 20 December, ring runs on an uncommitted ring
-       schematic)
-     - The bench's fine bracket missed the arbiter's balance at -10 ps. It
-       was widened since, and the crossings have not been run again.
+     - pfd: held lead wrong at ss_cold, dead zone 20 to 40 ps at every
+       crossing, reset 309.2 ps at ss_passive_low and 146.3 ps at
+       ff_passive_high; charge pump offset 18.61 ps at ff_hot_low; pulse
+       181.1 to 277.8 ps wide; Kvco 390.3, 250.5 and 531.8 MHz/V at
+       ss_cold, ff_hot_low and ff_passive_high ("Corner crossings",
+       schematics of ed27af2)
+     - Not mended yet; the waveforms of these runs have not been read for
+       causes.
    * - budget_cpu
      - model 13.1 review minutes against its share of 10 and faults 17.9
        against 15, the whole run 121.3 review minutes against the cap of

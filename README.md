@@ -60,8 +60,10 @@ Section 11, gives the same items. The settling figures compare the model
 with a behavioural settling run after a 45 degree reference step, and the
 jitter figure is an estimate from impulse sensitivity and .noise, because
 ngspice's devices are silent in transient. The block benches were also run
-once at the crossings of the specification's ranges, outside CI, on an
-earlier design ("Corner crossings" in `doc/`).
+once at the crossings of the specification's ranges, outside CI, on the
+schematics of ed27af2 ("Corner crossings" in `doc/`), where the pfd, the
+charge pump, the pulse generator and the ring's Kvco miss at some
+crossings (budget_crossings, pending).
 
 The ring is drawn with every matched device of the four stages at one gate
 direction and one source and drain order, in slots mirrored about the
