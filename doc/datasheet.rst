@@ -33,9 +33,9 @@ the following:
   corner
 
 Every figure names the run that made it. The sign-off run is one run of
-``.ci/run`` on a clean clone of commit 7410569, and every other run is
-``signoff sim signoff/injclock.toml BENCH`` at the commit given, at each
-corner of its figures.
+``.ci/run`` on a clean clone of commit be12f8a, and every other run is
+``signoff sim signoff/injclock.toml BENCH`` or the make target named, at
+the commit given, at each corner of its figures.
 
 2. Block diagram
 ================
@@ -408,7 +408,7 @@ follow the process.
      - low
 
 The main design values of the loop are given below. Kvco is that of the
-ring bench at 800 MHz on the extracted ring in the sign-off run of 7410569.
+ring bench at 800 MHz on the extracted ring in the sign-off run of be12f8a.
 The band at N = 8 is the model's start-up result from ``signoff sim
 signoff/injclock.toml model --corner C`` on the ring's first drawing, as
 recorded in commit 128c695 (note "Charge-pump loop for the resized ring",
@@ -435,9 +435,9 @@ to 2 and 10 to 18 at tt, ss and ff (Section 6.2).
      -
      - design
    * - Kvco at 800 MHz (MHz/V)
-     - 292.4
-     - 217.9
-     - 366.2
+     - 281.5
+     - 255.5
+     - 358.0
      - extracted
    * - Band at N = 8
      - 6
@@ -458,15 +458,10 @@ to 2 and 10 to 18 at tt, ss and ff (Section 6.2).
 
 The table below gives the figure of every row of the specification at each
 corner, followed by the project's own rows of the sign-off configuration and
-the checks of the drawn ring. The ring, pfd, pulse_gen and drawn-ring
-figures come from the sign-off run of 7410569, whose ring, vtoi, buffers,
-pfd and pulse generator are unchanged since, and the phase-spacing figure
-from the ring_inj bench at 7b60dbe (20 samples). The model and loop figures
-come from the model and loop benches at commit e7b86f6, the logic figures
-from the logic bench at 6fea89c, the flow figures from the flow bench at
-362a356, the vtoi's time constant from the fit's step deck within the model
-bench at 644a227, and the starving devices' margins and the supply
-sensitivity from the fit at 1fa520e. A blank cell is a corner at which the
+the checks of the drawn ring. Every figure comes from the sign-off run of
+be12f8a: the vtoi's time constant from the fit's step deck, and the
+starving devices' margins and the supply sensitivity from the fit, within
+the model bench. A blank cell is a corner at which the
 row is not judged. Stretch rows gate nothing.
 
 .. list-table::
@@ -552,28 +547,28 @@ row is not judged. Stretch rows gate nothing.
      - missed at tt and ss, pending
    * - phase_margin, worst of N = 6, 7, 8 (deg)
      - at least 55
-     - 61.26
-     - 61.76
-     - 61.12
+     - 60.94
+     - 61.69
+     - 60.54
      - model
      - met, with the vtoi's measured pole
    * - relock, after a 90 mV, 1 us supply step (us)
      - at most 8
-     - 6.91
-     - 7.33
-     - 6.59
+     - 6.90
+     - 7.31
+     - 6.58
      - model
      - met
    * - jitter, 10 kHz to 50 MHz, an estimate (ps)
      - at most 8
-     - 3.777
+     - 3.772
      -
      -
      - model
      - met
    * - jitter_stretch, an estimate (ps)
      - at most 7
-     - 3.777
+     - 3.772
      -
      -
      - model
@@ -704,8 +699,7 @@ calibration finds on the fitted model. The deck starts with a 0.1 ns
 reference phase error and ends after 22 reference cycles, the last 16 of
 them the window of the figures. No other deck is run, whatever its figures
 read (note "Loop bench: locked deck, step runs and settling run"). Its
-figures at commit e7b86f6 are given below (``signoff sim
-signoff/injclock.toml loop --corner C``, extracted ring).
+figures in the sign-off run of be12f8a are given below (extracted ring).
 
 .. list-table::
    :header-rows: 1
@@ -759,8 +753,9 @@ model's settling and the hand figure of the architecture, Section 6, are
 computed from the parameters with which the run starts, and both settling
 times are read against the final value of an exponential fitted to each
 tail. The run lasts the model's slip plus two of its slow modes. The
-figures of the loop bench at 3ae138e are given below
-(``signoff sim signoff/injclock.toml loop --corner C``, extracted ring).
+figures of the loop bench in the sign-off run of be12f8a are given below
+(extracted ring; the same figures as ``signoff sim signoff/injclock.toml
+loop --corner C`` at 3ae138e).
 
 .. list-table::
    :header-rows: 1
@@ -835,7 +830,7 @@ corner.
 The bench's figures at each corner are given below, from the run of
 ``make tuning`` at commit ed4dcd0 (extracted ring, two corners at once).
 Its lowest and highest frequencies and least overlap equal those of the
-ring bench in the sign-off run of 7410569, which reads the same circuit at
+ring bench in the sign-off run of be12f8a, which reads the same circuit at
 0.5 and 1.3 V. A band's span is its frequency at 1.3 V over that at 0.5 V,
 less one, and a band holds a frequency that lies between those two.
 
@@ -960,8 +955,8 @@ wide low.
 
 The relock row measures this path in the model after a 90 mV, 1 us step
 on the ring supply, from the step's end to the return of injection lock.
-It took 6.91 us (tt), 7.33 us (ss) and 6.59 us (ff) in the model bench at
-e7b86f6, against 8 us. The logic bench case supply_step_relock runs the same steps of
+It took 6.90 us (tt), 7.31 us (ss) and 6.58 us (ff) in the model bench of
+the sign-off run of be12f8a, against 8 us. The logic bench case supply_step_relock runs the same steps of
 +90 and -90 mV through the RTL around the model at every corner.
 
 8. Calibration and drift tracking
@@ -1073,7 +1068,7 @@ The logic bench closes the RTL around the model fitted at each corner and
 covers calibration (calibration_passes, calibration_cannot_succeed), drift
 (tracking_follows_drift with the delay ramped by 4 LSB and the supply by
 20 mV over seven windows, tracking_holds_without_drift, small_step_in_window)
-and the inj_enable writes, among its cases. In the logic bench at 6fea89c
+and the inj_enable writes, among its cases. In the sign-off run of be12f8a
 no check failed over 42 cases, and the two cases toward rest above are
 printed as listed misses. The loop bench on transistors
 does not run the logic. It runs one locked deck at the code that the
@@ -1095,9 +1090,8 @@ correction at every reference edge, and by the pump loop, and integrates the
 phase noise from 10 kHz to 50 MHz. The reference enters as a floor of
 -150 dBc/Hz at 100 MHz, an input of the estimate.
 
-The shares of the estimate at tt are given below, from the model bench at
-commit e7b86f6 (``signoff sim signoff/injclock.toml model --corner tt``,
-extracted ring), whose noise transfers take the vtoi's measured pole. The
+The shares of the estimate at tt are given below, from the model bench in
+the sign-off run of be12f8a (extracted ring), whose noise transfers take the vtoi's measured pole. The
 shares add in power, and the smaller sources (charge_pump, loop_filter and
 refbuf) make up the rest.
 
@@ -1109,7 +1103,7 @@ refbuf) make up the rest.
      - rms jitter (ps)
      - Source
    * - vtoi
-     - 3.587
+     - 3.582
      - model, estimate
    * - pulse_gen
      - 1.029
@@ -1121,7 +1115,7 @@ refbuf) make up the rest.
      - 0.303
      - model, estimate
    * - total, 10 kHz to 50 MHz
-     - 3.777
+     - 3.772
      - model, estimate
 
 The vtoi dominates, because its noise reaches the ring's frequency through
@@ -1184,7 +1178,7 @@ behind each item are recorded in the notes that the pending list names.
    * - phase_spacing
      - 5.837 deg worst over 20 samples at tt (sample 13), 6 of 20 above
        5 deg, every sample locked and trimmed within 0.0176 % of 800 MHz,
-       against 5 deg (ring_inj bench at 7b60dbe, extracted ring). Nominal
+       against 5 deg (ring_inj bench, sign-off run of be12f8a, extracted ring). Nominal
        deck 4.071 deg.
      - The worst edge of every worst sample is the loop's crossing in the
        pulse's own cycle, moved 10.2 to 16.6 ps by the pulse. A pulse under
@@ -1193,14 +1187,15 @@ behind each item are recorded in the notes that the pending list names.
        ss below its margin.
    * - settle_agreement
      - 103.64 % at tt and 31.17 % at ss against 20 %, 1.25 % at ff (loop
-       bench at 3ae138e, behavioural run beside the extracted ring,
-       Section 6.1)
+       bench, sign-off run of be12f8a, behavioural run beside the extracted
+       ring, Section 6.1)
      - The run ends 2.5 to 3.6 ps from its pre-step error at tt and ss, and
        its tail carries a drift slower than its slow mode, which the model
        does not carry; the run's pump delivers more charge a picosecond
        than the fit's pump table at tt and less at ff.
    * - power_stretch
-     - 4.952 mW at tt against 4 mW (loop bench at e7b86f6, extracted ring)
+     - 4.952 mW at tt against 4 mW (loop bench, sign-off run of be12f8a,
+       extracted ring)
      - A stretch row. The eight buffers with their taps take 2.02 mW alone.
    * - budget_pump_offset
      - pump null -5.1 ps (tt), -20.1 ps (ss) and -8.2 ps (ff) from zero
@@ -1219,27 +1214,30 @@ behind each item are recorded in the notes that the pending list names.
        designed 0.5 ns (model fit)
      - The logic holds its loss counter during calibration because of it.
    * - budget_buffer_power
-     - 2.02 mW at tt against 2.0 mW (ring bench, sign-off run of 7410569,
+     - 2.02 mW at tt against 2.0 mW (ring bench, sign-off run of be12f8a,
        extracted ring)
      - Eight buffers with their taps into sampler loads.
    * - header_saturation, footer_saturation
      - header -271.9 mV and footer -178.6 mV of margin over Vdsat at ss
-       against at least 100 mV (fit at 1fa520e, extracted ring)
+       against at least 100 mV (fit within the model bench, sign-off run of
+       be12f8a, extracted ring)
      - The starving devices run in triode and the inverters set the ring
        current. The layout script draws no rail capacitor, which the probe
        rings that held the margins needed.
    * - supply_sensitivity
      - (df/f)/(dV/V) of 1.396 (tt), 1.366 (ss) and 1.226 (ff) against 0.3
-       (fit at 1fa520e, extracted ring)
+       (fit within the model bench, sign-off run of be12f8a, extracted
+       ring)
      - As for the starving devices.
    * - vtoi_time_constant
      - 6.293 (tt), 8.103 (ss) and 4.876 ns (ff) against 1 ns (the fit's
-       step deck within the model bench at 644a227, extracted ring)
+       step deck within the model bench, sign-off run of be12f8a,
+       extracted ring)
      - Single small diodes set vbn and vbp and drive the gates of every
        starving device. The model's phase margin takes the measured pole.
    * - budget_vtoi_kvco
-     - 292.4 (tt), 217.9 (ss) and 366.2 MHz/V (ff) at 800 MHz against 150
-       to 250 (ring bench, sign-off run of 7410569, extracted ring)
+     - 281.5 (tt), 255.5 (ss) and 358.0 MHz/V (ff) at 800 MHz against 150
+       to 250 (ring bench, sign-off run of be12f8a, extracted ring)
      - The ring follows the vtoi's current closely, and the band span at ss
        is at its bound. The loop is designed for this Kvco.
    * - budget_band_span
@@ -1256,9 +1254,9 @@ behind each item are recorded in the notes that the pending list names.
      - A short pulse with the 3 um switch holds too little lock range at
        ss, and the wider switches cost the ring's top band.
    * - budget_jitter_shares
-     - vtoi 3.587 ps and ring devices 0.303 ps against 0.5 ps, pulse_gen
-       1.029 ps against 0.5 ps (model bench at e7b86f6, extracted ring, an
-       estimate)
+     - vtoi 3.582 ps and ring devices 0.303 ps against 0.5 ps, pulse_gen
+       1.029 ps against 0.5 ps (model bench, sign-off run of be12f8a,
+       extracted ring, an estimate)
      - The vtoi's small diodes set its share, which grows with Kvco.
    * - budget_crossings
      - pfd: held lead wrong at ss_cold, dead zone 20 to 40 ps at every
@@ -1285,7 +1283,7 @@ behind each item are recorded in the notes that the pending list names.
    * - logic_step_toward_rest
      - two listed misses of the logic bench, a tracking window at
        c(e* + D) / D of 1.27 (tt) and 1.40 (ss) against 1.5 (logic bench at
-       362a356)
+       362a356 and a701c72)
      - A supply step toward lead's rest value leaves lead at rest, so the
        logic can't hold the window off. The ring did not slip.
    * - sweep_injection_points

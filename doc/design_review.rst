@@ -308,8 +308,8 @@ covers it. Where the covering part is not built yet, the case stands in
        and noise transfers take it as the pole of Kvco(s).
      - the fit's step deck within the model bench at every corner (commit
        644a227, extracted ring): 6.29, 8.10 and 4.88 ns at tt, ss and ff;
-       phase margin with the pole at least 61.12 degrees (ff, model bench
-       at e7b86f6);
+       phase margin with the pole at least 60.54 degrees (ff, model bench
+       in the sign-off run of be12f8a);
        tests/test_analysis.py holds the margin to a hand figure with a
        10 ns pole; open, vtoi_time_constant and budget_jitter_shares are
        pending (note "vtoi: slow vctrl-to-frequency response")
@@ -417,8 +417,9 @@ covers it. Where the covering part is not built yet, the case stands in
        against rest waited 332 to 1215 cycles; the two cases toward rest
        met c(e* + D) / D of 1.27 and 1.40 and are listed misses
        (logic_step_toward_rest pending); tests/test_sequencer.py checks the
-       fitted tables' margin; model relock 6.91, 7.33 and 6.59 us (model
-       bench at e7b86f6, note "Tracking: a step toward lead's rest value")
+       fitted tables' margin; model relock 6.90, 7.31 and 6.58 us (model
+       bench in the sign-off run of be12f8a, note "Tracking: a step toward
+       lead's rest value")
    * - R33
      - The phase-spacing forecast took the error against the mean of the
        phases, not the row's measure behind phase 0.

@@ -22,39 +22,38 @@ the project's own rows at each corner. The source is the extracted ring
 (the drawn ring's netlist from Magic, capacitance only, with the other
 blocks' schematics around it), the schematic (leaf cells netlisted by
 xschem, with junction areas), the RTL, or the phase-domain model fitted to
-block simulations of those netlists. The sign-off run is one run of
-`.ci/run` on a clean clone of commit 7410569, and every other run is
-`signoff sim signoff/injclock.toml BENCH` at the commit given, at each
-corner of its figures.
+block simulations of those netlists. Every figure comes from the
+sign-off run, one run of `.ci/run` on a clean clone of commit be12f8a,
+which ran every bench below at each corner of its figures.
 
 | Row                                         | Limit        | tt     | ss     | ff     | Source    | Run                | Status                          |
 |---------------------------------------------|--------------|--------|--------|--------|-----------|--------------------|---------------------------------|
-| Ring, lowest frequency (MHz)                | at most 600  | 325.3  | 228.7  | 466.0  | extracted | sign-off, 7410569  | met                             |
-| Ring, highest frequency (MHz)               | at least 800 | 1157.3 | 896.0  | 1466.0 | extracted | sign-off, 7410569  | met                             |
-| Ring, least band overlap (%)                | at least 5   | 18.35  | 14.20  | 20.55  | extracted | sign-off, 7410569  | met                             |
-| Drawn ring, highest frequency (MHz)         | at least 800 | 1157.3 | 896.0  | 1466.0 | extracted | sign-off, 7410569  | met, DRC zero, LVS match        |
-| Phase spacing, worst of 20 samples (deg)    | at most 5    | 5.837  |        |        | extracted | ring_inj, 7b60dbe  | missed (6 of 20 above), pending |
-| Lock error, closed loop (ps)                | at most 25   | 13.10  | 20.66  | 20.43  | extracted | loop, e7b86f6      | met                             |
-| Pump drift in the locked window (ps)        | at most 10   | 2.20   | 3.16   | 8.07   | extracted | loop, e7b86f6      | met                             |
-| Reference spur (dBc)                        | at most -30  | -43.29 | -42.47 | -46.22 | extracted | loop, e7b86f6      | met                             |
-| Power at 800 MHz (mW)                       | at most 6    | 4.952  |        |        | extracted | loop, e7b86f6      | met, stretch of 4 missed        |
-| Settling, model against transistors (%)     | within 20    | 103.64 | 31.17  | 1.25   | model, behavioural run | loop, 3ae138e | missed at tt and ss, pending |
-| Phase margin, worst of N = 6, 7, 8 (deg)    | at least 55  | 61.26  | 61.76  | 61.12  | model     | model, e7b86f6     | met, with the vtoi's pole       |
-| Relock after a 90 mV, 1 us supply step (us) | at most 8    | 6.91   | 7.33   | 6.59   | model     | model, e7b86f6     | met                             |
-| Jitter, 10 kHz to 50 MHz, estimate (ps)     | at most 8    | 3.777  |        |        | model     | model, e7b86f6     | met, stretch of 7 met           |
-| Logic bench, failed checks                  | 0            | 0      |        |        | RTL       | logic, a701c72     | met (42 cases, 2 listed misses) |
-| Logic reset test, unknown outputs           | 0            | 0      |        |        | RTL       | logic, a701c72     | met                             |
-| Logic flow, worst setup slack (ns)          | at least 0   | 0.681  |        |        | routed    | flow, 362a356      | met                             |
-| Logic flow, worst hold slack (ns)           | at least 0   | 0.158  |        |        | routed    | flow, 362a356      | met                             |
-| Logic flow, routing violations              | 0            | 0      |        |        | routed    | flow, 362a356      | met                             |
-| vtoi time constant, project row (ns)        | at most 1    | 6.293  | 8.103  | 4.876  | extracted | model, 644a227     | missed, pending                 |
-| Header margin over Vdsat, project row (mV)  | at least 100 |        | -271.9 |        | extracted | fit, 1fa520e       | missed, pending                 |
-| Footer margin over Vdsat, project row (mV)  | at least 100 |        | -178.6 |        | extracted | fit, 1fa520e       | missed, pending                 |
-| Supply sensitivity, project row             | at most 0.3  | 1.396  | 1.366  | 1.226  | extracted | fit, 1fa520e       | missed, pending                 |
+| Ring, lowest frequency (MHz)                | at most 600  | 325.3  | 228.7  | 466.0  | extracted | sign-off, be12f8a  | met                             |
+| Ring, highest frequency (MHz)               | at least 800 | 1157.3 | 896.0  | 1466.0 | extracted | sign-off, be12f8a  | met                             |
+| Ring, least band overlap (%)                | at least 5   | 18.35  | 14.20  | 20.55  | extracted | sign-off, be12f8a  | met                             |
+| Drawn ring, highest frequency (MHz)         | at least 800 | 1157.3 | 896.0  | 1466.0 | extracted | sign-off, be12f8a  | met, DRC zero, LVS match        |
+| Phase spacing, worst of 20 samples (deg)    | at most 5    | 5.837  |        |        | extracted | sign-off, be12f8a  | missed (6 of 20 above), pending |
+| Lock error, closed loop (ps)                | at most 25   | 13.10  | 20.66  | 20.43  | extracted | sign-off, be12f8a  | met                             |
+| Pump drift in the locked window (ps)        | at most 10   | 2.20   | 3.16   | 8.07   | extracted | sign-off, be12f8a  | met                             |
+| Reference spur (dBc)                        | at most -30  | -43.29 | -42.47 | -46.22 | extracted | sign-off, be12f8a  | met                             |
+| Power at 800 MHz (mW)                       | at most 6    | 4.952  |        |        | extracted | sign-off, be12f8a  | met, stretch of 4 missed        |
+| Settling, model against transistors (%)     | within 20    | 103.64 | 31.17  | 1.25   | model, behavioural run | sign-off, be12f8a | missed at tt and ss, pending |
+| Phase margin, worst of N = 6, 7, 8 (deg)    | at least 55  | 60.94  | 61.69  | 60.54  | model     | sign-off, be12f8a  | met, with the vtoi's pole       |
+| Relock after a 90 mV, 1 us supply step (us) | at most 8    | 6.90   | 7.31   | 6.58   | model     | sign-off, be12f8a  | met                             |
+| Jitter, 10 kHz to 50 MHz, estimate (ps)     | at most 8    | 3.772  |        |        | model     | sign-off, be12f8a  | met, stretch of 7 met           |
+| Logic bench, failed checks                  | 0            | 0      |        |        | RTL       | sign-off, be12f8a  | met (42 cases, 2 listed misses) |
+| Logic reset test, unknown outputs           | 0            | 0      |        |        | RTL       | sign-off, be12f8a  | met                             |
+| Logic flow, worst setup slack (ns)          | at least 0   | 0.681  |        |        | routed    | sign-off, be12f8a  | met                             |
+| Logic flow, worst hold slack (ns)           | at least 0   | 0.158  |        |        | routed    | sign-off, be12f8a  | met                             |
+| Logic flow, routing violations              | 0            | 0      |        |        | routed    | sign-off, be12f8a  | met                             |
+| vtoi time constant, project row (ns)        | at most 1    | 6.293  | 8.103  | 4.876  | extracted | sign-off, be12f8a  | missed, pending                 |
+| Header margin over Vdsat, project row (mV)  | at least 100 |        | -271.9 |        | extracted | sign-off, be12f8a  | missed, pending                 |
+| Footer margin over Vdsat, project row (mV)  | at least 100 |        | -178.6 |        | extracted | sign-off, be12f8a  | missed, pending                 |
+| Supply sensitivity, project row             | at most 0.3  | 1.396  | 1.366  | 1.226  | extracted | sign-off, be12f8a  | missed, pending                 |
 
 The project's rows lead_held, wide_held, pfd_release and code_step hold
 at every corner (pfd and pulse_gen benches, schematic, sign-off run of
-7410569). Every item not met stands on the pending list
+be12f8a). Every item not met stands on the pending list
 (`signoff/pending`) with its reason and best figure, and the datasheet,
 Section 11, gives the same items. The settling figures compare the model
 with a behavioural settling run after a 45 degree reference step, and the
@@ -76,7 +75,7 @@ at commit 54016d1 (the noise bench on the extracted ring, band 6, trimmed
 to 0.844 V), 4.071 ps in all. The noise bench takes the committed
 parameter set `tests/cases/parameters_tt.json`, an earlier fit without the
 vtoi's pole (logic_parameter_sets, pending), so its total differs from the
-jitter row's 3.777 ps, which the model bench computes on its own fit.
+jitter row's 3.772 ps, which the model bench computes on its own fit.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
