@@ -804,9 +804,9 @@ three slow modes gave 23.58 % (note "Settling agreement, attempt 7"), and
 the figure of 1.25 % is no agreement of the two tails.
 
 The error at the PFD inputs and vctrl in the locked deck at tt are plotted
-below. The run is ``signoff sim signoff/injclock.toml loop --corner tt`` at
-commit 7b60dbe on the extracted ring, at code 83, the code of the locked
-deck of e7b86f6, drawn by ``doc/plots/lock_transient.py``. The limit of
+below. The run is the loop bench in the sign-off run of be12f8a on the
+extracted ring, at code 83, drawn by ``doc/plots/lock_transient.py`` from
+that run's folder. The limit of
 25 ps is marked.
 
 .. image:: plots/lock_tt.png

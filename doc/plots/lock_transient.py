@@ -4,11 +4,10 @@
 # ----------------------------------------------------------------------------
 # Usage: python3 doc/plots/lock_transient.py RUN_FOLDER OUTPUT.png
 # RUN_FOLDER is the loop bench's folder of one corner under build/signoff,
-# holding loop_r0.dat and, where the code was trimmed again, loop_r1.dat and
-# on. The last of them is the run whose figures the bench printed. The PNG in
-# this folder was written by this script from the loop bench at tt on the
-# extracted ring (signoff sim signoff/injclock.toml loop --corner tt at
-# commit 7b60dbe), from its second locked deck (code 83).
+# holding loop_run.dat, the one locked deck whose figures the bench printed.
+# The PNG in this folder was written by this script from the loop bench at
+# tt on the extracted ring in the sign-off run of be12f8a (.ci/run on a
+# clean clone, build/signoff/injclock/spec/loop/tt, code 83).
 # The deck ends with the ten cycles of the step run, which are cut off at
 # the first comparison that the 45 degree step moves.
 
@@ -28,10 +27,10 @@ import ngspice                      # noqa: E402
 
 
 def main(folder, output):
-    runs = sorted(pathlib.Path(folder).glob("loop_r*.dat"))
-    if not runs:
-        sys.exit(f"{folder}: no loop_r*.dat")
-    data = ngspice.read_table(runs[-1])
+    run = pathlib.Path(folder) / "loop_run.dat"
+    if not run.is_file():
+        sys.exit(f"{folder}: no loop_run.dat")
+    data = ngspice.read_table(run)
     edges, error = loop.errors(data)
     stepped = np.flatnonzero(error < -loop.STEP_45 / 2)
     cut = stepped[0] if stepped.size else error.size

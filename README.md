@@ -80,9 +80,8 @@ jitter row's 3.772 ps, which the model bench computes on its own fit.
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 The error at the PFD inputs and vctrl in the locked deck at tt is plotted
-below, from `signoff sim signoff/injclock.toml loop --corner tt` at commit
-7b60dbe (extracted ring, code 83, the code of the run of e7b86f6), drawn by
-`doc/plots/lock_transient.py`.
+below, from the loop bench in the sign-off run of be12f8a (extracted ring,
+code 83), drawn by `doc/plots/lock_transient.py` from that run's folder.
 
 ![Locked run at tt](doc/plots/lock_tt.png)
 
