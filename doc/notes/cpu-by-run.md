@@ -1,6 +1,56 @@
 # CPU time by run
 
-## 0. Sign-off run of d879e3f, in review minutes
+## 0. Sign-off run of be12f8a, in review minutes
+
+The table below gives the CPU time of every run that CI makes, from the
+run of `.ci/run` on a clean clone of commit be12f8a with an empty HOME (at
+most six sign-off runs at once on eight cores, nothing else on the
+machine), against the run of d879e3f (Section 0a). The figures are the sums
+of the benches' own `cpu_s` prints. The run timed the reference deck alone
+at 44.5 s at its start and 41.8 s at its end (mean 43.15 s), so a review
+minute is 1.653 minutes of CPU on this machine. The whole run's user time
+was 419.0 minutes with 84.2 minutes of wall time, which `.ci/run` printed
+as 253.4 review minutes against the cap of 150.
+
+| Run in CI                                 | Corners or samples | be12f8a CPU (min) | be12f8a review (min) | d879e3f review (min) | Budget (review min) |
+|-------------------------------------------|--------------------|-------------------|----------------------|----------------------|---------------------|
+| ring                                      | 3                  | 17.2              | 10.4                 | 5.4                  | 9                   |
+| ring_inj                                  | 20 samples at tt   | 81.2              | 49.1                 | 24.5                 | 28                  |
+| pfd and pulse_gen                         | 3 each             | 9.2               | 5.5                  | 2.6                  | 4                   |
+| model (its own fit, noise decks at tt)    | 3                  | 57.7              | 34.9                 | 13.1                 | 10                  |
+| loop                                      | 3                  | 196.2             | 118.7                | 50.6                 | 54                  |
+| logic                                     | 1                  | 2.7               | 1.6                  | 0.9                  | 2                   |
+| flow                                      | 1                  | 11.6              | 7.0                  | 4.0                  | 8                   |
+| faults (filter slip, lead swapped, logic slip) | 3, 3, 1       | 38.5              | 23.3                 | 17.9                 | 15                  |
+| ring.toml                                 | 3                  | 0.2               | 0.1                  |                      | 5                   |
+| benches in all                            |                    | 414.4             | 250.7                | 118.8                |                     |
+| whole `.ci/run`                           |                    | 419.0             | 253.4                | 121.3                | 140 (cap 150)       |
+
+The loop took 3911.6, 4322.0 and 3536.1 s at tt, ss and ff: the fits
+1103.7, 1083.1 and 1123.8 s, the locked decks 617.9, 602.5 and 651.7 s,
+the step runs 271.5, 254.2 and 262.2 s, and the settling chains (probes
+and the settling run of the model's slip plus two slow modes, 601, 883
+and 391 reference cycles) 1871.8, 2331.6 and 1450.7 s.
+
+The review minutes judge this machine as much as the benches. The benches
+whose decks did not change since d879e3f (ring_inj, ring, pfd, pulse_gen,
+logic, flow) took 2.7 to 3.3 times their CPU of that run (ring_inj 243 s a
+sample against 79 s), while the reference deck took 1.54 times (43.15
+against 28.05 s), so on this machine each of those benches counts about
+twice its review minutes of d879e3f. Eight copies of the reference deck
+run at once took 49.5 to 65.9 s (mean 54.4 s) against 42.2 s alone, so
+the load of a full machine explains a third of that at most; the rest
+lies in how this machine runs the large decks against the small one. On
+the ratio of those unchanged benches the run would have counted about 127
+review minutes, an estimate and not a measured figure. The changes of the
+same commits cost CPU as well: the settling run now lasts the model's slip
+and two of its slow modes (601 to 883 reference cycles, where it lasted
+1.25 times the model's settling time before) with up to seven probes, and the fit's pump table reaches -80 and
++90 ps. The cap stays missed (budget_cpu pending), and the wall time of
+84.2 minutes on eight cores lies over the 60 minutes of the architecture,
+Section 6 (ci_wall_time pending).
+
+## 0a. Sign-off run of d879e3f, in review minutes
 
 The table below gives the CPU time of every run that CI makes, from the
 run of `.ci/run` on a clean clone of commit d879e3f with an empty HOME (at
