@@ -180,10 +180,10 @@ covers it. Where the covering part is not built yet, the case stands in
        and vctrl, ring_inj and the ring and pulse_gen benches were
        shortened, and every bench prints its own CPU time.
      - note "CPU time by run", Section 0: the clean-clone run of
-       ``.ci/run`` at d879e3f took 121.3 review minutes against the cap of
-       150 (130.4 minutes of CPU, 38.8 of wall time on eight cores); open,
-       model 13.1 against its share of 10 and faults 17.9 against 15
-       (budget_cpu pending)
+       ``.ci/run`` at be12f8a took 253.4 review minutes against the cap of
+       150 (419.0 minutes of CPU, 84.2 of wall time on eight cores), where
+       that of d879e3f took 121.3; open, the loop 118.7 against its share
+       of 54 (budget_cpu and ci_wall_time pending)
    * - R15
      - The CPU cap was scaled by 1.7 between machines, so 150 minutes of CPU
        became 127.5 minutes of wall time on two cores, and ring_inj already
@@ -192,9 +192,11 @@ covers it. Where the covering part is not built yet, the case stands in
      - The text no longer scales CPU, and the cap stays at 150 with a
        budget of 140. The premise that CPU carries over between machines
        did not hold (R29), so both are now in review minutes.
-     - note "CPU time by run", Section 0: 121.3 review minutes and 38.8
+     - note "CPU time by run", Section 0: 253.4 review minutes and 84.2
        minutes of wall time on eight cores in the clean-clone run of
-       d879e3f
+       be12f8a, on a machine that counts the unchanged benches at about
+       twice their review minutes of d879e3f (121.3 and 38.8 minutes
+       there)
    * - R16
      - The loop's share could not hold a settling run that runs until it
        has settled at every corner, with the fit, the locked run and the step
@@ -204,9 +206,9 @@ covers it. Where the covering part is not built yet, the case stands in
        dropped where the model's start holds the pump's equilibrium, the
        locked run is 22 cycles, and no bench reads back another's decks.
      - the loop bench's printed CPU by run, and note "CPU time by run",
-       Section 0: the loop took 50.6 review minutes in the clean-clone run
-       of d879e3f, its settling runs 413.3, 726.4 and 280.5 s at tt, ss
-       and ff
+       Section 0: the loop took 118.7 review minutes in the clean-clone run
+       of be12f8a, its settling chains 1871.8, 2331.6 and 1450.7 s at tt,
+       ss and ff; open (budget_cpu pending)
    * - R17
      - The slow-mode formula took the error at the pulse, not at the PFD,
        which compares a divided edge that left the ring t_lat earlier.
@@ -371,9 +373,12 @@ covers it. Where the covering part is not built yet, the case stands in
        over the mean user time of the reference deck of the Tool notes,
        Section 6, timed alone at the start and end of the same run.
      - ``.ci/run``'s printed reference-deck times, review minutes and wall
-       time, and note "CPU time by run", Section 0: the run of d879e3f
-       timed the deck at 27.9 and 28.2 s and read 130.4 minutes of CPU as
-       121.3 review minutes
+       time, and note "CPU time by run", Section 0: the run of be12f8a
+       timed the deck at 44.5 and 41.8 s and read 419.0 minutes of CPU as
+       253.4 review minutes (d879e3f: 27.9 and 28.2 s, 130.4 minutes as
+       121.3); on this machine the unchanged benches took twice the
+       deck's ratio, so one deck does not fix the unit (budget_cpu
+       pending)
    * - R30
      - The four stages were drawn in four rotations, so matched devices of
        different stages lay at different orientations.
@@ -397,10 +402,10 @@ covers it. Where the covering part is not built yet, the case stands in
        and each seed's free start and trim run at the coarse step without
        injection.
      - ``.ci/run``'s printed reference-deck times, review minutes and wall
-       time, and note "CPU time by run", Section 0: 38.8 minutes of wall
-       time on eight cores, ring_inj 24.5 and loop 50.6 review minutes in
-       the run of d879e3f; open, model and faults over their shares
-       (budget_cpu pending)
+       time, and note "CPU time by run", Section 0: 84.2 minutes of wall
+       time on eight cores, ring_inj 49.1 and loop 118.7 review minutes in
+       the run of be12f8a; open, every bench over its share and the wall
+       time over 60 minutes (budget_cpu and ci_wall_time pending)
    * - R32
      - A tracking window slips a ring that strong injection holds, because
        after the skipped pulse the ring returns only while c(e* + D)

@@ -105,21 +105,23 @@ Yosys, OpenROAD and the SKY130 PDK under `$PDK_ROOT`. The Python packages
 and their major versions are listed in `requirements.txt` (NumPy 2, SciPy
 1, Matplotlib 3, Pillow 13, pytest 9 and cocotb 2).
 
-The table below gives each command with its CPU time on one core. The
-times of the benches come from the run of `.ci/run` on a clean clone of
-d879e3f (note "CPU time by run", Section 0), which ran six sign-off runs
-at once on eight cores and took 38.8 minutes of wall time, and the time of
-`make test` from a clean clone of 7822cd0.
+The table below gives each command with its CPU time on one core, from
+the run of `.ci/run` on a clean clone of be12f8a (note "CPU time by run",
+Section 0), which ran six sign-off runs at once on eight cores and took
+84.2 minutes of wall time. The machine of that run counted the same benches
+at two to three times the CPU of the run of d879e3f, so the times are an
+upper guide. `make parameters` is three fits, taken from the loop bench's
+fits in that run.
 
 | Command            | What it runs                                          | CPU time          |
 |--------------------|-------------------------------------------------------|-------------------|
-| `make test`        | pytest, the lockstep test included                    | under a minute    |
-| `make loop`        | fit, locked deck, step runs and settling run at tt    | about 17 min      |
-| `make model`       | fit, phase-domain model and noise decks at tt         | about 5 min       |
-| `make logic`       | cocotb bench and reset test on Icarus                 | about 1 min       |
-| `make parameters`  | fit at tt, ss and ff into `tests/cases/`              | about 13 min      |
-| `make flow`        | stock OpenROAD flow on the logic, two threads         | about 4 min       |
-| `make signoff`     | both sign-off configurations, every corner and fault  | about 128 min     |
+| `make test`        | pytest, the lockstep test included                    | about 1 min       |
+| `make loop`        | fit, locked deck, step runs and settling run at tt    | about 65 min      |
+| `make model`       | fit, phase-domain model and noise decks at tt         | about 21 min      |
+| `make logic`       | cocotb bench and reset test on Icarus                 | about 3 min       |
+| `make parameters`  | fit at tt, ss and ff into `tests/cases/`              | about 55 min      |
+| `make flow`        | stock OpenROAD flow on the logic, two threads         | about 12 min      |
+| `make signoff`     | both sign-off configurations, every corner and fault  | about 419 min     |
 
 `make loop`, `make model` and `make logic` print the bench's own lines as
 it reaches each run, then signoff's verdict on each row. A missed row ends
