@@ -1268,12 +1268,18 @@ behind each item are recorded in the notes that the pending list names.
      - Not mended yet; the waveforms of these runs have not been read for
        causes.
    * - budget_cpu
-     - model 13.1 review minutes against its share of 10 and faults 17.9
-       against 15, the whole run 121.3 review minutes against the cap of
-       150 (clean-clone run of ``.ci/run`` at d879e3f, note "CPU time by
-       run", Section 0)
-     - The fit takes 4.1 to 4.4 minutes of CPU a corner, and the filter
-       slip reruns it at every corner.
+     - the whole run 253.4 review minutes against the cap of 150, the loop
+       118.7 against its share of 54 (clean-clone run of ``.ci/run`` at
+       be12f8a, note "CPU time by run", Section 0)
+     - The loop's settling run lasts the model's slip and two slow modes,
+       and each fit takes about 18 minutes of CPU on that machine, which
+       counts the unchanged benches at about twice their earlier review
+       minutes.
+   * - ci_wall_time
+     - 84.2 minutes of wall time on eight cores against 60 minutes
+       (clean-clone run of ``.ci/run`` at be12f8a)
+     - The loop bench at ss, whose settling chain follows its fit, is the
+       longest path.
    * - step_bypass
      - the settling decks run with device bypass on
      - At ff, with the short pulse and the 7 um switch, bypass broke the
