@@ -1149,7 +1149,7 @@ with every device at one orientation".
 .. image:: plots/ring_layout.png
    :alt: Layout of the ring
 
-In the sign-off run of 7410569, ``signoff run signoff/ring.toml`` passed
+In the sign-off run of be12f8a, ``signoff run signoff/ring.toml`` passed
 DRC (the kit's KLayout deck and Magic's full rules) with zero errors and LVS
 with a match, and its planted fault (a dummy switch left out) failed LVS as
 it must. The extracted ring's highest frequency in the same run was
