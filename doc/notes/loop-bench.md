@@ -45,7 +45,7 @@ Before the step, a probe deck reads the pump's drift from the filter's charge at
 edges, from the sixth after the pump is enabled (the cycles before are the
 injection's own pull-in), and the model's steady
 state is taken again with a new assumed pump null until the drift is under
-0.3 ps a cycle, at most five tries. The first move is the probe's own
+0.3 ps a cycle, at most seven tries. The first move is the probe's own
 reading and later moves follow a secant through the last two tries, at
 most 5 ps a try. The model's settling, its slow mode and the hand figure of
 the architecture, Section 6, are then computed from the very parameters
@@ -53,7 +53,7 @@ with which the run starts (the probed pulse delay, reference delay,
 divider lag and pump null, and the stand-in's injection).
 
 The run lasts the longer of 1.5 times the model's settling time and the
-model's slip plus three of its slow modes. Settling is read against the
+model's slip plus two of its slow modes. Settling is read against the
 final value of an exponential fitted to the run's error from 0.4 us after
 the slip (model/analysis.py, settling), and the same measure is applied to
 the model's own error. Where the fitted error has not entered its 10 ps
