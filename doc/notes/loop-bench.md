@@ -41,16 +41,16 @@ loop_filter, pulse_gen and bias on transistors (note "Behavioural
 stand-ins"). It runs as its own one-thread ngspice chain beside the locked
 deck.
 
-Before the step, a probe deck reads the pump's drift from the filter's charge at 16 reference
-edges, from the sixth after the pump is enabled (the cycles before are the
-injection's own pull-in), and the model's steady
-state is taken again with a new assumed pump null until the drift is under
-0.3 ps a cycle, at most seven tries. The first move is the probe's own
-reading and later moves follow a secant through the last two tries, at
-most 5 ps a try. The model's settling, its slow mode and the hand figure of
-the architecture, Section 6, are then computed from the very parameters
-with which the run starts (the probed pulse delay, reference delay,
-divider lag and pump null, and the stand-in's injection).
+Before the step, a probe deck reads the pump's drift from the filter's
+charge at 16 reference edges, from the sixth after the pump is enabled (the
+cycles before are the injection's own pull-in), and the model's steady state
+is taken again with a new assumed pump null until the drift is under 0.3 ps
+a cycle, at most seven tries. The first move is the probe's own reading and
+later moves follow a secant through the last two tries, at most 5 ps a try.
+The model's settling, its slow mode and the hand figure of the architecture,
+Section 6, are then computed from the very parameters with which the run
+starts (the probed pulse delay, reference delay, divider lag and pump null,
+and the stand-in's injection).
 
 The run lasts the longer of 1.5 times the model's settling time and the
 model's slip plus two of its slow modes. Settling is read against the
