@@ -3,7 +3,6 @@
 # fit.py    block simulations and fit of the phase-domain model
 # ----------------------------------------------------------------------------
 
-import concurrent.futures
 import os
 import pathlib
 import re
@@ -914,10 +913,10 @@ def injection_table(before, change, period, target=TARGET_HZ):
 # ----------------------------------------------------------------------------
 # Once the ring table has given the band and vctrl, the fit's other decks
 # depend on those alone, so each runs from a thread of its own as a separate
-# ngspice process of one thread. INJCLOCK_FIT_JOBS caps how many run at once
-# (1 runs them one after another in the listed order). A step's CPU is the
-# user time of its own ngspice processes, which stays that of the serial fit
-# however the decks overlap.
+# ngspice process of one thread (ngspice.side_by_side). INJCLOCK_FIT_JOBS
+# caps how many run at once (1 runs them one after another in the listed
+# order). A step's CPU is the user time of its own ngspice processes, which
+# stays that of the serial fit however the decks overlap.
 
 def fit_jobs():
     text = os.environ.get(JOBS_VARIABLE, str(MOST_JOBS))
@@ -925,33 +924,6 @@ def fit_jobs():
     if jobs < 1:
         raise ValueError(f"{JOBS_VARIABLE} is {text!r}, expected a whole number from 1")
     return min(jobs, MOST_JOBS)
-
-
-def side_by_side(tasks, jobs=1):
-    """Each (step, work) task's result in the listed order, and the ngspice
-    user time summed by step. The first failure in that order is raised
-    once every running deck has ended, and tasks still waiting when a
-    failure is seen are dropped."""
-    def metered(work):
-        with ngspice.metered() as meter:
-            result = work()
-        return result, meter.seconds
-
-    with concurrent.futures.ThreadPoolExecutor(min(jobs, len(tasks))) as pool:
-        futures = [pool.submit(metered, work) for _, work in tasks]
-        concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
-        for future in futures:
-            future.cancel()
-    failed = [future.exception() for future in futures
-              if not future.cancelled() and future.exception()]
-    if failed:
-        raise failed[0]
-    results, spent = [], {}
-    for (step, _), future in zip(tasks, futures):
-        result, seconds = future.result()
-        results.append(result)
-        spent[step] = spent.get(step, 0.0) + seconds
-    return results, spent
 
 
 def fit(corner, target=TARGET_HZ):
@@ -975,7 +947,7 @@ def fit(corner, target=TARGET_HZ):
 
     # block decks at the locked point
     ratio = round(target / REFERENCE_HZ)
-    results, steps = side_by_side([
+    results, steps = ngspice.side_by_side([
         ("vtoi",      lambda: vtoi_step(band, vctrl, "fit_vtoi_step")),
         ("supply",    lambda: supply_cases(band, vctrl)),
         ("injection", lambda: injection_figures(injection_run(band, detuned, ratio))),

@@ -3,7 +3,6 @@
 # loop.py    closed loop on transistors with injection on
 # ----------------------------------------------------------------------------
 
-import concurrent.futures
 import math
 import os
 import pathlib
@@ -313,13 +312,6 @@ def settle_chain(parameters, band, code, vctrl):
     """Settling run from the model's steady state on the run's own
     parameters, with the model's settling and the hand figure on those
     same parameters."""
-    with ngspice.metered() as meter:
-        settle, model, hand, setting, measured = settle_decks(parameters, band, code, vctrl)
-    settle["cpu"] = meter.seconds
-    return settle, model, hand, setting, measured
-
-
-def settle_decks(parameters, band, code, vctrl):
     setting = step.behavioural_setting(parameters, band, code, vctrl)
     setting, start, measured = step.start_at_null(parameters, setting)
     model = analysis.settle_time(start, band, code, setting["v0"])
@@ -382,11 +374,12 @@ def main():
 
     # The settling run and the locked deck are independent, so each runs in
     # its own ngspice beside the other.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle_chain, parameters, band, code, vctrl)
-        locked_run = pool.submit(locked_chain, parameters, folder, band, code, vctrl)
-        setting, residual, trimmed, free, result = locked_run.result()
-        settle, model, hand, settle_setting, measured = settling.result()
+    chains, chain_cpu = ngspice.side_by_side([
+        ("locked", lambda: locked_chain(parameters, folder, band, code, vctrl)),
+        ("settle", lambda: settle_chain(parameters, band, code, vctrl)),
+    ], 2)
+    (setting, residual, trimmed, free, result), \
+        (settle, model, hand, settle_setting, measured) = chains
 
     print("# start: ring crossings of the fit's supply decks, tap edges of its injection run, "
           f"vctrl from the ring settled {SETTLED_STOP * 1e9:.0f} ns")
@@ -463,7 +456,7 @@ def main():
     print(f"cpu_fit_s = {cpu_fit:.1f}")
     print(f"cpu_locked_s = {result['cpu']:.1f}")
     print(f"cpu_step_s = {result['cpu_step']:.1f}")
-    print(f"cpu_settle_s = {settle['cpu']:.1f}")
+    print(f"cpu_settle_s = {chain_cpu['settle']:.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print(f"cpu_s_per_us = {result['cpu'] / (result['simulated'] * 1e6):.1f}")
 

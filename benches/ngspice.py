@@ -2,6 +2,7 @@
 # ngspice.py    deck runner for the signoff command benches
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import contextlib
 import hashlib
 import os
@@ -94,6 +95,34 @@ def metered():
         yield meter
     finally:
         METERS.active = active
+
+
+def side_by_side(tasks, jobs=1):
+    """Independent decks, each (step, work) task in a thread of its own, at
+    most jobs at once. Returns each task's result in the listed order and
+    the ngspice user time summed by step. The first failure in that order
+    is raised once every running deck has ended, and tasks still waiting
+    when a failure is seen are dropped."""
+    def timed(work):
+        with metered() as meter:
+            result = work()
+        return result, meter.seconds
+
+    with concurrent.futures.ThreadPoolExecutor(min(jobs, len(tasks))) as pool:
+        futures = [pool.submit(timed, work) for _, work in tasks]
+        concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+        for future in futures:
+            future.cancel()
+    failed = [future.exception() for future in futures
+              if not future.cancelled() and future.exception()]
+    if failed:
+        raise failed[0]
+    results, spent = [], {}
+    for (step, _), future in zip(tasks, futures):
+        result, seconds = future.result()
+        results.append(result)
+        spent[step] = spent.get(step, 0.0) + seconds
+    return results, spent
 
 
 def spawn(command, folder):

@@ -7,6 +7,7 @@ import os
 import pathlib
 import resource
 import sys
+import time
 
 import pytest
 
@@ -77,3 +78,32 @@ def test_shared_files_keep_their_text(signoff):
     assert pump != clock
     assert "inv_1" in pump.read_text() and "buf_1" not in pump.read_text()
     assert not list(signoff.glob(".*.spice.*"))
+
+
+# decks side by side
+
+def sleeper(seconds, value, failure=None):
+    def work():
+        time.sleep(seconds)
+        if failure:
+            raise failure
+        return value
+    return work
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_side_by_side_keeps_the_listed_order(jobs):
+    tasks = [("ring", sleeper(0.06, 1)), ("pump", sleeper(0.0, 2)), ("vtoi", sleeper(0.03, 3)),
+             ("pump", sleeper(0.0, 4))]
+    results, spent = ngspice.side_by_side(tasks, jobs)
+    assert results == [1, 2, 3, 4]
+    assert list(spent) == ["ring", "pump", "vtoi"]
+
+
+def test_side_by_side_raises_the_first_failure_listed():
+    tasks = [("vtoi", sleeper(0.05, 1, ValueError("first"))),
+             ("pump", sleeper(0.0, 2, ngspice.SimulationError("second"))),
+             ("filter", sleeper(0.0, 3))]
+    for jobs in (1, 3):
+        with pytest.raises(ValueError, match="first"):
+            ngspice.side_by_side(tasks, jobs)

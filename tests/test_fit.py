@@ -5,7 +5,6 @@
 import json
 import pathlib
 import sys
-import time
 
 import numpy as np
 import pytest
@@ -241,35 +240,8 @@ def test_starving_figures_average_whole_periods():
 
 
 # ----------------------------------------------------------------------------
-# Decks side by side
+# Job count of the fit's decks side by side
 # ----------------------------------------------------------------------------
-
-def sleeper(seconds, value, failure=None):
-    def work():
-        time.sleep(seconds)
-        if failure:
-            raise failure
-        return value
-    return work
-
-
-@pytest.mark.parametrize("jobs", [1, 3])
-def test_side_by_side_keeps_the_listed_order(jobs):
-    tasks = [("ring", sleeper(0.06, 1)), ("pump", sleeper(0.0, 2)), ("vtoi", sleeper(0.03, 3)),
-             ("pump", sleeper(0.0, 4))]
-    results, spent = fit.side_by_side(tasks, jobs)
-    assert results == [1, 2, 3, 4]
-    assert list(spent) == ["ring", "pump", "vtoi"]
-
-
-def test_side_by_side_raises_the_first_failure_listed():
-    tasks = [("vtoi", sleeper(0.05, 1, ValueError("first"))),
-             ("pump", sleeper(0.0, 2, fit.ngspice.SimulationError("second"))),
-             ("filter", sleeper(0.0, 3))]
-    for jobs in (1, 3):
-        with pytest.raises(ValueError, match="first"):
-            fit.side_by_side(tasks, jobs)
-
 
 def test_job_count_from_the_environment(monkeypatch):
     monkeypatch.delenv(fit.JOBS_VARIABLE, raising=False)
