@@ -300,8 +300,9 @@ The registers are listed below with their reset values.
      - 6:0 code driven
      - 0x40
 
-Clearing enable returns the logic to idle, presets vctrl to vmid and clears
-every flag. A divsel write that changes nsel while enabled restarts the
+Clearing enable returns the logic to idle, selects the vmid preset and
+clears every flag. ctrl.enable may be set again only after the wait that
+Section 7 gives, because the preset takes tens of microseconds. A divsel write that changes nsel while enabled restarts the
 sequence at the preset, because a band found for one ratio does not serve
 another. The field status.state takes the values below.
 
@@ -882,9 +883,9 @@ less one, and a band holds a frequency that lies between those two.
 7. Start-up and relock sequence
 ===============================
 
-After reset the logic is idle, with the pump off, injection off and vctrl
-preset to vmid. Setting ctrl.enable starts the sequence below. Times are in
-reference cycles of 10 ns, and every step is set by the RTL.
+After reset the logic is idle, with the pump off, injection off and the
+vmid preset selected. Setting ctrl.enable starts the sequence below. Times
+are in reference cycles of 10 ns, and every step is set by the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -896,22 +897,23 @@ reference cycles of 10 ns, and every step is set by the RTL.
      - Leaves after
    * - 1
      - preset
-     - vctrl held at vmid, pump and injection off
+     - vmid preset selected, pump and injection off
      - 16 cycles
    * - 2
      - search
      - five binary steps of the band from 16. Each pulses div_rst, waits 16
        cycles and counts lead over 32. A majority means a fast divided clock,
-       and the step's bit is kept, which adds capacitance.
+       and the step's bit is kept, which adds capacitance. The vmid preset
+       stays selected.
      - 48 cycles a step
    * - 3
      - final
-     - the chosen band tested once at vlow, and the next slower band taken
-       if it is still fast
+     - the chosen band tested once with the vlow preset selected, and the
+       next slower band taken if it is still fast
      - 48 cycles
    * - 4
      - settle
-     - vctrl back at vmid, then one div_rst pulse
+     - vmid preset selected, then one div_rst pulse
      - 16 cycles
    * - 5
      - pump
@@ -930,13 +932,59 @@ reference cycles of 10 ns, and every step is set by the RTL.
      - pump and injection on, one tracking window every 4096 cycles
      - loss of lock, or inj_enable cleared
 
+A preset does not set vctrl at once. vmid and vlow come from the bias
+cell's res_high_po chain, a source of about 220 kOhm, and the preset switch
+charges C1 and C2 (35.5 pF at tt) through it over tens of microseconds. The
+16 preset cycles therefore do not bring vctrl to vmid, and the 48-cycle
+final state moves it only a small part of the way toward vlow. The search
+and the final test run at the voltage that the filter holds at the time,
+and the final test is not made at vlow. The sequence has no wait of its
+own, so ctrl.enable must be set only once the idle preset has brought vctrl
+to vmid. The least wait before ctrl.enable is set is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Event
+     - vctrl at the event
+     - Wait before ctrl.enable
+   * - power-up
+     - 0 V
+     - 55 us after the supply is within its range
+   * - en rising
+     - down to 0 V, because the chain carries no current while en is low
+     - 45 us
+   * - ctrl.enable cleared, or reset while enabled
+     - the voltage that the loop left
+     - 45 us
+
+The waits come from the bias bench, whose preset switch charges a 29 pF
+capacitor from 0 V to within 2 % of vmid in 26.35 us at tt and in at most
+34.4 us over the corner crossings, at ss_cold ("Corner crossings", Section
+2.1, ``make crossings`` at ed27af2, schematic). Scaled to the filter's
+35.5 pF this is 42.1 us. The bias cell's own start-up comes first. In the
+same runs its outputs settle 9.8 us after the start of a 10 us supply ramp,
+and within 1.9 us after en rises.
+
+Setting ctrl.enable before this wait is a failing case. The search then
+runs with vctrl far below vmid and can choose a band that does not hold the
+target inside the 0.5 to 1.3 V control window. A divsel write that restarts
+the sequence and a pump time-out also start at the preset with no wait, so
+their search and final test run at the filter's voltage of the moment.
+
 The settled state exists because C2 and C1 share their charge once the pump
 stops, so a loop still settling would leave the ring detuned while the code
-is searched. The model puts the cold start at N = 8, from reset to
-injection lock with a calibrated delay, at 9.62 us (tt), 10.26 us (ss) and
-9.63 us (ff). These figures come from ``signoff sim signoff/injclock.toml
-model --corner C`` on the ring's first drawing, as recorded in commit
-128c695 (note "Charge-pump loop for the resized ring", Section 4).
+is searched.
+
+The model presets vctrl at once, so its cold start begins with vctrl at
+vmid, as after the wait above, and leaves the wait out. The logic bench,
+which closes its loops around the model, does not show the preset's time
+either. The model puts the cold start at N = 8, from reset to injection
+lock with a calibrated delay, at 9.62 us (tt), 10.26 us (ss) and 9.63 us
+(ff). These figures come from ``signoff sim signoff/injclock.toml model
+--corner C`` on the ring's first drawing, as recorded in commit 128c695
+(note "Charge-pump loop for the resized ring", Section 4).
 
 A pump state that does not lock within 2048 cycles counts lead over its
 last 32 cycles and restarts at the preset, skipping the search, with the
@@ -945,8 +993,8 @@ lock_fail while the retries go on, and the next pump lock clears it.
 
 Loss of lock is detected by a counter that counts up on wide and down
 otherwise, from 0 to 16. It runs in the settled, locked, track and hold
-states and is held at 0 during calibration, where the search moves the
-comparison past the wide window on purpose. At a count of 16 locked clears.
+states and is held at 0 during calibration, where the search can move the
+comparison past the wide window. At a count of 16 locked clears.
 With auto_relock set the logic turns injection off, returns to the pump
 state, waits for lock and the 256 cycles, calibrates again and turns
 injection back on, all without a register write. Without auto_relock the
@@ -1210,9 +1258,10 @@ behind each item are recorded in the notes that the pending list names.
      - The PDK flip-flop reset path spreads 2.1 times against a window of
        2 times, so no delay holds both ends.
    * - budget_pfd_wide
-     - wide set beyond 0.30 (tt), 0.30 (ss) and 0.20 ns (ff) against the
-       designed 0.5 ns (model fit)
-     - The logic holds its loss counter during calibration because of it.
+     - none against the designed 0.5 ns
+     - On a steady error at tt, wide stays low beyond the window that the
+       model fit reads, on both signs, so the fit's figures are withdrawn
+       and the project has not yet characterised the window.
    * - budget_buffer_power
      - 2.02 mW at tt against 2.0 mW (ring bench, sign-off run of be12f8a,
        extracted ring)

@@ -170,7 +170,10 @@ logic (rtl/, ref domain): band, code, nsel, cp_en, preset, div_rst, inj_en <- le
 The logic in `rtl/` is SystemVerilog clocked by the buffered reference. It
 presets the filter, searches the band, locks the pump loop, calibrates the
 pulse delay with the pump held, tracks the delay's drift while locked, and
-relocks after a loss of lock without a register write. The phase-domain
+relocks after a loss of lock without a register write. Its presets move
+vctrl through the bias chain's resistance over tens of microseconds, so
+ctrl.enable must wait for them after power-up, after en rises and after
+enable is cleared (the datasheet, Section 7). The phase-domain
 model in `model/` steps the loop once a reference cycle with parameters
 fitted to block simulations at each corner, and carries a Python port of
 the logic that a lockstep test holds equal to the RTL at every reference

@@ -6,4 +6,8 @@ vmid and vlow come from a res_high_po chain of 18 units carrying 2 µA, so each 
 
 ## 2. Consequence
 
-A preset takes tens of microseconds, not a few reference cycles. The chain was kept at high impedance because it only presets the filter. Any sequence step that moves vctrl by a preset must wait about 30 µs. A buffered output would be needed for faster presets.
+A preset takes tens of microseconds, not a few reference cycles. The chain was kept at high impedance because it only presets the filter. The sequencer does not wait for it, so its 16 preset cycles leave vctrl wherever the filter was, and its 48-cycle final state moves vctrl only a small part of the way toward vlow. The band search and the final test therefore run at the filter's voltage of the moment, and the final test is never made at vlow. An enable written at power-up, with the filter still near 0 V, can then choose a band that does not hold the target inside the control window.
+
+## 3. Fix
+
+The datasheet, Section 7, gives the wait before ctrl.enable: 55 µs after power-up and 45 µs after en rises or enable is cleared. It takes the bias bench's worst preset time over the corner crossings (34.4 µs at ss_cold, make crossings at ed27af2, schematic) scaled from the bench's 29 pF to the filter's 35.5 pF, and adds the bias cell's start-up or restart. The model presets vctrl at once, so its cold-start figures start with vctrl at vmid. A buffered output would be needed for faster presets.
