@@ -302,9 +302,10 @@ The registers are listed below with their reset values.
 
 Clearing enable returns the logic to idle, selects the vmid preset and
 clears every flag. ctrl.enable may be set again only after the wait that
-Section 7 gives, because the preset takes tens of microseconds. A divsel write that changes nsel while enabled restarts the
-sequence at the preset, because a band found for one ratio does not serve
-another. The field status.state takes the values below.
+Section 7 gives, because the preset takes tens of microseconds. A divsel
+write that changes nsel while enabled restarts the sequence at the preset,
+because a band found for one ratio does not serve another. The field
+status.state takes the values below.
 
 .. list-table::
    :header-rows: 1
