@@ -14,9 +14,9 @@ without a run cache, the settling formula and the phase spacing were read
 with the schematic's figures (R15 to R19). After the ring was drawn, its
 sign-off run was read again with its saved clocks and decks and short decks
 of single devices (R20 to R35). R36 and R37 are faults of the datasheet
-found against the circuit afterwards. The table below keeps each failing case,
-its severity, the fix that the design now carries, and the bench or run that
-covers it. Where the covering part is not built yet, the case stands in
+found against the circuit afterwards. The table below keeps each failing
+case, its severity, the fix that the design now carries, and the bench or
+run that covers it. Where the covering part is not built yet, the case stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -461,11 +461,11 @@ covers it. Where the covering part is not built yet, the case stands in
        vtoi is not redesigned yet and the time constant and jitter share
        are pending
    * - R36
-     - No wait was given before ctrl.enable, yet a preset charges the
-       filter through about 220 kOhm for tens of microseconds.
+     - No wait was given before ctrl.enable, though a preset charges the
+       filter through 220 kOhm for tens of microseconds.
      - wrong band at cold start
      - The datasheet, Section 7, gives the wait.
-     - bias bench, preset_us
+     - no check, the wait taken from the bias bench's preset_us
    * - R37
      - The fit's wide window came from alternating errors. On a steady
        error at tt, wide stays low beyond it on both signs.

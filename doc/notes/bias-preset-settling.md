@@ -10,4 +10,4 @@ A preset takes tens of microseconds, not a few reference cycles. The chain was k
 
 ## 3. Fix
 
-The datasheet, Section 7, gives the wait before ctrl.enable: 55 µs after power-up and 45 µs after en rises or enable is cleared. It takes the bias bench's worst preset time over the corner crossings (34.4 µs at ss_cold, make crossings at ed27af2, schematic) scaled from the bench's 29 pF to the filter's 35.5 pF, and adds the bias cell's start-up or restart. The model presets vctrl at once, so its cold-start figures start with vctrl at vmid. A buffered output would be needed for faster presets.
+The datasheet, Section 7, gives the wait before ctrl.enable after power-up, after en rises and after enable is cleared, with the bias bench's preset times that it comes from. A buffered output would be needed for faster presets.
