@@ -1318,18 +1318,17 @@ behind each item are recorded in the notes that the pending list names.
      - Not mended yet; the waveforms of these runs have not been read for
        causes.
    * - budget_cpu
-     - the whole run 253.4 review minutes against the cap of 150, the loop
-       118.7 against its share of 54 (clean-clone run of ``.ci/run`` at
-       be12f8a, note "CPU time by run", Section 0)
-     - The loop's settling run lasts the model's slip and two slow modes,
-       and each fit takes about 18 minutes of CPU on that machine, which
-       counts the unchanged benches at about twice their earlier review
-       minutes.
+     - the model 14.5 review minutes against its share of 10 and the faults
+       16.9 against 15, the whole run 122.4 against the cap of 150
+       (clean-clone run of ``.ci/run`` at 14efcd1, note "CPU time by run",
+       Section 0)
+     - The model's fit and the filter slip's three reruns of it. The same
+       decks counted 253.4 review minutes in the run of be12f8a, so no share
+       is shown to hold on another machine.
    * - ci_wall_time
-     - 84.2 minutes of wall time on eight cores against 60 minutes
-       (clean-clone run of ``.ci/run`` at be12f8a)
-     - The loop bench at ss, whose settling chain follows its fit, is the
-       longest path.
+     - 34.9 minutes of wall time on eight cores against 60 minutes
+       (clean-clone run of ``.ci/run`` at 14efcd1)
+     - Its 155.6 minutes of CPU take at least 78 minutes on two cores.
    * - step_bypass
      - the settling decks run with device bypass on
      - At ff, with the short pulse and the 7 um switch, bypass broke the

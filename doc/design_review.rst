@@ -180,11 +180,12 @@ run that covers it. Where the covering part is not built yet, the case stands in
        cap of 150 (R29, R31). The loop starts from the model's band, code
        and vctrl, ring_inj and the ring and pulse_gen benches were
        shortened, and every bench prints its own CPU time.
-     - note "CPU time by run", Section 0: the clean-clone run of
+     - note "CPU time by run", Section 0a: the clean-clone run of
        ``.ci/run`` at be12f8a took 253.4 review minutes against the cap of
        150 (419.0 minutes of CPU, 84.2 of wall time on eight cores), where
-       that of d879e3f took 121.3; open, the loop 118.7 against its share
-       of 54 (budget_cpu and ci_wall_time pending)
+       that of d879e3f took 121.3, and that of 14efcd1 122.4 (Section 0);
+       open, the model and faults over their shares (budget_cpu and
+       ci_wall_time pending)
    * - R15
      - The CPU cap was scaled by 1.7 between machines, so 150 minutes of CPU
        became 127.5 minutes of wall time on two cores, and ring_inj already
@@ -193,7 +194,7 @@ run that covers it. Where the covering part is not built yet, the case stands in
      - The text no longer scales CPU, and the cap stays at 150 with a
        budget of 140. The premise that CPU carries over between machines
        did not hold (R29), so both are now in review minutes.
-     - note "CPU time by run", Section 0: 253.4 review minutes and 84.2
+     - note "CPU time by run", Section 0a: 253.4 review minutes and 84.2
        minutes of wall time on eight cores in the clean-clone run of
        be12f8a, on a machine that counts the unchanged benches at about
        twice their review minutes of d879e3f (121.3 and 38.8 minutes
@@ -207,7 +208,7 @@ run that covers it. Where the covering part is not built yet, the case stands in
        dropped where the model's start holds the pump's equilibrium, the
        locked run is 22 cycles, and no bench reads back another's decks.
      - the loop bench's printed CPU by run, and note "CPU time by run",
-       Section 0: the loop took 118.7 review minutes in the clean-clone run
+       Section 0a: the loop took 118.7 review minutes in the clean-clone run
        of be12f8a, its settling chains 1871.8, 2331.6 and 1450.7 s at tt,
        ss and ff; open (budget_cpu pending)
    * - R17
@@ -374,7 +375,7 @@ run that covers it. Where the covering part is not built yet, the case stands in
        over the mean user time of the reference deck of the Tool notes,
        Section 6, timed alone at the start and end of the same run.
      - ``.ci/run``'s printed reference-deck times, review minutes and wall
-       time, and note "CPU time by run", Section 0: the run of be12f8a
+       time, and note "CPU time by run", Section 0a: the run of be12f8a
        timed the deck at 44.5 and 41.8 s and read 419.0 minutes of CPU as
        253.4 review minutes (d879e3f: 27.9 and 28.2 s, 130.4 minutes as
        121.3); on this machine the unchanged benches took twice the
@@ -403,10 +404,12 @@ run that covers it. Where the covering part is not built yet, the case stands in
        and each seed's free start and trim run at the coarse step without
        injection.
      - ``.ci/run``'s printed reference-deck times, review minutes and wall
-       time, and note "CPU time by run", Section 0: 84.2 minutes of wall
+       time, and note "CPU time by run", Section 0a: 84.2 minutes of wall
        time on eight cores, ring_inj 49.1 and loop 118.7 review minutes in
-       the run of be12f8a; open, every bench over its share and the wall
-       time over 60 minutes (budget_cpu and ci_wall_time pending)
+       the run of be12f8a, and 34.9 minutes, ring_inj 21.7 and loop 53.6
+       in the run of 14efcd1 (Section 0); open, the model and faults over
+       their shares and two cores too slow for 60 minutes (budget_cpu and
+       ci_wall_time pending)
    * - R32
      - A tracking window slips a ring that strong injection holds, because
        after the skipped pulse the ring returns only while c(e* + D)

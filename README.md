@@ -107,7 +107,7 @@ and their major versions are listed in `requirements.txt` (NumPy 2, SciPy
 
 The table below gives each command with its CPU time on one core, from
 the run of `.ci/run` on a clean clone of be12f8a (note "CPU time by run",
-Section 0), which ran six sign-off runs at once on eight cores and took
+Section 0a), which ran six sign-off runs at once on eight cores and took
 84.2 minutes of wall time. The machine of that run counted the same benches
 at two to three times the CPU of the run of d879e3f, so the times are an
 upper guide. `make parameters` is three fits, taken from the loop bench's

@@ -1,11 +1,56 @@
 # CPU time by run
 
-## 0. Sign-off run of be12f8a, in review minutes
+## 0. Sign-off run of 14efcd1, in review minutes
+
+The table below gives the CPU time of every run that CI makes, from the
+run of `.ci/run` on a clean clone of commit 14efcd1 with an empty HOME and
+the shared documents beside it (at most six sign-off runs at once on eight
+cores, nothing else on the machine), against the run of be12f8a (Section
+0a). The figures are the sums of the benches' own `cpu_s` prints. The run
+timed the reference deck alone at 31.4 s at its start and 35.0 s at its end
+(mean 33.2 s), so a review minute is 1.272 minutes of CPU on this machine.
+The whole run's user time was 155.6 minutes with 34.9 minutes of wall time,
+which `.ci/run` printed as 122.4 review minutes against the cap of 150.
+
+| Run in CI                                 | Corners or samples | 14efcd1 CPU (min) | 14efcd1 review (min) | be12f8a review (min) | Budget (review min) |
+|-------------------------------------------|--------------------|-------------------|----------------------|----------------------|---------------------|
+| ring                                      | 3                  | 6.9               | 5.4                  | 10.4                 | 9                   |
+| ring_inj                                  | 20 samples at tt   | 27.6              | 21.7                 | 49.1                 | 28                  |
+| pfd and pulse_gen                         | 3 each             | 3.5               | 2.8                  | 5.5                  | 4                   |
+| model (its own fit, noise decks at tt)    | 3                  | 18.4              | 14.5                 | 34.9                 | 10                  |
+| loop                                      | 3                  | 68.2              | 53.6                 | 118.7                | 54                  |
+| logic                                     | 1                  | 1.1               | 0.9                  | 1.6                  | 2                   |
+| flow                                      | 1                  | 5.0               | 3.9                  | 7.0                  | 8                   |
+| faults (filter slip, lead swapped, logic slip) | 3, 3, 1       | 21.5              | 16.9                 | 23.3                 | 15                  |
+| ring.toml                                 | 3                  | 0.2               | 0.1                  | 0.1                  | 5                   |
+| benches in all                            |                    | 152.5             | 119.9                | 250.7                |                     |
+| whole `.ci/run`                           |                    | 155.6             | 122.4                | 253.4                | 140 (cap 150)       |
+
+The loop took 1331.6, 1600.6 and 1161.3 s at tt, ss and ff: the fits
+341.0, 343.7 and 362.1 s, the locked decks 257.6, 228.6 and 234.7 s, the
+step runs 93.9, 85.3 and 84.0 s, and the settling chains 624.8, 930.0 and
+463.5 s. The faults took 1112.5 s for the filter slip (three model runs),
+100.0 s for the lead swap and 78.9 s for the logic slip.
+
+The decks are those of be12f8a (only the code that starts the loop's and
+the fit's decks side by side changed since), and the six rows that miss
+printed the same figures as in that run. The loop still took 2.9 times less CPU here, while the
+reference deck took 1.3 times less, so the shares met in this run (loop
+and ring_inj) are not shown to hold on another machine. A run of `.ci/run`
+on a clean clone of 2fea132 earlier the same day on this machine (decks
+unchanged, reference deck 35.4 and 37.3 s) counted 134.5 review minutes,
+the loop 59.9 against its share of 54, with 40.1 minutes of wall time. The
+model and the faults stay over their shares in both runs, so the budget
+stays missed (budget_cpu pending). The wall time is under the 60 minutes of
+the architecture, Section 6, on eight cores, but 155.6 minutes of CPU take
+at least 78 minutes on a two-core machine (ci_wall_time pending).
+
+## 0a. Sign-off run of be12f8a, in review minutes
 
 The table below gives the CPU time of every run that CI makes, from the
 run of `.ci/run` on a clean clone of commit be12f8a with an empty HOME (at
 most six sign-off runs at once on eight cores, nothing else on the
-machine), against the run of d879e3f (Section 0a). The figures are the sums
+machine), against the run of d879e3f (Section 0b). The figures are the sums
 of the benches' own `cpu_s` prints. The run timed the reference deck alone
 at 44.5 s at its start and 41.8 s at its end (mean 43.15 s), so a review
 minute is 1.653 minutes of CPU on this machine. The whole run's user time
@@ -50,7 +95,7 @@ and two of its slow modes (601 to 883 reference cycles, where it lasted
 84.2 minutes on eight cores lies over the 60 minutes of the architecture,
 Section 6 (ci_wall_time pending).
 
-## 0a. Sign-off run of d879e3f, in review minutes
+## 0b. Sign-off run of d879e3f, in review minutes
 
 The table below gives the CPU time of every run that CI makes, from the
 run of `.ci/run` on a clean clone of commit d879e3f with an empty HOME (at
